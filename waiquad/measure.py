@@ -1,0 +1,81 @@
+"""Edge and period measurements on simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) >= 0):
+        raise MeasureError("waveform has non-finite values or time running backwards")
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1]] if rising else index[~above[index + 1]]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges")
+    return np.diff(edges)
+
+
+def frequency(time, value, level, skip=2):
+    """Mean frequency from rising edges, leaving out the first few cycles."""
+    edges = crossings(time, value, level)
+    if edges.size < skip + 3:
+        raise MeasureError(f"only {edges.size} rising edges")
+    edges = edges[skip:]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, value, level, skip=2):
+    """Mean share of each period spent above level, from rising edge to rising edge."""
+    rise = crossings(time, value, level, True)[skip:]
+    fall = crossings(time, value, level, False)
+    if rise.size < 3:
+        raise MeasureError("too few cycles for duty")
+    highs = []
+    for start, end in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < end)]
+        if inside.size != 1:
+            raise MeasureError("not one falling edge within a period")
+        highs.append((inside[0] - start) / (end - start))
+    return float(np.mean(highs))
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop]; current is the source's branch current (negative when supplying)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("averaging window outside the waveform")
+    grid = np.linspace(start, stop, 20001)
+    return float(-vdd * np.mean(np.interp(grid, time, current)))
+
+
+def phase_errors(reference_edges, divided_edges):
+    """Divided edge minus nearest reference edge, one value per reference edge that has a divided edge within half a period."""
+    ref = np.asarray(reference_edges, dtype=float)
+    div = np.asarray(divided_edges, dtype=float)
+    if ref.size < 2 or div.size < 1:
+        raise MeasureError("too few edges for phase error")
+    half = 0.5 * np.median(np.diff(ref))
+    errors = []
+    for edge in ref:
+        near = div[np.abs(div - edge) < half]
+        if near.size == 1:
+            errors.append(near[0] - edge)
+        elif near.size > 1:
+            raise MeasureError("two divided edges within one reference period")
+    return np.array(errors)

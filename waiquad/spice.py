@@ -1,0 +1,164 @@
+"""Corner set-up and ngspice runs for the project's benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "build" / "netlist"
+LIMITS = ROOT / "signoff" / "waiquad.limits.toml"
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines that void a run even when ngspice exits with 0
+FATAL = re.compile(
+    r"Timestep too small|simulation\(s\) aborted|aborted|doAnalyses: .*|"
+    r"^\s*(Error|ERROR|Fatal)\b|error:|Unable to open|Undefined parameter|"
+    r"Too (few|many) parameters|no such command|could not find a valid modelname|"
+    r"unknown subckt|incomplete or empty netlist", re.M)
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+FAILED_MEASURE = re.compile(r"(?:meas\w*\s+\w+\s+(\w+).*failed|error: measure\s+(\w+))", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rspread: float
+    cspread: float
+    wirex: float
+    seed: int | None
+    header: Path | None   # set by signoff
+    netlist: Path | None  # set by signoff
+    folder: Path
+
+
+def _corner_table():
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner(name=None, folder=None, wirex=None):
+    """The corner of this run: signoff's environment, or a corner of the limits file for a hand run."""
+    env = os.environ
+    if "SIGNOFF_CORNER" in env and name is None:
+        seed = env.get("SIGNOFF_SEED") or None
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                      float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_RSPREAD"]),
+                      float(env["SIGNOFF_CSPREAD"]), float(env["SIGNOFF_WIREX"]),
+                      int(seed) if seed else None, Path(env["SIGNOFF_HEADER"]),
+                      Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]))
+    name = name or env.get("WAIQUAD_CORNER", "tt")
+    row = _corner_table()[name]
+    params = dict(row["params"])
+    if wirex is not None:
+        params["wirex"] = wirex
+    folder = Path(folder or ROOT / "build" / "hand" / f"{name}_w{params['wirex']:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return Corner(name, row["process"], row["vdd"], row["temp"], params["rspread"],
+                  params["cspread"], params["wirex"], None, None, None, folder)
+
+
+def header(c):
+    """Path of the corner's model header; written for a hand run."""
+    if c.header:
+        return c.header
+    path = c.folder / "header.spice"
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path.write_text(
+        f"* {c.name}\n.include {pdk}/asap7/models/ngspice/{MODELS[c.process]}\n"
+        f".option seed=1\n.temp {c.temp}\n.param vdd={c.vdd}\n"
+        f".param rspread={c.rspread}\n.param cspread={c.cspread}\n.param wirex={c.wirex}\n")
+    return path
+
+
+def netlist(c, cells):
+    """Path of the leaf cells' netlist: signoff's, or the built netlists joined for a hand run."""
+    if c.netlist:
+        return c.netlist
+    path = c.folder / "cells.spice"
+    parts = []
+    for cell in cells:
+        source = NETLISTS / f"{cell}.spice"
+        if not source.exists():
+            raise SimulationError(f"no netlist {source}: run make netlists")
+        parts.append(source.read_text())
+    path.write_text("".join(parts))
+    return path
+
+
+def _environment(folder):
+    env = dict(os.environ)
+    if "SIGNOFF_CORNER" not in env or "SPICE_USERINIT_DIR" not in env:
+        pdk = env.get("PDK_ROOT", "/opt/pdk")
+        init = folder / "spiceinit"
+        init.mkdir(parents=True, exist_ok=True)
+        (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/{OSDI}\n")
+        env["SPICE_USERINIT_DIR"] = str(init)
+    return env
+
+
+def check_log(text, expected=()):
+    """Measures printed in an ngspice log. Any fatal line or a missing expected measure raises."""
+    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if fatal:
+        raise SimulationError("ngspice failed: " + "; ".join(fatal[:3]))
+    failed = {a or b for a, b in FAILED_MEASURE.findall(text)}
+    values = {name: float(value) for name, value in MEASURE.findall(text) if name not in failed}
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise SimulationError("measures missing or failed: " + ", ".join(missing))
+    return values
+
+
+def run(deck, folder, name, expected=(), minutes=30):
+    """Run a deck with ngspice in batch mode, single-threaded. Returns the measures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(folder),
+                              capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out after {minutes} min") from error
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log}")
+    return check_log(done.stdout + done.stderr, expected)
+
+
+def read_wrdata(path, names):
+    """Vectors written by 'wrdata' with wr_singlescale and wr_vecnames set, as a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    heads = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(heads):
+        raise SimulationError(f"{path}: ragged columns")
+    out = {"time": data[:, 0]}
+    for name in names:
+        matches = [i for i, head in enumerate(heads) if head.lower() in (name.lower(), f"v({name.lower()})")]
+        if not matches:
+            raise SimulationError(f"{path}: no column {name}")
+        out[name] = data[:, matches[0]]
+    return out
