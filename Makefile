@@ -2,12 +2,20 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
 
-.PHONY: all netlists run test unit signoff clean
+.PHONY: all schematics netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean
 
 all: netlists
+
+# SCHEMATICS AND NETLISTS
+# The leaf-cell schematics are generated from xschem/src/*.cell and committed.
+schematics:
+	$(PYTHON) tools/schgen.py xschem/src/*.cell
 
 netlists: $(NETLISTS)
 
@@ -16,8 +24,32 @@ build/netlist/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symb
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/netlist ../$< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# CLOSED LOOP AT ONE CORNER
+run: netlists
+	$(PYTHON) benches/lock.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+# HAND BENCHES
+bench-pump: netlists
+	$(PYTHON) benches/pump.py --corner $(CORNER)
+
+bench-loop: netlists
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+
+bench-divider: netlists
+	$(PYTHON) benches/divider.py --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: netlists unit signoff
+
 unit:
+	$(PYTHON) tools/schgen.py --check xschem/src/*.cell
 	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

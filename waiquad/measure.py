@@ -79,3 +79,65 @@ def phase_errors(reference_edges, divided_edges):
         elif near.size > 1:
             raise MeasureError("two divided edges within one reference period")
     return np.array(errors)
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges must be finite and strictly increasing")
+    return edges
+
+
+def paired_phase_errors(reference_edges, divided_edges, start, stop):
+    """Divided edge minus reference edge, paired in order from start, one value per reference edge.
+
+    Pairing in order makes a slipped or missing divided edge show as an error of a period or more.
+    A reference edge whose divided edge has not come by stop gets stop minus its own time, a lower
+    bound. Reference edges later than half a period before stop are left out.
+    """
+    ref = _edges(reference_edges, "reference")
+    div = _edges(divided_edges, "divided")
+    ref = ref[ref >= start]
+    div = div[div >= start]
+    if ref.size < 3:
+        raise MeasureError("fewer than three reference edges after start")
+    period = float(np.median(np.diff(ref)))
+    ref = ref[ref <= stop - period / 2]
+    if div.size == 0:
+        raise MeasureError("no divided edge after start")
+    errors = np.empty(ref.size)
+    count = min(ref.size, div.size)
+    errors[:count] = div[:count] - ref[:count]
+    errors[count:] = stop - ref[count:]
+    return ref, errors
+
+
+def settling_time(times, errors, tolerance):
+    """Time from the first edge to the first edge after which every |error| stays within tolerance."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("times and errors must be equal finite arrays")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == errors.size - 1:
+        raise MeasureError("phase error never settles within the tolerance")
+    return float(times[outside[-1] + 1] - times[0])
+
+
+def residual(errors, cycles=16):
+    """Largest |phase error| over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"fewer than {cycles} finite phase errors")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def last_cycles(reference_edges, cycles, stop):
+    """Window of the last whole reference cycles that end by stop."""
+    ref = _edges(reference_edges, "reference")
+    ref = ref[ref <= stop]
+    if ref.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles} whole reference cycles")
+    return float(ref[-cycles - 1]), float(ref[-1])

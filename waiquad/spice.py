@@ -1,5 +1,6 @@
 """Corner set-up and ngspice runs for the project's benches."""
 
+import hashlib
 import os
 import re
 import subprocess
@@ -64,7 +65,7 @@ def corner(name=None, folder=None, wirex=None):
     params = dict(row["params"])
     if wirex is not None:
         params["wirex"] = wirex
-    folder = Path(folder or ROOT / "build" / "hand" / f"{name}_w{params['wirex']:g}")
+    folder = Path(folder or ROOT / "build" / "hand" / f"{name}_w{params['wirex']:g}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Corner(name, row["process"], row["vdd"], row["temp"], params["rspread"],
                   params["cspread"], params["wirex"], None, None, None, folder)
@@ -87,7 +88,8 @@ def netlist(c, cells):
     """Path of the leaf cells' netlist: signoff's, or the built netlists joined for a hand run."""
     if c.netlist:
         return c.netlist
-    path = c.folder / "cells.spice"
+    key = hashlib.sha1(" ".join(cells).encode()).hexdigest()[:8]
+    path = c.folder / f"cells_{key}.spice"
     parts = []
     for cell in cells:
         source = NETLISTS / f"{cell}.spice"
@@ -122,12 +124,26 @@ def check_log(text, expected=()):
     return values
 
 
+def with_quit(deck):
+    """In batch mode ngspice runs the deck's analyses again after a control block that does not
+    quit, which doubles the time, so a quit is put before its end."""
+    lines = deck.split("\n")
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".endc":
+            block = lines[:index]
+            opened = max(i for i, one in enumerate(block) if one.strip().lower() == ".control")
+            if not any(one.strip().lower() == "quit" for one in block[opened:]):
+                lines.insert(index, "quit")
+            break
+    return "\n".join(lines)
+
+
 def run(deck, folder, name, expected=(), minutes=30):
     """Run a deck with ngspice in batch mode, single-threaded. Returns the measures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    path.write_text(with_quit(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"))
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(folder),

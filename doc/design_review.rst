@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who
+were given only the requirements and the plan. Each finding below is a failing case worked
+through the plan by hand or by a small script. A second review of the same plan added cases S1
+to S4. The last column names the bench or run that must show the fault stays fixed, or says
+plainly that it is not built yet. Items that are not built yet also stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - The second divide-by-2, clocked by the 25 % pulses of the first, stops in their dead
+       gaps at the low end of the range (Design of a 5.8 GHz Multi-Modulus Prescaler, section
+       5.1). Band 0 at ff miscounts.
+     - The second stage is clocked by complementary 50 % signals from matched OR gates of
+       phases 2 and 3, and 4 and 1.
+     - divider bench: exact N at 3.5 GHz and 9.1 GHz at every corner (rows divider_exact,
+       divider_exact_wire2x).
+   * - R2
+     - serious
+     - Binary band capacitors give a 6 % top step and 2.8 % overlap, and a search at mid window
+       can keep a band that cannot reach N = 30.
+     - Equal-ratio band steps, at least 12 % tuning and 5 % overlap per band; equal 32-cycle
+       windows on ck4 and a final comparison with the neighbouring band.
+     - loop bench rows range_low, range_high, band_overlap at every corner. The band search
+       cases of the logic bench are not built yet.
+   * - R3
+     - serious
+     - Counting fdiv at N = 16 gives 8.7 to 18 % per count, and the trim cannot see the bias
+       current, so bandwidth lands at 5.4 MHz at ff and 12.3 MHz at ss.
+     - Count ck4, and spread the trim taps by a mirrored bias current in resistors of the
+       filter's kind.
+     - Not built yet: the gain trim (logic) and the model rows bandwidth_low and
+       bandwidth_high.
+   * - R4
+     - serious
+     - The trim measures the secant slope while the loop sees the local slope, which varies by
+       ten times in a lightly starved ring.
+     - Source-degenerated V-to-I ahead of the starved stages.
+     - loop bench prints slope_ratio_worst. The model's use of the local slope is not built
+       yet.
+   * - R5
+     - serious
+     - With C1/C2 near 24 and each passive at its worst spread, the phase margin is 54.2 deg.
+     - C2 = 0.3 pF (C1/C2 near 40), sampling modelled as exp(-s T/2).
+     - Not built yet: the model row phase_margin.
+   * - R6
+     - serious
+     - A modulus written on the reference edge, where fdiv sits, gives one cycle of any N from
+       16 to 31. A target out of the band's reach rails vctrl while lock stays set.
+     - Retime the modulus on the falling edge of fdiv; relock in the band or calibrate again.
+     - divider bench: a modulus change at an fdiv rising edge. The logic case is not built yet.
+   * - R7
+     - moderate
+     - Sampling the fdiv count at the reference edge needs a one-count tolerance, so a band
+       0.5 % short holds the lock flag while it slips.
+     - Sample at the reference falling edge and demand exact counts.
+     - Not built yet: the logic bench case with a band short of its target.
+   * - R8
+     - moderate
+     - 5 % pump mismatch, 40 nA of leakage and 2 ps of skew give 12 ps of static offset.
+     - Up and dn within 2 %, reset at most 60 ps, leakage at most 10 nA at 105 C.
+     - lock bench rows lock_typical and lock_corners; the pump hand bench prints mismatch and
+       leakage.
+   * - R9
+     - moderate
+     - At 1.0 ps sigma the worst of 120 spacings exceeds 3 ps in a quarter of runs; a 53 %
+       duty mean exceeds 55 % in 17 % of runs.
+     - Spacing sigma at most 0.75 ps (ten fins or more in the divide-by-2 stages), duty mean
+       48 to 52 %.
+     - Not built yet: the spacing and duty mismatch benches.
+   * - R10
+     - moderate
+     - The plan's benches add to 337 CPU minutes.
+     - CPU budgets per bench, and the two-run form at a corner whose transistor run exceeds
+       30 minutes.
+     - CI wall time recorded in the README.
+   * - R11
+     - minor
+     - The fdiv counter was timed at 250 MHz and overflows above 8 GHz.
+     - Time the ck4 counter at its highest rate and size it for the largest count.
+     - Not built yet: the logic's flow rows.
+   * - R12
+     - minor
+     - Closing the loop from the high trim preset slips about 1.4 cycles and lock takes 3.6 to
+       3.9 us.
+     - Preset to the tap interpolated from the two trim counts.
+     - Not built yet: the model row lock_time.
+   * - S1
+     - serious
+     - A band chosen at 0 C or one supply has about 0.5 % of range left for drift, and a 5 %
+       supply change alone moves a lightly starved ring by more, so lock is lost after the
+       chip heats. Every row passes because each corner calibrates at its own conditions.
+     - Size each band's tuning to hold lock over the full temperature and supply range after
+       calibration at either extreme.
+     - Still open: a row that keeps band and code from one extreme and locks at the other
+       needs the calibration, which is not built yet.
+   * - S2
+     - serious
+     - With the select registers clocked by output edges, the select delay must lie between T
+       and 2T, which no delay meets from 4.0 to 7.5 GHz, so phase switching adds false edges.
+     - See the prescaler's description in the datasheet for the select timing used.
+     - divider bench: exact N at 3.5 GHz and 9.1 GHz for N = 29 and 30 at every corner.
+   * - S3
+     - serious
+     - A 250 MHz step that forces a new band search sends clk_out to the middle band (about
+       6.5 GHz) for at least 32 reference cycles while the cores expect 4.25 GHz.
+     - A glitch-free gate in the buffer holds clk_out low from before calibration until lock.
+     - Still open: the gate is built in the buffer, but its test with a one-step modulus
+       change needs the logic, which is not built yet.
+   * - S4
+     - serious
+     - A modulus written during gain trim or before the lock flag closes the loop in a band
+       that cannot reach the new target, and nothing starts a new calibration.
+     - The logic latches the target when calibration starts and calibrates again whenever the
+       modulus register differs from it before lock.
+     - Not built yet: logic bench cases with writes during search, trim and settling.

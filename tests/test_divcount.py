@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from waiquad import divcount
+
+PERIOD = 1 / 9.1e9
+DELAY = 1.37 * PERIOD
+
+
+def divided(moduli, delay=DELAY, cycles=None):
+    """Input rising edges and the output rising edges of a divider taking moduli in turn."""
+    cycles = cycles or sum(moduli) + 3
+    inputs = PERIOD * np.arange(cycles)
+    outputs = [inputs[0] + delay]
+    for modulus in moduli:
+        outputs.append(outputs[-1] + modulus * PERIOD)
+    return inputs, np.array(outputs)
+
+
+def test_counts_follow_the_moduli():
+    inputs, outputs = divided([16, 16, 29, 30, 17])
+    assert list(divcount.cycle_counts(inputs, outputs)) == [16, 16, 29, 30, 17]
+
+
+def test_delay_near_a_whole_cycle_does_not_move_a_count():
+    inputs, outputs = divided([16, 29], delay=2.0 * PERIOD - 1e-15)
+    outputs[1] += 2e-15
+    assert list(divcount.cycle_counts(inputs, outputs)) == [16, 29]
+
+
+def test_swapped_edges_fail():
+    inputs, outputs = divided([16, 29, 30])
+    with pytest.raises(divcount.CountError):
+        divcount.cycle_counts(outputs, inputs)
+
+
+def test_half_cycle_period_fails():
+    inputs, outputs = divided([16, 29, 30])
+    outputs[2] += 0.5 * PERIOD
+    with pytest.raises(divcount.CountError, match="period 1"):
+        divcount.cycle_counts(inputs, outputs)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    (PERIOD * np.arange(40), [PERIOD * 3]),
+    (PERIOD * np.arange(2), PERIOD * np.array([0.5, 1.0])),
+    (PERIOD * np.arange(40), PERIOD * np.array([3.0, np.nan, 35.0])),
+    (PERIOD * np.arange(40), PERIOD * np.array([20.0, 4.0])),
+    (PERIOD * np.arange(40), PERIOD * np.array([3.0, 19.0, 45.0])),
+])
+def test_short_or_garbled_edges_fail(inputs, outputs):
+    with pytest.raises(divcount.CountError):
+        divcount.cycle_counts(inputs, outputs)
+
+
+def test_clean_change_has_no_wrong_period():
+    assert divcount.wrong_periods([16, 16, 29, 29, 30], [16, 29, 30]) == 0
+
+
+def test_cut_period_at_the_change_is_wrong():
+    assert divcount.wrong_periods([16, 16, 28, 29, 29, 30], [16, 29, 30]) == 1
+    assert divcount.wrong_periods([16, 17, 29, 30, 30], [16, 29, 30]) == 1
+
+
+def test_return_to_the_old_modulus_is_wrong():
+    assert divcount.wrong_periods([16, 29, 16, 29, 30], [16, 29, 30]) == 1
+
+
+def test_unreached_modulus_is_wrong():
+    assert divcount.wrong_periods([16, 16, 16], [16, 29, 30]) == 2
+    assert divcount.wrong_periods([16, 30, 30], [16, 29, 30]) == 1
+
+
+def test_every_period_off_by_one_is_wrong():
+    assert divcount.wrong_periods([15, 15, 15, 15], [16]) == 4
+    assert divcount.wrong_periods([17, 17, 17, 17], [16]) == 4
+
+
+def test_empty_input_fails():
+    with pytest.raises(divcount.CountError):
+        divcount.wrong_periods([], [16])
+    with pytest.raises(divcount.CountError):
+        divcount.wrong_periods([16], [])

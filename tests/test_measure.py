@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from waiquad import measure
+
+PERIOD = 4e-9
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_crossings_refuses_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+def test_average_power_sign_and_window():
+    time = np.linspace(0, 1e-6, 101)
+    current = np.where(time < 0.5e-6, -1e-3, -3e-3)
+    assert measure.average_power(time, current, 0.7, 0.6e-6, 0.9e-6) == pytest.approx(2.1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current, 0.7, 0.9e-6, 0.6e-6)
+
+
+def lagging(count, lag):
+    ref = PERIOD * np.arange(1, count + 1)
+    return ref, ref + lag
+
+
+def test_paired_errors_sign():
+    ref, div = lagging(10, 300e-12)
+    times, errors = measure.paired_phase_errors(ref, div, 0.5 * PERIOD, 11 * PERIOD)
+    assert errors == pytest.approx(np.full(10, 300e-12))
+    assert times == pytest.approx(ref)
+    _, errors = measure.paired_phase_errors(div, ref, 0.5 * PERIOD, 11 * PERIOD)
+    assert errors == pytest.approx(np.full(10, -300e-12))
+
+
+def test_paired_errors_show_a_slip():
+    ref, div = lagging(10, 100e-12)
+    div = np.delete(div, 4)
+    _, errors = measure.paired_phase_errors(ref, div, 0.5 * PERIOD, 11 * PERIOD)
+    assert errors[3] == pytest.approx(100e-12)
+    assert errors[4] == pytest.approx(PERIOD + 100e-12)
+    assert errors[-1] == pytest.approx(11 * PERIOD - ref[-1])
+
+
+def test_paired_errors_start_and_stop():
+    ref, div = lagging(10, -200e-12)
+    times, errors = measure.paired_phase_errors(ref, div, 2.5 * PERIOD, 8.2 * PERIOD)
+    assert times == pytest.approx(ref[2:7])
+    assert errors == pytest.approx(np.full(5, -200e-12))
+
+
+def test_paired_errors_refuse_garbage():
+    ref, div = lagging(10, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.paired_phase_errors(ref[::-1], div, 0, 11 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.paired_phase_errors(ref, [], 0, 11 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.paired_phase_errors(ref, np.append(div, np.nan), 0, 11 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.paired_phase_errors(ref[:2], div, 0, 11 * PERIOD)
+
+
+def test_settling_time():
+    times = PERIOD * np.arange(8)
+    errors = np.array([300, -40, 20, -12, 8, -5, 3, 2]) * 1e-12
+    assert measure.settling_time(times, errors, 10e-12) == pytest.approx(4 * PERIOD)
+    assert measure.settling_time(times, errors, 50e-12) == pytest.approx(PERIOD)
+    assert measure.settling_time(times, errors[::-1] * 0 + 1e-12, 10e-12) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, errors[::-1], 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times[:5], errors, 10e-12)
+
+
+def test_residual_picks_the_worst_either_way():
+    tail = np.array([3, -9, 1, 2, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 5, -4]) * 1e-12
+    errors = np.concatenate([[500e-12], tail])
+    assert measure.residual(errors) == pytest.approx(9e-12)
+    assert measure.residual(np.concatenate([[500e-12], tail[::-1]])) == pytest.approx(9e-12)
+    assert measure.residual(np.concatenate([[500e-12], -tail])) == pytest.approx(9e-12)
+    assert measure.residual(errors, 17) == pytest.approx(500e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.residual(errors[:10])
+    with pytest.raises(measure.MeasureError):
+        measure.residual(np.append(errors, np.inf))
+
+
+def test_last_cycles():
+    ref = PERIOD * np.arange(1, 41)
+    assert measure.last_cycles(ref, 16, 30.5 * PERIOD) == pytest.approx((14 * PERIOD, 30 * PERIOD))
+    with pytest.raises(measure.MeasureError):
+        measure.last_cycles(ref, 16, 10 * PERIOD)

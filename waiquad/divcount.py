@@ -1,0 +1,61 @@
+import numpy as np
+
+
+class CountError(ValueError):
+    pass
+
+
+def _edges(values, name, least):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise CountError(f"{name}: need at least {least} edges, got {edges.size}")
+    if not np.all(np.isfinite(edges)) or not np.all(np.diff(edges) > 0):
+        raise CountError(f"{name}: edges must be finite and strictly increasing")
+    return edges
+
+
+def cycle_counts(input_edges, output_edges, slack=0.25):
+    """Input cycles in each period between successive output rising edges.
+
+    Each output edge is placed on the input cycle scale by interpolating between the input
+    edges around it, so a fixed delay from input to output cancels. A period that is not
+    within slack of a whole number of input cycles raises.
+    """
+    inputs = _edges(input_edges, "input", 3)
+    outputs = _edges(output_edges, "output", 2)
+    if outputs[0] < inputs[0] or outputs[-1] > inputs[-1]:
+        raise CountError("output edges lie outside the input record")
+    position = np.interp(outputs, inputs, np.arange(inputs.size))
+    lengths = np.diff(position)
+    counts = np.rint(lengths)
+    off = np.abs(lengths - counts)
+    if np.any(off > slack):
+        worst = int(np.argmax(off))
+        raise CountError(f"period {worst} lasts {lengths[worst]:.2f} input cycles")
+    if np.any(counts < 1):
+        raise CountError("two output edges within one input cycle")
+    return counts.astype(int)
+
+
+def wrong_periods(counts, moduli):
+    """Periods that break the modulus sequence, which must change once from each modulus to the next.
+
+    A period is right when it equals the current modulus or a later one, which then becomes
+    current. Every modulus passed over or never reached counts as one wrong period.
+    """
+    counts = [int(count) for count in counts]
+    moduli = [int(modulus) for modulus in moduli]
+    if not counts or not moduli:
+        raise CountError("no periods or no moduli")
+    current = 0
+    wrong = 0
+    for count in counts:
+        if count == moduli[current]:
+            continue
+        later = [index for index in range(current + 1, len(moduli)) if moduli[index] == count]
+        if later:
+            wrong += later[0] - current - 1
+            current = later[0]
+        else:
+            wrong += 1
+    return wrong + len(moduli) - 1 - current

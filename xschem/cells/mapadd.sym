@@ -1,0 +1,53 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 280 {}
+T {@symname} -50 -40 0 0 0.25 0.25 {}
+T {@name} -50 285 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=fdiv dir=in}
+L 4 -80 0 -60 0 {}
+T {fdiv} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=div1 dir=in}
+L 4 -80 20 -60 20 {}
+T {div1} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=div0 dir=in}
+L 4 -80 40 -60 40 {}
+T {div0} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=a1 dir=in}
+L 4 -80 60 -60 60 {}
+T {a1} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=a1b dir=in}
+L 4 -80 80 -60 80 {}
+T {a1b} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=a0 dir=in}
+L 4 -80 100 -60 100 {}
+T {a0} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=a0b dir=in}
+L 4 -80 120 -60 120 {}
+T {a0b} -55 114 0 0 0.15 0.15 {}
+B 5 77.5 137.5 82.5 142.5 {name=fdivb dir=out}
+L 4 80 140 60 140 {}
+T {fdivb} 55 134 0 1 0.15 0.15 {}
+B 5 77.5 157.5 82.5 162.5 {name=n1 dir=out}
+L 4 80 160 60 160 {}
+T {n1} 55 154 0 1 0.15 0.15 {}
+B 5 77.5 177.5 82.5 182.5 {name=n0 dir=out}
+L 4 80 180 60 180 {}
+T {n0} 55 174 0 1 0.15 0.15 {}
+B 5 77.5 197.5 82.5 202.5 {name=c1 dir=out}
+L 4 80 200 60 200 {}
+T {c1} 55 194 0 1 0.15 0.15 {}
+B 5 77.5 217.5 82.5 222.5 {name=c1b dir=out}
+L 4 80 220 60 220 {}
+T {c1b} 55 214 0 1 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vdd dir=inout}
+L 4 -80 240 -60 240 {}
+T {vdd} -55 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=vss dir=inout}
+L 4 -80 260 -60 260 {}
+T {vss} -55 254 0 0 0.15 0.15 {}

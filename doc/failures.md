@@ -1,0 +1,75 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from hand
+runs of the named bench at the named corner, on schematics.
+
+## Prescaler
+- The multiplexer's rising edge depended on which NAND4 input fired, 0.88 ps of nominal spacing
+  error at tt and 7.5 GHz. The NAND4 NMOS went from 8 fins to 2, which keeps the stack nodes
+  small (0.33 ps of nominal spacing error now).
+- With the select registers stepped by multiplexer edges, DIV = 2 or 3 spread their steps over
+  several output periods, and no select delay served from 3.5 to 9.1 GHz. Each register is now
+  clocked by the OR of the phases its select does not switch, so a select changes only while
+  both phases it switches are low.
+- The register-clock OR gates load b1 and b2 on one input and b3 and b4 on the other, which
+  leaves about 0.15 ps of systematic spacing error. Still open; a NOR with symmetric inputs is
+  the likely fix.
+
+## Divide-by-2/3 cells and retiming
+- A swallow flag held in a flip-flop of its own never swallowed, because it arrived while out
+  was high. The swallow gate now feeds out's flip-flop directly.
+- Taking fdiv as the first cell's modout, not inverted, cut a period on 56 of the 256 modulus
+  changes between N = 16 and 31 in a cycle model. fdiv is modout inverted, so its falling edge,
+  where the modulus is retimed, comes while neither cell is deciding on a swallow.
+- ngspice stopped with "timestep too small" at the first bench driver node, at quiet moments a
+  whole number of cycles into the run, for steps of 4 to 8 ps and sometimes 2.5 ps. The divider
+  bench caps the step at 2.5 ps, uses a smooth source into a 4-fin first stage, and reruns a
+  stalled run at a smaller step.
+
+## Oscillator and buffer
+- The ring sat at its metastable DC point and never started in the bench. The loop bench starts
+  it with an initial condition on the output.
+- The first V-to-I barely followed vctrl because its 4-fin PMOS diode saturated. The diode has
+  48 fins now, with matching mirrors.
+- ngspice stopped with "timestep too small" at a corner of a PWL staircase on vctrl, even at
+  1 ps. The staircase is now a smooth tanh step.
+- Newton stalls at 2 to 2.5 ps steps came from an enable inverter node. The node is gone (the
+  NMOS mirror turns off through its own diode), and the loop bench reruns a stalled band at a
+  smaller step.
+- The ring runs about 8 % fast for 0.5 ns after start-up, which read the top bands high and the
+  slope ratio at 0.73. The first 0.6 ns are left out of the measurement.
+- Binary band capacitors gave steps of up to 27 % at ss, because the small capacitors count for
+  less than their size. The weights were refitted from the measured curves (1.16, 2.30, 4.50 and
+  9.42 fF), and the steps still run from 4 % at band 0 to about 20 % at the top.
+- Buffer duty was 46.9 % at ss in band 15. The NAND's series NMOS went from 12 to 16 fins
+  (49.4 %).
+- Still open: to cover 4.0 to 7.5 GHz at every corner with ideal capacitors and resistor at
+  their spread, each band tunes 30 to 56 % and Kvco at 7.5 GHz is about 10 GHz/V, about three
+  times the plan's. The ring is not lightly starved, which puts loop bandwidth and jitter at risk.
+
+## Charge pump
+- The NMOS-input error amplifier of the replica loop could not pull vbn low enough near
+  vdd - 0.2 V, so up and dn differed by 13 %. The amplifier now has PMOS inputs.
+- With lvt input devices the amplifier's gain at 0.2 V left the replica midpoint 12 mV off vctrl,
+  2 % of mismatch at ss. The inputs are rvt now (1.4 % at ss, benches/pump.py).
+- With en low and up = dn = 1, the off lvt current sources leaked 24 nA at ss. rvt header and
+  footer switches are stacked on the sources (5.4 nA).
+- 8-fin steering switches dropped 0.15 V at 83 uA and cost 10 % of Icp. They have 16 fins.
+
+## Bias and preset
+- At ff the bias start-up and operating point stopped with "timestep too small". 0.2 pF on ibn
+  and ibp fixed it; the all-off leakage deck also needs gmin = 1e-10 to converge.
+- A tap string with a pass-gate multiplexer needed about 50 fins per switch to settle the
+  14.4 pF of the filter in 160 ns. The preset is now a current DAC from the bias mirror into the
+  midpoint of a supply divider of the filter's resistor kind, so a tap step is still Ibias R.
+- Disabled, the lvt DAC legs pulled the tap node to 0.57 V and leaked 24 nA into vctrl and vz at
+  ss. rvt switches on the enable and on the divider head and foot bring it to 7.1 nA.
+
+## Phase-frequency detector
+- Delay inverters at l = 40 nm gave an 81 ps reset pulse at ss. At l = 20 nm the pulse is 48 ps
+  at tt, but 71 ps at ss and 35 ps at ff: the 40 to 60 ps budget is still missed at both ends.
+
+## Benches
+- ngspice in batch mode runs the deck's analyses a second time after a control block that does
+  not quit, which doubled every bench's time and failed a second run at ff. waiquad/spice.py
+  now puts a quit at the end of every control block.
