@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import resource
 import sys
@@ -169,11 +168,7 @@ def power_run(c, cells):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Exact division of the Waiquad divider")
-    parser.add_argument("--corner", choices=["tt", "ss", "ff"])
-    parser.add_argument("--wirex", type=float)
-    args = parser.parse_args()
-    c = spice.corner(args.corner, wirex=args.wirex)
+    c, _ = spice.bench_corner("divider", "Exact division of the Waiquad divider")
     cells = leaf_cells()
 
     periods = 0

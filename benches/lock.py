@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import importlib.util
 import re
 import resource
@@ -28,14 +27,7 @@ CYCLES = 16
 TOLERANCE = 10e-12
 DRIVER_DELAY = 8e-12                         # ref source to the pfd input
 
-DRIVER = """.subckt lockdrv in out vdd vss
-Nmp1 mid in vdd vdd pmos_lvt l=20n nfin=4
-Nmn1 mid in vss vss nmos_lvt l=20n nfin=4
-Nmp2 out mid vdd vdd pmos_lvt l=20n nfin=8
-Nmn2 out mid vss vss nmos_lvt l=20n nfin=8
-cmid mid vss {0.15f*wirex*cspread}
-cout out vss {0.15f*wirex*cspread}
-.ends"""
+DRIVER = spice.inverter_pair("lockdrv", 4, 8)
 
 
 def leaf_cells():
@@ -104,7 +96,9 @@ cclk clk_out vss {{20f*cspread}}
 xck4load ck4 ck4load vdrv vss lockdrv
 xfdivload fdiv fdivload vdrv vss lockdrv
 .options method=trap
-.tran {step:.3g} {stop:.4g} 0 {step:.3g} uic
+* From the operating point: the bias and the pump's replica loop start settled, as they are
+* when calibration closes the loop. The ring is held at one node during it so that it starts.
+.tran {step:.3g} {stop:.4g} 0 {step:.3g}
 {measures}
 .control
 set wr_singlescale
@@ -158,7 +152,7 @@ xrefdrv refsrc ref vdrv vss lockdrv
 brstsrc rstsrc vss v={{vdd}}/2*(1-tanh((time-{release:.5g})/10p))
 xrstdrv rstsrc rst vdrv vss lockdrv
 {ip_line(band, CODE)}
-.ic v(vctrl)={vstart:.4f} v(xip.vz)={vstart:.4f}"""
+.ic v(xip.osc)=0 v(vctrl)={vstart:.4f} v(xip.vz)={vstart:.4f}"""
     vectors = ["v(ref)", "v(fdiv)", "v(vctrl)", "i(vdd)"]
     measures = f".meas tran vlate avg v(vctrl) from={stop / 2:.4g} to={stop:.4g}"
     for step in MAX_STEPS:
@@ -193,17 +187,7 @@ def plot(path, times, errors, wave, release):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=["tt", "ss", "ff"])
-    parser.add_argument("--wirex", type=float)
-    parser.add_argument("--plot")
-    args = parser.parse_args()
-    if args.corner or args.wirex:
-        name = args.corner or "tt"
-        folder = spice.ROOT / "build" / "hand" / f"lock_{name}_w{args.wirex or 1:g}"
-        c = spice.corner(name, folder=folder, wirex=args.wirex)
-    else:
-        c = spice.corner()
+    c, args = spice.bench_corner("lock", plot=True)
     folder = Path(c.folder) / "lock"
     cells = spice.netlist(c, leaf_cells())
 
@@ -239,7 +223,6 @@ def main():
     ref = measure.crossings(wave["time"], wave["ref"], c.vdd / 2)
     fdiv = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
     times, errors = measure.paired_phase_errors(ref, fdiv, release, stop)
-    settle = measure.settling_time(times, errors, TOLERANCE)
     window = measure.last_cycles(ref, CYCLES, stop)
     power = measure.average_power(wave["time"], wave["i(vdd)"], c.vdd, *window)
     grid = np.linspace(*window, 4001)
@@ -249,7 +232,10 @@ def main():
     print(f"step_ps = {errors[0] * 1e12:.1f}")
     print(f"residual_ps = {measure.residual(errors, CYCLES) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"settle_ns = {settle * 1e9:.1f}")
+    try:
+        print(f"settle_ns = {measure.settling_time(times, errors, TOLERANCE) * 1e9:.1f}")
+    except measure.MeasureError:
+        print(f"# not settled within {TOLERANCE * 1e12:.0f} ps by the end of the run")
     print(f"vctrl_final_v = {vfinal:.4f}")
     print(f"vctrl_start_error_mv = {(vstart - vfinal) * 1e3:.1f}")
     print(f"time_points = {points}")

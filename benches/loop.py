@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
@@ -147,17 +146,7 @@ def plot(path, volts, results, c):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=["tt", "ss", "ff"])
-    parser.add_argument("--wirex", type=float)
-    parser.add_argument("--plot")
-    args = parser.parse_args()
-    if args.corner or args.wirex:
-        name = args.corner or "tt"
-        folder = spice.ROOT / "build" / "hand" / f"loop_{name}_w{args.wirex or 1:g}"
-        c = spice.corner(name, folder=folder, wirex=args.wirex)
-    else:
-        c = spice.corner()
+    c, args = spice.bench_corner("loop", plot=True)
     cells = spice.netlist(c, ["vco", "buf", "split"])
 
     low, high, volts, results = sweep(c, cells)

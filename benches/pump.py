@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Pump bench: bias, PFD, charge pump and preset at one corner."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -18,15 +16,7 @@ PERIOD = 4e-9
 START = 1e-9
 
 # Two inverters of kit devices between an ideal source and a block input
-DRIVER = """.subckt drv in out vdd vss
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nn2 out mid vss vss nmos_lvt l=20n nfin=4
-cw1 mid vss {0.15f*wirex*cspread}
-cw2 out vss {0.15f*wirex*cspread}
-.ends
-"""
+DRIVER = spice.inverter_pair("drv", 2, 4)
 
 FILTER = "xlf{tag} {vctrl} {vz} 0 lf\n"
 
@@ -117,11 +107,18 @@ vmpz lpz sweep 0
     names = ["i(vmreset)", "i(vmon)", "i(vmpc)", "i(vmpz)", "ibn"]
     wave = spice.read_wrdata(c.folder / "leak.txt", names)
     time = wave["time"]
+
+    # Trap integration can leave a capacitive current ringing at +-20 nA from one step to the
+    # next on a node that has settled, so each leakage is the mean over 10 ns, not one sample.
+    spans = [(at - 10e-9, at) for at in samples]
+
+    def leak(name):
+        return 1e9 * np.abs(pumpmeas.window_charges(time, wave[name], spans)).max() / 10e-9
+
     figures = {
-        "cp_leak_na": 1e9 * np.abs(pumpmeas.sample(time, wave["i(vmon)"], samples)).max(),
-        "cp_leak_reset_na": 1e9 * np.abs(pumpmeas.sample(time, wave["i(vmreset)"], samples)).max(),
-        "preset_leak_na": 1e9 * max(np.abs(pumpmeas.sample(time, wave["i(vmpc)"], samples)).max(),
-                                    np.abs(pumpmeas.sample(time, wave["i(vmpz)"], samples)).max()),
+        "cp_leak_na": leak("i(vmon)"),
+        "cp_leak_reset_na": leak("i(vmreset)"),
+        "preset_leak_na": max(leak("i(vmpc)"), leak("i(vmpz)")),
     }
 
     first = time <= hold
@@ -246,19 +243,67 @@ def preset_taps(c):
     return figures
 
 
+# START-UP AFTER ENABLE
+
+def pump_start(c):
+    # The operating point settles the bias with the pump off. Separate up and dn pulses each
+    # cycle let the charge of each be read from the current into a fixed vctrl.
+    enable = 2 * PERIOD
+    cycles = 30
+    width = 250e-12
+    edge = 12e-12
+    stop = enable + cycles * PERIOD
+    levels = {"low": 0.2, "mid": c.vdd / 2, "high": c.vdd - 0.2}
+
+    def train(offset, invert):
+        low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+        points = [f"0 {low}"]
+        for k in range(int(stop / PERIOD)):
+            rise = k * PERIOD + offset
+            points += [f"{rise:.6g} {low}", f"{rise + edge:.6g} {high}",
+                       f"{rise + edge + width:.6g} {high}", f"{rise + 2 * edge + width:.6g} {low}"]
+        return " ".join(points)
+
+    up_at, dn_at = 0.5e-9, 0.5e-9 + PERIOD / 2
+    lines = [deck_head(c, "pump start-up"),
+             f"vsup supsrc 0 pwl({train(up_at, False)})\nvsupb supbsrc 0 pwl({train(up_at, True)})\n"
+             f"vsdn sdnsrc 0 pwl({train(dn_at, False)})\nvsdnb sdnbsrc 0 pwl({train(dn_at, True)})\n"
+             f"ven en 0 pwl(0 0 {enable} 0 {enable + edge} {{vdd}})\nx0 vdd 0 vdd ibn ibp bias\n"]
+    vectors = []
+    for tag, level in levels.items():
+        switches = " ".join(f"{name}{tag}" for name in ("up", "upb", "dn", "dnb"))
+        for name in ("up", "upb", "dn", "dnb"):
+            lines.append(f"xd{name}{tag} s{name}src {name}{tag} vdd 0 drv\n")
+        lines.append(f"xc{tag} {switches} {code_ties(8)} en ibn ibp out{tag} vdd 0 cp\n"
+                     f"vm{tag} out{tag} hold{tag} 0\nvhold{tag} hold{tag} 0 {level:.4f}\n")
+        vectors += [f"i(vm{tag})", f"v(xc{tag}.dump)"]
+    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop} 0 5p\n")
+    lines.append(control("start.txt", vectors))
+    spice.run("".join(lines), c.folder, "start", expected=["vbias"])
+    names = [name for tag in levels for name in (f"i(vm{tag})", f"xc{tag}.dump")]
+    wave = spice.read_wrdata(c.folder / "start.txt", names)
+    time = wave["time"]
+
+    first = [k * PERIOD for k in range(int(stop / PERIOD))]
+    starts = np.array(first) + up_at
+    settled = (first[-5], stop)
+    figures = {}
+    for tag, level in levels.items():
+        current = wave[f"i(vm{tag})"]
+        up = pumpmeas.window_charges(time, current, [(t, t + PERIOD / 2) for t in first])
+        dn = -pumpmeas.window_charges(time, current, [(t + PERIOD / 2, t + PERIOD) for t in first])
+        dump = pumpmeas.window_charges(time, wave[f"xc{tag}.dump"] - level, [settled])[0]
+        figures[f"cp_start_{tag}_ns"] = 1e9 * pumpmeas.start_time(starts, up, dn, enable, 2.0)
+        figures[f"cp_start_{tag}_mismatch_pct"] = pumpmeas.mismatch_pct(up[-1:], dn[-1:])
+        figures[f"cp_dump_{tag}_mv"] = 1e3 * dump / (settled[1] - settled[0])
+    figures["cp_start_ns"] = max(figures[f"cp_start_{tag}_ns"] for tag in levels)
+    figures["cp_dump_mv"] = pumpmeas.worst_abs([figures[f"cp_dump_{tag}_mv"] for tag in levels])
+    return figures
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=["tt", "ss", "ff"])
-    parser.add_argument("--wirex", type=float)
-    args = parser.parse_args()
     global CELL_NETLIST
-    if "SIGNOFF_CORNER" in os.environ and args.corner is None:
-        c = spice.corner()
-    else:
-        name = args.corner or "tt"
-        wirex = args.wirex or 1
-        c = spice.corner(name, folder=spice.ROOT / "build" / "hand" / f"pump_{name}_w{wirex:g}",
-                         wirex=wirex)
+    c, _ = spice.bench_corner("pump", __doc__)
     CELL_NETLIST = spice.netlist(c, CELLS)
 
     figures = {}
@@ -267,6 +312,7 @@ def main():
         figures.update(leakage_and_bias(c))
         figures.update(pfd_pulses(c, figures["cp_iup_code8_ua"]))
         figures.update(preset_taps(c))
+        figures.update(pump_start(c))
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"pump bench failed at {c.name}: {error}", file=sys.stderr)
         return 1

@@ -88,3 +88,76 @@ def test_sample_inside_only():
     assert pumpmeas.sample(time, value, [0.5, 1.5]) == pytest.approx([1.0, 3.0])
     with pytest.raises(MeasureError):
         pumpmeas.sample(time, value, 3.0)
+
+
+# PULSE CHARGE AND START-UP
+
+def test_window_charges_of_a_constant_and_a_triangle():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    current = np.array([2e-6, 2e-6, 0.0, 4e-6, 0.0])
+    charges = pumpmeas.window_charges(time, current, [(0.0, 1e-9), (2e-9, 4e-9), (0.5e-9, 1.5e-9)])
+    assert charges == pytest.approx([2e-15, 4e-15, 1.75e-15], rel=1e-9)
+
+
+def test_window_charges_keeps_the_sign():
+    time = np.linspace(0.0, 1e-9, 11)
+    charges = pumpmeas.window_charges(time, -3e-6 * np.ones_like(time), [(0.0, 1e-9)])
+    assert charges[0] == pytest.approx(-3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, current, windows", [
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], [(0.5, 2.5)]),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], [(1.5, 0.5)]),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], [(0.0, 1.0)]),
+    ([0.0, 1.0, 2.0], [1.0, np.nan, 1.0], [(0.0, 1.0)]),
+    ([0.0, 1.0, 2.0], [1.0, 1.0], [(0.0, 1.0)]),
+    ([], [], [(0.0, 1.0)]),
+])
+def test_window_charges_refuses_garbled_input(time, current, windows):
+    with pytest.raises(MeasureError):
+        pumpmeas.window_charges(time, current, windows)
+
+
+STARTS = np.arange(8) * 4e-9 + 0.5e-9
+
+
+def test_start_time_waits_for_the_last_mismatch():
+    up = np.full(8, 16.0)
+    dn = np.array([0.0, 0.1, 8.0, 15.5, 15.8, 16.1, 16.0, 16.0])
+    # 15.5 is 3.2 % off and 15.8 is 1.3 % off, so the pump matches from the fifth pair
+    assert pumpmeas.start_time(STARTS, up, dn, 2e-9, 2.0) == pytest.approx(14.5e-9, abs=1e-15)
+    assert pumpmeas.start_time(STARTS, dn, up, 2e-9, 2.0) == pytest.approx(14.5e-9, abs=1e-15)
+    assert pumpmeas.start_time(STARTS, up, dn, 2e-9, 10.0) == pytest.approx(10.5e-9, abs=1e-15)
+
+
+def test_start_time_of_a_pump_matched_at_once():
+    up = np.array([0.0, 16.0, 16.0, 16.0, 16.0, 16.0, 16.0, 16.0])
+    dn = np.array([0.0, 16.1, 16.0, 16.0, 16.0, 16.0, 16.0, 16.0])
+    assert pumpmeas.start_time(STARTS, up, dn, 2e-9, 2.0) == pytest.approx(2.5e-9, abs=1e-15)
+
+
+def test_start_time_does_not_count_two_empty_pulses_as_matched():
+    up = np.array([0.01, 0.01, 3.0, 16.0, 16.0, 16.0, 16.0, 16.0])
+    dn = np.array([0.01, 0.01, 3.0, 16.0, 16.0, 16.0, 16.0, 16.0])
+    assert pumpmeas.start_time(STARTS, up, dn, 0.0, 2.0) == pytest.approx(12.5e-9, abs=1e-15)
+
+
+def test_start_time_refuses_a_pump_that_never_matches():
+    up = np.full(8, 16.0)
+    dn = np.array([0.0, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0])
+    with pytest.raises(MeasureError):
+        pumpmeas.start_time(STARTS, up, dn, 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        pumpmeas.start_time(STARTS, up, -up, 0.0, 2.0)
+
+
+@pytest.mark.parametrize("starts, up, dn, origin", [
+    (STARTS[:7], np.ones(8), np.ones(8), 0.0),
+    (STARTS[::-1], np.ones(8), np.ones(8), 0.0),
+    (STARTS, np.r_[np.ones(7), np.nan], np.ones(8), 0.0),
+    (STARTS, np.ones(8), np.ones(8), 1e-6),
+    ([], [], [], 0.0),
+])
+def test_start_time_refuses_garbled_input(starts, up, dn, origin):
+    with pytest.raises(MeasureError):
+        pumpmeas.start_time(starts, up, dn, origin, 2.0)

@@ -50,3 +50,20 @@ def test_control_block_gets_one_quit():
     assert spice.with_quit(deck).split("\n")[5] == "quit"
     assert spice.with_quit(spice.with_quit(deck)).count("quit") == 1
     assert spice.with_quit("* t\n.tran 1p 1n\n.end\n").count("quit") == 0
+
+
+def test_hand_corner_reads_the_limits(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr("sys.argv", ["bench", "--corner", "ss", "--wirex", "2"])
+    c, _ = spice.bench_corner("probe")
+    assert (c.name, c.vdd, c.temp, c.rspread, c.wirex) == ("ss", 0.665, 105, 1.2, 2)
+    assert c.folder.name == "probe_ss_w2"
+    monkeypatch.setattr("sys.argv", ["bench", "--corner", "sf"])
+    with pytest.raises(SystemExit):
+        spice.bench_corner("probe")
+
+
+def test_inverter_pair_sizes():
+    text = spice.inverter_pair("drv", 2, 8)
+    assert text.count("nfin=2") == 2 and text.count("nfin=8") == 2
+    assert text.splitlines()[0] == ".subckt drv in out vdd vss"

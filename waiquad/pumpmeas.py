@@ -85,3 +85,49 @@ def sample(time, value, at):
     if np.any(at < time[0]) or np.any(at > time[-1]):
         raise MeasureError("sample time outside the waveform")
     return np.interp(at, time, value)
+
+
+def window_charges(time, current, windows):
+    """Charge of current over each (start, stop) window, by the trapezoid rule with the ends interpolated."""
+    time, current = _finite(time, current)
+    if time.shape != current.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time and current must be equal arrays with time ascending")
+    charges = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} outside the waveform or empty")
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        i = np.concatenate((np.interp([start], time, current), current[inside],
+                            np.interp([stop], time, current)))
+        charges.append(float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    return np.array(charges)
+
+
+def start_time(starts, up, dn, origin, tolerance_pct):
+    """Time from origin to the first pulse pair after which every pair matches.
+
+    A pair matches when its up and dn charges differ by at most tolerance_pct of their mean and
+    that mean is at least half the last pair's, so two pulses that are both still near zero do
+    not count as matched. The last pair must match.
+    """
+    starts, up, dn = _finite(starts, up, dn)
+    if not starts.shape == up.shape == dn.shape:
+        raise MeasureError("pulse starts and charges differ in length")
+    if np.any(np.diff(starts) <= 0):
+        raise MeasureError("pulse starts must ascend")
+    final = 0.5 * (up[-1] + dn[-1])
+    if up[-1] <= 0 or dn[-1] <= 0:
+        raise MeasureError("the last up or dn charge is zero or of the wrong sign")
+    mean = 0.5 * (up + dn)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        error = np.where(mean > 0, 100.0 * np.abs(up - dn) / mean, np.inf)
+    matched = (error <= tolerance_pct) & (mean >= 0.5 * final)
+    after = starts >= origin
+    if not after.any():
+        raise MeasureError("no pulse pair after the origin")
+    if not matched[-1]:
+        raise MeasureError("up and dn charges do not match by the last pulse pair")
+    unmatched = np.nonzero(after & ~matched)[0]
+    first = np.nonzero(after)[0][0] if unmatched.size == 0 else unmatched[-1] + 1
+    return float(starts[first] - origin)

@@ -1,5 +1,6 @@
 """Corner set-up and ngspice runs for the project's benches."""
 
+import argparse
 import hashlib
 import os
 import re
@@ -69,6 +70,35 @@ def corner(name=None, folder=None, wirex=None):
     folder.mkdir(parents=True, exist_ok=True)
     return Corner(name, row["process"], row["vdd"], row["temp"], params["rspread"],
                   params["cspread"], params["wirex"], None, None, None, folder)
+
+
+def bench_corner(bench, description=None, plot=False):
+    """A bench's corner and arguments: signoff's corner, or --corner and --wirex for a hand run
+    in a folder of the bench's own (build/hand/BENCH_CORNER_wWIREX)."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", choices=sorted(MODELS))
+    parser.add_argument("--wirex", type=float)
+    if plot:
+        parser.add_argument("--plot", help="PNG to write")
+    args = parser.parse_args()
+    if "SIGNOFF_CORNER" in os.environ and not (args.corner or args.wirex):
+        return corner(), args
+    name = args.corner or "tt"
+    folder = ROOT / "build" / "hand" / f"{bench}_{name}_w{args.wirex or 1:g}"
+    return corner(name, folder=folder, wirex=args.wirex), args
+
+
+def inverter_pair(name, first, second):
+    """Two inverters of kit devices with their wire loads, for bench drivers and loads."""
+    return f""".subckt {name} in out vdd vss
+Np1 mid in vdd vdd pmos_lvt l=20n nfin={first}
+Nn1 mid in vss vss nmos_lvt l=20n nfin={first}
+Np2 out mid vdd vdd pmos_lvt l=20n nfin={second}
+Nn2 out mid vss vss nmos_lvt l=20n nfin={second}
+cw1 mid vss {{0.15f*wirex*cspread}}
+cw2 out vss {{0.15f*wirex*cspread}}
+.ends
+"""
 
 
 def header(c):

@@ -62,12 +62,40 @@ runs of the named bench at the named corner, on schematics.
 - A tap string with a pass-gate multiplexer needed about 50 fins per switch to settle the
   14.4 pF of the filter in 160 ns. The preset is now a current DAC from the bias mirror into the
   midpoint of a supply divider of the filter's resistor kind, so a tap step is still Ibias R.
+- The replica loop that sets the dn sink was switched off by en and its gate held at 0 V, so on
+  enable the amplifier pushed about 2 uA into 2 pF and the sink took hundreds of nanoseconds to
+  come up. The loop now runs whenever the bias runs, and en gates only the source and sink gates
+  (pass gates with pull-offs) and the header and footer. From a cold bias the loop still needs
+  about 0.3 us, so the bias must be enabled at least 0.4 us before the pump.
+- With a switch as its tail, the dump follower left the dump node 30 mV below vctrl at
+  vdd - 0.2 V. Its tail is an 8 uA source from the bias now (within 1.7 mV at every corner).
+- 2-fin pass gates on the source and sink gates raised the pump's offset at zero phase from 3.7
+  to 4.7 ps at tt. They have 8 fins (4.1 ps).
+- The leakage deck read 20 nA of trap ringing from one interpolated sample. Leakage is now the
+  mean current over 10 ns (0.06 nA at tt).
 - Disabled, the lvt DAC legs pulled the tap node to 0.57 V and leaked 24 nA into vctrl and vz at
   ss. rvt switches on the enable and on the divider head and foot bring it to 7.1 nA.
 
 ## Phase-frequency detector
 - Delay inverters at l = 40 nm gave an 81 ps reset pulse at ss. At l = 20 nm the pulse is 48 ps
   at tt, but 71 ps at ss and 35 ps at ff: the 40 to 60 ps budget is still missed at both ends.
+
+## Closed loop
+- The first closed-loop runs on transistors never locked: the phase error ran away to several
+  nanoseconds at tt and ss while vctrl barely moved. The pump's dn sink gate is set by a replica
+  loop with 2 pF of compensation that slewed at about 1 to 2 mV/ns from 0 V, so for the first
+  hundreds of nanoseconds after enable every dn pulse did nothing while up pulses worked. The
+  replica loop now runs whenever the bias runs and en gates only the output (pass gates on the
+  source and sink gates), and the lock bench starts from the operating point, as the loop is
+  after calibration.
+- A start without uic failed in the operating point (gmin and source stepping) until the ring's
+  output was held at 0 V during it.
+- The whole IP at a 2.5 ps maximum step stopped with "timestep too small" at quiet nodes. The
+  lock bench uses 2 ps and retries at 1.8 and 1.6 ps when the log shows the stall.
+- The behavioural development loop took a 784 ps first step because the PFD was active before
+  the first compared edge. The benches hold the PFD in reset until 1.5 ns before that edge.
+- XSPICE stand-ins in the development loop stopped with "timestep too small" where their
+  dac_bridge outputs drove kit gates. They are B-sources now.
 
 ## Benches
 - ngspice in batch mode runs the deck's analyses a second time after a control block that does

@@ -1,0 +1,69 @@
+# Waiquad datasheet
+
+Waiquad makes a 4.0 to 7.5 GHz clock from a 250 MHz reference on ASAP7 at 0.7 V, with
+N = 16 + 8 M3 + 4 M2 + DIV from 16 to 30. It is a charge-pump PLL with a three-stage ring
+oscillator and a phase-switching prescaler. This sheet describes the first cut, in which every
+analog block and all divider logic are transistors on schematics and the calibration logic is
+not built yet. Every figure names the run that made it and is taken from schematic netlists with
+estimated wire loads, never from an extracted layout (nothing analog is drawn on ASAP7).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 250 MHz reference |
+| rst | in | Holds both PFD flip-flops in reset while high |
+| en_bias, en_cp, en_vco, en_pre | in | Enables of the bias, the pump, the oscillator and the preset, active high |
+| sel2, sel1, sel0 | in | Preset tap; 3 is the centre (search) voltage, 1 and 5 are the trim taps |
+| band3 to band0 | in | Oscillator band; 0 is the lowest |
+| code3 to code0 | in | Pump code, Icp = 4 uA x (8 + code) |
+| m3, m2, div1, div0 | in | Modulus, N = 16 + 8 m3 + 4 m2 + 2 div1 + div0, retimed on the falling edge of fdiv |
+| gate | in | clk_out runs while high and is held low while low; the gate changes only while the clock is low |
+| clk_out | out | Clock to the 20 fF spine |
+| fdiv | out | Divided clock, one rising edge every N output cycles |
+| ck4 | out | Multiplexer output through a minimum inverter, counted during calibration |
+| vctrl | out | Oscillator control voltage, for observation |
+| vdd, vss | supply | 0.7 V ±5 % |
+
+## Blocks
+
+| Block | Cell | Transistors | What it is |
+|---|---|---|---|
+| bias | bias | 13 | Beta multiplier with start-up, 10 uA on a mirror unit of 5 fins at l = 40 nm |
+| pfd | pfd | 34 | Tri-state, two dynamic flip-flops, reset through a NOR and two inverters |
+| cp | cp | 41 | Current steering, 4-bit code on a base of 8 units, replica loop that sets the dn sink, dump node held at vctrl by a follower |
+| lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
+| vpreset | vpreset | 26 | Current DAC from the bias mirror into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Ibias R |
+| vco | vco | 31 | Degenerated V-to-I, three starved inverters at l = 40 nm, four switched band capacitors per stage |
+| buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
+| div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 362 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
+
+The whole loop holds 527 transistors.
+
+### Divider
+
+The buffer tap is split into ck and ckb. The first divide-by-2 is a pseudo-NMOS ring of four
+nodes (Design of a 5.8 GHz Multi-Modulus Prescaler, section 5.1) whose phases rise on falling
+edges of ck. The second divide-by-2 is the same cell, clocked by matched OR gates of phases 2
+and 3, and 4 and 1, so all four divide-by-4 phases b1 to b4 are launched by edges of one
+polarity. The multiplexer is four NAND2 gates into a NAND4 whose NMOS are kept at 2 fins, so
+that its rising edge does not depend on which input fired.
+
+Each of the two select registers is a selective-blocking register of PMOS-coupled latches
+(section 5.2.2). The register that switches b1 and b3 is clocked by the OR of b2 and b4, and the
+one that switches b2 and b4 by the OR of b1 and b3. A select therefore changes only while both
+phases it switches are low, a fixed gate delay after that window opens, at any input frequency.
+The stop state {c1, c0} comes from a two-bit accumulator clocked by fdiv (section 5.2.3), so DIV
+steps take DIV successive windows and give one output period of (4 + DIV) input periods.
+
+Two divide-by-2/3 cells with local feedback follow. fdiv is the first cell's modout inverted.
+It falls one multiplexer period before it rises, while neither cell is deciding on a swallow, so
+the modulus retimed on that edge lands whole in the next output period.
+
+## Results
+
+RESULTS_TABLE
+
+## Known limits of the first cut
+
+KNOWN_LIMITS
