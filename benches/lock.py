@@ -21,8 +21,8 @@ TARGET = N * FREF
 CODE = 8
 MAX_STEPS = (2e-12, 1.8e-12, 1.6e-12)        # the kit's models stall now and then at one time point
 PRESETTLE = 16e-9
-LOCK = 200e-9
-STEP = 300e-12
+LOCK = 260e-9
+STEP = 240e-12
 CYCLES = 16
 TOLERANCE = 10e-12
 DRIVER_DELAY = 8e-12                         # ref source to the pfd input
@@ -146,8 +146,10 @@ def preset(c, cells):
 
 
 def closed_loop(c, folder, band, vstart, delay, release, stop, name):
-    # tanh edges of about 20 ps, so the sources add no breakpoints
-    body = f"""brefsrc refsrc vss v={{vdd}}/2*(1+tanh(70*sin(2*pi*(time-{delay:.5g})/{PERIOD:.4g})))
+    # tanh edges of about 20 ps, so the sources add no breakpoints. The reference is held low
+    # until 0.5 ns before its first compared edge, so that every run starts from the same
+    # operating point and the divider starts as it did in the pre-run that placed the reference.
+    body = f"""brefsrc refsrc vss v={{vdd}}/4*(1+tanh(70*sin(2*pi*(time-{delay:.5g})/{PERIOD:.4g})))*(1+tanh((time-{release + 1e-9:.5g})/10p))
 xrefdrv refsrc ref vdrv vss lockdrv
 brstsrc rstsrc vss v={{vdd}}/2*(1-tanh((time-{release:.5g})/10p))
 xrstdrv rstsrc rst vdrv vss lockdrv

@@ -108,13 +108,17 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
      - serious
      - With the select registers clocked by output edges, the select delay must lie between T
        and 2T, which no delay meets from 4.0 to 7.5 GHz, so phase switching adds false edges.
-     - See the prescaler's description in the datasheet for the select timing used.
-     - divider bench: exact N at 3.5 GHz and 9.1 GHz for N = 29 and 30 at every corner.
+     - Each select register is clocked by the OR of the two phases its select does not switch,
+       so a select changes only while both phases it switches are low, a fixed gate delay after
+       that window opens, at any input frequency.
+     - divider bench: exact N at 3.5 GHz and 9.1 GHz for N = 16, 29 and 30 and across a modulus
+       change, at every corner (row divider_exact).
    * - S3
      - serious
      - A 250 MHz step that forces a new band search sends clk_out to the middle band (about
        6.5 GHz) for at least 32 reference cycles while the cores expect 4.25 GHz.
-     - A glitch-free gate in the buffer holds clk_out low from before calibration until lock.
+     - A glitch-free gate in the buffer holds clk_out low from before calibration until lock
+       (port gate, a latch transparent while the clock is low feeding a NAND).
      - Still open: the gate is built in the buffer, but its test with a one-step modulus
        change needs the logic, which is not built yet.
    * - S4

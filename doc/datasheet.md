@@ -60,6 +60,21 @@ Two divide-by-2/3 cells with local feedback follow. fdiv is the first cell's mod
 It falls one multiplexer period before it rises, while neither cell is deciding on a swallow, so
 the modulus retimed on that edge lands whole in the next output period.
 
+## Calibration and lock
+
+The calibration logic is not built yet. It will run at the reference rate, release the bias
+first and wait at least 0.4 us before it enables the pump, because the pump's replica loop needs
+about 0.3 us to settle from a cold bias. During band search and gain trim the pump is off, the
+preset holds vctrl and vz, and N is forced to 16 with DIV = 0, so ck4 runs at a quarter of the
+oscillator.
+
+The target modulus is latched when calibration starts. If the modulus register differs from it
+at any time before the lock flag is set (during band search, gain trim or settling), calibration
+starts again with the new target. A modulus written while locked drops the lock flag and is
+applied at the falling edge of fdiv, and the loop relocks in the same band when the new target
+lies between the band's two trim counts, otherwise it calibrates again. clk_out is held low by
+the buffer's gate from before calibration until lock.
+
 ## Results
 
 RESULTS_TABLE
