@@ -8,9 +8,17 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all schematics netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean
+.PHONY: all deps schematics netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean
 
 all: netlists
+
+# PYTHON PACKAGES
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # SCHEMATICS AND NETLISTS
 # The leaf-cell schematics are generated from xschem/src/*.cell and committed.
@@ -25,21 +33,21 @@ build/netlist/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symb
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # CLOSED LOOP AT ONE CORNER
-run: netlists
+run: deps netlists
 	$(PYTHON) benches/lock.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 # HAND BENCHES
-bench-pump: netlists
+bench-pump: deps netlists
 	$(PYTHON) benches/pump.py --corner $(CORNER)
 
-bench-loop: netlists
+bench-loop: deps netlists
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/tuning_$(CORNER).png
 
-bench-divider: netlists
+bench-divider: deps netlists
 	$(PYTHON) benches/divider.py --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: netlists unit signoff
+test: deps netlists unit signoff
 
 unit:
 	$(PYTHON) tools/schgen.py --check xschem/src/*.cell

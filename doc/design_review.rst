@@ -31,8 +31,9 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        can keep a band that cannot reach N = 30.
      - Equal-ratio band steps, at least 12 % tuning and 5 % overlap per band; equal 32-cycle
        windows on ck4 and a final comparison with the neighbouring band.
-     - loop bench rows range_low, range_high, band_overlap at every corner. The band search
-       cases of the logic bench are not built yet.
+     - loop bench rows range_low, range_high, band_overlap at every corner (met). The bands
+       are not yet of equal ratio (4 % to 20 % steps), and the band search cases of the logic
+       bench are not built yet.
    * - R3
      - serious
      - Counting fdiv at N = 16 gives 8.7 to 18 % per count, and the trim cannot see the bias
@@ -46,8 +47,8 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
      - The trim measures the secant slope while the loop sees the local slope, which varies by
        ten times in a lightly starved ring.
      - Source-degenerated V-to-I ahead of the starved stages.
-     - loop bench prints slope_ratio_worst. The model's use of the local slope is not built
-       yet.
+     - loop bench prints slope_ratio_worst (0.91 to 0.93 at every corner). The model's use of
+       the local slope is not built yet.
    * - R5
      - serious
      - With C1/C2 near 24 and each passive at its worst spread, the phase margin is 54.2 deg.
@@ -58,7 +59,10 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
      - A modulus written on the reference edge, where fdiv sits, gives one cycle of any N from
        16 to 31. A target out of the band's reach rails vctrl while lock stays set.
      - Retime the modulus on the falling edge of fdiv; relock in the band or calibrate again.
-     - divider bench: a modulus change at an fdiv rising edge. The logic case is not built yet.
+       fdiv is the first divide-by-2/3 cell's modout inverted, so it falls one multiplexer
+       period before it rises, while neither cell is deciding on a swallow.
+     - divider bench: a modulus change launched at an fdiv rising edge, at every corner (row
+       divider_exact). The logic case is not built yet.
    * - R7
      - moderate
      - Sampling the fdiv count at the reference edge needs a one-count tolerance, so a band

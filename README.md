@@ -29,7 +29,42 @@ every wire load is also run doubled as the layout stand-in.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/waiquad.toml` on this commit in a clean
+clone, on schematic netlists with the wire loads estimated (no layout is extracted). The bench
+named in each row made it. Rows of the loop model, the mismatch benches and the logic are not
+built yet and stand in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency in the window | at most 4.0 GHz | 2.20 | 1.55 | 3.32 | 2.19, 1.54, 3.31 | loop | met |
+| Highest frequency in the window | at least 7.5 GHz | 12.75 | 10.13 | 15.34 | 11.45, 8.81, 14.23 | loop | met |
+| Least overlap of adjacent bands | at least 3 % | 19.3 | 10.3 | 24.8 | 20.1, 11.9, 25.1 | loop | met |
+| Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider | met |
+| Largest phase error, last 16 reference cycles | at most 10 ps | 8.66 | 10.81 | 8.67 | tt 9.98 | lock | met at tt, missed at ss |
+| Phase step at the start of the lock run | at least 200 ps | 238.1 | 237.7 | 478.9 | tt 237.4 | lock | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 1.36 | | | tt 1.36 | lock | met |
+| Bandwidth, phase margin, lock time, jitter, spurs, model agreement | | | | | | loop model | not built yet |
+| Phase spacing and duty over 30 mismatch samples | | | | | | spacing, duty | not built yet |
+| Logic bench, reset test, flow slack and violations | | | | | | logic, flow | not built yet |
+
+The closed loop on transistors holds 531 devices. At tt it starts 238 ps off in phase, settles
+within 10 ps in 120 ns and sits about 7 ps off (fdiv leading) at the end of its 260 ns. One
+run costs about 9 ms of CPU per time point, 135,000 points and 22 CPU minutes at tt and ss.
+The whole CI run took 28 minutes of wall time on 8 cores.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The plot above is the lock transient at tt from `make run` (benches/lock.py, schematic). The
+tuning curves below are from `make bench-loop` at tt (benches/loop.py, schematic).
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The first cut misses the plan in ways that the next issues must fix. The oscillator's gain near
+7.5 GHz is about 10 GHz/V, three times the plan's, because each band had to tune 30 to 56 % to
+cover the range at every corner with ideal band capacitors at their spread. The loop therefore
+crosses over near 35 MHz at code 8, far above the 6 to 12 MHz the model rows ask, and the gain
+trim cannot bring it back. The static phase offset is about 7 ps at tt and 11 ps at ss, above
+the 5 ps budget. doc/datasheet.md and doc/failures.md give the details.
 
 ## Set-up
 

@@ -77,8 +77,53 @@ the buffer's gate from before calibration until lock.
 
 ## Results
 
-RESULTS_TABLE
+The rows of the specification and their figures are in the README, from the sign-off run. The
+block budgets below come from hand runs of the named bench (`make bench-pump`, `make
+bench-loop` or `python3 benches/NAME.py --corner C`) on schematics, with wires at their
+estimate unless stated.
+
+| Figure | Budget | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 8, 15 | 2 % | 0.80 | 1.43 | 0.66 | pump |
+| Pump leakage on vctrl, disabled | 10 nA at 105 C | 0.06 | 5.36 | 0.78 | pump |
+| Pump charge matched after enable, bias settled | | 0.5 ns | 0.5 ns | 0.5 ns | pump |
+| Pump offset at zero phase (net filter charge) | 5 ps with leakage and skew | 4.1 ps | 4.6 ps | 3.1 ps | pump |
+| PFD reset pulse | 40 to 60 ps | 48.2 | 70.6 | 35.5 | pump |
+| PFD up against dn skew | 2 ps | 0.38 | 0.71 | 0.35 | pump |
+| Bias current, start from 0 V, power | 10 uA, 50 ns, 60 uW | 10.0 uA, 18 ns, 15 uW | 10.4 uA, 21 ns, 15 uW | 11.8 uA, 12 ns, 19 uW | pump |
+| Bias, pfd and cp power at code 8 | 0.5 mW | 0.10 | 0.09 | 0.13 | pump |
+| Preset centre tap, share of the pump window | 1/3 to 2/3 | 0.47 | 0.43 | 0.48 | pump |
+| Preset settling to 1 mV on the filter | 160 ns | 83 | 119 | 53 | pump |
+| Least tuning of a band within the window | 12 % | 40.1 | 29.8 | 45.7 | loop |
+| Local against trim slope, middle 60 % of the window | within 15 % | 0.93 | 0.91 | 0.93 | loop |
+| Oscillator gain near 7.5 GHz (GHz/V) | about 3 | 10.5 | 10.0 | 10.1 | loop |
+| Oscillator power at 7.5 GHz (mW) | 1.5 | 0.26 | 0.16 | 0.38 | loop |
+| Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
+| Buffer duty, band 0 and band 15 (%) | 48 to 52 | 50.1, 50.8 | 49.5, 49.4 | 50.3, 51.4 | loop |
+| Divider power at 7.5 GHz, N = 30 (mW) | 3 | 0.90 | 0.53 | 1.47 | divider |
+| Nominal phase spacing error at 7.5 GHz, DIV = 1, no mismatch | | 0.33 ps | 0.60 ps (wires doubled) | | prescaler hand bench |
+
+The nominal spacing figure comes from a development bench of the prescaler that is not in the
+repository, with a stand-in for fdiv. The spacing row over 30 mismatch samples is not built
+yet.
 
 ## Known limits of the first cut
 
-KNOWN_LIMITS
+- The oscillator's gain near 7.5 GHz is about 10 GHz/V against the plan's 3 GHz/V, and each
+  band tunes 30 to 56 % against the plan's 12 %. The band steps are not of equal ratio (about
+  4 % at band 0 to 20 % at the top). The loop crosses over near 35 MHz at code 8, so the
+  bandwidth rows are expected to fail once the model exists, until the oscillator is reworked.
+- The static phase offset in lock is about 7 ps at tt and 11 ps at ss (fdiv leading), against a
+  budget of 5 ps, so the lock row is missed at ss.
+- The PFD reset pulse misses its 40 to 60 ps budget at ss and ff, and grows by about 40 % with
+  the wire loads doubled.
+- The pump current compresses at high codes (86.6 uA at code 15 at tt against 92 uA).
+- The prescaler has 194 transistors against a plan of 180, and the whole divider 362.
+- The divider bench takes 7 to 11 CPU minutes a corner against a plan of 3.
+- The OR gates that clock the select registers load b1 and b2 on one input and b3 and b4 on the
+  other, which leaves about 0.15 ps of systematic spacing error.
+- fdiv falls one multiplexer period before it rises, not half a reference period away as
+  planned. The modulus is retimed on that edge, 4 to 5 input cycles before the next rising edge.
+- The preset is a current DAC into a supply divider rather than a tapped string, because the
+  string's switches could not settle the filter in time.
+- The pump's ibp port is not used inside the pump.

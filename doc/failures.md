@@ -92,6 +92,16 @@ runs of the named bench at the named corner, on schematics.
   output was held at 0 V during it.
 - The whole IP at a 2.5 ps maximum step stopped with "timestep too small" at quiet nodes. The
   lock bench uses 2 ps and retries at 1.8 and 1.6 ps when the log shows the stall.
+- At ss the divider started in a different state in the main run than in the pre-run that
+  placed the reference, because the operating point depended on the reference's level at
+  t = 0, and the first step came out at 1022 ps. The reference is now held low until just before
+  its first compared edge in both runs.
+- The phase error settled towards a static offset of about -7 ps at tt with a 115 ns tail from
+  the filter zero, so a 300 ps step and a 200 ns run left 10.3 ps in the last 16 cycles. The
+  run is 260 ns with a 240 ps step now (8.7 ps at tt). At ss the offset is near -11 ps and the
+  row is still missed.
+- Still open: when the main run stalls and is retried at a smaller step, the divider can start
+  in another phase than in the pre-run, so the step is not the one placed (479 ps at ff).
 - The behavioural development loop took a 784 ps first step because the PFD was active before
   the first compared edge. The benches hold the PFD in reset until 1.5 ns before that edge.
 - XSPICE stand-ins in the development loop stopped with "timestep too small" where their
