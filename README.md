@@ -59,7 +59,7 @@ tuning curves below are from `make bench-loop` at tt (benches/loop.py, schematic
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The first cut misses the plan in ways that the next issues must fix. The oscillator's gain near
+The first cut misses the plan in ways that later work must fix. The oscillator's gain near
 7.5 GHz is about 10 GHz/V, three times the plan's, because each band had to tune 30 to 56 % to
 cover the range at every corner with ideal band capacitors at their spread. The loop therefore
 crosses over near 35 MHz at code 8, far above the 6 to 12 MHz the model rows ask, and the gain
@@ -88,7 +88,8 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| xschem/cells | Leaf cells as xschem schematics and symbols |
+| xschem/src | One description a leaf cell, with the reason for each size |
+| xschem/cells | Leaf cells as xschem schematics and symbols, generated from xschem/src by tools/schgen.py (`make schematics`) |
 | xschem/symbols | The FinFET symbols for ASAP7 |
 | spice | Upper levels: prescaler, divider, the IP's top (waiquad) |
 | benches | Command benches run by signoff (loop, divider, lock) and hand benches (pump) |
