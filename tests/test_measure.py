@@ -100,3 +100,35 @@ def test_last_cycles():
     assert measure.last_cycles(ref, 16, 30.5 * PERIOD) == pytest.approx((14 * PERIOD, 30 * PERIOD))
     with pytest.raises(measure.MeasureError):
         measure.last_cycles(ref, 16, 10 * PERIOD)
+
+
+def square(duty_share, cycles=6, points=400):
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = (time / PERIOD) % 1.0
+    return time, np.where((phase > 0.05) & (phase < 0.05 + duty_share), 0.7, 0.0)
+
+
+def test_duty_known_and_inverted():
+    time, value = square(0.3)
+    assert measure.duty(time, value, 0.35) == pytest.approx(0.3, abs=0.005)
+    assert measure.duty(time, 0.7 - value, 0.35) == pytest.approx(0.7, abs=0.005)
+
+
+def test_duty_refuses_short_or_broken_record():
+    time, value = square(0.3, cycles=3)
+    with pytest.raises(measure.MeasureError):
+        measure.duty(time, value, 0.35)
+    time, value = square(0.3)
+    value[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.duty(time, value, 0.35)
+
+
+def test_phase_errors_sign_and_pairing():
+    ref = np.arange(5) * PERIOD
+    assert measure.phase_errors(ref, ref + 30e-12) == pytest.approx([30e-12] * 5)
+    assert measure.phase_errors(ref, ref - 70e-12) == pytest.approx([-70e-12] * 5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(ref, np.sort(np.concatenate([ref, ref + 0.1 * PERIOD])))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(ref[:1], ref)

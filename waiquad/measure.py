@@ -23,22 +23,6 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def periods(edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise MeasureError("fewer than two edges")
-    return np.diff(edges)
-
-
-def frequency(time, value, level, skip=2):
-    """Mean frequency from rising edges, leaving out the first few cycles."""
-    edges = crossings(time, value, level)
-    if edges.size < skip + 3:
-        raise MeasureError(f"only {edges.size} rising edges")
-    edges = edges[skip:]
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
 def duty(time, value, level, skip=2):
     """Mean share of each period spent above level, from rising edge to rising edge."""
     rise = crossings(time, value, level, True)[skip:]
