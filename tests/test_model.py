@@ -1,0 +1,481 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from waiquad import model
+
+CASE = Path(__file__).parent / "cases" / "loop_params.json"
+DATA = json.loads(CASE.read_text())
+PARAMS = model.Parameters(DATA)
+T = 4e-9
+
+
+def edited(change):
+    data = copy.deepcopy(DATA)
+    change(data)
+    return data
+
+
+def held(band=12, sel=3, n=16, **extra):
+    """Controls with the loop open and vctrl held at a tap."""
+    return model.Controls(en_bias=1, en_vco=1, en_pre=1, sel=sel, band=band, n=n, **extra)
+
+
+def started(params=PARAMS):
+    """A plant whose bias and mirror line have settled."""
+    plant = model.Plant(params)
+    for _ in range(64):
+        plant.cycle(held(fast=1))
+    return plant
+
+
+# PARAMETERS
+
+def test_parameters_load_from_path_and_dict():
+    assert model.Parameters(CASE).r == model.Parameters(DATA).r == 1e4
+    assert PARAMS.icp(6) == pytest.approx(17.5e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("filter"),
+    lambda d: d["pump"].pop("leakage_a"),
+    lambda d: d["bands"][3].pop("freq_hz"),
+    lambda d: d.pop("source"),
+], ids=["filter", "leakage", "curve", "source"])
+def test_missing_key_fails(change):
+    with pytest.raises(model.ModelError):
+        model.Parameters(edited(change))
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["bands"].pop(),
+    lambda d: d["pump"]["up_a"].pop(),
+    lambda d: d["preset"]["taps_v"].append(0.6),
+    lambda d: d["divider"]["spacing_s"].pop(),
+    lambda d: d["bands"][0]["freq_hz"].pop(),
+], ids=["bands", "up", "taps", "spacing", "curve"])
+def test_wrong_length_fails(change):
+    with pytest.raises(model.ModelError):
+        model.Parameters(edited(change))
+
+
+@pytest.mark.parametrize("value", ["1e-9x", float("nan"), float("inf"), None, True])
+def test_garbled_number_fails(value):
+    def change(d):
+        d["pump"]["leakage_a"] = value
+    with pytest.raises(model.ModelError):
+        model.Parameters(edited(change))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(CASE.read_text()[:500])
+    with pytest.raises(model.ModelError):
+        model.Parameters(path)
+    with pytest.raises(model.ModelError):
+        model.Parameters(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("key, index", [("freq_hz", 4), ("vctrl_v", 6)])
+def test_non_monotonic_curve_fails(key, index):
+    def change(d):
+        values = d["bands"][7][key]
+        values[index], values[index + 1] = values[index + 1], values[index]
+    with pytest.raises(model.ModelError):
+        model.Parameters(edited(change))
+
+
+def test_curve_short_of_window_fails():
+    def change(d):
+        d["bands"][2]["vctrl_v"] = d["bands"][2]["vctrl_v"][3:]
+        d["bands"][2]["freq_hz"] = d["bands"][2]["freq_hz"][3:]
+    with pytest.raises(model.ModelError):
+        model.Parameters(edited(change))
+
+
+def test_bad_controls_fail():
+    plant = model.Plant(PARAMS)
+    for bad in (held(band=16), held(sel=8), held(n=15), held(n=32), held(code=-1), held(fast=2)):
+        with pytest.raises(model.ModelError):
+            plant.cycle(bad)
+
+
+# TRIM RULE
+
+def test_trim_code_nominal():
+    # Kvco 6.5 GHz/V, 30 mV taps: 64-cycle counts differ by 16 * 6.5e9 * 0.12 / 250e6 = 49.9
+    assert model.trim_code(470, 520, 30) == (6, False)
+
+
+def test_trim_code_rounds_half_up():
+    # 24 * 371 / (16 * 53) = 10.5 units
+    assert model.trim_code(400, 453, 24) == (3, False)
+
+
+def test_trim_code_clamps():
+    assert model.trim_code(400, 600, 16) == (0, True)
+    assert model.trim_code(400, 420, 30) == (15, True)
+    assert model.trim_code(400, 400, 30) == (15, True)
+    assert model.trim_code(400, 390, 30) == (15, True)
+    # just inside both ends: 8 and 23 units
+    assert model.trim_code(400, 400 + 371 * 16 // (16 * 8), 16) == (0, False)
+    assert model.trim_code(400, 416, 16) == (15, False)
+
+
+def test_trim_code_refuses_non_integers():
+    with pytest.raises(model.ModelError):
+        model.trim_code(400.5, 450, 30)
+    with pytest.raises(model.ModelError):
+        model.trim_code(400, None, 30)
+
+
+def test_fitted_trim_constant_gives_its_crossover(monkeypatch):
+    constant = model.fit_trim_constant(PARAMS, 30, 6e6)
+    # the test file is built on the same figures as the constant in use
+    assert constant == pytest.approx(model.TRIM_CONSTANT, rel=0.05)
+    monkeypatch.setattr(model, "TRIM_CONSTANT", round(model.fit_trim_constant(PARAMS, 30, 4.5e6)))
+    cal = model.calibrate(PARAMS, 30)
+    kvco = PARAMS.curves[cal.band].slope(PARAMS.lock_voltage(cal.band, 30))
+    figures = model.loop_figures(PARAMS.icp(cal.code), kvco, 30, PARAMS.r, PARAMS.c1, PARAMS.c2, PARAMS.fref)
+    # about 10.5 units, so the code step is near 10 %
+    assert cal.code == 2
+    assert figures.crossover_hz == pytest.approx(4.5e6, rel=0.06)
+
+
+def test_close_tap():
+    # target 16 n = 480 lies a quarter of the way from 460 to 540, so sel 1 + 1
+    assert model.close_tap(460, 540, 30) == 2
+    assert model.close_tap(470, 490, 30) == 3
+    assert model.close_tap(500, 540, 30) == 0
+    assert model.close_tap(300, 320, 30) == 7
+    assert model.close_tap(500, 500, 30) == 3
+
+
+# LINEAR LOOP
+
+def second_order(icp, kvco, n, r, c1):
+    """Crossover, margin and -3 dB bandwidth of the loop without C2 and sampling, in closed form."""
+    wn = math.sqrt(icp * kvco / (n * c1))
+    zeta = r * c1 * wn / 2
+    x = 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1)
+    wc = wn * math.sqrt(x)
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    return wc / (2 * math.pi), math.degrees(math.atan(wc * r * c1)), w3 / (2 * math.pi)
+
+
+@pytest.mark.parametrize("icp, kvco, n", [(17.5e-6, 6.5e9, 30), (12e-6, 3e9, 16)])
+def test_loop_figures_known_answer(icp, kvco, n):
+    fc, pm, bw = second_order(icp, kvco, n, 1e4, 12e-12)
+    figures = model.loop_figures(icp, kvco, n, 1e4, 12e-12, 1e-21)
+    assert figures.crossover_hz == pytest.approx(fc, rel=1e-4)
+    assert figures.margin_deg == pytest.approx(pm, abs=0.01)
+    assert figures.bandwidth_hz == pytest.approx(bw, rel=1e-4)
+
+
+def test_sampling_lag_takes_margin_at_crossover():
+    fc, pm, _ = second_order(17.5e-6, 6.5e9, 30, 1e4, 12e-12)
+    figures = model.loop_figures(17.5e-6, 6.5e9, 30, 1e4, 12e-12, 1e-21, fref=250e6)
+    assert figures.crossover_hz == pytest.approx(fc, rel=1e-4)
+    assert figures.margin_deg == pytest.approx(pm - 360 * fc * T / 2, abs=0.01)
+
+
+def test_plan_loop():
+    # 6 MHz crossover, 67 deg, 8.5 MHz at -3 dB with the filter's C2 and the sampling lag
+    figures = model.loop_figures(17.4e-6, 6.5e9, 30, 1e4, 12e-12, 0.3e-12, fref=250e6)
+    assert figures.crossover_hz == pytest.approx(6.0e6, rel=0.03)
+    assert figures.margin_deg == pytest.approx(67, abs=1.5)
+    assert figures.bandwidth_hz == pytest.approx(8.5e6, rel=0.05)
+
+
+def test_loop_figures_refuse_bad_values():
+    for bad in (0.0, -1e-6, math.nan):
+        with pytest.raises(model.ModelError):
+            model.loop_figures(bad, 6.5e9, 30, 1e4, 12e-12, 0.3e-12)
+
+
+def test_pick_worst_in_either_order():
+    low, high = {"bw": 6.1, "n": 16}, {"bw": 11.9, "n": 30}
+    assert model.pick_worst([low, high], "bw", True)["n"] == 30
+    assert model.pick_worst([high, low], "bw", True)["n"] == 30
+    assert model.pick_worst([low, high], "bw", False)["n"] == 16
+    assert model.pick_worst([high, low], "bw", False)["n"] == 16
+
+
+def test_loop_rows_worst_cases():
+    rows = model.loop_rows(PARAMS)
+    assert rows["unreached"] == []
+    assert rows["bw_min_mhz"] < rows["bw_max_mhz"]
+    # a larger R and a smaller C1 raise the bandwidth, and the low C2 pole takes margin
+    assert rows["bw_max_case"]["spread"][:2] == (0.2, -0.2)
+    assert rows["bw_min_case"]["spread"][:2] == (-0.2, 0.2)
+    assert rows["pm_min_case"]["spread"] == (-0.2, -0.2, 0.2)
+    assert 5 < rows["bw_min_mhz"] < 8 and 10 < rows["bw_max_mhz"] < 14 and 55 < rows["pm_min_deg"] < 62
+
+
+def test_loop_rows_tracking_resistor_holds_bandwidth():
+    fixed, tracked = model.loop_rows(PARAMS), model.loop_rows(PARAMS, resistor_tracks=True)
+    assert tracked["bw_max_mhz"] - tracked["bw_min_mhz"] < fixed["bw_max_mhz"] - fixed["bw_min_mhz"]
+    assert tracked["bw_max_case"]["spread"][0] == -0.2
+
+
+def test_loop_rows_list_unreached_modulus():
+    def change(d):
+        for band in d["bands"]:
+            band["freq_hz"] = [f * 0.6 for f in band["freq_hz"]]
+    rows = model.loop_rows(edited(change))
+    assert rows["unreached"] and rows["unreached"][-1] == 30
+
+
+# CALIBRATION
+
+def search(counts, n):
+    return model.search_band(lambda band: counts[band], n)
+
+
+def test_search_keeps_nearer_band_in_either_order():
+    target = 8 * 30
+    below_near = [target - 100 + 13 * b for b in range(16)]
+    nearer_low = {b: c for b, c in enumerate(below_near)}
+    band, _, _ = search(nearer_low, 30)
+    low = max(b for b, c in nearer_low.items() if c < target)
+    assert (nearer_low[low + 1] - target < target - nearer_low[low]) == (band == low + 1)
+    assert band in (low, low + 1)
+    # nearer above, then nearer below
+    counts = {b: 195 + 10 * b for b in range(16)}
+    counts[5], counts[6] = 236, 241
+    assert search(counts, 30)[0] == 6
+    counts[5], counts[6] = 239, 244
+    assert search(counts, 30)[0] == 5
+
+
+def test_search_tie_keeps_lower_band():
+    counts = {b: 195 + 10 * b for b in range(16)}
+    counts[5], counts[6] = 238, 242
+    assert search(counts, 30)[0] == 5
+
+
+def test_search_flags_target_beyond_bands():
+    assert search({b: 300 + b for b in range(16)}, 30) == (0, {8: 308, 4: 304, 2: 302, 1: 301, 0: 300}, True)
+    band, _, beyond = search({b: 100 + b for b in range(16)}, 30)
+    assert band == 15 and beyond
+
+
+def test_calibrate_nominal():
+    cal = model.calibrate(PARAMS, 30)
+    assert (cal.band, cal.code, cal.saturated, cal.cal_fail, cal.in_window) == (12, 6, False, False, True)
+    assert cal.count_high - cal.count_low == pytest.approx(16 * 6.5e9 * 0.12 / 250e6, abs=2)
+
+
+def test_calibrate_fails_when_bands_fall_short():
+    def change(d):
+        for band in d["bands"]:
+            band["freq_hz"] = [f * 0.6 for f in band["freq_hz"]]
+    cal = model.calibrate(edited(change), 30)
+    assert cal.band == 15 and cal.cal_fail and not cal.in_window
+
+
+# PLANT
+
+def test_ck4_counts_a_quarter_of_the_oscillator():
+    plant = started()
+    count = sum(len(plant.cycle(held()).ck4_rise) for _ in range(32))
+    expected = 32 * PARAMS.curves[12].frequency(PARAMS.taps[3]) / 4 / 250e6
+    assert abs(count - expected) <= 1
+
+
+def test_fdiv_period_and_modulus_change_at_falling_edge():
+    plant = started()
+    f = PARAMS.curves[12].frequency(PARAMS.taps[3])
+    rises, falls = [], []
+    for k in range(40):
+        cycle = plant.cycle(held(n=16 if k < 20 else 27))
+        rises += [k * T + t for t in cycle.fdiv_rise]
+        falls += [k * T + t for t in cycle.fdiv_fall]
+    periods = np.diff(rises) * f
+    assert periods[0] == pytest.approx(16, abs=1e-3)
+    assert periods[-1] == pytest.approx(27, abs=1e-3)
+    changed = int(np.argmax(periods > 20))
+    last_fall_before = max(t for t in falls if t < 20 * T)
+    # the period holding the first fall after the change is the first long one
+    assert rises[changed] < min(t for t in falls if t > 20 * T) < rises[changed + 1]
+    assert last_fall_before < 20 * T < rises[changed + 1]
+
+
+@pytest.mark.parametrize("n", [16, 17, 19, 30])
+def test_ck4_edges_follow_the_switched_phase(n):
+    plant = started()
+    f = PARAMS.curves[12].frequency(PARAMS.taps[3])
+    rises, ck4 = [], []
+    for k in range(12):
+        cycle = plant.cycle(held(n=n))
+        rises += [k * T + t for t in cycle.fdiv_rise]
+        ck4 += [k * T + t for t in cycle.ck4_rise]
+    # n // 4 edges each fdiv period, four oscillator cycles apart from the fdiv edge, the last one stretched
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = [t for t in ck4 if start - 1e-13 < t < stop - 1e-13]
+        assert np.allclose((np.array(inside) - start) * f, 4 * np.arange(n // 4), atol=1e-3)
+
+
+def test_modulus_and_falling_edge_position():
+    assert [model.modulus(0, 0, 0), model.modulus(1, 0, 2), model.modulus(1, 1, 3)] == [16, 26, 31]
+    plant = started()
+    f = PARAMS.curves[12].frequency(PARAMS.taps[3])
+    rises, falls = [], []
+    for k in range(20):
+        cycle = plant.cycle(held(n=25))
+        rises += [k * T + t for t in cycle.fdiv_rise]
+        falls += [k * T + t for t in cycle.fdiv_fall]
+    high = [min(t for t in falls if t > rise) - rise for rise in rises[2:-1]]
+    assert high == pytest.approx([12 / f] * len(high), abs=1e-14)
+
+
+def test_spacing_errors_return_in_the_fdiv_periods():
+    def change(d):
+        d["divider"]["spacing_s"] = [3e-12, -1e-12, 0.0, -2e-12]
+    params = model.Parameters(edited(change))
+    plant = started(params)
+    f = params.curves[12].frequency(params.taps[3])
+    rises = []
+    for k in range(30):
+        rises += [k * T + t for t in plant.cycle(held(n=17)).fdiv_rise]
+    errors = np.diff(rises)[-8:] - 17 / f
+    spacing = np.array([3e-12, -1e-12, 0.0, -2e-12])
+    # DIV = 1 steps to the next phase each period, so the four spacings return in turn
+    shifts = [np.allclose(errors[:4], np.roll(spacing, -k), atol=0.02e-12) for k in range(4)]
+    assert any(shifts)
+    assert np.allclose(errors[4:], errors[:4], atol=0.02e-12)
+
+
+def test_preset_settles_to_tap():
+    plant = model.Plant(PARAMS)
+    start = plant.vctrl
+    cycle = plant.cycle(held(sel=6))
+    tap = PARAMS.taps[6]
+    assert cycle.vctrl_v == pytest.approx(tap + (start - tap) * math.exp(-T / 30e-9), abs=1e-6)
+
+
+def test_vco_off_gives_no_edges():
+    plant = model.Plant(PARAMS)
+    cycle = plant.cycle(model.Controls(en_bias=1, en_pre=1, band=12, gate=1))
+    assert cycle.ck4_rise == cycle.fdiv_rise == () and cycle.frequency_hz == 0
+    assert not cycle.clk_out_running
+
+
+def test_mirror_filter_slows_start_without_fast():
+    quick, slow = model.Plant(PARAMS), model.Plant(PARAMS)
+    for _ in range(64):
+        a = quick.cycle(held(fast=1))
+        b = slow.cycle(held(fast=0))
+    assert a.frequency_hz == pytest.approx(PARAMS.curves[12].frequency(PARAMS.taps[3]), rel=1e-3)
+    assert b.frequency_hz < 0.75 * a.frequency_hz
+
+
+def test_pump_up_when_fdiv_lags():
+    rising = model.Plant(PARAMS)
+    closed = model.Controls(en_bias=1, en_cp=1, en_vco=1, band=12, code=6, n=30, pfd_rst=0)
+    rising.place_in_lock(closed, 100e-12)
+    start = rising.vctrl
+    assert rising.cycle(closed).vctrl_v > start + 1e-3
+    falling = model.Plant(PARAMS)
+    falling.place_in_lock(closed, -100e-12)
+    assert falling.cycle(closed).vctrl_v < start - 1e-3
+
+
+def test_held_pfd_reports_no_error():
+    plant = model.Plant(PARAMS)
+    assert math.isnan(plant.cycle(held()).phase_error_s)
+
+
+# PHASE STEP
+
+def test_step_settles_like_the_linear_loop():
+    cal = model.calibrate(PARAMS, 30)
+    step = 20e-12
+    edge = model.phase_step(PARAMS, cal.band, cal.code, 30, step, 240)
+    linear = model.linear_step(PARAMS, cal.band, cal.code, 30, step, 240)
+    assert edge[0] == pytest.approx(step, abs=0.05e-12)
+    # the pulses act a half period earlier than the lagged linear loop, so the first cycles differ most
+    assert np.max(np.abs(edge - linear)) < 0.15 * step
+    assert np.max(np.abs(edge[30:] - linear[30:])) < 0.02 * step
+    assert abs(edge[-1]) < 0.002 * step
+    # a factor of 2 in Kvco is seen
+    kvco = PARAMS.curves[cal.band].slope(PARAMS.lock_voltage(cal.band, 30))
+    doubled = model.linear_phase_step(PARAMS.icp(cal.code), 2 * kvco, 30, PARAMS.r, PARAMS.c1, PARAMS.c2,
+                                      PARAMS.fref, step, 240)
+    assert np.max(np.abs(edge - doubled)) > 0.25 * step
+
+
+@pytest.mark.parametrize("step", [150e-12, -150e-12])
+def test_step_sign(step):
+    edge = model.phase_step(PARAMS, 12, 6, 30, step, 200)
+    # the pump acts during the first pulse, so the first edge moves a little towards lock
+    assert edge[0] == pytest.approx(step, rel=0.01) and abs(edge[0]) < abs(step)
+    assert np.sign(edge[3]) == np.sign(step) and abs(edge[3]) < abs(step)
+    assert abs(edge[-1]) < 1e-12
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_frequency_step_sign(offset):
+    # vctrl 10 mV high runs the oscillator fast, so fdiv edges come early first
+    edge = model.phase_step(PARAMS, 12, 6, 30, 0.0, 300, vctrl_offset_v=offset)
+    assert abs(edge[0]) < 1e-12
+    first = edge[np.argmax(np.abs(edge))]
+    assert np.sign(first) == -np.sign(offset)
+    # 10 mV at 6.5 GHz/V drifts 35 ps a cycle before the pump catches it
+    assert 100e-12 < abs(first) < 300e-12
+    assert abs(edge[-1]) < 0.1e-12
+
+
+@pytest.mark.parametrize("offset", [4e-12, -4e-12])
+def test_static_offset_sets_lock_phase(offset):
+    def change(d):
+        d["pump"]["offset_s"] = offset
+    edge = model.phase_step(edited(change), 12, 6, 30, 0.0, 150)
+    assert edge[-1] == pytest.approx(offset, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("leakage", [20e-9, -20e-9])
+def test_leakage_sets_lock_phase(leakage):
+    def change(d):
+        d["pump"]["leakage_a"] = leakage
+    edge = model.phase_step(edited(change), 12, 6, 30, 0.0, 150)
+    # a charging leak is cancelled by dn pulses, so fdiv leads
+    assert edge[-1] == pytest.approx(-leakage * T / 17.5e-6, abs=0.1e-12)
+
+
+def test_start_in_lock_holds_the_static_error():
+    def change(d):
+        d["pump"]["leakage_a"] = 30e-9
+        d["pump"]["offset_s"] = 2e-12
+    params = model.Parameters(edited(change))
+    static = params.static_error(6)
+    assert static == pytest.approx(2e-12 - 30e-9 * T / 17.5e-6)
+    edge = model.phase_step(params, 12, 6, 30, 0.0, 200)
+    # the filter starts without the leakage's ripple, which costs a fraction of a picosecond
+    assert np.max(np.abs(edge - static)) < 0.3e-12
+    assert np.max(np.abs(edge[-10:] - static)) < 0.01e-12
+
+
+def test_step_beyond_half_period_fails():
+    with pytest.raises(model.ModelError):
+        model.phase_step(PARAMS, 12, 6, 30, 2.1e-9, 10)
+
+
+# SEQUENCE
+
+def test_run_lock_matches_calibration_and_locks():
+    run = model.run_lock(PARAMS, 30)
+    cal = model.calibrate(PARAMS, 30)
+    assert run.locked and run.lock_time_s < 4e-6
+    assert run.calibration.band == cal.band
+    assert abs(run.calibration.code - cal.code) <= 1
+    assert run.trace["frequency_hz"][-1] == pytest.approx(7.5e9, rel=1e-4)
+
+
+def test_run_lock_refuses_bad_modulus():
+    with pytest.raises(model.ModelError):
+        model.run_lock(PARAMS, 31)
