@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps schematics netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean
+.PHONY: all deps netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean logic params
 
 all: netlists
 
@@ -20,11 +20,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# SCHEMATICS AND NETLISTS
-# The leaf-cell schematics are generated from xschem/src/*.cell and committed.
-schematics:
-	$(PYTHON) tools/schgen.py xschem/src/*.cell
-
+# NETLISTS
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -46,11 +42,20 @@ bench-loop: deps netlists
 bench-divider: deps netlists
 	$(PYTHON) benches/divider.py --corner $(CORNER)
 
+# LOGIC AGAINST THE MODEL
+# The model's parameter files are committed with the loop bench that writes them.
+params: deps netlists
+	for corner in tt ss ff; do \
+		$(PYTHON) benches/loop.py --corner $$corner --params tests/cases/params_$$corner.json || exit 1; \
+	done
+
+logic: deps
+	$(PYTHON) benches/logic.py
+
 # TESTS AND SIGN-OFF
 test: deps netlists unit signoff
 
 unit:
-	$(PYTHON) tools/schgen.py --check xschem/src/*.cell
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

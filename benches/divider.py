@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import divcount, measure, spice  # noqa: E402
+from waiquad import bench, divcount, measure, spice  # noqa: E402
 
 SPICE = spice.ROOT / "spice"
 LOW = 3.5e9        # band 0 at ff
@@ -18,8 +18,9 @@ STEPS = 50         # time points a cycle
 MAX_STEP = 2.5e-12
 RETRIES = (0.75, 0.55)  # step scales for the reruns of a run that stalls
 SEQUENCE = [16, 29, 30]
-FIRST = 6          # input cycles to the first fdiv edge, about
+START = 8          # input cycles of start-up the pre-run allows beyond one output period
 SKIP = 1           # start-up periods left out
+MARGIN = 4         # input cycles run past the last fdiv edge expected
 POWER_N = 30
 POWER_PERIODS = 1
 
@@ -27,13 +28,9 @@ POWER_PERIODS = 1
 # and the clock inverter of the launch. The launch flip-flops are dffn cells clocked by fdiv
 # inverted, so a new modulus arrives a clock-to-q after the fdiv rising edge, where the
 # reference edge sits in lock.
+DRIVER = spice.inverter_pair("driver", 4, 8)
 BENCH = """
-Ndrv1p ckm ckin vsup vsup pmos_lvt l=20n nfin=4
-Ndrv1n ckm ckin 0 0 nmos_lvt l=20n nfin=4
-Ndrv2p ck ckm vsup vsup pmos_lvt l=20n nfin=8
-Ndrv2n ck ckm 0 0 nmos_lvt l=20n nfin=8
-cwdrv1 ckm 0 {0.15f*wirex*cspread}
-cwdrv2 ck 0 {0.15f*wirex*cspread}
+xdriver ckin ck vsup 0 driver
 Npfdp pfdin fdiv vsup vsup pmos_lvt l=20n nfin=1
 Npfdn pfdin fdiv 0 0 nmos_lvt l=20n nfin=1
 Nlogp logicin fdiv vsup vsup pmos_lvt l=20n nfin=2
@@ -86,25 +83,79 @@ def modulus_lines(sequence, changes, vdd):
     return lines
 
 
-def simulate(c, cells, name, frequency, sequence, changes, stop):
-    period = 1 / frequency
+class Stalled(spice.SimulationError):
+    pass
+
+
+def transient(c, cells, name, frequency, body, stop, step, control, expected):
+    """One run of the divider and its bench at the input frequency."""
     sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * frequency * EDGE)
-    body = "\n".join(modulus_lines(sequence, changes, c.vdd))
     folder = c.folder / "divider" / name
-    step = min(period / STEPS, MAX_STEP)
-    for attempt in range(len(RETRIES) + 1):
-        deck = f"""* divider, {name}
+    deck = f"""* divider, {name}
 .include {spice.header(c)}
 .include {spice.netlist(c, cells)}
 .include {SPICE / 'prescaler.spice'}
 .include {SPICE / 'div.spice'}
+{DRIVER}
 vsup vsup 0 {{vdd}}
 vdiv vdiv 0 {{vdd}}
 bck ckin 0 v={{vdd}}/2*(1-tanh({sharpness:.4g}*cos({2 * np.pi * frequency:.6g}*time)))
 {BENCH}
 {body}
 .tran {step:.3g} {stop:.5g} 0 {step:.3g}
-.meas tran vlast find v(fdiv) at={0.999 * stop:.5g}
+{control}
+"""
+    try:
+        spice.run(deck, folder, name, expected=expected, minutes=30)
+    except spice.SimulationError:
+        log = folder / f"{name}.log"
+        if log.exists() and "Timestep too small" in log.read_text():
+            raise Stalled(f"{name} stalled at a {step * 1e12:.2f} ps step") from None
+        raise
+    return folder
+
+
+def at_finer_steps(frequency, runs):
+    """runs(step) at the bench's step, and again at finer steps while a run stalls."""
+    # The first driver node can stall Newton at a quiet point for one step size and not for
+    # another. Every run of a measurement is repeated at the finer step, the pre-run too, so
+    # that the first edge it finds is still the one of the main run.
+    base = min(1 / frequency / STEPS, MAX_STEP)
+    scales = (1.0, *RETRIES)
+    for index, scale in enumerate(scales):
+        try:
+            return runs(base * scale)
+        except Stalled as error:
+            if index == len(scales) - 1:
+                raise
+            print(f"# {error}, rerun at {base * scales[index + 1] * 1e12:.2f} ps")
+
+
+def first_edge(c, cells, name, frequency, sequence, step):
+    """Time of the first fdiv rising edge, from a run of the same deck with the first modulus held."""
+    body = "\n".join(modulus_lines(sequence, [], c.vdd))
+    wait = sequence[0] + START
+    # A stop on the edge would cut this run short, but ngspice logs a paused run as a failed one.
+    control = f""".meas tran vlast find v(fdiv) at={0.999 * wait / frequency:.5g}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fdiv)
+run
+wrdata first.txt v(fdiv)
+.endc
+"""
+    folder = transient(c, cells, f"{name}_first", frequency, body, wait / frequency, step, control, ["vlast"])
+    wave = spice.read_wrdata(folder / "first.txt", ["fdiv"])
+    edges = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
+    if edges.size == 0:
+        raise divcount.CountError(f"{name}: no fdiv edge in {wait} input cycles")
+    return edges[0]
+
+
+def simulate(c, cells, name, frequency, sequence, changes, stop, step):
+    body = "\n".join(modulus_lines(sequence, changes, c.vdd))
+    control = f""".meas tran vlast find v(fdiv) at={0.999 * stop:.5g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -113,18 +164,7 @@ run
 wrdata wave.txt v(ck) v(fdiv) i(vdiv)
 .endc
 """
-        # The first driver node can stall Newton at a quiet point for one step size and not
-        # for another, so a run that stops on "Timestep too small" is rerun with finer steps.
-        try:
-            spice.run(deck, folder, name, expected=["vlast"], minutes=30)
-            break
-        except spice.SimulationError:
-            log = folder / f"{name}.log"
-            if attempt == len(RETRIES) or not log.exists() or "Timestep too small" not in log.read_text():
-                raise
-            finer = min(period / STEPS, MAX_STEP) * RETRIES[attempt]
-            print(f"# {name}: stalled at a {step * 1e12:.2f} ps step, rerun at {finer * 1e12:.2f} ps")
-            step = finer
+    folder = transient(c, cells, name, frequency, body, stop, step, control, ["vlast"])
     return spice.read_wrdata(folder / "wave.txt", ["ck", "fdiv", "i(vdiv)"])
 
 
@@ -139,27 +179,33 @@ def count(c, wave, least):
 
 
 def sequence_run(c, cells, frequency):
-    """Each modulus is set mid-period, launched on the next fdiv edge and in force one period later."""
+    """Each modulus is set mid-period from the first fdiv edge measured, launched on the next
+    fdiv edge and in force one period later."""
     period = 1 / frequency
-    start = FIRST
-    changes = []
-    for modulus in SEQUENCE[:-1]:
-        changes.append((start + modulus / 2) * period)
-        start += 2 * modulus
-    stop = start + SEQUENCE[-1] + 4
     name = f"sequence_{frequency / 1e9:.1f}ghz"
-    wave = simulate(c, cells, name, frequency, SEQUENCE, changes, stop * period)
+
+    def runs(step):
+        first = first_edge(c, cells, name, frequency, SEQUENCE, step)
+        changes, stop = divcount.modulus_changes(first, period, SEQUENCE, MARGIN)
+        return first, simulate(c, cells, name, frequency, SEQUENCE, changes, stop, step)
+
+    first, wave = at_finer_steps(frequency, runs)
+    edges = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
+    if edges.size == 0 or abs(edges[0] - first) > period / 4:
+        raise divcount.CountError(f"{name}: the first fdiv edge is not where the pre-run put it")
     counts, _ = count(c, wave, least=len(SEQUENCE) + 1)
     wrong = divcount.wrong_periods(counts, SEQUENCE)
-    print(f"# {name}: periods {' '.join(map(str, counts))}, wrong {wrong}")
+    print(f"# {name}: first edge {first / period:.1f} input periods in, "
+          f"periods {' '.join(map(str, counts))}, wrong {wrong}")
     return counts.size, wrong
 
 
 def power_run(c, cells):
+    """No modulus changes, so the run waits out the start-up in the same run."""
     period = 1 / TYPICAL
-    stop = FIRST + (SKIP + POWER_PERIODS) * POWER_N + 4
     name = f"power_{TYPICAL / 1e9:.1f}ghz"
-    wave = simulate(c, cells, name, TYPICAL, [POWER_N], [], stop * period)
+    stop = (POWER_N + START + (SKIP + POWER_PERIODS) * POWER_N + MARGIN) * period
+    wave = at_finer_steps(TYPICAL, lambda step: simulate(c, cells, name, TYPICAL, [POWER_N], [], stop, step))
     counts, outputs = count(c, wave, least=POWER_PERIODS)
     wrong = divcount.wrong_periods(counts, [POWER_N])
     power = measure.average_power(wave["time"], wave["i(vdiv)"], c.vdd, outputs[0], outputs[-1])
@@ -181,17 +227,14 @@ def main():
     periods += counted
     errors += wrong
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"# corner {c.name}, wirex {c.wirex:g}, sequence {' '.join(map(str, SEQUENCE))}, "
-          f"{LOW / 1e9:g} and {HIGH / 1e9:g} GHz, ngspice CPU {cpu:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# corner {c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C), wirex {c.wirex:g}, "
+          f"sequence {' '.join(map(str, SEQUENCE))}, {LOW / 1e9:g} and {HIGH / 1e9:g} GHz")
     print(f"errors = {errors}")
     print(f"periods = {periods}")
     print(f"power_mw = {power * 1e3:.4g}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, divcount.CountError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("divider", main)

@@ -81,3 +81,32 @@ def test_empty_input_fails():
         divcount.wrong_periods([], [16])
     with pytest.raises(divcount.CountError):
         divcount.wrong_periods([16], [])
+
+
+def test_changes_sit_mid_period_from_the_first_edge():
+    changes, stop = divcount.modulus_changes(10.5 * PERIOD, PERIOD, [16, 29, 30], margin=4)
+    assert np.allclose(np.array(changes) / PERIOD, [18.5, 57.0])
+    assert stop / PERIOD == pytest.approx(10.5 + 32 + 58 + 30 + 4)
+
+
+def test_late_first_edge_moves_every_change():
+    early, _ = divcount.modulus_changes(6 * PERIOD, PERIOD, [16, 29, 30])
+    late, _ = divcount.modulus_changes(10.5 * PERIOD, PERIOD, [16, 29, 30])
+    assert np.allclose((np.array(late) - np.array(early)) / PERIOD, 4.5)
+
+
+def test_single_modulus_has_no_change():
+    changes, stop = divcount.modulus_changes(0.0, PERIOD, [30], margin=4)
+    assert changes == [] and stop / PERIOD == pytest.approx(34)
+
+
+@pytest.mark.parametrize("first, period, moduli", [
+    (0.0, PERIOD, []),
+    (0.0, -PERIOD, [16]),
+    (np.nan, PERIOD, [16]),
+    (-PERIOD, PERIOD, [16]),
+    (0.0, PERIOD, [16, 0]),
+])
+def test_bad_change_inputs_fail(first, period, moduli):
+    with pytest.raises(divcount.CountError):
+        divcount.modulus_changes(first, period, moduli)

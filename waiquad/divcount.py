@@ -1,7 +1,9 @@
 import numpy as np
 
+from waiquad.measure import MeasureError
 
-class CountError(ValueError):
+
+class CountError(MeasureError):
     pass
 
 
@@ -59,3 +61,23 @@ def wrong_periods(counts, moduli):
         else:
             wrong += 1
     return wrong + len(moduli) - 1 - current
+
+
+def modulus_changes(first_edge, period, moduli, margin=4):
+    """Times to set each next modulus and the time to stop, from the first output edge measured.
+
+    Each modulus runs two periods. The next one is set in the middle of the first of them, so it
+    is launched on the edge that starts the second and takes over one period later. The run stops
+    margin input periods after the edge that ends the last modulus's first period.
+    """
+    moduli = [int(modulus) for modulus in moduli]
+    if not moduli or min(moduli) < 1:
+        raise CountError("moduli must be whole numbers of input periods")
+    if not (np.isfinite(first_edge) and np.isfinite(period)) or first_edge < 0 or period <= 0:
+        raise CountError("first edge and period must be finite, the period positive")
+    start = first_edge
+    changes = []
+    for modulus in moduli[:-1]:
+        changes.append(start + modulus / 2 * period)
+        start += 2 * modulus * period
+    return changes, start + (moduli[-1] + margin) * period

@@ -51,8 +51,10 @@ def _corner_table():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner(name=None, folder=None, wirex=None):
-    """The corner of this run: signoff's environment, or a corner of the limits file for a hand run."""
+def corner(name=None, folder=None, wirex=None, process=None, vdd=None, temp=None):
+    """The corner of this run: signoff's environment, or a corner of the limits file for a hand run.
+    A hand run may set the models, supply and temperature apart from the row's, which names the
+    corner after them (ff_v0.665_t105)."""
     env = os.environ
     if "SIGNOFF_CORNER" in env and name is None:
         seed = env.get("SIGNOFF_SEED") or None
@@ -66,26 +68,42 @@ def corner(name=None, folder=None, wirex=None):
     params = dict(row["params"])
     if wirex is not None:
         params["wirex"] = wirex
+    if process is not None and process not in MODELS:
+        raise ValueError(f"no models for process {process}")
+    crossing = (process, vdd, temp) != (None, None, None)
+    process = process or row["process"]
+    vdd = row["vdd"] if vdd is None else vdd
+    temp = row["temp"] if temp is None else temp
+    if crossing:
+        name = f"{process}_v{vdd:g}_t{temp:g}"
     folder = Path(folder or ROOT / "build" / "hand" / f"{name}_w{params['wirex']:g}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    return Corner(name, row["process"], row["vdd"], row["temp"], params["rspread"],
+    return Corner(name, process, vdd, temp, params["rspread"],
                   params["cspread"], params["wirex"], None, None, None, folder)
 
 
 def bench_corner(bench, description=None, plot=False):
     """A bench's corner and arguments: signoff's corner, or --corner and --wirex for a hand run
-    in a folder of the bench's own (build/hand/BENCH_CORNER_wWIREX)."""
+    in a folder of the bench's own (build/hand/BENCH_CORNER_wWIREX). --process, --vdd and --temp
+    move a hand run off the row's models, supply and temperature, to the crossings of two rows."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", choices=sorted(MODELS))
     parser.add_argument("--wirex", type=float)
+    parser.add_argument("--process", choices=sorted(MODELS), help="models, default the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V, default the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C, default the corner's")
     if plot:
         parser.add_argument("--plot", help="PNG to write")
     args = parser.parse_args()
-    if "SIGNOFF_CORNER" in os.environ and not (args.corner or args.wirex):
+    hand = (args.corner, args.wirex, args.process, args.vdd, args.temp)
+    if "SIGNOFF_CORNER" in os.environ and all(value is None for value in hand):
         return corner(), args
     name = args.corner or "tt"
-    folder = ROOT / "build" / "hand" / f"{bench}_{name}_w{args.wirex or 1:g}"
-    return corner(name, folder=folder, wirex=args.wirex), args
+    c = corner(name, folder=ROOT / "build" / "hand", wirex=args.wirex, process=args.process,
+               vdd=args.vdd, temp=args.temp)
+    c.folder = ROOT / "build" / "hand" / f"{bench}_{c.name}_w{c.wirex:g}"
+    c.folder.mkdir(parents=True, exist_ok=True)
+    return c, args
 
 
 def inverter_pair(name, first, second):

@@ -1,0 +1,16 @@
+import sys
+
+from waiquad import measure, spice, tuning
+
+FAILURES = (spice.SimulationError, measure.MeasureError, tuning.TuningError)
+
+
+def run(name, main):
+    """Run a bench's main and exit with its status; a failed simulation or measurement prints
+    the bench's name and the cause and exits 1."""
+    try:
+        status = main()
+    except FAILURES as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)

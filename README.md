@@ -88,8 +88,7 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| xschem/src | One description a leaf cell, with the reason for each size |
-| xschem/cells | Leaf cells as xschem schematics and symbols, generated from xschem/src by tools/schgen.py (`make schematics`) |
+| xschem/cells | Leaf cells as hand-edited xschem schematics and symbols, with the reason for each size beside its device |
 | xschem/symbols | The FinFET symbols for ASAP7 |
 | spice | Upper levels: prescaler, divider, the IP's top (waiquad) |
 | benches | Command benches run by signoff (loop, divider, lock) and hand benches (pump) |
