@@ -1,5 +1,5 @@
 * leaf cells: bias pfd cp lf vpreset vco buf split div2 or2 mux4 sbreg mapff mapadd div23 dffn inv4 inv1
-.subckt waiquad ref rst en_bias en_cp en_vco en_pre sel2 sel1 sel0 band3 band2 band1 band0
+.subckt waiquad ref rst en_bias en_cp en_vco en_pre fast sel2 sel1 sel0 band3 band2 band1 band0
 + code3 code2 code1 code0 m3 m2 div1 div0 gate clk_out fdiv ck4 vctrl vdd vss
 * Every net between blocks already carries the wire load of the cell that drives it.
 
@@ -13,7 +13,7 @@ xlf vctrl vz vss lf
 xvpreset en_pre sel2 sel1 sel0 ibn vctrl vz vdd vss vpreset
 
 * OSCILLATOR AND OUTPUT
-xvco vctrl band3 band2 band1 band0 en_vco osc vdd vss vco
+xvco vctrl band3 band2 band1 band0 en_vco fast ibn osc vdd vss vco
 xbuf osc gate clk_out tap vdd vss buf
 
 * FEEDBACK

@@ -142,3 +142,57 @@ def test_window_outside_sweep_raises():
         tuning.fmax(BANDS, 0.1, 0.5)
     with pytest.raises(tuning.TuningError):
         tuning.fmax(BANDS, 0.4, 0.3)
+
+
+# BAND STEPS
+
+def test_band_steps_known():
+    # centres 4.5, 5.4 and 6.45 GHz
+    assert tuning.band_steps(BANDS, 0.2, 0.5) == pytest.approx([20.0, 100 * (6.45 / 5.4 - 1)])
+
+
+def test_band_steps_swapped_bands_go_negative():
+    steps = tuning.band_steps([BANDS[1], BANDS[0]], 0.2, 0.5)
+    assert steps == pytest.approx([100 * (4.5 / 5.4 - 1)])
+    assert steps[0] < 0
+
+
+def test_band_steps_need_two_bands():
+    with pytest.raises(tuning.TuningError):
+        tuning.band_steps([BANDS[0]], 0.2, 0.5)
+
+
+def test_tuning_max_in_either_order():
+    assert tuning.tuning_max([line(4e9, 4.4e9), line(5e9, 6e9)], 0.2, 0.5) == pytest.approx(20.0)
+    assert tuning.tuning_max([line(5e9, 6e9), line(4e9, 4.4e9)], 0.2, 0.5) == pytest.approx(20.0)
+
+
+# DRIFT ROOM
+
+def test_drift_room_known():
+    # 4.6 GHz is nearest band 0 (centre 4.5 GHz) at every tap from 0.32 to 0.38 V
+    below, above = tuning.drift_room(BANDS, 0.2, 0.5, 4.6e9)
+    assert below == pytest.approx(100 * (1 - 4.0 / 4.6))
+    assert above == pytest.approx(100 * (5.0 / 4.6 - 1))
+
+
+def test_drift_room_takes_the_worst_tap():
+    # 4.95 GHz: band 1 at the low taps (room below 3 %), band 0 at the high taps (room above 1 %)
+    below, above = tuning.drift_room(BANDS, 0.2, 0.5, 4.95e9, span=0.2)
+    assert below == pytest.approx(100 * (1 - 4.8 / 4.95))
+    assert above == pytest.approx(100 * (5.0 / 4.95 - 1))
+    narrow = tuning.drift_room(BANDS, 0.2, 0.5, 4.95e9, span=0.0)
+    assert narrow[1] > above
+
+
+def test_drift_room_outside_the_band_is_negative():
+    below, above = tuning.drift_room(BANDS, 0.2, 0.5, 7.5e9)
+    assert above == pytest.approx(100 * (7.2 / 7.5 - 1))
+    assert above < 0
+
+
+def test_drift_room_garbled_target_raises():
+    with pytest.raises(tuning.TuningError):
+        tuning.drift_room(BANDS, 0.2, 0.5, -1.0)
+    with pytest.raises(tuning.TuningError):
+        tuning.drift_room([], 0.2, 0.5, 5e9)

@@ -129,3 +129,45 @@ def crossing(volts, freqs, target):
     i = max(i, 1)
     slope = (freqs[i] - freqs[i - 1]) / (volts[i] - volts[i - 1])
     return float(np.interp(target, freqs, volts)), float(slope)
+
+
+def centre_frequencies(curves, low, high):
+    """Frequency of each band at the middle of the window."""
+    checked = _curves(curves)
+    middle = 0.5 * (low + high)
+    for volts, freqs in checked:
+        _window(volts, freqs, low, high)
+    return np.array([float(np.interp(middle, volts, freqs)) for volts, freqs in checked])
+
+
+def band_steps(curves, low, high):
+    """Step from each band to the next at the middle of the window, in percent of the lower band."""
+    centre = centre_frequencies(curves, low, high)
+    if centre.size < 2:
+        raise TuningError("band steps need two or more bands")
+    return 100.0 * (centre[1:] / centre[:-1] - 1.0)
+
+
+def tuning_max(curves, low, high):
+    return float(np.max(tuning_ranges(curves, low, high)))
+
+
+def drift_room(curves, low, high, target, span=0.1, count=21):
+    """Least room between the lock point and the ends of the band that band search keeps, in percent
+    of the target, below and above, over centre taps within span of the window's width from its middle.
+    Band search keeps the band whose frequency at the tap is nearest the target."""
+    checked = _curves(curves)
+    if not target > 0:
+        raise TuningError("target must be positive")
+    ends = [_window(volts, freqs, low, high) for volts, freqs in checked]
+    middle, width = 0.5 * (low + high), high - low
+    below = above = None
+    for tap in np.linspace(middle - span * width, middle + span * width, count):
+        at_tap = [np.interp(tap, volts, freqs) for volts, freqs in checked]
+        band = int(np.argmin([abs(np.log(freq / target)) for freq in at_tap]))
+        bottom, top = ends[band]
+        room_below = 100.0 * (1.0 - bottom / target)
+        room_above = 100.0 * (top / target - 1.0)
+        below = room_below if below is None else min(below, room_below)
+        above = room_above if above is None else min(above, room_above)
+    return float(below), float(above)

@@ -6,9 +6,9 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 180 {}
+B 4 -60 -20 60 220 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
-T {@name} -50 185 0 0 0.2 0.2 {}
+T {@name} -50 225 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vctrl dir=in}
 L 4 -80 0 -60 0 {}
 T {vctrl} -55 -6 0 0 0.15 0.15 {}
@@ -27,12 +27,18 @@ T {band0} -55 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=en dir=in}
 L 4 -80 100 -60 100 {}
 T {en} -55 94 0 0 0.15 0.15 {}
-B 5 77.5 117.5 82.5 122.5 {name=out dir=out}
-L 4 80 120 60 120 {}
-T {out} 55 114 0 1 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vdd dir=inout}
+B 5 -82.5 117.5 -77.5 122.5 {name=fast dir=in}
+L 4 -80 120 -60 120 {}
+T {fast} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=ibn dir=in}
 L 4 -80 140 -60 140 {}
-T {vdd} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
-L 4 -80 160 -60 160 {}
-T {vss} -55 154 0 0 0.15 0.15 {}
+T {ibn} -55 134 0 0 0.15 0.15 {}
+B 5 77.5 157.5 82.5 162.5 {name=out dir=out}
+L 4 80 160 60 160 {}
+T {out} 55 154 0 1 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
+L 4 -80 180 -60 180 {}
+T {vdd} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+L 4 -80 200 -60 200 {}
+T {vss} -55 194 0 0 0.15 0.15 {}
