@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Pump bench: bias, PFD, charge pump and preset at one corner."""
 
+import json
+import resource
 import sys
 from pathlib import Path
 
@@ -8,10 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from waiquad import measure, pumpmeas, spice  # noqa: E402
+from waiquad import measure, pumpbench, pumpmeas, spice  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "vpreset", "lf"]
-CODES = (0, 8, 15)
+CODES = (0, pumpbench.NOMINAL_CODE, 15)
+WINDOW = (0, 20, 50, 80, 100)                 # offset levels, percent of the pump window
+HOT = 105
 PERIOD = 4e-9
 START = 1e-9
 
@@ -35,76 +39,90 @@ def control(wave, vectors):
             f"wrdata {wave} {' '.join(vectors)}\nquit\n.endc\n")
 
 
-def code_ties(code):
-    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
-
-
 # CHARGE PUMP CURRENTS
 
 def pump_currents(c):
-    lines = [deck_head(c, "pump currents"), "vsweep sweep 0 0.35\nvddb vddb 0 {vdd}\n"
-             "x0 vddb 0 vdd ibn ibp bias\n"
-             "Ntest dtest ibn 0 0 nmos_lvt l=40n nfin=5\nvtest ftest dtest 0\nvhold ftest 0 0.31\n"]
-    vectors = ["i(vtest)", "i(vddb)"]
-    for code in CODES:
-        for side in ("up", "dn"):
-            up = side == "up"
-            switches = "vdd 0 0 vdd" if up else "0 vdd vdd 0"
-            name = f"{side}{code}"
-            lines.append(f"x{name} {switches} {code_ties(code)} vdd ibn ibp out{name} vdd 0 cp\n"
-                         f"vm{name} out{name} sweep 0\n")
-            vectors.append(f"i(vm{name})")
-    lines.append(".meas dc iup_mid find i(vmup8) at=0.35\n.dc vsweep 0.2 {vdd-0.2} 0.005\n")
-    lines.append(control("currents.txt", vectors))
-    spice.run("".join(lines), c.folder, "currents", expected=["iup_mid"])
-    wave = spice.read_wrdata(c.folder / "currents.txt", vectors)
-    vctrl = wave["time"]
-    figures = {"bias_ua": 1e6 * wave["i(vtest)"].mean(),
-               "bias_uw": -1e6 * c.vdd * wave["i(vddb)"].mean()}
-    worst = []
-    for code in CODES:
-        up = wave[f"i(vmup{code})"]      # flows out of the pump into the sweep source
-        dn = -wave[f"i(vmdn{code})"]
-        worst.append(pumpmeas.mismatch_pct(up, dn))
-        middle = np.argmin(np.abs(vctrl - c.vdd / 2))
-        figures[f"cp_iup_code{code}_ua"] = up[middle] * 1e6
-        figures[f"cp_idn_code{code}_ua"] = dn[middle] * 1e6
-        figures[f"cp_iup_code{code}_min_ua"] = up.min() * 1e6
-        figures[f"cp_idn_code{code}_min_ua"] = dn.min() * 1e6
-        figures[f"cp_mismatch_code{code}_pct"] = worst[-1]
-    figures["cp_mismatch_pct"] = pumpmeas.worst_abs(worst)
+    mid = pumpbench.currents(c, CELL_NETLIST)["mid"]
+    figures = {}
+    for code in range(16):
+        figures[f"cp_iup_code{code}_ua"] = 1e6 * mid["up"][code]
+        figures[f"cp_idn_code{code}_ua"] = 1e6 * mid["dn"][code]
+    icp = 0.5 * (np.array(mid["up"]) + np.array(mid["dn"]))
+    figures["cp_unit_ua"] = 1e6 * float(icp[0] / 8)
+    figures["cp_code_range"] = float(icp[15] / icp[0])        # 23 / 8 for an exact unit
+    figures["cp_mismatch_mid_pct"] = pumpmeas.mismatch_pct(mid["up"], mid["dn"])
+
+    window = pumpbench.sweep_mismatch(c, CELL_NETLIST, CODES)
+    for code, result in window.items():
+        figures[f"cp_mismatch_code{code}_pct"] = result["mismatch_pct"]
+        figures[f"cp_iup_code{code}_min_ua"] = 1e6 * result["up_min"]
+        figures[f"cp_idn_code{code}_min_ua"] = 1e6 * result["dn_min"]
+    figures["cp_mismatch_pct"] = pumpmeas.worst_abs([result["mismatch_pct"] for result in window.values()])
     return figures
 
 
-# LEAKAGE AND BIAS START-UP
+# STATIC OFFSET AT ZERO PHASE
 
-def leakage_and_bias(c):
+def pump_offset(c):
+    levels = pumpbench.window_levels(c, WINDOW)
+    results = pumpbench.offset(c, CELL_NETLIST, levels=levels)
+    figures = {}
+    for tag, result in results.items():
+        figures[f"cp_offset_{tag}_ps"] = 1e12 * result["offset_s"]
+        figures[f"cp_dump_error_{tag}_mv"] = 1e3 * result["dump_error_v"]
+    middle = results["w50"]
+    for name in pumpbench.GATES:
+        figures[f"cp_{name}_gate_ps"] = 1e12 * middle[f"{name}_gate_s"]
+    figures["cp_gate_width_difference_ps"] = 1e12 * (middle["up_gate_s"] - middle["dn_gate_s"])
+    figures["cp_gate_skew_ps"] = 1e12 * middle["gate_skew_s"]
+    figures["pfd_reset_ps"] = 1e12 * max(result["reset_max_s"] for result in results.values())
+    figures["pfd_reset_min_ps"] = 1e12 * min(result["reset_min_s"] for result in results.values())
+    figures["pfd_skew_ps"] = 1e12 * pumpmeas.worst_abs([result["skew_s"] for result in results.values()])
+    figures["cp_offset_ps"] = figures["cp_offset_w50_ps"]
+    figures["cp_offset_window_ps"] = pumpmeas.worst_abs(
+        [figures[f"cp_offset_{tag}_ps"] for tag in levels])
+    figures["cp_offset_middle_ps"] = pumpmeas.worst_abs(
+        [figures[f"cp_offset_{tag}_ps"] for tag in ("w20", "w50", "w80")])
+    return figures
+
+
+# LEAKAGE AT 105 C
+
+def pump_leakage(c):
+    figures = {}
+    for label, temp in (("", None), ("_hot", HOT)):
+        leak = pumpbench.leakage(c, CELL_NETLIST, temp=temp)
+        for case, value in leak.items():
+            figures[f"cp_leak_{case}{label}_na"] = 1e9 * value
+    figures["cp_leak_hot_na"] = pumpmeas.worst_abs([figures[f"cp_leak_{case}_hot_na"]
+                                                    for case in pumpbench.LEAK_CASES])
+    return figures
+
+
+# PRESET LEAKAGE AND BIAS START-UP
+
+def preset_leakage_and_bias(c):
     levels = (0.2, c.vdd / 2, c.vdd - 0.2)
     hold = 400e-9
     points = []
     for i, level in enumerate(levels):
         points += [f"{i * hold + (1e-9 if i else 0):.4g} {level:.4f}", f"{(i + 1) * hold:.4g} {level:.4f}"]
     samples = [(i + 1) * hold - 10e-9 for i in range(len(levels))]
-    # The all-off operating point fails at ff with the default gmin. With 1e-10 S the tt pump
-    # leakage reads 0.7 nA instead of 0.06 nA, still an order under the 10 nA limit.
+    # The all-off operating point fails at ff with the default gmin. With 1e-10 S the preset
+    # leakage reads high by under a nanoampere, an order under its 10 nA limit.
     deck = deck_head(c, "leakage and bias start-up") + f""".option gmin=1e-10
 vddb vddb 0 {{vdd}}
 vsweep sweep 0 pwl({' '.join(points)})
 ven en 0 pwl(0 0 {START} 0 {START + 12e-12} {{vdd}})
 x0 vddb 0 en ibn ibp bias
-xp 0 0 vdd up upb dn dnb vdd 0 pfd
-xreset up upb dn dnb vdd 0 0 0 0 ibn ibp lreset vdd 0 cp
-vmreset lreset sweep 0
-xon vdd 0 vdd 0 vdd 0 0 0 0 ibn ibp lon vdd 0 cp
-vmon lon sweep 0
 xpre 0 0 0 0 ibn lpc lpz vdd 0 vpreset
 vmpc lpc sweep 0
 vmpz lpz sweep 0
 .meas tran vbias find v(ibn) at={samples[0]}
 .tran 0.1n {len(levels) * hold}
-""" + control("leak.txt", ["i(vmreset)", "i(vmon)", "i(vmpc)", "i(vmpz)", "v(ibn)"])
+""" + control("leak.txt", ["i(vmpc)", "i(vmpz)", "v(ibn)"])
     spice.run(deck, c.folder, "leak", expected=["vbias"])
-    names = ["i(vmreset)", "i(vmon)", "i(vmpc)", "i(vmpz)", "ibn"]
+    names = ["i(vmpc)", "i(vmpz)", "ibn"]
     wave = spice.read_wrdata(c.folder / "leak.txt", names)
     time = wave["time"]
 
@@ -115,11 +133,7 @@ vmpz lpz sweep 0
     def leak(name):
         return 1e9 * np.abs(pumpmeas.window_charges(time, wave[name], spans)).max() / 10e-9
 
-    figures = {
-        "cp_leak_na": leak("i(vmon)"),
-        "cp_leak_reset_na": leak("i(vmreset)"),
-        "preset_leak_na": max(leak("i(vmpc)"), leak("i(vmpz)")),
-    }
+    figures = {"preset_leak_na": max(leak("i(vmpc)"), leak("i(vmpz)"))}
 
     first = time <= hold
     final = pumpmeas.sample(time, wave["ibn"], samples[0])[0]
@@ -157,7 +171,7 @@ xdrst rstsrc rstb vdd 0 drv
 xdrst2 rstb rst vdd 0 drv
 x0 vddb 0 vdd ibn ibp bias
 xp ref fdiv rst up upb dn dnb vddp 0 pfd
-xc up upb dn dnb {code_ties(8)} vdd ibn ibp vctrl vddc 0 cp
+xc up upb dn dnb {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} vdd ibn ibp vctrl vddc 0 cp
 {FILTER.format(tag="f", vctrl="vctrl", vz="vz")}.ic v(vctrl)={{vdd/2}} v(vz)={{vdd/2}}
 .meas tran vend find v(vctrl) at={stop - 1e-9}
 .tran 1p {stop}
@@ -177,16 +191,7 @@ xc up upb dn dnb {code_ties(8)} vdd ibn ibp vctrl vddc 0 cp
     dn = pumpmeas.pulses_in(time, wave["dn"], half, *aligned)
     if len(up) != 3 or len(dn) != 3:
         raise measure.MeasureError(f"expected three up and dn pulses, got {len(up)} and {len(dn)}")
-    widths = [width for _, width in up + dn]
-    figures = {"pfd_reset_ps": 1e12 * max(widths), "pfd_reset_min_ps": 1e12 * min(widths)}
-
-    skews = []
-    for rising in (True, False):
-        for first, second in (("up", "dn"), ("upb", "dnb")):
-            edges = [measure.crossings(time, wave[name], half, rising) for name in (first, second)]
-            edges = [e[(e >= aligned[0]) & (e < aligned[1])] for e in edges]
-            skews.append(pumpmeas.paired_skew(edges[0], edges[1], 20e-12))
-    figures["pfd_skew_ps"] = 1e12 * abs(pumpmeas.worst_abs(skews))
+    figures = {}
 
     # Sign: ref leading must widen up, fdiv leading must widen dn
     for name, first in (("pfd_ref_lead_ps", 4), ("pfd_div_lead_ps", 6)):
@@ -197,11 +202,12 @@ xc up upb dn dnb {code_ties(8)} vdd ibn ibp vctrl vddc 0 cp
             raise measure.MeasureError(f"{name}: expected two up and dn pulses")
         figures[name] = 1e12 * np.mean([u[1] - d[1] for u, d in zip(up, dn)])
 
-    # Net charge on the filter over the aligned cycles, as a phase offset at the pump current
+    # Net charge on the filter over the aligned cycles, as a phase offset at the pump current with
+    # the model's sign (+ when the charge pulls vctrl down and fdiv must lag)
     ctrl = pumpmeas.sample(time, wave["vctrl"], aligned)
     zero = pumpmeas.sample(time, wave["vz"], aligned)
     charge = c.cspread * (0.3e-12 * (ctrl[1] - ctrl[0]) + 12e-12 * (zero[1] - zero[0]))
-    figures["pfd_cp_offset_ps"] = 1e12 * charge / 3 / (icp_ua * 1e-6)
+    figures["pfd_filter_offset_ps"] = -1e12 * charge / 3 / (icp_ua * 1e-6)
 
     held = time > reset_at + 0.5e-9
     figures["pfd_rst_mv"] = 1e3 * max(wave["up"][held].max(), wave["dn"][held].max())
@@ -274,10 +280,11 @@ def pump_start(c):
         switches = " ".join(f"{name}{tag}" for name in ("up", "upb", "dn", "dnb"))
         for name in ("up", "upb", "dn", "dnb"):
             lines.append(f"xd{name}{tag} s{name}src {name}{tag} vdd 0 drv\n")
-        lines.append(f"xc{tag} {switches} {code_ties(8)} en ibn ibp out{tag} vdd 0 cp\n"
+        lines.append(f"xc{tag} {switches} {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} en ibn ibp out{tag} vdd 0 cp\n"
                      f"vm{tag} out{tag} hold{tag} 0\nvhold{tag} hold{tag} 0 {level:.4f}\n")
         vectors += [f"i(vm{tag})", f"v(xc{tag}.dump)"]
-    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop} 0 5p\n")
+    # A 5 ps step ceiling let the first switch edge stop Newton at ff, so the ceiling is 2 ps.
+    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop} 0 2p\n")
     lines.append(control("start.txt", vectors))
     spice.run("".join(lines), c.folder, "start", expected=["vbias"])
     names = [name for tag in levels for name in (f"i(vm{tag})", f"xc{tag}.dump")]
@@ -301,6 +308,11 @@ def pump_start(c):
     return figures
 
 
+def child_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     global CELL_NETLIST
     c, _ = spice.bench_corner("pump", __doc__)
@@ -309,15 +321,23 @@ def main():
     figures = {}
     try:
         figures.update(pump_currents(c))
-        figures.update(leakage_and_bias(c))
-        figures.update(pfd_pulses(c, figures["cp_iup_code8_ua"]))
+        figures.update(pump_offset(c))
+        figures.update(pump_leakage(c))
+        figures.update(preset_leakage_and_bias(c))
+        nominal = figures[f"cp_iup_code{pumpbench.NOMINAL_CODE}_ua"]
+        figures.update(pfd_pulses(c, nominal))
         figures.update(preset_taps(c))
         figures.update(pump_start(c))
+        before = child_cpu()
+        model = pumpbench.parameters(c, CELL_NETLIST)
+        figures["model_cpu_s"] = child_cpu() - before
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"pump bench failed at {c.name}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print("model = " + json.dumps(model))
+    print(f"cpu_s = {child_cpu():.4g}")
     return 0
 
 

@@ -161,3 +161,64 @@ def test_start_time_refuses_a_pump_that_never_matches():
 def test_start_time_refuses_garbled_input(starts, up, dn, origin):
     with pytest.raises(MeasureError):
         pumpmeas.start_time(starts, up, dn, origin, 2.0)
+
+
+# STATIC OFFSET
+
+def test_offset_seconds_keeps_sign_and_scale():
+    icp = 17e-6
+    charges = np.array([1.0, 1.02, 0.98]) * 17e-18          # 1 ps of the pump current a cycle
+    assert pumpmeas.offset_seconds(charges, icp) == pytest.approx(1e-12, rel=1e-9)
+    assert pumpmeas.offset_seconds(-charges, icp) == pytest.approx(-1e-12, rel=1e-9)
+    assert pumpmeas.offset_seconds(charges, 2 * icp) == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_offset_seconds_refuses_unsettled_cycles():
+    with pytest.raises(MeasureError):
+        pumpmeas.offset_seconds(np.array([17e-18, 34e-18, 51e-18]), 17e-6)
+
+
+@pytest.mark.parametrize("charges, icp", [
+    ([1e-17], 17e-6), ([1e-17, np.nan], 17e-6), ([], 17e-6), ([1e-17, 1e-17], 0.0), ([1e-17, 1e-17], -1e-6),
+])
+def test_offset_seconds_refuses_garbled_input(charges, icp):
+    with pytest.raises(MeasureError):
+        pumpmeas.offset_seconds(charges, icp)
+
+
+def test_low_pulses_by_inversion():
+    time, value = square([50e-12, 40e-12])
+    low = pumpmeas.pulses_in(time, 1.0 - value, 0.5, 0.0, 1.5e-9)
+    assert [width for _, width in low] == pytest.approx([940e-12], abs=1e-15)
+    assert low[0][0] == pytest.approx(1e-9 + 65e-12, abs=1e-15)
+
+
+# TIME CONSTANT
+
+def test_time_constant_of_a_rising_and_a_falling_step():
+    time = np.linspace(0, 300e-9, 30001)
+    tau = 14e-9
+    after = np.clip(time - 10e-9, 0, None)
+    rising = 0.28 + (0.40 - 0.28) * (1 - np.exp(-after / tau))
+    falling = 0.40 - (0.40 - 0.28) * (1 - np.exp(-after / tau))
+    assert pumpmeas.time_constant(time, rising, 10e-9, 0.40) == pytest.approx(tau, rel=1e-3)
+    assert pumpmeas.time_constant(time, falling, 10e-9, 0.28) == pytest.approx(tau, rel=1e-3)
+    assert pumpmeas.time_constant(time, rising, 10e-9, 0.40) != pytest.approx(2 * tau, rel=0.1)
+
+
+def test_time_constant_refuses_a_step_that_does_not_settle():
+    time = np.linspace(0, 30e-9, 3001)
+    value = 0.28 + 0.12 * (1 - np.exp(-time / 100e-9))
+    with pytest.raises(MeasureError):
+        pumpmeas.time_constant(time, value, 0.0, 0.40)
+
+
+@pytest.mark.parametrize("time, value, start, final", [
+    (np.linspace(0, 1, 10), np.ones(10), 0.0, 1.0),
+    (np.linspace(0, 1, 10), np.r_[np.zeros(9), np.nan], 0.0, 1.0),
+    (np.linspace(0, 1, 10), np.zeros(10), 2.0, 1.0),
+    (np.linspace(0, 1, 10), np.zeros(9), 0.0, 1.0),
+])
+def test_time_constant_refuses_garbled_input(time, value, start, final):
+    with pytest.raises(MeasureError):
+        pumpmeas.time_constant(time, value, start, final)

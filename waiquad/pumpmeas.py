@@ -131,3 +131,44 @@ def start_time(starts, up, dn, origin, tolerance_pct):
     unmatched = np.nonzero(after & ~matched)[0]
     first = np.nonzero(after)[0][0] if unmatched.size == 0 else unmatched[-1] + 1
     return float(starts[first] - origin)
+
+
+def offset_seconds(charges, icp):
+    """Mean net charge per cycle over the pump current, in seconds; the cycles must agree.
+
+    A spread between cycles larger than a fifth of a picosecond's charge or a tenth of the
+    mean means the pump had not settled, and the figure is refused.
+    """
+    (charges,) = _finite(charges)
+    if charges.size < 2:
+        raise MeasureError("two or more cycles are needed")
+    if not np.isfinite(icp) or icp <= 0:
+        raise MeasureError("the pump current must be positive")
+    mean = float(charges.mean())
+    spread = float(charges.max() - charges.min())
+    if spread > max(0.2e-12 * icp, 0.1 * abs(mean)):
+        raise MeasureError(f"cycle charges differ by {spread:.3g} C against a mean of {mean:.3g} C")
+    return mean / icp
+
+
+def time_constant(time, value, start, final, upper=0.3, lower=0.01):
+    """Time constant of an exponential approach to final after start, fitted to the log of the
+    remaining error between upper and lower fractions of the error at start."""
+    time, value = _finite(time, value)
+    if time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be equal arrays of three or more points")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start outside the waveform")
+    error = np.abs(value - final)
+    initial = float(np.interp(start, time, error))
+    if initial <= 0:
+        raise MeasureError("no step to settle from")
+    if error[-1] > lower * initial:
+        raise MeasureError("the waveform does not settle below the lower bound")
+    band = (time >= start) & (error <= upper * initial) & (error >= lower * initial)
+    if np.count_nonzero(band) < 5:
+        raise MeasureError("too few points between the fit bounds")
+    slope = np.polyfit(time[band], np.log(error[band]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error does not decay")
+    return float(-1.0 / slope)
