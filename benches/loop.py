@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import measure, spice, tuning, vcobench  # noqa: E402
+from waiquad import bench, logicsim, loopparams, model, pumpbench, spice, tuning, vcobench  # noqa: E402
 
 TARGET = 7.5e9
+PUMP_CELLS = ["bias", "pfd", "cp", "lf", "vpreset"]
 
 
 def plot(path, curves, c):
@@ -78,20 +79,63 @@ def tuning_part(c, cells):
             "vctrl_7g5": vctrl, "kvco_7g5": kvco}
 
 
+def model_part(c, netlist, measured, params_path):
+    """Pump and preset benches, the model's parameter file, then the model's rows and the logic's
+    lock time against it."""
+    pump = pumpbench.parameters(c, netlist)
+    spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
+    loop_filter = loopparams.filter_values(Path(netlist).read_text(), spreads)
+    source = (f"written by benches/loop.py{' --params (make params)' if params_path else ''} at corner "
+              f"{c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C, wirex {c.wirex:g}) from schematic netlists")
+    curves = [(curve.volts, curve.freqs) for curve in measured["curves"]]
+    params = loopparams.assemble(c, source, (measured["low"], measured["high"]), curves,
+                                 pump["pump"], pump["preset"], loop_filter)
+    path = loopparams.write(params_path or Path(c.folder) / "params.json", params)
+    print(f"icp_code6_ua = {1e6 * (params['pump']['up_a'][6] + params['pump']['dn_a'][6]) / 2:.3f}")
+    print(f"offset_ps = {1e12 * params['pump']['offset_s']:.3f}")
+    print(f"leakage_na = {1e9 * params['pump']['leakage_a']:.3f}")
+
+    # BANDWIDTH AND MARGIN AFTER TRIM
+    # Every resistor of the filter's kind moves together, so the bias current, the pump unit and
+    # the trim taps follow R and hold Icp R (resistor_tracks). R, C1 and C2 are swept over
+    # +-20 % of nominal, of which this corner's spread is one point.
+    scale = (c.rspread, c.cspread)
+    rows = model.loop_rows(path, resistor_tracks=True, passive_scale=scale)
+    if rows["unreached"]:
+        raise model.ModelError(f"no band reaches N = {rows['unreached']}")
+    for name, case in (("bw_min", rows["bw_min_case"]), ("bw_max", rows["bw_max_case"]),
+                       ("pm_min", rows["pm_min_case"])):
+        print(f"# {name}: N {case['n']}, band {case['band']}, code {case['code']}, "
+              f"spread of R, C1, C2 {case['spread']}")
+    print(f"bw_min_mhz = {rows['bw_min_mhz']:.3f}")
+    print(f"bw_max_mhz = {rows['bw_max_mhz']:.3f}")
+    print(f"pm_min_deg = {rows['pm_min_deg']:.2f}")
+    held = model.loop_rows(path, resistor_tracks=False, passive_scale=scale)
+    print(f"bw_max_icp_held_mhz = {held['bw_max_mhz']:.3f}")
+    print(f"pm_min_icp_held_deg = {held['pm_min_deg']:.2f}")
+    codes = [model.calibrate(model.load(path), n).code for n in range(16, 31)]
+    print(f"code_min = {min(codes)}")
+    print(f"code_max = {max(codes)}")
+
+    # LOCK TIME, LOGIC AGAINST THE MODEL
+    print(f"lock_time_us = {logicsim.lock_time_us(path, Path(c.folder) / 'logic'):.3f}")
+
+
 def main():
-    c, args = spice.bench_corner("loop", plot=True)
+    c, args = spice.bench_corner("loop", plot=True, options=lambda parser: parser.add_argument(
+        "--params", help="where to write the model's parameter file"))
     cells = spice.netlist(c, vcobench.CELLS)
     measured = tuning_part(c, cells)
-    print(f"tuning_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
-
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"tuning_cpu_min = {usage.ru_utime / 60:.2f}")
     if args.plot:
         plot(args.plot, measured["curves"], c)
-    return measured
+
+    netlist = spice.netlist(c, PUMP_CELLS)
+    model_part(c, netlist, measured, args.params)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, tuning.TuningError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("loop", main)

@@ -132,3 +132,119 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
      - The logic latches the target when calibration starts and calibrates again whenever the
        modulus register differs from it before lock.
      - Not built yet: logic bench cases with writes during search, trim and settling.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read as netlists and plots, its sign-off run was repeated on a
+clean clone, and the loop and divider benches were run at two crossings. These findings are
+repairs of the built design, not new limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - serious
+     - Bands of 30 to 56 % on binary capacitors put Kvco near 10 GHz/V at 7.5 GHz, so the loop
+       crosses over near 35 MHz at any pump code, and a ring of 0.16 to 0.38 mW cannot meet its
+       jitter share.
+     - Thermometer band bank in equal ratios near 9 %, 25 to 30 % of tuning a band, light
+       starving with a filtered fixed share, ring power for the jitter share, pump unit from
+       the benched gain.
+     - loop bench: rows range_low, range_high, band_overlap, bandwidth_low, bandwidth_high,
+       phase_margin at every corner and both wire loads; it prints Kvco, each band step, each
+       band's tuning and ring power.
+   * - F2
+     - serious
+     - The locked loop sat 7 ps off at tt and 11 ps at ss against a 5 ps budget, so lock_corners
+       missed at ss.
+     - Cause found on the pump bench as net charge per cycle at zero phase and fixed in the
+       pump (see the design failures).
+     - pump hand bench offset at every corner; lock bench rows lock_typical, lock_corners,
+       lock_settle.
+   * - F3
+     - moderate
+     - At ff models, 0.665 V and 105 C the first fdiv edge at 9.1 GHz came 10.5 input periods
+       in, the modulus sequence shifted by one period and the divider bench stopped.
+     - The modulus changes are placed from measured fdiv edges.
+     - divider bench at every corner and at the crossings (rows divider_exact,
+       divider_exact_wire2x).
+   * - F4
+     - moderate
+     - A lock run retried at a finer step did not rerun the pre-run that placed the reference,
+       so the step came out at 479 ps at ff.
+     - Each retry reruns the pre-run and the main run together.
+     - lock bench rows lock_step and lock_settle_step.
+   * - F5
+     - moderate
+     - The leaf cells were written by a schematic generator from text descriptions.
+     - The generator and descriptions are gone, and xschem/cells holds the hand-edited
+       sources; the reworked cells are drawn as circuits.
+     - Read in this change: vco.sch and cp.sch.
+   * - F6
+     - minor
+     - The loop bench loaded the split with gate stand-ins, and the lock bench imported the loop
+       bench.
+     - The split drives the real first divide-by-2, and what benches share is in the waiquad
+       package.
+     - loop bench; lock bench.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - serious
+     - The pump had been sized for 8.5 MHz of crossover, but the bandwidth row is the
+       closed-loop -3 dB point, which lies about 1.4 times above crossover. Code 8 was not the
+       centre of the code range, so the ss part saturated the code.
+     - Crossover near 6 MHz (8.5 MHz at -3 dB), nominal part near code 6, the geometric centre
+       of 8 to 23 units, unit from the benched Kvco, leakage at most 3 nA.
+     - loop bench rows bandwidth_low, bandwidth_high, phase_margin at every corner; logic bench
+       cases with the ss and ff parameter sets.
+   * - V2
+     - serious
+     - Sixteen bands of 7 to 9 % steps with 18 to 22 % tuning span only 4.44 at tt against
+       4.52 needed, and the drift room falls to 1.2 % with the centre tap at a third of the
+       window.
+     - Steps near 9 % and 25 to 30 % a band, centre tap within 10 % of the window's middle,
+       at least 5 % of drift room.
+     - loop bench rows range_low, range_high, band_overlap at every corner and both wire
+       loads; it prints the drift room at the 7.5 GHz lock point.
+   * - V3
+     - serious
+     - The fixed share mirrors the 10 uA bias about 170 to 1, so the bias's thermal noise
+       reaches the ring unattenuated and alone gives 7 to 9 ps of jitter.
+     - RC filter of 200 kHz or below on the mirror line, shorted at start-up (port fast), and
+       a 4 us wait before band search.
+     - The logic's start-up sequence in the logic bench. The jitter row with the bias's share
+       is not built yet (signoff/pending).
+   * - V4
+     - moderate
+     - A one-step modulus write while locked always recalibrated, because the register was
+       compared with the target of the last calibration.
+     - Latch the new target when a write is accepted while locked, and decide the same-band
+       case from the band's reach along the trim slope, with clk_out running.
+     - logic bench cases of one-step writes at N = 16 and 29 while locked.
+   * - V5
+     - serious
+     - With a loop of 8.5 MHz the whole transistor run at ss needs 0.8 to 0.95 us, 64 to 75
+       CPU minutes, and the CPU ceiling did not count both wire loads.
+     - The specification's two-run form at every corner whose whole run passes 30 minutes;
+       power from the hold run; both wire loads in the ceiling.
+     - lock bench rows lock_settle, lock_settle_step, lock_hold_count, lock_hold_sign at every
+       corner; CPU minutes of each bench in the README.

@@ -222,6 +222,22 @@ def test_loop_rows_tracking_resistor_holds_bandwidth():
     assert tracked["bw_max_case"]["spread"][0] == -0.2
 
 
+def test_loop_rows_sweep_about_the_nominal_passives():
+    def scaled(d):
+        d["filter"] = {"r_ohm": d["filter"]["r_ohm"] * 0.8, "c1_f": d["filter"]["c1_f"] * 1.2,
+                       "c2_f": d["filter"]["c2_f"] * 1.2}
+        d["pump"]["up_a"] = [i / 0.8 for i in d["pump"]["up_a"]]
+        d["pump"]["dn_a"] = [i / 0.8 for i in d["pump"]["dn_a"]]
+    nominal = model.loop_rows(PARAMS, resistor_tracks=True)
+    corner = model.loop_rows(edited(scaled), resistor_tracks=True, passive_scale=(0.8, 1.2))
+    twice = model.loop_rows(edited(scaled), resistor_tracks=True)
+    for key in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        assert corner[key] == pytest.approx(nominal[key], rel=1e-9)
+    assert twice["pm_min_deg"] != pytest.approx(nominal["pm_min_deg"], rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.loop_rows(PARAMS, passive_scale=(0.0, 1.0))
+
+
 def test_loop_rows_list_unreached_modulus():
     def change(d):
         for band in d["bands"]:

@@ -1,8 +1,9 @@
 import sys
 
-from waiquad import measure, spice, tuning
+from waiquad import logicsim, loopparams, measure, model, spice, tuning
 
-FAILURES = (spice.SimulationError, measure.MeasureError, tuning.TuningError)
+FAILURES = (spice.SimulationError, measure.MeasureError, tuning.TuningError, model.ModelError,
+            loopparams.ParameterError, logicsim.LogicSimError)
 
 
 def run(name, main):

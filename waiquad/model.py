@@ -729,13 +729,19 @@ def pick_worst(results, key, highest):
     return worst
 
 
-def loop_rows(params, resistor_tracks=False):
+def loop_rows(params, resistor_tracks=False, passive_scale=(1.0, 1.0)):
     """Bandwidth and margin rows, worst over N = 16 to 30 (band and code from calibrate, Kvco the
     local slope at the lock point) and over all 27 combinations of R, C1 and C2 at -20 %, nominal
     and +20 %, the code held at its trimmed value. With resistor_tracks, Icp moves against R,
     because the bias current and the trim taps follow a spread shared by every resistor of the
-    filter's kind and so hold Icp R. Moduli that no band reaches are listed and left out."""
+    filter's kind and so hold Icp R. passive_scale is the (R, C) spread at which the parameters
+    were benched: the sweep is taken about the nominal values, so that a corner's own spread is
+    one point of it and is not applied twice. Moduli that no band reaches are listed and left
+    out."""
     params = load(params)
+    r_scale, c_scale = passive_scale
+    if r_scale <= 0 or c_scale <= 0:
+        raise ModelError("passive_scale must be positive")
     results, unreached = [], []
     for n in range(N_MIN, N_MAX + 1):
         cal = calibrate(params, n)
@@ -744,11 +750,12 @@ def loop_rows(params, resistor_tracks=False):
             continue
         kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n))
         for dr in SPREADS:
-            icp = params.icp(cal.code) / (1 + dr) if resistor_tracks else params.icp(cal.code)
+            r = params.r / r_scale * (1 + dr)
+            icp = params.icp(cal.code) * params.r / r if resistor_tracks else params.icp(cal.code)
             for dc1 in SPREADS:
                 for dc2 in SPREADS:
-                    figures = loop_figures(icp, kvco, n, params.r * (1 + dr), params.c1 * (1 + dc1),
-                                           params.c2 * (1 + dc2), params.fref)
+                    figures = loop_figures(icp, kvco, n, r, params.c1 / c_scale * (1 + dc1),
+                                           params.c2 / c_scale * (1 + dc2), params.fref)
                     results.append({"n": n, "band": cal.band, "code": cal.code, "spread": (dr, dc1, dc2),
                                     "kvco": kvco, "bw": figures.bandwidth_hz, "pm": figures.margin_deg,
                                     "fc": figures.crossover_hz})

@@ -82,10 +82,11 @@ def corner(name=None, folder=None, wirex=None, process=None, vdd=None, temp=None
                   params["cspread"], params["wirex"], None, None, None, folder)
 
 
-def bench_corner(bench, description=None, plot=False):
+def bench_corner(bench, description=None, plot=False, options=None):
     """A bench's corner and arguments: signoff's corner, or --corner and --wirex for a hand run
     in a folder of the bench's own (build/hand/BENCH_CORNER_wWIREX). --process, --vdd and --temp
-    move a hand run off the row's models, supply and temperature, to the crossings of two rows."""
+    move a hand run off the row's models, supply and temperature, to the crossings of two rows.
+    options adds a bench's own arguments to the parser."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", choices=sorted(MODELS))
     parser.add_argument("--wirex", type=float)
@@ -94,6 +95,8 @@ def bench_corner(bench, description=None, plot=False):
     parser.add_argument("--temp", type=float, help="temperature in C, default the corner's")
     if plot:
         parser.add_argument("--plot", help="PNG to write")
+    if options:
+        options(parser)
     args = parser.parse_args()
     hand = (args.corner, args.wirex, args.process, args.vdd, args.temp)
     if "SIGNOFF_CORNER" in os.environ and all(value is None for value in hand):

@@ -1,0 +1,448 @@
+// Start-up, calibration, lock detection and registers of the Waiquad PLL.
+module ctrl #(
+  parameter int REACH_EIGHTHS = 14, // nearest window end from the centre tap, in eighths of half the trim span
+  parameter int TRIM_CONSTANT = 371
+) (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       ck4,
+  input  logic       fdiv,
+  input  logic [2:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       write,
+  output logic [7:0] rdata,
+  output logic       en_bias,
+  output logic       en_cp,
+  output logic       en_vco,
+  output logic       en_pre,
+  output logic       fast,
+  output logic [2:0] sel,
+  output logic [3:0] band,
+  output logic [3:0] code,
+  output logic       m3,
+  output logic       m2,
+  output logic [1:0] div,
+  output logic       pfd_rst,
+  output logic       gate,
+  output logic       locked,
+  output logic       cal_fail
+);
+
+  localparam int FAST_CYCLES   = 64;
+  localparam int WAIT_CYCLES   = 1024;
+  localparam int PRESET_CYCLES = 40;
+  localparam int BAND_CYCLES   = 2;    // ring settling after a band step
+  localparam int APPLY_CYCLES  = 4;    // covers the fdiv falling edge that loads the modulus
+  localparam int RELOCK_CYCLES = 2048;
+
+  localparam logic [2:0] CENTRE_TAP = 3'd3;
+  localparam logic [2:0] LOW_TAP    = 3'd1;
+  localparam logic [2:0] HIGH_TAP   = 3'd5;
+  localparam int         COUNT_BITS = 11;
+
+  typedef enum logic [3:0] {
+    BIAS, WAIT, PRESET, SEARCH, TRIM, TRIM_CODE, TAP, CLOSE, ACQUIRE, LOCKED, LOSS
+  } state_t;
+
+  // RESET
+  logic rst_sync_n;
+
+  reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
+
+  // COUNTERS
+  // A window left running by a restart still ends with a done pulse, so a new window starts only
+  // when the counter is ready and a done is taken only while measuring.
+  logic                  measure_start, measure_long, measure_ready, measure_done;
+  logic [COUNT_BITS-1:0] measured;
+  logic [7:0]            fdiv_count;
+
+  ck4_counter #(.WIDTH(COUNT_BITS)) ck4_count (
+    .ref_clk, .rst_n(rst_sync_n), .rst_async_n(rst_n), .ck4,
+    .start(measure_start), .long_window(measure_long), .ready(measure_ready), .done(measure_done),
+    .count(measured)
+  );
+
+  fdiv_counter #(.WIDTH(8)) fdiv_count_unit (
+    .ref_clk, .rst_n(rst_sync_n), .rst_async_n(rst_n), .fdiv, .count(fdiv_count)
+  );
+
+  // REGISTERS
+  logic [4:0] modulus;          // register 0
+  logic       force_band, force_code;
+  logic       bad_modulus;
+  logic [3:0] lost_count;
+  logic       start_request, control_write, band_forced;
+  logic       modulus_valid;
+
+  assign modulus_valid = wdata[7:4] == 4'b0001 && wdata[3:0] != 4'hF;
+  assign control_write = write && addr == 3'd1;
+  assign start_request = control_write && wdata[0];
+  assign band_forced   = control_write ? wdata[1] : force_band; // a start may set it in the same write
+
+  // STATE
+  state_t                state;
+  logic [10:0]           timer;
+  logic [2:0]            step;
+  logic                  measuring;
+  logic [4:0]            target;
+  logic [3:0]            kept;
+  logic [COUNT_BITS-1:0] count_rejected;
+  logic                  have_rejected;
+  logic [COUNT_BITS-1:0] count_low, count_high;
+  logic                  relock;
+  logic [6:0]            good_cycles;
+  logic [4:0]            window_timer;
+  logic [7:0]            window_start, fdiv_last;
+  logic                  busy;
+
+  // TRIM RULE
+  logic       trim_start, trim_done, trim_saturated;
+  logic [3:0] trim_code;
+
+  trim_rule #(.WIDTH(COUNT_BITS), .CONSTANT(TRIM_CONSTANT)) trim (
+    .clk(ref_clk), .rst_n(rst_sync_n), .start(trim_start),
+    .count_low, .count_high, .n(target),
+    .done(trim_done), .code(trim_code), .saturated(trim_saturated)
+  );
+
+  // BAND REACH AND PRESET TAP
+  // The trim counts are extrapolated along their slope to the window's ends, 16 times over, and
+  // 5 % is kept clear at each end for drift. Against these ends the 64-cycle target 16 N becomes
+  // 20 x 256 N, which is compared on every write while locked. REACH_EIGHTHS takes the nearest
+  // end over the corners (the low end at ss, where the centre tap sits below the window's
+  // middle), so a same-band relock never eats into the drift room, at the cost of a few
+  // calibrations that were not needed.
+  localparam int SPAN_BITS  = COUNT_BITS + 7;
+  localparam int REACH_BITS = SPAN_BITS + 5;
+
+  logic signed [COUNT_BITS:0]   slope;
+  logic signed [SPAN_BITS-1:0]  low_end, high_end;
+  logic signed [REACH_BITS-1:0] reach_low, reach_high, reach_goal;
+  logic                         in_reach;
+
+  assign slope    = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
+  assign low_end  = SPAN_BITS'(8 + REACH_EIGHTHS) * $signed({1'b0, count_low})
+                  + SPAN_BITS'(8 - REACH_EIGHTHS) * $signed({1'b0, count_high});
+  assign high_end = SPAN_BITS'(8 - REACH_EIGHTHS) * $signed({1'b0, count_low})
+                  + SPAN_BITS'(8 + REACH_EIGHTHS) * $signed({1'b0, count_high});
+  assign reach_goal = $signed(REACH_BITS'(modulus) * REACH_BITS'(5120));
+  assign in_reach   = reach_goal >= reach_low && reach_goal <= reach_high;
+
+  // The closing tap is 1 + 4 (16 N - count_low) / slope rounded half up. One tap a cycle is
+  // tried while the trim rule runs: tap k + 1 is passed when 8 (16 N - count_low) + slope reaches
+  // 2 k slope.
+  logic signed [COUNT_BITS+6:0] tap_goal, tap_threshold;
+  logic [2:0]                   tap;
+  logic                         trim_finished;
+
+  assign tap_goal = $signed({6'b0, target, 7'b0}) - $signed({4'b0, count_low, 3'b0})
+                  + (COUNT_BITS+7)'(slope);
+
+  // BAND SEARCH DECISION
+  logic [3:0]  keep_band, next_trial;
+  logic [12:0] search_target;
+  logic        below_target, upper_nearer, beyond_bands;
+  logic        search_beyond;
+  logic signed [13:0] above_margin, below_margin;
+
+  assign search_target = {5'b0, target, 3'b0};
+  assign below_target  = {2'b0, measured} < search_target;
+  assign keep_band     = below_target ? band : kept;
+  assign next_trial    = keep_band | (4'b0100 >> step);
+  assign beyond_bands  = (band == 4'h0 && {2'b0, measured} > search_target)
+                      || (band == 4'hF && below_target);
+  assign above_margin  = $signed({3'b0, count_rejected}) - $signed({1'b0, search_target});
+  assign below_margin  = $signed({1'b0, search_target}) - $signed({3'b0, measured});
+  assign upper_nearer  = have_rejected && band != 4'hF && above_margin < below_margin;
+
+  // SEQUENCER
+  logic before_lock, calibrate, confirmed_loss, lock_miss, window_miss, relock_expired, modulus_moved;
+
+  assign modulus_moved  = modulus != target;
+  assign before_lock    = state != BIAS && state != WAIT && state != LOCKED;
+  assign window_miss    = window_timer == 0 && fdiv_count - window_start != 8'd32;
+  assign lock_miss      = fdiv_count - fdiv_last != 8'd1;
+  assign confirmed_loss = state == LOSS && window_miss;
+  assign relock_expired = state == ACQUIRE && relock && timer == 0;
+  assign calibrate = (state == WAIT && timer == 0)
+                  || (before_lock && (modulus_moved || start_request))
+                  || (state == LOCKED && (start_request || (modulus_moved && !in_reach)))
+                  || confirmed_loss || relock_expired;
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      state          <= BIAS;
+      timer          <= 11'(FAST_CYCLES - 1);
+      step           <= '0;
+      measuring      <= 1'b0;
+      measure_start  <= 1'b0;
+      measure_long   <= 1'b0;
+      trim_start     <= 1'b0;
+      target         <= 5'd16;
+      kept           <= '0;
+      count_rejected <= '0;
+      have_rejected  <= 1'b0;
+      search_beyond  <= 1'b0;
+      count_low      <= '0;
+      count_high     <= '0;
+      reach_low      <= '0;
+      reach_high     <= '0;
+      tap            <= '0;
+      tap_threshold  <= '0;
+      trim_finished  <= 1'b0;
+      relock         <= 1'b0;
+      good_cycles    <= '0;
+      window_timer   <= '0;
+      window_start   <= '0;
+      fdiv_last      <= '0;
+      en_bias        <= 1'b0;
+      en_cp          <= 1'b0;
+      en_vco         <= 1'b0;
+      en_pre         <= 1'b0;
+      fast           <= 1'b1;
+      sel            <= CENTRE_TAP;
+      band           <= 4'd8;
+      code           <= 4'd6;
+      {m3, m2, div}  <= 4'd0;
+      pfd_rst        <= 1'b1;
+      gate           <= 1'b0;
+      locked         <= 1'b0;
+      cal_fail       <= 1'b0;
+      modulus        <= 5'd16;
+      force_band     <= 1'b0;
+      force_code     <= 1'b0;
+      bad_modulus    <= 1'b0;
+      lost_count     <= '0;
+    end else begin
+      measure_start <= 1'b0;
+      trim_start    <= 1'b0;
+      fdiv_last     <= fdiv_count;
+      window_timer  <= window_timer - 1'b1;
+      if (window_timer == 0) begin
+        window_timer <= 5'd31;
+        window_start <= fdiv_count;
+      end
+
+      // Register writes
+      if (write)
+        case (addr)
+          3'd0:
+            if (modulus_valid) begin
+              modulus     <= wdata[4:0];
+              bad_modulus <= 1'b0;
+            end else
+              bad_modulus <= 1'b1;
+          3'd1: {force_code, force_band} <= wdata[2:1];
+          3'd2: if (force_band) band <= wdata[3:0];
+          3'd3: if (force_code) code <= wdata[3:0];
+          default: ;
+        endcase
+
+      if (calibrate) begin
+        state         <= PRESET;
+        timer         <= 11'(PRESET_CYCLES - 1);
+        target        <= modulus;
+        measuring     <= 1'b0;
+        relock        <= 1'b0;
+        en_vco        <= 1'b1;
+        en_pre        <= 1'b1;
+        en_cp         <= 1'b0;
+        pfd_rst       <= 1'b1;
+        gate          <= 1'b0;
+        locked        <= 1'b0;
+        cal_fail      <= 1'b0;
+        sel           <= CENTRE_TAP;
+        {m3, m2, div} <= 4'd0;
+        step          <= '0;
+        kept          <= '0;
+        have_rejected <= 1'b0;
+        search_beyond <= 1'b0;
+        if (!band_forced)
+          band <= 4'd8;
+        if (confirmed_loss && lost_count != 4'hF)
+          lost_count <= lost_count + 1'b1;
+      end else
+        case (state)
+          BIAS: begin
+            en_bias <= 1'b1;
+            if (timer == 0) begin
+              state <= WAIT;
+              fast  <= 1'b0;
+              timer <= 11'(WAIT_CYCLES - 1);
+            end else
+              timer <= timer - 1'b1;
+          end
+
+          WAIT:
+            timer <= timer - 1'b1;
+
+          PRESET:
+            if (timer == 0) begin
+              if (force_band) begin
+                state <= TRIM;
+                sel   <= LOW_TAP;
+                timer <= 11'(PRESET_CYCLES - 1);
+              end else begin
+                state <= SEARCH;
+                timer <= 11'(BAND_CYCLES - 1);
+              end
+            end else
+              timer <= timer - 1'b1;
+
+          // Four binary decisions on the band, then the kept band is counted again and
+          // compared with the band above it, which is the last one that counted too fast.
+          SEARCH:
+            if (!measuring) begin
+              if (timer != 0)
+                timer <= timer - 1'b1;
+              else if (measure_ready) begin
+                measuring     <= 1'b1;
+                measure_start <= 1'b1;
+                measure_long  <= 1'b0;
+              end
+            end else if (measure_done) begin
+              measuring <= 1'b0;
+              timer     <= 11'(BAND_CYCLES - 1);
+              step      <= step + 1'b1;
+              if (step < 3'd4) begin
+                if (below_target)
+                  kept <= band;
+                else begin
+                  count_rejected <= measured;
+                  have_rejected  <= 1'b1;
+                end
+                band <= step < 3'd3 ? next_trial : keep_band;
+              end else begin
+                if (upper_nearer)
+                  band <= band + 1'b1;
+                search_beyond <= beyond_bands;
+                state <= TRIM;
+                step  <= '0;
+                sel   <= LOW_TAP;
+                timer <= 11'(PRESET_CYCLES - 1);
+              end
+            end
+
+          TRIM:
+            if (!measuring) begin
+              if (timer != 0)
+                timer <= timer - 1'b1;
+              else if (measure_ready) begin
+                measuring     <= 1'b1;
+                measure_start <= 1'b1;
+                measure_long  <= 1'b1;
+              end
+            end else if (measure_done) begin
+              measuring <= 1'b0;
+              if (step == 0) begin
+                count_low <= measured;
+                step      <= 3'd1;
+                sel       <= HIGH_TAP;
+                timer     <= 11'(PRESET_CYCLES - 1);
+              end else begin
+                count_high    <= measured;
+                state         <= TRIM_CODE;
+                trim_start    <= 1'b1;
+                trim_finished <= 1'b0;
+                step          <= '0;
+                tap           <= '0;
+                tap_threshold <= '0;
+              end
+            end
+
+          TRIM_CODE: begin
+            if (trim_done)
+              trim_finished <= 1'b1;
+            if (step != 3'd7) begin
+              step          <= step + 1'b1;
+              tap_threshold <= tap_threshold + 2 * slope;
+              if (tap_goal >= tap_threshold)
+                tap <= tap + 1'b1;
+            end else if (trim_done || trim_finished) begin
+              if (!force_code)
+                code <= trim_code;
+              cal_fail   <= search_beyond || (!force_code && trim_saturated);
+              state      <= TAP;
+              sel        <= slope > 0 ? tap : CENTRE_TAP;
+              reach_low  <= REACH_BITS'(21) * low_end;
+              reach_high <= REACH_BITS'(19) * high_end;
+              timer      <= 11'(PRESET_CYCLES - 1);
+            end
+          end
+
+          TAP:
+            if (timer == 0) begin
+              state         <= CLOSE;
+              {m3, m2, div} <= 4'(target - 5'd16);
+              timer         <= 11'(APPLY_CYCLES - 1);
+            end else
+              timer <= timer - 1'b1;
+
+          CLOSE:
+            if (timer == 0) begin
+              state       <= ACQUIRE;
+              en_pre      <= 1'b0;
+              en_cp       <= 1'b1;
+              pfd_rst     <= 1'b0;
+              good_cycles <= '0;
+            end else
+              timer <= timer - 1'b1;
+
+          // Lock needs two successive windows of 64 exact counts, and any cycle without exactly
+          // one fdiv edge restarts the first window.
+          ACQUIRE: begin
+            if (relock)
+              timer <= timer - 1'b1;
+            if (lock_miss)
+              good_cycles <= '0;
+            else if (good_cycles == 7'd127) begin
+              state        <= LOCKED;
+              locked       <= 1'b1;
+              gate         <= 1'b1;
+              window_timer <= 5'd31;
+              window_start <= fdiv_count;
+            end else
+              good_cycles <= good_cycles + 1'b1;
+          end
+
+          LOCKED:
+            if (modulus_moved) begin
+              state         <= ACQUIRE;
+              target        <= modulus;
+              {m3, m2, div} <= 4'(modulus - 5'd16);
+              locked        <= 1'b0;
+              relock        <= 1'b1;
+              timer         <= 11'(RELOCK_CYCLES - 1);
+              good_cycles   <= '0;
+            end else if (window_miss) begin
+              state  <= LOSS;
+              locked <= 1'b0;
+            end
+
+          LOSS:
+            if (window_timer == 0) begin
+              state       <= ACQUIRE;
+              relock      <= 1'b1;
+              timer       <= 11'(RELOCK_CYCLES - 1);
+              good_cycles <= '0;
+            end
+
+          default:
+            state <= BIAS;
+        endcase
+    end
+
+  // READ BACK
+  assign busy = state != ACQUIRE && state != LOCKED && state != LOSS;
+
+  always_comb
+    case (addr)
+      3'd0:    rdata = {3'b0, modulus};
+      3'd1:    rdata = {5'b0, force_code, force_band, 1'b0};
+      3'd2:    rdata = {4'b0, band};
+      3'd3:    rdata = {4'b0, code};
+      3'd4:    rdata = {lost_count, bad_modulus, busy, cal_fail, locked};
+      default: rdata = 8'h00;
+    endcase
+
+endmodule

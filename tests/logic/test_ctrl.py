@@ -1,0 +1,425 @@
+import cocotb
+
+from calibration import LOCK_LIMIT_CYCLES, check_pass, start, until_locked
+from harness import BAD_MODULUS, BUSY, CAL_FAIL, LOCKED, STATE, load_params, record
+
+from waiquad import model
+
+LOCK_TIME_LIMIT_US = 4.0
+HOLD_CYCLES = 300
+RELOCK_LIMIT_CYCLES = 1500
+RELOCK_TIMEOUT_CYCLES = 2048
+UNLOCKED_CYCLES = 3000
+
+
+def conclude(faults, watch):
+    faults = faults + watch.faults
+    assert not faults, "; ".join(faults)
+
+
+def settled_frequency(loop, n, cycles=64):
+    """Mean frequency over the last cycles as a share of N fref, less one."""
+    recent = loop.history[-cycles:]
+    mean = sum(s.frequency_hz for s in recent) / len(recent)
+    return mean / (n * loop.params.fref) - 1.0
+
+
+def top_band_scale(n, shortfall):
+    """Frequency scale that leaves the top band of tt short of N fref by this share."""
+    base = model.Parameters(load_params("tt"))
+    return n * base.fref / (base.curves[model.BANDS - 1].reach[1] * (1 + shortfall))
+
+
+def drift(loop, band, n, shortfall=0.03):
+    """Move a band's curve down until it tops out this share below N fref."""
+    curve = loop.params.curves[band]
+    factor = n * loop.params.fref / (curve.reach[1] * (1 + shortfall))
+    loop.params.curves[band] = model.Curve(curve.vctrl, curve.freq * factor, (curve.low, curve.high),
+                                           f"bands[{band}] drifted")
+
+
+def gate_before(loop, cycle, begin=0):
+    """Cycles from begin up to cycle in which the output gate was open."""
+    return [s.cycle for s in loop.history[begin:cycle] if s.controls.gate]
+
+
+async def lock_and_check(dut, corner, n, name):
+    params = load_params(corner)
+    loop, watch = await start(dut, params, n)
+    locked = await until_locked(loop)
+    faults = check_pass(watch.passes[0]) if watch.passes else ["no calibration"]
+    if locked is None:
+        faults.append(f"no lock within {LOCK_LIMIT_CYCLES} cycles of band search")
+    else:
+        lock_time = (locked - watch.passes[0].start) * loop.params.period * 1e6
+        if lock_time > LOCK_TIME_LIMIT_US:
+            faults.append(f"lock took {lock_time:.2f} us")
+        if gate_before(loop, locked):
+            faults.append("clk_out ran before lock")
+        await loop.run(HOLD_CYCLES, until=lambda s: not s.locked)
+        if not loop.history[-1].locked:
+            faults.append(f"lock lost in cycle {loop.history[-1].cycle}")
+        error = settled_frequency(loop, n)
+        if abs(error) > 1e-3:
+            faults.append(f"locked {error * 100:.3f} % off N fref")
+        if not loop.history[-1].clk_out_running:
+            faults.append("clk_out is not running in lock")
+        record(name, corner=corner, n=n, lock_time_us=lock_time, band=watch.passes[0].band,
+               code=watch.passes[0].code, frequency_error=error)
+    if watch.passes and watch.passes[0].cal_fail:
+        faults.append("cal_fail set")
+    conclude(faults, watch)
+
+
+# LOCK AT THE CORNERS
+
+@cocotb.test()
+async def lock_tt_30(dut):
+    await lock_and_check(dut, "tt", 30, "lock_tt_30")
+
+
+@cocotb.test()
+async def lock_ss_27(dut):
+    await lock_and_check(dut, "ss", 27, "lock_ss_27")
+
+
+@cocotb.test()
+async def lock_ss_29(dut):
+    await lock_and_check(dut, "ss", 29, "lock_ss_29")
+
+
+@cocotb.test()
+async def lock_ss_30(dut):
+    await lock_and_check(dut, "ss", 30, "lock_ss_30")
+
+
+@cocotb.test()
+async def lock_ff_27(dut):
+    await lock_and_check(dut, "ff", 27, "lock_ff_27")
+
+
+@cocotb.test()
+async def lock_ff_29(dut):
+    await lock_and_check(dut, "ff", 29, "lock_ff_29")
+
+
+@cocotb.test()
+async def lock_ff_30(dut):
+    await lock_and_check(dut, "ff", 30, "lock_ff_30")
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+async def closes_without_lock(dut, params, n, name):
+    """A calibration that must report cal_fail, close the loop anyway and never lock."""
+    loop, watch = await start(dut, params, n)
+    await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: loop.state() == STATE["ACQUIRE"])
+    faults = check_pass(watch.passes[0])
+    if loop.state() != STATE["ACQUIRE"]:
+        faults.append("the loop was not closed")
+    closed = loop.cycle
+    await loop.run(UNLOCKED_CYCLES, until=lambda s: s.locked)
+    if any(s.locked for s in loop.history[closed:]):
+        faults.append(f"locked in cycle {loop.history[-1].cycle}")
+    last = loop.history[-1].controls
+    if not (last.en_cp and not last.pfd_rst and not last.en_pre):
+        faults.append("pump off, PFD in reset or preset held after the close")
+    if gate_before(loop, loop.cycle):
+        faults.append("clk_out ran without lock")
+    status = await loop.read(4)
+    if not status & CAL_FAIL or status & LOCKED:
+        faults.append(f"status reads {status:#04x}")
+    if len(watch.passes) != 1:
+        faults.append(f"{len(watch.passes)} calibrations")
+    calibration = watch.passes[0]
+    record(name, n=n, band=calibration.band, code=calibration.code, cal_fail=calibration.cal_fail,
+           reported=int(bool(status & CAL_FAIL)))
+    return faults, watch
+
+
+@cocotb.test()
+async def no_band_reaches(dut):
+    params = load_params("tt", scale=top_band_scale(30, 0.2))
+    faults, watch = await closes_without_lock(dut, params, 30, "no_band_reaches")
+    if watch.passes[0].band != model.BANDS - 1:
+        faults.append(f"band {watch.passes[0].band} kept, not the top band")
+    conclude(faults, watch)
+
+
+@cocotb.test()
+async def band_short(dut):
+    n = 30
+    faults, watch = await closes_without_lock(dut, load_params("tt", scale=top_band_scale(n, 0.015)), n,
+                                              "band_short")
+    conclude(faults, watch)
+
+
+@cocotb.test()
+async def saturated_code(dut):
+    n = 16
+    nominal = model.calibrate(load_params("tt"), n)
+    units = 28  # beyond the 23 of code 15
+    spread = n * model.TRIM_CONSTANT / (model.TRIM_SCALE * units) / (nominal.count_high - nominal.count_low)
+    loop, watch = await start(dut, load_params("tt", tap_scale=spread), n)
+    locked = await until_locked(loop)
+    calibration = watch.passes[0]
+    faults = check_pass(calibration)
+    code, saturated = model.trim_code(calibration.count_low, calibration.count_high, n)
+    if not saturated:
+        faults.append(f"the trim rule does not saturate for counts {calibration.count_low}, {calibration.count_high}")
+    if calibration.code != model.CODES - 1 or not calibration.cal_fail:
+        faults.append(f"code {calibration.code}, cal_fail {calibration.cal_fail}")
+    status = await loop.read(4)
+    if not status & CAL_FAIL:
+        faults.append(f"status reads {status:#04x}")
+    record("saturated_code", n=n, code=calibration.code, cal_fail=calibration.cal_fail,
+           reported=int(bool(status & CAL_FAIL)), locked_cycle=locked)
+    conclude(faults, watch)
+
+
+# MODULUS WRITES WHILE LOCKED
+
+async def locked_at(dut, corner, n):
+    loop, watch = await start(dut, load_params(corner), n)
+    locked = await until_locked(loop)
+    assert locked is not None, f"no lock at N = {n} before the write"
+    await loop.run(64)
+    return loop, watch
+
+
+async def same_band_step(dut, n, new_n, name):
+    loop, watch = await locked_at(dut, "tt", n)
+    band = loop.history[-1].controls.band
+    faults = []
+
+    # A refused value leaves the loop locked
+    loop.write(0, 31)
+    await loop.run(4)
+    status = await loop.read(4)
+    if status & (LOCKED | BAD_MODULUS) != LOCKED | BAD_MODULUS:
+        faults.append(f"status {status:#04x} after a refused write while locked")
+
+    written = loop.cycle
+    loop.write(0, new_n)
+    await loop.run(4)
+    if loop.history[-1].locked:
+        faults.append("the lock flag stayed up after the write")
+    relocked = await until_locked(loop, RELOCK_LIMIT_CYCLES)
+    if relocked is None:
+        faults.append(f"no relock within {RELOCK_LIMIT_CYCLES} cycles")
+    after = loop.history[written:]
+    if len(watch.passes) != 1:
+        faults.append("calibrated again")
+    if not all(s.clk_out_running for s in after):
+        faults.append("clk_out stopped")
+    if any(s.controls.band != band for s in after):
+        faults.append("band changed")
+    if relocked is not None:
+        await loop.run(64)
+        error = settled_frequency(loop, new_n)
+        if abs(error) > 1e-3:
+            faults.append(f"relocked {error * 100:.3f} % off N fref")
+        peak = max(s.frequency_hz for s in after)
+        record(name, n=n, new_n=new_n, band=band, relock_us=(relocked - written) * loop.params.period * 1e6,
+               peak_ghz=peak / 1e9)
+    conclude(faults, watch)
+
+
+@cocotb.test()
+async def step_write_16(dut):
+    await same_band_step(dut, 16, 17, "step_write_16")
+
+
+@cocotb.test()
+async def step_write_29(dut):
+    await same_band_step(dut, 29, 28, "step_write_29")
+
+
+@cocotb.test()
+async def write_leaves_band(dut):
+    n, new_n = 16, 24
+    loop, watch = await locked_at(dut, "tt", n)
+    written = loop.cycle
+    loop.write(0, new_n)
+    await loop.run(4)
+    relocked = await until_locked(loop)
+    faults = []
+    if len(watch.passes) != 2:
+        faults.append(f"{len(watch.passes)} calibrations, not 2")
+    else:
+        second = watch.passes[1]
+        faults += check_pass(second)
+        if second.target != new_n:
+            faults.append(f"calibrated for N = {second.target}")
+        if second.band == watch.passes[0].band:
+            faults.append("kept the band")
+    if relocked is None:
+        faults.append("no relock")
+    else:
+        if gate_before(loop, relocked, written + 2):
+            faults.append("clk_out ran during the new calibration")
+        await loop.run(64)
+        if abs(settled_frequency(loop, new_n)) > 1e-3:
+            faults.append("relocked off N fref")
+    status = await loop.read(4)
+    if status >> 4:
+        faults.append(f"lost_count {status >> 4} after a write")
+    record("write_leaves_band", n=n, new_n=new_n, relock_us=None if relocked is None else
+           (relocked - written) * loop.params.period * 1e6)
+    conclude(faults, watch)
+
+
+# MODULUS WRITES BEFORE LOCK
+
+async def write_before_lock(dut, state, delay, name, n=20, new_n=26):
+    """A modulus write delay cycles after the logic enters state."""
+    loop, watch = await start(dut, load_params("tt"), n)
+    await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: loop.state() == STATE[state])
+    faults = []
+    if loop.state() != STATE[state]:
+        faults.append(f"never reached {state}")
+    await loop.run(delay)
+    written = loop.cycle
+    loop.write(0, new_n)
+    locked = await until_locked(loop)
+    if len(watch.passes) != 2:
+        faults.append(f"{len(watch.passes)} calibrations, not 2")
+    elif watch.passes[1].start > written + 4:
+        faults.append(f"calibration restarted {watch.passes[1].start - written} cycles after the write")
+    else:
+        faults += check_pass(watch.passes[1])
+        if watch.passes[1].target != new_n:
+            faults.append(f"calibrated for N = {watch.passes[1].target}")
+    if locked is None:
+        faults.append("no lock")
+    else:
+        if gate_before(loop, locked):
+            faults.append("clk_out ran before lock")
+        await loop.run(64)
+        if abs(settled_frequency(loop, new_n)) > 1e-3:
+            faults.append("locked off N fref")
+    record(name, n=n, new_n=new_n, locked_cycle=locked)
+    conclude(faults, watch)
+
+
+@cocotb.test()
+async def write_during_search(dut):
+    await write_before_lock(dut, "SEARCH", 10, "write_during_search")
+
+
+@cocotb.test()
+async def write_during_trim(dut):
+    await write_before_lock(dut, "TRIM", 50, "write_during_trim")
+
+
+@cocotb.test()
+async def write_during_settling(dut):
+    await write_before_lock(dut, "ACQUIRE", 10, "write_during_settling")
+
+
+# LOSS OF LOCK
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    n = 20
+    loop, watch = await locked_at(dut, "tt", n)
+    band = loop.history[-1].controls.band
+    drift(loop, band, n)
+    drifted = loop.cycle
+    await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: len(watch.passes) == 2)
+    faults = []
+    if len(watch.passes) != 2:
+        faults.append("no new calibration after the drift")
+    relocked = await until_locked(loop)
+    if relocked is None:
+        faults.append("no relock")
+    else:
+        if gate_before(loop, relocked, watch.passes[-1].start):
+            faults.append("clk_out ran during the new calibration")
+        faults += check_pass(watch.passes[-1])
+        if watch.passes[-1].band == band:
+            faults.append("kept the drifted band")
+    status = await loop.read(4)
+    if status >> 4 != 1:
+        faults.append(f"lost_count {status >> 4}, not 1")
+    record("loss_of_lock", n=n, band=band, new_band=watch.passes[-1].band,
+           recalibrated_after=(watch.passes[-1].start - drifted) if len(watch.passes) == 2 else None)
+    conclude(faults, watch)
+
+
+# REGISTERS
+
+@cocotb.test()
+async def registers(dut):
+    loop, watch = await start(dut, load_params("tt"), 22)
+    faults = []
+    for value in (31, 15, 0x36):
+        loop.write(0, value)
+        await loop.run(2)
+        status = await loop.read(4)
+        modulus = await loop.read(0)
+        if not status & BAD_MODULUS or modulus != 22:
+            faults.append(f"write of {value} gives status {status:#04x}, modulus {modulus}")
+    loop.write(0, 22)
+    await loop.run(2)
+    status = await loop.read(4)
+    if status & BAD_MODULUS or not status & BUSY:
+        faults.append(f"status {status:#04x} after a good write during calibration")
+
+    # Forced band and code, written once locked and then calibrated with a start
+    if await until_locked(loop) is None:
+        faults.append("no lock before forcing")
+    searched = (await loop.read(2), await loop.read(3))
+    loop.write(1, 0b110)
+    await loop.run(2)
+    loop.write(2, 9)
+    await loop.run(2)
+    loop.write(3, 11)
+    await loop.run(2)
+    loop.write(1, 0b111)
+    await loop.run(4)
+    await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: loop.state() == STATE["ACQUIRE"])
+    if len(watch.passes) != 2:
+        faults.append(f"{len(watch.passes)} calibrations, not 2")
+    calibration = watch.passes[-1]
+    if calibration.search_counts:
+        faults.append("band searched although forced")
+    if calibration.band != 9 or calibration.code != 11:
+        faults.append(f"band {calibration.band}, code {calibration.code} after forcing 9 and 11")
+    if (await loop.read(2)) != 9 or (await loop.read(3)) != 11:
+        faults.append("band or pump register does not read back")
+    record("registers", searched_band=searched[0], searched_code=searched[1], passes=len(watch.passes))
+    conclude(faults, watch)
+
+
+# RELOCK THAT NEVER COMES
+
+@cocotb.test()
+async def relock_timeout(dut):
+    """A one-step write whose band has drifted out of reach: the relock must give up and
+    calibrate again."""
+    n, new_n = 16, 17
+    loop, watch = await locked_at(dut, "tt", n)
+    band = loop.history[-1].controls.band
+    written = loop.cycle
+    loop.write(0, new_n)
+    await loop.run(4)
+    drift(loop, band, new_n)
+    await loop.run(RELOCK_TIMEOUT_CYCLES + 100, until=lambda s: len(watch.passes) == 2)
+    faults = []
+    if len(watch.passes) != 2:
+        faults.append("no new calibration")
+    else:
+        waited = watch.passes[1].start - written
+        if not RELOCK_TIMEOUT_CYCLES <= waited <= RELOCK_TIMEOUT_CYCLES + 8:
+            faults.append(f"calibrated again {waited} cycles after the write")
+        relocked = await until_locked(loop)
+        if relocked is None:
+            faults.append("no lock after the new calibration")
+        elif gate_before(loop, relocked, watch.passes[1].start):
+            faults.append("clk_out ran during the new calibration")
+        faults += check_pass(watch.passes[1])
+    if any(s.locked for s in loop.history[written + 4:watch.passes[-1].start]):
+        faults.append("locked in the drifted band")
+    record("relock_timeout", n=n, new_n=new_n, band=band, new_band=watch.passes[-1].band)
+    conclude(faults, watch)

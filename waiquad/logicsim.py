@@ -1,0 +1,165 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "logic"
+PARAMS = ROOT / "tests" / "cases"
+BUILD = ROOT / "build" / "logic"
+SOURCES = ("reset_sync.sv", "ck4_counter.sv", "fdiv_counter.sv", "trim_rule.sv", "ctrl.sv")
+TIMESCALE = ("1ps", "1ps")
+CAL_FAIL_CASES = ("no_band_reaches", "band_short", "saturated_code")
+CORNERS = ("tt", "ss", "ff")
+
+
+class LogicSimError(RuntimeError):
+    pass
+
+
+def sources():
+    files = [RTL / name for name in SOURCES]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise LogicSimError(f"missing RTL: {', '.join(missing)}")
+    return files
+
+
+def _runner():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise LogicSimError("iverilog and vvp must be on PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise LogicSimError(f"cocotb is not installed: {error}") from error
+    return get_runner("icarus")
+
+
+def build(folder, toplevel="tb_ctrl"):
+    """Compile the logic with one of its harnesses into folder/toplevel."""
+    folder = Path(folder) / toplevel
+    harness = {"tb_ctrl": [TESTS / "tb_ctrl.sv"], "trim_rule": []}[toplevel]
+    runner = _runner()
+    try:
+        runner.build(sources=sources() + harness, hdl_toplevel=toplevel, build_dir=folder,
+                     timescale=TIMESCALE, always=True, log_file=folder / "build.log")
+    except (Exception, SystemExit) as error:
+        raise LogicSimError(f"Icarus could not compile {toplevel}: {error}") from error
+    return runner, folder
+
+
+def run(folder, test_module, toplevel="tb_ctrl", params_dir=PARAMS, testcase=None):
+    """Run the cocotb cases of test_module and return (cases, figures): cases maps each case to
+    pass or fail, figures holds what the cases recorded."""
+    runner, build_dir = build(folder, toplevel)
+    results = Path(folder) / f"{test_module}.jsonl"
+    results.unlink(missing_ok=True)
+    xml = Path(folder) / f"{test_module}.xml"
+    xml.unlink(missing_ok=True)
+    env = {
+        "WAIQUAD_PARAMS_DIR": str(Path(params_dir).resolve()),
+        "WAIQUAD_LOGIC_RESULTS": str(results.resolve()),
+    }
+    # The runner hands its own sys.path to the simulator's Python.
+    saved = list(sys.path)
+    sys.path[:0] = [str(ROOT), str(TESTS)]
+    try:
+        runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=build_dir, test_dir=build_dir,
+                    results_xml=str(xml.resolve()), extra_env=env, testcase=testcase, seed=1,
+                    timescale=TIMESCALE, log_file=Path(folder) / f"{test_module}.log")
+    except (Exception, SystemExit) as error:
+        raise LogicSimError(f"cocotb could not run {test_module}: {error}") from error
+    finally:
+        sys.path[:] = saved
+    return _cases(xml), _figures(results)
+
+
+def _cases(xml):
+    if not xml.is_file():
+        raise LogicSimError(f"cocotb wrote no results to {xml}")
+    try:
+        tree = ElementTree.parse(xml)
+    except ElementTree.ParseError as error:
+        raise LogicSimError(f"cannot read {xml}: {error}") from error
+    cases = {}
+    for case in tree.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        cases[case.get("name")] = "fail" if failed else "pass"
+    if not cases:
+        raise LogicSimError(f"{xml} holds no cases")
+    return cases
+
+
+def _figures(path):
+    figures = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            try:
+                entry = json.loads(line)
+                figures[entry.pop("case")] = entry
+            except (ValueError, KeyError, AttributeError) as error:
+                raise LogicSimError(f"cannot read {path}: {error}") from error
+    return figures
+
+
+def lock_time_us(params_path, folder):
+    """Time from the start of band search to the locked flag for N = 30 with this parameter file,
+    from the logic closed around the model."""
+    params_path = Path(params_path).resolve()
+    folder = Path(folder)
+    staged = folder / "params"
+    staged.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(params_path, staged / "params_lock.json")
+    cases, figures = run(folder, "test_lock_time", params_dir=staged)
+    entry = figures.get("lock_time", {})
+    if cases.get("lock_time") != "pass" or "lock_time_us" not in entry:
+        raise LogicSimError(f"the logic did not lock at N = 30 with {params_path}")
+    return entry["lock_time_us"]
+
+
+def reset_test(folder):
+    """Outputs left unknown after reset, from the Icarus reset test."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise LogicSimError("iverilog and vvp must be on PATH")
+    image = folder / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
+                               *map(str, sources()), str(TESTS / "reset_tb.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise LogicSimError(f"Icarus could not compile the reset test: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "reset.log").write_text(ran.stdout + ran.stderr)
+    found = re.search(r"^reset_unknown = (\d+)$", ran.stdout, re.M)
+    if ran.returncode != 0 or not found:
+        raise LogicSimError(f"the reset test did not finish, see {folder / 'reset.log'}")
+    return int(found.group(1))
+
+
+def run_all(folder=BUILD, params_dir=PARAMS):
+    """Every case of the logic bench and the reset test: (cases, figures, totals)."""
+    folder = Path(folder)
+    for corner in CORNERS:
+        path = Path(params_dir) / f"params_{corner}.json"
+        try:
+            json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise LogicSimError(f"cannot read the parameter file {path}: {error}") from error
+    cases, figures = run(folder, "test_ctrl", params_dir=params_dir)
+    trim_cases, trim_figures = run(folder, "test_trim", toplevel="trim_rule", params_dir=params_dir)
+    cases.update(trim_cases)
+    figures.update(trim_figures)
+    reported = [name for name in CAL_FAIL_CASES
+                if cases.get(name) == "pass" and figures.get(name, {}).get("reported") == 1]
+    totals = {
+        "failures": sum(1 for result in cases.values() if result != "pass"),
+        "cases": len(cases),
+        "cal_fail_cases": len(reported),
+        "reset_unknown": reset_test(folder),
+    }
+    return cases, figures, totals
