@@ -1,257 +1,272 @@
 #!/usr/bin/env python3
-import importlib.util
-import re
-import resource
+import concurrent.futures
+import dataclasses
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import measure, spice, tuning  # noqa: E402
+from waiquad import bench, lockbench, loopparams, measure, model, pumpbench, spice, tuning, vcobench  # noqa: E402
+from waiquad.lockbench import CYCLES, MODULUS, PERIOD, TARGET, TOLERANCE  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("loop", Path(__file__).resolve().parent / "loop.py")
-loop = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(loop)
-
-FREF = 250e6
-PERIOD = 1 / FREF
-N = 30
-TARGET = N * FREF
-CODE = 8
-MAX_STEPS = (2e-12, 1.8e-12, 1.6e-12)        # the kit's models stall now and then at one time point
-PRESETTLE = 16e-9
-LOCK = 260e-9
 STEP = 240e-12
-CYCLES = 16
-TOLERANCE = 10e-12
-DRIVER_DELAY = 8e-12                         # ref source to the pfd input
-
-DRIVER = spice.inverter_pair("lockdrv", 4, 8)
-
-
-def leaf_cells():
-    text = (spice.ROOT / "spice" / "waiquad.spice").read_text()
-    found = re.search(r"^\*\s*leaf cells:(.*)$", text, re.M)
-    if not found:
-        raise spice.SimulationError("spice/waiquad.spice has no leaf cells line")
-    return found.group(1).split()
+HOLD_ERROR = 30e-12
+HOLD_CYCLES = 10
+SETTLE_MARGIN = 1.5                          # settling run over the model's settling time
+SETTLE_SHORTEST = 200e-9
+SETTLE_LONGEST = 2e-6
+STATIC = 2e-12                               # a loop settled beyond the limit moves no more than this
+WHOLE_LIMIT = 30                             # CPU minutes beyond which the whole run is left to the two-run form
+DEVICE_POINT = 21e-6                         # CPU seconds a device and time point: 7 us an iteration, three a point
+WHOLE_MARGIN = 1.2                           # whole run over the model's settling time
 
 
-def upper_levels():
-    return sorted((spice.ROOT / "spice").glob("*.spice"))
+def settle_figures(run, vdd):
+    times, errors = lockbench.phase_errors(run, vdd)
+    return times, errors, measure.settled_time(times, errors, TOLERANCE, STATIC, CYCLES)
 
 
-def count_devices(paths, top="waiquad"):
-    """Transistors in the flattened hierarchy under top."""
-    cells, name = {}, None
-    for path in paths:
-        text = re.sub(r"\n\+", " ", Path(path).read_text())
-        for line in text.splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                name = words[1].lower()
-                cells[name] = []
-            elif head == ".ends":
-                name = None
-            elif name and head[0] in "nx":
-                cells[name].append(words)
-
-    def count(cell):
-        if cell not in cells:
-            raise spice.SimulationError(f"subcircuit {cell} not found")
-        total = 0
-        for words in cells[cell]:
-            if words[0][0] in "nN":
-                total += 1
-            else:
-                total += count([word for word in words[1:] if "=" not in word][-1].lower())
-        return total
-
-    return count(top)
-
-
-def ip_line(band, code):
-    bits = lambda value: " ".join("vdd" if value >> bit & 1 else "vss" for bit in (3, 2, 1, 0))
-    # en_bias en_cp en_vco en_pre, sel = 3, band, code, m3 m2 div1 div0 = 1 1 1 0, gate
-    return (f"xip ref rst vdd vdd vdd vss vss vdd vdd {bits(band)} {bits(code)} "
-            f"vdd vdd vdd vss vdd clk_out fdiv ck4 vctrl vdd vss waiquad")
-
-
-def deck(c, title, body, stop, step, vectors, measures=""):
-    includes = "\n".join(f".include {path}" for path in upper_levels())
-    return f"""* {title}
-.include {spice.header(c)}
-.include {spice.netlist(c, leaf_cells())}
-{includes}
-{DRIVER}
-vdd vdd 0 {{vdd}}
-vdrv vdrv 0 {{vdd}}
-vss vss 0 0
-{body}
-cclk clk_out vss {{20f*cspread}}
-xck4load ck4 ck4load vdrv vss lockdrv
-xfdivload fdiv fdivload vdrv vss lockdrv
-.options method=trap
-* From the operating point: the bias and the pump's replica loop start settled, as they are
-* when calibration closes the loop. The ring is held at one node during it so that it starts.
-.tran {step:.3g} {stop:.4g} 0 {step:.3g}
-{measures}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(vectors)}
-run
-wrdata wave.txt {' '.join(vectors)}
-.endc
-"""
-
-
-def preset(c, cells):
-    """Band nearest the target at mid window, and vctrl at the target on that band's curve."""
-    low, high, volts = loop.levels(c)
-    middle = 0.5 * (low + high)
-    step = min(loop.MAX_STEP, 1 / (loop.STEPS * 1.25 * TARGET))
-    found = {}
-
-    def at_middle(band):
-        if band not in found:
-            # two equal levels, the first carrying the ring's start-up
-            holds = np.array([1.6e-9, 1.2e-9])
-            found[band] = loop.attempt(c, cells, band, [middle, middle], holds, step)[0][1]
-            print(f"# band {band} at {middle:.3f} V: {found[band] / 1e9:.3f} GHz")
-        return found[band]
-
-    first, last = 0, loop.BANDS - 1
-    while first < last:
-        band = (first + last + 1) // 2
-        if at_middle(band) <= TARGET:
-            first = band
-        else:
-            last = band - 1
-    candidates = [band for band in (first, first + 1) if band < loop.BANDS]
-    band = min(candidates, key=lambda b: abs(np.log(at_middle(b) / TARGET)))
-
-    # the first level also carries the ring's start-up
-    holds = 30e-12 + (loop.CYCLES + 1.2) / np.full(len(volts), 0.8 * TARGET)
-    holds[0] += 1.6e-9
-    freqs = loop.attempt(c, cells, band, volts, holds, step)[0]
-    for volt, freq in zip(volts, freqs):
-        print(f"# band {band} at {volt:.3f} V: {freq / 1e9:.3f} GHz")
-    vstart, _ = tuning.crossing(volts, freqs, TARGET)
-    return band, vstart
-
-
-def closed_loop(c, folder, band, vstart, delay, release, stop, name):
-    # tanh edges of about 20 ps, so the sources add no breakpoints. The reference is held low
-    # until 0.5 ns before its first compared edge, so that every run starts from the same
-    # operating point and the divider starts as it did in the pre-run that placed the reference.
-    body = f"""brefsrc refsrc vss v={{vdd}}/4*(1+tanh(70*sin(2*pi*(time-{delay:.5g})/{PERIOD:.4g})))*(1+tanh((time-{release + 1e-9:.5g})/10p))
-xrefdrv refsrc ref vdrv vss lockdrv
-brstsrc rstsrc vss v={{vdd}}/2*(1-tanh((time-{release:.5g})/10p))
-xrstdrv rstsrc rst vdrv vss lockdrv
-{ip_line(band, CODE)}
-.ic v(xip.osc)=0 v(vctrl)={vstart:.4f} v(xip.vz)={vstart:.4f}"""
-    vectors = ["v(ref)", "v(fdiv)", "v(vctrl)", "i(vdd)"]
-    measures = f".meas tran vlate avg v(vctrl) from={stop / 2:.4g} to={stop:.4g}"
-    for step in MAX_STEPS:
-        try:
-            spice.run(deck(c, f"lock, band {band}, code {CODE}, N {N}", body, stop, step, vectors, measures),
-                      folder / name, name, expected=["vlate"], minutes=120)
-            break
-        except spice.SimulationError:
-            log = folder / name / f"{name}.log"
-            stalled = log.exists() and "Timestep too small" in log.read_text()
-            if not stalled or step == MAX_STEPS[-1]:
-                raise
-            print(f"# {name}: timestep too small at a {step * 1e12:.1f} ps maximum step, run again")
-    return spice.read_wrdata(folder / name / "wave.txt", ["ref", "fdiv", "vctrl", "i(vdd)"])
-
-
-def plot(path, times, errors, wave, release):
+def plot(path, title, runs, model):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot((wave["time"] - release) * 1e9, wave["vctrl"], lw=0.6)
+    for label, (run, times, errors) in runs.items():
+        top.plot((run.wave["time"] - run.release) * 1e9, run.wave["vctrl"], lw=0.6, label=label)
+        bottom.plot((times - run.release) * 1e9, errors * 1e12, ".-", ms=3, lw=0.6, label=label)
+    if model is not None:
+        times, errors, release = model
+        bottom.plot((times - release) * 1e9, errors * 1e12, "x", ms=3, label="model")
     top.set_ylabel("vctrl (V)")
-    bottom.plot((times - release) * 1e9, errors * 1e12, ".-", ms=3, lw=0.6)
     bottom.axhline(0, color="grey", lw=0.5)
     bottom.set_ylabel("fdiv - ref (ps)")
     bottom.set_xlabel("time after release (ns)")
+    bottom.legend(fontsize=7)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)
 
 
+def whole_run(ip, length):
+    """The whole transistor run, in a process of its own so that it runs beside the hold and
+    settling runs and its CPU time is its own."""
+    return ip.placed("lock", STEP, length)
+
+
 def main():
     c, args = spice.bench_corner("lock", plot=True)
     folder = Path(c.folder) / "lock"
-    cells = spice.netlist(c, leaf_cells())
+    total = lockbench.Stopwatch()
+    clock = lockbench.Stopwatch()
+    netlists = lockbench.snapshot(c, folder / "netlist")
+    cells = netlists.cells.read_text()
+    core_text, _ = lockbench.core(netlists.top)
 
     # DEVICES
-    devices = count_devices([cells, *upper_levels()])
+    devices = lockbench.count_devices([netlists.text()], 'waiquad')
     print(f"devices = {devices}")
+    print(f"devices_settle = {lockbench.count_devices([cells, core_text], 'waiquad_core')}")
 
-    # PRESET BAND AND VCTRL
-    band, vstart = preset(c, cells)
+    # TUNING CURVES, PUMP AND PRESET
+    spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
+    netlist = netlists.cells
+    tuning_corner = dataclasses.replace(c, folder=folder / "tuning")
+    blocks = dataclasses.replace(c, folder=folder / "pump")
+    for each in (tuning_corner, blocks):
+        each.folder.mkdir(parents=True, exist_ok=True)
+    low, high, _, sweep = vcobench.sweep(tuning_corner, netlist)
+    curves = [(curve.volts, curve.freqs) for curve in sweep]
+    currents = pumpbench.currents(blocks, netlist)["mid"]
+    leakage = pumpbench.leakage(blocks, netlist)
+    preset = pumpbench.preset(blocks, netlist)
+    pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["off"], "offset_s": 0.0}
+    loop_filter = loopparams.filter_values(cells, spreads)
+
+    def parameters():
+        return loopparams.assemble(c, f"lock bench at {c.name}, wirex {c.wirex:g}", (low, high), curves,
+                                   pump, preset, loop_filter)
+
+    # BAND AND CODE FROM CALIBRATION
+    # The pump's offset plays no part in calibration, so it is benched once the code is known.
+    calibration = model.calibrate(parameters(), MODULUS)
+    band, code = calibration.band, calibration.code
+    try:
+        icp = 0.5 * (currents["up"][code] + currents["dn"][code])
+        pump["offset_s"] = pumpbench.offset(blocks, netlist, code=code, icp={"mid": icp})["mid"]["offset_s"]
+        offset_benched = True
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"# pump offset bench failed: {error}")
+        offset_benched = False
+    params = parameters()
+    loopparams.write(folder / "params.json", params)
+    volts, freqs = curves[band]
+    for volt, freq in zip(volts, freqs):
+        print(f"# band {band} at {volt:.3f} V: {freq / 1e9:.4f} GHz")
+    vcurve, kvco = tuning.crossing(volts, freqs, TARGET)
+    slopes = lockbench.frequency_fit(volts, freqs, vcurve)
+    input_capacitance = lockbench.input_capacitance(c, netlists, folder / "tuning", band, vcurve)
     print(f"band = {band}")
-    print(f"code = {CODE}")
-    print(f"vctrl_start_v = {vstart:.4f}")
+    print(f"code = {code}")
+    print(f"cal_fail = {int(calibration.cal_fail)}")
+    print(f"vctrl_curve_v = {vcurve:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"icp_ua = {1e6 * 0.5 * (currents['up'][code] + currents['dn'][code]):.2f}")
+    if offset_benched:
+        print(f"pump_offset_ps = {pump['offset_s'] * 1e12:.2f}")
+    print(f"vco_input_ff = {input_capacitance * 1e15:.3f}")
+    print(f"blocks_cpu_minutes = {clock.lap() / 60:.2f}")
 
-    # DIVIDER PHASE WHILE THE PFD IS HELD IN RESET
-    wave = closed_loop(c, folder, band, vstart, 1e-9, 2 * PRESETTLE, PRESETTLE, "presettle")
-    edges = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
-    late = edges[edges > PRESETTLE / 4]
-    if late.size < 3 or np.any(np.abs(np.diff(late) / PERIOD - 1) > 0.05):
-        raise measure.MeasureError(f"fdiv not running near {FREF / 1e6:.0f} MHz before release")
-    edge = late[-1]
-    release = edge - STEP - 1.5e-9
-    delay = (edge - STEP - DRIVER_DELAY) % PERIOD
-    stop = release + LOCK
+    # START IN LOCK ON TRANSISTORS
+    ip = lockbench.Transistors(c, netlists, folder, band, code, vcurve)
+    for _ in range(3):
+        frequency, _ = ip.frequency()
+        print(f"# pre-run at {ip.vstart:.4f} V: {frequency / 1e9:.4f} GHz")
+        if abs(frequency / TARGET - 1) < lockbench.FREQUENCY_MATCH:
+            break
+        ip.vstart += (TARGET - frequency) / (TARGET * (slopes[0] + 2 * slopes[1] * (ip.vstart - vcurve)))
+        ip.preruns.clear()
+    else:
+        raise measure.MeasureError("the IP's frequency does not come within reach of the target")
+    print(f"vctrl_start_v = {ip.vstart:.4f}")
+    print(f"prerun_cpu_minutes = {clock.lap() / 60:.2f}")
 
-    # CLOSED LOOP
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    before = usage.ru_utime + usage.ru_stime
-    wave = closed_loop(c, folder, band, vstart, delay, release, stop, "lock")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    main_cpu = usage.ru_utime + usage.ru_stime - before
+    # MODEL'S SETTLING TIME
+    guess = model.phase_step(params, band, code, MODULUS, STEP, int(SETTLE_LONGEST / PERIOD))
+    guess -= model.load(params).static_error(code)
+    try:
+        guess = measure.settling_time(np.arange(guess.size) * PERIOD, guess, TOLERANCE)
+    except measure.MeasureError:
+        guess = SETTLE_LONGEST / SETTLE_MARGIN
+    whole_length = lockbench.LEAD_IN + WHOLE_MARGIN * guess + (CYCLES + 4) * PERIOD
 
-    # PHASE ERROR, SETTLING, POWER
-    ref = measure.crossings(wave["time"], wave["ref"], c.vdd / 2)
-    fdiv = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
-    times, errors = measure.paired_phase_errors(ref, fdiv, release, stop)
-    window = measure.last_cycles(ref, CYCLES, stop)
-    power = measure.average_power(wave["time"], wave["i(vdd)"], c.vdd, *window)
-    grid = np.linspace(*window, 4001)
-    vfinal = float(np.mean(np.interp(grid, wave["time"], wave["vctrl"])))
-    points = wave["time"].size
+    # WHOLE RUN AT THE TYPICAL CORNER
+    # Row lock_typical asks for the whole transistor run at the typical corner whatever it
+    # costs, so it starts now beside the hold and settling runs. Doubled wires judge power alone.
+    typical = c.process == "tt" and c.wirex == 1
+    pool = job = None
+    if typical:
+        ip.first_edge()
+        whole_ip = dataclasses.replace(ip, folder=folder / "whole", clock=lockbench.Stopwatch())
+        pool = concurrent.futures.ProcessPoolExecutor(max_workers=1)
+        job = pool.submit(whole_run, whole_ip, whole_length)
 
-    print(f"step_ps = {errors[0] * 1e12:.1f}")
-    print(f"residual_ps = {measure.residual(errors, CYCLES) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    # HOLD RUNS
+    capacitances = (loop_filter["c1_f"], loop_filter["c2_f"])
+    holds = []
+    for sign, name in ((1, "hold_late"), (-1, "hold_early")):
+        length = lockbench.LEAD_IN + (HOLD_CYCLES + 0.75) * PERIOD
+        run = ip.placed(name, sign * HOLD_ERROR, length)
+        figures = lockbench.hold_figures(run, c.vdd, capacitances)
+        holds.append((run, figures))
+        print(f"# {name}: counts {' '.join(str(n) for n in figures['counts'])}")
+        print(f"# {name}: errors ps {' '.join(f'{e * 1e12:.1f}' for e in figures['errors'])}")
+        print(f"# {name}: charges fC {' '.join(f'{q * 1e15:.2f}' for q in figures['charges'])}")
+    count_errors = sum(int(np.count_nonzero(f["counts"] != MODULUS)) for _, f in holds)
+    checked = sum(f["checked"] for _, f in holds)
+    wrong = sum(f["wrong"] for _, f in holds)
+    if checked == 0:
+        raise measure.MeasureError(f"no hold cycle beyond {TOLERANCE * 1e12:.0f} ps to check the correction's sign")
+    hold_cpu = sum(run.cpu for run, _ in holds)
+    hold_points = sum(run.points for run, _ in holds)
+    per_point = hold_cpu / hold_points
+    mean_step = sum(run.stop for run, _ in holds) / hold_points
+    delay = float(np.mean([f["delay"] for _, f in holds]))
+    print(f"hold_count_errors = {count_errors}")
+    print(f"hold_sign_errors = {wrong}")
+    print(f"hold_cycles_checked = {checked}")
+    for (_, figures), name in zip(holds, ("late", "early")):
+        print(f"hold_{name}_step_ps = {figures['errors'][0] * 1e12:.1f}")
+    print(f"power_mw = {np.mean([f['power'] for _, f in holds]) * 1e3:.3f}")
+    print(f"fdiv_after_tap_ps = {delay * 1e12:.1f}")
+    print(f"step_cpu_ms = {per_point * 1e3:.2f}")
+    print(f"hold_cpu_minutes = {clock.lap() / 60:.2f}")
+
+    if c.wirex != 1:
+        print("# wire loads doubled: only power is judged here, so the settling and whole runs are left out")
+        print(f"cpu_minutes = {total.lap() / 60:.1f}")
+        return
+
+    # SETTLING RUN
+    # Its length comes from the model's settling time for the same step, and it is run again
+    # twice as long when it has not settled 16 cycles before its end. A loop that settles to a
+    # static error beyond the limit counts as settled, since a longer run would not change it.
+    length = max(SETTLE_SHORTEST, SETTLE_MARGIN * guess + (CYCLES + 8) * PERIOD)
+    print(f"# settling run of {length * 1e9:.0f} ns, the model settles in {guess * 1e9:.0f} ns")
+    while True:
+        settle = lockbench.settling_run(c, netlists, folder, band, code, vcurve, slopes, delay,
+                                        input_capacitance, STEP, length)
+        times, errors, settle_time = settle_figures(settle, c.vdd)
+        if settle_time is not None and times[-1] - times[0] - settle_time >= CYCLES * PERIOD:
+            break
+        if length >= SETTLE_LONGEST:
+            print(f"# settling run still moving by {length * 1e9:.0f} ns")
+            break
+        length = min(2 * length, SETTLE_LONGEST)
+    settle_errors = (times, errors)
+    print(f"settle_step_ps = {errors[0] * 1e12:.1f}")
+    print(f"settle_residual_ps = {measure.residual(errors, CYCLES) * 1e12:.2f}")
     try:
         print(f"settle_ns = {measure.settling_time(times, errors, TOLERANCE) * 1e9:.1f}")
     except measure.MeasureError:
-        print(f"# not settled within {TOLERANCE * 1e12:.0f} ps by the end of the run")
-    print(f"vctrl_final_v = {vfinal:.4f}")
-    print(f"vctrl_start_error_mv = {(vstart - vfinal) * 1e3:.1f}")
-    print(f"time_points = {points}")
-    print(f"step_cpu_ms = {main_cpu / points * 1e3:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+        print(f"# settling run not within {TOLERANCE * 1e12:.0f} ps by its end")
+    print(f"settle_points = {settle.points}")
+    print(f"settle_cpu_minutes = {clock.lap() / 60:.2f}")
+
+    # WHOLE RUN ELSEWHERE, WHERE IT FITS
+    # The cost is counted in device time points, so the choice does not depend on the load.
+    whole = None
+    if job is not None:
+        whole = job.result()
+        pool.shutdown()
+    else:
+        release = ip.first_edge() - STEP - lockbench.LEAD_IN
+        points = (release + whole_length) / mean_step
+        estimate = DEVICE_POINT * devices * points / 60
+        print(f"whole_estimate_cpu_minutes = {estimate:.1f}")
+        if estimate <= WHOLE_LIMIT:
+            whole = ip.placed("lock", STEP, whole_length)
+        else:
+            print(f"# whole run left to the two-run form: {estimate:.0f} CPU minutes estimated for "
+                  f"{whole_length * 1e9:.0f} ns, over {WHOLE_LIMIT}")
+    runs = {"settling run": (settle, *settle_errors)}
+    if whole is not None:
+        times, errors = lockbench.phase_errors(whole, c.vdd)
+        runs["transistors"] = (whole, times, errors)
+        window_times = measure.last_cycles(times, CYCLES, whole.stop)
+        grid = np.linspace(*window_times, 4001)
+        final = float(np.mean(np.interp(grid, whole.wave["time"], whole.wave["vctrl"])))
+        print(f"step_ps = {errors[0] * 1e12:.1f}")
+        print(f"residual_ps = {measure.residual(errors, CYCLES) * 1e12:.2f}")
+        try:
+            print(f"whole_settle_ns = {measure.settling_time(times, errors, TOLERANCE) * 1e9:.1f}")
+        except measure.MeasureError:
+            print(f"# whole run not settled within {TOLERANCE * 1e12:.0f} ps by its end")
+        print(f"vctrl_final_v = {final:.4f}")
+        print(f"vctrl_start_error_mv = {(ip.vstart - final) * 1e3:.1f}")
+        print(f"whole_points = {whole.points}")
+        print(f"whole_cpu_minutes = {whole.cpu / 60:.2f}")
+    clock.lap()
+
+    # MODEL AGAINST TRANSISTORS
+    # The model starts from the same first error as the run it is compared with.
+    name, (run, times, errors) = list(runs.items())[-1]
+    modelled = None
+    if offset_benched:
+        static = model.load(params).static_error(code)
+        modelled = model.phase_step(params, band, code, MODULUS, errors[0] - static, errors.size)
+        print(f"# model against the {name}")
+        print(f"model_error_pct = {measure.response_error_pct(errors, modelled, errors[0]):.2f}")
+        print(f"model_residual_ps = {measure.residual(modelled, CYCLES) * 1e12:.2f}")
+    else:
+        print("# model comparison not made: the pump's offset is not benched")
+    print(f"cpu_minutes = {total.lap() / 60:.1f}")
 
     if args.plot:
-        plot(args.plot, times, errors, wave, release)
+        plot(args.plot, f"lock at {c.name}, wirex {c.wirex:g}", runs, None if modelled is None else (times, modelled, run.release))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, tuning.TuningError) as error:
-        print(f"lock: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("lock", main)

@@ -132,3 +132,78 @@ def test_phase_errors_sign_and_pairing():
         measure.phase_errors(ref, np.sort(np.concatenate([ref, ref + 0.1 * PERIOD])))
     with pytest.raises(measure.MeasureError):
         measure.phase_errors(ref[:1], ref)
+
+
+# FILTER CHARGE AND CORRECTION SIGN
+
+def test_filter_charges_known():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    vctrl = np.array([0.30, 0.32, 0.31, 0.31])
+    vz = np.array([0.30, 0.30, 0.31, 0.305])
+    charges = measure.filter_charges(time, vctrl, vz, 12e-12, 0.3e-12, [0.0, 2.0, 3.0])
+    assert charges == pytest.approx([12e-12 * 0.01 + 0.3e-12 * 0.01, -12e-12 * 0.005])
+
+
+def test_filter_charges_refuse_garbage():
+    time = np.array([0.0, 1.0, 2.0])
+    volts = np.array([0.3, 0.3, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.filter_charges(time, volts, volts, 12e-12, 0.3e-12, [0.5, 2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.filter_charges(time, volts, volts[:2], 12e-12, 0.3e-12, [0.5, 1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.filter_charges(time, volts, volts, 12e-12, 0.3e-12, [1.5, 0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.filter_charges(time, volts, volts, -12e-12, 0.3e-12, [0.5, 1.5])
+
+
+def test_wrong_sign_corrections():
+    errors = np.array([30, -30, 12, -12, 4, -4]) * 1e-12
+    right = np.array([1, -1, 1, -1, -1, 1]) * 1e-15
+    assert measure.wrong_sign_corrections(errors, right, 10e-12) == (4, 0)
+    assert measure.wrong_sign_corrections(errors, -right, 10e-12) == (4, 4)
+    flipped = right * np.array([1, 1, -1, 1, 1, 1])
+    assert measure.wrong_sign_corrections(errors, flipped, 10e-12) == (4, 1)
+    assert measure.wrong_sign_corrections(errors[::-1], flipped[::-1], 10e-12) == (4, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_sign_corrections(errors, right[:5], 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_sign_corrections(errors, np.append(right[:5], np.nan), 10e-12)
+
+
+# DELAY AND MODEL AGREEMENT
+
+def test_latest_delay():
+    clock = np.arange(0, 100) * 133e-12
+    fdiv = clock[[10, 40, 70]] + 50e-12
+    assert measure.latest_delay(clock, fdiv) == pytest.approx(50e-12)
+    assert measure.latest_delay(clock, fdiv + 100e-12) == pytest.approx(17e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.latest_delay(clock[::-1], fdiv)
+    with pytest.raises(measure.MeasureError):
+        measure.latest_delay(clock, [-1e-9])
+
+
+def test_response_error_pct():
+    measured = np.array([240, 100, -20, -10, 0]) * 1e-12
+    modelled = np.array([240, 130, -20, -5, 0]) * 1e-12
+    assert measure.response_error_pct(measured, modelled, 240e-12) == pytest.approx(12.5)
+    assert measure.response_error_pct(modelled, measured, -240e-12) == pytest.approx(12.5)
+    with pytest.raises(measure.MeasureError):
+        measure.response_error_pct(measured, modelled[:4], 240e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.response_error_pct(measured, modelled, 0.0)
+
+
+def test_settled_time_within_limit_or_static_beyond_it():
+    times = PERIOD * np.arange(40)
+    decay = 240e-12 * np.exp(-np.arange(40) / 3.0)
+    inside = measure.settled_time(times, decay, 10e-12, 2e-12)
+    assert inside == pytest.approx(10 * PERIOD)
+    offset = decay - 16e-12
+    assert measure.settled_time(times, offset, 10e-12, 2e-12) == pytest.approx(15 * PERIOD)
+    assert measure.settled_time(times, -offset, 10e-12, 2e-12) == pytest.approx(15 * PERIOD)
+    drifting = -16e-12 - 0.5e-12 * np.arange(40)
+    assert measure.settled_time(times, drifting, 10e-12, 2e-12) is None
+    with pytest.raises(measure.MeasureError):
+        measure.settled_time(times[:10], decay[:10], 10e-12, 2e-12)

@@ -125,3 +125,77 @@ def last_cycles(reference_edges, cycles, stop):
     if ref.size < cycles + 1:
         raise MeasureError(f"fewer than {cycles} whole reference cycles")
     return float(ref[-cycles - 1]), float(ref[-1])
+
+
+def filter_charges(time, vctrl, vz, c1, c2, samples):
+    """Charge added to the loop filter between successive sample times, C1 on vz and C2 on vctrl."""
+    time = np.asarray(time, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    values = [np.asarray(v, dtype=float) for v in (vctrl, vz)]
+    if any(v.shape != time.shape for v in values) or time.size < 2:
+        raise MeasureError("time, vctrl and vz must be equal arrays")
+    if not all(np.all(np.isfinite(v)) for v in values) or not c1 > 0 or not c2 > 0:
+        raise MeasureError("non-finite waveform or a capacitance that is not positive")
+    if samples.size < 2 or np.any(np.diff(samples) <= 0):
+        raise MeasureError("need two or more rising sample times")
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasureError("sample time outside the waveform")
+    charge = c1 * np.interp(samples, time, values[1]) + c2 * np.interp(samples, time, values[0])
+    return np.diff(charge)
+
+
+def wrong_sign_corrections(errors, charges, dead_zone):
+    """Cycles checked and cycles whose filter charge has the wrong sign for their phase error.
+
+    A positive error (fdiv late) must add charge. Cycles with |error| within the dead zone, where
+    the static offset may rule, are not checked.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("one charge per phase error")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("non-finite phase error or charge")
+    checked = np.abs(errors) > dead_zone
+    wrong = checked & (np.sign(charges) != np.sign(errors))
+    return int(np.count_nonzero(checked)), int(np.count_nonzero(wrong))
+
+
+def latest_delay(input_edges, output_edges):
+    """Median time from each output edge back to the latest input edge before it."""
+    inputs = _edges(input_edges, "input")
+    outputs = _edges(output_edges, "output")
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size == 0:
+        raise MeasureError("no output edge after the first input edge")
+    before = inputs[np.searchsorted(inputs, outputs) - 1]
+    return float(np.median(outputs - before))
+
+
+def response_error_pct(measured, modelled, step):
+    """Largest |measured - modelled| over the response, in percent of the step, cycle by cycle."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or measured.shape != modelled.shape:
+        raise MeasureError("measured and modelled responses must be equal arrays of two or more cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))) or step == 0:
+        raise MeasureError("non-finite response or a zero step")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(step))
+
+
+def settled_time(times, errors, tolerance, static, cycles=16):
+    """Time from the first edge after which the phase error stays within tolerance of zero, or,
+    for a loop that settles beyond it, within static of its mean over the last cycles. None while
+    the error still moves by more than static over the last cycles."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasureError(f"fewer than {cycles} phase errors")
+    try:
+        return settling_time(times, errors, tolerance)
+    except MeasureError:
+        pass
+    try:
+        return settling_time(times, errors - np.mean(errors[-cycles:]), static)
+    except MeasureError:
+        return None

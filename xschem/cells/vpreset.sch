@@ -74,6 +74,16 @@ C {lab_pin.sym} 1780 500 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 1820 530 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1820 500 0 0 {name=l44 lab=vss}
 T {rvt divider foot, matched to the head} 1780 545 0 0 0.2 0.2 {}
+C {res.sym} 2400 500 0 0 {name=rhold1 value="\{300k*rspread\}" m=1}
+C {lab_pin.sym} 2400 470 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 2400 530 0 0 {name=l140 lab=tap}
+C {res.sym} 3000 500 0 0 {name=rhold2 value="\{300k*rspread\}" m=1}
+C {lab_pin.sym} 3000 470 0 0 {name=l141 lab=tap}
+C {lab_pin.sym} 3000 530 0 0 {name=l142 lab=vss}
+T {Hold tap near mid-supply while the divider is off. Left floating, the leakage of the
+legs and the head pulls it to 0.57 V at ss and 105 C, where the pass gates lose their
+reverse gate bias and pass about 50 nA into vctrl and vz.} 2380 380 0 0 0.2 0.2 {}
+T {300 k each: about 1 uA, 0.6 % off the tap step} 2380 545 0 0 0.2 0.2 {}
 T {BIAS MIRROR} -20 700 0 0 0.4 0.4 {}
 C {nfet.sym} 0 800 0 0 {name=mnf model=nmos_lvt l=40n nfin=5}
 C {lab_pin.sym} 20 770 0 0 {name=l45 lab=fs}

@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from waiquad import lockbench, spice
+
+TOP = """* leaf cells: inv osc
+.subckt waiquad ref fdiv en
++ vdd vss
+xa ref mid vdd vss inv
+xb mid fdiv vdd vss inv
+xo en osc vdd vss vco
+xd osc fdiv vdd vss div
+.ends
+.subckt inv in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=2
+Nn out in vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt vco en out vdd vss
+xi1 out a vdd vss inv
+xi2 a b vdd vss inv
+xi3 b out vdd vss inv
+Nen out en vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt div ck out vdd vss
+xi ck out vdd vss inv
+.ends
+"""
+
+
+def test_ports_follow_continuation_lines():
+    assert lockbench.subckt_ports(TOP, "waiquad") == ["ref", "fdiv", "en", "vdd", "vss"]
+    with pytest.raises(spice.SimulationError):
+        lockbench.subckt_ports(TOP, "missing")
+
+
+def test_instance_from_port_names_in_any_order():
+    nets = {"vss": "0", "vdd": "supply", "ref": "r", "fdiv": "f", "en": "on"}
+    assert lockbench.instance("xip", "waiquad", ["ref", "fdiv", "en", "vdd", "vss"], nets) == \
+        "xip r f on supply 0 waiquad"
+    assert lockbench.instance("xip", "waiquad", ["vss", "en", "ref"], nets) == "xip 0 on r waiquad"
+    with pytest.raises(spice.SimulationError, match="fast"):
+        lockbench.instance("xip", "waiquad", ["ref", "fast"], nets)
+
+
+def test_ip_nets_modulus_and_codes():
+    nets = lockbench.ip_nets(band=12, code=8, modulus=30)
+    assert [nets[f"band{b}"] for b in (3, 2, 1, 0)] == ["vdd", "vdd", "vss", "vss"]
+    assert [nets[f"code{b}"] for b in (3, 2, 1, 0)] == ["vdd", "vss", "vss", "vss"]
+    assert [nets[name] for name in ("m3", "m2", "div1", "div0")] == ["vdd", "vdd", "vdd", "vss"]
+    assert [nets[f"sel{b}"] for b in (2, 1, 0)] == ["vss", "vdd", "vdd"]
+    assert nets["fast"] == "vss" and nets["en_pre"] == "vss"
+    assert lockbench.modulus_bits(17) == {"m3": 0, "m2": 0, "div1": 0, "div0": 1}
+    with pytest.raises(ValueError):
+        lockbench.modulus_bits(32)
+
+
+def test_device_count_through_the_hierarchy():
+    assert lockbench.count_devices([TOP], "waiquad") == 2 + 2 + 7 + 2
+    with pytest.raises(spice.SimulationError):
+        lockbench.count_devices([TOP.replace(".subckt div ", ".subckt other ")], "waiquad")
+
+
+def test_core_drops_oscillator_and_divider():
+    text, ports = lockbench.core(TOP)
+    assert ports == ["ref", "fdiv", "vdd", "vss"]
+    assert "vco" not in text and " div" not in text
+    assert lockbench.count_devices([TOP, text], "waiquad_core") == 4
+
+
+def test_frequency_fit_recovers_a_quadratic():
+    volts = np.linspace(0.2, 0.5, 9)
+    target = 7.5e9
+    vlock = 0.36
+    freqs = target * (1 + 1.4 * (volts - vlock) - 0.35 * (volts - vlock) ** 2)
+    linear, square = lockbench.frequency_fit(volts, freqs, vlock, target)
+    assert linear == pytest.approx(1.4, rel=1e-6)
+    assert square == pytest.approx(-0.35, rel=1e-6)
+
+
+# HOLD RUN REDUCTION
+
+PERIOD = 4e-9
+VDD = 0.7
+
+
+def square(time, rising, high):
+    """Square wave that rises at each edge and stays high for `high` seconds."""
+    last = np.searchsorted(rising, time, side="right") - 1
+    since = time - np.asarray(rising)[np.maximum(last, 0)]
+    return np.where((last >= 0) & (since < high), VDD, 0.0)
+
+
+def hold_run(errors, signs):
+    time = np.arange(0, 52e-9, 0.5e-12)
+    ref = 3e-9 + PERIOD * np.arange(errors.size)
+    fdiv = ref + errors
+    clock = fdiv[0] - 40e-12 + PERIOD / 30 * np.arange(-60, 30 * errors.size + 30)
+    charge = np.zeros_like(time)
+    for edge, sign in zip(ref, signs):
+        charge += np.where(time > edge + 0.1e-9, sign * 1e-15, 0.0)
+    vz = 0.35 + charge / 12.3e-12
+    wave = {"time": time, "ref": square(time, ref, PERIOD / 2), "fdiv": square(time, fdiv, PERIOD / 2),
+            "clk_out": square(time, clock, PERIOD / 60), "tap": square(time, clock - 15e-12, PERIOD / 60),
+            "vctrl": vz, "vz": vz, "i(vdd)": np.full_like(time, -2e-3)}
+    return lockbench.Run(wave, ref[0] - 1.5e-9, ref[0] + 10.75 * PERIOD, 2e-12, 0.0, time.size)
+
+
+def test_hold_figures_counts_signs_and_power():
+    errors = np.array([30, 18, 9, -4, -12, -6, -2, 0, 1, 1, 1]) * 1e-12
+    signs = np.sign(errors)
+    figures = lockbench.hold_figures(hold_run(errors, signs), VDD, (12e-12, 0.3e-12))
+    assert list(figures["counts"]) == [30] * 10
+    assert figures["errors"] == pytest.approx(errors, abs=0.6e-12)
+    assert (figures["checked"], figures["wrong"]) == (3, 0)
+    assert figures["power"] == pytest.approx(1.4e-3)
+    assert figures["delay"] == pytest.approx(np.median(55e-12 + errors - errors[0]), abs=1e-12)
+
+
+def test_hold_figures_catch_a_wrong_sign_either_way():
+    errors = np.array([-30, -18, 12, 4, 12, 6, 2, 0, 1, 1, 1]) * 1e-12
+    signs = np.sign(errors)
+    signs[1] = 1
+    figures = lockbench.hold_figures(hold_run(errors, signs), VDD, (12e-12, 0.3e-12))
+    assert (figures["checked"], figures["wrong"]) == (4, 1)
+    signs = -np.sign(errors)
+    figures = lockbench.hold_figures(hold_run(errors, signs), VDD, (12e-12, 0.3e-12))
+    assert (figures["checked"], figures["wrong"]) == (4, 4)

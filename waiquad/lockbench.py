@@ -1,0 +1,466 @@
+"""Decks and reductions of the lock bench."""
+
+import re
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from waiquad import divcount, loopparams, measure, spice
+
+FREF = 250e6
+PERIOD = 1 / FREF
+MODULUS = 30
+TARGET = MODULUS * FREF
+MAX_STEPS = (2.5e-12, 2.2e-12, 2e-12, 1.8e-12)  # 53 steps a cycle at 7.5 GHz; the kit's models stall now and then
+PRESETTLE = 16e-9
+LEAD_IN = 1.5e-9                             # pfd released this long before the first compared edge
+DRIVER_DELAY = 8e-12                         # ref source to the pfd input
+PLACEMENT = 10e-12                           # largest miss of a placed first phase error
+CYCLES = 16
+TOLERANCE = 10e-12
+FREQUENCY_MATCH = 5e-4                       # pre-run frequency within 2 ps a reference cycle
+TOP = spice.ROOT / "spice" / "waiquad.spice"
+
+# Blocks that the settling run replaces by the phase integrator and its driver
+BEHAVIOURAL = ("vco", "buf", "div")
+SETTLE_MAX_STEPS = (3e-12, 2.5e-12, 2e-12, 1.5e-12)  # Newton stalls now and then at a pump edge at 4 ps and more
+SETTLE_RELEASE = 2e-9
+
+DRIVER = spice.inverter_pair("lockdrv", 4, 8)
+
+
+# NETLISTS
+
+def upper_levels():
+    return sorted((spice.ROOT / "spice").glob("*.spice"))
+
+
+def leaf_cells(text=None):
+    found = re.search(r"^\*\s*leaf cells:(.*)$", text or TOP.read_text(), re.M)
+    if not found:
+        raise spice.SimulationError(f"{TOP} has no leaf cells line")
+    return found.group(1).split()
+
+
+@dataclass
+class Netlists:
+    cells: Path
+    levels: list
+    top: str
+
+    def text(self):
+        return "\n".join(path.read_text() for path in [self.cells, *self.levels])
+
+
+def snapshot(c, folder):
+    """The leaf cells and upper levels copied once into the bench's folder. Cells rebuilt while a
+    long bench runs would otherwise reach only its later runs, and the divider's start-up from
+    the operating point, which places every step, moves by a whole oscillator period."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top = TOP.read_text()
+    cells = folder / "cells.spice"
+    cells.write_text(Path(spice.netlist(c, leaf_cells(top))).read_text())
+    levels = []
+    for path in upper_levels():
+        copy = folder / path.name
+        copy.write_text(top if path == TOP else path.read_text())
+        levels.append(copy)
+    return Netlists(cells, levels, top)
+
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise spice.SimulationError(f"no subcircuit {name}")
+
+
+def instance(label, cell, ports, nets):
+    """Instance line from a port-to-net map, so that a reordered or grown port list still connects."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise spice.SimulationError(f"{cell}: no net for port(s) {' '.join(missing)}")
+    return f"{label} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def cell_of(words):
+    return [word for word in words[1:] if "=" not in word][-1].lower()
+
+
+def modulus_bits(modulus):
+    step = modulus - 16
+    if not 0 <= step <= 15:
+        raise ValueError(f"modulus {modulus} outside 16 to 31")
+    return {"m3": step >> 3 & 1, "m2": step >> 2 & 1, "div1": step >> 1 & 1, "div0": step & 1}
+
+
+def ip_nets(band, code, modulus=MODULUS, sel=3):
+    """The IP's nets in lock: every block enabled but the preset, fast low, the clock gate open."""
+    high = lambda value: "vdd" if value else "vss"
+    nets = {name: name for name in ("ref", "rst", "clk_out", "fdiv", "ck4", "vctrl", "vdd", "vss")}
+    nets.update(en_bias="vdd", en_cp="vdd", en_vco="vdd", en_pre="vss", fast="vss", gate="vdd")
+    for bit in range(4):
+        nets[f"band{bit}"] = high(band >> bit & 1)
+        nets[f"code{bit}"] = high(code >> bit & 1)
+    for bit in range(3):
+        nets[f"sel{bit}"] = high(sel >> bit & 1)
+    nets.update({name: high(value) for name, value in modulus_bits(modulus).items()})
+    return nets
+
+
+def top_lines(text):
+    return loopparams.subcircuit(text, "waiquad")
+
+
+def internal_net(cell, port, netlists):
+    """The top's net on one port of the first instance of a cell (for example lf's vz)."""
+    ports = subckt_ports(netlists.text(), cell)
+    for words in top_lines(netlists.top):
+        if words[0][0].lower() == "x" and cell_of(words) == cell:
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+            return nets[ports.index(port)]
+    raise spice.SimulationError(f"no {cell} instance in the top")
+
+
+def core(text):
+    """The top without the oscillator, buffer and divider, as subcircuit waiquad_core, and its ports."""
+    ports = subckt_ports(text, "waiquad")
+    kept = [words for words in top_lines(text)
+            if not (words[0][0].lower() == "x" and cell_of(words) in BEHAVIOURAL)]
+    used = {word for words in kept for word in words[1:] if "=" not in word}
+    ports = [port for port in ports if port in used]
+    body = "\n".join(" ".join(words) for words in kept)
+    return f".subckt waiquad_core {' '.join(ports)}\n{body}\n.ends\n", ports
+
+
+def count_devices(texts, top):
+    """Transistors in the flattened hierarchy under top."""
+    cells, name = {}, None
+    for text in texts:
+        for line in re.sub(r"\n\+", " ", text).splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                name = words[1].lower()
+                cells[name] = []
+            elif head == ".ends":
+                name = None
+            elif name and head[0] in "nx":
+                cells[name].append(words)
+
+    def count(cell):
+        if cell not in cells:
+            raise spice.SimulationError(f"subcircuit {cell} not found")
+        return sum(1 if words[0][0] in "nN" else count(cell_of(words)) for words in cells[cell])
+
+    return count(top.lower())
+
+
+# CPU
+
+class Stopwatch:
+    """CPU seconds of the ngspice children started since the last reading."""
+
+    def __init__(self):
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self):
+        now = self.now()
+        spent, self.last = now - self.last, now
+        return spent
+
+
+# OSCILLATOR BENCHES
+
+def oscillator(text, bands):
+    """The oscillator with its bias where it takes one, loaded by the buffer; band bits tied to the
+    nets given."""
+    vco_ports = subckt_ports(text, "vco")
+    nets = {"vctrl": "vctrl", "en": "vdd", "fast": "0", "ibn": "ibn", "out": "osc", "vdd": "vdd", "vss": "0"}
+    nets.update({f"band{bit}": bands[bit] for bit in range(4)})
+    lines = []
+    if "ibn" in vco_ports:
+        lines.append(instance("xbias", "bias", subckt_ports(text, "bias"),
+                              {"vdd": "vdd", "vss": "0", "en": "vdd", "ibn": "ibn", "ibp": "ibp"}))
+    lines.append(instance("xvco", "vco", vco_ports, nets))
+    lines.append(instance("xbuf", "buf", subckt_ports(text, "buf"),
+                          {"in": "osc", "gate": "vdd", "out": "clk", "tap": "tap", "vdd": "vdd", "vss": "0"}))
+    return "\n".join(lines)
+
+
+def input_capacitance(c, netlists, folder, band, vctrl):
+    """Small-signal capacitance of the oscillator's vctrl input at the lock point."""
+    bands = ["vdd" if band >> bit & 1 else "0" for bit in range(4)]
+    deck = f"""* lock bench, vco input capacitance
+.include {spice.header(c)}
+.include {netlists.cells}
+vdd vdd 0 {{vdd}}
+vin vctrl 0 dc {vctrl:.4f} ac 1
+{oscillator(netlists.cells.read_text(), bands)}
+.ac lin 1 1meg 1meg
+.control
+run
+let cin = abs(imag(i(vin)))/(2*pi*1e6)
+print cin
+.endc
+"""
+    values = spice.run(deck, folder, "vcoinput", expected=["cin"])
+    return values["cin"]
+
+
+def frequency_fit(volts, freqs, vlock, target=TARGET, points=4):
+    """Quadratic fit of the tuning curve near the lock point, as coefficients of f/target - 1
+    in powers of (vctrl - vlock) from the first order up."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    nearest = np.sort(np.argsort(np.abs(volts - vlock))[:points])
+    coefficients = np.polyfit(volts[nearest] - vlock, freqs[nearest] / target - 1, 2)
+    # shift the fit so that it passes through the target at vlock exactly
+    return float(coefficients[1]), float(coefficients[0])
+
+
+# IP ON TRANSISTORS
+
+def ip_deck(c, netlists, title, body, stop, step, vectors, measures=""):
+    includes = "\n".join(f".include {path}" for path in netlists.levels)
+    return f"""* {title}
+.include {spice.header(c)}
+.include {netlists.cells}
+{includes}
+{DRIVER}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+vss vss 0 0
+{body}
+cclk clk_out vss {{20f*cspread}}
+xck4load ck4 ck4load vdrv vss lockdrv
+xfdivload fdiv fdivload vdrv vss lockdrv
+.options method=trap
+* From the operating point: the bias and the pump's replica loop start settled, as they are
+* when calibration closes the loop. The ring is held at one node during it so that it starts.
+.tran {step:.3g} {stop:.4g} 0 {step:.3g}
+{measures}
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(vectors)}
+run
+wrdata wave.txt {' '.join(vectors)}
+.endc
+"""
+
+
+def clock_sources(delay, release):
+    # tanh edges of about 20 ps, so the sources add no breakpoints. The reference is held low
+    # until 1 ns after release, so that every run starts from the same operating point and the
+    # divider runs as it did in the pre-run that placed the reference.
+    return f"""brefsrc refsrc vss v={{vdd}}/4*(1+tanh(70*sin(2*pi*(time-{delay:.6g})/{PERIOD:.4g})))*(1+tanh((time-{release + 1e-9:.6g})/10p))
+xrefdrv refsrc ref vdrv vss lockdrv
+brstsrc rstsrc vss v={{vdd}}/2*(1-tanh((time-{release:.6g})/10p))
+xrstdrv rstsrc rst vdrv vss lockdrv"""
+
+
+@dataclass
+class Run:
+    wave: dict
+    release: float
+    stop: float
+    step: float
+    cpu: float
+    points: int
+    placed: float = 0.0
+
+
+@dataclass
+class Transistors:
+    """The IP on transistors at one corner, band and code, with its pre-runs kept by step."""
+    c: spice.Corner
+    netlists: Netlists
+    folder: Path
+    band: int
+    code: int
+    vstart: float
+    clock: Stopwatch = field(default_factory=Stopwatch)
+    preruns: dict = field(default_factory=dict)
+    stalled: set = field(default_factory=set)
+
+    def nets(self):
+        netlists = self.netlists
+        return (instance("xip", "waiquad", subckt_ports(netlists.top, "waiquad"), ip_nets(self.band, self.code)),
+                internal_net("lf", "vz", netlists),
+                internal_net("div", "ck", netlists),
+                internal_net("vco", "out", netlists))
+
+    def simulate(self, name, delay, release, stop, step):
+        line, vz, tap, osc = self.nets()
+        body = f"""{clock_sources(delay, release)}
+{line}
+.ic v(xip.{osc})=0 v(vctrl)={self.vstart:.5f} v(xip.{vz})={self.vstart:.5f}"""
+        names = ["ref", "fdiv", "vctrl", "clk_out", "i(vdd)"]
+        vectors = [f"v({n})" for n in names[:-1]] + [f"v(xip.{vz})", f"v(xip.{tap})", "i(vdd)"]
+        deck = ip_deck(self.c, self.netlists, f"lock, band {self.band}, code {self.code}, N {MODULUS}", body,
+                       stop, step, vectors, f".meas tran vlast find v(vctrl) at={0.999 * stop:.5g}")
+        self.clock.lap()
+        spice.run(deck, self.folder / name, name, expected=["vlast"], minutes=120)
+        cpu = self.clock.lap()
+        wave = spice.read_wrdata(self.folder / name / "wave.txt", names + [f"xip.{vz}", f"xip.{tap}"])
+        wave["vz"], wave["tap"] = wave.pop(f"xip.{vz}"), wave.pop(f"xip.{tap}")
+        return Run(wave, release, stop, step, cpu, wave["time"].size)
+
+    def prerun(self, step):
+        """fdiv edges with the pfd held in reset, from the same operating point as every run."""
+        if step not in self.preruns:
+            run = self.simulate(f"presettle_{step * 1e12:.1f}ps", 1e-9, 2 * PRESETTLE, PRESETTLE, step)
+            edges = measure.crossings(run.wave["time"], run.wave["fdiv"], self.c.vdd / 2)
+            late = edges[edges > PRESETTLE / 4]
+            if late.size < 3 or np.any(np.abs(np.diff(late) / PERIOD - 1) > 0.05):
+                raise measure.MeasureError(f"fdiv not running near {FREF / 1e6:.0f} MHz before release")
+            self.preruns[step] = (run, late)
+        return self.preruns[step]
+
+    def attempt(self, name, action):
+        """action(step) at the first step that has not stalled. A step that stalls once is not used
+        again, so that every later run is placed by a pre-run at its own step."""
+        for step in MAX_STEPS:
+            if step in self.stalled:
+                continue
+            try:
+                return action(step)
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or step == MAX_STEPS[-1]:
+                    raise
+                self.stalled.add(step)
+                print(f"# {name}: stalled at a {step * 1e12:.1f} ps maximum step, pre-run and run again")
+        raise spice.SimulationError(f"{name}: every time step stalled")
+
+    def frequency(self):
+        """Oscillator frequency at vstart on the whole IP, from the pre-run's late fdiv periods."""
+        def measure_at(step):
+            run, late = self.prerun(step)
+            return MODULUS * (late.size - 1) / (late[-1] - late[0]), run
+        return self.attempt("pre-run", measure_at)
+
+    def first_edge(self):
+        """The fdiv edge that placed runs are timed from, in the pre-run at the first usable step."""
+        return self.attempt("pre-run", lambda step: self.prerun(step)[1][0])
+
+    def placed(self, name, offset, length):
+        """A run whose first compared fdiv edge comes offset after its reference edge."""
+        def run_at(step):
+            edge = self.prerun(step)[1][0]
+            release = edge - offset - LEAD_IN
+            delay = (edge - offset - DRIVER_DELAY) % PERIOD
+            run = self.simulate(f"{name}_{step * 1e12:.1f}ps", delay, release, release + length, step)
+            run.placed = offset
+            first = phase_errors(run, self.c.vdd)[1][0]
+            if abs(first - offset) > PLACEMENT:
+                raise measure.MeasureError(f"{name}: first phase error {first * 1e12:.1f} ps, "
+                                           f"placed at {offset * 1e12:.1f} ps")
+            return run
+        return self.attempt(name, run_at)
+
+
+def phase_errors(run, vdd):
+    ref = measure.crossings(run.wave["time"], run.wave["ref"], vdd / 2)
+    fdiv = measure.crossings(run.wave["time"], run.wave["fdiv"], vdd / 2)
+    return measure.paired_phase_errors(ref, fdiv, run.release, run.stop)
+
+
+def hold_figures(run, vdd, capacitances):
+    """fdiv counts, pump corrections and supply power over the run after release."""
+    wave = run.wave
+    time = wave["time"]
+    times, errors = phase_errors(run, vdd)
+    fdiv = measure.crossings(time, wave["fdiv"], vdd / 2)
+    fdiv = fdiv[fdiv >= times[0] - PERIOD / 2]
+    clock = measure.crossings(time, wave["clk_out"], vdd / 2)
+    counts = divcount.cycle_counts(clock, fdiv)
+    samples = np.append(times - PERIOD / 2, times[-1] + PERIOD / 2)
+    samples = samples[samples <= time[-1]]
+    charges = measure.filter_charges(time, wave["vctrl"], wave["vz"], *capacitances, samples)
+    checked, wrong = measure.wrong_sign_corrections(errors[:charges.size], charges, TOLERANCE)
+    power = measure.average_power(time, wave["i(vdd)"], vdd, times[0], times[-1])
+    delay = measure.latest_delay(measure.crossings(time, wave["tap"], vdd / 2), fdiv)
+    return {"counts": counts, "errors": errors, "charges": charges, "checked": checked,
+            "wrong": wrong, "power": power, "delay": delay, "times": times}
+
+
+# SETTLING RUN
+
+def settle_deck(c, netlists, core_text, core_ports, vz, band, code, vlock, slopes, delay, cin, offset, stop, step):
+    """pfd, pump, filter, preset and bias on transistors; the oscillator and divider as a phase
+    integrator whose fdiv leaves through a real driver."""
+    first = SETTLE_RELEASE + LEAD_IN
+    ref_delay = (first - DRIVER_DELAY) % PERIOD
+    place = (first + offset - DRIVER_DELAY) % PERIOD
+    nets = ip_nets(band, code)
+    linear, square = slopes
+    ratio = f"({linear:.6g}*(v(vctrl)-{vlock:.5f})+{square:.6g}*(v(vctrl)-{vlock:.5f})**2)"
+    body = f"""{clock_sources(ref_delay, SETTLE_RELEASE)}
+{instance("xcore", "waiquad_core", core_ports, nets)}
+
+* OSCILLATOR AND DIVIDER
+* lead holds the divided phase's lead on the reference in ns: its capacitor integrates
+* f/f0 - 1 of the band's fitted curve.
+clead lead vss 1n
+blead vss lead i={ratio}
+* The divider's delay is taken to first order, lead(t - d) = lead(t) - d (f/f0 - 1).
+bfdivsrc fdivsrc vss v={{vdd}}/2*(1+tanh(70*sin(2*pi*(time+1e-9*v(lead)-{delay:.4g}*(1+{ratio})-{place - delay:.6g})/{PERIOD:.4g})))
+xfdivdrv fdivsrc fdiv vdrv vss lockdrv
+cvcoinput vctrl vss {cin:.4g}
+.ic v(lead)=0 v(vctrl)={vlock:.5f} v(xcore.{vz})={vlock:.5f}"""
+    return f"""* lock, settling run, band {band}, code {code}, N {MODULUS}
+.include {spice.header(c)}
+.include {netlists.cells}
+{core_text}
+{DRIVER}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+vss vss 0 0
+{body}
+.options method=trap
+.tran {step:.3g} {stop:.4g} 0 {step:.3g}
+.meas tran vlast find v(vctrl) at={0.999 * stop:.5g}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fdiv) v(vctrl) v(lead)
+run
+wrdata wave.txt v(ref) v(fdiv) v(vctrl) v(lead)
+.endc
+"""
+
+
+def settling_run(c, netlists, folder, band, code, vlock, slopes, delay, cin, offset, length):
+    core_text, ports = core(netlists.top)
+    vz = internal_net("lf", "vz", netlists)
+    clock = Stopwatch()
+    stop = SETTLE_RELEASE + length
+    error = None
+    for step in SETTLE_MAX_STEPS:
+        deck = settle_deck(c, netlists, core_text, ports, vz, band, code, vlock, slopes, delay, cin, offset,
+                           stop, step)
+        name = f"settle_{stop * 1e9:.0f}ns_{step * 1e12:.0f}ps"
+        try:
+            spice.run(deck, folder / name, name, expected=["vlast"], minutes=60)
+            break
+        except spice.SimulationError as failure:
+            error = failure
+            print(f"# settling run stalled at a {step * 1e12:.0f} ps maximum step, run again")
+    else:
+        raise error
+    wave = spice.read_wrdata(folder / name / "wave.txt", ["ref", "fdiv", "vctrl", "lead"])
+    return Run(wave, SETTLE_RELEASE, stop, step, clock.lap(), wave["time"].size, offset)
