@@ -31,29 +31,29 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        can keep a band that cannot reach N = 30.
      - Equal-ratio band steps, at least 12 % tuning and 5 % overlap per band; equal 32-cycle
        windows on ck4 and a final comparison with the neighbouring band.
-     - loop bench rows range_low, range_high, band_overlap at every corner (met). The bands
-       are not yet of equal ratio (4 % to 20 % steps), and the band search cases of the logic
-       bench are not built yet.
+     - loop bench rows range_low, range_high, band_overlap at every corner and both wire
+       loads; logic bench cases lock_ss_27, lock_ss_29, lock_ss_30, lock_ff_27, lock_ff_29,
+       lock_ff_30.
    * - R3
      - serious
      - Counting fdiv at N = 16 gives 8.7 to 18 % per count, and the trim cannot see the bias
        current, so bandwidth lands at 5.4 MHz at ff and 12.3 MHz at ss.
      - Count ck4, and spread the trim taps by a mirrored bias current in resistors of the
        filter's kind.
-     - Not built yet: the gain trim (logic) and the model rows bandwidth_low and
-       bandwidth_high.
+     - loop bench rows bandwidth_low, bandwidth_high at every corner and both wire loads;
+       logic bench case checking the RTL's trim code against the model's rule.
    * - R4
      - serious
      - The trim measures the secant slope while the loop sees the local slope, which varies by
        ten times in a lightly starved ring.
      - Source-degenerated V-to-I ahead of the starved stages.
-     - loop bench prints slope_ratio_worst (0.91 to 0.93 at every corner). The model's use of
-       the local slope is not built yet.
+     - loop bench prints slope_ratio_worst (1.11 to 1.15 at tt, ss and ff); the model takes
+       the local slope of the benched curve at the lock point.
    * - R5
      - serious
      - With C1/C2 near 24 and each passive at its worst spread, the phase margin is 54.2 deg.
      - C2 = 0.3 pF (C1/C2 near 40), sampling modelled as exp(-s T/2).
-     - Not built yet: the model row phase_margin.
+     - loop bench rows phase_margin, phase_margin_wire2x at every corner.
    * - R6
      - serious
      - A modulus written on the reference edge, where fdiv sits, gives one cycle of any N from
@@ -62,13 +62,13 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        fdiv is the first divide-by-2/3 cell's modout inverted, so it falls one multiplexer
        period before it rises, while neither cell is deciding on a swallow.
      - divider bench: a modulus change launched at an fdiv rising edge, at every corner (row
-       divider_exact). The logic case is not built yet.
+       divider_exact); logic bench cases step_write_16, step_write_29 and write_leaves_band.
    * - R7
      - moderate
      - Sampling the fdiv count at the reference edge needs a one-count tolerance, so a band
        0.5 % short holds the lock flag while it slips.
      - Sample at the reference falling edge and demand exact counts.
-     - Not built yet: the logic bench case with a band short of its target.
+     - logic bench case band_short.
    * - R8
      - moderate
      - 5 % pump mismatch, 40 nA of leakage and 2 ps of skew give 12 ps of static offset.
@@ -98,7 +98,7 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
      - Closing the loop from the high trim preset slips about 1.4 cycles and lock takes 3.6 to
        3.9 us.
      - Preset to the tap interpolated from the two trim counts.
-     - Not built yet: the model row lock_time.
+     - loop bench rows lock_time, lock_time_wire2x at every corner.
    * - S1
      - serious
      - A band chosen at 0 C or one supply has about 0.5 % of range left for drift, and a 5 %
@@ -106,8 +106,8 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        chip heats. Every row passes because each corner calibrates at its own conditions.
      - Size each band's tuning to hold lock over the full temperature and supply range after
        calibration at either extreme.
-     - Still open: a row that keeps band and code from one extreme and locks at the other
-       needs the calibration, which is not built yet.
+     - Still open (signoff/pending, drift_relock): the calibration now exists, but the case
+       that keeps band and code from one extreme and locks at the other is not run yet.
    * - S2
      - serious
      - With the select registers clocked by output edges, the select delay must lie between T
@@ -123,15 +123,15 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        6.5 GHz) for at least 32 reference cycles while the cores expect 4.25 GHz.
      - A glitch-free gate in the buffer holds clk_out low from before calibration until lock
        (port gate, a latch transparent while the clock is low feeding a NAND).
-     - Still open: the gate is built in the buffer, but its test with a one-step modulus
-       change needs the logic, which is not built yet.
+     - logic bench case write_leaves_band (clk_out held low through the new calibration) and
+       the bench's watch that the gate stays low during every calibration.
    * - S4
      - serious
      - A modulus written during gain trim or before the lock flag closes the loop in a band
        that cannot reach the new target, and nothing starts a new calibration.
      - The logic latches the target when calibration starts and calibrates again whenever the
        modulus register differs from it before lock.
-     - Not built yet: logic bench cases with writes during search, trim and settling.
+     - logic bench cases of writes during search, trim and settling.
 
 Review of the first loop
 ------------------------

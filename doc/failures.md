@@ -111,3 +111,100 @@ runs of the named bench at the named corner, on schematics.
 - ngspice in batch mode runs the deck's analyses a second time after a control block that does
   not quit, which doubled every bench's time and failed a second run at ff. waiquad/spice.py
   now puts a quit at the end of every control block.
+
+## Oscillator rework
+- A first ring of 220-fin inverters behind an lvt V-to-I tuned only 11.7 % a band at ss against
+  30 % at tt, from the lvt threshold at 0.665 V and the ring's frequency saturating with current
+  at 105 C. An slvt V-to-I, wider inverters and a wider summing diode raised it, but tuning at
+  105 C stays near 0.55 of tuning at 0 C (16 to 19 % a band at ss, 37 to 40 % at ff). Still
+  open: it leaves under 5 % of drift room above the 7.5 GHz lock point at both crossings.
+- With a 120-fin summing diode the V-to-I ran out of drain room at the top of the ss window. A
+  240-fin diode with 880-fin headers keeps the header ratio and the room.
+- A 20-fin enable in series with the 1.2 k degeneration measured 265 ohm, 31 % of the resistor
+  and process-dependent. The enable has 80 fins (about 66 ohm) and sits in the drain.
+- Band steps are 8.4 to 9.4 % at tt but 9.2 to 11.2 % at ss and 5.8 to 8.0 % at ff, because the
+  band capacitors follow cspread while the ring's own device capacitance, about half of each
+  node's load at band 15, does not. Still open: kit MOS capacitors would track the devices but
+  leave the plan, and more fixed capacitance costs power.
+- An initial condition on the mirror-line filter froze the fixed share at a wrong value. Benches
+  start the filter from the operating point with fast low.
+
+## Charge pump and offset
+- The first pump gave +5.1 ps of net charge per cycle at zero phase (tt, code 8, mid window)
+  with all four switch-gate pulses equal within 1 ps. The cause was the switching order: on the
+  up side the dump switch, driven from up, opened one PFD inverter delay before the vctrl switch,
+  driven from upb, closed, so the source charged its drain in the gap and dumped it into vctrl,
+  while the dn side switched the other way round. Every switch gate now has its own 8-fin
+  driver in the pump, and each side closes its vctrl switch one stage before it opens its dump
+  switch. The offset is 0.19 to 0.67 ps at mid window at every corner.
+- A 5 ps step ceiling read the offset up to 3 ps wrong and stalled at ff. The pump's offset and
+  start-up decks use 1 ps and 2 ps ceilings.
+- Still open: the PFD reset pulse is 34.7 ps at ff and 69.8 ps at ss against 40 to 60 ps. A
+  chain of about seven gate delays has an ss to ff ratio of 1.67 to 1.87 in every threshold
+  flavour and length, above the 1.5 the budget allows, and the pfd has no bias port for a
+  current-set delay.
+- Still open: the offset drifts with vctrl, 2.6 to 3.2 ps at 0.2 V against 2 ps, and the code
+  range is compressed at ss (code 15 over code 0 is 2.44 against 2.875).
+
+## Divider bench
+- At ff models, 0.665 V and 105 C the first fdiv edge at 9.1 GHz came 10.5 input periods in and
+  the bench stopped with five edges. A pre-run of the same deck finds the first edge, and the
+  modulus changes and the stop time are placed from it.
+- A first pre-run tied the modulus bits to the rails instead of using the launch flip-flops, so
+  the divider started in another state and the tt bench failed. The pre-run is the same deck
+  with the first modulus held, and the main run checks its first edge against it.
+- `stop when` with `resume` logs a convergence line that the log check rejects, so the pre-run
+  has a fixed length.
+- A stalled pre-run and its main run could end at different steps, as in the lock bench. Both
+  are rerun together at each finer step.
+- Still open: at ff some runs stall at the first driver node while the input sits at a rail,
+  and the reruns take ff to about 5 CPU minutes.
+
+## Logic and model
+- A write 50 cycles into gain trim restarted calibration, and the aborted 64-cycle window then
+  finished and was taken as the first band-search count, so band 7 was chosen for N = 26. The
+  ck4 counter now reports ready, a window starts only while it is idle, and done is taken only
+  while measuring.
+- The first case of each logic simulation held rst_n low from time zero with no edge, so the
+  fdiv-domain flip-flops never reset and an unknown count read as lock. The bench drives a real
+  reset edge, and the case fails when the fdiv count is unknown while the loop is closed.
+- A same-band reach symmetric about the centre tap relocked at ss inside the drift room, because
+  the centre tap sits 17 mV below the window's middle there. The reach is 14 eighths of the trim
+  span below and above.
+- The combinational closing-tap interpolation took a quarter of the logic. It is worked out one
+  tap a cycle while the trim rule runs.
+- The loop gain was first written as Icp Kvco Z / (N s) with Kvco in rad/s/V, 2 pi too high
+  (31.8 MHz of crossover for the plan's loop). The pump gives Icp / 2 pi per radian, so the model
+  takes Icp Kvco Z / (N s) with Kvco in Hz/V, which a step against the edge-by-edge loop agrees
+  with.
+- With the passive spread of +-20 % applied about a corner's own R and C, the ff corner took R C1
+  to 0.41 of nominal and showed 54.3 deg of margin. The sweep is taken about the nominal values,
+  so that a corner's spread is one point of the +-20 % and is not applied twice.
+
+## Preset
+- At ss and 105 C about 52 nA flowed into vctrl and vz from the disabled preset at sel = 3, the
+  tap it holds in lock, and set the loop 12 ps early in the settling run (12.43 ps against
+  10 ps) with one wrong-sign correction in the hold run. With the divider off the tap node was
+  held by nothing strong, and about 120 nA of leakage from the lvt DAC legs through the rvt
+  selects pulled it to 0.57 V, which left the slvt pass gates with only -0.1 V of gate drive.
+  The pump bench missed it because its preset check ran at sel = 0 (7 nA). Two 300 k resistors
+  now hold the tap near 0.34 V while the preset is off, so both pass gates stay reverse-biased
+  by at least 0.2 V over the window (0.03 nA at 0.30 V at ss), and the settling run at ss ends
+  2.7 ps off.
+
+## Lock bench
+- A cell netlist was rebuilt between the pre-run and a hold run, and the divider's start from
+  the operating point moved by one oscillator period (-105 ps in place of +30 ps at ss). The
+  bench copies the netlists once at its start and fails when a placed error misses by more than
+  10 ps.
+- At ss the settling run was rerun at double length three times, because the loop settles to a
+  fixed error and never reaches zero. A loop that settles to a fixed error counts as settled,
+  and the residual still reports that error.
+- The settling run stalled ("Timestep too small") at maximum steps of 4 and 5 ps at tt and of 3
+  to 5 ps at ff at the first pump edges. The old pump stalls the same way and the deck runs at
+  0.2 ps, so no circuit node was found at fault, and the node that ngspice names after the stall
+  says nothing. The settling run starts at 3 ps and retries down to 1.5 ps.
+- With 664 transistors the whole run costs 13 to 17 ms a time point on a loaded machine, so no
+  corner fits the 30-minute form. The whole run is kept at the typical corner for lock_typical
+  and runs in a process of its own beside the hold and settling runs, and the other corners use
+  the two-run form, chosen from a count of device time points rather than measured seconds.
