@@ -9,62 +9,67 @@ divide-by-2/3 cells, so N = 16 + 8 M3 + 4 M2 + DIV. The evenness of those four p
 mismatch is what decides whether the loop ships, and the multiplexed edge is not retimed by the
 oscillator so that the error stays visible.
 
-This is a pre-layout design. Every analog block is transistors: leaf cells are xschem
-schematics, the levels above them are SPICE subcircuits. Nothing analog is drawn on ASAP7, so
-every wire load is also run doubled as the layout stand-in.
+This is a pre-layout design. Every analog block is transistors: leaf cells are hand-edited xschem
+schematics, the levels above them are SPICE subcircuits, and the control logic is synthesisable
+SystemVerilog. Nothing analog is drawn on ASAP7, so every wire load is also run doubled as the
+layout stand-in. An edge-by-edge loop model in Python takes its parameters from the block benches
+at each corner and gives bandwidth, margin and, with the logic under cocotb, lock time.
 
 ```
                   +-----+ up, dn +----+ icp  +----+ vctrl +---------------+     +-------------+
  ref 250 MHz --+->| pfd |------->| cp |----->| lf |------>| vco           |---->| buf         |--> clk_out
                |  +--^--+        +-^--+      +-^--+       | 3-stage ring, |     | 3 inverters,|    (20 fF spine)
-               |     |      bias --+ code      | vpreset  | band bank     |     | clock gate  |
+               |     |      bias --+ code      | vpreset  | 16 bands      |     | clock gate  |
                |     |                         |          +-------^-------+     +------+------+
                |     | fdiv  +-----------------------------------------------------+   | tap
                |     +-------| div: split, div2, div2, mux4, div23, div23          |<--+
                |             |      phase_sel <- phase_map <- m3, m2, div[1:0]     |--> ck4
                |             +-----------------------------------------------------+
-               +--> ctrl (SystemVerilog, not built yet): sequencer, band search, gain trim,
-                    lock detect, registers
+               +--> ctrl (rtl/, reference clock): sequencer, band search, gain trim, lock detect,
+                    registers; drives band, code, sel, the enables, fast, the modulus and gate
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/waiquad.toml` on this commit in a clean
-clone, on schematic netlists with the wire loads estimated (no layout is extracted). The bench
-named in each row made it. Rows of the loop model, the mismatch benches and the logic are not
-built yet and stand in signoff/pending.
+Figures come from `signoff sim signoff/waiquad.toml BENCH --corner C` or from the same bench run
+by hand at that corner (`python3 benches/BENCH.py --corner C [--wirex 2]`) on this design, on
+schematic netlists with the wire loads estimated (no layout is extracted). The loop bench's model
+rows are model figures with parameters benched at that corner. The jitter row, the mismatch
+benches and the logic's flow are not built yet and stand in signoff/pending.
 
-| Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench | Status |
+| Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window | at most 4.0 GHz | 2.20 | 1.55 | 3.32 | 2.19, 1.54, 3.31 | loop | met |
-| Highest frequency in the window | at least 7.5 GHz | 12.75 | 10.13 | 15.34 | 11.45, 8.81, 14.23 | loop | met |
-| Least overlap of adjacent bands | at least 3 % | 19.3 | 10.3 | 24.8 | 20.1, 11.9, 25.1 | loop | met |
-| Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider | met |
-| Largest phase error, last 16 reference cycles | at most 10 ps | 8.66 | 10.81 | 8.67 | tt 9.98 | lock | met at tt, missed at ss |
-| Phase step at the start of the lock run | at least 200 ps | 238.1 | 237.7 | 478.9 | tt 237.4 | lock | met |
-| Power at 7.5 GHz in lock | at most 20 mW | 1.36 | | | tt 1.36 | lock | met |
-| Bandwidth, phase margin, lock time, jitter, spurs, model agreement | | | | | | loop model | not built yet |
-| Phase spacing and duty over 30 mismatch samples | | | | | | spacing, duty | not built yet |
-| Logic bench, reset test, flow slack and violations | | | | | | logic, flow | not built yet |
+| Lowest frequency in the window | at most 4.0 GHz | 2.10 | 1.86 | 2.74 | 2.10, 1.86, 2.74 | loop, schematic | met |
+| Highest frequency in the window | at least 7.5 GHz | 10.17 | 9.94 | 10.70 | 9.92, 9.60, 10.53 | loop, schematic | met |
+| Least overlap of adjacent bands | at least 3 % | 15.8 | 5.5 | 23.0 | 16.2, 6.0, 23.1 | loop, schematic | met |
+| Least bandwidth after trim | at least 6 MHz | 8.34 | 7.45 | 8.07 | 8.25, 7.75, 8.33 | loop, model | met |
+| Greatest bandwidth after trim | at most 12 MHz | 10.11 | 10.37 | 10.06 | 10.29, 10.42, 10.16 | loop, model | met |
+| Least phase margin | at least 55 deg | 60.8 | 60.0 | 60.6 | 60.7, 60.3, 60.8 | loop, model | met |
+| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.55, 2.54 | loop, model with the logic | met |
+| Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
+LOCKROWS
+| Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
+| Jitter, phase spacing and duty over 30 mismatch samples | | | | | | not built yet | pending |
+| Flow slack and violations | | | | | | not built yet | pending |
 
-The closed loop on transistors holds 531 devices. At tt it starts 238 ps off in phase, settles
-within 10 ps in 120 ns and sits about 7 ps off (fdiv leading) at the end of its 260 ns. One
-run costs about 9 ms of CPU per time point, 135,000 points and 22 CPU minutes at tt and ss.
-The whole CI run took 28 minutes of wall time on 8 cores.
+CPU minutes a run, measured on 8 busy cores: loop 4.1 to 4.8, divider 3.0 to 5.3, logic 0.5,
+lock LOCKCPU. Two planted faults rerun their rows: a loop filter C2 typed a decade high
+(phase_margin, three loop runs) and a lock detector that counts a cycle without an fdiv edge as
+good (logic_failures). The whole CI run comes to about CITOTAL CPU minutes.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot above is the lock transient at tt from `make run` (benches/lock.py, schematic). The
-tuning curves below are from `make bench-loop` at tt (benches/loop.py, schematic).
+The plot above is the lock transient at tt from `make run` (benches/lock.py): the settling run,
+the whole transistor run and the model on the same step. The tuning curves below are from `make
+bench-loop` at tt (benches/loop.py, schematic).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The first cut misses the plan in ways that later work must fix. The oscillator's gain near
-7.5 GHz is about 10 GHz/V, three times the plan's, because each band had to tune 30 to 56 % to
-cover the range at every corner with ideal band capacitors at their spread. The loop therefore
-crosses over near 35 MHz at code 8, far above the 6 to 12 MHz the model rows ask, and the gain
-trim cannot bring it back. The static phase offset is about 7 ps at tt and 11 ps at ss, above
-the 5 ps budget. doc/datasheet.md and doc/failures.md give the details.
+The oscillator holds 80 % of its current as a filtered fixed share from the bias, and its 16
+bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 6.9 GHz/V and the gain trim puts the
+nominal part at code 5 to 6. Tuning falls with temperature (16 to 19 % a band at ss, 37 to 40 %
+at ff), which leaves under 5 % of drift room at the hot and cold crossings. doc/datasheet.md and
+doc/failures.md give the details, and doc/design_review.rst the review findings with their tests.
 
 ## Set-up
 
@@ -75,11 +80,13 @@ make run     # netlists, then the closed loop on transistors at the typical corn
 make test    # everything CI runs: netlists, unit tests, then signoff run on each configuration
 ```
 
-`make run CORNER=ss` runs another corner. `.ci/run` installs the Python packages and the Debian
-packages used, then calls `make test`.
+`make run CORNER=ss` runs another corner. `make params` writes the model's parameter sets
+tests/cases/params_tt.json, params_ss.json and params_ff.json from the loop bench at each corner,
+and `make logic` runs the logic bench on them. `.ci/run` installs the Python packages and the
+Debian packages used, then calls `make test`.
 
-The project needs these tools on PATH: ngspice with OSDI, xschem, Python 3.11 with the packages in
-requirements.txt, and `signoff`, the project's sign-off tool. `signoff run signoff/waiquad.toml`
+The project needs these tools on PATH: ngspice with OSDI, xschem, Icarus Verilog 13 (iverilog and
+vvp), Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. `signoff run signoff/waiquad.toml`
 judges every row of the specification at the tt, ss and ff corners, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints.
@@ -91,9 +98,10 @@ signoff/pending, which CI prints.
 | xschem/cells | Leaf cells as hand-edited xschem schematics and symbols, with the reason for each size beside its device |
 | xschem/symbols | The FinFET symbols for ASAP7 |
 | spice | Upper levels: prescaler, divider, the IP's top (waiquad) |
-| benches | Command benches run by signoff (loop, divider, lock) and hand benches (pump) |
-| waiquad | Python: ngspice runs, edge and tuning measurements |
-| tests | Unit tests of the measurements; tests/cases holds inputs written here |
+| rtl | The control logic, one module a file |
+| benches | Command benches run by signoff (loop, divider, lock, logic) and hand benches (pump) |
+| waiquad | Python: ngspice runs, block benches, measurements, the loop model, the logic runner |
+| tests | Unit tests; tests/logic holds the cocotb bench and the reset test, tests/cases inputs written here, tests/faults the planted faults |
 | dev | The behavioural development loop, kept apart from the IP |
 | doc | Datasheet, design review, design failures, plots |
 | signoff | The configuration, the locked limits and the pending list |

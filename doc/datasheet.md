@@ -2,28 +2,57 @@
 
 Waiquad makes a 4.0 to 7.5 GHz clock from a 250 MHz reference on ASAP7 at 0.7 V, with
 N = 16 + 8 M3 + 4 M2 + DIV from 16 to 30. It is a charge-pump PLL with a three-stage ring
-oscillator and a phase-switching prescaler. This sheet describes the first cut, in which every
-analog block and all divider logic are transistors on schematics and the calibration logic is
-not built yet. Every figure names the run that made it and is taken from schematic netlists with
-estimated wire loads, never from an extracted layout (nothing analog is drawn on ASAP7).
+oscillator of 16 bands, a phase-switching prescaler and control logic that starts the loop,
+picks the band, trims the loop gain and watches lock. Every analog block and all divider logic
+are transistors on schematics, and the logic is synthesisable SystemVerilog. Each figure below
+names the run that made it and says whether it comes from the schematic or the model. No figure
+comes from an extracted layout, because nothing analog is drawn on ASAP7, so every schematic
+figure is also run with its wire loads doubled.
 
-## Pins
+## Pins of the analog top (spice/waiquad.spice)
 
 | Pin | Direction | Function |
 |---|---|---|
 | ref | in | 250 MHz reference |
-| rst | in | Holds both PFD flip-flops in reset while high |
+| rst | in | Holds both PFD flip-flops in reset while high (ctrl's pfd_rst) |
 | en_bias, en_cp, en_vco, en_pre | in | Enables of the bias, the pump, the oscillator and the preset, active high |
-| sel2, sel1, sel0 | in | Preset tap; 3 is the centre (search) voltage, 1 and 5 are the trim taps |
+| fast | in | Shorts the RC filter on the oscillator's fixed-share mirror line while high, for start-up |
+| sel2, sel1, sel0 | in | Preset tap; 3 is the search voltage, 1 and 5 are the trim taps |
 | band3 to band0 | in | Oscillator band; 0 is the lowest |
-| code3 to code0 | in | Pump code, Icp = 4 uA x (8 + code) |
+| code3 to code0 | in | Pump code, Icp = 1.25 uA x (8 + code) at tt, following the bias current |
 | m3, m2, div1, div0 | in | Modulus, N = 16 + 8 m3 + 4 m2 + 2 div1 + div0, retimed on the falling edge of fdiv |
 | gate | in | clk_out runs while high and is held low while low; the gate changes only while the clock is low |
 | clk_out | out | Clock to the 20 fF spine |
 | fdiv | out | Divided clock, one rising edge every N output cycles |
-| ck4 | out | Multiplexer output through a minimum inverter, counted during calibration |
+| ck4 | out | Multiplexer output through a minimum inverter, a quarter of the oscillator during calibration |
 | vctrl | out | Oscillator control voltage, for observation |
-| vdd, vss | supply | 0.7 V ±5 % |
+| vdd, vss | supply | 0.7 V +-5 % |
+
+## Pins of the logic (rtl/ctrl.sv)
+
+All pins but ck4 and fdiv are in the reference domain. The reference clock pin is named ref_clk
+because ref is a SystemVerilog keyword.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref_clk, rst_n | in | Reference clock; reset, asserted asynchronously and released synchronously |
+| ck4, fdiv | in | Count clock and divided clock from the analog top |
+| addr[2:0], wdata[7:0], write, rdata[7:0] | in, out | Register port |
+| en_bias, en_cp, en_vco, en_pre, fast | out | Block enables and the mirror-line filter short |
+| sel[2:0], band[3:0], code[3:0] | out | Preset tap, band and pump code |
+| m3, m2, div[1:0] | out | Modulus, forced to N = 16 with DIV = 0 during calibration |
+| pfd_rst, gate | out | PFD held in reset until the loop closes; clk_out gate |
+| locked, cal_fail | out | Status, also in register 4 |
+
+## Registers
+
+| Address | Name | Fields |
+|---|---|---|
+| 0 | modulus | n[4:0], 16 to 30; any other value is refused and flags bad_modulus |
+| 1 | control | start, force_band, force_code |
+| 2 | band | band[3:0], read back after search or forced |
+| 3 | pump | code[3:0], read back after trim or forced |
+| 4 | status | locked, cal_fail, busy, bad_modulus, lost_count[3:0] |
 
 ## Blocks
 
@@ -31,14 +60,26 @@ estimated wire loads, never from an extracted layout (nothing analog is drawn on
 |---|---|---|---|
 | bias | bias | 13 | Beta multiplier with start-up, 10 uA on a mirror unit of 5 fins at l = 40 nm |
 | pfd | pfd | 34 | Tri-state, two dynamic flip-flops, reset through a NOR and two inverters |
-| cp | cp | 41 | Current steering, 4-bit code on a base of 8 units, replica loop that sets the dn sink, dump node held at vctrl by a follower |
+| cp | cp | 57 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, replica loop that sets the dn sink, dump node held at vctrl by a follower |
 | lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
 | vpreset | vpreset | 26 | Current DAC from the bias mirror into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Ibias R |
-| vco | vco | 31 | Degenerated V-to-I, three starved inverters at l = 40 nm, four switched band capacitors per stage |
+| vco | vco | 152 | Fixed share of about 400 uA mirrored from the bias through a 1 M, 2 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 362 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
+| ctrl | rtl/*.sv | logic | Sequencer, band search, gain trim, lock detect, registers |
 
-The whole loop holds 527 transistors.
+The analog top holds 664 transistors.
+
+### Oscillator
+
+The ring current is mostly a fixed share mirrored from the bias, about 80 % at the 7.5 GHz lock
+point at every corner, so the ring is starved only lightly and its gain stays moderate. The
+mirror line runs through a 1 M, 2 pF filter (80 kHz at tt), which keeps the bias's noise out of
+the ring, and the fast pin shorts the filter's resistor while the bias starts. A source-degenerated
+slvt V-to-I adds the part that follows vctrl, so the local slope stays within 15 % of the slope
+between the trim taps over the middle of the window. The band bank has 15 thermometer segments
+per node, each 9 % smaller than the one above it, so every band step is close to the same
+ratio.
 
 ### Divider
 
@@ -52,78 +93,100 @@ that its rising edge does not depend on which input fired.
 Each of the two select registers is a selective-blocking register of PMOS-coupled latches
 (section 5.2.2). The register that switches b1 and b3 is clocked by the OR of b2 and b4, and the
 one that switches b2 and b4 by the OR of b1 and b3. A select therefore changes only while both
-phases it switches are low, a fixed gate delay after that window opens, at any input frequency.
-The stop state {c1, c0} comes from a two-bit accumulator clocked by fdiv (section 5.2.3), so DIV
-steps take DIV successive windows and give one output period of (4 + DIV) input periods.
-
-Two divide-by-2/3 cells with local feedback follow. fdiv is the first cell's modout inverted.
-It falls one multiplexer period before it rises, while neither cell is deciding on a swallow, so
-the modulus retimed on that edge lands whole in the next output period.
+phases it switches are low, at any input frequency. The stop state {c1, c0} comes from a
+two-bit accumulator clocked by fdiv (section 5.2.3), so DIV steps take DIV successive windows
+and give one output period of (4 + DIV) input periods. Two divide-by-2/3 cells with local
+feedback follow. fdiv is the first cell's modout inverted, and the modulus is retimed on its
+falling edge, while neither cell is deciding on a swallow.
 
 ## Calibration and lock
 
-The calibration logic is not built yet. It will run at the reference rate, release the bias
-first and wait at least 0.4 us before it enables the pump, because the pump's replica loop needs
-about 0.3 us to settle from a cold bias. During band search and gain trim the pump is off, the
-preset holds vctrl and vz, and N is forced to 16 with DIV = 0, so ck4 runs at a quarter of the
-oscillator.
+After reset the logic enables the bias with fast high and opens the mirror-line filter after 64
+reference cycles. It then waits 1024 cycles (4 us) for the filter and the pump's replica loop to
+settle. The pump is enabled only when the loop closes, well over 0.4 us after the bias. Lock time
+is counted from the start of band search.
 
-The target modulus is latched when calibration starts. If the modulus register differs from it
-at any time before the lock flag is set (during band search, gain trim or settling), calibration
-starts again with the new target. A modulus written while locked drops the lock flag and is
-applied at the falling edge of fdiv, and the loop relocks in the same band when the new target
-lies between the band's two trim counts, otherwise it calibrates again. clk_out is held low by
-the buffer's gate from before calibration until lock.
+| Step | What the logic does | Reference cycles |
+|---|---|---|
+| Preset | vpreset holds vctrl and vz at the centre tap, the pump is off, N = 16 with DIV = 0 | 40 |
+| Band search | Four binary decisions, then one comparison with the neighbouring band, each counting ck4 over 32 cycles against 8 N | about 180 |
+| Gain trim | ck4 counted over 64 cycles at taps 1 and 5, code from the count difference | about 140 |
+| Close loop | vpreset to the tap interpolated from the two trim counts, the real N applied at the fdiv falling edge, preset released, pump enabled, PFD out of reset | about 10 |
+| Lock detect | One fdiv edge in every reference cycle, counted at the falling reference edge, for two windows of 64 cycles | 128 after settling |
+
+The trim rule sets 8 + code = (2 N x 371 + 16 d) / (32 d), rounded down, where d is the count
+difference between the two trim taps. The taps are spread by a mirrored bias current in
+resistors of the filter's kind, so d is proportional to Kvco Ibias R, the product that sets the
+bandwidth. A code outside 0 to 15 is clamped and sets cal_fail. A search that ends at band 0
+counting above the target or at band 15 counting below it also sets cal_fail. In both cases the
+nearest band and code are kept and the loop still closes.
+
+The target modulus is latched when calibration starts and when a write is accepted while locked.
+If the modulus register differs from the latched target at any time before lock, calibration
+starts again with the new target. A write while locked drops the lock flag and is applied at the
+falling edge of fdiv. The loop relocks in the same band, with clk_out running, when the new
+target lies inside the band's reach, which is the two trim counts extrapolated along the trim
+slope to 14 eighths of half the trim span on either side of the centre tap. Otherwise it
+calibrates again with clk_out held low. The gate holds clk_out low from before calibration until
+lock. A 32-cycle window with a count off by one or more drops the lock flag, and a second such
+window confirms the loss, which counts in lost_count and starts a new calibration with clk_out
+low.
 
 ## Results
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
-block budgets below come from hand runs of the named bench (`make bench-pump`, `make
-bench-loop` or `python3 benches/NAME.py --corner C`) on schematics, with wires at their
-estimate unless stated.
+block figures below come from the loop bench at each corner as `make params` runs it
+(`python3 benches/loop.py --corner C --params tests/cases/params_C.json`), the pump hand bench
+(`python3 benches/pump.py --corner C`) and the divider bench, all on schematics with wires at
+their estimate.
 
 | Figure | Budget | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 8, 15 | 2 % | 0.80 | 1.43 | 0.66 | pump |
-| Pump leakage on vctrl, disabled | 10 nA at 105 C | 0.06 | 5.36 | 0.78 | pump |
-| Pump charge matched after enable, bias settled | | 0.5 ns | 0.5 ns | 0.5 ns | pump |
-| Pump offset at zero phase (net filter charge) | 5 ps with leakage and skew | 4.1 ps | 4.6 ps | 3.1 ps | pump |
-| PFD reset pulse | 40 to 60 ps | 48.2 | 70.6 | 35.5 | pump |
-| PFD up against dn skew | 2 ps | 0.38 | 0.71 | 0.35 | pump |
-| Bias current, start from 0 V, power | 10 uA, 50 ns, 60 uW | 10.0 uA, 18 ns, 15 uW | 10.4 uA, 21 ns, 15 uW | 11.8 uA, 12 ns, 19 uW | pump |
-| Bias, pfd and cp power at code 8 | 0.5 mW | 0.10 | 0.09 | 0.13 | pump |
-| Preset centre tap, share of the pump window | 1/3 to 2/3 | 0.47 | 0.43 | 0.48 | pump |
-| Preset settling to 1 mV on the filter | 160 ns | 83 | 119 | 53 | pump |
-| Least tuning of a band within the window | 12 % | 40.1 | 29.8 | 45.7 | loop |
-| Local against trim slope, middle 60 % of the window | within 15 % | 0.93 | 0.91 | 0.93 | loop |
-| Oscillator gain near 7.5 GHz (GHz/V) | about 3 | 10.5 | 10.0 | 10.1 | loop |
-| Oscillator power at 7.5 GHz (mW) | 1.5 | 0.26 | 0.16 | 0.38 | loop |
+| Band step, least to greatest (%) | 8 to 9.5 | 8.39 to 9.36 | 9.76 to 11.17 | 5.99 to 8.03 | loop |
+| Tuning of a band within the window (%) | 25 to 30 | 28.4 to 32.0 | 15.7 to 18.6 | 37.3 to 40.5 | loop |
+| Local against trim slope, middle of the window | within 15 % | 1.11 | 1.13 | 1.15 | loop |
+| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 6.87 | 4.92 | 7.81 | loop |
+| Drift room below and above the 7.5 GHz lock point (%) | 5 | 10.8, 6.7 | 5.8, 10.5 | 13.4, 12.8 | loop |
+| Fixed share of the ring current at 7.5 GHz (%) | 60 | 80.7 | 84.4 | 78.9 | loop |
+| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.59 | 1.37 | 2.13 | loop |
 | Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
-| Buffer duty, band 0 and band 15 (%) | 48 to 52 | 50.1, 50.8 | 49.5, 49.4 | 50.3, 51.4 | loop |
+| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.8, 51.9 | 50.3, 50.8 | 51.0, 52.0 | loop |
+| Pump current at code 6 (uA) | about 17 | 17.2 | 17.1 | 20.7 | loop |
+| Trimmed code over N = 16 to 30 | near 6 | 5 to 6 | 8 to 10 | 4 to 5 | loop (model calibration) |
+| Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 6, 15 (%) | 2 | 0.86 | 1.53 | 0.73 | pump |
+| Pump and PFD offset at zero phase, mid window (ps) | 2 | 0.67 | 0.43 | 0.19 | pump |
+| Pump and PFD offset at zero phase, 0.2 V (ps) | 2 | 2.65 | 2.65 | 3.24 | pump |
+| Pump leakage at 105 C, disabled (nA) | 3 | 1.73 | 1.62 | 1.76 | pump |
+| PFD reset pulse (ps) | 40 to 60 | 47.4 | 69.8 | 34.7 | pump |
+| PFD up against dn skew (ps) | 2 | 0.22 | 0.27 | 0.21 | pump |
+| Preset settling time constant on the filter (ns) | | 13.8 | 19.8 | 8.7 | pump |
 | Divider power at 7.5 GHz, N = 30 (mW) | 3 | 0.90 | 0.53 | 1.47 | divider |
-| Nominal phase spacing error at 7.5 GHz, DIV = 1, no mismatch | | 0.33 ps | 0.60 ps (wires doubled) | | prescaler hand bench |
 
-The nominal spacing figure comes from a development bench of the prescaler that is not in the
-repository, with a stand-in for fdiv. The spacing row over 30 mismatch samples is not built
-yet.
+The model's rows after gain trim come from the same loop bench. Bandwidth is the closed-loop
+-3 dB point and margin includes the reference sampling as exp(-s T/2), worst over N = 16 to 30
+and over R, C1 and C2 each at -20 %, nominal and +20 % of their nominal values. The bias current,
+the pump unit and the trim taps are set by resistors of the filter's kind, so a spread of R
+scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth is 12.2 MHz at
+tt, 10.2 MHz at ss and 15.8 MHz at ff, and the least margin 58.9, 55.5 and 60.6 deg (printed by
+the loop bench as bw_max_icp_held_mhz and pm_min_icp_held_deg).
 
-## Known limits of the first cut
+## Known limits
 
-- The oscillator's gain near 7.5 GHz is about 10 GHz/V against the plan's 3 GHz/V, and each
-  band tunes 30 to 56 % against the plan's 12 %. The band steps are not of equal ratio (about
-  4 % at band 0 to 20 % at the top). The loop crosses over near 35 MHz at code 8, so the
-  bandwidth rows are expected to fail once the model exists, until the oscillator is reworked.
-- The static phase offset in lock is about 7 ps at tt and 11 ps at ss (fdiv leading), against a
-  budget of 5 ps, so the lock row is missed at ss.
-- The PFD reset pulse misses its 40 to 60 ps budget at ss and ff, and grows by about 40 % with
-  the wire loads doubled.
-- The pump current compresses at high codes (86.6 uA at code 15 at tt against 92 uA).
-- The prescaler has 194 transistors against a plan of 180, and the whole divider 362.
-- The divider bench takes 7 to 11 CPU minutes a corner against a plan of 3.
+- Tuning per band follows temperature more than process: 15.7 to 18.6 % at ss and 105 C against
+  37.3 to 40.5 % at ff and 0 C. At the two crossings the drift room above the 7.5 GHz lock point
+  is 4.9 % (ss models, 0.665 V, 0 C) and 3.6 % (ff models, 0.665 V, 105 C), under the 5 % the
+  plan asks (hand runs of benches/loop.py with --process, --vdd and --temp).
+- The band steps follow cspread while the ring's own capacitance does not, so they are 9.8 to
+  11.2 % at ss and 6.0 to 8.0 % at ff. Range and overlap are met at every corner and both wire
+  loads.
+- The PFD reset pulse misses 40 to 60 ps at ss and ff, and grows to 66 ps at tt with the wire
+  loads doubled.
+- The pump's offset grows towards the window's ends (2.65 ps at 0.2 V at tt and ss) and its code
+  range is compressed at ss (code 15 over code 0 is 2.44 against 2.875).
+- The up switches are driven two stages from the PFD flip-flops and the dn switches three, so
+  the paths are not of equal depth. Both sides close the vctrl switch one stage before they open
+  the dump switch, which is what sets the offset.
+- The divider bench takes about 5 CPU minutes at ff, where its first driver node stalls the
+  solver in some runs and the run is repeated at a finer step.
 - The OR gates that clock the select registers load b1 and b2 on one input and b3 and b4 on the
   other, which leaves about 0.15 ps of systematic spacing error.
-- fdiv falls one multiplexer period before it rises, not half a reference period away as
-  planned. The modulus is retimed on that edge, 4 to 5 input cycles before the next rising edge.
-- The preset is a current DAC into a supply divider rather than a tapped string, because the
-  string's switches could not settle the filter in time.
-- The pump's ibp port is not used inside the pump.
