@@ -47,15 +47,26 @@ benches and the logic's flow are not built yet and stand in signoff/pending.
 | Least phase margin | at least 55 deg | 60.8 | 60.0 | 60.6 | 60.7, 60.3, 60.8 | loop, model | met |
 | Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.55, 2.54 | loop, model with the logic | met |
 | Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
-LOCKROWS
+| Largest phase error, last 16 reference cycles, whole transistor run | at most 10 ps | 7.75 | two-run form | two-run form | | lock, schematic | met at tt, pending at ss and ff |
+| Phase step at the start of the whole run | at least 200 ps | 239.9 | | | | lock, schematic | met |
+| Largest phase error, last 16 cycles, settling run | at most 10 ps | 1.57 | 2.34 | 0.23 | | lock, settling run | met |
+| Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.4 | | lock, settling run | met |
+| Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
+| Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
+| Model against transistors, phase-step response | at most 20 % | 4.54 | 1.13 | 0.94 | | lock, model against the whole run (tt) or the settling run | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 2.67 | | | 2.71 at tt | lock, hold run (transistors) | met |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
 | Jitter, phase spacing and duty over 30 mismatch samples | | | | | | not built yet | pending |
 | Flow slack and violations | | | | | | not built yet | pending |
 
 CPU minutes a run, measured on 8 busy cores: loop 4.1 to 4.8, divider 3.0 to 5.3, logic 0.5,
-lock LOCKCPU. Two planted faults rerun their rows: a loop filter C2 typed a decade high
+lock 58.8 at tt (of which the whole transistor run took 36.6 in a process of its own, beside
+the hold and settling runs), 19.6 at ss, 27.0 at ff (its runs stall at the longer steps and are
+repeated at 1.8 to 2.5 ps) and about 13 at tt with the wire loads doubled, where one hold run
+gives the power. Two planted faults rerun their rows: a loop filter C2 typed a decade high
 (phase_margin, three loop runs) and a lock detector that counts a cycle without an fdiv edge as
-good (logic_failures). The whole CI run comes to about CITOTAL CPU minutes.
+good (logic_failures). These add to about 180 CPU minutes for the whole CI run, under the
+200-minute ceiling.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 

@@ -170,6 +170,29 @@ scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth
 tt, 10.2 MHz at ss and 15.8 MHz at ff, and the least margin 58.9, 55.5 and 60.6 deg (printed by
 the loop bench as bw_max_icp_held_mhz and pm_min_icp_held_deg).
 
+## Lock on transistors
+
+The lock bench starts each run from the band and code that the model's calibration picks at
+that corner, with vctrl at its lock value, and runs it in the specification's two-run form at
+every corner: a settling run from a 240 ps step with pfd, cp, lf, vpreset and bias on
+transistors and the oscillator and divider behavioural, fitted to their benched curve, and two
+hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps. At the
+typical corner the whole IP also runs on transistors from the same step. Figures are from
+`python3 benches/lock.py --corner C` on schematics.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, code | 13, 6 | 13, 9 | 12, 5 |
+| Whole run: step, residual over the last 16 cycles (ps) | 239.9, 7.75 | not run | not run |
+| Whole run: time to within 10 ps (ns), CPU minutes | 264, 36.6 | estimated 37 | estimated 41 |
+| Settling run: step, residual (ps) | 238.7, 1.57 | 239.5, 2.34 | 240.4, 0.23 |
+| Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
+| Power at 7.5 GHz in lock (mW) | 2.67 | 2.09 | 3.80 |
+| Model against the whole run or the settling run (% of the step) | 4.54 | 1.13 | 0.94 |
+
+The whole run at tt ends 7.75 ps off with a slow tail from the filter zero (R C1 = 120 ns). The
+settling runs end closer to zero because the behavioural divider carries no edge skew.
+
 ## Known limits
 
 - Tuning per band follows temperature more than process: 15.7 to 18.6 % at ss and 105 C against
