@@ -190,8 +190,8 @@ typical corner the whole IP also runs on transistors from the same step. Figures
 | Power at 7.5 GHz in lock (mW) | 2.67 | 2.09 | 3.80 |
 | Model against the whole run or the settling run (% of the step) | 4.54 | 1.13 | 0.94 |
 
-The whole run at tt ends 7.75 ps off with a slow tail from the filter zero (R C1 = 120 ns). The
-settling runs end closer to zero because the behavioural divider carries no edge skew.
+The whole run at tt is 365 ns long and ends 7.75 ps off, still on the slow tail of the filter
+zero (R C1 = 120 ns). The settling run at tt is 450 ns long and ends 1.57 ps off.
 
 ## Known limits
 
