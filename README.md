@@ -31,42 +31,42 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 
 ## Results
 
-Figures come from `signoff sim signoff/waiquad.toml BENCH --corner C` or from the same bench run
-by hand at that corner (`python3 benches/BENCH.py --corner C [--wirex 2]`) on this design, on
-schematic netlists with the wire loads estimated (no layout is extracted). The loop bench's model
-rows are model figures with parameters benched at that corner. The jitter row, the mismatch
-benches and the logic's flow are not built yet and stand in signoff/pending.
+Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
+this design with an empty HOME, on schematic netlists with the wire loads estimated (no layout is
+extracted). The bench named in each row made it. The loop bench's model rows are model figures
+with parameters benched by the same bench at that corner. The jitter row, the mismatch benches
+and the logic's flow are not built yet and stand in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency in the window | at most 4.0 GHz | 2.10 | 1.86 | 2.74 | 2.10, 1.86, 2.74 | loop, schematic | met |
 | Highest frequency in the window | at least 7.5 GHz | 10.17 | 9.94 | 10.70 | 9.92, 9.60, 10.53 | loop, schematic | met |
 | Least overlap of adjacent bands | at least 3 % | 15.8 | 5.5 | 23.0 | 16.2, 6.0, 23.1 | loop, schematic | met |
-| Least bandwidth after trim | at least 6 MHz | 8.34 | 7.45 | 8.07 | 8.25, 7.75, 8.33 | loop, model | met |
-| Greatest bandwidth after trim | at most 12 MHz | 10.11 | 10.37 | 10.06 | 10.29, 10.42, 10.16 | loop, model | met |
-| Least phase margin | at least 55 deg | 60.8 | 60.0 | 60.6 | 60.7, 60.3, 60.8 | loop, model | met |
-| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.55, 2.54 | loop, model with the logic | met |
+| Least bandwidth after trim | at least 6 MHz | 8.34 | 7.84 | 8.07 | 8.37, 7.75, 8.40 | loop, model | met |
+| Greatest bandwidth after trim | at most 12 MHz | 10.19 | 10.37 | 10.13 | 10.30, 10.42, 10.16 | loop, model | met |
+| Least phase margin | at least 55 deg | 60.8 | 60.4 | 60.6 | 60.8, 60.3, 60.8 | loop, model | met |
+| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.59, 2.54 | loop, model with the logic | met |
 | Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, whole transistor run | at most 10 ps | 7.75 | two-run form | two-run form | | lock, schematic | met at tt, pending at ss and ff |
-| Phase step at the start of the whole run | at least 200 ps | 239.9 | | | | lock, schematic | met |
-| Largest phase error, last 16 cycles, settling run | at most 10 ps | 1.57 | 2.34 | 0.23 | | lock, settling run | met |
+| Largest phase error, last 16 reference cycles, whole transistor run | at most 10 ps | 6.93 | two-run form | two-run form | | lock, schematic | met at tt, pending at ss and ff |
+| Phase step at the start of the whole run | at least 200 ps | 239.8 | two-run form | two-run form | | lock, schematic | met at tt, pending at ss and ff |
+| Largest phase error, last 16 cycles, settling run | at most 10 ps | 1.14 | 2.34 | 0.23 | | lock, settling run | met |
 | Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.4 | | lock, settling run | met |
 | Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
-| Model against transistors, phase-step response | at most 20 % | 4.54 | 1.13 | 0.94 | | lock, model against the whole run (tt) or the settling run | met |
-| Power at 7.5 GHz in lock | at most 20 mW | 2.67 | | | 2.71 at tt | lock, hold run (transistors) | met |
+| Model against transistors, phase-step response | at most 20 % | 4.81 | 1.13 | 0.94 | | lock, model against the whole run (tt) or the settling run | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 2.67 | | | 2.72 at tt | lock, hold run (transistors) | met |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
 | Jitter, phase spacing and duty over 30 mismatch samples | | | | | | not built yet | pending |
 | Flow slack and violations | | | | | | not built yet | pending |
 
-CPU minutes a run, measured on 8 busy cores: loop 4.1 to 4.8, divider 3.0 to 5.3, logic 0.5,
-lock 58.8 at tt (of which the whole transistor run took 36.6 in a process of its own, beside
-the hold and settling runs), 19.6 at ss, 27.0 at ff (its runs stall at the longer steps and are
-repeated at 1.8 to 2.5 ps) and about 13 at tt with the wire loads doubled, where one hold run
-gives the power. Two planted faults rerun their rows: a loop filter C2 typed a decade high
-(phase_margin, three loop runs) and a lock detector that counts a cycle without an fdiv edge as
-good (logic_failures). These add to about 180 CPU minutes for the whole CI run, under the
-200-minute ceiling.
+CPU minutes of each bench in that run, on 8 cores: loop 4.2 to 4.9 a corner and wire load,
+divider 3.2 to 4.6, logic 0.5, lock 54.4 at tt (the whole transistor run took 35.9 of it in a
+process of its own beside the hold and settling runs), 19.3 at ss, 27.6 at ff (its runs stall at
+the longer steps and are repeated at 1.8 to 2.5 ps) and 12.0 at tt with the wire loads doubled,
+where one hold run gives the power. The two planted faults (a loop filter C2 typed a decade high,
+caught by phase_margin, and a lock detector that counts a cycle with no fdiv edge as good, caught
+by logic_failures) took 279 s of wall time. In all about 177 CPU minutes, under the 200-minute
+ceiling. The sign-off took 43 minutes of wall time, led by the lock bench at tt.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
