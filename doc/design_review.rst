@@ -186,7 +186,8 @@ repairs of the built design, not new limits.
      - The leaf cells were written by a schematic generator from text descriptions.
      - The generator and descriptions are gone, and xschem/cells holds the hand-edited
        sources; the reworked cells are drawn as circuits.
-     - Read in this change: vco.sch and cp.sch.
+     - make netlists builds every cell from xschem/cells; vco.sch and cp.sch are drawn with
+       wires and labelled groups, and are left to be read at the next review.
    * - F6
      - minor
      - The loop bench loaded the split with gate stand-ins, and the lock bench imported the loop

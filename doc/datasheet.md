@@ -166,8 +166,8 @@ The model's rows after gain trim come from the same loop bench. Bandwidth is the
 -3 dB point and margin includes the reference sampling as exp(-s T/2), worst over N = 16 to 30
 and over R, C1 and C2 each at -20 %, nominal and +20 % of their nominal values. The bias current,
 the pump unit and the trim taps are set by resistors of the filter's kind, so a spread of R
-scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth is 12.2 MHz at
-tt, 10.2 MHz at ss and 15.8 MHz at ff, and the least margin 58.9, 55.5 and 60.6 deg (printed by
+scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth is 12.3 MHz at
+tt, 10.2 MHz at ss and 15.9 MHz at ff, and the least margin 58.9, 56.1 and 60.6 deg (printed by
 the loop bench as bw_max_icp_held_mhz and pm_min_icp_held_deg).
 
 ## Lock on transistors
@@ -177,21 +177,21 @@ that corner, with vctrl at its lock value, and runs it in the specification's tw
 every corner: a settling run from a 240 ps step with pfd, cp, lf, vpreset and bias on
 transistors and the oscillator and divider behavioural, fitted to their benched curve, and two
 hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps. At the
-typical corner the whole IP also runs on transistors from the same step. Figures are from
-`python3 benches/lock.py --corner C` on schematics.
+typical corner the whole IP also runs on transistors from the same step. Figures are from the
+lock bench in the clean-clone sign-off run named in the README, on schematics.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band, code | 13, 6 | 13, 9 | 12, 5 |
-| Whole run: step, residual over the last 16 cycles (ps) | 239.9, 7.75 | not run | not run |
-| Whole run: time to within 10 ps (ns), CPU minutes | 264, 36.6 | estimated 37 | estimated 41 |
-| Settling run: step, residual (ps) | 238.7, 1.57 | 239.5, 2.34 | 240.4, 0.23 |
+| Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.93 | not run | not run |
+| Whole run: CPU minutes | 35.9 | estimated 37 | estimated 41 |
+| Settling run: step, residual (ps) | 238.7, 1.14 | 239.5, 2.34 | 240.4, 0.23 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
 | Power at 7.5 GHz in lock (mW) | 2.67 | 2.09 | 3.80 |
-| Model against the whole run or the settling run (% of the step) | 4.54 | 1.13 | 0.94 |
+| Model against the whole run or the settling run (% of the step) | 4.81 | 1.13 | 0.94 |
 
-The whole run at tt is 365 ns long and ends 7.75 ps off, still on the slow tail of the filter
-zero (R C1 = 120 ns). The settling run at tt is 450 ns long and ends 1.57 ps off.
+The whole run at tt is 365 ns long and ends 6.93 ps off, still on the slow tail of the filter
+zero (R C1 = 120 ns). The settling run at tt is 450 ns long and ends 1.14 ps off.
 
 ## Known limits
 
