@@ -70,8 +70,9 @@ ceiling. The sign-off took 43 minutes of wall time, led by the lock bench at tt.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot above is the lock transient at tt from `make run` (benches/lock.py): the settling run,
-the whole transistor run and the model on the same step. The tuning curves below are from `make
+The plot above is the lock transient at tt from a hand run of benches/lock.py (the bench that
+`make run` runs), made before the preset's hold resistors went in: the settling run, the whole
+transistor run (7.75 ps over its last 16 cycles in that run) and the model on the same step. The tuning curves below are from `make
 bench-loop` at tt (benches/loop.py, schematic).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
