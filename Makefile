@@ -30,7 +30,7 @@ build/netlist/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symb
 
 # CLOSED LOOP AT ONE CORNER
 run: deps netlists
-	$(PYTHON) benches/lock.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/lock.py --corner $(CORNER) --whole --plot doc/plots/lock_$(CORNER).png
 
 # HAND BENCHES
 bench-pump: deps netlists
@@ -38,6 +38,7 @@ bench-pump: deps netlists
 
 bench-loop: deps netlists
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+	$(PYTHON) dev/phase_noise_plot.py build/hand/loop_$(CORNER)_w1/phase_noise.json doc/plots/phase_noise_$(CORNER).png
 
 bench-divider: deps netlists
 	$(PYTHON) benches/divider.py --corner $(CORNER)
@@ -66,3 +67,44 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# CROSSINGS (outside CI, recorded in doc/crossings.md)
+# Each record is kept when its bench fails, so the failure is written into the document.
+CROSSINGS := slow_cold fast_hot slow_rc_low fast_rc_high
+CROSSING_DEPS := build/.deps $(NETLISTS) $(wildcard waiquad/*.py spice/*.spice rtl/*.sv)
+CROSSING_RECORDS := $(foreach bench,loop pump divider,$(CROSSINGS:%=build/crossings/$(bench)_%.json))
+
+.PHONY: crossings
+
+crossings: $(CROSSING_RECORDS)
+	$(PYTHON) dev/crossings.py report
+
+$(CROSSINGS:%=build/crossings/pump_%.json): build/crossings/pump_%.json: benches/pump.py $(CROSSING_DEPS)
+	$(PYTHON) dev/crossings.py run pump $*
+
+$(CROSSINGS:%=build/crossings/loop_%.json): build/crossings/loop_%.json: benches/loop.py $(CROSSING_DEPS)
+	$(PYTHON) dev/crossings.py run loop $*
+
+$(CROSSINGS:%=build/crossings/divider_%.json): build/crossings/divider_%.json: benches/divider.py $(CROSSING_DEPS)
+	$(PYTHON) dev/crossings.py run divider $*
+
+# DRIFT AFTER CALIBRATION
+# Cold (0 C, 0.735 V) and hot (105 C, 0.665 V) ends of each process for benches/drift.py
+.PHONY: drift-params
+
+drift-params: deps netlists
+	for process in tt ss ff; do \
+		$(PYTHON) benches/loop.py --corner $$process --vdd 0.735 --temp 0 \
+			--params tests/cases/params_drift_$${process}_cold.json || exit 1; \
+		$(PYTHON) benches/loop.py --corner $$process --vdd 0.665 --temp 105 \
+			--params tests/cases/params_drift_$${process}_hot.json || exit 1; \
+	done
+
+# SPACING RECORDS FOR THE LOOP MODEL'S QUARTER SPUR
+.PHONY: spacing-records
+
+spacing-records: deps netlists
+	for corner in tt ss ff; do for wirex in 1 2; do \
+		$(PYTHON) benches/spacing.py --corner $$corner --wirex $$wirex \
+			--record tests/cases/spacing_$${corner}_w$${wirex}.json || exit 1; \
+	done; done

@@ -12,7 +12,7 @@ from waiquad import bench, divcount, measure, spice  # noqa: E402
 SPICE = spice.ROOT / "spice"
 LOW = 3.5e9        # band 0 at ff
 HIGH = 9.1e9       # 1.15 times the top band at ss
-TYPICAL = 7.5e9
+TYPICAL = 7.5e9    # the spacing bench's input
 EDGE = 12e-12      # 10 to 90 % of the source, which has no breakpoints to cut the step at
 STEPS = 50         # time points a cycle
 MAX_STEP = 2.5e-12
@@ -21,8 +21,6 @@ SEQUENCE = [16, 29, 30]
 START = 8          # input cycles of start-up the pre-run allows beyond one output period
 SKIP = 1           # start-up periods left out
 MARGIN = 4         # input cycles run past the last fdiv edge expected
-POWER_N = 30
-POWER_PERIODS = 1
 
 # Bench devices: the input driver sized like the buffer's tap stage, the next-stage loads
 # and the clock inverter of the launch. The launch flip-flops are dffn cells clocked by fdiv
@@ -200,19 +198,6 @@ def sequence_run(c, cells, frequency):
     return counts.size, wrong
 
 
-def power_run(c, cells):
-    """No modulus changes, so the run waits out the start-up in the same run."""
-    period = 1 / TYPICAL
-    name = f"power_{TYPICAL / 1e9:.1f}ghz"
-    stop = (POWER_N + START + (SKIP + POWER_PERIODS) * POWER_N + MARGIN) * period
-    wave = at_finer_steps(TYPICAL, lambda step: simulate(c, cells, name, TYPICAL, [POWER_N], [], stop, step))
-    counts, outputs = count(c, wave, least=POWER_PERIODS)
-    wrong = divcount.wrong_periods(counts, [POWER_N])
-    power = measure.average_power(wave["time"], wave["i(vdiv)"], c.vdd, outputs[0], outputs[-1])
-    print(f"# {name}: periods {' '.join(map(str, counts))}, wrong {wrong}")
-    return counts.size, wrong, power
-
-
 def main():
     c, _ = spice.bench_corner("divider", "Exact division of the Waiquad divider")
     cells = leaf_cells()
@@ -223,16 +208,12 @@ def main():
         counted, wrong = sequence_run(c, cells, frequency)
         periods += counted
         errors += wrong
-    counted, wrong, power = power_run(c, cells)
-    periods += counted
-    errors += wrong
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# corner {c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C), wirex {c.wirex:g}, "
           f"sequence {' '.join(map(str, SEQUENCE))}, {LOW / 1e9:g} and {HIGH / 1e9:g} GHz")
     print(f"errors = {errors}")
     print(f"periods = {periods}")
-    print(f"power_mw = {power * 1e3:.4g}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 

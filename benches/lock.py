@@ -13,6 +13,7 @@ from waiquad.lockbench import CYCLES, MODULUS, PERIOD, TARGET, TOLERANCE  # noqa
 STEP = 240e-12
 HOLD_ERROR = 30e-12
 HOLD_CYCLES = 10
+POWER_CYCLES = 4                             # the one hold run with wire loads doubled, where power alone is judged
 SETTLE_MARGIN = 1.5                          # settling run over the model's settling time
 SETTLE_SHORTEST = 200e-9
 SETTLE_LONGEST = 2e-6
@@ -57,7 +58,8 @@ def whole_run(ip, length):
 
 
 def main():
-    c, args = spice.bench_corner("lock", plot=True)
+    c, args = spice.bench_corner("lock", plot=True, options=lambda parser: parser.add_argument(
+        "--whole", action="store_true", help="run the whole transistor deck whatever its estimate"))
     folder = Path(c.folder) / "lock"
     total = lockbench.Stopwatch()
     clock = lockbench.Stopwatch()
@@ -142,12 +144,11 @@ def main():
         guess = SETTLE_LONGEST / SETTLE_MARGIN
     whole_length = lockbench.LEAD_IN + WHOLE_MARGIN * guess + (CYCLES + 4) * PERIOD
 
-    # WHOLE RUN AT THE TYPICAL CORNER
-    # Row lock_typical asks for the whole transistor run at the typical corner whatever it
-    # costs, so it starts now beside the hold and settling runs. Doubled wires judge power alone.
-    typical = c.process == "tt" and c.wirex == 1
+    # WHOLE RUN ON REQUEST
+    # --whole (make run) starts the whole transistor run now, beside the hold and settling runs.
+    # Without it the run is made only where its estimate fits in the specification's 30 minutes.
     pool = job = None
-    if typical:
+    if args.whole and c.wirex == 1:
         ip.first_edge()
         whole_ip = dataclasses.replace(ip, folder=folder / "whole", clock=lockbench.Stopwatch())
         pool = concurrent.futures.ProcessPoolExecutor(max_workers=1)
@@ -159,7 +160,8 @@ def main():
     # With the wire loads doubled only power is judged, so one hold run serves.
     signs = ((1, "hold_late"), (-1, "hold_early")) if c.wirex == 1 else ((1, "hold_late"),)
     for sign, name in signs:
-        length = lockbench.LEAD_IN + (HOLD_CYCLES + 0.75) * PERIOD
+        cycles = HOLD_CYCLES if c.wirex == 1 else POWER_CYCLES
+        length = lockbench.LEAD_IN + (cycles + 0.75) * PERIOD
         run = ip.placed(name, sign * HOLD_ERROR, length)
         figures = lockbench.hold_figures(run, c.vdd, capacitances)
         holds.append((run, figures))

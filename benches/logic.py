@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import logicsim  # noqa: E402
+from waiquad import bench, logicsim  # noqa: E402
 
 
 def main():
@@ -27,10 +26,7 @@ def main():
         print(f"# {result:4s} {name}: {detail}")
     for name, value in totals.items():
         print(f"{name} = {value}")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
     return 0
 
 

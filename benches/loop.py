@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, logicsim, loopparams, model, pumpbench, spice, tuning, vcobench  # noqa: E402
+from waiquad import bench, logicsim, loopparams, model, noisebench, pumpbench, spice, spurs, tuning, vcobench  # noqa: E402
 
 TARGET = 7.5e9
 PUMP_CELLS = ["bias", "pfd", "cp", "lf", "vpreset"]
@@ -85,7 +85,7 @@ def model_part(c, netlist, measured, params_path):
     pump = pumpbench.parameters(c, netlist)
     spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
     loop_filter = loopparams.filter_values(Path(netlist).read_text(), spreads)
-    source = (f"written by benches/loop.py{' --params (make params)' if params_path else ''} at corner "
+    source = (f"written by benches/loop.py{f' --params {params_path}' if params_path else ''} at corner "
               f"{c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C, wirex {c.wirex:g}) from schematic netlists")
     curves = [(curve.volts, curve.freqs) for curve in measured["curves"]]
     params = loopparams.assemble(c, source, (measured["low"], measured["high"]), curves,
@@ -133,6 +133,8 @@ def main():
 
     netlist = spice.netlist(c, PUMP_CELLS)
     model_part(c, netlist, measured, args.params)
+    noisebench.report(c, cells, netlist, measured, args.params or Path(c.folder) / "params.json")
+    spurs.report(c, args.params or Path(c.folder) / "params.json")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 

@@ -230,7 +230,8 @@ def preset_taps(c):
         lines.append(FILTER.format(tag=str(sel), vctrl=f"vc{sel}", vz=f"vz{sel}"))
         vectors += [f"v(vc{sel})", f"v(vz{sel})"]
     lines.append(f".ic {' '.join(f'v(vc{s})=0 v(vz{s})=0' for s in range(8))}\n")
-    lines.append(f".meas tran centre find v(vz3) at={stop}\n.tran 0.2n {stop}\n")
+    # Without a step ceiling Newton stalls at the enable edge at ff with R and C at 0.8 and 1.2.
+    lines.append(f".meas tran centre find v(vz3) at={stop}\n.tran 0.2n {stop} 0 10p\n")
     lines.append(control("taps.txt", vectors))
     spice.run("".join(lines), c.folder, "taps", expected=["centre"])
     names = [f"vc{s}" for s in range(8)] + [f"vz{s}" for s in range(8)]

@@ -81,7 +81,10 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        duty mean exceeds 55 % in 17 % of runs.
      - Spacing sigma at most 0.75 ps (ten fins or more in the divide-by-2 stages), duty mean
        48 to 52 %.
-     - Not built yet: the spacing and duty mismatch benches.
+     - spacing bench rows phase_spacing, phase_spacing_samples, phase_spacing_wire2x and duty
+       bench rows duty_low, duty_high, duty_samples and their wire2x rows, 30 fixed seeds at
+       every corner and both wire loads; fault div2_weak_phase (one weak pull-up in the
+       divide-by-2 cell) must fail phase_spacing.
    * - R10
      - moderate
      - The plan's benches add to 337 CPU minutes.
@@ -106,8 +109,11 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        chip heats. Every row passes because each corner calibrates at its own conditions.
      - Size each band's tuning to hold lock over the full temperature and supply range after
        calibration at either extreme.
-     - Still open (signoff/pending, drift_relock): the calibration now exists, but the case
-       that keeps band and code from one extreme and locks at the other is not run yet.
+     - drift bench (model over the loop bench's tuning curves at 0 C and 0.735 V and at 105 C
+       and 0.665 V, tt, ss and ff): row drift_lock_held is unmet (77 of 90 cases lose lock) and
+       stands in signoff/pending; rows drift_relock_failures, drift_relock_cases and
+       drift_relock_time show that the logic confirms each loss and locks again with clk_out
+       low (logic against the model).
    * - S2
      - serious
      - With the select registers clocked by output edges, the select delay must lie between T
@@ -232,8 +238,8 @@ Review of the revised plan
        reaches the ring unattenuated and alone gives 7 to 9 ps of jitter.
      - RC filter of 200 kHz or below on the mirror line, shorted at start-up (port fast), and
        a 4 us wait before band search.
-     - The logic's start-up sequence in the logic bench. The jitter row with the bias's share
-       is not built yet (signoff/pending).
+     - The logic's start-up sequence in the logic bench. Loop bench rows jitter and
+       jitter_wire2x (model estimate from the ISF and .noise), which print the bias's share.
    * - V4
      - moderate
      - A one-step modulus write while locked always recalibrated, because the register was
@@ -249,3 +255,52 @@ Review of the revised plan
        power from the hold run; both wire loads in the ceiling.
      - lock bench rows lock_settle, lock_settle_step, lock_hold_count, lock_hold_sign at every
        corner; CPU minutes of each bench in the README.
+
+Findings of the mismatch, noise and drift benches
+-------------------------------------------------
+
+These came out of the benches added with the doubled wire loads: the spacing and duty benches
+under mismatch, the jitter estimate, the drift case and the crossings run. Like the findings of
+the first loop they are repairs or open faults of the built design, not new limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - serious
+     - The first jitter estimate was 4.84 ps at tt and 5.23 ps at ff, over the 4 ps row, with
+       93 % from the oscillator's bias lines: the fixed-share filter resistor on ibf, which moves
+       the ring about 12 times as hard as vctrl, and the footer mirror's noise on nb.
+     - cf from 2 pF to 20 pF, and the footer mirror from 40 and 20 fins to 160 and 80 at the
+       same nb.
+     - loop bench rows jitter and jitter_wire2x at every corner, with each source's share.
+   * - W2
+     - serious
+     - A band just past its reach flapped between lock and loss with clk_out running, because
+       one clean window after a missed one sent the logic back to acquisition.
+     - The loss state watches 64 windows, and a further missed window confirms the loss and
+       recalibrates with clk_out low.
+     - drift bench rows drift_relock_failures, drift_relock_cases, drift_relock_time (logic
+       against the model); tests/logic/test_drift_relock.py.
+   * - W3
+     - serious
+     - With the passives against the transistors, calibration fails: the trim saturates for
+       N = 18 to 30 at ss models, 105 C and R and C at 0.8, and band 15 does not reach N = 26 to
+       30 at the search tap at ff models, 0 C and R and C at 1.2.
+     - Not mended yet: more tuning a band hot with low R, a wider code range, and about 10 %
+       more span over the 16 bands.
+     - `make crossings`, recorded in doc/crossings.md; crossing_slow_rc_low and
+       crossing_fast_rc_high in signoff/pending.
+   * - W4
+     - moderate
+     - The whole transistor run at tt took 35.9 CPU minutes, over the 30 minutes the
+       specification allows a corner, and with the mismatch benches CI passed its ceiling.
+     - The two-run form at tt too; the whole run is made by `make run`.
+     - lock bench rows lock_settle, lock_settle_step, lock_hold_count, lock_hold_sign at every
+       corner; lock_typical, lock_corners and lock_step in signoff/pending.

@@ -34,6 +34,7 @@ module ctrl #(
   localparam int BAND_CYCLES   = 2;    // ring settling after a band step
   localparam int APPLY_CYCLES  = 4;    // covers the fdiv falling edge that loads the modulus
   localparam int RELOCK_CYCLES = 2048;
+  localparam int CLEAR_WINDOWS = 64;   // clean lock windows that end a loss without a calibration
 
   localparam logic [2:0] CENTRE_TAP = 3'd3;
   localparam logic [2:0] LOW_TAP    = 3'd1;
@@ -417,14 +418,20 @@ module ctrl #(
             end else if (window_miss) begin
               state  <= LOSS;
               locked <= 1'b0;
+              timer  <= 11'(CLEAR_WINDOWS - 1);
             end
 
+          // Any further missed window confirms the loss, which calibrates again, and 64 clean
+          // windows end it. A band that has drifted just past its reach slips one cycle in a few
+          // hundred, so a shorter watch let the loop flap between lock and loss with clk_out
+          // running off frequency and no calibration.
           LOSS:
             if (window_timer == 0) begin
-              state       <= ACQUIRE;
-              relock      <= 1'b1;
-              timer       <= 11'(RELOCK_CYCLES - 1);
-              good_cycles <= '0;
+              if (timer == 0) begin
+                state  <= LOCKED;
+                locked <= 1'b1;
+              end else
+                timer <= timer - 1'b1;
             end
 
           default:

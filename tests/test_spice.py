@@ -67,3 +67,32 @@ def test_inverter_pair_sizes():
     text = spice.inverter_pair("drv", 2, 8)
     assert text.count("nfin=2") == 2 and text.count("nfin=8") == 2
     assert text.splitlines()[0] == ".subckt drv in out vdd vss"
+
+
+def test_hand_passive_spreads_name_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr("sys.argv", ["bench", "--corner", "ss", "--rspread", "0.8", "--cspread", "0.9"])
+    c, _ = spice.bench_corner("probe")
+    assert (c.process, c.vdd, c.temp, c.rspread, c.cspread, c.wirex) == ("ss", 0.665, 105, 0.8, 0.9, 1)
+    assert c.name == "ss_v0.665_t105_r0.8_c0.9"
+    assert c.folder.name == "probe_ss_v0.665_t105_r0.8_c0.9_w1"
+    assert ".param rspread=0.8\n.param cspread=0.9\n" in spice.header(c).read_text()
+
+    monkeypatch.setattr("sys.argv", ["bench", "--corner", "ff", "--cspread", "1.2"])
+    c, _ = spice.bench_corner("probe")
+    assert (c.rspread, c.cspread, c.name) == (0.8, 1.2, "ff_v0.735_t0_r0.8_c1.2")
+
+
+def test_hand_corner_without_spreads_keeps_its_name(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr("sys.argv", ["bench", "--corner", "ff", "--vdd", "0.665", "--temp", "105"])
+    c, _ = spice.bench_corner("probe")
+    assert (c.name, c.rspread, c.cspread) == ("ff_v0.665_t105", 0.8, 0.8)
+
+
+def test_passive_spread_must_be_positive(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(ValueError):
+        spice.corner("tt", rspread=0)
+    with pytest.raises(ValueError):
+        spice.corner("tt", cspread=-1.2)

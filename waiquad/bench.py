@@ -1,3 +1,4 @@
+import resource
 import sys
 
 from waiquad import logicsim, loopparams, measure, model, spice, tuning
@@ -15,3 +16,10 @@ def run(name, main):
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     sys.exit(status or 0)
+
+
+def cpu_minutes():
+    """CPU minutes of this process and the simulators it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

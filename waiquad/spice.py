@@ -51,10 +51,17 @@ def _corner_table():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def corner(name=None, folder=None, wirex=None, process=None, vdd=None, temp=None):
+def corner_names():
+    """Names of the corners in the limits file."""
+    return set(_corner_table())
+
+
+def corner(name=None, folder=None, wirex=None, process=None, vdd=None, temp=None, rspread=None,
+           cspread=None):
     """The corner of this run: signoff's environment, or a corner of the limits file for a hand run.
     A hand run may set the models, supply and temperature apart from the row's, which names the
-    corner after them (ff_v0.665_t105)."""
+    corner after them (ff_v0.665_t105). Passive spreads set apart from the row's are added to
+    that name (ss_v0.665_t105_r0.8_c0.8)."""
     env = os.environ
     if "SIGNOFF_CORNER" in env and name is None:
         seed = env.get("SIGNOFF_SEED") or None
@@ -70,12 +77,20 @@ def corner(name=None, folder=None, wirex=None, process=None, vdd=None, temp=None
         params["wirex"] = wirex
     if process is not None and process not in MODELS:
         raise ValueError(f"no models for process {process}")
-    crossing = (process, vdd, temp) != (None, None, None)
+    for spread in (rspread, cspread):
+        if spread is not None and not spread > 0:
+            raise ValueError(f"passive spread {spread} is not positive")
+    crossing = (process, vdd, temp, rspread, cspread) != (None,) * 5
+    passives = (rspread, cspread) != (None, None)
     process = process or row["process"]
     vdd = row["vdd"] if vdd is None else vdd
     temp = row["temp"] if temp is None else temp
+    params["rspread"] = params["rspread"] if rspread is None else rspread
+    params["cspread"] = params["cspread"] if cspread is None else cspread
     if crossing:
         name = f"{process}_v{vdd:g}_t{temp:g}"
+    if passives:
+        name += f"_r{params['rspread']:g}_c{params['cspread']:g}"
     folder = Path(folder or ROOT / "build" / "hand" / f"{name}_w{params['wirex']:g}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Corner(name, process, vdd, temp, params["rspread"],
@@ -84,26 +99,28 @@ def corner(name=None, folder=None, wirex=None, process=None, vdd=None, temp=None
 
 def bench_corner(bench, description=None, plot=False, options=None):
     """A bench's corner and arguments: signoff's corner, or --corner and --wirex for a hand run
-    in a folder of the bench's own (build/hand/BENCH_CORNER_wWIREX). --process, --vdd and --temp
-    move a hand run off the row's models, supply and temperature, to the crossings of two rows.
-    options adds a bench's own arguments to the parser."""
+    in a folder of the bench's own (build/hand/BENCH_CORNER_wWIREX). --process, --vdd, --temp,
+    --rspread and --cspread move a hand run off the row's models, supply, temperature and passive
+    spreads, to the crossings of two rows. options adds a bench's own arguments to the parser."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", choices=sorted(MODELS))
     parser.add_argument("--wirex", type=float)
     parser.add_argument("--process", choices=sorted(MODELS), help="models, default the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V, default the corner's")
     parser.add_argument("--temp", type=float, help="temperature in C, default the corner's")
+    parser.add_argument("--rspread", type=float, help="resistor spread, default the corner's")
+    parser.add_argument("--cspread", type=float, help="capacitor spread, default the corner's")
     if plot:
         parser.add_argument("--plot", help="PNG to write")
     if options:
         options(parser)
     args = parser.parse_args()
-    hand = (args.corner, args.wirex, args.process, args.vdd, args.temp)
+    hand = (args.corner, args.wirex, args.process, args.vdd, args.temp, args.rspread, args.cspread)
     if "SIGNOFF_CORNER" in os.environ and all(value is None for value in hand):
         return corner(), args
     name = args.corner or "tt"
     c = corner(name, folder=ROOT / "build" / "hand", wirex=args.wirex, process=args.process,
-               vdd=args.vdd, temp=args.temp)
+               vdd=args.vdd, temp=args.temp, rspread=args.rspread, cspread=args.cspread)
     c.folder = ROOT / "build" / "hand" / f"{bench}_{c.name}_w{c.wirex:g}"
     c.folder.mkdir(parents=True, exist_ok=True)
     return c, args

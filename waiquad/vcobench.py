@@ -16,6 +16,7 @@ CENTRE = FRACTIONS.index(0.5)
 BANDS = 16
 STEPS = 50                                   # time steps a cycle
 MAX_STEP = 2e-12
+SWEEP_MAX_STEP = 4e-12                       # 62 steps a cycle of each band's fastest level, at most this
 RETRY_STEPS = (1.0, 0.85, 0.7)               # the kit's models stall now and then at one time point
 START = 0.6e-9                               # the ring runs fast for about 0.5 ns after start-up
 EDGE_TIME = 5e-12                            # vctrl step time constant
@@ -74,27 +75,32 @@ def fixed_device(path):
     raise spice.SimulationError(f"{path}: no device on ibf in the vco")
 
 
+def supply_lines(band):
+    """Supplies, enables and band bits of a deck around the oscillator and buffer."""
+    bits = "\n".join(f"vband{k} band{k} 0 {{vdd}}" if (band >> k) & 1 else f"vband{k} band{k} 0 0"
+                     for k in range(4))
+    return f"""vvco vddvco 0 {{vdd}}
+vbuf vddbuf 0 {{vdd}}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vfast fast 0 0
+vgate gate 0 {{vdd}}
+{bits}"""
+
+
 def band_deck(c, cells, band, volts, holds, step):
     # smooth steps, since a PWL breakpoint can stall the kit's models ("timestep too small")
     starts = np.cumsum(holds)[:-1]
     terms = " + ".join(f"{(b - a) / 2:.4f}*(1+tanh((time-{t:.5e})/{EDGE_TIME:.1e}))"
                        for a, b, t in zip(volts[:-1], volts[1:], starts))
     time = float(np.sum(holds))
-    bits = "\n".join(f"vband{k} band{k} 0 {{vdd}}" if (band >> k) & 1 else f"vband{k} band{k} 0 0"
-                     for k in range(4))
     vco = instance("xvco", "vco", {"vctrl": "vctrl", "band3": "band3", "band2": "band2", "band1": "band1",
                                    "band0": "band0", "en": "en", "fast": "fast", "ibn": "ibn",
                                    "out": "osc", "vdd": "vddvco", "vss": "0"}, cells)
     return f"""* loop bench, vco tuning curve of band {band}
 .include {spice.header(c)}
 .include {cells}
-vvco vddvco 0 {{vdd}}
-vbuf vddbuf 0 {{vdd}}
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vfast fast 0 0
-vgate gate 0 {{vdd}}
-{bits}
+{supply_lines(band)}
 bctrl vctrl 0 v={volts[0]:.4f} + {terms}
 
 * BIAS, OSCILLATOR AND BUFFER
@@ -187,7 +193,7 @@ def sweep(c, cells, bands=range(BANDS)):
     fastest = 4 * FIRST_GUESS
     for band in bands:
         holds = holds_for(below, centre_extra=band in (0, BANDS - 1))
-        step = min(MAX_STEP, 1.0 / (STEPS * 1.25 * fastest))
+        step = min(SWEEP_MAX_STEP, 1.0 / (STEPS * 1.25 * fastest))
         curves.append(attempt(c, cells, band, volts, holds, step))
         below = curves[-1].freqs
         fastest = below.max()

@@ -208,3 +208,53 @@ runs of the named bench at the named corner, on schematics.
   corner fits the 30-minute form. The whole run is kept at the typical corner for lock_typical
   and runs in a process of its own beside the hold and settling runs, and the other corners use
   the two-run form, chosen from a count of device time points rather than measured seconds.
+- The whole run at tt took 35.9 CPU minutes in the clean-clone sign-off, over the 30 minutes
+  that the specification allows a corner, and with the mismatch benches the sign-off no longer
+  fitted the 200-minute ceiling. The whole run now runs only on request (`make run`, lock bench
+  option --whole) or where its estimate fits, so tt takes the two-run form in CI too.
+
+## Drift after calibration
+- A band chosen at one end of temperature and supply loses lock at the other in 77 of 90 cases
+  (benches/drift.py over the loop bench's tuning curves at 0 C and 0.735 V and at 105 C and
+  0.665 V for tt, ss and ff models). At the same vctrl the ring runs 23 to 25 % faster hot at
+  low supply than cold at high supply, about two band steps, and a band tunes only 16 to 19 %
+  at the hot end. Still open in the oscillator and its bias; the logic's recalibration is what
+  restores lock.
+- The logic went from its loss state back to acquisition after one missed and one clean
+  window, so a band just past its reach flapped between lock and loss with clk_out running and
+  never recalibrated (hand run of the logic against the model at tt, N = 30, band 0.5 % past
+  its reach: 36 lock flags in 8000 cycles). The loss state now watches 64 windows, and any
+  further missed window in that time confirms the loss and recalibrates with clk_out low. A
+  band less than about 0.05 % past its reach still flaps.
+
+## Spur estimates
+- The reference spur fitted from the divider's own edge times read about 1 dB high, because
+  those edges come about eight times a cycle and unevenly, so the ripple's harmonics alias into
+  the fitted tone. The model now samples the phase at 32 even points a reference cycle.
+
+## Jitter estimate
+- The first estimate missed the jitter row at tt (4.84 ps) and ff (5.23 ps): 93 % of the noise
+  came from the oscillator's bias lines. The fixed-share filter (1 MOhm with 2 pF), added against
+  bias noise, put its own resistor noise on ibf, which moves the ring about 12 times as hard as
+  vctrl, and the footer mirror (pm 40 and nd 20 fins) put its noise on nb unfiltered. cf went to
+  20 pF and the mirror to 160 and 80 fins at the same nb, and the loop bench's estimate fell to
+  2.62 ps at tt and 2.35 ps at ff (hand runs of the loop bench, schematic, model estimate).
+- At band 13 the band-capacitor nodes whose switches are off float, start at 0 V from the
+  operating point and charge for tens of ns, so the period creeps by about 1 per mille through
+  a kicked run. Each kicked run is read against an unkicked run of the same deck at the same
+  step, with its kicks timed from that run's own edges.
+- A 1 fC kick during a falling edge added a crossing and broke the matching of edges. Each
+  unkicked crossing is matched to the nearest kicked one, only settled windows are read, and a
+  lost crossing fails the run.
+
+## Duty bench
+- Samples started from a nominal snapshot took about 100 ps to settle, so the third period at
+  7.5 GHz was still up to 0.07 % off. A 0.4 ns run at the coarse step now comes before the
+  measured period.
+- Dropping the split from the buffer's tap moved the duty by 0.2 %, so the split stays as the
+  tap load and only the divide-by-2 behind it is left out.
+- A 31-copy deck cost 1.6 times more a device than decks of two to six copies, so samples run
+  six to a deck.
+- The buffer's 2-fin first inverter sets most of the spread (1.23 % sigma alone at ss, band 15).
+  The rows are met with 1.4 % of margin on the fixed seeds; a wider first inverter would load
+  the ring's output and is left for a later change of the oscillator.
