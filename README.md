@@ -32,55 +32,82 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 ## Results
 
 Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
-this design with an empty HOME, on schematic netlists with the wire loads estimated (no layout is
-extracted). The bench named in each row made it. The loop bench's model rows are model figures
-with parameters benched by the same bench at that corner. The jitter row, the mismatch benches
-and the logic's flow are not built yet and stand in signoff/pending.
+commit 5c2d466 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
+is extracted). The bench named in each row made it. The loop bench's model rows are model figures
+with parameters benched by the same bench at that corner, and its jitter and spur rows are model
+estimates (the ring's ISF from kicked transients and .noise of the ring, bias, pump and filter;
+spurs from the benched pump errors and the spacing bench's record). The spacing and duty rows are
+the worst of 30 fixed mismatch seeds. The logic's flow is not built yet and stands in
+signoff/pending.
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window | at most 4.0 GHz | 2.10 | 1.86 | 2.74 | 2.10, 1.86, 2.74 | loop, schematic | met |
-| Highest frequency in the window | at least 7.5 GHz | 10.17 | 9.94 | 10.70 | 9.92, 9.60, 10.53 | loop, schematic | met |
-| Least overlap of adjacent bands | at least 3 % | 15.8 | 5.5 | 23.0 | 16.2, 6.0, 23.1 | loop, schematic | met |
-| Least bandwidth after trim | at least 6 MHz | 8.34 | 7.84 | 8.07 | 8.37, 7.75, 8.40 | loop, model | met |
-| Greatest bandwidth after trim | at most 12 MHz | 10.19 | 10.37 | 10.13 | 10.30, 10.42, 10.16 | loop, model | met |
-| Least phase margin | at least 55 deg | 60.8 | 60.4 | 60.6 | 60.8, 60.3, 60.8 | loop, model | met |
-| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.59, 2.54 | loop, model with the logic | met |
+| Lowest frequency in the window | at most 4.0 GHz | 2.09 | 1.84 | 2.73 | 2.09, 1.84, 2.73 | loop, schematic | met |
+| Highest frequency in the window | at least 7.5 GHz | 10.22 | 9.96 | 10.79 | 9.96, 9.61, 10.60 | loop, schematic | met |
+| Least overlap of adjacent bands | at least 3 % | 15.9 | 5.6 | 23.1 | 16.2, 6.0, 23.1 | loop, schematic | met |
+| Least bandwidth after trim | at least 6 MHz | 8.45 | 7.88 | 8.41 | 8.41, 7.81, 8.35 | loop, model | met |
+| Greatest bandwidth after trim | at most 12 MHz | 10.12 | 10.24 | 10.07 | 10.09, 10.21, 10.21 | loop, model | met |
+| Least phase margin | at least 55 deg | 60.8 | 60.4 | 60.8 | 60.8, 60.4, 60.8 | loop, model | met |
+| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.56 | 2.54 | 2.54, 2.56, 2.56 | loop, model with the logic | met |
+| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.61 | 2.46 | 2.35 | 2.58, 2.34, 2.47 | loop, model estimate | met |
+| Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.3 | -66.0 | -62.4 | -63.7, -64.2, -61.7 | loop, model with the spacing record | met |
+| Reference spur, N = 30 (stretch) | at most -35 dBc | -133.2 | -144.2 | -131.8 | -134.5, -144.8, -127.6 | loop, model | met |
+| Phase spacing error at the multiplexer, worst of 30 seeds | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
+| Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 49.7, 53.3 | 49.1, 52.6 | 49.9, 53.4 | 49.7 to 53.4, 49.3 to 53.0, 49.9 to 53.4 | duty, schematic | met |
 | Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, whole transistor run | at most 10 ps | 6.93 | two-run form | two-run form | | lock, schematic | met at tt, pending at ss and ff |
-| Phase step at the start of the whole run | at least 200 ps | 239.8 | two-run form | two-run form | | lock, schematic | met at tt, pending at ss and ff |
-| Largest phase error, last 16 cycles, settling run | at most 10 ps | 1.14 | 2.34 | 0.23 | | lock, settling run | met |
-| Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.4 | | lock, settling run | met |
+| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.25 | 2.21 | 0.08 | | lock, settling run | met |
+| Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.3 | | lock, settling run | met |
 | Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
-| Model against transistors, phase-step response | at most 20 % | 4.81 | 1.13 | 0.94 | | lock, model against the whole run (tt) or the settling run | met |
-| Power at 7.5 GHz in lock | at most 20 mW | 2.67 | | | 2.72 at tt | lock, hold run (transistors) | met |
+| Model against the settling run, phase-step response | at most 20 % | 1.35 | 1.26 | 1.18 | | lock, model | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 2.84 | | | 2.89 at tt | lock, hold run (transistors) | met |
+| Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.93, 239.8 | two-run form | two-run form | | lock --whole (`make run`), first loop's sign-off | pending: left out of CI |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
-| Jitter, phase spacing and duty over 30 mismatch samples | | | | | | not built yet | pending |
+| Drift: cases that lose lock when band and code are held from one end of temperature and supply to the other | 0 (own row) | 77 of 90 | | | | drift, model on benched curves | pending |
+| Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own rows) | 0, 8, 2.58 | | | | drift, logic against the model | met |
 | Flow slack and violations | | | | | | not built yet | pending |
 
-CPU minutes of each bench in that run, on 8 cores: loop 4.2 to 4.9 a corner and wire load,
-divider 3.2 to 4.6, logic 0.5, lock 54.4 at tt (the whole transistor run took 35.9 of it in a
-process of its own beside the hold and settling runs), 19.3 at ss, 27.6 at ff (its runs stall at
-the longer steps and are repeated at 1.8 to 2.5 ps) and 12.0 at tt with the wire loads doubled,
-where one hold run gives the power. The two planted faults (a loop filter C2 typed a decade high,
-caught by phase_margin, and a lock detector that counts a cycle with no fdiv edge as good, caught
-by logic_failures) took 279 s of wall time. In all about 177 CPU minutes, under the 200-minute
-ceiling. The sign-off took 43 minutes of wall time, led by the lock bench at tt.
+The whole transistor run is estimated at 33.7, 37.8 and 40.7 CPU minutes at tt, ss and ff,
+over the 30 minutes that the specification allows a corner, so every corner takes the two-run
+form in CI and `make run` makes the whole run.
+
+CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 4.4 to 5.4 a
+corner and wire load, spacing 5.9 to 8.3, duty 2.9 to 3.9, divider 2.6 to 3.8, lock 19.0 at tt,
+18.8 at ss, 22.7 at ff and 8.6 at tt with the wire loads doubled, logic 0.5 and drift 0.4. The
+three planted faults (a loop filter C2 typed a decade high, caught by phase_margin; a lock
+detector that counts a cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2
+pull-up in the divide-by-2 cell, caught by phase_spacing) took 33.1 CPU minutes and 725 s of wall
+time. In all about 210 CPU minutes, over the 200-minute ceiling, which stands in signoff/pending.
+The sign-off took 41 minutes of wall time.
+
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
+passives against the transistors) are run outside CI by `make crossings` and recorded, failures
+too, in doc/crossings.md.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The phase noise above is the loop bench's model estimate at tt from the clean-clone run named
+above (drawn by dev/phase_noise_plot.py from that run's phase_noise.json).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot above is the lock transient at tt from a hand run of benches/lock.py (the bench that
-`make run` runs), made before the preset's hold resistors went in: the settling run, the whole
-transistor run (7.75 ps over its last 16 cycles in that run) and the model on the same step. The tuning curves below are from `make
-bench-loop` at tt (benches/loop.py, schematic).
+The plot above is the lock transient at tt from a hand run of benches/lock.py with the whole
+run (what `make run` runs), made before the preset's hold resistors went in and before the
+oscillator's bias filter and footer mirror were widened for jitter: the settling run, the whole
+transistor run (7.75 ps over its last 16 cycles in that run) and the model on the same step. The
+tuning curves below are from `make bench-loop` at tt (benches/loop.py, schematic), made before
+that oscillator change, which leaves the DC bias as it was (the clean-clone run's fmin, fmax and
+Kvco at tt are within 0.1 % of that run's).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 The oscillator holds 80 % of its current as a filtered fixed share from the bias, and its 16
 bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 6.9 GHz/V and the gain trim puts the
 nominal part at code 5 to 6. Tuning falls with temperature (16 to 19 % a band at ss, 37 to 40 %
-at ff), which leaves under 5 % of drift room at the hot and cold crossings. doc/datasheet.md and
+at ff), and at the same vctrl the ring runs 23 to 25 % faster at 105 C and 0.665 V than at 0 C
+and 0.735 V, so a band calibrated at one end of the range loses lock at the other in 77 of 90
+cases. The logic then confirms the loss and calibrates again with clk_out held low, which the
+drift bench shows, but lock itself does not hold across the drift yet. doc/datasheet.md and
 doc/failures.md give the details, and doc/design_review.rst the review findings with their tests.
 
 ## Set-up
@@ -94,7 +121,10 @@ make test    # everything CI runs: netlists, unit tests, then signoff run on eac
 
 `make run CORNER=ss` runs another corner. `make params` writes the model's parameter sets
 tests/cases/params_tt.json, params_ss.json and params_ff.json from the loop bench at each corner,
-and `make logic` runs the logic bench on them. `.ci/run` installs the Python packages and the
+and `make logic` runs the logic bench on them. `make spacing-records` writes the spacing bench's
+records tests/cases/spacing_*.json that the loop model's quarter spur reads, `make drift-params`
+the cold and hot parameter sets of the drift bench, and `make crossings` the crossings record
+doc/crossings.md. `.ci/run` installs the Python packages and the
 Debian packages used, then calls `make test`.
 
 The project needs these tools on PATH: ngspice with OSDI, xschem, Icarus Verilog 13 (iverilog and
@@ -111,9 +141,9 @@ signoff/pending, which CI prints.
 | xschem/symbols | The FinFET symbols for ASAP7 |
 | spice | Upper levels: prescaler, divider, the IP's top (waiquad) |
 | rtl | The control logic, one module a file |
-| benches | Command benches run by signoff (loop, divider, lock, logic) and hand benches (pump) |
+| benches | Command benches run by signoff (loop, divider, spacing, duty, lock, logic, drift) and hand benches (pump) |
 | waiquad | Python: ngspice runs, block benches, measurements, the loop model, the logic runner |
 | tests | Unit tests; tests/logic holds the cocotb bench and the reset test, tests/cases inputs written here, tests/faults the planted faults |
-| dev | The behavioural development loop, kept apart from the IP |
+| dev | The behavioural development loop, kept apart from the IP, the crossings runner and the phase-noise plot script |
 | doc | Datasheet, design review, design failures, plots |
 | signoff | The configuration, the locked limits and the pending list |

@@ -128,9 +128,9 @@ falling edge of fdiv. The loop relocks in the same band, with clk_out running, w
 target lies inside the band's reach, which is the two trim counts extrapolated along the trim
 slope to 14 eighths of half the trim span on either side of the centre tap. Otherwise it
 calibrates again with clk_out held low. The gate holds clk_out low from before calibration until
-lock. A 32-cycle window with a count off by one or more drops the lock flag, and a second such
-window confirms the loss, which counts in lost_count and starts a new calibration with clk_out
-low.
+lock. A 32-cycle window with a count off by one or more drops the lock flag. Any further such
+window within the next 64 confirms the loss, which counts in lost_count and starts a new
+calibration with clk_out low, and 64 clean windows set the lock flag again.
 
 ## Results
 
@@ -160,7 +160,7 @@ their estimate.
 | PFD reset pulse (ps) | 40 to 60 | 47.4 | 69.8 | 34.7 | pump |
 | PFD up against dn skew (ps) | 2 | 0.22 | 0.27 | 0.21 | pump |
 | Preset settling time constant on the filter (ns) | | 13.8 | 19.8 | 8.7 | pump |
-| Divider power at 7.5 GHz, N = 30 (mW) | 3 | 0.90 | 0.53 | 1.47 | divider |
+| Divider power at 7.5 GHz, N = 30 (mW) | 3 | 0.90 | 0.53 | 1.47 | divider (first loop's sign-off; the bench no longer runs 7.5 GHz) |
 
 The model's rows after gain trim come from the same loop bench. Bandwidth is the closed-loop
 -3 dB point and margin includes the reference sampling as exp(-s T/2), worst over N = 16 to 30
@@ -176,29 +176,65 @@ The lock bench starts each run from the band and code that the model's calibrati
 that corner, with vctrl at its lock value, and runs it in the specification's two-run form at
 every corner: a settling run from a 240 ps step with pfd, cp, lf, vpreset and bias on
 transistors and the oscillator and divider behavioural, fitted to their benched curve, and two
-hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps. At the
-typical corner the whole IP also runs on transistors from the same step. Figures are from the
-lock bench in the clean-clone sign-off run named in the README, on schematics.
+hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps.
+`make run` (the lock bench with --whole) also runs the whole IP on transistors from the same
+step. That run takes about 36 CPU minutes at tt, over the 30 minutes the specification allows a
+corner, so CI leaves it out at every corner. The whole-run figures below are from the lock bench
+in the clean-clone sign-off of the first loop (commit 720bcff), where tt still ran it; the others
+are from the sign-off run named in the README, on schematics.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band, code | 13, 6 | 13, 9 | 12, 5 |
-| Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.93 | not run | not run |
-| Whole run: CPU minutes | 35.9 | estimated 37 | estimated 41 |
-| Settling run: step, residual (ps) | 238.7, 1.14 | 239.5, 2.34 | 240.4, 0.23 |
+| Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.93 (first loop's sign-off) | not run | not run |
+| Whole run: CPU minutes | 35.9 measured, 33.7 estimated | estimated 37.8 | estimated 40.7 |
+| Settling run: step, residual (ps) | 238.7, 1.25 | 239.5, 2.21 | 240.3, 0.08 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
-| Power at 7.5 GHz in lock (mW) | 2.67 | 2.09 | 3.80 |
-| Model against the whole run or the settling run (% of the step) | 4.81 | 1.13 | 0.94 |
+| Power at 7.5 GHz in lock (mW) | 2.84 | 2.24 | 4.01 |
+| Model against the settling run (% of the step) | 1.35 | 1.26 | 1.18 |
 
 The whole run at tt is 365 ns long and ends 6.93 ps off, still on the slow tail of the filter
-zero (R C1 = 120 ns). The settling run at tt is 450 ns long and ends 1.14 ps off.
+zero (R C1 = 120 ns).
+
+## Mismatch, noise, spurs and drift
+
+Figures are from the clean-clone sign-off named in the README (commit 5c2d466), on schematics.
+Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
+falling with the square root of the fin count, over 30 fixed seeds.
+
+| Figure | tt | ss | ff | Bench, source |
+|---|---|---|---|---|
+| Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.15 | spacing, schematic |
+| Worst spacing error over 30 seeds, wires 1x and 2x (ps) | 1.64, 1.85 | 2.13, 2.45 | 1.39, 1.53 | spacing, schematic |
+| Duty at the buffer, nominal band 0, band 15, 7.5 GHz band (%) | 50.9, 51.8, 51.6 | 50.4, 50.8, 50.8 | 51.1, 52.0, 51.7 | duty, schematic |
+| Duty over 30 seeds, least to greatest (%) | 49.7 to 53.3 | 49.1 to 52.6 | 49.9 to 53.4 | duty, schematic |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.61 | 2.46 | 2.35 | loop, model estimate |
+| Jitter shares: oscillator, filter, pump, bias (%) | 83.6, 14.6, 1.7, 0.1 | 85.8, 12.3, 1.9, 0.1 | 81.5, 16.6, 1.7, 0.2 | loop, model estimate |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -94.6 | -93.6 | -97.7 | loop, model estimate |
+| Quarter-reference spur, nominal and worst seed (dBc) | -74.2, -64.3 | -73.7, -66.0 | -75.2, -62.4 | loop, model with the spacing record |
+| Reference spur (dBc) | -133.2 | -144.2 | -131.8 | loop, model |
+
+The jitter estimate takes the ring's impulse sensitivity from kicked transients at the 7.5 GHz
+band, the device noise from .noise at 40 points of the cycle, and the bias, pump and filter noise
+from .noise of their decks, each shaped by the loop after trim. It is not a simulated jitter.
+
+The drift bench holds the band and code calibrated at one end of temperature and supply (0 C at
+0.735 V, 105 C at 0.665 V) and checks lock at the other on the loop bench's tuning curves of
+both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in 13 of 90 cases. In every lost
+case run through the logic against the model, the loss is confirmed, clk_out is held low and the
+loop locks again within 2.58 us of the new calibration.
 
 ## Known limits
 
 - Tuning per band follows temperature more than process: 15.7 to 18.6 % at ss and 105 C against
-  37.3 to 40.5 % at ff and 0 C. At the two crossings the drift room above the 7.5 GHz lock point
-  is 4.9 % (ss models, 0.665 V, 0 C) and 3.6 % (ff models, 0.665 V, 105 C), under the 5 % the
-  plan asks (hand runs of benches/loop.py with --process, --vdd and --temp).
+  37.3 to 40.5 % at ff and 0 C. A band calibrated at one end of temperature and supply loses
+  lock at the other in 77 of 90 cases (drift bench), and the logic recalibrates with clk_out
+  held low, so a core clock sees a gap of about 2.6 us after such a drift.
+- With the passives against the transistors (doc/crossings.md), the gain trim saturates at ss
+  models, 105 C and R and C at 0.8, and band 15 does not reach N = 26 to 30 at the search tap at
+  ff models, 0 C and R and C at 1.2.
+- The phase-select register can step one safe window late at ss (about 10 ps of margin), which
+  moves the multiplexer's falling edge but neither its rising edges nor the division.
 - The band steps follow cspread while the ring's own capacitance does not, so they are 9.8 to
   11.2 % at ss and 6.0 to 8.0 % at ff. Range and overlap are met at every corner and both wire
   loads.

@@ -258,3 +258,24 @@ runs of the named bench at the named corner, on schematics.
 - The buffer's 2-fin first inverter sets most of the spread (1.23 % sigma alone at ss, band 15).
   The rows are met with 1.4 % of margin on the fixed seeds; a wider first inverter would load
   the ring's output and is left for a later change of the oscillator.
+
+## Spacing bench
+- Windows started half an input period before the edge they measure missed the whole run by
+  0.05 to 0.09 ps at ss, because the input edge that launches the multiplexer edge comes about
+  0.52 T before it there. Windows now start one input period early.
+- With these OSDI devices the step never drops below its maximum, and trtol has no effect. A
+  2 ps step off the input's grid was about 0.1 ps out, and T/64 on a grid locked to the input
+  0.2 ps out at ff, so the bench runs T/96 on the locked grid (within 0.014 ps of T/256) and
+  finds crossings by cubic interpolation (linear was 0.03 ps out at ss).
+- The operating point failed with all divide-by-2 phases free (the faulted cell at ss) and with
+  phase 1 held high at ss with the wire loads doubled, where it fights the low input at time
+  zero. Phase 2 of each divide-by-2 is held high, a state consistent with that input.
+- The phase-select register can miss its first safe window and step in the next, two input
+  periods later: at ss the master latch of the select register finishes about 10 ps before the
+  OR clock edge, and 5 of 120 sample periods at ss (1 of 120 at tt with doubled wires) stepped
+  late, as does the nominal design at ss with doubled wires. Division and the rising edges are
+  unchanged and only the multiplexer's high time moves, so the rows hold. Still open; a
+  stronger master pull-down in the select register is the likely fix.
+- Spacing sigma at ss with doubled wires is 0.77 to 0.86 ps against the 0.75 ps the design
+  review budgets, with the worst sample alternating in sign between phases 2 and 4, which
+  points at the first divide-by-2 and the OR gates behind it. The row is met (2.45 ps).
