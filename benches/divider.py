@@ -12,7 +12,6 @@ from waiquad import bench, divcount, measure, spice  # noqa: E402
 SPICE = spice.ROOT / "spice"
 LOW = 3.5e9        # band 0 at ff
 HIGH = 9.1e9       # 1.15 times the top band at ss
-TYPICAL = 7.5e9    # the spacing bench's input
 EDGE = 12e-12      # 10 to 90 % of the source, which has no breakpoints to cut the step at
 STEPS = 50         # time points a cycle
 MAX_STEP = 2.5e-12

@@ -12,6 +12,7 @@ from waiquad.spacing import MODULUS, PERIOD, PRESCALE, SWITCHED  # noqa: E402
 
 STEPS = 96           # time points an input period
 SEEDS = 30
+FREQUENCY = 1 / PERIOD
 LEAD = 1.0           # input periods a window runs before the edge it measures
 TAIL = 0.15          # input periods a window runs after it
 SETTLE = 0.25        # input periods the opening window runs after the select step
@@ -35,8 +36,8 @@ SELECT = ["00", "10", "11", "01"]  # phase select {x1, x0} in the order it steps
 
 
 def source(shift=0.0):
-    sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * divider.TYPICAL * divider.EDGE)
-    return (f"bck ckin 0 v={{vdd}}/2*(1-tanh({sharpness:.6g}*cos({2 * np.pi * divider.TYPICAL:.9g}"
+    sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * FREQUENCY * divider.EDGE)
+    return (f"bck ckin 0 v={{vdd}}/2*(1-tanh({sharpness:.6g}*cos({2 * np.pi * FREQUENCY:.9g}"
             f"*(time+{shift:.15g}))))")
 
 
@@ -58,8 +59,6 @@ vdiv vdiv 0 {{vdd}}
 
 def flat_netlist(c):
     """Bench lines and divider lines of the flat deck at N = 29 and DIV = 1, bits tied to rails."""
-    if divider.TYPICAL != 1 / PERIOD:
-        raise spice.SimulationError("the divider bench's typical input is not the spacing bench's")
     texts = [Path(spice.netlist(c, divider.leaf_cells())).read_text()]
     texts += [(divider.SPICE / name).read_text() for name in ("prescaler.spice", "div.spice")]
     library = mismatch.subcircuits("\n".join(texts) + divider.DRIVER)
@@ -279,7 +278,7 @@ def main():
     spread = np.array(list(results.values()))
     cpu = cpu_seconds()
     print(f"# corner {c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C), wirex {c.wirex:g}, schematic, "
-          f"{divider.TYPICAL / 1e9:g} GHz input, N = {MODULUS}, DIV = 1")
+          f"{FREQUENCY / 1e9:g} GHz input, N = {MODULUS}, DIV = 1")
     print(f"# whole run {STOP * 1e9:.2f} ns, step T/{STEPS} ({runner.step * 1e12:.3f} ps), windows on its grid")
     for kind, span in (("opening", f"the switched period to {SETTLE:g} after the select step"),
                        ("closing", f"its last edge to {TAIL:g} after it")):

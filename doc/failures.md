@@ -279,3 +279,16 @@ runs of the named bench at the named corner, on schematics.
 - Spacing sigma at ss with doubled wires is 0.77 to 0.86 ps against the 0.75 ps the design
   review budgets, with the worst sample alternating in sign between phases 2 and 4, which
   points at the first divide-by-2 and the OR gates behind it. The row is met (2.45 ps).
+
+## Crossings run
+- A first crossings run read an oscillator netlist that was rebuilt while it ran, so its loop
+  records mixed two versions of the cell. The runner now takes a digest of the netlists before
+  and after each bench and fails when they differ, and the report refuses records from
+  different netlists.
+- The pump bench's preset-taps deck stalled ("Timestep too small") at the 40 ns enable edge at
+  ff models with R and C at 0.8 and at 1.2, since it had no step ceiling. It now runs with a
+  10 ps ceiling.
+- The tuning sweep's separate operating point did not converge for some bands at ff models, 0 C
+  and R and C at 1.2 with the earlier oscillator netlist; the transient's own starting point,
+  with the ring node held at 0 V, converged for every band. Still open in waiquad/vcobench.py,
+  where the fixed share's current is read from that operating point.
