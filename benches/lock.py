@@ -21,6 +21,18 @@ STATIC = 2e-12                               # a loop settled beyond the limit m
 WHOLE_LIMIT = 30                             # CPU minutes beyond which the whole run is left to the two-run form
 DEVICE_POINT = 21e-6                         # CPU seconds a device and time point: 7 us an iteration, three a point
 WHOLE_MARGIN = 1.2                           # whole run over the model's settling time
+PRIOR = (2.4e9, 9.0e9)                       # centres of bands 0 and 15 expected, from the tuning sweeps at tt
+
+
+def expected_centre(curves, band):
+    """Centre frequency expected of a band not swept yet: the nearest swept band's centre moved
+    by the prior's ratio a band (1.055 to 1.11 over the corners' sweeps), or the prior alone."""
+    ratio = (PRIOR[1] / PRIOR[0]) ** (1 / (vcobench.BANDS - 1))
+    swept = [number for number, curve in enumerate(curves) if curve is not None]
+    if not swept:
+        return PRIOR[0] * ratio ** band
+    nearest = min(swept, key=lambda number: abs(number - band))
+    return curves[nearest][1][vcobench.CENTRE] * ratio ** (band - nearest)
 
 
 def settle_figures(run, vdd):
@@ -79,8 +91,8 @@ def main():
     blocks = dataclasses.replace(c, folder=folder / "pump")
     for each in (tuning_corner, blocks):
         each.folder.mkdir(parents=True, exist_ok=True)
-    low, high, _, sweep = vcobench.sweep(tuning_corner, netlist)
-    curves = [(curve.volts, curve.freqs) for curve in sweep]
+    low, high, levels = vcobench.levels(tuning_corner)
+    curves = [None] * vcobench.BANDS          # swept as calibration asks for them
     currents = pumpbench.currents(blocks, netlist)["mid"]
     leakage = pumpbench.leakage(blocks, netlist)
     preset = pumpbench.preset(blocks, netlist)
@@ -92,8 +104,18 @@ def main():
                                    pump, preset, loop_filter)
 
     # BAND AND CODE FROM CALIBRATION
+    # The model calibrates, and a band's curve is swept on transistors only when the model first
+    # needs it: the four search decisions, the neighbour and the trim ask for four to six bands.
     # The pump's offset plays no part in calibration, so it is benched once the code is known.
-    calibration = model.calibrate(parameters(), MODULUS)
+    while True:
+        try:
+            calibration = model.calibrate(parameters(), MODULUS)
+            break
+        except model.MissingBand as missing:
+            curve = vcobench.lone_band(tuning_corner, netlist, missing.band, levels,
+                                       expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
+            curves[missing.band] = (curve.volts, curve.freqs)
+    print(f"# bands swept for calibration: {' '.join(str(b) for b, curve in enumerate(curves) if curve is not None)}")
     band, code = calibration.band, calibration.code
     try:
         icp = 0.5 * (currents["up"][code] + currents["dn"][code])
@@ -122,14 +144,18 @@ def main():
     print(f"blocks_cpu_minutes = {clock.lap() / 60:.2f}")
 
     # START IN LOCK ON TRANSISTORS
+    # A short probe moves vstart first; each pre-run then confirms the frequency on fdiv.
     ip = lockbench.Transistors(c, netlists, folder, band, code, vcurve)
+    frequency = ip.probe_frequency()
+    print(f"# probe at {ip.vstart:.4f} V: {frequency / 1e9:.4f} GHz")
     for _ in range(3):
+        if abs(frequency / TARGET - 1) >= lockbench.FREQUENCY_MATCH:
+            ip.vstart += (TARGET - frequency) / (TARGET * (slopes[0] + 2 * slopes[1] * (ip.vstart - vcurve)))
+            ip.preruns.clear()
         frequency, _ = ip.frequency()
         print(f"# pre-run at {ip.vstart:.4f} V: {frequency / 1e9:.4f} GHz")
         if abs(frequency / TARGET - 1) < lockbench.FREQUENCY_MATCH:
             break
-        ip.vstart += (TARGET - frequency) / (TARGET * (slopes[0] + 2 * slopes[1] * (ip.vstart - vcurve)))
-        ip.preruns.clear()
     else:
         raise measure.MeasureError("the IP's frequency does not come within reach of the target")
     print(f"vctrl_start_v = {ip.vstart:.4f}")

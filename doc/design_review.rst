@@ -304,3 +304,20 @@ the first loop they are repairs or open faults of the built design, not new limi
      - The two-run form at tt too; the whole run is made by `make run`.
      - lock bench rows lock_settle, lock_settle_step, lock_hold_count, lock_hold_sign at every
        corner; lock_typical, lock_corners and lock_step in signoff/pending.
+   * - W5
+     - moderate
+     - The phase-select register stepped one safe window late in every period at ss with the
+       wire loads doubled and in a few mismatch samples at ss, because the accumulator's
+       blocking inputs reached its master 17 to 31 ps before the write closed.
+     - The master is written from the register's clock delayed by two inverters, with 6-fin
+       write stacks against 1-fin pull-ups.
+     - spacing bench at every corner and both wire loads, which counts the late steps and fails
+       on a select that steps out of turn; divider bench row divider_exact.
+   * - W6
+     - moderate
+     - With the mismatch benches the clean-clone sign-off took about 210 CPU minutes, over the
+       200-minute ceiling.
+     - The lock bench sweeps only the bands its calibration asks for and probes the frequency
+       before its one pre-run; duty and ISF runs take 100 steps a cycle, which moved the figures by
+       0.4 % at most in hand runs at tt.
+     - CPU minutes of each bench in the README, from the clean-clone sign-off.

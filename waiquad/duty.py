@@ -12,7 +12,7 @@ from waiquad import measure, mismatch, spice, tuning, vcobench
 OFFSET_CELLS = ("vco", "buf")
 SAMPLES = 30
 TARGET = 7.5e9
-STEPS = 200                                  # time steps a cycle where duty is measured
+STEPS = 100                                  # time steps a cycle where duty is measured, at most MAX_STEP
 COARSE_STEPS = 50
 FASTEST = 10e9                               # above band 15 at the window centre at every corner
 SETTLE = 2.0e-9                              # nominal run past start-up, for the ring's virtual rails
@@ -260,9 +260,7 @@ def search(c, cells, low, high, bottom, top):
     curves = {}
     while band is not None:
         expected = bottom * (top / bottom) ** (band / last)
-        holds = vcobench.holds_for(0.8 * expected * np.array([0.85, 1.0, 1.15]))
-        step = min(vcobench.MAX_STEP, 1.0 / (vcobench.STEPS * 1.25 * 1.2 * expected))
-        curves[band] = vcobench.attempt(c, cells, band, volts, holds, step)
+        curves[band] = vcobench.lone_band(c, cells, band, volts, expected, vcobench.MAX_STEP)
         bands = sorted(curves)
         pairs = [(curves[number].volts, curves[number].freqs) for number in bands]
         try:
@@ -346,7 +344,7 @@ def measure_group(c, found, cells, settled, copies, tag):
     for _ in range(EXTENSIONS + 1):
         run(c, name, lambda step: deck(c, f"samples, band {settled.band}", settled.band, settled.vctrl,
                                        lines, state, step, stop, 0.0, (f"{name}.txt", clocks), copies[0]),
-            period / STEPS)
+            min(vcobench.MAX_STEP, period / STEPS))
         wave = spice.read_wrdata(c.folder / f"{name}.txt", clocks)
         measured, short = {}, []
         for index in copies:

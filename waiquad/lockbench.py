@@ -15,6 +15,8 @@ MODULUS = 30
 TARGET = MODULUS * FREF
 MAX_STEPS = (2.5e-12, 2.2e-12, 2e-12, 1.8e-12)  # 53 steps a cycle at 7.5 GHz; the kit's models stall now and then
 PRESETTLE = 16e-9
+PROBE = 8e-9                                 # first frequency estimate: run length,
+PROBE_SETTLE = 4e-9                          # and tap edges read after this, where the bias has settled as in the pre-run
 LEAD_IN = 1.5e-9                             # pfd released this long before the first compared edge
 DRIVER_DELAY = 8e-12                         # ref source to the pfd input
 PLACEMENT = 10e-12                           # largest miss of a placed first phase error
@@ -352,6 +354,18 @@ class Transistors:
             run, late = self.prerun(step)
             return MODULUS * (late.size - 1) / (late[-1] - late[0]), run
         return self.attempt("pre-run", measure_at)
+
+    def probe_frequency(self):
+        """A first estimate of the oscillator frequency at vstart, from the divider's input tap in a
+        short run with the pfd in reset; the pre-run at the corrected vstart confirms it on fdiv."""
+        def measure_at(step):
+            run = self.simulate(f"probe_{step * 1e12:.1f}ps", 1e-9, 2 * PRESETTLE, PROBE, step)
+            edges = measure.crossings(run.wave["time"], run.wave["tap"], self.c.vdd / 2)
+            late = edges[edges > PROBE_SETTLE]
+            if late.size < 10:
+                raise measure.MeasureError(f"{late.size} tap edges in the probe run after {PROBE_SETTLE * 1e9:g} ns")
+            return (late.size - 1) / (late[-1] - late[0])
+        return self.attempt("probe", measure_at)
 
     def first_edge(self):
         """The fdiv edge that placed runs are timed from, in the pre-run at the first usable step."""

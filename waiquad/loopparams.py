@@ -94,8 +94,10 @@ def assemble(corner, source, window, curves, pump, preset, loop_filter, spacing=
         "fref_hz": fref,
         "vdd_v": corner.vdd,
         "window_v": [float(window[0]), float(window[1])],
-        "bands": [{"vctrl_v": [float(v) for v in volts], "freq_hz": [float(f) for f in freqs]}
-                  for volts, freqs in curves],
+        # a band left out of a partial sweep is null
+        "bands": [None if curve is None else
+                  {"vctrl_v": [float(v) for v in curve[0]], "freq_hz": [float(f) for f in curve[1]]}
+                  for curve in curves],
         "pump": {key: pump[key] for key in ("up_a", "dn_a", "leakage_a", "offset_s")},
         "filter": {key: float(loop_filter[key]) for key in ("r_ohm", "c1_f", "c2_f")},
         "preset": {"taps_v": list(preset["taps_v"]), "settle_s": float(preset["settle_s"])},

@@ -43,6 +43,27 @@ class ModelError(ValueError):
     pass
 
 
+class MissingBand(ModelError):
+    """Raised where the model first needs a band that a partial sweep left out."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} was not benched")
+        self.band = band
+
+
+class Unbenched:
+    """A band left out of a partial sweep (a null entry in bands): any use of its curve raises
+    MissingBand, so a bench can sweep just the bands that calibration asks for."""
+
+    def __init__(self, band):
+        self.band = band
+
+    def __getattr__(self, name):
+        if name.startswith("__"):
+            raise AttributeError(name)
+        raise MissingBand(self.band)
+
+
 # PARAMETERS
 
 def _number(value, where):
@@ -151,6 +172,9 @@ class Parameters:
             raise ModelError(f"bands must hold {BANDS} curves")
         self.curves = []
         for b, band in enumerate(bands):
+            if band is None:
+                self.curves.append(Unbenched(b))
+                continue
             where = f"bands[{b}]"
             vctrl = _numbers(_item(band, "vctrl_v", where), where + ".vctrl_v")
             freq = _numbers(_item(band, "freq_hz", where), where + ".freq_hz", len(vctrl))

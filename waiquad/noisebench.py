@@ -10,7 +10,7 @@ from waiquad import jitter, loopparams, measure, model, pumpbench, pumpmeas, spi
 
 TARGET = 7.5e9
 MODULUS = 30
-STEPS = 200                                  # time steps a cycle in the kicked transients
+STEPS = 100                                  # time steps a cycle in the kicked transients
 RETRY_STEPS = (1.0, 0.8)
 LEAD = 0.55e-9                               # ring start-up before the first kick
 KICKS = 20                                   # kicks a node at charge CHARGE

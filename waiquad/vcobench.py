@@ -185,6 +185,15 @@ def holds_for(below, centre_extra=False):
     return holds
 
 
+def lone_band(c, cells, band, volts, expected, max_step):
+    """One band's curve on its own, from an expected centre frequency: the holds are set 20 % below
+    it and the step 20 % above it, the levels spread 0.85 to 1.15 times it across the window."""
+    spread = np.linspace(0.85, 1.15, len(volts))
+    holds = holds_for(0.8 * expected * spread, centre_extra=band in (0, BANDS - 1) and len(volts) > CENTRE)
+    step = min(max_step, 1.0 / (STEPS * 1.25 * 1.2 * expected))
+    return attempt(c, cells, band, volts, holds, step)
+
+
 def sweep(c, cells, bands=range(BANDS)):
     """Tuning curves of the given bands in rising order, each band's holds and step set by the band below."""
     low, high, volts = levels(c)

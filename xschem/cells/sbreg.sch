@@ -4,19 +4,47 @@ K {}
 V {}
 S {}
 E {}
+T {WRITE CLOCK} -20 -700 0 0 0.4 0.4 {}
+T {The master is written until clkw falls, two stages after clkb, so late blocking inputs from the
+accumulator are still taken. The data comes from the accumulator and the other register, never from
+this register's own output, so the longer write cannot race its own step.} -20 -650 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -500 0 0 {name=pw1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 -530 0 0 {name=l101 lab=clkd}
+C {lab_pin.sym} -20 -500 0 0 {name=l102 lab=clkb}
+C {lab_pin.sym} 20 -470 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 20 -500 0 0 {name=l104 lab=vdd}
+T {1 fin: write clock delay, first stage} -20 -455 0 0 0.2 0.2 {}
+C {nfet.sym} 600 -500 0 0 {name=nw1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -530 0 0 {name=l105 lab=clkd}
+C {lab_pin.sym} 580 -500 0 0 {name=l106 lab=clkb}
+C {lab_pin.sym} 620 -470 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 620 -500 0 0 {name=l108 lab=vss}
+T {1 fin: write clock delay, first stage} 580 -455 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 -500 0 0 {name=pw2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 -530 0 0 {name=l109 lab=clkw}
+C {lab_pin.sym} 1180 -500 0 0 {name=l110 lab=clkd}
+C {lab_pin.sym} 1220 -470 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 1220 -500 0 0 {name=l112 lab=vdd}
+T {1 fin: slow edge into 12 fins of stack} 1180 -455 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 -500 0 0 {name=nw2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1820 -530 0 0 {name=l113 lab=clkw}
+C {lab_pin.sym} 1780 -500 0 0 {name=l114 lab=clkd}
+C {lab_pin.sym} 1820 -470 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1820 -500 0 0 {name=l116 lab=vss}
+T {1 fin: slow edge into 12 fins of stack} 1780 -455 0 0 0.2 0.2 {}
 T {MASTER LATCH} -20 -100 0 0 0.4 0.4 {}
-C {pfet.sym} 0 0 0 0 {name=pma model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 0 0 0 {name=pma model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=m}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=mb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {2 fins: weaker than the write stack} -20 45 0 0 0.2 0.2 {}
-C {pfet.sym} 600 0 0 0 {name=pmb model=pmos_lvt l=20n nfin=2}
+T {1 fin: half the drive of the write stack} -20 45 0 0 0.2 0.2 {}
+C {pfet.sym} 600 0 0 0 {name=pmb model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=mb}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=m}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vdd}
-T {2 fins: weaker than the write stack} 580 45 0 0 0.2 0.2 {}
+T {1 fin: half the drive of the write stack} 580 45 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 0 0 0 {name=nma model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1220 -30 0 0 {name=l9 lab=m}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=mb}
@@ -30,54 +58,54 @@ C {lab_pin.sym} 1820 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l16 lab=vss}
 T {1 fin: static hold of the low side} 1780 45 0 0 0.2 0.2 {}
 T {WRITE STACKS} -20 200 0 0 0.4 0.4 {}
-C {nfet.sym} 0 300 0 0 {name=nmr model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 0 300 0 0 {name=nmr model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=m}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=clkb}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=clkw}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=r1}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-T {4 fins: three-high write stack} -20 345 0 0 0.2 0.2 {}
-C {nfet.sym} 600 300 0 0 {name=ndr model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} -20 345 0 0 0.2 0.2 {}
+C {nfet.sym} 600 300 0 0 {name=ndr model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 620 270 0 0 {name=l21 lab=r1}
 C {lab_pin.sym} 580 300 0 0 {name=l22 lab=dreset}
 C {lab_pin.sym} 620 330 0 0 {name=l23 lab=r2}
 C {lab_pin.sym} 620 300 0 0 {name=l24 lab=vss}
-T {4 fins: three-high write stack} 580 345 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 300 0 0 {name=nra model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} 580 345 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 300 0 0 {name=nra model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1220 270 0 0 {name=l25 lab=r2}
 C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=ra}
 C {lab_pin.sym} 1220 330 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l28 lab=vss}
-T {4 fins: three-high write stack} 1180 345 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 300 0 0 {name=nrb model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} 1180 345 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 300 0 0 {name=nrb model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1820 270 0 0 {name=l29 lab=r2}
 C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=rb}
 C {lab_pin.sym} 1820 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l32 lab=vss}
-T {4 fins: three-high write stack} 1780 345 0 0 0.2 0.2 {}
-C {nfet.sym} 0 500 0 0 {name=nms model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} 1780 345 0 0 0.2 0.2 {}
+C {nfet.sym} 0 500 0 0 {name=nms model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 20 470 0 0 {name=l33 lab=mb}
-C {lab_pin.sym} -20 500 0 0 {name=l34 lab=clkb}
+C {lab_pin.sym} -20 500 0 0 {name=l34 lab=clkw}
 C {lab_pin.sym} 20 530 0 0 {name=l35 lab=s1}
 C {lab_pin.sym} 20 500 0 0 {name=l36 lab=vss}
-T {4 fins: three-high write stack} -20 545 0 0 0.2 0.2 {}
-C {nfet.sym} 600 500 0 0 {name=nds model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} -20 545 0 0 0.2 0.2 {}
+C {nfet.sym} 600 500 0 0 {name=nds model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 620 470 0 0 {name=l37 lab=s1}
 C {lab_pin.sym} 580 500 0 0 {name=l38 lab=dset}
 C {lab_pin.sym} 620 530 0 0 {name=l39 lab=s2}
 C {lab_pin.sym} 620 500 0 0 {name=l40 lab=vss}
-T {4 fins: three-high write stack} 580 545 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 500 0 0 {name=nsa model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} 580 545 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 500 0 0 {name=nsa model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1220 470 0 0 {name=l41 lab=s2}
 C {lab_pin.sym} 1180 500 0 0 {name=l42 lab=sa}
 C {lab_pin.sym} 1220 530 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 500 0 0 {name=l44 lab=vss}
-T {4 fins: three-high write stack} 1180 545 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 500 0 0 {name=nsb model=nmos_lvt l=20n nfin=4}
+T {6 fins: three-high write stack, fast at ss} 1180 545 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 500 0 0 {name=nsb model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1820 470 0 0 {name=l45 lab=s2}
 C {lab_pin.sym} 1780 500 0 0 {name=l46 lab=sb}
 C {lab_pin.sym} 1820 530 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1820 500 0 0 {name=l48 lab=vss}
-T {4 fins: three-high write stack} 1780 545 0 0 0.2 0.2 {}
+T {6 fins: three-high write stack, fast at ss} 1780 545 0 0 0.2 0.2 {}
 T {OUTPUT LATCH} -20 700 0 0 0.4 0.4 {}
 C {pfet.sym} 0 800 0 0 {name=pqa model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 770 0 0 {name=l49 lab=q}
@@ -158,6 +186,12 @@ C {lab_pin.sym} 2400 1330 0 0 {name=l98 lab=vss}
 C {capa.sym} 2700 1300 0 0 {name=cw9 value="\{0.15f*wirex*cspread\}" m=1}
 C {lab_pin.sym} 2700 1270 0 0 {name=l99 lab=t2}
 C {lab_pin.sym} 2700 1330 0 0 {name=l100 lab=vss}
+C {capa.sym} 3000 1300 0 0 {name=cw10 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 3000 1270 0 0 {name=l117 lab=clkd}
+C {lab_pin.sym} 3000 1330 0 0 {name=l118 lab=vss}
+C {capa.sym} 3300 1300 0 0 {name=cw11 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 3300 1270 0 0 {name=l119 lab=clkw}
+C {lab_pin.sym} 3300 1330 0 0 {name=l120 lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=clkb}
 C {ipin.sym} -400 -260 0 0 {name=p3 lab=dset}

@@ -65,10 +65,10 @@ because ref is a SystemVerilog keyword.
 | vpreset | vpreset | 26 | Current DAC from the bias mirror into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Ibias R |
 | vco | vco | 152 | Fixed share of about 400 uA mirrored from the bias through a 1 M, 2 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
-| div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 362 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
+| div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
 | ctrl | rtl/*.sv | logic | Sequencer, band search, gain trim, lock detect, registers |
 
-The analog top holds 664 transistors.
+The analog top holds 672 transistors.
 
 ### Oscillator
 
@@ -93,7 +93,9 @@ that its rising edge does not depend on which input fired.
 Each of the two select registers is a selective-blocking register of PMOS-coupled latches
 (section 5.2.2). The register that switches b1 and b3 is clocked by the OR of b2 and b4, and the
 one that switches b2 and b4 by the OR of b1 and b3. A select therefore changes only while both
-phases it switches are low, at any input frequency. The stop state {c1, c0} comes from a
+phases it switches are low, at any input frequency. The master latch is written from a copy of
+its clock delayed by two inverters, so that the blocking inputs, which come late from the
+accumulator, still reach it at ss with the wire loads doubled. The stop state {c1, c0} comes from a
 two-bit accumulator clocked by fdiv (section 5.2.3), so DIV steps take DIV successive windows
 and give one output period of (4 + DIV) input periods. Two divide-by-2/3 cells with local
 feedback follow. fdiv is the first cell's modout inverted, and the modulus is retimed on its
@@ -233,8 +235,6 @@ loop locks again within 2.58 us of the new calibration.
 - With the passives against the transistors (doc/crossings.md), the gain trim saturates at ss
   models, 105 C and R and C at 0.8, and band 15 does not reach N = 26 to 30 at the search tap at
   ff models, 0 C and R and C at 1.2.
-- The phase-select register can step one safe window late at ss (about 10 ps of margin), which
-  moves the multiplexer's falling edge but neither its rising edges nor the division.
 - The band steps follow cspread while the ring's own capacitance does not, so they are 9.8 to
   11.2 % at ss and 6.0 to 8.0 % at ff. Range and overlap are met at every corner and both wire
   loads.

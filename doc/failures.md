@@ -213,6 +213,36 @@ runs of the named bench at the named corner, on schematics.
   fitted the 200-minute ceiling. The whole run now runs only on request (`make run`, lock bench
   option --whole) or where its estimate fits, so tt takes the two-run form in CI too.
 
+- At ff every IP run stalled ("Timestep too small", the reference driver's middle node named) at
+  maximum steps of 2.0 to 2.5 ps, at a different time in each run, so ff runs at 1.8 ps and its
+  hold runs cost about 30 % more than at tt. A 1 uV or 10 mV rest level on the held reference,
+  gmin 1e-10, rshunt 1e9, itl4 of 40 and 100, gear integration and a 1 fF load on the driver's
+  middle node each stalled within 16 ns in hand runs of the ff pre-run deck (the 1 uV level
+  passed once and stalled in the next bench run). Still open.
+
+## CI budget
+- The clean-clone sign-off of 5c2d466 took about 210 CPU minutes, over the 200-minute ceiling.
+  The lock bench now sweeps only the bands that calibration asks for (8, 12, 13 and 14 at tt),
+  through a model parameter set whose other bands are null, and an 8 ns probe run on the
+  divider's input tap sets vstart before the one 16 ns pre-run, where two pre-runs were made.
+  `signoff sim` of the lock bench at tt took 14.7 CPU minutes, and 5.5 with the wires doubled.
+- The ring slows by 0.07 % over its first 16 ns from the operating point at ss, as the bias
+  settles, so a probe read from 2 to 6 ns left the pre-run 0.055 % slow and a second one followed.
+  The probe is read from 4 to 8 ns, 0.016 % from the pre-run's own figure at ss.
+- The duty sample runs take 100 steps a cycle, at most 2 ps, and the kicked ISF transients 100
+  steps a cycle. In hand runs at tt the duty figures moved by 0.02 % at most and the jitter from
+  2.615 to 2.606 ps, and the quadrature oscillator's ISF test still passes.
+- A spacing whole run that stopped 21 input periods sooner, allowing fdiv 16 input periods to
+  rise where it rose 1.2 to 1.8 in, failed once the select register changed, since fdiv then
+  first rose 20.4 input periods in at tt. The start-up depends on every cell's held state, so
+  the whole run keeps room for one output period and 8 input periods before the first fdiv edge.
+- Windows that start 0.6 or 0.8 input periods before their edge, in place of one, missed the
+  whole run by 0.056 and 0.038 ps at ff (the bench allows 0.03 ps), so the windows keep their
+  lead. Tuning holds of 1.5 measured cycles a level, in place of 2.5, left too few edges in some
+  levels, and the reruns at doubled holds took the tuning sweep at tt from 2.6 to 4.1 CPU
+  minutes. Duty runs at 100 steps a cycle with no step ceiling stalled at 4.1 ps in band 0 and
+  its reruns doubled that band's time.
+
 ## Drift after calibration
 - A band chosen at one end of temperature and supply loses lock at the other in 77 of 90 cases
   (benches/drift.py over the loop bench's tuning curves at 0 C and 0.735 V and at 105 C and
@@ -270,12 +300,21 @@ runs of the named bench at the named corner, on schematics.
 - The operating point failed with all divide-by-2 phases free (the faulted cell at ss) and with
   phase 1 held high at ss with the wire loads doubled, where it fights the low input at time
   zero. Phase 2 of each divide-by-2 is held high, a state consistent with that input.
-- The phase-select register can miss its first safe window and step in the next, two input
-  periods later: at ss the master latch of the select register finishes about 10 ps before the
-  OR clock edge, and 5 of 120 sample periods at ss (1 of 120 at tt with doubled wires) stepped
-  late, as does the nominal design at ss with doubled wires. Division and the rising edges are
-  unchanged and only the multiplexer's high time moves, so the rows hold. Still open; a
-  stronger master pull-down in the select register is the likely fix.
+- The phase-select register missed its first safe window and stepped in the next, two input
+  periods later, in every period of the nominal design at ss with doubled wires, in 5 of 120
+  sample periods at ss and in 1 of 120 at tt with doubled wires. The blocking inputs reached the
+  register only 17 to 31 ps before clkb closed the master, and the master took about 35 ps to
+  decide, most of it while its 2-fin pull-up held out against the three-high 4-fin stack. A
+  weaker pull-up and thinner data gates alone left every step late. The master is now written
+  from clkb through two 1-fin inverters, so the write stays open about 20 ps past the OR clock
+  edge, with 6-fin stacks against 1-fin pull-ups. In the nominal whole run at ss with doubled
+  wires it decides 18 ps before the write closes (42 ps at ss, 50 ps at tt with doubled wires),
+  and no sample at any corner steps late (spacing bench, 30 seeds, schematic). The selected
+  step can then come up to 52 ps after the OR clock edge, inside the 133 ps safe window.
+- Three trial netlists of the select register made the spacing bench's operating point fail at
+  ss (NaN through gmin and source stepping), and in one of them the order of the device lines
+  alone decided it. The final cell was run at tt, ss and ff with both wire loads and with the
+  weak-phase fault applied.
 - Spacing sigma at ss with doubled wires is 0.77 to 0.86 ps against the 0.75 ps the design
   review budgets, with the worst sample alternating in sign between phases 2 and 4, which
   points at the first divide-by-2 and the OR gates behind it. The row is met (2.45 ps).
