@@ -32,7 +32,7 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 ## Results
 
 Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
-commit 5c2d466 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
+commit 3bbf243 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
 is extracted). The bench named in each row made it. The loop bench's model rows are model figures
 with parameters benched by the same bench at that corner, and its jitter and spur rows are model
 estimates (the ring's ISF from kicked transients and .noise of the ring, bias, pump and filter;
@@ -49,17 +49,17 @@ signoff/pending.
 | Greatest bandwidth after trim | at most 12 MHz | 10.12 | 10.24 | 10.07 | 10.09, 10.21, 10.21 | loop, model | met |
 | Least phase margin | at least 55 deg | 60.8 | 60.4 | 60.8 | 60.8, 60.4, 60.8 | loop, model | met |
 | Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.56 | 2.54 | 2.54, 2.56, 2.56 | loop, model with the logic | met |
-| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.61 | 2.46 | 2.35 | 2.58, 2.34, 2.47 | loop, model estimate | met |
+| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.61 | 2.46 | 2.34 | 2.56, 2.35, 2.46 | loop, model estimate | met |
 | Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.3 | -66.0 | -62.4 | -63.7, -64.2, -61.7 | loop, model with the spacing record | met |
 | Reference spur, N = 30 (stretch) | at most -35 dBc | -133.2 | -144.2 | -131.8 | -134.5, -144.8, -127.6 | loop, model | met |
 | Phase spacing error at the multiplexer, worst of 30 seeds | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
 | Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 49.7, 53.3 | 49.1, 52.6 | 49.9, 53.4 | 49.7 to 53.4, 49.3 to 53.0, 49.9 to 53.4 | duty, schematic | met |
 | Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.25 | 2.21 | 0.08 | | lock, settling run | met |
-| Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.3 | | lock, settling run | met |
+| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.30 | 2.19 | 0.08 | | lock, settling run | met |
+| Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.4 | | lock, settling run | met |
 | Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
-| Model against the settling run, phase-step response | at most 20 % | 1.35 | 1.26 | 1.18 | | lock, model | met |
+| Model against the settling run, phase-step response | at most 20 % | 1.36 | 1.06 | 1.20 | | lock, model | met |
 | Power at 7.5 GHz in lock | at most 20 mW | 2.84 | | | 2.89 at tt | lock, hold run (transistors) | met |
 | Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.93, 239.8 | two-run form | two-run form | | lock --whole (`make run`), first loop's sign-off | pending: left out of CI |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
@@ -67,18 +67,18 @@ signoff/pending.
 | Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own rows) | 0, 8, 2.58 | | | | drift, logic against the model | met |
 | Flow slack and violations | | | | | | not built yet | pending |
 
-The whole transistor run is estimated at 33.7, 37.8 and 40.7 CPU minutes at tt, ss and ff,
+The whole transistor run is estimated at 34.2, 38.2 and 41.2 CPU minutes at tt, ss and ff,
 over the 30 minutes that the specification allows a corner, so every corner takes the two-run
 form in CI and `make run` makes the whole run.
 
-CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 4.4 to 5.4 a
-corner and wire load, spacing 5.9 to 8.3, duty 2.9 to 3.9, divider 2.6 to 3.8, lock 19.0 at tt,
-18.8 at ss, 22.7 at ff and 8.6 at tt with the wire loads doubled, logic 0.5 and drift 0.4. The
-three planted faults (a loop filter C2 typed a decade high, caught by phase_margin; a lock
-detector that counts a cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2
-pull-up in the divide-by-2 cell, caught by phase_spacing) took 33.1 CPU minutes and 725 s of wall
-time. In all about 210 CPU minutes, over the 200-minute ceiling, which stands in signoff/pending.
-The sign-off took 41 minutes of wall time.
+CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 3.9 to 4.5 a
+corner and wire load, spacing 6.2 to 6.5, duty 2.7 to 3.1, divider 2.7 to 3.6, lock 15.9 at tt,
+15.3 at ss, 24.5 at ff (where the kit's models stall the IP's runs above a 1.8 ps step) and 6.0
+at tt with the wire loads doubled, logic 0.5 and drift 0.4. The three planted faults (a loop
+filter C2 typed a decade high, caught by phase_margin; a lock detector that counts a cycle with
+no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in the divide-by-2 cell,
+caught by phase_spacing) took 31.7 CPU minutes and 734 s of wall time. In all 192.7 CPU minutes,
+within the 200-minute ceiling, and 48 minutes of wall time.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures

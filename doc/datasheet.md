@@ -189,31 +189,31 @@ are from the sign-off run named in the README, on schematics.
 |---|---|---|---|
 | Band, code | 13, 6 | 13, 9 | 12, 5 |
 | Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.93 (first loop's sign-off) | not run | not run |
-| Whole run: CPU minutes | 35.9 measured, 33.7 estimated | estimated 37.8 | estimated 40.7 |
-| Settling run: step, residual (ps) | 238.7, 1.25 | 239.5, 2.21 | 240.3, 0.08 |
+| Whole run: CPU minutes | 35.9 measured, 34.2 estimated | estimated 38.2 | estimated 41.2 |
+| Settling run: step, residual (ps) | 238.7, 1.30 | 239.5, 2.19 | 240.4, 0.08 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
 | Power at 7.5 GHz in lock (mW) | 2.84 | 2.24 | 4.01 |
-| Model against the settling run (% of the step) | 1.35 | 1.26 | 1.18 |
+| Model against the settling run (% of the step) | 1.36 | 1.06 | 1.20 |
 
 The whole run at tt is 365 ns long and ends 6.93 ps off, still on the slow tail of the filter
 zero (R C1 = 120 ns).
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off named in the README (commit 5c2d466), on schematics.
+Figures are from the clean-clone sign-off named in the README (commit 3bbf243), on schematics.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
 
 | Figure | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.15 | spacing, schematic |
+| Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.16 | spacing, schematic |
 | Worst spacing error over 30 seeds, wires 1x and 2x (ps) | 1.64, 1.85 | 2.13, 2.45 | 1.39, 1.53 | spacing, schematic |
-| Duty at the buffer, nominal band 0, band 15, 7.5 GHz band (%) | 50.9, 51.8, 51.6 | 50.4, 50.8, 50.8 | 51.1, 52.0, 51.7 | duty, schematic |
+| Duty at the buffer, nominal band 0, band 15, 7.5 GHz band (%) | 50.9, 51.8, 51.6 | 50.5, 50.8, 50.8 | 51.0, 52.0, 51.7 | duty, schematic |
 | Duty over 30 seeds, least to greatest (%) | 49.7 to 53.3 | 49.1 to 52.6 | 49.9 to 53.4 | duty, schematic |
-| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.61 | 2.46 | 2.35 | loop, model estimate |
-| Jitter shares: oscillator, filter, pump, bias (%) | 83.6, 14.6, 1.7, 0.1 | 85.8, 12.3, 1.9, 0.1 | 81.5, 16.6, 1.7, 0.2 | loop, model estimate |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -94.6 | -93.6 | -97.7 | loop, model estimate |
-| Quarter-reference spur, nominal and worst seed (dBc) | -74.2, -64.3 | -73.7, -66.0 | -75.2, -62.4 | loop, model with the spacing record |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.61 | 2.46 | 2.34 | loop, model estimate |
+| Jitter shares: oscillator, filter, pump, bias (%) | 83.5, 14.7, 1.7, 0.1 | 85.8, 12.3, 1.9, 0.1 | 81.3, 16.8, 1.7, 0.2 | loop, model estimate |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -94.6 | -93.6 | -97.8 | loop, model estimate |
+| Quarter-reference spur, nominal and worst seed (dBc) | -74.1, -64.3 | -73.6, -66.0 | -75.2, -62.4 | loop, model with the spacing record |
 | Reference spur (dBc) | -133.2 | -144.2 | -131.8 | loop, model |
 
 The jitter estimate takes the ring's impulse sensitivity from kicked transients at the 7.5 GHz
