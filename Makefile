@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean logic params
+.PHONY: all deps netlists run test unit signoff pending bench-pump bench-loop bench-divider plots clean logic params flow
 
 all: netlists
 
@@ -32,6 +32,16 @@ build/netlist/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symb
 run: deps netlists
 	$(PYTHON) benches/lock.py --corner $(CORNER) --whole --plot doc/plots/lock_$(CORNER).png
 
+# PLOTS FROM A SIGN-OFF RUN (RUN is its folder)
+RUN ?= build/signoff/waiquad
+plots:
+	$(PYTHON) dev/tuning_plot.py doc/plots/tuning_corners.png tt=$(RUN)/spec/loop/tt/params.json \
+		ss=$(RUN)/spec/loop/ss/params.json ff=$(RUN)/spec/loop/ff/params.json
+	$(PYTHON) dev/phase_noise_plot.py $(RUN)/spec/loop/tt/phase_noise.json doc/plots/phase_noise_tt.png
+	$(PYTHON) dev/spacing_histogram.py doc/plots/spacing.png tt=$(RUN)/spec/spacing/tt/samples.json \
+		ss=$(RUN)/spec/spacing/ss/samples.json ff=$(RUN)/spec/spacing/ff/samples.json \
+		"ss, wires doubled=$(RUN)/spec/spacing/ss_wirex_2/samples.json"
+
 # HAND BENCHES
 bench-pump: deps netlists
 	$(PYTHON) benches/pump.py --corner $(CORNER)
@@ -52,6 +62,10 @@ params: deps netlists
 
 logic: deps
 	$(PYTHON) benches/logic.py
+
+# LOGIC THROUGH THE STOCK FLOW
+flow: deps
+	$(PYTHON) benches/flow.py
 
 # TESTS AND SIGN-OFF
 test: deps netlists unit signoff

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import resource
 import sys
 from pathlib import Path
@@ -304,6 +305,12 @@ def main():
     print(f"sigma_one_fin_mv = {mismatch.SIGMA_ONE_FIN * 1e3:g}")
     print(f"# CPU: whole run {whole_cpu / 60:.2f} min, {runner.windows} windows {(cpu - whole_cpu) / 60:.2f} min")
     print(f"cpu_minutes = {cpu / 60:.2f}")
+
+    # SAMPLES FOR THE HISTOGRAM (dev/spacing_histogram.py)
+    samples = {"source": f"{' '.join(['python3', *sys.argv])}, corner {c.name}, wirex {c.wirex:g}, schematic",
+               "nominal_ps": [float(value * 1e12) for value in whole],
+               "samples_ps": {str(seed): [float(value * 1e12) for value in errors] for seed, errors in results.items()}}
+    (Path(c.folder) / "samples.json").write_text(json.dumps(samples, indent=1) + "\n")
 
     if args.record:
         command = " ".join(["python3", *sys.argv])

@@ -14,6 +14,9 @@ PERIOD = 1 / FREF
 MODULUS = 30
 TARGET = MODULUS * FREF
 MAX_STEPS = (2.5e-12, 2.2e-12, 2e-12, 1.8e-12)  # 53 steps a cycle at 7.5 GHz; the kit's models stall now and then
+# The ff models stalled every IP run at 2.0 to 2.5 ps, at a different time in each, in the
+# clean-clone sign-offs of 5c2d466 and 3bbf243, so ff starts where those runs ended.
+FIRST_STEP = {"ff": 1.8e-12}
 PRESETTLE = 16e-9
 PROBE = 8e-9                                 # first frequency estimate: run length,
 PROBE_SETTLE = 4e-9                          # and tap edges read after this, where the bias has settled as in the pre-run
@@ -336,8 +339,9 @@ class Transistors:
     def attempt(self, name, action):
         """action(step) at the first step that has not stalled. A step that stalls once is not used
         again, so that every later run is placed by a pre-run at its own step."""
+        first = FIRST_STEP.get(self.c.process, MAX_STEPS[0])
         for step in MAX_STEPS:
-            if step in self.stalled:
+            if step in self.stalled or step > first:
                 continue
             try:
                 return action(step)

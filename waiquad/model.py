@@ -29,11 +29,12 @@ TRIM_CONSTANT = 371
 TRIM_SCALE = 16
 
 # BIAS START-UP
-# The ring's fixed share comes through the mirror line, which follows the bias at start-up speed
-# while fast is high and through its 200 kHz filter once fast falls.
-FIXED_SHARE = 0.6
+# The ring's fixed share (about 80 % at 7.5 GHz, loop bench) comes through the mirror line, which
+# follows the bias at start-up speed while fast is high and through its 1 M, 20 pF filter once
+# fast falls.
+FIXED_SHARE = 0.8
 BIAS_START_S = 12.5e-9
-MIRROR_FILTER_HZ = 200e3
+MIRROR_FILTER_HZ = 8e3
 
 STEPS_PER_PERIOD = 16
 SPREADS = (-0.2, 0.0, 0.2)

@@ -61,7 +61,7 @@ signoff/pending.
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
 | Model against the settling run, phase-step response | at most 20 % | 1.36 | 1.06 | 1.20 | | lock, model | met |
 | Power at 7.5 GHz in lock | at most 20 mW | 2.84 | | | 2.89 at tt | lock, hold run (transistors) | met |
-| Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.93, 239.8 | two-run form | two-run form | | lock --whole (`make run`), first loop's sign-off | pending: left out of CI |
+| Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.17, 239.8 | two-run form | two-run form | | lock --whole (`make run`), hand run on b894c3e | pending: left out of CI |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
 | Drift: cases that lose lock when band and code are held from one end of temperature and supply to the other | 0 (own row) | 77 of 90 | | | | drift, model on benched curves | pending |
 | Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own rows) | 0, 8, 2.58 | | | | drift, logic against the model | met |
@@ -91,15 +91,13 @@ above (drawn by dev/phase_noise_plot.py from that run's phase_noise.json).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot above is the lock transient at tt from a hand run of benches/lock.py with the whole
-run (what `make run` runs), made before the preset's hold resistors went in and before the
-oscillator's bias filter and footer mirror were widened for jitter: the settling run, the whole
-transistor run (7.75 ps over its last 16 cycles in that run) and the model on the same step. The
-tuning curves below are from `make bench-loop` at tt (benches/loop.py, schematic), made before
-that oscillator change, which leaves the DC bias as it was (the clean-clone run's fmin, fmax and
-Kvco at tt are within 0.1 % of that run's).
+The plot above is the lock transient at tt from `make run CORNER=tt` (benches/lock.py with
+--whole) on commit b894c3e, outside CI: the settling run, the whole transistor run (6.17 ps over
+its last 16 cycles from a 239.8 ps step, 33.5 CPU minutes) and the model on the same step, 1.27 %
+of the step from the transistors. The tuning curves below are from the loop bench at tt, ss and
+ff in the clean-clone sign-off named above (`make plots RUN=...` draws them from its folder).
 
-![Tuning curves at tt](doc/plots/tuning_tt.png)
+![Tuning curves at tt, ss and ff](doc/plots/tuning_corners.png)
 
 The oscillator holds 80 % of its current as a filtered fixed share from the bias, and its 16
 bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 6.9 GHz/V and the gain trim puts the

@@ -63,7 +63,7 @@ because ref is a SystemVerilog keyword.
 | cp | cp | 57 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, replica loop that sets the dn sink, dump node held at vctrl by a follower |
 | lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
 | vpreset | vpreset | 26 | Current DAC from the bias mirror into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Ibias R |
-| vco | vco | 152 | Fixed share of about 400 uA mirrored from the bias through a 1 M, 2 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
+| vco | vco | 152 | Fixed share of about 400 uA mirrored from the bias through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
 | ctrl | rtl/*.sv | logic | Sequencer, band search, gain trim, lock detect, registers |
@@ -74,7 +74,7 @@ The analog top holds 672 transistors.
 
 The ring current is mostly a fixed share mirrored from the bias, about 80 % at the 7.5 GHz lock
 point at every corner, so the ring is starved only lightly and its gain stays moderate. The
-mirror line runs through a 1 M, 2 pF filter (80 kHz at tt), which keeps the bias's noise out of
+mirror line runs through a 1 M, 20 pF filter (8 kHz at tt), which keeps the bias's noise out of
 the ring, and the fast pin shorts the filter's resistor while the bias starts. A source-degenerated
 slvt V-to-I adds the part that follows vctrl, so the local slope stays within 15 % of the slope
 between the trim taps over the middle of the window. The band bank has 15 thermometer segments
@@ -137,22 +137,23 @@ calibration with clk_out low, and 64 clean windows set the lock flag again.
 ## Results
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
-block figures below come from the loop bench at each corner as `make params` runs it
-(`python3 benches/loop.py --corner C --params tests/cases/params_C.json`), the pump hand bench
-(`python3 benches/pump.py --corner C`) and the divider bench, all on schematics with wires at
-their estimate.
+block figures below marked loop come from the loop bench in that sign-off (the clean-clone run of
+commit 3bbf243); those marked pump come from the pump hand bench (`python3 benches/pump.py
+--corner C`) on circuits that have not changed since, and the divider's power from the first
+loop's sign-off, before the select register's write clock was added (8 of the divider's 370
+transistors). All are on schematics with wires at their estimate.
 
 | Figure | Budget | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Band step, least to greatest (%) | 8 to 9.5 | 8.39 to 9.36 | 9.76 to 11.17 | 5.99 to 8.03 | loop |
-| Tuning of a band within the window (%) | 25 to 30 | 28.4 to 32.0 | 15.7 to 18.6 | 37.3 to 40.5 | loop |
-| Local against trim slope, middle of the window | within 15 % | 1.11 | 1.13 | 1.15 | loop |
-| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 6.87 | 4.92 | 7.81 | loop |
-| Drift room below and above the 7.5 GHz lock point (%) | 5 | 10.8, 6.7 | 5.8, 10.5 | 13.4, 12.8 | loop |
-| Fixed share of the ring current at 7.5 GHz (%) | 60 | 80.7 | 84.4 | 78.9 | loop |
-| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.59 | 1.37 | 2.13 | loop |
+| Band step, least to greatest (%) | 8 to 9.5 | 8.39 to 9.46 | 9.62 to 11.20 | 5.96 to 8.11 | loop |
+| Tuning of a band within the window (%) | 25 to 30 | 28.5 to 32.2 | 15.7 to 18.7 | 37.5 to 40.6 | loop |
+| Local against trim slope, worst over the middle of the window | within 15 % | 0.94 | 0.94 | 0.95 | loop |
+| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 7.04 | 4.90 | 7.53 | loop |
+| Drift room below and above the 7.5 GHz lock point (%) | 5 | 10.4, 7.1 | 5.7, 10.6 | 13.0, 13.3 | loop |
+| Fixed share of the ring current at 7.5 GHz (%) | 60 | 81.2 | 84.6 | 73.4 | loop |
+| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.76 | 1.52 | 2.51 | loop |
 | Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
-| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.8, 51.9 | 50.3, 50.8 | 51.0, 52.0 | loop |
+| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.5, 50.8 | 51.1, 52.0 | loop |
 | Pump current at code 6 (uA) | about 17 | 17.2 | 17.1 | 20.7 | loop |
 | Trimmed code over N = 16 to 30 | near 6 | 5 to 6 | 8 to 10 | 4 to 5 | loop (model calibration) |
 | Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 6, 15 (%) | 2 | 0.86 | 1.53 | 0.73 | pump |
@@ -172,6 +173,19 @@ scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth
 tt, 10.2 MHz at ss and 15.9 MHz at ff, and the least margin 58.9, 56.1 and 60.6 deg (printed by
 the loop bench as bw_max_icp_held_mhz and pm_min_icp_held_deg).
 
+### Power by block
+
+At 7.5 GHz in lock, in mW. The total comes from the lock bench's hold runs on the whole IP and
+the blocks from their own benches, whose loads and drivers differ from the IP's, so the blocks
+do not add up to the total exactly. The logic is not included.
+
+| Block | tt | ss | ff | Bench, source |
+|---|---|---|---|---|
+| Whole IP in lock | 2.84 | 2.24 | 4.02 | lock, hold runs (transistors), sign-off of 3bbf243 |
+| Oscillator with its bias share | 1.76 | 1.52 | 2.51 | loop, sign-off of 3bbf243 |
+| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of 3bbf243 |
+| Divider, N = 30 | 0.90 | 0.53 | 1.47 | divider, first loop's sign-off |
+
 ## Lock on transistors
 
 The lock bench starts each run from the band and code that the model's calibration picks at
@@ -181,22 +195,22 @@ transistors and the oscillator and divider behavioural, fitted to their benched 
 hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps.
 `make run` (the lock bench with --whole) also runs the whole IP on transistors from the same
 step. That run takes about 36 CPU minutes at tt, over the 30 minutes the specification allows a
-corner, so CI leaves it out at every corner. The whole-run figures below are from the lock bench
-in the clean-clone sign-off of the first loop (commit 720bcff), where tt still ran it; the others
-are from the sign-off run named in the README, on schematics.
+corner, so CI leaves it out at every corner. The whole-run figures below are from
+`make run CORNER=tt` on commit b894c3e, outside CI; the others are from the sign-off run named in
+the README, on schematics.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band, code | 13, 6 | 13, 9 | 12, 5 |
-| Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.93 (first loop's sign-off) | not run | not run |
-| Whole run: CPU minutes | 35.9 measured, 34.2 estimated | estimated 38.2 | estimated 41.2 |
+| Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.17 (`make run`) | not run | not run |
+| Whole run: CPU minutes | 33.5 measured, 34.2 estimated | estimated 38.2 | estimated 41.2 |
 | Settling run: step, residual (ps) | 238.7, 1.30 | 239.5, 2.19 | 240.4, 0.08 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
 | Power at 7.5 GHz in lock (mW) | 2.84 | 2.24 | 4.01 |
 | Model against the settling run (% of the step) | 1.36 | 1.06 | 1.20 |
 
-The whole run at tt is 365 ns long and ends 6.93 ps off, still on the slow tail of the filter
-zero (R C1 = 120 ns).
+The whole run at tt is 360 ns long and ends 6.17 ps off, still on the slow tail of the filter
+zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 

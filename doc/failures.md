@@ -181,6 +181,11 @@ runs of the named bench at the named corner, on schematics.
   to 0.41 of nominal and showed 54.3 deg of margin. The sweep is taken about the nominal values,
   so that a corner's spread is one point of the +-20 % and is not applied twice.
 
+- The model kept the oscillator's mirror-line filter at 200 kHz and its fixed share at 60 % after
+  the oscillator rework and the jitter fix had made them about 80 % and 8 kHz (1 M, 20 pF), and
+  the datasheet still gave 2 pF. Both constants now follow the cell. The line settles while fast
+  is high, long before band search, so every logic bench case kept its band, code and lock time.
+
 ## Preset
 - At ss and 105 C about 52 nA flowed into vctrl and vz from the disabled preset at sel = 3, the
   tap it holds in lock, and set the loop 12 ps early in the settling run (12.43 ps against
