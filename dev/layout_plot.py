@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 from pathlib import Path
 
 import klayout.lay as lay
@@ -16,6 +17,10 @@ if not layers.exists():
 view = lay.LayoutView()
 view.load_layout(args.gds, 0)
 view.load_layer_props(str(layers))
+# Metal and via layers only: the wells, implants and boundary cover the whole core.
+shown = re.compile(r"^\d+\s*/\s*0\s+(M[1-9]|V[1-9]) drawing$")
+for layer in view.each_layer():
+    layer.visible = bool(shown.match(layer.name or layer.source_name or ""))
 view.max_hier()
 view.zoom_fit()
 view.save_image(args.png, args.width, args.width)

@@ -32,13 +32,12 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 ## Results
 
 Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
-commit 3bbf243 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
+commit 1ba6d65 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
 is extracted). The bench named in each row made it. The loop bench's model rows are model figures
 with parameters benched by the same bench at that corner, and its jitter and spur rows are model
 estimates (the ring's ISF from kicked transients and .noise of the ring, bias, pump and filter;
 spurs from the benched pump errors and the spacing bench's record). The spacing and duty rows are
-the worst of 30 fixed mismatch seeds. The logic's flow is not built yet and stands in
-signoff/pending.
+the worst of 30 fixed mismatch seeds. The logic's flow rows come from the routed layout of the logic.
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +54,7 @@ signoff/pending.
 | Phase spacing error at the multiplexer, worst of 30 seeds | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
 | Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 49.7, 53.3 | 49.1, 52.6 | 49.9, 53.4 | 49.7 to 53.4, 49.3 to 53.0, 49.9 to 53.4 | duty, schematic | met |
 | Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.30 | 2.19 | 0.08 | | lock, settling run | met |
+| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.30 | 2.19 | 0.24 | | lock, settling run | met |
 | Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.4 | | lock, settling run | met |
 | Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
@@ -65,20 +64,22 @@ signoff/pending.
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
 | Drift: cases that lose lock when band and code are held from one end of temperature and supply to the other | 0 (own row) | 77 of 90 | | | | drift, model on benched curves | pending |
 | Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own rows) | 0, 8, 2.58 | | | | drift, logic against the model | met |
-| Flow slack and violations | | | | | | not built yet | pending |
+| Logic after the stock flow: worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.030 (slow), +0.022 (fast), 0 | | | | flow, routed layout of the logic | met |
 
 The whole transistor run is estimated at 34.2, 38.2 and 41.2 CPU minutes at tt, ss and ff,
 over the 30 minutes that the specification allows a corner, so every corner takes the two-run
 form in CI and `make run` makes the whole run.
 
-CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 3.9 to 4.5 a
-corner and wire load, spacing 6.2 to 6.5, duty 2.7 to 3.1, divider 2.7 to 3.6, lock 15.9 at tt,
-15.3 at ss, 24.5 at ff (where the kit's models stall the IP's runs above a 1.8 ps step) and 6.0
-at tt with the wire loads doubled, logic 0.5 and drift 0.4. The three planted faults (a loop
-filter C2 typed a decade high, caught by phase_margin; a lock detector that counts a cycle with
-no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in the divide-by-2 cell,
-caught by phase_spacing) took 31.7 CPU minutes and 734 s of wall time. In all 192.7 CPU minutes,
-within the 200-minute ceiling, and 48 minutes of wall time.
+CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 3.6 to 4.4 a
+corner and wire load, spacing 6.0 to 6.4, duty 2.6 to 3.0, divider 2.7 to 3.7, lock 15.8 at tt,
+14.8 at ss, 20.2 at ff (where the kit's models stall the IP's runs above a 1.8 ps step) and 5.5
+at tt with the wire loads doubled, flow 8.3, logic 0.5 and drift 0.4. The three planted faults
+(a loop filter C2 typed a decade high, caught by phase_margin; a lock detector that counts a
+cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in the
+divide-by-2 cell, caught by phase_spacing) took 30.7 CPU minutes and 740 s of wall time. In all
+193.0 CPU minutes, within the 200-minute ceiling, and 44 minutes of wall time. The layout fault
+is built but not yet run in the sign-off, since its flow run of about 5.5 CPU minutes would
+leave no margin under the ceiling (signoff/pending).
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures
@@ -98,6 +99,15 @@ of the step from the transistors. The tuning curves below are from the loop benc
 ff in the clean-clone sign-off named above (`make plots RUN=...` draws them from its folder).
 
 ![Tuning curves at tt, ss and ff](doc/plots/tuning_corners.png)
+
+![Phase spacing over the 30 seeds](doc/plots/spacing.png)
+
+The histogram above holds the four switched-period errors of each of the 30 seeds of the spacing
+bench at tt, ss, ff and ss with the wire loads doubled, in the same clean-clone sign-off, and the
+routed logic below (metal and vias only, 4498 cells on a 1338 um2 core) is that sign-off's flow
+bench layout, drawn by dev/layout_plot.py with KLayout.
+
+![Routed logic](doc/plots/logic_layout.png)
 
 The oscillator holds 80 % of its current as a filtered fixed share from the bias, and its 16
 bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 6.9 GHz/V and the gain trim puts the

@@ -138,7 +138,7 @@ calibration with clk_out low, and 64 clean windows set the lock flag again.
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
 block figures below marked loop come from the loop bench in that sign-off (the clean-clone run of
-commit 3bbf243); those marked pump come from the pump hand bench (`python3 benches/pump.py
+commit 1ba6d65); those marked pump come from the pump hand bench (`python3 benches/pump.py
 --corner C`) on circuits that have not changed since, and the divider's power from the first
 loop's sign-off, before the select register's write clock was added (8 of the divider's 370
 transistors). All are on schematics with wires at their estimate.
@@ -181,9 +181,9 @@ do not add up to the total exactly. The logic is not included.
 
 | Block | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Whole IP in lock | 2.84 | 2.24 | 4.02 | lock, hold runs (transistors), sign-off of 3bbf243 |
-| Oscillator with its bias share | 1.76 | 1.52 | 2.51 | loop, sign-off of 3bbf243 |
-| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of 3bbf243 |
+| Whole IP in lock | 2.84 | 2.24 | 4.01 | lock, hold runs (transistors), sign-off of 1ba6d65 |
+| Oscillator with its bias share | 1.76 | 1.52 | 2.51 | loop, sign-off of 1ba6d65 |
+| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of 1ba6d65 |
 | Divider, N = 30 | 0.90 | 0.53 | 1.47 | divider, first loop's sign-off |
 
 ## Lock on transistors
@@ -204,7 +204,7 @@ the README, on schematics.
 | Band, code | 13, 6 | 13, 9 | 12, 5 |
 | Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.17 (`make run`) | not run | not run |
 | Whole run: CPU minutes | 33.5 measured, 34.2 estimated | estimated 38.2 | estimated 41.2 |
-| Settling run: step, residual (ps) | 238.7, 1.30 | 239.5, 2.19 | 240.4, 0.08 |
+| Settling run: step, residual (ps) | 238.7, 1.30 | 239.5, 2.19 | 240.4, 0.24 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
 | Power at 7.5 GHz in lock (mW) | 2.84 | 2.24 | 4.01 |
 | Model against the settling run (% of the step) | 1.36 | 1.06 | 1.20 |
@@ -214,7 +214,7 @@ zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off named in the README (commit 3bbf243), on schematics.
+Figures are from the clean-clone sign-off named in the README (commit 1ba6d65), on schematics.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
 
@@ -239,6 +239,27 @@ The drift bench holds the band and code calibrated at one end of temperature and
 both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in 13 of 90 cases. In every lost
 case run through the logic against the model, the loss is confirmed, clk_out is held low and the
 loop locks again within 2.58 us of the new calibration.
+
+## Logic layout
+
+The logic goes through the stock OpenROAD flow on asap7 by flow/run.sh (`make flow`, the flow
+bench): synthesis with read_slang at the slow library, floorplan at 35 % utilisation, placement,
+clock tree and detailed routing, then each corner timed in a session of its own on the final
+layout and its parasitics with a 5 % derate early and late. ref_clk is timed at 4000 ps, ck4 at
+435 ps (band 15 at the search tap, 9.18 GHz at ff) and fdiv at four ck4 periods, and each
+synchroniser's first stage is bounded at one ck4 period with no hold check. Figures from the flow
+bench in the clean-clone sign-off named in the README:
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.030 ns |
+| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.022 ns |
+| Route violations after detailed routing | 0 |
+| Cells, cell area, core area | 4498, 514.4 um2, 1338.4 um2 |
+
+A gain trim in a forced band 15 counts ck4 at 9.66 GHz at the high tap at ff (a 414 ps period),
+faster than the SDC's 435 ps. A hand run of the flow with ck4 at 410 ps closed (+28.0 ps setup,
++21.7 ps hold) but is not yet in the sign-off.
 
 ## Known limits
 

@@ -340,3 +340,24 @@ runs of the named bench at the named corner, on schematics.
   and R and C at 1.2 with the earlier oscillator netlist; the transient's own starting point,
   with the ring node held at 0 V, converged for every band. Still open in waiquad/vcobench.py,
   where the fixed share's current is read from that operating point.
+
+## Logic flow
+- Through the kit's adder map the ck4 count became a ripple of the kit's half adders, which come
+  in a half-size drive only, and it missed a 435 ps period by 13.5 ps at the slow corner. The
+  adders are left to ABC (empty ADDER_MAP_FILE, ABC_AREA = 1), which gave +29.6 ps at 435 ps.
+- OpenMP threads that spin while they wait took global placement from 5 to 160 CPU seconds on
+  a shared machine. With OMP_WAIT_POLICY=PASSIVE, one site of padding beside each cell (pin
+  access in detailed routing fell from about 55 to 11 to 16 CPU seconds) and timing-driven and
+  routability-driven placement off, a flow run fell from about 15.4 to 8.5 CPU minutes.
+  Detailed routing is still about 6 of them.
+- The kit's fast library has more timing groups on its XOR, XNOR and half-adder cells than the
+  slow one, and a session with both corners dropped those arcs (STA-1111). Each corner is timed
+  in a session of its own on the final layout and its parasitics.
+- Routing layer limits are stored in the database at floorplan, so a rerun of routing alone
+  does not see a changed limit. A minimum routing layer of M3 stopped detailed routing with an
+  error (DRT-0255) rather than a figure, and a hold margin of -20 ps cost a whole flow run for
+  -5.3 ps of hold, so neither became the layout fault. The router's last pass typed 0 for 10
+  did: 481 route violations against 0.
+- 324 of the 4498 cells are tie cells that hold the set input of the kit's only flip-flop with
+  an asynchronous reset.
+
