@@ -234,7 +234,9 @@ runs of the named bench at the named corner, on schematics.
   The clean-clone sign-off of 3bbf243 took 192.7 CPU minutes in all.
 - In that sign-off the ff probe ran at 2.5 ps without a stall, the 16 ns pre-runs then stalled
   at 2.5, 2.2 and 2.0 ps, and the pre-run at 1.8 ps read 0.085 % off the probe's figure, so a
-  second pre-run followed and the ff pre-runs took 7.3 CPU minutes (2.3 at ss).
+  second pre-run followed and the ff pre-runs took 7.3 CPU minutes (2.3 at ss). The ff runs now
+  start at 1.8 ps, and in the clean-clone sign-off of 1ba6d65 the ff pre-runs took 2.8 CPU
+  minutes and the ff lock bench 20.2, where it took 24.5.
 - The ring slows by 0.07 % over its first 16 ns from the operating point at ss, as the bias
   settles, so a probe read from 2 to 6 ns left the pre-run 0.055 % slow and a second one followed.
   The probe is read from 4 to 8 ns, 0.016 % from the pre-run's own figure at ss.
