@@ -54,7 +54,9 @@ bench-divider: deps netlists
 	$(PYTHON) benches/divider.py --corner $(CORNER)
 
 # LOGIC AGAINST THE MODEL
-# The model's parameter files are committed with the loop bench that writes them.
+# The model's parameter files are committed with the loop bench that writes them. Each names the
+# netlists it was benched on by digest, and the benches that read it fail once any differs. Run
+# make spacing-records first, because the loop bench also reads those records and fails on stale ones.
 params: deps netlists
 	for corner in tt ss ff; do \
 		$(PYTHON) benches/loop.py --corner $$corner --params tests/cases/params_$$corner.json || exit 1; \

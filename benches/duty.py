@@ -56,13 +56,13 @@ def main():
         band_figures(tag, results[tag])
 
     # WORST OVER BANDS
-    table = 100 * np.array([[result.duty[seed] for result in results.values()] for seed in SEEDS])
-    lows, highs = table.min(axis=1), table.max(axis=1)
+    worst = duty.extremes(results.values(), SEEDS)
+    lows, highs = worst.lows, worst.highs
     print(f"samples = {len(SEEDS)}")
     print(f"min_pct = {lows.min():.3f}")
     print(f"max_pct = {highs.max():.3f}")
-    print(f"worst_low_seed = {SEEDS[int(np.argmin(lows))]}")
-    print(f"worst_high_seed = {SEEDS[int(np.argmax(highs))]}")
+    print(f"worst_low_seed = {worst.low_seed}")
+    print(f"worst_high_seed = {worst.high_seed}")
     for name, figures in (("lowest", lows), ("highest", -highs)):
         listed = ", ".join(f"seed {SEEDS[i]} {abs(figures[i]):.2f}" for i in np.argsort(figures)[:5])
         print(f"# {name} samples over the three bands: {listed}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, logicsim, loopparams, model, noisebench, pumpbench, spice, spurs, tuning, vcobench  # noqa: E402
+from waiquad import bench, digest, logicsim, loopparams, model, noisebench, pumpbench, spice, spurs, tuning, vcobench  # noqa: E402
 
 TARGET = 7.5e9
 PUMP_CELLS = ["bias", "pfd", "cp", "lf", "vpreset"]
@@ -79,7 +79,7 @@ def tuning_part(c, cells):
             "vctrl_7g5": vctrl, "kvco_7g5": kvco}
 
 
-def model_part(c, netlist, measured, params_path):
+def model_part(c, netlist, measured, params_path, netlists=None):
     """Pump and preset benches, the model's parameter file, then the model's rows and the logic's
     lock time against it."""
     pump = pumpbench.parameters(c, netlist)
@@ -90,6 +90,9 @@ def model_part(c, netlist, measured, params_path):
     curves = [(curve.volts, curve.freqs) for curve in measured["curves"]]
     params = loopparams.assemble(c, source, (measured["low"], measured["high"]), curves,
                                  pump["pump"], pump["preset"], loop_filter)
+    if netlists:
+        params["command"] = digest.command()
+        params["netlists"] = netlists
     path = loopparams.write(params_path or Path(c.folder) / "params.json", params)
     print(f"icp_code6_ua = {1e6 * (params['pump']['up_a'][6] + params['pump']['dn_a'][6]) / 2:.3f}")
     print(f"offset_ps = {1e12 * params['pump']['offset_s']:.3f}")
@@ -124,6 +127,8 @@ def model_part(c, netlist, measured, params_path):
 def main():
     c, args = spice.bench_corner("loop", plot=True, options=lambda parser: parser.add_argument(
         "--params", help="where to write the model's parameter file"))
+    # A committed set names the netlists it was benched on, taken before any is read.
+    netlists = digest.digests(digest.cell_paths(vcobench.CELLS + PUMP_CELLS)) if args.params else None
     cells = spice.netlist(c, vcobench.CELLS)
     measured = tuning_part(c, cells)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -132,7 +137,7 @@ def main():
         plot(args.plot, measured["curves"], c)
 
     netlist = spice.netlist(c, PUMP_CELLS)
-    model_part(c, netlist, measured, args.params)
+    model_part(c, netlist, measured, args.params, netlists)
     noisebench.report(c, cells, netlist, measured, args.params or Path(c.folder) / "params.json")
     spurs.report(c, args.params or Path(c.folder) / "params.json")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import divider  # noqa: E402
-from waiquad import bench, measure, mismatch, spacing, spice  # noqa: E402
+from waiquad import bench, digest, measure, mismatch, spacing, spice  # noqa: E402
 from waiquad.spacing import MODULUS, PERIOD, PRESCALE, SWITCHED  # noqa: E402
 
 STEPS = 96           # time points an input period
@@ -244,6 +244,9 @@ def main():
     c, args = spice.bench_corner("spacing", "Divide-by-4 phase spacing of the Waiquad prescaler", options=options)
     if args.samples < 1:
         raise SystemExit("--samples must be 1 or more")
+    if args.record:
+        decks = digest.deck_paths(["prescaler.spice", "div.spice"])
+        netlists = digest.digests(digest.cell_paths(divider.leaf_cells()) + decks)
     runner = Runner(c, *flat_netlist(c))
 
     wave = runner.nominal()
@@ -265,9 +268,8 @@ def main():
         lines, _ = mismatch.with_offsets(runner.divider_lines, np.random.default_rng(seed))
         results[seed], missed = sample(runner, periods, lines, f"seed {seed}")
         late += missed
-    worst_seed = max(results, key=lambda seed: np.max(np.abs(results[seed])))
+    worst_seed, error = spacing.worst_sample(results)
     worst = results[worst_seed]
-    error = float(np.max(np.abs(worst)))
 
     # SETTLING OF THE WORST SAMPLE
     lines, _ = mismatch.with_offsets(runner.divider_lines, np.random.default_rng(worst_seed))
@@ -313,10 +315,10 @@ def main():
     (Path(c.folder) / "samples.json").write_text(json.dumps(samples, indent=1) + "\n")
 
     if args.record:
-        command = " ".join(["python3", *sys.argv])
+        command = digest.command()
         spacing.Record(f"{command}, corner {c.name}, wirex {c.wirex:g}, schematic", c.name, c.wirex,
                        [float(value * 1e12) for value in whole], [float(value * 1e12) for value in worst],
-                       int(worst_seed), error * 1e12).write(args.record)
+                       int(worst_seed), error * 1e12, command, netlists).write(args.record)
 
 
 if __name__ == "__main__":

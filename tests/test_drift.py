@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from waiquad import drift, logicsim, model
+from waiquad import digest, drift, logicsim, model
 
 CASE = Path(__file__).parent / "cases" / "loop_params.json"
 DATA = json.loads(CASE.read_text())
@@ -142,6 +142,42 @@ def test_garbled_parameter_file_fails(tmp_path):
     (tmp_path / "params_drift_tt_hot.json").write_text(CASE.read_text()[:300])
     with pytest.raises(model.ModelError):
         drift.parameter_files(tmp_path, "tt")
+
+
+def drift_sets(folder, tree, ends=drift.ENDS):
+    """The test parameters as both ends of tt, benched on a tree holding the bias cell."""
+    netlists = tree / "build" / "netlist"
+    netlists.mkdir(parents=True, exist_ok=True)
+    (netlists / "bias.spice").write_text(f"** sch_path: {tree}/xschem/cells/bias.sch\n" + BIAS)
+    stamp = digest.digests(digest.cell_paths(["bias"]), tree)
+    folder.mkdir(exist_ok=True)
+    for end in ends:
+        (folder / f"params_drift_tt_{end}.json").write_text(json.dumps({**DATA, "netlists": stamp}))
+
+
+BIAS = ".subckt bias vdd vss en ibn ibp\nNmn1 ibn ibn vss vss nmos_lvt l=40n nfin=5\n.ends\n"
+
+
+def test_sets_benched_on_the_tree_pass(tmp_path):
+    drift_sets(tmp_path / "cases", tmp_path / "bench")
+    drift_sets(tmp_path / "unused", tmp_path / "clone")
+    paths, parameters = drift.parameter_files(tmp_path / "cases", "tt", tmp_path / "clone")
+    assert sorted(paths) == ["cold", "hot"]
+    assert parameters["hot"].r == START.r
+
+
+def test_set_on_a_changed_netlist_fails(tmp_path):
+    drift_sets(tmp_path / "cases", tmp_path / "bench")
+    (tmp_path / "bench" / "build" / "netlist" / "bias.spice").write_text(BIAS.replace("nfin=5", "nfin=10"))
+    with pytest.raises(drift.DriftError, match="netlists of bias .*make drift-params"):
+        drift.parameter_files(tmp_path / "cases", "tt", tmp_path / "bench")
+
+
+def test_set_without_digests_fails(tmp_path):
+    drift_sets(tmp_path / "cases", tmp_path / "bench", ends=["hot"])
+    (tmp_path / "cases" / "params_drift_tt_cold.json").write_text(CASE.read_text())
+    with pytest.raises(drift.DriftError, match="params_drift_tt_cold.json names no netlists .*make drift-params"):
+        drift.parameter_files(tmp_path / "cases", "tt", tmp_path / "bench")
 
 
 CASES = [{"name": "a", "start": "tt_cold", "end": "tt_hot", "n": 20, "ramp_cycles": 10, "share": 1.0,

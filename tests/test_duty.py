@@ -197,3 +197,53 @@ def test_lock_point_moves_vctrl_once(monkeypatch):
 def test_handover_lead_grows_with_the_cycles_run():
     assert duty.handover_lead(1) < duty.handover_lead(4) < 0.5
     assert duty.handover_lead(1) > duty.GUARD
+
+
+# WORST OVER BANDS
+
+def band(number, duties):
+    seeds = range(1, len(duties) + 1)
+    return duty.Samples(number, 0.35, 7.5e9, 0.5, dict(zip(seeds, duties)), {seed: 0.0 for seed in seeds}, 1.0)
+
+
+def test_extremes_found_wherever_they_sit():
+    bottom = band(0, [0.50, 0.49, 0.51, 0.50])
+    top = band(15, [0.50, 0.52, 0.46, 0.50])
+    middle = band(13, [0.55, 0.50, 0.50, 0.48])
+    for order in ([bottom, top, middle], [middle, top, bottom], [top, middle, bottom]):
+        worst = duty.extremes(order, [1, 2, 3, 4])
+        assert (worst.low_seed, worst.high_seed) == (3, 1)
+        assert worst.lows.min() == pytest.approx(46.0)
+        assert worst.highs.max() == pytest.approx(55.0)
+        assert list(worst.lows) == pytest.approx([50.0, 49.0, 46.0, 48.0])
+        assert list(worst.highs) == pytest.approx([55.0, 52.0, 51.0, 50.0])
+
+
+def test_extremes_follow_the_seed_list_order():
+    results = [band(0, [0.47, 0.50, 0.53]), band(15, [0.50, 0.50, 0.50])]
+    worst = duty.extremes(results, [1, 2, 3])
+    assert (worst.low_seed, worst.high_seed) == (1, 3)
+    swapped = [band(0, [0.53, 0.50, 0.47]), band(15, [0.50, 0.50, 0.50])]
+    worst = duty.extremes(swapped, [1, 2, 3])
+    assert (worst.low_seed, worst.high_seed) == (3, 1)
+    assert list(duty.extremes(swapped, [3, 2, 1]).lows) == pytest.approx([47.0, 50.0, 50.0])
+
+
+def broken(change):
+    results = [band(0, [0.50, 0.49]), band(15, [0.51, 0.50])]
+    change(results[1].duty)
+    return results
+
+
+@pytest.mark.parametrize("results", [
+    [],
+    broken(lambda values: values.pop(2)),
+    broken(lambda values: values.update({1: float("nan")})),
+    broken(lambda values: values.update({1: "0.5"})),
+    broken(lambda values: values.update({1: None})),
+    broken(lambda values: values.update({1: 51.0})),
+    broken(lambda values: values.update({1: -0.5})),
+], ids=["none", "missing", "nan", "text", "null", "percent", "negative"])
+def test_extremes_of_bad_samples_fail(results):
+    with pytest.raises(duty.DutyError):
+        duty.extremes(results, [1, 2])

@@ -1,4 +1,5 @@
 import json
+import math
 
 import numpy as np
 import pytest
@@ -147,13 +148,61 @@ def test_nodes_leave_out_sources_and_ground():
         spacing.nodes(["Vx a 0 1"])
 
 
+NETLISTS = {"build/netlist/div2.spice": "0" * 64, "spice/div.spice": "1" * 64}
+
+
 def test_record_holds_four_periods(tmp_path):
-    record = spacing.Record("python3 benches/spacing.py --corner tt, corner tt, wirex 1, schematic", "tt", 1.0,
-                            [0.2, 0.04, -0.02, -0.23], [-0.3, 0.1, -0.1, 0.3], 1, 0.3)
+    command = "python3 benches/spacing.py --corner tt"
+    record = spacing.Record(f"{command}, corner tt, wirex 1, schematic", "tt", 1.0,
+                            [0.2, 0.04, -0.02, -0.23], [-0.3, 0.1, -0.1, 0.3], 1, 0.3, command, NETLISTS)
     record.write(tmp_path / "spacing.json")
     data = json.loads((tmp_path / "spacing.json").read_text())
-    assert set(data) == {"source", "corner", "wirex", "nominal_ps", "worst_ps", "worst_seed", "error_ps"}
+    assert set(data) == {"source", "corner", "wirex", "nominal_ps", "worst_ps", "worst_seed", "error_ps",
+                         "command", "netlists"}
     assert data["worst_ps"] == [-0.3, 0.1, -0.1, 0.3]
+    assert data["netlists"] == NETLISTS
+    assert data["command"] == command
     record.worst_ps = [0.1]
     with pytest.raises(spacing.SpacingError):
         record.write(tmp_path / "short.json")
+
+
+def test_record_without_digests_fails(tmp_path):
+    record = spacing.Record("test", "tt", 1.0, [0.0] * 4, [0.0] * 4, 1, 0.0, "test", {})
+    with pytest.raises(spacing.SpacingError, match="netlists"):
+        record.write(tmp_path / "spacing.json")
+    assert not (tmp_path / "spacing.json").exists()
+
+
+# WORST SAMPLE
+
+def test_worst_sample_found_wherever_it_sits():
+    small = [0.2e-12, -0.3e-12, 0.1e-12, 0.0]
+    large = [0.1e-12, 0.2e-12, -0.4e-12, 0.9e-12]
+    assert spacing.worst_sample({1: small, 2: large}) == (2, pytest.approx(0.9e-12))
+    assert spacing.worst_sample({1: large, 2: small}) == (1, pytest.approx(0.9e-12))
+    assert spacing.worst_sample({5: small, 6: small[::-1], 7: large[::-1]}) == (7, pytest.approx(0.9e-12))
+    assert spacing.worst_sample({7: large[::-1], 5: small, 6: small[::-1]}) == (7, pytest.approx(0.9e-12))
+
+
+def test_worst_sample_takes_either_sign():
+    late = [0.6e-12, 0.1e-12, -0.2e-12, 0.0]
+    early = [0.1e-12, -0.7e-12, 0.3e-12, 0.2e-12]
+    assert spacing.worst_sample({3: late, 4: early}) == (4, pytest.approx(0.7e-12, abs=1e-18))
+    assert spacing.worst_sample({4: early, 3: late}) == (4, pytest.approx(0.7e-12, abs=1e-18))
+    flipped = [-value for value in late]
+    assert spacing.worst_sample({3: flipped, 4: [0.5e-12] * 4}) == (3, pytest.approx(0.6e-12, abs=1e-18))
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    {1: [0.1e-12, 0.2e-12, 0.3e-12]},
+    {1: [0.1e-12] * 4, 2: [0.1e-12] * 5},
+    {1: [0.1e-12, math.nan, 0.0, 0.0]},
+    {1: [0.1e-12, math.inf, 0.0, 0.0]},
+    {1: ["0.1", "x", 0.0, 0.0]},
+    {1: None},
+], ids=["none", "short", "long", "nan", "inf", "text", "null"])
+def test_worst_sample_of_bad_samples_fails(results):
+    with pytest.raises(spacing.SpacingError):
+        spacing.worst_sample(results)

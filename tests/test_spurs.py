@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from waiquad import model, spurs
+from waiquad import digest, model, spurs
 
 CASES = Path(__file__).parent / "cases"
 RECORD = CASES / "spacing_example.json"
@@ -234,11 +234,31 @@ def figures(text):
     return found
 
 
+DIV2 = ".subckt div2 ck ckb p1 p2 p3 p4 vdd vss\nNmn1 p1 ck vss vss nmos_lvt l=20n nfin=2\n.ends\n"
+DIV = "* leaf cells: div2\n.subckt div ck fdiv vdd vss\nxa ck ckb fdiv p2 p3 p4 vdd vss div2\n.ends\n"
+
+
+def divider_tree(tree):
+    """A tree holding div2 and the divider's upper level, and their digests."""
+    (tree / "build" / "netlist").mkdir(parents=True, exist_ok=True)
+    (tree / "build" / "netlist" / "div2.spice").write_text(f"** sch_path: {tree}/xschem/cells/div2.sch\n" + DIV2)
+    (tree / "spice").mkdir(exist_ok=True)
+    (tree / "spice" / "div.spice").write_text(DIV)
+    return digest.digests(digest.cell_paths(["div2"]) + digest.deck_paths(["div.spice"]), tree)
+
+
+def benched(folder, tree):
+    """The example record, benched on a divider tree."""
+    data = {**json.loads(RECORD.read_text()), "netlists": divider_tree(tree)}
+    (folder / "spacing_tt_w1.json").write_text(json.dumps(data))
+
+
 def test_report_prints_the_worst_sample_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "spacing_tt_w1.json").write_text(RECORD.read_text())
+    benched(tmp_path, tmp_path / "bench")
+    divider_tree(tmp_path / "clone")
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     corner = SimpleNamespace(name="tt", wirex=1.0)
-    spurs.report(corner, CASES / "params_tt.json")
+    spurs.report(corner, CASES / "params_tt.json", tmp_path / "clone")
     text = capsys.readouterr().out
     found = figures(text)
     record = spurs.read_spacing(RECORD)
@@ -254,3 +274,19 @@ def test_report_without_a_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(model.ModelError, match="spacing_ss_w2.json"):
         spurs.report(SimpleNamespace(name="ss", wirex=2.0), CASES / "params_tt.json")
+
+
+def test_report_on_a_changed_divider_fails(tmp_path, monkeypatch):
+    benched(tmp_path, tmp_path / "bench")
+    (tmp_path / "bench" / "spice" / "div.spice").write_text(DIV.replace("p2 p3", "p3 p2"))
+    monkeypatch.setattr(spurs, "CASES", tmp_path)
+    with pytest.raises(spurs.SpurError, match="spacing_tt_w1.json was benched on netlists of spice/div.spice "
+                                              ".*make spacing-records"):
+        spurs.report(SimpleNamespace(name="tt", wirex=1.0), CASES / "params_tt.json", tmp_path / "bench")
+
+
+def test_report_on_a_record_without_digests_fails(tmp_path, monkeypatch):
+    (tmp_path / "spacing_tt_w1.json").write_text(RECORD.read_text())
+    monkeypatch.setattr(spurs, "CASES", tmp_path)
+    with pytest.raises(spurs.SpurError, match="names no netlists by digest"):
+        spurs.report(SimpleNamespace(name="tt", wirex=1.0), CASES / "params_tt.json")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from waiquad import logicsim, model
+from waiquad import digest, logicsim, model
 
 SETTLE_CYCLES = 50
 # A real drift of temperature takes milliseconds. The ramp is far faster so that a case runs in a
@@ -26,13 +26,20 @@ class DriftError(model.ModelError):
 
 # PARAMETER FILES
 
-def parameter_files(folder, process):
-    """Paths and parameters of the cold (0 C, 0.735 V) and hot (105 C, 0.665 V) ends at one process."""
+def parameter_files(folder, process, tree=digest.ROOT):
+    """Paths and parameters of the cold (0 C, 0.735 V) and hot (105 C, 0.665 V) ends at one process.
+    Each set must have been benched on the tree's netlists."""
     paths = {end: Path(folder) / f"params_drift_{process}_{end}.json" for end in ENDS}
     missing = [str(path) for path in paths.values() if not path.is_file()]
     if missing:
         raise DriftError(f"no parameter file {', '.join(missing)}: run make drift-params")
-    return paths, {end: model.load(path) for end, path in paths.items()}
+    parameters = {end: model.load(path) for end, path in paths.items()}
+    for end, path in paths.items():
+        try:
+            digest.check(parameters[end].data, path, "make drift-params", tree)
+        except digest.DigestError as error:
+            raise DriftError(str(error)) from None
+    return paths, parameters
 
 
 # PARAMETERS PART WAY

@@ -46,6 +46,14 @@ class Settled:
 
 
 @dataclass
+class Extremes:
+    lows: np.ndarray                         # lowest duty of each seed over the bands, %
+    highs: np.ndarray                        # highest, %
+    low_seed: int
+    high_seed: int
+
+
+@dataclass
 class Samples:
     band: int
     vctrl: float
@@ -380,3 +388,25 @@ def samples(c, found, cells, settled, seeds):
                         f"worst by {100 * max(abs(error) for error in off.values()):.1f} %")
     return Samples(settled.band, settled.vctrl, 1.0 / nominal, measured[0][1],
                    {seed: measured[seed][1] for seed in seeds}, errors, spice_cpu() - before)
+
+
+# WORST OVER BANDS
+
+def extremes(results, seeds):
+    """Lowest and highest duty (%) of each seed over the bands' samples, and the seeds that hold
+    the lowest and the highest of all."""
+    results = list(results)
+    if not results or not seeds:
+        raise DutyError("no samples")
+    table = np.full((len(seeds), len(results)), np.nan)
+    for column, result in enumerate(results):
+        missing = [seed for seed in seeds if seed not in result.duty]
+        if missing:
+            raise DutyError(f"band {result.band}: no duty for seeds {missing}")
+        for row, seed in enumerate(seeds):
+            value = result.duty[seed]
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not 0 < value < 1:
+                raise DutyError(f"band {result.band}, seed {seed}: duty {value!r} is not a fraction")
+            table[row, column] = 100 * value
+    lows, highs = table.min(axis=1), table.max(axis=1)
+    return Extremes(lows, highs, seeds[int(np.argmin(lows))], seeds[int(np.argmax(highs))])

@@ -6,6 +6,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from waiquad import digest
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
@@ -141,15 +143,27 @@ def reset_test(folder):
     return int(found.group(1))
 
 
-def run_all(folder=BUILD, params_dir=PARAMS):
-    """Every case of the logic bench and the reset test: (cases, figures, totals)."""
-    folder = Path(folder)
+def check_params(params_dir=PARAMS, tree=ROOT):
+    """Read the parameter set of each corner and fail unless it was benched on this tree's
+    netlists."""
+    sets = {}
     for corner in CORNERS:
         path = Path(params_dir) / f"params_{corner}.json"
         try:
-            json.loads(path.read_text())
+            sets[path] = json.loads(path.read_text())
         except (OSError, ValueError) as error:
             raise LogicSimError(f"cannot read the parameter file {path}: {error}") from error
+    for path, data in sets.items():
+        try:
+            digest.check(data, path, "make params", tree)
+        except digest.DigestError as error:
+            raise LogicSimError(str(error)) from None
+
+
+def run_all(folder=BUILD, params_dir=PARAMS, tree=ROOT):
+    """Every case of the logic bench and the reset test: (cases, figures, totals)."""
+    folder = Path(folder)
+    check_params(params_dir, tree)
     cases, figures = run(folder, "test_ctrl", params_dir=params_dir)
     trim_cases, trim_figures = run(folder, "test_trim", toplevel="trim_rule", params_dir=params_dir)
     cases.update(trim_cases)

@@ -82,6 +82,24 @@ def switched_periods(mux, fdiv, period=PERIOD, modulus=MODULUS):
     return starts
 
 
+def worst_sample(results):
+    """Seed whose switched-period error of largest size, of either sign, is the largest over the
+    samples, and that size (s)."""
+    if not results:
+        raise SpacingError("no samples")
+    largest = {}
+    for seed, errors in results.items():
+        try:
+            errors = np.asarray(errors, dtype=float)
+        except (TypeError, ValueError):
+            raise SpacingError(f"seed {seed}: switched-period errors are not numbers") from None
+        if errors.shape != (PRESCALE,) or not np.all(np.isfinite(errors)):
+            raise SpacingError(f"seed {seed}: {PRESCALE} finite switched-period errors expected")
+        largest[seed] = float(np.max(np.abs(errors)))
+    seed = max(largest, key=largest.get)
+    return seed, largest[seed]
+
+
 def window_span(start_edge, end_edge, lead, tail, step, period=PERIOD):
     """Start and length of a window, both whole steps, so that a window's time points fall on
     those of the whole run."""
@@ -151,9 +169,13 @@ class Record:
     worst_ps: list
     worst_seed: int
     error_ps: float
+    command: str
+    netlists: dict             # digest of each netlist the bench read, by path in the tree
 
     def write(self, path):
         if len(self.nominal_ps) != PRESCALE or len(self.worst_ps) != PRESCALE:
             raise SpacingError("a record holds four switched periods")
+        if not self.netlists:
+            raise SpacingError("a record names the netlists it was benched on")
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(json.dumps(self.__dict__, indent=1) + "\n")

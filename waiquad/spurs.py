@@ -6,7 +6,7 @@ from time import process_time
 
 import numpy as np
 
-from waiquad import model, spice
+from waiquad import digest, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -96,6 +96,7 @@ def read_spacing(path, corner_name=None, wirex=None):
     if isinstance(seed, bool) or not isinstance(seed, int):
         raise SpurError(f"{path}: worst_seed must be an integer, not {seed!r}")
     record = {"source": data["source"], "corner": data["corner"], "worst_seed": seed,
+              "netlists": data.get("netlists"),
               "wirex": _finite(data["wirex"], f"{path}: wirex"),
               "error_s": 1e-12 * _finite(data["error_ps"], f"{path}: error_ps")}
     for key in ("nominal", "worst"):
@@ -289,9 +290,10 @@ def reference_edges(params, n=REFERENCE_N):
 
 # BENCH OUTPUT
 
-def report(corner, params_path):
+def report(corner, params_path, tree=digest.ROOT):
     """Print the quarter and reference spur figures of the loop bench at this corner. A hand run
-    at a crossing, where the spacing bench keeps no record, prints the reference spur alone."""
+    at a crossing, where the spacing bench keeps no record, prints the reference spur alone. The
+    record must have been benched on the tree's netlists."""
     start = process_time()
     params = model.load(params_path)
     path = record_path(corner.name, corner.wirex)
@@ -305,6 +307,10 @@ def report(corner, params_path):
               "no record there")
     else:
         record = read_spacing(path, corner.name, corner.wirex)
+        try:
+            digest.check(record, path, "make spacing-records", tree)
+        except digest.DigestError as error:
+            raise SpurError(str(error)) from None
         print(f"# Spacing record: {record['source']} (worst seed {record['worst_seed']}, "
               f"error {1e12 * record['error_s']:.3f} ps)")
         point, nominal = quarter_linear(params, record["nominal_s"])

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from waiquad import logicsim
+from waiquad import digest, logicsim
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase name="lock_tt_30" classname="test_ctrl"/>
@@ -45,3 +45,42 @@ def test_missing_parameter_file_fails(tmp_path):
     (tmp_path / "params_ss.json").write_text("{")
     with pytest.raises(logicsim.LogicSimError):
         logicsim.run_all(tmp_path / "build", tmp_path)
+
+
+# NETLISTS OF THE PARAMETER SETS
+
+VCO = "** sch_path: {root}/xschem/cells/vco.sch\n.subckt vco vctrl out vdd vss\nNmn out vctrl vss vss nmos_lvt l=40n nfin=4\n.ends\n"
+
+
+def stamped(folder, tree, vco=VCO):
+    """Parameter sets of the three corners benched on a tree holding one cell."""
+    (tree / "build" / "netlist").mkdir(parents=True, exist_ok=True)
+    (tree / "build" / "netlist" / "vco.spice").write_text(vco.format(root=tree))
+    netlists = digest.digests(digest.cell_paths(["vco"]), tree)
+    folder.mkdir(exist_ok=True)
+    for corner in logicsim.CORNERS:
+        (folder / f"params_{corner}.json").write_text(json.dumps({"source": "test", "netlists": netlists}))
+
+
+def test_sets_benched_on_the_tree_pass(tmp_path):
+    stamped(tmp_path / "cases", tmp_path / "bench")
+    stamped(tmp_path / "other", tmp_path / "clone")
+    logicsim.check_params(tmp_path / "cases", tmp_path / "clone")
+
+
+def test_set_on_a_changed_netlist_fails(tmp_path):
+    stamped(tmp_path / "cases", tmp_path / "bench")
+    (tmp_path / "bench" / "build" / "netlist" / "vco.spice").write_text(VCO.replace("nfin=4", "nfin=5"))
+    with pytest.raises(logicsim.LogicSimError, match="params_tt.json was benched on netlists of vco .*make params"):
+        logicsim.check_params(tmp_path / "cases", tmp_path / "bench")
+
+
+def test_set_without_digests_fails(tmp_path):
+    stamped(tmp_path / "cases", tmp_path / "bench")
+    data = json.loads((tmp_path / "cases" / "params_ss.json").read_text())
+    del data["netlists"]
+    (tmp_path / "cases" / "params_ss.json").write_text(json.dumps(data))
+    with pytest.raises(logicsim.LogicSimError, match="params_ss.json names no netlists"):
+        logicsim.check_params(tmp_path / "cases", tmp_path / "bench")
+    with pytest.raises(logicsim.LogicSimError, match="params_ss.json names no netlists"):
+        logicsim.run_all(tmp_path / "build", tmp_path / "cases", tmp_path / "bench")
