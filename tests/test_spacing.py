@@ -201,8 +201,9 @@ def test_worst_sample_takes_either_sign():
     {1: [0.1e-12, math.nan, 0.0, 0.0]},
     {1: [0.1e-12, math.inf, 0.0, 0.0]},
     {1: ["0.1", "x", 0.0, 0.0]},
+    {1: ["1e-13", "2e-13", "0", "0"]},
     {1: None},
-], ids=["none", "short", "long", "nan", "inf", "text", "null"])
+], ids=["none", "short", "long", "nan", "inf", "text", "numeric text", "null"])
 def test_worst_sample_of_bad_samples_fails(results):
     with pytest.raises(spacing.SpacingError):
         spacing.worst_sample(results)

@@ -83,17 +83,14 @@ def switched_periods(mux, fdiv, period=PERIOD, modulus=MODULUS):
 
 
 def worst_sample(results):
-    """Seed whose switched-period error of largest size, of either sign, is the largest over the
-    samples, and that size (s)."""
+    """The seed with the largest switched-period error of either sign, and the size of that
+    error (s)."""
     if not results:
         raise SpacingError("no samples")
     largest = {}
     for seed, errors in results.items():
-        try:
-            errors = np.asarray(errors, dtype=float)
-        except (TypeError, ValueError):
-            raise SpacingError(f"seed {seed}: switched-period errors are not numbers") from None
-        if errors.shape != (PRESCALE,) or not np.all(np.isfinite(errors)):
+        errors = np.asarray(errors)
+        if errors.dtype.kind not in "fi" or errors.shape != (PRESCALE,) or not np.all(np.isfinite(errors)):
             raise SpacingError(f"seed {seed}: {PRESCALE} finite switched-period errors expected")
         largest[seed] = float(np.max(np.abs(errors)))
     seed = max(largest, key=largest.get)
