@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import re
 import resource
 import sys
@@ -7,11 +8,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, divcount, measure, spice  # noqa: E402
+from waiquad import bench, divcount, measure, pumpbench, spice, vcobench  # noqa: E402
 
 SPICE = spice.ROOT / "spice"
-LOW = 3.5e9        # band 0 at ff
-HIGH = 9.1e9       # 1.15 times the top band at ss
+RING_CELLS = ["bias", "vco", "buf", "vpreset", "lf"]
+TOP_BAND = vcobench.BANDS - 1
+GUESS = {0: 2e9, TOP_BAND: 9e9}  # sets only the holds and step of the ring runs
+
+# The divider row asks for 15 % over the search tap. Taking it over the trim's high tap covers
+# that and the trim's own drive.
+BELOW = 1.05       # under the lowest drive
+ABOVE = 1.15       # over the highest drive
 EDGE = 12e-12      # 10 to 90 % of the source, which has no breakpoints to cut the step at
 STEPS = 50         # time points a cycle
 MAX_STEP = 2.5e-12
@@ -179,7 +186,7 @@ def sequence_run(c, cells, frequency):
     """Each modulus is set mid-period from the first fdiv edge measured, launched on the next
     fdiv edge and in force one period later."""
     period = 1 / frequency
-    name = f"sequence_{frequency / 1e9:.1f}ghz"
+    name = f"sequence_{frequency / 1e9:.2f}ghz"
 
     def runs(step):
         first = first_edge(c, cells, name, frequency, SEQUENCE, step)
@@ -197,20 +204,58 @@ def sequence_run(c, cells, frequency):
     return counts.size, wrong
 
 
+def ring_drive(c, cells):
+    """Ring frequencies at the taps that calibration counts on in bands 0 and 15 (search at sel 3,
+    trim at sel 1 and 5), and band 15 at the window's top."""
+    ring = dataclasses.replace(c, folder=c.folder / "divider" / "ring")
+    ring.folder.mkdir(parents=True, exist_ok=True)
+    netlist = spice.netlist(c, cells)
+    taps = pumpbench.preset(ring, netlist)["taps_v"]
+    low_tap, search_tap, high_tap = divcount.tap_voltages(taps, (1, 3, 5))
+    _, top, _ = vcobench.levels(ring)
+    runs = {0: [("sel 1", low_tap), ("sel 3", search_tap)],
+            TOP_BAND: [("sel 3", search_tap), ("sel 5", high_tap), ("window top", top)]}
+    drives = []
+    for band, points in runs.items():
+        volts = np.array([volt for _, volt in points])
+        freqs = vcobench.lone_band(ring, netlist, band, volts, GUESS[band], vcobench.MAX_STEP).freqs
+        text = ", ".join(f"{label} ({volt:.3f} V) {freq / 1e9:.3f} GHz" for (label, volt), freq in zip(points, freqs))
+        print(f"# ring: band {band} at {text}")
+        for (label, _), freq in zip(points, freqs):
+            if label == "window top":
+                print(f"ring_top_ghz = {freq / 1e9:.3f}")
+            else:
+                drives.append(freq)
+    return drives
+
+
 def main():
     c, _ = spice.bench_corner("divider", "Exact division of the Waiquad divider")
-    cells = leaf_cells()
+    cells = leaf_cells() + RING_CELLS
 
+    # FREQUENCIES FROM THE RING
+    drives = ring_drive(c, cells)
+    low, high = divcount.drive_span(drives, BELOW, ABOVE)
+    ring_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# divider runs at {low / 1e9:.3f} GHz (lowest drive over {BELOW:g}) and "
+          f"{high / 1e9:.3f} GHz (highest drive times {ABOVE:g})")
+    print(f"drive_low_ghz = {min(drives) / 1e9:.3f}")
+    print(f"drive_high_ghz = {max(drives) / 1e9:.3f}")
+    print(f"low_ghz = {low / 1e9:.3f}")
+    print(f"high_ghz = {high / 1e9:.3f}")
+    print(f"ring_cpu_minutes = {(ring_cpu.ru_utime + ring_cpu.ru_stime) / 60:.2f}")
+
+    # EXACT COUNTS
     periods = 0
     errors = 0
-    for frequency in (LOW, HIGH):
+    for frequency in (low, high):
         counted, wrong = sequence_run(c, cells, frequency)
         periods += counted
         errors += wrong
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# corner {c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C), wirex {c.wirex:g}, "
-          f"sequence {' '.join(map(str, SEQUENCE))}, {LOW / 1e9:g} and {HIGH / 1e9:g} GHz")
+          f"sequence {' '.join(map(str, SEQUENCE))}, {low / 1e9:.3f} and {high / 1e9:.3f} GHz")
     print(f"errors = {errors}")
     print(f"periods = {periods}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")

@@ -110,3 +110,59 @@ def test_single_modulus_has_no_change():
 def test_bad_change_inputs_fail(first, period, moduli):
     with pytest.raises(divcount.CountError):
         divcount.modulus_changes(first, period, moduli)
+
+
+# PRESET TAPS AND DRIVE SPAN
+
+TAPS = [0.279, 0.307, 0.334, 0.361, 0.389, 0.415, 0.441, 0.467]
+
+
+def test_taps_are_taken_by_sel():
+    assert divcount.tap_voltages(TAPS, (1, 3, 5)) == (0.307, 0.361, 0.415)
+    assert divcount.tap_voltages(TAPS, (5, 1)) == (0.415, 0.307)
+
+
+@pytest.mark.parametrize("taps", [
+    TAPS[:7],
+    TAPS[::-1],
+    TAPS[:4] + [TAPS[3]] + TAPS[5:],
+    TAPS[:5] + [np.nan] + TAPS[6:],
+    [],
+])
+def test_short_or_garbled_taps_fail(taps):
+    with pytest.raises(divcount.CountError):
+        divcount.tap_voltages(taps, (1, 3, 5))
+
+
+@pytest.mark.parametrize("sels", [(1, 8), (-1,), (1.5,)])
+def test_sel_outside_the_taps_fails(sels):
+    with pytest.raises(divcount.CountError):
+        divcount.tap_voltages(TAPS, sels)
+
+
+def test_span_takes_the_lowest_and_highest_drive():
+    low, high = divcount.drive_span([3.24e9, 3.06e9, 9.24e9, 9.73e9], 1.05, 1.15)
+    assert low == pytest.approx(3.06e9 / 1.05)
+    assert high == pytest.approx(9.73e9 * 1.15)
+
+
+def test_span_does_not_depend_on_order():
+    drives = [1.90e9, 9.53e9]
+    assert divcount.drive_span(drives, 1.05, 1.15) == divcount.drive_span(drives[::-1], 1.05, 1.15)
+    low, high = divcount.drive_span(drives[::-1], 1.0, 1.0)
+    assert (low, high) == (1.90e9, 9.53e9)
+
+
+@pytest.mark.parametrize("drives, below, above", [
+    ([9.7e9], 1.05, 1.15),
+    ([], 1.05, 1.15),
+    ([3.0e9, np.nan], 1.05, 1.15),
+    ([3.0e9, -9.7e9], 1.05, 1.15),
+    ([3.0e9, 0.0], 1.05, 1.15),
+    ([[3.0e9, 9.7e9]], 1.05, 1.15),
+    ([3.0e9, 9.7e9], 0.95, 1.15),
+    ([3.0e9, 9.7e9], 1.05, 0.87),
+])
+def test_bad_drives_or_margins_fail(drives, below, above):
+    with pytest.raises(divcount.CountError):
+        divcount.drive_span(drives, below, above)

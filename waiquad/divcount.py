@@ -81,3 +81,28 @@ def modulus_changes(first_edge, period, moduli, margin=4):
         changes.append(start + modulus / 2 * period)
         start += 2 * modulus * period
     return changes, start + (moduli[-1] + margin) * period
+
+
+def tap_voltages(taps, sels):
+    """Preset voltages at the given sels, from the eight tap voltages of sel 0 to 7."""
+    volts = np.asarray(taps, dtype=float)
+    if volts.shape != (8,) or not np.all(np.isfinite(volts)):
+        raise CountError("need eight finite tap voltages, sel 0 to 7")
+    if not np.all(np.diff(volts) > 0):
+        raise CountError("tap voltages must rise with sel")
+    if any(sel not in range(8) for sel in sels):
+        raise CountError(f"sel outside 0 to 7 in {sels}")
+    return tuple(float(volts[sel]) for sel in sels)
+
+
+def drive_span(frequencies, below, above):
+    """Lowest and highest input frequencies of the divider runs: the lowest ring frequency that
+    calibration drives divided by below, and the highest multiplied by above."""
+    drives = np.asarray(frequencies, dtype=float)
+    if drives.ndim != 1 or drives.size < 2:
+        raise CountError("need two or more drive frequencies")
+    if not np.all(np.isfinite(drives)) or not np.all(drives > 0):
+        raise CountError("drive frequencies must be finite and positive")
+    if not (below >= 1 and above >= 1):
+        raise CountError("margins must be 1 or more")
+    return float(drives.min() / below), float(drives.max() * above)
