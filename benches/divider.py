@@ -219,7 +219,8 @@ def ring_drive(c, cells):
     for band, points in runs.items():
         volts = np.array([volt for _, volt in points])
         freqs = vcobench.lone_band(ring, netlist, band, volts, GUESS[band], vcobench.MAX_STEP).freqs
-        text = ", ".join(f"{label} ({volt:.3f} V) {freq / 1e9:.3f} GHz" for (label, volt), freq in zip(points, freqs))
+        text = ", ".join(f"{label} ({volt:.3f} V) {freq / 1e9:.3f} GHz"
+                         for (label, volt), freq in zip(points, freqs))
         print(f"# ring: band {band} at {text}")
         for (label, _), freq in zip(points, freqs):
             if label == "window top":
