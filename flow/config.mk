@@ -43,3 +43,11 @@ export SETUP_SLACK_MARGIN = 10
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_REPORT_METRICS    = 1
+
+# FINAL REPORT
+# No row reads the final report's IR drop analysis or its layout images, so both are left out.
+# The images are drawn whenever OpenROAD has its GUI built in, and no variable turns them off, so
+# the step's last hook ends the session once the layout, netlist and parasitics are written.
+export PWR_NETS_VOLTAGES     =
+export GND_NETS_VOLTAGES     =
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report_end.tcl

@@ -16,7 +16,7 @@ cd "$work"
 export OMP_WAIT_POLICY=PASSIVE
 
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work"
-      NUM_CORES="$(nproc)")
+      NUM_CORES="${NUM_CORES:-$(nproc)}")
 
 # STOCK FLOW
 "${orfs[@]}"
