@@ -45,9 +45,9 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_REPORT_METRICS    = 1
 
 # FINAL REPORT
-# No row reads the final report's IR drop analysis or its layout images, so both are left out.
-# The images are drawn whenever OpenROAD has its GUI built in, and no variable turns them off, so
-# the step's last hook ends the session once the layout, netlist and parasitics are written.
+# No row reads the IR drop analysis or the layout images of the final report, and both are left
+# out. OpenROAD draws the images whenever its GUI is built in and no variable turns them off, so
+# the step's last hook ends the session after the layout, netlist and parasitics are written.
 export PWR_NETS_VOLTAGES     =
 export GND_NETS_VOLTAGES     =
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report_end.tcl
