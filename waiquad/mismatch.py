@@ -121,3 +121,16 @@ def with_offsets(lines, rng, sigma=SIGMA_ONE_FIN):
             line = f"{line} delvtrand={offset:.6g}"
         out.append(line)
     return out, offsets
+
+
+def copy(lines, prefix, nets=None, globals_=("0",)):
+    """Another copy of flat lines, offsets and all: element names and nodes take the prefix,
+    except the globals and the nets renamed in nets."""
+    nets = nets or {}
+    out = []
+    for line in lines:
+        words = line.split()
+        nodes, rest = _split(words)
+        renamed = [nets.get(node, node if node in globals_ else f"{prefix}{node}") for node in nodes]
+        out.append(" ".join([f"{words[0][0]}{prefix}{words[0][1:]}", *renamed, *rest]))
+    return out

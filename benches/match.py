@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+import dataclasses
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from waiquad import bench, loopparams, match, mismatch, model, pumpbench, spice, vcobench  # noqa: E402
+
+CELLS = ["bias", "cp", "vpreset", "lf", "vco", "buf", "split", "div2"]
+PRIOR = (2.4e9, 9.0e9)                       # centres of bands 0 and 15 expected, from the tuning sweeps at tt
+
+
+def expected_centre(curves, band):
+    """Centre frequency expected of a band not swept yet, from the nearest swept band and the
+    prior's ratio a band."""
+    ratio = (PRIOR[1] / PRIOR[0]) ** (1 / (vcobench.BANDS - 1))
+    swept = [number for number, curve in enumerate(curves) if curve is not None]
+    if not swept:
+        return PRIOR[0] * ratio ** band
+    nearest = min(swept, key=lambda number: abs(number - band))
+    return curves[nearest][1][vcobench.CENTRE] * ratio ** (band - nearest)
+
+
+def main():
+    c, _ = spice.bench_corner("match")
+    folder = Path(c.folder)
+    parts = folder / "parts"
+    tuning = dataclasses.replace(c, folder=folder / "tuning")
+    blocks = dataclasses.replace(c, folder=folder / "preset")
+    for each in (parts, tuning.folder, blocks.folder):
+        each.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(Path(spice.netlist(c, CELLS)).read_text())
+    text = netlist.read_text()
+    clock = bench.cpu_minutes()
+
+    # NOMINAL PART
+    lines = match.part_lines(text)
+    nominal, nodes = match.run_nominal(c, lines, parts)
+    nominal.offset = match.run_pulses(c, lines, parts, "nominal", nominal.icp(match.NOMINAL_CODE), nominal.idle)
+    settle = pumpbench.preset(blocks, netlist)["settle_s"]
+    spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
+    loop_filter = loopparams.filter_values(text, spreads)
+    print(f"devices_offset = {sum(line[0] == 'N' for line in lines)}")
+    print(f"nominal_icp_code6_ua = {1e6 * nominal.icp(match.NOMINAL_CODE):.3f}")
+    print(f"nominal_mismatch_code6_pct = {match.mismatch_pct(nominal.up[6], nominal.dn[6]):.3f}")
+    print(f"nominal_offset_ps = {1e12 * nominal.offset:.3f}")
+    print(f"nominal_leakage_idle_pa = {1e12 * nominal.idle:.2f}")
+    print(f"nominal_bias_ua = {1e6 * nominal.bias:.3f}")
+    print(f"# nominal taps mV {' '.join(f'{1e3 * tap:.1f}' for tap in nominal.taps)}")
+
+    # PARTS WITH OFFSETS
+    found = {}
+    dc_cpu = pulse_cpu = 0.0
+    for seed in match.SEEDS:
+        offsets = match.part(lines, seed)
+        start = bench.cpu_minutes()
+        found[seed] = match.run_dc(c, offsets, parts, f"seed{seed}", nodes)
+        middle = bench.cpu_minutes()
+        found[seed].offset = match.run_pulses(c, offsets, parts, f"seed{seed}", found[seed].icp(match.NOMINAL_CODE),
+                                              found[seed].idle)
+        dc_cpu += middle - start
+        pulse_cpu += bench.cpu_minutes() - middle
+    print(f"blocks_cpu_min = {bench.cpu_minutes() - clock:.2f}")
+    print(f"dc_cpu_min = {dc_cpu:.2f}")
+    print(f"pulse_cpu_min = {pulse_cpu:.2f}")
+
+    # MODEL FOR EACH PART
+    # The tuning curves are nominal, and a band is swept on transistors only when calibration
+    # of some part first asks for it.
+    low, high, levels = vcobench.levels(tuning)
+    curves = [None] * vcobench.BANDS
+
+    def rows_of(part, label):
+        pump = {"up_a": part.up, "dn_a": part.dn, "leakage_a": part.idle, "offset_s": part.offset}
+        preset = {"taps_v": part.taps, "settle_s": settle}
+        while True:
+            params = loopparams.assemble(c, f"match bench at {c.name}, {label}", (low, high), curves, pump,
+                                         preset, loop_filter)
+            try:
+                return match.after_trim(params)
+            except model.MissingBand as missing:
+                curve = vcobench.lone_band(tuning, netlist, missing.band, levels,
+                                           expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
+                curves[missing.band] = (curve.volts, curve.freqs)
+
+    clock = bench.cpu_minutes()
+    nominal_rows = rows_of(nominal, "nominal part")
+    rows = {seed: rows_of(part, f"seed {seed}") for seed, part in found.items()}
+    print(f"# bands swept: {' '.join(str(b) for b, curve in enumerate(curves) if curve is not None)}")
+    print(f"tuning_cpu_min = {bench.cpu_minutes() - clock:.2f}")
+
+    # WORST OVER THE PARTS
+    reached = {seed: [row for row in table if row["reached"]] for seed, table in rows.items()}
+    unreached = sum(len(table) - len(reached[seed]) for seed, table in rows.items())
+    if not all(reached.values()):
+        raise model.ModelError("a part reaches no modulus from 16 to 30")
+    static = {seed: match.largest({row["n"]: row["static_s"] for row in table})[1] for seed, table in rows.items()}
+    bw_low = {seed: min(row["bw_hz"] for row in table) for seed, table in reached.items()}
+    bw_high = {seed: max(row["bw_hz"] for row in table) for seed, table in reached.items()}
+    margin = {seed: min(row["pm_deg"] for row in table) for seed, table in reached.items()}
+    codes = [row["code"] for table in rows.values() for row in table]
+    saturated = sum(row["saturated"] for table in rows.values() for row in table)
+    pulse = {seed: part.offset for seed, part in found.items()}
+    mismatch6 = {seed: match.mismatch_pct(part.up[6], part.dn[6]) for seed, part in found.items()}
+    mismatch0 = {seed: match.mismatch_pct(part.up[0], part.dn[0]) for seed, part in found.items()}
+
+    offset_seed, offset_worst = match.largest(static)
+    low_seed, bw_min = match.lowest(bw_low)
+    high_seed, bw_max = match.highest(bw_high)
+    margin_seed, pm_min = match.lowest(margin)
+    pulse_seed, pulse_worst = match.largest(pulse)
+    mismatch_seed, mismatch_worst = match.largest(mismatch6)
+    print(f"samples = {len(found)}")
+    print(f"sigma_mv_one_fin = {1e3 * mismatch.SIGMA_ONE_FIN:g}")
+    print(f"offset_ps_worst = {1e12 * abs(offset_worst):.3f}")
+    print(f"# offset_ps_worst is seed {offset_seed} at {1e12 * offset_worst:+.3f} ps, static error over N = 16 to 30")
+    print(f"bw_min_mhz = {bw_min / 1e6:.3f}")
+    print(f"bw_max_mhz = {bw_max / 1e6:.3f}")
+    print(f"pm_min_deg = {pm_min:.2f}")
+    print(f"offset_seed = {offset_seed}")
+    print(f"bw_min_seed = {low_seed}")
+    print(f"bw_max_seed = {high_seed}")
+    print(f"pm_min_seed = {margin_seed}")
+    print(f"pulse_offset_ps_worst = {1e12 * pulse_worst:.3f}")
+    print(f"pulse_offset_seed = {pulse_seed}")
+    print(f"pulse_offset_sigma_ps = {1e12 * np.std(list(pulse.values()), ddof=1):.3f}")
+    print(f"mismatch_code6_sigma_pct = {np.std(list(mismatch6.values()), ddof=1):.3f}")
+    print(f"mismatch_code6_worst_pct = {mismatch_worst:.3f}")
+    print(f"mismatch_code6_seed = {mismatch_seed}")
+    print(f"mismatch_code0_sigma_pct = {np.std(list(mismatch0.values()), ddof=1):.3f}")
+    print(f"icp_code6_sigma_pct = {match.sigma_pct({s: p.icp(6) for s, p in found.items()}):.3f}")
+    print(f"icp_code0_sigma_pct = {match.sigma_pct({s: p.icp(0) for s, p in found.items()}):.3f}")
+    print(f"bias_sigma_pct = {match.sigma_pct({s: p.bias for s, p in found.items()}):.3f}")
+    print(f"tap_step_sigma_pct = {match.sigma_pct({s: p.taps[5] - p.taps[1] for s, p in found.items()}):.3f}")
+    print(f"code_min = {min(codes)}")
+    print(f"code_max = {max(codes)}")
+    print(f"saturated_cases = {saturated}")
+    print(f"unreached_cases = {unreached}")
+    print(f"nominal_bw_min_mhz = {min(row['bw_hz'] for row in nominal_rows if row['reached']) / 1e6:.3f}")
+    print(f"nominal_bw_max_mhz = {max(row['bw_hz'] for row in nominal_rows if row['reached']) / 1e6:.3f}")
+    print(f"nominal_pm_min_deg = {min(row['pm_deg'] for row in nominal_rows if row['reached']):.2f}")
+    outside = sum(1 for seed in reached if bw_low[seed] < 6e6 or bw_high[seed] > 12e6)
+    print(f"parts_outside_6_12_mhz = {outside}")
+
+    # PER PART
+    table = {seed: {"up_a": part.up, "dn_a": part.dn, "idle_a": part.idle, "bias_a": part.bias,
+                    "taps_v": part.taps, "offset_s": part.offset, "rows": rows[seed]}
+             for seed, part in found.items()}
+    (folder / "match_parts.json").write_text(json.dumps(table, indent=1) + "\n")
+    for seed in found:
+        print(f"# seed {seed}: up/dn {mismatch6[seed]:+.1f} %, pulse {1e12 * pulse[seed]:+.2f} ps, "
+              f"bw {bw_low[seed] / 1e6:.2f} to {bw_high[seed] / 1e6:.2f} MHz, pm {margin[seed]:.1f} deg, "
+              f"codes {min(r['code'] for r in rows[seed])} to {max(r['code'] for r in rows[seed])}")
+    print(f"cpu_min = {bench.cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    bench.run("match", main)
