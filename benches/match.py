@@ -139,6 +139,7 @@ def main():
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
     print(f"saturated_cases = {saturated}")
+    print(f"saturated_parts = {sum(any(row['saturated'] for row in table) for table in rows.values())}")
     print(f"unreached_cases = {unreached}")
     print(f"nominal_bw_min_mhz = {min(row['bw_hz'] for row in nominal_rows if row['reached']) / 1e6:.3f}")
     print(f"nominal_bw_max_mhz = {max(row['bw_hz'] for row in nominal_rows if row['reached']) / 1e6:.3f}")
