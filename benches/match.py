@@ -39,7 +39,8 @@ def main():
 
     # NOMINAL PART
     lines = match.part_lines(text)
-    nominal, nodes = match.run_nominal(c, lines, parts)
+    nodes = match.run_nominal(c, lines, parts)
+    nominal = match.run_dc(c, lines, parts, "nominal", nodes)
     nominal.offset = match.run_pulses(c, lines, parts, "nominal", nominal.icp(match.NOMINAL_CODE), nominal.idle)
     settle = pumpbench.preset(blocks, netlist)["settle_s"]
     spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}

@@ -58,7 +58,7 @@ def test_an_unwired_or_missing_port_fails(text):
 
 def test_every_copy_of_a_part_carries_the_same_offsets():
     lines = match.part(match.part_lines(cells()), 4)
-    states = match.dc_states()[:2] + [state for state in match.dc_states() if state[0] == "tap5"]
+    states = [state for state in match.dc_states() if state[0] in ("dn0", "idle0", "tap5")]
     nodeset = {name: {"ibn": 0.3} for name, _ in states}
     deck = match.dc_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, Path("h.spice"), None, Path(".")),
                          lines, "test", nodeset, states)
@@ -69,10 +69,10 @@ def test_every_copy_of_a_part_carries_the_same_offsets():
             offsets.setdefault(name.split(".", 1)[1], set()).add(line.split("delvtrand=")[1])
     assert offsets and all(len(values) == 1 for values in offsets.values())
     assert len(offsets) == 5
-    assert "Nup0.xc.mu up0.vc vdd vdd vdd" in deck
+    assert "Nidle0.xc.mu idle0.vc 0 vdd vdd" in deck
     assert "Ndn0.xc.md dn0.vc vdd 0 0" in deck
     assert "Ntap5.xpre.mt tap5.tap vdd tap5.tapz 0" in deck
-    assert ".nodeset v(up0.ibn)=0.3" in deck
+    assert ".nodeset v(dn0.ibn)=0.3" in deck
 
 
 def test_a_copy_keeps_its_offsets_and_renames_its_nets():
@@ -84,10 +84,35 @@ def test_a_copy_keeps_its_offsets_and_renames_its_nets():
 
 def test_states_set_the_switches():
     states = dict(match.dc_states())
-    assert len(states) == 2 * match.CODES + 1 + match.SELS
-    assert states["up6"] == {"en", "encp", "up", "dnb", "code2", "code1"}
+    assert len(states) == 2 * match.CODES + match.SELS
     assert states["dn9"] == {"en", "encp", "upb", "dn", "code3", "code0"}
+    assert states["idle6"] == {"en", "encp", "upb", "dnb", "code2", "code1"}
+    assert match.IDLE in states
     assert "encp" not in states["tap3"] and states["tap3"] >= {"enpre", "sel1", "sel0", "code2", "code1"}
+
+
+def test_both_on_ties_up_and_dn_to_one_switched_source():
+    lines = match.part(match.part_lines(cells()), 2)
+    nodeset = {f"idle{code}": {"ibn": 0.3} for code in range(match.CODES)}
+    deck = match.both_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, Path("h.spice"), None, Path(".")),
+                           lines, "test", "both.txt", nodeset, range(4, 6))
+    assert "Nboth5.xc.mu both5.vc upon vdd vdd" in deck
+    assert "Nboth4.xc.md both4.vc upon 0 0" in deck
+    assert "wrdata both.txt i(vmboth4) i(vmboth5)" in deck
+
+
+def test_servoed_up_adds_the_net_current_with_its_sign():
+    time = np.linspace(0, 0.4e-9, 401)
+    assert match.servoed_up(10e-6, time, np.full(time.size, 1e-6)) == pytest.approx(11e-6)
+    assert match.servoed_up(10e-6, time, np.full(time.size, -1e-6)) == pytest.approx(9e-6)
+    with pytest.raises(MeasureError):
+        match.servoed_up(-10e-6, time, np.zeros(time.size))
+    with pytest.raises(MeasureError):
+        match.servoed_up(10e-6, time[:100], np.zeros(100))
+    garbled = np.zeros(time.size)
+    garbled[250] = math.nan
+    with pytest.raises(MeasureError):
+        match.servoed_up(10e-6, time, garbled)
 
 
 # STATIC OFFSET FROM PULSES

@@ -11,7 +11,7 @@ SEEDS = range(1, 31)
 CODES = 16
 SELS = 8
 NOMINAL_CODE = 6
-IDLE_CODE = 15                               # leakage at the largest code, as the pump bench takes it
+IDLE = "idle15"                              # leakage at the largest code, as the pump bench takes it
 GROUP = 4                                    # states a DC deck
 MIRROR_FINS = 5                              # a load's mirror of ibn, l=40n, 2 uA a fin
 
@@ -106,16 +106,16 @@ def _bits(value, width):
 
 
 def dc_states():
-    """(name, controls held high) of every operating point: up and dn at each code, the idle
-    pump, and the preset taps with the pump off and the code at its value after reset, as in
-    the first calibration."""
+    """(name, controls held high) of every operating point: dn at each code, the idle pump at
+    each code, and the preset taps with the pump off and the code at its value after reset, as
+    in the first calibration."""
     states = []
     for code in range(CODES):
         bits = {f"code{3 - k}" for k, bit in enumerate(_bits(code, 4)) if bit}
-        states.append((f"up{code}", bits | {"en", "encp", "up", "dnb"}))
         states.append((f"dn{code}", bits | {"en", "encp", "upb", "dn"}))
-    bits = {f"code{3 - k}" for k, bit in enumerate(_bits(IDLE_CODE, 4)) if bit}
-    states.append(("idle", bits | {"en", "encp", "upb", "dnb"}))
+    for code in range(CODES):
+        bits = {f"code{3 - k}" for k, bit in enumerate(_bits(code, 4)) if bit}
+        states.append((f"idle{code}", bits | {"en", "encp", "upb", "dnb"}))
     held = {f"code{3 - k}" for k, bit in enumerate(_bits(NOMINAL_CODE, 4)) if bit}
     for sel in range(SELS):
         bits = {f"sel{2 - k}" for k, bit in enumerate(_bits(sel, 3)) if bit}
@@ -153,7 +153,7 @@ def nominal_deck(c, lines, title):
     for name, high in dc_states():
         steps += [f"alter v{control} dc={c.vdd if control in high else 0:.5f}" for control in CONTROLS]
         steps += ["op", f"echo state {name}", "print all", _measures(name), f"print {name}"]
-        if name == "idle":
+        if name == IDLE:
             steps += ["let ibias = -i(vmirror)", "print ibias"]
     return (_head(c, title) + "\n".join(sources) + "\n" + _mirror(c, "ibn") + "\n" + "\n".join(lines)
             + "\n\n.control\n" + "\n".join(steps) + "\nquit\n.endc\n.end\n")
@@ -173,8 +173,8 @@ def dc_deck(c, lines, title, nodeset, states):
         measures.append(_measures(name, f"{name}."))
         guesses += [f"v({name}.{node})={volts:.7g}" for node, volts in nodeset[name].items()
                     if node not in nets and node != "0"]
-        if name == "idle":
-            body.append(_mirror(c, "idle.ibn"))
+        if name == IDLE:
+            body.append(_mirror(c, f"{IDLE}.ibn"))
             measures.append("let ibias = -i(vmirror)")
     body += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)]
     control = "\n".join(measures) + "\n" + "".join(f"print {name}\n" for name in names_of(states))
@@ -183,7 +183,7 @@ def dc_deck(c, lines, title, nodeset, states):
 
 def names_of(states):
     names = [name for name, _ in states]
-    return names + ["ibias"] if "idle" in names else names
+    return names + ["ibias"] if IDLE in names else names
 
 
 @dataclass
@@ -199,12 +199,11 @@ class Part:
         return 0.5 * (self.up[code] + self.dn[code])
 
 
-def _part_of(values, name):
-    up = [values[f"up{code}"] for code in range(CODES)]
+def _part_of(values, name, up):
     dn = [values[f"dn{code}"] for code in range(CODES)]
     if min(up + dn) <= 0 or values["ibias"] <= 0:
         raise MatchError(f"{name}: a pump or mirror current is zero or of the wrong sign")
-    return Part(up=up, dn=dn, idle=values["idle"], bias=values["ibias"],
+    return Part(up=up, dn=dn, idle=values[IDLE], bias=values["ibias"],
                 taps=[values[f"tap{sel}"] for sel in range(SELS)])
 
 
@@ -217,8 +216,8 @@ def nodes_of(lines):
 
 
 def run_nominal(c, lines, folder):
-    """The nominal part's DC figures and, for each state, the voltage of every node of the part."""
-    values = spice.run(nominal_deck(c, lines, "match bench, nominal part at DC"), folder, "nominal_dc",
+    """The voltage of every node of the nominal part in each state."""
+    spice.run(nominal_deck(c, lines, "match bench, nominal part at DC"), folder, "nominal_dc",
                        expected=dc_names())
     known = nodes_of(lines)
     nodes, state = {}, None
@@ -231,12 +230,13 @@ def run_nominal(c, lines, folder):
     for name, _ in dc_states():
         if len(nodes.get(name, {})) < len(known) // 2:
             raise MatchError(f"nominal part: {len(nodes.get(name, {}))} nodes printed at {name}")
-    return _part_of(values, "nominal part"), nodes
+    return nodes
 
 
 def run_dc(c, lines, folder, name, nodeset):
-    """The part's DC figures from decks of GROUP states each. Newton needs more iterations the
-    more copies a deck holds, and at 20 copies it fell back on gmin stepping."""
+    """The part's DC figures from decks of GROUP states each, and its up currents with both sides
+    on. Newton needs more iterations the more copies a deck holds, and at 20 copies it fell back
+    on gmin stepping."""
     states = dc_states()
     values = {}
     for first in range(0, len(states), GROUP):
@@ -244,7 +244,62 @@ def run_dc(c, lines, folder, name, nodeset):
         values.update(spice.run(dc_deck(c, lines, f"match bench, {name} at DC, {group[0][0]} to {group[-1][0]}",
                                         nodeset, group),
                                 folder, f"{name}_dc{first // GROUP}", expected=names_of(group)))
-    return _part_of(values, name)
+    dn = [values[f"dn{code}"] for code in range(CODES)]
+    if min(dn) <= 0:
+        raise MatchError(f"{name}: a dn current is zero or of the wrong sign")
+    up = []
+    for first in range(0, CODES, GROUP):
+        codes = range(first, min(first + GROUP, CODES))
+        wave = f"{name}_both{first // GROUP}.txt"
+        vectors = [f"i(vmboth{code})" for code in codes]
+        spice.run(both_deck(c, lines, f"match bench, {name} with both sides on, codes {codes[0]} to {codes[-1]}",
+                            wave, nodeset, codes),
+                  folder, f"{name}_both{first // GROUP}", expected=["probe"])
+        data = spice.read_wrdata(Path(folder) / wave, vectors)
+        up += [servoed_up(dn[code], data["time"], data[vector]) for code, vector in zip(codes, vectors)]
+    return _part_of(values, name, up)
+
+
+# BOTH SIDES ON
+# A pump that servoes its up side from the dump node holds the servo only while both sides meet
+# there, and a DC run with up alone on rails it. The up current is read instead as dn plus the
+# net current with both sides switched on after an idle operating point, the dump left on its
+# own capacitance, which serves a pump of either kind. The net current settles within 0.15 ns of
+# the switch (0.3 nA from a read 0.4 to 0.75 ns after it, seed 1 at tt, pumps of both kinds), and
+# a 5 ps step ceiling stalls on the switching edge.
+BOTH_ON = 50e-12
+READ = (0.2e-9, 0.3e-9)
+BOTH_STEP = 2e-12
+
+
+def both_deck(c, lines, title, wave, nodeset, codes):
+    body, guesses, vectors = [], [], []
+    for code in codes:
+        name = f"both{code}"
+        high = {f"code{3 - k}" for k, bit in enumerate(_bits(code, 4)) if bit} | {"en", "encp"}
+        nets = {control: "vdd" if control in high else "0" for control in CONTROLS}
+        nets.update(vdd="vdd", up="upon", dn="upon", upb="upoff", dnb="upoff")
+        body += mismatch.copy(lines, f"{name}.", nets)
+        body.append(f"vm{name} {name}.vc hold 0")
+        vectors.append(f"i(vm{name})")
+        guesses += [f"v({name}.{node})={volts:.7g}" for node, volts in nodeset[f"idle{code}"].items()
+                    if node not in nets and node != "0"]
+    body += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)]
+    stop = READ[1] + 0.02e-9
+    return (_head(c, title)
+            + f"vup upon 0 pwl(0 0 {BOTH_ON:.4g} 0 {BOTH_ON + EDGE:.4g} {{vdd}})\n"
+            f"vupb upoff 0 pwl(0 {{vdd}} {BOTH_ON:.4g} {{vdd}} {BOTH_ON + EDGE:.4g} 0)\n"
+            + "\n".join(body) + f"\n\n.meas tran probe find v(upon) at={READ[1]:.4g}\n"
+            f".tran 0.5p {stop:.4g} 0 {BOTH_STEP:.3g}\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata {wave} {' '.join(vectors)}\nquit\n.endc\n.end\n")
+
+
+def servoed_up(dn, time, net, window=READ):
+    """dn plus the mean net current into vctrl over the window, with both sides on."""
+    if isinstance(dn, bool) or not isinstance(dn, (int, float)) or not math.isfinite(dn) or dn <= 0:
+        raise MatchError(f"a dn current of {dn!r} is not a positive number")
+    start, stop = window
+    return dn + float(pumpmeas.window_charges(time, net, [window])[0]) / (stop - start)
 
 
 # PULSE DECK
