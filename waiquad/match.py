@@ -171,7 +171,7 @@ def dc_deck(c, lines, title, nodeset, states):
         body += mismatch.copy(lines, f"{name}.", nets)
         body.append(f"vm{name} {name}.vc hold 0")
         measures.append(_measures(name, f"{name}."))
-        guesses += [f"v({name}.{node})={volts:.7g}" for node, volts in nodeset[name].items()
+        guesses += [f"v({name}.{node})={volts:.7g}" for node, volts in (nodeset or {}).get(name, {}).items()
                     if node not in nets and node != "0"]
         if name == IDLE:
             body.append(_mirror(c, f"{IDLE}.ibn"))
@@ -233,6 +233,15 @@ def run_nominal(c, lines, folder):
     return nodes
 
 
+def _attempt(deck, nodeset, folder, name, expected):
+    """A deck run with the nodeset and, where that fails, once more without it. At ff one part's
+    Newton iterations from the nominal nodes ran to NaN, where gmin stepping from scratch holds."""
+    try:
+        return spice.run(deck(nodeset), folder, name, expected=expected)
+    except spice.SimulationError:
+        return spice.run(deck(None), folder, name, expected=expected)
+
+
 def run_dc(c, lines, folder, name, nodeset):
     """The part's DC figures from decks of GROUP states each, and its up currents with both sides
     on. Newton needs more iterations the more copies a deck holds, and at 20 copies it fell back
@@ -241,9 +250,9 @@ def run_dc(c, lines, folder, name, nodeset):
     values = {}
     for first in range(0, len(states), GROUP):
         group = states[first:first + GROUP]
-        values.update(spice.run(dc_deck(c, lines, f"match bench, {name} at DC, {group[0][0]} to {group[-1][0]}",
-                                        nodeset, group),
-                                folder, f"{name}_dc{first // GROUP}", expected=names_of(group)))
+        title = f"match bench, {name} at DC, {group[0][0]} to {group[-1][0]}"
+        values.update(_attempt(lambda guess: dc_deck(c, lines, title, guess, group), nodeset, folder,
+                               f"{name}_dc{first // GROUP}", names_of(group)))
     dn = [values[f"dn{code}"] for code in range(CODES)]
     if min(dn) <= 0:
         raise MatchError(f"{name}: a dn current is zero or of the wrong sign")
@@ -251,10 +260,10 @@ def run_dc(c, lines, folder, name, nodeset):
     for first in range(0, CODES, GROUP):
         codes = range(first, min(first + GROUP, CODES))
         wave = f"{name}_both{first // GROUP}.txt"
+        title = f"match bench, {name} with both sides on, codes {codes[0]} to {codes[-1]}"
         vectors = [f"i(vmboth{code})" for code in codes]
-        spice.run(both_deck(c, lines, f"match bench, {name} with both sides on, codes {codes[0]} to {codes[-1]}",
-                            wave, nodeset, codes),
-                  folder, f"{name}_both{first // GROUP}", expected=["probe"])
+        _attempt(lambda guess: both_deck(c, lines, title, wave, guess, codes), nodeset, folder,
+                 f"{name}_both{first // GROUP}", ["probe"])
         data = spice.read_wrdata(Path(folder) / wave, vectors)
         up += [servoed_up(dn[code], data["time"], data[vector]) for code, vector in zip(codes, vectors)]
     return _part_of(values, name, up)
@@ -282,7 +291,7 @@ def both_deck(c, lines, title, wave, nodeset, codes):
         body += mismatch.copy(lines, f"{name}.", nets)
         body.append(f"vm{name} {name}.vc hold 0")
         vectors.append(f"i(vm{name})")
-        guesses += [f"v({name}.{node})={volts:.7g}" for node, volts in nodeset[f"idle{code}"].items()
+        guesses += [f"v({name}.{node})={volts:.7g}" for node, volts in (nodeset or {}).get(f"idle{code}", {}).items()
                     if node not in nets and node != "0"]
     body += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)]
     stop = READ[1] + 0.02e-9
@@ -291,7 +300,8 @@ def both_deck(c, lines, title, wave, nodeset, codes):
             f"vupb upoff 0 pwl(0 {{vdd}} {BOTH_ON:.4g} {{vdd}} {BOTH_ON + EDGE:.4g} 0)\n"
             + "\n".join(body) + f"\n\n.meas tran probe find v(upon) at={READ[1]:.4g}\n"
             f".tran 0.5p {stop:.4g} 0 {BOTH_STEP:.3g}\n"
-            f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata {wave} {' '.join(vectors)}\nquit\n.endc\n.end\n")
+            f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata {wave} {' '.join(vectors)}\n"
+            "quit\n.endc\n.end\n")
 
 
 def servoed_up(dn, time, net, window=READ):
