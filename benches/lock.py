@@ -96,7 +96,7 @@ def main():
     currents = pumpbench.currents(blocks, netlist)["mid"]
     leakage = pumpbench.leakage(blocks, netlist)
     preset = pumpbench.preset(blocks, netlist)
-    pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["off"], "offset_s": 0.0}
+    pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["idle"], "offset_s": 0.0}
     loop_filter = loopparams.filter_values(cells, spreads)
 
     def parameters():
@@ -281,14 +281,26 @@ def main():
     clock.lap()
 
     # MODEL AGAINST TRANSISTORS
-    # The model starts from the same first error as the run it is compared with.
+    # The model starts from the first error of each run. The settling run's oscillator and divider
+    # are fitted to the same curve as the model, so only the hold and whole runs can show an
+    # error in the benched oscillator gain.
     name, (run, times, errors) = list(runs.items())[-1]
     modelled = None
     if offset_benched:
+        responses = {"settle": settle_errors[1]}
+        responses.update({label: figures["errors"] for (_, figures), (_, label) in zip(holds, signs)})
+        if whole is not None:
+            responses["whole"] = runs["transistors"][2]
         static = model.load(params).static_error(code)
-        modelled = model.phase_step(params, band, code, MODULUS, errors[0] - static, errors.size)
-        print(f"# model against the {name}")
-        print(f"model_error_pct = {measure.response_error_pct(errors, modelled, errors[0]):.2f}")
+        respond = lambda step, cycles: model.phase_step(params, band, code, MODULUS, step, cycles)
+        agreement, modelled_runs = lockbench.model_errors(responses, respond, static)
+        for label, value in agreement.items():
+            print(f"model_error_{label}_pct = {value:.2f}")
+        worst, value = measure.worst_figure(agreement)
+        print(f"# model's largest error against the {worst} run")
+        print(f"model_error_pct = {value:.2f}")
+        print(f"model_static_ps = {static * 1e12:.2f}")
+        modelled = modelled_runs["whole" if whole is not None else "settle"]
         print(f"model_residual_ps = {measure.residual(modelled, CYCLES) * 1e12:.2f}")
     else:
         print("# model comparison not made: the pump's offset is not benched")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waiquad import lockbench, spice
+from waiquad import lockbench, measure, spice
 
 TOP = """* leaf cells: inv osc
 .subckt waiquad ref fdiv en
@@ -125,3 +125,61 @@ def test_hold_figures_catch_a_wrong_sign_either_way():
     signs = -np.sign(errors)
     figures = lockbench.hold_figures(hold_run(errors, signs), VDD, (12e-12, 0.3e-12))
     assert (figures["checked"], figures["wrong"]) == (4, 4)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def first_order(step, cycles, ratio, static=0.0):
+    """Phase error of a first-order loop whose error falls by ratio each cycle, static error added."""
+    return static + step * ratio ** np.arange(cycles)
+
+
+def test_model_matches_its_own_loop_with_the_static_error_taken_out():
+    static = -4e-12
+    measured = {"hold_late": first_order(34e-12, 11, 0.5, static), "hold_early": first_order(-26e-12, 11, 0.5, static)}
+    respond = lambda step, cycles: first_order(step, cycles, 0.5, static)
+    figures, modelled = lockbench.model_errors(measured, respond, static)
+    assert figures == pytest.approx({"hold_late": 0.0, "hold_early": 0.0}, abs=1e-9)
+    assert modelled["hold_early"][0] == pytest.approx(-30e-12)
+    # started from the first error itself, the model carries its static error twice
+    figures, _ = lockbench.model_errors(measured, respond, 0.0)
+    assert figures["hold_late"] == pytest.approx(100 * 4 / 30)
+
+
+def test_model_with_twice_the_loop_gain_is_caught():
+    # Squaring the ratio doubles the loop gain, and the gap then peaks at a quarter of the first
+    # error, whichever of the two is the model.
+    measured = {"hold_late": first_order(30e-12, 11, 0.5)}
+    figures, _ = lockbench.model_errors(measured, lambda step, cycles: first_order(step, cycles, 0.25), 0.0)
+    assert figures["hold_late"] == pytest.approx(25.0)
+    figures, _ = lockbench.model_errors(measured, lambda step, cycles: first_order(step, cycles, 0.5 ** 0.5), 0.0)
+    assert figures["hold_late"] == pytest.approx(25.0)
+
+
+def test_worst_model_error_in_either_order():
+    respond = lambda step, cycles: first_order(step, cycles, 0.5)
+    settle = first_order(240e-12, 40, 0.55)
+    hold = first_order(-30e-12, 11, 0.3)
+    for measured in ({"settle": settle, "hold_early": hold}, {"hold_early": hold, "settle": settle}):
+        figures, _ = lockbench.model_errors(measured, respond, 0.0)
+        assert figures["hold_early"] > figures["settle"] > 0
+        assert measure.worst_figure(figures) == ("hold_early", figures["hold_early"])
+    assert measure.worst_figure({"a": 3.0, "b": 7.0}) == ("b", 7.0)
+    assert measure.worst_figure({"b": 7.0, "a": 3.0}) == ("b", 7.0)
+
+
+def test_model_comparison_fails_on_missing_input():
+    respond = lambda step, cycles: first_order(step, cycles, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_figure(lockbench.model_errors({}, respond, 0.0)[0])
+    with pytest.raises(measure.MeasureError):
+        lockbench.model_errors({"hold_late": np.array([30e-12])}, respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.model_errors({"hold_late": np.array([30e-12, np.nan, 5e-12])}, respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.model_errors({"hold_late": first_order(30e-12, 11, 0.5)}, lambda step, cycles: np.zeros(3), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_figure({"settle": 1.2, "hold_late": None})
+    with pytest.raises(measure.MeasureError):
+        measure.worst_figure({"settle": 1.2, "hold_late": float("nan")})
+

@@ -482,3 +482,20 @@ def settling_run(c, netlists, folder, band, code, vlock, slopes, delay, cin, off
         raise error
     wave = spice.read_wrdata(folder / name / "wave.txt", ["ref", "fdiv", "vctrl", "lead"])
     return Run(wave, SETTLE_RELEASE, stop, step, clock.lap(), wave["time"].size, offset)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def model_errors(responses, respond, static):
+    """Model error against each measured phase-error response, in percent of its first error.
+
+    respond(step, cycles) gives the model's response with its own static error in it, so the model
+    is started from the run's first error less that static error."""
+    figures, modelled = {}, {}
+    for name, errors in responses.items():
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or errors.size < 2:
+            raise measure.MeasureError(f"{name}: fewer than two phase errors to compare with the model")
+        modelled[name] = np.asarray(respond(errors[0] - static, errors.size), dtype=float)
+        figures[name] = measure.response_error_pct(errors, modelled[name], errors[0])
+    return figures, modelled

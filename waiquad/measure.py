@@ -199,3 +199,16 @@ def settled_time(times, errors, tolerance, static, cycles=16):
         return settling_time(times, errors - np.mean(errors[-cycles:]), static)
     except MeasureError:
         return None
+
+
+def worst_figure(figures):
+    """Name and value of the largest of named figures; every figure must be there and finite."""
+    if not figures:
+        raise MeasureError("no figures to pick the worst from")
+    values = {}
+    for name, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"figure {name} is missing or not finite")
+        values[name] = float(value)
+    name = max(values, key=values.get)
+    return name, values[name]
