@@ -183,3 +183,35 @@ def test_model_comparison_fails_on_missing_input():
     with pytest.raises(measure.MeasureError):
         measure.worst_figure({"settle": 1.2, "hold_late": float("nan")})
 
+
+def test_prerun_ends_after_the_third_late_edge_of_the_probe():
+    ip = lockbench.Transistors(None, None, None, 13, 6, 0.32)
+    assert ip.prerun_length() == lockbench.PRESETTLE
+    ip.probe_edge = 4.3e-9
+    assert ip.prerun_length() == pytest.approx(4.3e-9 + 2 * PERIOD + lockbench.PRERUN_MARGIN)
+    ip.probe_edge = 7.9e-9
+    assert ip.prerun_length() == lockbench.PRESETTLE
+
+
+def test_prerun_missing_its_third_edge_runs_again_at_full_length(monkeypatch):
+    lengths = []
+
+    def simulate(self, name, delay, release, stop, step):
+        lengths.append(stop)
+        time = np.arange(0, stop, 1e-12)
+        rising = [edge for edge in (1.5e-9, 5.5e-9, 9.5e-9, 13.5e-9) if edge < stop]
+        return lockbench.Run({"time": time, "fdiv": square(time, rising, PERIOD / 2)}, release, stop, step, 0.0,
+                             time.size)
+
+    monkeypatch.setattr(lockbench.Transistors, "simulate", simulate)
+    ip = lockbench.Transistors(spice.Corner("tt", "tt", VDD, 27, 1, 1, 1, None, None, None, None), None, None,
+                               13, 6, 0.32)
+    ip.probe_edge = 4.3e-9
+    _, late = ip.prerun(2.5e-12)
+    assert lengths == [pytest.approx(13.3e-9), lockbench.PRESETTLE]
+    assert late == pytest.approx([5.5e-9, 9.5e-9, 13.5e-9], abs=1e-12)
+    lengths.clear()
+    ip.probe_edge = 5.2e-9
+    _, late = ip.prerun(2e-12)
+    assert lengths == [pytest.approx(14.2e-9)]
+    assert late == pytest.approx([5.5e-9, 9.5e-9, 13.5e-9], abs=1e-12)

@@ -17,7 +17,8 @@ MAX_STEPS = (2.5e-12, 2.2e-12, 2e-12, 1.8e-12)  # 53 steps a cycle at 7.5 GHz; t
 # The ff models stalled every IP run at 2.0 to 2.5 ps, at a different time in each, in the
 # clean-clone sign-offs of 5c2d466 and 3bbf243, so ff starts where those runs ended.
 FIRST_STEP = {"ff": 1.8e-12}
-PRESETTLE = 16e-9
+PRESETTLE = 16e-9                            # longest pre-run; fdiv edges are read after a quarter of it
+PRERUN_MARGIN = 1e-9                         # pre-run beyond its third late fdiv edge in the probe
 PROBE = 8e-9                                 # first frequency estimate: run length,
 PROBE_SETTLE = 4e-9                          # and tap edges read after this, where the bias has settled as in the pre-run
 LEAD_IN = 1.5e-9                             # pfd released this long before the first compared edge
@@ -31,6 +32,9 @@ TOP = spice.ROOT / "spice" / "waiquad.spice"
 # Blocks that the settling run replaces by the phase integrator and its driver
 BEHAVIOURAL = ("vco", "buf", "div")
 SETTLE_MAX_STEPS = (3e-12, 2.5e-12, 2e-12, 1.5e-12)  # Newton stalls now and then at a pump edge at 4 ps and more
+# At ff the settling deck stalled at 35.6 ns at 3 ps and at 43.5 ns at 2.5 ps in every run of the
+# same deck, with either linear solver, and ran at 2 ps.
+SETTLE_FIRST_STEP = {"ff": 2e-12}
 SETTLE_RELEASE = 2e-9
 
 DRIVER = spice.inverter_pair("lockdrv", 4, 8)
@@ -301,6 +305,7 @@ class Transistors:
     clock: Stopwatch = field(default_factory=Stopwatch)
     preruns: dict = field(default_factory=dict)
     stalled: set = field(default_factory=set)
+    probe_edge: float = None
 
     def nets(self):
         netlists = self.netlists
@@ -328,13 +333,28 @@ class Transistors:
     def prerun(self, step):
         """fdiv edges with the pfd held in reset, from the same operating point as every run."""
         if step not in self.preruns:
-            run = self.simulate(f"presettle_{step * 1e12:.1f}ps", 1e-9, 2 * PRESETTLE, PRESETTLE, step)
-            edges = measure.crossings(run.wave["time"], run.wave["fdiv"], self.c.vdd / 2)
-            late = edges[edges > PRESETTLE / 4]
+            length = self.prerun_length()
+            while True:
+                run = self.simulate(f"presettle_{step * 1e12:.1f}ps", 1e-9, 2 * PRESETTLE, length, step)
+                edges = measure.crossings(run.wave["time"], run.wave["fdiv"], self.c.vdd / 2)
+                late = edges[edges > PRESETTLE / 4]
+                if late.size >= 3 or length >= PRESETTLE:
+                    break
+                print(f"# pre-run of {length * 1e9:.2f} ns ends before its third fdiv edge, run again")
+                length = PRESETTLE
             if late.size < 3 or np.any(np.abs(np.diff(late) / PERIOD - 1) > 0.05):
                 raise measure.MeasureError(f"fdiv not running near {FREF / 1e6:.0f} MHz before release")
             self.preruns[step] = (run, late)
         return self.preruns[step]
+
+    def prerun_length(self):
+        """The pre-run ends a margin after its third fdiv edge past a quarter of PRESETTLE, as the
+        probe placed it. A full-length pre-run never holds a fourth such edge, so the shorter one
+        reads the same edges. The divider's start moves with vstart (0.66 ns between the probe and
+        the pre-run at ff), and a pre-run that misses its third edge is run again at full length."""
+        if self.probe_edge is None:
+            return PRESETTLE
+        return min(PRESETTLE, self.probe_edge + 2 * PERIOD + PRERUN_MARGIN)
 
     def attempt(self, name, action):
         """action(step) at the first step that has not stalled. A step that stalls once is not used
@@ -368,6 +388,9 @@ class Transistors:
             late = edges[edges > PROBE_SETTLE]
             if late.size < 10:
                 raise measure.MeasureError(f"{late.size} tap edges in the probe run after {PROBE_SETTLE * 1e9:g} ns")
+            fdiv = measure.crossings(run.wave["time"], run.wave["fdiv"], self.c.vdd / 2)
+            fdiv = fdiv[fdiv > PRESETTLE / 4]
+            self.probe_edge = float(fdiv[0]) if fdiv.size else None
             return (late.size - 1) / (late[-1] - late[0])
         return self.attempt("probe", measure_at)
 
@@ -468,16 +491,17 @@ def settling_run(c, netlists, folder, band, code, vlock, slopes, delay, cin, off
     clock = Stopwatch()
     stop = SETTLE_RELEASE + length
     error = None
-    for step in SETTLE_MAX_STEPS:
+    first = SETTLE_FIRST_STEP.get(c.process, SETTLE_MAX_STEPS[0])
+    for step in [step for step in SETTLE_MAX_STEPS if step <= first]:
         deck = settle_deck(c, netlists, core_text, ports, vz, band, code, vlock, slopes, delay, cin, offset,
                            stop, step)
-        name = f"settle_{stop * 1e9:.0f}ns_{step * 1e12:.0f}ps"
+        name = f"settle_{stop * 1e9:.0f}ns_{step * 1e12:.1f}ps"
         try:
             spice.run(deck, folder / name, name, expected=["vlast"], minutes=60)
             break
         except spice.SimulationError as failure:
             error = failure
-            print(f"# settling run stalled at a {step * 1e12:.0f} ps maximum step, run again")
+            print(f"# settling run stalled at a {step * 1e12:.1f} ps maximum step, run again")
     else:
         raise error
     wave = spice.read_wrdata(folder / name / "wave.txt", ["ref", "fdiv", "vctrl", "lead"])
