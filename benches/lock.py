@@ -284,7 +284,7 @@ def main():
     # The model starts from the first error of each run. The settling run's oscillator and divider
     # are fitted to the same curve as the model, so only the hold and whole runs can show an
     # error in the benched oscillator gain.
-    name, (run, times, errors) = list(runs.items())[-1]
+    run, times, _ = list(runs.values())[-1]
     modelled = None
     if offset_benched:
         responses = {"settle": settle_errors[1]}
