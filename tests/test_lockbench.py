@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waiquad import lockbench, spice
+from waiquad import lockbench, measure, spice
 
 TOP = """* leaf cells: inv osc
 .subckt waiquad ref fdiv en
@@ -125,3 +125,93 @@ def test_hold_figures_catch_a_wrong_sign_either_way():
     signs = -np.sign(errors)
     figures = lockbench.hold_figures(hold_run(errors, signs), VDD, (12e-12, 0.3e-12))
     assert (figures["checked"], figures["wrong"]) == (4, 4)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def first_order(step, cycles, ratio, static=0.0):
+    """Phase error of a first-order loop whose error falls by ratio each cycle, static error added."""
+    return static + step * ratio ** np.arange(cycles)
+
+
+def test_model_matches_its_own_loop_with_the_static_error_taken_out():
+    static = -4e-12
+    measured = {"hold_late": first_order(34e-12, 11, 0.5, static), "hold_early": first_order(-26e-12, 11, 0.5, static)}
+    respond = lambda step, cycles: first_order(step, cycles, 0.5, static)
+    figures, modelled = lockbench.model_errors(measured, respond, static)
+    assert figures == pytest.approx({"hold_late": 0.0, "hold_early": 0.0}, abs=1e-9)
+    assert modelled["hold_early"][0] == pytest.approx(-30e-12)
+    # started from the first error itself, the model carries its static error twice
+    figures, _ = lockbench.model_errors(measured, respond, 0.0)
+    assert figures["hold_late"] == pytest.approx(100 * 4 / 30)
+
+
+def test_model_with_twice_the_loop_gain_is_caught():
+    # Squaring the ratio doubles the loop gain, and the gap then peaks at a quarter of the first
+    # error, whichever of the two is the model.
+    measured = {"hold_late": first_order(30e-12, 11, 0.5)}
+    figures, _ = lockbench.model_errors(measured, lambda step, cycles: first_order(step, cycles, 0.25), 0.0)
+    assert figures["hold_late"] == pytest.approx(25.0)
+    figures, _ = lockbench.model_errors(measured, lambda step, cycles: first_order(step, cycles, 0.5 ** 0.5), 0.0)
+    assert figures["hold_late"] == pytest.approx(25.0)
+
+
+def test_worst_model_error_in_either_order():
+    respond = lambda step, cycles: first_order(step, cycles, 0.5)
+    settle = first_order(240e-12, 40, 0.55)
+    hold = first_order(-30e-12, 11, 0.3)
+    for measured in ({"settle": settle, "hold_early": hold}, {"hold_early": hold, "settle": settle}):
+        figures, _ = lockbench.model_errors(measured, respond, 0.0)
+        assert figures["hold_early"] > figures["settle"] > 0
+        assert measure.worst_figure(figures) == ("hold_early", figures["hold_early"])
+    assert measure.worst_figure({"a": 3.0, "b": 7.0}) == ("b", 7.0)
+    assert measure.worst_figure({"b": 7.0, "a": 3.0}) == ("b", 7.0)
+
+
+def test_model_comparison_fails_on_missing_input():
+    respond = lambda step, cycles: first_order(step, cycles, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_figure(lockbench.model_errors({}, respond, 0.0)[0])
+    with pytest.raises(measure.MeasureError):
+        lockbench.model_errors({"hold_late": np.array([30e-12])}, respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.model_errors({"hold_late": np.array([30e-12, np.nan, 5e-12])}, respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.model_errors({"hold_late": first_order(30e-12, 11, 0.5)}, lambda step, cycles: np.zeros(3), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_figure({"settle": 1.2, "hold_late": None})
+    with pytest.raises(measure.MeasureError):
+        measure.worst_figure({"settle": 1.2, "hold_late": float("nan")})
+
+
+def test_prerun_ends_after_the_third_late_edge_of_the_probe():
+    ip = lockbench.Transistors(None, None, None, 13, 6, 0.32)
+    assert ip.prerun_length() == lockbench.PRESETTLE
+    ip.probe_edge = 4.3e-9
+    assert ip.prerun_length() == pytest.approx(4.3e-9 + 2 * PERIOD + lockbench.PRERUN_MARGIN)
+    ip.probe_edge = 7.9e-9
+    assert ip.prerun_length() == lockbench.PRESETTLE
+
+
+def test_prerun_missing_its_third_edge_runs_again_at_full_length(monkeypatch):
+    lengths = []
+
+    def simulate(self, name, delay, release, stop, step):
+        lengths.append(stop)
+        time = np.arange(0, stop, 1e-12)
+        rising = [edge for edge in (1.5e-9, 5.5e-9, 9.5e-9, 13.5e-9) if edge < stop]
+        return lockbench.Run({"time": time, "fdiv": square(time, rising, PERIOD / 2)}, release, stop, step, 0.0,
+                             time.size)
+
+    monkeypatch.setattr(lockbench.Transistors, "simulate", simulate)
+    ip = lockbench.Transistors(spice.Corner("tt", "tt", VDD, 27, 1, 1, 1, None, None, None, None), None, None,
+                               13, 6, 0.32)
+    ip.probe_edge = 4.3e-9
+    _, late = ip.prerun(2.5e-12)
+    assert lengths == [pytest.approx(13.3e-9), lockbench.PRESETTLE]
+    assert late == pytest.approx([5.5e-9, 9.5e-9, 13.5e-9], abs=1e-12)
+    lengths.clear()
+    ip.probe_edge = 5.2e-9
+    _, late = ip.prerun(2e-12)
+    assert lengths == [pytest.approx(14.2e-9)]
+    assert late == pytest.approx([5.5e-9, 9.5e-9, 13.5e-9], abs=1e-12)
