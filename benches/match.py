@@ -10,18 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from waiquad import bench, loopparams, match, mismatch, model, pumpbench, spice, vcobench  # noqa: E402
 
 CELLS = ["bias", "cp", "vpreset", "lf", "vco", "buf", "split", "div2"]
-PRIOR = (2.4e9, 9.0e9)                       # centres of bands 0 and 15 expected, from the tuning sweeps at tt
-
-
-def expected_centre(curves, band):
-    """Centre frequency expected of a band not swept yet, from the nearest swept band and the
-    prior's ratio a band."""
-    ratio = (PRIOR[1] / PRIOR[0]) ** (1 / (vcobench.BANDS - 1))
-    swept = [number for number, curve in enumerate(curves) if curve is not None]
-    if not swept:
-        return PRIOR[0] * ratio ** band
-    nearest = min(swept, key=lambda number: abs(number - band))
-    return curves[nearest][1][vcobench.CENTRE] * ratio ** (band - nearest)
 
 
 def main():
@@ -85,7 +73,7 @@ def main():
                 return match.after_trim(params)
             except model.MissingBand as missing:
                 curve = vcobench.lone_band(tuning, netlist, missing.band, levels,
-                                           expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
+                                           vcobench.expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
                 curves[missing.band] = (curve.volts, curve.freqs)
 
     clock = bench.cpu_minutes()

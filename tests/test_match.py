@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waiquad import match, mismatch, model, spice
+from waiquad import match, mismatch, model, spice, vcobench
 from waiquad.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -58,7 +58,7 @@ def test_an_unwired_or_missing_port_fails(text):
 
 def test_every_copy_of_a_part_carries_the_same_offsets():
     lines = match.part(match.part_lines(cells()), 4)
-    states = [state for state in match.dc_states() if state[0] in ("dn0", "idle0", "tap5")]
+    states = [state for state in match.nominal_states() if state[0] in ("dn0", "idle0", "tap5")]
     nodeset = {name: {"ibn": 0.3} for name, _ in states}
     deck = match.dc_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, Path("h.spice"), None, Path(".")),
                          lines, "test", nodeset, states)
@@ -84,10 +84,12 @@ def test_a_copy_keeps_its_offsets_and_renames_its_nets():
 
 def test_states_set_the_switches():
     states = dict(match.dc_states())
-    assert len(states) == 2 * match.CODES + match.SELS
+    assert len(states) == match.CODES + 1 + match.SELS
     assert states["dn9"] == {"en", "encp", "upb", "dn", "code3", "code0"}
-    assert states["idle6"] == {"en", "encp", "upb", "dnb", "code2", "code1"}
-    assert match.IDLE in states
+    assert states[match.IDLE] == {"en", "encp", "upb", "dnb", "code3", "code2", "code1", "code0"}
+    nominal = dict(match.nominal_states())
+    assert len(nominal) == 2 * match.CODES + match.SELS
+    assert nominal["idle6"] == {"en", "encp", "upb", "dnb", "code2", "code1"}
     assert "encp" not in states["tap3"] and states["tap3"] >= {"enpre", "sel1", "sel0", "code2", "code1"}
 
 
@@ -218,3 +220,19 @@ def test_after_trim_asks_for_a_band_left_out():
     data["bands"][8] = None
     with pytest.raises(model.MissingBand):
         match.after_trim(data)
+
+
+# BANDS ASKED FOR
+
+def test_expected_centre_scales_from_the_nearest_swept_band():
+    ratio = (vcobench.PRIOR[1] / vcobench.PRIOR[0]) ** (1 / (vcobench.BANDS - 1))
+    curves = [None] * vcobench.BANDS
+    assert vcobench.expected_centre(curves, 0) == pytest.approx(vcobench.PRIOR[0])
+    assert vcobench.expected_centre(curves, 15) == pytest.approx(vcobench.PRIOR[1])
+    freqs = np.full(len(vcobench.FRACTIONS), 1.0e9)
+    freqs[vcobench.CENTRE] = 5.0e9
+    curves[8] = (np.zeros(len(freqs)), freqs)
+    curves[3] = (np.zeros(len(freqs)), 2 * freqs)
+    assert vcobench.expected_centre(curves, 10) == pytest.approx(5.0e9 * ratio ** 2)
+    assert vcobench.expected_centre(curves, 6) == pytest.approx(5.0e9 / ratio ** 2)
+    assert vcobench.expected_centre(curves, 4) == pytest.approx(10.0e9 * ratio)

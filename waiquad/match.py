@@ -16,12 +16,13 @@ GROUP = 4                                    # states a DC deck
 MIRROR_FINS = 5                              # a load's mirror of ibn, l=40n, 2 uA a fin
 
 # PULSES AT ZERO PHASE
-# The pump settles from a pulse well inside 1 ns, so the pulses come every 1 ns rather than every
-# reference period, and the first pulse only flushes the operating point. At tt the nominal part
-# read the same at 1 ns and 4 ns spacing, and cycles two and three at a 2 ps step ceiling lay
-# within 0.1 ps of cycles two to six at 1 ps (nominal part and seed 1).
-PERIOD = 1e-9
-FIRST = 0.5e-9
+# The pump settles from a pulse inside 0.4 ns, so the pulses come every 0.5 ns rather than every
+# reference period, and the first pulse only flushes the operating point. Seven seeds at tt and ff
+# read within 0.011 ps of their offsets at 1 ns spacing with the first pulse at 0.5 ns, and at tt
+# the nominal part read the same at 1 ns and 4 ns. Cycles two and three at a 2 ps step ceiling
+# lay within 0.1 ps of cycles two to six at 1 ps (nominal part and seed 1 at tt).
+PERIOD = 0.5e-9
+FIRST = 0.2e-9
 WIDTH = 50e-12                               # up and dn together, about a PFD reset
 EDGE = 12e-12
 PULSES = 3
@@ -105,15 +106,15 @@ def _bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def dc_states():
+def dc_states(idle_codes=(CODES - 1,)):
     """(name, controls held high) of every operating point: dn at each code, the idle pump at
-    each code, and the preset taps with the pump off and the code at its value after reset, as
-    in the first calibration."""
+    the given codes, and the preset taps with the pump off and the code at its value after reset,
+    as in the first calibration."""
     states = []
     for code in range(CODES):
         bits = {f"code{3 - k}" for k, bit in enumerate(_bits(code, 4)) if bit}
         states.append((f"dn{code}", bits | {"en", "encp", "upb", "dn"}))
-    for code in range(CODES):
+    for code in idle_codes:
         bits = {f"code{3 - k}" for k, bit in enumerate(_bits(code, 4)) if bit}
         states.append((f"idle{code}", bits | {"en", "encp", "upb", "dnb"}))
     held = {f"code{3 - k}" for k, bit in enumerate(_bits(NOMINAL_CODE, 4)) if bit}
@@ -123,8 +124,10 @@ def dc_states():
     return states
 
 
-def dc_names():
-    return names_of(dc_states())
+def nominal_states():
+    """The nominal part takes the idle pump at every code, because its nodes there are the
+    nodeset of the both-on decks."""
+    return dc_states(range(CODES))
 
 
 def _head(c, title):
@@ -150,7 +153,7 @@ def nominal_deck(c, lines, title):
     operating point for the nodeset of the parts with offsets."""
     sources = [f"v{control} {control} 0 0" for control in CONTROLS] + ["vm vc hold 0"]
     steps = []
-    for name, high in dc_states():
+    for name, high in nominal_states():
         steps += [f"alter v{control} dc={c.vdd if control in high else 0:.5f}" for control in CONTROLS]
         steps += ["op", f"echo state {name}", "print all", _measures(name), f"print {name}"]
         if name == IDLE:
@@ -218,7 +221,7 @@ def nodes_of(lines):
 def run_nominal(c, lines, folder):
     """The voltage of every node of the nominal part in each state."""
     spice.run(nominal_deck(c, lines, "match bench, nominal part at DC"), folder, "nominal_dc",
-                       expected=dc_names())
+              expected=names_of(nominal_states()))
     known = nodes_of(lines)
     nodes, state = {}, None
     for line in (Path(folder) / "nominal_dc.log").read_text().splitlines():
@@ -227,7 +230,7 @@ def run_nominal(c, lines, folder):
             state = nodes.setdefault(words[1], {})
         elif state is not None and len(words) == 3 and words[1] == "=" and words[0] in known:
             state[words[0]] = float(words[2])
-    for name, _ in dc_states():
+    for name, _ in nominal_states():
         if len(nodes.get(name, {})) < len(known) // 2:
             raise MatchError(f"nominal part: {len(nodes.get(name, {}))} nodes printed at {name}")
     return nodes
@@ -274,10 +277,10 @@ def run_dc(c, lines, folder, name, nodeset):
 # there, and a DC run with up alone on rails it. The up current is read instead as dn plus the
 # net current with both sides switched on after an idle operating point, the dump left on its
 # own capacitance, which serves a pump of either kind. The net current settles within 0.15 ns of
-# the switch (0.3 nA from a read 0.4 to 0.75 ns after it, seed 1 at tt, pumps of both kinds), and
-# a 5 ps step ceiling stalls on the switching edge.
-BOTH_ON = 50e-12
-READ = (0.2e-9, 0.3e-9)
+# the switch (0.3 nA from a read 0.4 to 0.75 ns after it, seed 1 at tt, pumps of both kinds). A
+# 5 ps step ceiling stalls on the switching edge, and 3 ps moved the slowest seed by 32 nA.
+BOTH_ON = 20e-12
+READ = (0.17e-9, 0.27e-9)
 BOTH_STEP = 2e-12
 
 

@@ -23,6 +23,7 @@ EDGE_TIME = 5e-12                            # vctrl step time constant
 CYCLES = 2.5                                 # cycles measured at each vctrl level
 FIRST_GUESS = 1.6e9                          # lowest frequency expected in band 0
 DEGENERATION = 1200.0                        # rdeg in the vco, ohm at rspread 1
+PRIOR = (2.4e9, 9.0e9)                       # centres of bands 0 and 15 expected, from the tuning sweeps at tt
 
 
 @dataclass
@@ -183,6 +184,17 @@ def holds_for(below, centre_extra=False):
     if centre_extra:
         holds[CENTRE] += 3.0 / below[CENTRE]
     return holds
+
+
+def expected_centre(curves, band):
+    """Centre frequency expected of a band not swept yet, from the nearest swept band and the
+    prior's ratio a band. curves holds (volts, freqs) or None for each band."""
+    ratio = (PRIOR[1] / PRIOR[0]) ** (1 / (BANDS - 1))
+    swept = [number for number, curve in enumerate(curves) if curve is not None]
+    if not swept:
+        return PRIOR[0] * ratio ** band
+    nearest = min(swept, key=lambda number: abs(number - band))
+    return curves[nearest][1][CENTRE] * ratio ** (band - nearest)
 
 
 def lone_band(c, cells, band, volts, expected, max_step):
