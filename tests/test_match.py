@@ -101,6 +101,19 @@ def test_both_on_ties_up_and_dn_to_one_switched_source():
     assert "Nboth5.xc.mu both5.vc upon vdd vdd" in deck
     assert "Nboth4.xc.md both4.vc upon 0 0" in deck
     assert "wrdata both.txt i(vmboth4) i(vmboth5)" in deck
+    assert f" 0 {match.BOTH_STEPS[0]:.3g}\n" in deck
+    slower = match.both_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, Path("h.spice"), None, Path(".")),
+                             lines, "test", "both.txt", nodeset, range(4, 6), match.BOTH_STEPS[-1])
+    assert f" 0 {match.BOTH_STEPS[-1]:.3g}\n" in slower
+
+
+def test_servoed_up_cancels_ringing_from_point_to_point():
+    time = np.arange(0, 0.3e-9, 2e-12) + 1e-12
+    ringing = 0.5e-6 + 2e-6 * (-1.0) ** np.arange(time.size)
+    assert match.servoed_up(10e-6, time, ringing, (0.12e-9, 0.22e-9)) == pytest.approx(10.5e-6, abs=1e-11)
+    assert match.servoed_up(10e-6, time, -ringing, (0.12e-9, 0.22e-9)) == pytest.approx(9.5e-6, abs=1e-11)
+    with pytest.raises(MeasureError):
+        match.servoed_up(10e-6, time[::8], ringing[::8], (0.12e-9, 0.22e-9))
 
 
 def test_servoed_up_adds_the_net_current_with_its_sign():

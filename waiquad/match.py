@@ -16,10 +16,10 @@ GROUP = 4                                    # states a DC deck
 MIRROR_FINS = 5                              # a load's mirror of ibn, l=40n, 2 uA a fin
 
 # PULSES AT ZERO PHASE
-# The pump settles from a pulse inside 0.4 ns, so the pulses come every 0.5 ns rather than every
-# reference period, and the first pulse only flushes the operating point. Seven seeds at tt and ff
-# read within 0.011 ps of their offsets at 1 ns spacing with the first pulse at 0.5 ns, and at tt
-# the nominal part read the same at 1 ns and 4 ns. Cycles two and three at a 2 ps step ceiling
+# The pump settles from a pulse well within 0.5 ns, so the pulses come every 0.5 ns rather than
+# every reference period, and the first pulse only flushes the operating point. Seven seeds at tt
+# and ff read within 0.011 ps of their offsets at 1 ns spacing with the first pulse at 0.5 ns, and
+# at tt the nominal part read the same at 1 ns and 4 ns. Cycles two and three at a 2 ps step ceiling
 # lay within 0.1 ps of cycles two to six at 1 ps (nominal part and seed 1 at tt).
 PERIOD = 0.5e-9
 FIRST = 0.2e-9
@@ -265,8 +265,14 @@ def run_dc(c, lines, folder, name, nodeset):
         wave = f"{name}_both{first // GROUP}.txt"
         title = f"match bench, {name} with both sides on, codes {codes[0]} to {codes[-1]}"
         vectors = [f"i(vmboth{code})" for code in codes]
-        _attempt(lambda guess: both_deck(c, lines, title, wave, guess, codes), nodeset, folder,
-                 f"{name}_both{first // GROUP}", ["probe"])
+        for step in BOTH_STEPS:
+            try:
+                _attempt(lambda guess: both_deck(c, lines, title, wave, guess, codes, step), nodeset, folder,
+                         f"{name}_both{first // GROUP}", ["probe"])
+                break
+            except spice.SimulationError:
+                if step == BOTH_STEPS[-1]:
+                    raise
         data = spice.read_wrdata(Path(folder) / wave, vectors)
         up += [servoed_up(dn[code], data["time"], data[vector]) for code, vector in zip(codes, vectors)]
     return _part_of(values, name, up)
@@ -278,13 +284,15 @@ def run_dc(c, lines, folder, name, nodeset):
 # net current with both sides switched on after an idle operating point, the dump left on its
 # own capacitance, which serves a pump of either kind. The net current settles within 0.15 ns of
 # the switch (0.3 nA from a read 0.4 to 0.75 ns after it, seed 1 at tt, pumps of both kinds). A
-# 5 ps step ceiling stalls on the switching edge, and 3 ps moved the slowest seed by 32 nA.
+# 5 ps step ceiling stalls on the switching edge. Up at 3 ps and 4 ps ceilings lay within 0.04 nA
+# of up at 2 ps (up to four seeds each at tt and ff), and 2 ps is kept for a deck that stalls.
 BOTH_ON = 20e-12
 READ = (0.17e-9, 0.27e-9)
-BOTH_STEP = 2e-12
+BOTH_STEPS = (4e-12, 2e-12)
+READ_POINTS = 10                             # time points a read at the least
 
 
-def both_deck(c, lines, title, wave, nodeset, codes):
+def both_deck(c, lines, title, wave, nodeset, codes, step=BOTH_STEPS[0]):
     body, guesses, vectors = [], [], []
     for code in codes:
         name = f"both{code}"
@@ -302,17 +310,27 @@ def both_deck(c, lines, title, wave, nodeset, codes):
             + f"vup upon 0 pwl(0 0 {BOTH_ON:.4g} 0 {BOTH_ON + EDGE:.4g} {{vdd}})\n"
             f"vupb upoff 0 pwl(0 {{vdd}} {BOTH_ON:.4g} {{vdd}} {BOTH_ON + EDGE:.4g} 0)\n"
             + "\n".join(body) + f"\n\n.meas tran probe find v(upon) at={READ[1]:.4g}\n"
-            f".tran 0.5p {stop:.4g} 0 {BOTH_STEP:.3g}\n"
+            f".tran 0.5p {stop:.4g} 0 {step:.3g}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata {wave} {' '.join(vectors)}\n"
             "quit\n.endc\n.end\n")
 
 
 def servoed_up(dn, time, net, window=READ):
-    """dn plus the mean net current into vctrl over the window, with both sides on."""
+    """dn plus the mean net current into vctrl over the window, with both sides on. The switching
+    edge leaves the ammeter's current ringing from one time point to the next under trap, by up to
+    3 uA, so the mean is taken between the first and last time points inside the window, where
+    the trapezoid rule cancels the ringing, and not between interpolated ends."""
     if isinstance(dn, bool) or not isinstance(dn, (int, float)) or not math.isfinite(dn) or dn <= 0:
         raise MatchError(f"a dn current of {dn!r} is not a positive number")
+    time = np.asarray(time, dtype=float)
     start, stop = window
-    return dn + float(pumpmeas.window_charges(time, net, [window])[0]) / (stop - start)
+    if time.size < 2 or not time[0] <= start < stop <= time[-1]:
+        raise MatchError(f"window {start:.4g} to {stop:.4g} outside the waveform")
+    points = time[(time >= start) & (time <= stop)]
+    if points.size < READ_POINTS:
+        raise MatchError(f"{points.size} time points in the window {start:.4g} to {stop:.4g}")
+    first, last = points[0], points[-1]
+    return dn + float(pumpmeas.window_charges(time, net, [(first, last)])[0]) / (last - first)
 
 
 # PULSE DECK
