@@ -21,18 +21,6 @@ STATIC = 2e-12                               # a loop settled beyond the limit m
 WHOLE_LIMIT = 30                             # CPU minutes beyond which the whole run is left to the two-run form
 DEVICE_POINT = 21e-6                         # CPU seconds a device and time point: 7 us an iteration, three a point
 WHOLE_MARGIN = 1.2                           # whole run over the model's settling time
-PRIOR = (2.4e9, 9.0e9)                       # centres of bands 0 and 15 expected, from the tuning sweeps at tt
-
-
-def expected_centre(curves, band):
-    """Centre frequency expected of a band not swept yet: the nearest swept band's centre moved
-    by the prior's ratio a band (1.055 to 1.11 over the corners' sweeps), or the prior alone."""
-    ratio = (PRIOR[1] / PRIOR[0]) ** (1 / (vcobench.BANDS - 1))
-    swept = [number for number, curve in enumerate(curves) if curve is not None]
-    if not swept:
-        return PRIOR[0] * ratio ** band
-    nearest = min(swept, key=lambda number: abs(number - band))
-    return curves[nearest][1][vcobench.CENTRE] * ratio ** (band - nearest)
 
 
 def settle_figures(run, vdd):
@@ -113,7 +101,7 @@ def main():
             break
         except model.MissingBand as missing:
             curve = vcobench.lone_band(tuning_corner, netlist, missing.band, levels,
-                                       expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
+                                       vcobench.expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
             curves[missing.band] = (curve.volts, curve.freqs)
     print(f"# bands swept for calibration: {' '.join(str(b) for b, curve in enumerate(curves) if curve is not None)}")
     band, code = calibration.band, calibration.code

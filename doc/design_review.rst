@@ -321,3 +321,106 @@ the first loop they are repairs or open faults of the built design, not new limi
        before its one pre-run; duty and ISF runs take 100 steps a cycle, which moved the figures by
        0.4 % at most in hand runs at tt.
      - CPU minutes of each bench in the README, from the clean-clone sign-off.
+
+Review of the second loop
+-------------------------
+
+The second loop was read as netlists, RTL, benches and plots, and its sign-off was repeated on a
+clean clone. The cases were found by reading, and each was then confirmed or refuted by the run
+named in its last column. G1, G2 and G5 to G7 belong to the fixed share under calibration and to
+holding lock over drift, which are not built yet, so their runs are not made yet either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - serious
+     - The fixed share is a copy of the beta multiplier, close to PTAT and scaling with 1/R, and
+       carries 73 to 85 % of the ring current, so a band calibrated at one end of temperature and
+       supply cannot hold lock at the other (77 of 90 drift cases lose lock).
+     - Not built yet: the fixed share as a DAC under calibration and tracking.
+     - drift bench row drift_lock_held, unmet and in signoff/pending; the drift bench in both
+       pairings of temperature with supply is not built yet.
+   * - G2
+     - serious
+     - The mirror-line filter's 20 pF is left short of its final value when band search starts,
+       because fast falls long before the filter has charged.
+     - Not built yet: fast held through the wait and every calibration step.
+     - Not built yet: the start bench (filter rest at band search).
+   * - G3
+     - serious
+     - The replica devices (5 fins) set the up side against mains of 10 fins, so up and dn part by
+       15 to 19 % at one sigma and the worst of 30 parts sits 28 to 33 ps off.
+     - The up source is servoed to the dn sink from the dump node, where both main currents meet
+       between pulses; the replica loop and the dump follower are gone.
+     - match bench rows match_offset and match_samples at tt, ss and ff; pump hand bench.
+   * - G4
+     - serious
+     - The preset's tap current and Icp come from different devices, and the bias core's 5-fin
+       devices move its current by more than 30 % at one sigma, so the trim cancels Ibias R but
+       not the pump's mismatch, and parts leave 6 to 12 MHz.
+     - Bias core of 40 fins or more; the tap current is a copy of the pump's dn sink that shares
+       its code DAC and mirrors, and carries the base 8 units whatever the held code.
+     - match bench rows match_bandwidth_low, match_bandwidth_high and match_phase_margin at tt,
+       ss and ff.
+   * - G5
+     - serious
+     - Lock detect passes a loop 0.05 to 0.78 % off frequency at the end of its range, opens the
+       gate with cal_fail set and flaps below 0.05 %.
+     - Not built yet: lock also needs vz inside taps 1 and 5, and the gate stays shut with
+       cal_fail.
+     - Not built yet: logic bench cases at 0.5 % and 0.05 % short.
+   * - G6
+     - serious
+     - The first acquisition has no time-out, so the logic waits for ever with fdiv stuck.
+     - Not built yet: every acquisition timed and retried at most twice, then cal_fail.
+     - Not built yet: logic bench cases with fdiv and ck4 stopped.
+   * - G7
+     - moderate
+     - A forced band takes effect at once on a running clk_out, and the gate drops on the same
+       reference edge as a band or modulus step.
+     - Not built yet: forced values load when a calibration starts, and the gate closes one
+       cycle before any step.
+     - Not built yet: a logic bench gate-order case.
+   * - G8
+     - serious
+     - The logic, drift and quarter-spur rows read committed parameter files written before the
+       oscillator last changed; band frequencies were 0.80 % low to 0.58 % high at tt against the
+       run's own benches.
+     - Each committed parameter set and spacing record names the netlists it was benched on by a
+       digest that ignores comment lines, and the benches that read one fail when a digest is
+       missing or differs.
+     - logic, drift and loop benches; tests/test_digest.py and the readers' tests with a changed
+       netlist.
+   * - G9
+     - serious
+     - model_agreement compared the model only with the settling run, whose oscillator and
+       divider are fitted to the model's own curve, so a factor-2 error in Kvco read about 1 %.
+     - The model is also compared with each all-transistor hold run from its first error, and
+       the worst is judged. With Kvco doubled or halved the hold-run figure is 21 to 43 %.
+     - lock bench row model_agreement at tt, ss and ff; tests/test_lockbench.py.
+   * - G10
+     - moderate
+     - The divider bench ran at a fixed 9.1 GHz while band 15 at the trim's high tap runs 9.2 to
+       9.7 GHz.
+     - The divider bench measures the preset taps and bands 0 and 15 in the same run and counts
+       from the lowest drive over 1.05 to the highest drive times 1.15.
+     - divider bench rows divider_exact and divider_exact_wire2x at every corner.
+   * - G11
+     - moderate
+     - The layout fault was left out of the sign-off, and the model took the pump's leakage with
+       the pump off rather than enabled and idle.
+     - The fourth [[fault]] (the detailed router stopped after its first pass) is wired; the
+       model takes the idle leakage.
+     - fault flow_route_passes, caught by flow_violations; loop bench row reference_spur.
+   * - G12
+     - minor
+     - xschem/cells/pfd.sch carried a stale note about a generator that no longer exists.
+     - The note is removed.
+     - Read in xschem/cells/pfd.sch.
