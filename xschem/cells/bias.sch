@@ -46,9 +46,9 @@ C {lab_pin.sym} 820 -280 0 0 {name=l17 lab=vdd}
 T {39 k: 0.16 V, so mp1 and mp2 match through it} 850 -270 0 0 0.2 0.2 {}
 N 820 -220 820 -200 {lab=s1}
 C {lab_pin.sym} 820 -220 0 1 {name=l81 lab=s1}
-C {pfet.sym} 800 -170 2 1 {name=mp1 model=pmos_lvt l=40n nfin=80}
+C {pfet.sym} 800 -170 2 1 {name=mp1 model=pmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 820 -170 0 0 {name=l18 lab=vdd}
-T {80 fins for matching, 50 nA a fin} 850 -190 0 0 0.2 0.2 {}
+T {40 fins at 0.1 uA a fin} 850 -190 0 0 0.2 0.2 {}
 N 820 -140 820 -110 {lab=pg}
 N 820 -110 820 -80 {lab=pg}
 N 820 -110 760 -110 {lab=pg}
@@ -68,7 +68,7 @@ C {res.sym} 1320 -250 0 0 {name=rs2 value="\{39k*rspread\}" m=1}
 C {lab_pin.sym} 1320 -280 0 0 {name=l23 lab=vdd}
 N 1320 -220 1320 -200 {lab=s2}
 C {lab_pin.sym} 1320 -220 0 1 {name=l82 lab=s2}
-C {pfet.sym} 1300 -170 2 1 {name=mp2 model=pmos_lvt l=40n nfin=80}
+C {pfet.sym} 1300 -170 2 1 {name=mp2 model=pmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 1280 -170 0 0 {name=l24 lab=pg}
 C {lab_pin.sym} 1320 -170 0 0 {name=l25 lab=vdd}
 T {as mp1: 1:1 core} 1350 -190 0 0 0.2 0.2 {}
@@ -89,10 +89,11 @@ C {lab_pin.sym} 1920 -280 0 0 {name=l29 lab=vdd}
 T {3 k: rs1 / 13, as mp3 to mp1} 1950 -270 0 0 0.2 0.2 {}
 N 1920 -220 1920 -200 {lab=s3}
 C {lab_pin.sym} 1920 -220 0 1 {name=l83 lab=s3}
-C {pfet.sym} 1900 -170 2 1 {name=mp3 model=pmos_lvt l=40n nfin=1040}
+C {pfet.sym} 1900 -170 2 1 {name=mp3 model=pmos_lvt l=40n nfin=520}
 C {lab_pin.sym} 1880 -170 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 1920 -170 0 0 {name=l31 lab=vdd}
-T {13 x mp1: 52 uA} 1950 -190 0 0 0.2 0.2 {}
+T {13 x mp1: 52 uA. With mp1 and mp3 at twice these fins,
+the loop bench's operating point failed at ff.} 1950 -190 0 0 0.2 0.2 {}
 N 1920 -140 1920 -110 {lab=ibn}
 N 1920 -110 1920 -80 {lab=ibn}
 N 1920 -110 1860 -110 {lab=ibn}
