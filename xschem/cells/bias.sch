@@ -101,27 +101,31 @@ N 1860 -110 1860 -50 {lab=ibn}
 N 1860 -50 1880 -50 {lab=ibn}
 N 1920 -110 2000 -110 {lab=ibn}
 C {lab_pin.sym} 2000 -110 0 1 {name=l32 lab=ibn}
+C {capa.sym} 2060 -50 0 0 {name=cbn value="\{0.2p*cspread\}" m=1}
+C {lab_pin.sym} 2060 -80 0 0 {name=l85 lab=ibn}
+C {lab_pin.sym} 2060 -20 0 0 {name=l86 lab=vss}
+T {0.2 pF: the start-up loop stalled the solver without it} 2090 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 1900 -50 0 0 {name=mn3 model=nmos_lvt l=40n nfin=26}
 C {lab_pin.sym} 1920 -20 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1920 -50 0 0 {name=l34 lab=vss}
 T {2 uA a fin as in the loads, so a 5-fin load draws 10 uA.
 26 fins hold its offset to 3 mV, and more would pass 60 uW at ff.} 1750 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 2300 -170 2 1 {name=mp4 model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2320 -200 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 2320 -170 0 0 {name=l36 lab=vdd}
-N 2320 -140 2320 -110 {lab=ibp}
-N 2320 -110 2320 -80 {lab=ibp}
-N 2320 -110 2260 -110 {lab=ibp}
-N 2260 -110 2260 -170 {lab=ibp}
-N 2260 -170 2280 -170 {lab=ibp}
-N 2320 -110 2400 -110 {lab=ibp}
-C {lab_pin.sym} 2400 -110 0 1 {name=l37 lab=ibp}
-T {ibp at 2 uA a fin for PMOS loads} 2350 -190 0 0 0.2 0.2 {}
-C {nfet.sym} 2300 -50 0 0 {name=mn4 model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2280 -50 0 0 {name=l38 lab=ibn}
-C {lab_pin.sym} 2320 -20 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 2320 -50 0 0 {name=l40 lab=vss}
-T {2 uA from ibn} 2350 -70 0 0 0.2 0.2 {}
+C {pfet.sym} 2500 -170 2 1 {name=mp4 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2520 -200 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 2520 -170 0 0 {name=l36 lab=vdd}
+N 2520 -140 2520 -110 {lab=ibp}
+N 2520 -110 2520 -80 {lab=ibp}
+N 2520 -110 2460 -110 {lab=ibp}
+N 2460 -110 2460 -170 {lab=ibp}
+N 2460 -170 2480 -170 {lab=ibp}
+N 2520 -110 2600 -110 {lab=ibp}
+C {lab_pin.sym} 2600 -110 0 1 {name=l37 lab=ibp}
+T {ibp at 2 uA a fin for PMOS loads} 2550 -190 0 0 0.2 0.2 {}
+C {nfet.sym} 2500 -50 0 0 {name=mn4 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2480 -50 0 0 {name=l38 lab=ibn}
+C {lab_pin.sym} 2520 -20 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 2520 -50 0 0 {name=l40 lab=vss}
+T {2 uA from ibn} 2550 -70 0 0 0.2 0.2 {}
 
 T {ENABLE} 0 160 0 0 0.4 0.4 {}
 C {pfet.sym} 100 230 2 1 {name=mpi model=pmos_lvt l=20n nfin=1}
