@@ -115,8 +115,8 @@ vddb vddb 0 {{vdd}}
 vsweep sweep 0 pwl({' '.join(points)})
 ven en 0 pwl(0 0 {START} 0 {START + 12e-12} {{vdd}})
 x0 vddb 0 en ibn ibp bias
-xpre 0 0 0 0 ibn lpc lpz vdd 0 vpreset
-vmpc lpc sweep 0
+xpre 0 0 0 0 ibn lpc lpz vdd 0 itap vpreset
+{pumpbench.CALIBRATION_HOLD}{pumpbench._calibrating('xct', 'itap')}vmpc lpc sweep 0
 vmpz lpz sweep 0
 .meas tran vbias find v(ibn) at={samples[0]}
 .tran 0.1n {len(levels) * hold}
@@ -171,7 +171,7 @@ xdrst rstsrc rstb vdd 0 drv
 xdrst2 rstb rst vdd 0 drv
 x0 vddb 0 vdd ibn ibp bias
 xp ref fdiv rst up upb dn dnb vddp 0 pfd
-xc up upb dn dnb {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} vdd ibn ibp vctrl vddc 0 cp
+xc up upb dn dnb {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} vdd ibn ibp vctrl vddc 0 itap cp
 {FILTER.format(tag="f", vctrl="vctrl", vz="vz")}.ic v(vctrl)={{vdd/2}} v(vz)={{vdd/2}}
 .meas tran vend find v(vctrl) at={stop - 1e-9}
 .tran 1p {stop}
@@ -222,11 +222,12 @@ def preset_taps(c):
     enable = 40e-9
     stop = 400e-9
     lines = [deck_head(c, "preset taps"), "x0 vdd 0 vdd ibn ibp bias\n"
-             f"ven en 0 pwl(0 0 {enable} 0 {enable + 12e-12} {{vdd}})\n"]
+             f"ven en 0 pwl(0 0 {enable} 0 {enable + 12e-12} {{vdd}})\n", pumpbench.CALIBRATION_HOLD]
     vectors = []
     for sel in range(8):
         bits = " ".join("vdd" if (sel >> bit) & 1 else "0" for bit in (2, 1, 0))
-        lines.append(f"xpre{sel} en {bits} ibn vc{sel} vz{sel} vdd 0 vpreset\n")
+        lines.append(f"xpre{sel} en {bits} ibn vc{sel} vz{sel} vdd 0 i{sel} vpreset\n")
+        lines.append(pumpbench._calibrating(f"xct{sel}", f"i{sel}"))
         lines.append(FILTER.format(tag=str(sel), vctrl=f"vc{sel}", vz=f"vz{sel}"))
         vectors += [f"v(vc{sel})", f"v(vz{sel})"]
     lines.append(f".ic {' '.join(f'v(vc{s})=0 v(vz{s})=0' for s in range(8))}\n")
@@ -281,7 +282,7 @@ def pump_start(c):
         switches = " ".join(f"{name}{tag}" for name in ("up", "upb", "dn", "dnb"))
         for name in ("up", "upb", "dn", "dnb"):
             lines.append(f"xd{name}{tag} s{name}src {name}{tag} vdd 0 drv\n")
-        lines.append(f"xc{tag} {switches} {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} en ibn ibp out{tag} vdd 0 cp\n"
+        lines.append(f"xc{tag} {switches} {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} en ibn ibp out{tag} vdd 0 itap{tag} cp\n"
                      f"vm{tag} out{tag} hold{tag} 0\nvhold{tag} hold{tag} 0 {level:.4f}\n")
         vectors += [f"i(vm{tag})", f"v(xc{tag}.dump)"]
     # A 5 ps step ceiling let the first switch edge stop Newton at ff, so the ceiling is 2 ps.

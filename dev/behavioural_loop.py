@@ -35,7 +35,7 @@ else:
 if "pump" in real:
     lines += ["xbias vdd vss vdd ibn ibp bias",
               "xpfd refin fdiv rst up upb dn dnb vdd vss pfd",
-              "xcp up upb dn dnb vdd vss vss vss vdd ibn ibp vctrl vdd vss cp"]
+              "xcp up upb dn dnb vdd vss vss vss vdd ibn ibp vctrl vdd vss vdd cp"]
 else:
     lines += ["arefd [refin] [drefd] adc", "afdivd [fdiv] [dfdivd] adc", "ahigh one pull",
               "aup one drefd null clear upd nupd ff", "adn one dfdivd null clear dnd ndnd ff",

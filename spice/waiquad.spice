@@ -6,11 +6,11 @@
 * REFERENCE PATH
 xbias vdd vss en_bias ibn ibp bias
 xpfd ref fdiv rst up upb dn dnb vdd vss pfd
-xcp up upb dn dnb code3 code2 code1 code0 en_cp ibn ibp vctrl vdd vss cp
+xcp up upb dn dnb code3 code2 code1 code0 en_cp ibn ibp vctrl vdd vss itap cp
 
 * FILTER AND PRESET
 xlf vctrl vz vss lf
-xvpreset en_pre sel2 sel1 sel0 ibn vctrl vz vdd vss vpreset
+xvpreset en_pre sel2 sel1 sel0 ibn vctrl vz vdd vss itap vpreset
 
 * OSCILLATOR AND OUTPUT
 xvco vctrl band3 band2 band1 band0 en_vco fast ibn osc vdd vss vco

@@ -118,6 +118,23 @@ def test_window_charges_refuses_garbled_input(time, current, windows):
         pumpmeas.window_charges(time, current, windows)
 
 
+def test_servoed_up_adds_the_net_current_with_its_sign():
+    time = np.linspace(0.0, 1e-9, 101)
+    net = np.where(time < 0.5e-9, 5e-6, 2e-7)
+    # the switch transient before the window is left out
+    assert pumpmeas.servoed_up(10e-6, time, net, (0.6e-9, 0.9e-9)) == pytest.approx(10.2e-6, rel=1e-6)
+    assert pumpmeas.servoed_up(10e-6, time, -net, (0.6e-9, 0.9e-9)) == pytest.approx(9.8e-6, rel=1e-6)
+    assert pumpmeas.servoed_up(20e-6, time, net, (0.6e-9, 0.9e-9)) == pytest.approx(20.2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("dn, window", [(-10e-6, (0.6e-9, 0.9e-9)), (np.nan, (0.6e-9, 0.9e-9)),
+                                        (10e-6, (0.6e-9, 1.2e-9))])
+def test_servoed_up_refuses_garbled_input(dn, window):
+    time = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        pumpmeas.servoed_up(dn, time, np.zeros_like(time), window)
+
+
 STARTS = np.arange(8) * 4e-9 + 0.5e-9
 
 

@@ -438,13 +438,19 @@ def _spectra(raw, sources, where):
 
 def pump_noise(c, netlist, code, vctrl):
     """Noise current (A^2/Hz) that each pump and bias device drives into vctrl with both switches on."""
+    # With both sides on nothing closes the pump's servo, and its operating point would run off.
+    # The dump and the compensation node are held at their idle values, as their capacitors hold
+    # them over a reset.
+    hold = pumpbench.servo_hold(c, netlist, code, vctrl)
     deck = f"""* loop bench, pump noise with up and dn both on
 .include {spice.header(c)}
 .include {netlist}
 .options sparse
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd ibn ibp bias
-xpump vdd 0 vdd 0 {pumpbench.code_ties(code)} vdd ibn ibp out vdd 0 cp
+xpump vdd 0 vdd 0 {pumpbench.code_ties(code)} vdd ibn ibp out vdd 0 vdd cp
+vdump xpump.dump 0 {hold['dump']:.6f}
+vservo xpump.zc 0 {hold['zc']:.6f}
 vmeter out hold 0
 vhold hold 0 {vctrl:.5f} ac 1
 fsum 0 nsum vmeter 1

@@ -45,54 +45,81 @@ def window_levels(c, fractions=(0, 50, 100)):
 
 # CURRENTS
 
+# The servo sets the up source only while both sides meet on the dump node, so a DC run with
+# one side on into vctrl rails it. The up current is read instead as the net of both sides
+# switched on together after an idle operating point, with the dump left floating on its cap.
+BOTH_ON = 0.2e-9
+READ = (0.6e-9, 0.95e-9)
+
+
+def servoed(c, netlist, cases, temp=None):
+    """Up and dn currents (A, both positive) into vctrl held at each case's level, for cases
+    given as name: (code, level). dn is an operating point with dn switched on, and up is dn
+    plus the net current read with both switched on from an idle operating point."""
+    head = _head(c, netlist, "pump currents") + "x0 vdd 0 vdd ibn ibp bias\n"
+    if temp is not None:
+        head += f".temp {temp}\n"
+    sinks = [head]
+    both = [head, f"vup upon 0 pwl(0 0 {BOTH_ON:.4g} 0 {BOTH_ON + EDGE:.4g} {{vdd}})\n"
+            f"vupb upoff 0 pwl(0 {{vdd}} {BOTH_ON:.4g} {{vdd}} {BOTH_ON + EDGE:.4g} 0)\n"]
+    for name, (code, level) in cases.items():
+        for lines, switches in ((sinks, "0 vdd vdd 0"), (both, "upon upoff upon upoff")):
+            lines.append(f"vh{name} h{name} 0 {level:.5f}\n"
+                         f"x{name} {switches} {code_ties(code)} vdd ibn ibp o{name} vdd 0 t{name} cp\n"
+                         f"vm{name} o{name} h{name} 0\n")
+    vectors = [f"i(vm{name})" for name in cases]
+
+    sinks.append(OPERATING_POINT + _control("pump_sink.txt", vectors))
+    spice.run("".join(sinks), c.folder, "pump_sink", expected=["vbias"])
+    sink = spice.read_wrdata(c.folder / "pump_sink.txt", vectors)
+
+    stop = READ[1] + 0.05e-9
+    both.append(f".meas tran probe find v(upon) at={READ[1]:.4g}\n.tran 1p {stop:.4g} 0 2p\n")
+    both.append(_control("pump_both.txt", vectors))
+    spice.run("".join(both), c.folder, "pump_both", expected=["probe"])
+    wave = spice.read_wrdata(c.folder / "pump_both.txt", vectors)
+
+    out = {}
+    for name in cases:
+        # The ammeter current flows from the pump into the holding source.
+        dn = -float(sink[f"i(vm{name})"][0])
+        out[name] = (pumpmeas.servoed_up(dn, wave["time"], wave[f"i(vm{name})"], READ), dn)
+    return out
+
+
 def currents(c, netlist, codes=range(16), levels=None, temp=None):
     """Up and dn currents (A, both positive) into vctrl held at each level, pump switched on."""
     levels = levels or {"mid": c.vdd / 2}
     codes = list(codes)
-    lines = [_head(c, netlist, "pump currents"), "x0 vdd 0 vdd ibn ibp bias\n"]
-    if temp is not None:
-        lines.append(f".temp {temp}\n")
-    vectors = []
-    for tag, level in levels.items():
-        lines.append(f"vhold{tag} hold{tag} 0 {level:.5f}\n")
-        for code in codes:
-            for side, switches in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
-                name = f"{side}{code}{tag}"
-                lines.append(f"x{name} {switches} {code_ties(code)} vdd ibn ibp o{name} vdd 0 cp\n"
-                             f"vm{name} o{name} hold{tag} 0\n")
-                vectors.append(f"i(vm{name})")
-    lines.append(OPERATING_POINT)
-    lines.append(_control("pump_currents.txt", vectors))
-    spice.run("".join(lines), c.folder, "pump_currents", expected=["vbias"])
-    wave = spice.read_wrdata(c.folder / "pump_currents.txt", vectors)
-    out = {}
-    for tag in levels:
-        # The ammeter current flows from the pump into the holding source.
-        up = [float(wave[f"i(vmup{code}{tag})"][0]) for code in codes]
-        dn = [-float(wave[f"i(vmdn{code}{tag})"][0]) for code in codes]
-        out[tag] = {"up": up, "dn": dn}
-    return out
+    cases = {f"c{code}{tag}": (code, level) for tag, level in levels.items() for code in codes}
+    found = servoed(c, netlist, cases, temp)
+    return {tag: {"up": [found[f"c{code}{tag}"][0] for code in codes],
+                  "dn": [found[f"c{code}{tag}"][1] for code in codes]} for tag in levels}
+
+
+def servo_hold(c, netlist, code, level):
+    """Voltages (V) of the servo's dump and compensation nodes with the pump enabled and idle at
+    this code and vctrl, for decks that hold them while both sides are on."""
+    deck = _head(c, netlist, "pump servo at idle") + f"""x0 vdd 0 vdd ibn ibp bias
+vhold hold 0 {level:.5f}
+xc 0 vdd 0 vdd {code_ties(code)} vdd ibn ibp hold vdd 0 itap cp
+""" + OPERATING_POINT + _control("pump_servo.txt", ["v(xc.dump)", "v(xc.zc)"])
+    spice.run(deck, c.folder, "pump_servo", expected=["vbias"])
+    wave = spice.read_wrdata(c.folder / "pump_servo.txt", ["v(xc.dump)", "v(xc.zc)"])
+    return {node: float(wave[f"v(xc.{node})"][0]) for node in ("dump", "zc")}
+
+
+SWEEP = (0, 10, 25, 50, 75, 90, 100)          # percent of the pump window
 
 
 def sweep_mismatch(c, netlist, codes=(0, NOMINAL_CODE, 15)):
     """Worst up against dn mismatch over the window (percent, signed) and the end currents, for each code."""
-    lines = [_head(c, netlist, "pump window sweep"), "x0 vdd 0 vdd ibn ibp bias\nvsweep sweep 0 0.35\n"]
-    vectors = []
-    for code in codes:
-        for side, switches in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
-            name = f"{side}{code}"
-            lines.append(f"x{name} {switches} {code_ties(code)} vdd ibn ibp o{name} vdd 0 cp\n"
-                         f"vm{name} o{name} sweep 0\n")
-            vectors.append(f"i(vm{name})")
-    lines.append(f".meas dc probe find i(vmup{codes[0]}) at={c.vdd / 2:.4f}\n"
-                 f".dc vsweep {MARGIN} {c.vdd - MARGIN:.4f} 0.005\n")
-    lines.append(_control("pump_sweep.txt", vectors))
-    spice.run("".join(lines), c.folder, "pump_sweep", expected=["probe"])
-    wave = spice.read_wrdata(c.folder / "pump_sweep.txt", vectors)
+    levels = window_levels(c, SWEEP)
+    found = currents(c, netlist, codes, levels)
     out = {}
-    for code in codes:
-        up = wave[f"i(vmup{code})"]
-        dn = -wave[f"i(vmdn{code})"]
+    for index, code in enumerate(codes):
+        up = np.array([found[tag]["up"][index] for tag in levels])
+        dn = np.array([found[tag]["dn"][index] for tag in levels])
         out[code] = {"mismatch_pct": pumpmeas.mismatch_pct(up, dn),
                      "up_min": float(up.min()), "dn_min": float(dn.min())}
     return out
@@ -110,11 +137,11 @@ def leakage(c, netlist, level=None, temp=None):
     deck = _head(c, netlist, "pump leakage") + (f".temp {temp}\n" if temp is not None else "") + f"""\
 x0 vdd 0 vdd ibn ibp bias
 vhold hold 0 {level:.5f}
-xoff 0 vdd 0 vdd {code_ties(15)} 0 ibn ibp loff vdd 0 cp
+xoff 0 vdd 0 vdd {code_ties(15)} 0 ibn ibp loff vdd 0 toff cp
 vmoff loff hold 0
-xclosed vdd 0 vdd 0 {code_ties(15)} 0 ibn ibp lclosed vdd 0 cp
+xclosed vdd 0 vdd 0 {code_ties(15)} 0 ibn ibp lclosed vdd 0 tclosed cp
 vmclosed lclosed hold 0
-xidle 0 vdd 0 vdd {code_ties(15)} vdd ibn ibp lidle vdd 0 cp
+xidle 0 vdd 0 vdd {code_ties(15)} vdd ibn ibp lidle vdd 0 tidle cp
 vmidle lidle hold 0
 """ + OPERATING_POINT + _control("pump_leak.txt", [f"i(vm{case})" for case in LEAK_CASES])
     spice.run(deck, c.folder, "pump_leak", expected=["vbias"])
@@ -156,7 +183,7 @@ def offset(c, netlist, code=NOMINAL_CODE, levels=None, cycles=5, icp=None):
                      f"xp{prefix} {nodes['ref']} {nodes['fdiv']} {nodes['rst']} {nodes['up']} {nodes['upb']} "
                      f"{nodes['dn']} {nodes['dnb']} vdd 0 pfd\n"
                      f"xc{prefix} {nodes['up']} {nodes['upb']} {nodes['dn']} {nodes['dnb']} {code_ties(code)} "
-                     f"vdd {nodes['ibn']} {nodes['ibp']} l{tag} vdd 0 cp\nvm{tag} l{tag} h{tag} 0\nvh{tag} h{tag} 0 {level:.5f}\n")
+                     f"vdd {nodes['ibn']} {nodes['ibp']} l{tag} vdd 0 tap{tag} cp\nvm{tag} l{tag} h{tag} 0\nvh{tag} h{tag} 0 {level:.5f}\n")
         vectors += [f"i(vm{tag})", f"v(xc{prefix}.dump)"]
         vectors += [f"v({nodes[name]})" for name in ("up", "dn")]
         vectors += [f"v({_prefixed(GATES[name][0], prefix)})" for name in GATES]
@@ -216,9 +243,10 @@ def _prefixed(node, prefix):
 
 def preset(c, netlist, settle_sel=(1, 5), stop=300e-9):
     """Tap voltages for sel 0 to 7 and the time constant of vctrl settling to a tap through the filter."""
-    lines = [_head(c, netlist, "preset taps"), "x0 vdd 0 vdd ibn ibp bias\n"]
+    lines = [_head(c, netlist, "preset taps"), "x0 vdd 0 vdd ibn ibp bias\n", CALIBRATION_HOLD]
     for sel in range(8):
-        lines.append(f"xpre{sel} vdd {_bits(sel)} ibn t{sel} z{sel} vdd 0 vpreset\nxlf{sel} t{sel} z{sel} 0 lf\n")
+        lines.append(f"xpre{sel} vdd {_bits(sel)} ibn t{sel} z{sel} vdd 0 i{sel} vpreset\nxlf{sel} t{sel} z{sel} 0 lf\n"
+                     f"{_calibrating(f'xc{sel}', f'i{sel}')}")
     lines.append(OPERATING_POINT)
     vectors = [f"v(t{sel})" for sel in range(8)]
     lines.append(_control("pump_taps.txt", vectors))
@@ -235,8 +263,8 @@ def preset(c, netlist, settle_sel=(1, 5), stop=300e-9):
         sources.append(f"vs{bit} s{bit} 0 pwl(0 {before} {move:.4g} {before} {move + EDGE:.4g} {after})")
     deck = _head(c, netlist, "preset settling") + "\n".join(sources) + f"""
 x0 vdd 0 vdd ibn ibp bias
-xpre vdd s2 s1 s0 ibn vc vz vdd 0 vpreset
-xlf vc vz 0 lf
+xpre vdd s2 s1 s0 ibn vc vz vdd 0 itap vpreset
+{CALIBRATION_HOLD}{_calibrating('xc', 'itap')}xlf vc vz 0 lf
 .meas tran probe find v(vc) at={stop - 1e-9:.4g}
 .tran 0.1n {stop:.4g} 0 0.5n
 """ + _control("pump_settle.txt", ["v(vc)", "v(vz)"])
@@ -244,6 +272,16 @@ xlf vc vz 0 lf
     wave = spice.read_wrdata(c.folder / "pump_settle.txt", ["vc", "vz"])
     tau = pumpmeas.time_constant(wave["time"], wave["vc"], move, taps[second])
     return {"taps_v": taps, "settle_s": tau}
+
+
+# A pump as it is during calibration, disabled and holding the reset code, so that its tap copy
+# sinks the base of 8 units from the preset. Its own vctrl is held apart, since the operating
+# point of eight pumps on the preset's taps failed at tt.
+CALIBRATION_HOLD = "vcal cal 0 {vdd/2}\n"
+
+
+def _calibrating(name, itap):
+    return f"{name} 0 vdd 0 vdd {code_ties(NOMINAL_CODE)} 0 ibn ibp cal vdd 0 {itap} cp\n"
 
 
 def _bits(sel):
@@ -257,7 +295,8 @@ def parameters(c, netlist, code=NOMINAL_CODE):
     mid = currents(c, netlist)["mid"]
     icp = {"mid": 0.5 * (mid["up"][code] + mid["dn"][code])}
     static = offset(c, netlist, code=code, icp=icp)["mid"]
+    # In lock the pump is enabled and idle between pulses, not off.
     leak = leakage(c, netlist)
-    return {"pump": {"up_a": mid["up"], "dn_a": mid["dn"], "leakage_a": leak["off"],
+    return {"pump": {"up_a": mid["up"], "dn_a": mid["dn"], "leakage_a": leak["idle"],
                      "offset_s": static["offset_s"]},
             "preset": preset(c, netlist)}

@@ -104,6 +104,15 @@ def window_charges(time, current, windows):
     return np.array(charges)
 
 
+def servoed_up(dn, time, net, window):
+    """Up current of a servoed pump: dn plus the mean net current into vctrl over window, read
+    with both sides on. dn is a magnitude and must be positive."""
+    if not np.isfinite(dn) or dn <= 0:
+        raise MeasureError("dn current is zero, of the wrong sign or not finite")
+    start, stop = window
+    return dn + window_charges(time, net, [window])[0] / (stop - start)
+
+
 def start_time(starts, up, dn, origin, tolerance_pct):
     """Time from origin to the first pulse pair after which every pair matches.
 

@@ -6,9 +6,9 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 280 {}
+B 4 -60 -20 60 300 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
-T {@name} -50 285 0 0 0.2 0.2 {}
+T {@name} -50 305 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
 L 4 -80 0 -60 0 {}
 T {up} -55 -6 0 0 0.15 0.15 {}
@@ -51,3 +51,6 @@ T {vdd} -55 234 0 0 0.15 0.15 {}
 B 5 -82.5 257.5 -77.5 262.5 {name=vss dir=inout}
 L 4 -80 260 -60 260 {}
 T {vss} -55 254 0 0 0.15 0.15 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=itap dir=inout}
+L 4 -80 280 -60 280 {}
+T {itap} -55 274 0 0 0.15 0.15 {}

@@ -84,17 +84,13 @@ T {Hold tap near mid-supply while the divider is off. Left floating, the leakage
 legs and the head pulls it to 0.57 V at ss and 105 C, where the pass gates lose their
 reverse gate bias and pass about 50 nA into vctrl and vz.} 2380 380 0 0 0.2 0.2 {}
 T {300 k each: about 1 uA, 0.6 % off the tap step} 2380 545 0 0 0.2 0.2 {}
-T {BIAS MIRROR} -20 700 0 0 0.4 0.4 {}
-C {nfet.sym} 0 800 0 0 {name=mnf model=nmos_lvt l=40n nfin=5}
-C {lab_pin.sym} 20 770 0 0 {name=l45 lab=fs}
-C {lab_pin.sym} -20 800 0 0 {name=l46 lab=ibn}
-C {lab_pin.sym} 20 830 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l48 lab=vss}
-T {mirror unit, 10 uA} -20 845 0 0 0.2 0.2 {}
+T {TAP CURRENT} -20 700 0 0 0.4 0.4 {}
+T {itap: 8 units of the pump, sunk by its tap copy} -20 845 0 0 0.2 0.2 {}
+T {The step comes from the pump's own chain, so a tap step scales with Icp R and the trim sees the pump's mismatch.} -20 870 0 0 0.2 0.2 {}
 C {nfet.sym} 600 800 0 0 {name=mnfe model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 620 770 0 0 {name=l49 lab=pg}
 C {lab_pin.sym} 580 800 0 0 {name=l50 lab=en}
-C {lab_pin.sym} 620 830 0 0 {name=l51 lab=fs}
+C {lab_pin.sym} 620 830 0 0 {name=l51 lab=itap}
 C {lab_pin.sym} 620 800 0 0 {name=l52 lab=vss}
 T {enable} 580 845 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 800 0 0 {name=mpg model=pmos_lvt l=40n nfin=5}
@@ -102,7 +98,7 @@ C {lab_pin.sym} 1220 770 0 0 {name=l53 lab=pg}
 C {lab_pin.sym} 1180 800 0 0 {name=l54 lab=pg}
 C {lab_pin.sym} 1220 830 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1220 800 0 0 {name=l56 lab=vdd}
-T {PMOS diode, 10 uA} 1180 845 0 0 0.2 0.2 {}
+T {PMOS diode, 10 uA at tt} 1180 845 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 800 0 0 {name=mpgoff model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 770 0 0 {name=l57 lab=pg}
 C {lab_pin.sym} 1780 800 0 0 {name=l58 lab=en}
@@ -203,9 +199,6 @@ C {lab_pin.sym} 1200 2030 0 0 {name=l118 lab=vss}
 C {capa.sym} 1500 2000 0 0 {name=cw5 value="\{0.15f*wirex*cspread\}" m=1}
 C {lab_pin.sym} 1500 1970 0 0 {name=l119 lab=dbot}
 C {lab_pin.sym} 1500 2030 0 0 {name=l120 lab=vss}
-C {capa.sym} 1800 2000 0 0 {name=cw6 value="\{0.15f*wirex*cspread\}" m=1}
-C {lab_pin.sym} 1800 1970 0 0 {name=l121 lab=fs}
-C {lab_pin.sym} 1800 2030 0 0 {name=l122 lab=vss}
 C {capa.sym} 2100 2000 0 0 {name=cw7 value="\{0.15f*wirex*cspread\}" m=1}
 C {lab_pin.sym} 2100 1970 0 0 {name=l123 lab=pg}
 C {lab_pin.sym} 2100 2030 0 0 {name=l124 lab=vss}
@@ -239,3 +232,4 @@ C {iopin.sym} -400 -140 0 0 {name=p6 lab=vctrl}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=vz}
 C {iopin.sym} -400 -100 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -60 0 0 {name=p10 lab=itap}

@@ -6,9 +6,9 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 180 {}
+B 4 -60 -20 60 200 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
-T {@name} -50 185 0 0 0.2 0.2 {}
+T {@name} -50 205 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
 L 4 -80 0 -60 0 {}
 T {en} -55 -6 0 0 0.15 0.15 {}
@@ -36,3 +36,6 @@ T {vdd} -55 134 0 0 0.15 0.15 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
 L 4 -80 160 -60 160 {}
 T {vss} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=itap dir=inout}
+L 4 -80 180 -60 180 {}
+T {itap} -55 174 0 0 0.15 0.15 {}
