@@ -96,7 +96,7 @@ def main():
     currents = pumpbench.currents(blocks, netlist)["mid"]
     leakage = pumpbench.leakage(blocks, netlist)
     preset = pumpbench.preset(blocks, netlist)
-    pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["off"], "offset_s": 0.0}
+    pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["idle"], "offset_s": 0.0}
     loop_filter = loopparams.filter_values(cells, spreads)
 
     def parameters():

@@ -257,7 +257,8 @@ def pump_start(c):
     # The operating point settles the bias with the pump off. Separate up and dn pulses each
     # cycle let the charge of each be read from the current into a fixed vctrl.
     enable = 2 * PERIOD
-    cycles = 30
+    # The servo takes up the code legs that enable switches on, which took 72 ns at tt.
+    cycles = 50
     width = 250e-12
     edge = 12e-12
     stop = enable + cycles * PERIOD
@@ -266,7 +267,7 @@ def pump_start(c):
     def train(offset, invert):
         low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
         points = [f"0 {low}"]
-        for k in range(int(stop / PERIOD)):
+        for k in range(round(stop / PERIOD)):
             rise = k * PERIOD + offset
             points += [f"{rise:.6g} {low}", f"{rise + edge:.6g} {high}",
                        f"{rise + edge + width:.6g} {high}", f"{rise + 2 * edge + width:.6g} {low}"]
@@ -286,14 +287,14 @@ def pump_start(c):
                      f"vm{tag} out{tag} hold{tag} 0\nvhold{tag} hold{tag} 0 {level:.4f}\n")
         vectors += [f"i(vm{tag})", f"v(xc{tag}.dump)"]
     # A 5 ps step ceiling let the first switch edge stop Newton at ff, so the ceiling is 2 ps.
-    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop} 0 2p\n")
+    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop + 0.1e-9:.6g} 0 2p\n")
     lines.append(control("start.txt", vectors))
     spice.run("".join(lines), c.folder, "start", expected=["vbias"])
     names = [name for tag in levels for name in (f"i(vm{tag})", f"xc{tag}.dump")]
     wave = spice.read_wrdata(c.folder / "start.txt", names)
     time = wave["time"]
 
-    first = [k * PERIOD for k in range(int(stop / PERIOD))]
+    first = [k * PERIOD for k in range(round(stop / PERIOD))]
     starts = np.array(first) + up_at
     settled = (first[-5], stop)
     figures = {}
