@@ -1,5 +1,6 @@
 """Decks and reductions of the lock bench."""
 
+import dataclasses
 import re
 import resource
 from dataclasses import dataclass, field
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waiquad import divcount, loopparams, measure, spice
+from waiquad import divcount, loopparams, measure, pumpbench, spice
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -131,6 +132,21 @@ def internal_net(cell, port, netlists):
             nets = [word for word in words[1:] if "=" not in word][:-1]
             return nets[ports.index(port)]
     raise spice.SimulationError(f"no {cell} instance in the top")
+
+
+def servo_nodeset(c, netlists, folder, path, code, vctrl):
+    """A nodeset for the pump's servo at its idle values. Without it the whole IP's operating
+    point failed at tt, where gmin and source stepping both gave up."""
+    for words in top_lines(netlists.top):
+        if words[0][0].lower() == "x" and cell_of(words) == "cp":
+            pump = f"{path}.{words[0].lower()}"
+            break
+    else:
+        raise spice.SimulationError("no cp instance in the top")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    hold = pumpbench.servo_hold(dataclasses.replace(c, folder=folder), netlists.cells, code, vctrl)
+    return f".nodeset v({pump}.dump)={hold['dump']:.5f} v({pump}.zc)={hold['zc']:.5f}"
 
 
 def core(text):
@@ -301,6 +317,7 @@ class Transistors:
     clock: Stopwatch = field(default_factory=Stopwatch)
     preruns: dict = field(default_factory=dict)
     stalled: set = field(default_factory=set)
+    servo: str = ""
 
     def nets(self):
         netlists = self.netlists
@@ -311,9 +328,12 @@ class Transistors:
 
     def simulate(self, name, delay, release, stop, step):
         line, vz, tap, osc = self.nets()
+        if not self.servo:
+            self.servo = servo_nodeset(self.c, self.netlists, self.folder / "servo", "xip", self.code, self.vstart)
         body = f"""{clock_sources(delay, release)}
 {line}
-.ic v(xip.{osc})=0 v(vctrl)={self.vstart:.5f} v(xip.{vz})={self.vstart:.5f}"""
+.ic v(xip.{osc})=0 v(vctrl)={self.vstart:.5f} v(xip.{vz})={self.vstart:.5f}
+{self.servo}"""
         names = ["ref", "fdiv", "vctrl", "clk_out", "i(vdd)"]
         vectors = [f"v({n})" for n in names[:-1]] + [f"v(xip.{vz})", f"v(xip.{tap})", "i(vdd)"]
         deck = ip_deck(self.c, self.netlists, f"lock, band {self.band}, code {self.code}, N {MODULUS}", body,
@@ -418,7 +438,8 @@ def hold_figures(run, vdd, capacitances):
 
 # SETTLING RUN
 
-def settle_deck(c, netlists, core_text, core_ports, vz, band, code, vlock, slopes, delay, cin, offset, stop, step):
+def settle_deck(c, netlists, core_text, core_ports, vz, band, code, vlock, slopes, delay, cin, offset, stop, step,
+                servo=""):
     """pfd, pump, filter, preset and bias on transistors; the oscillator and divider as a phase
     integrator whose fdiv leaves through a real driver."""
     first = SETTLE_RELEASE + LEAD_IN
@@ -439,7 +460,8 @@ blead vss lead i={ratio}
 bfdivsrc fdivsrc vss v={{vdd}}/2*(1+tanh(70*sin(2*pi*(time+1e-9*v(lead)-{delay:.4g}*(1+{ratio})-{place - delay:.6g})/{PERIOD:.4g})))
 xfdivdrv fdivsrc fdiv vdrv vss lockdrv
 cvcoinput vctrl vss {cin:.4g}
-.ic v(lead)=0 v(vctrl)={vlock:.5f} v(xcore.{vz})={vlock:.5f}"""
+.ic v(lead)=0 v(vctrl)={vlock:.5f} v(xcore.{vz})={vlock:.5f}
+{servo}"""
     return f"""* lock, settling run, band {band}, code {code}, N {MODULUS}
 .include {spice.header(c)}
 .include {netlists.cells}
@@ -465,12 +487,13 @@ wrdata wave.txt v(ref) v(fdiv) v(vctrl) v(lead)
 def settling_run(c, netlists, folder, band, code, vlock, slopes, delay, cin, offset, length):
     core_text, ports = core(netlists.top)
     vz = internal_net("lf", "vz", netlists)
+    servo = servo_nodeset(c, netlists, folder / "servo", "xcore", code, vlock)
     clock = Stopwatch()
     stop = SETTLE_RELEASE + length
     error = None
     for step in SETTLE_MAX_STEPS:
         deck = settle_deck(c, netlists, core_text, ports, vz, band, code, vlock, slopes, delay, cin, offset,
-                           stop, step)
+                           stop, step, servo)
         name = f"settle_{stop * 1e9:.0f}ns_{step * 1e12:.0f}ps"
         try:
             spice.run(deck, folder / name, name, expected=["vlast"], minutes=60)
