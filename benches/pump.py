@@ -115,8 +115,8 @@ vddb vddb 0 {{vdd}}
 vsweep sweep 0 pwl({' '.join(points)})
 ven en 0 pwl(0 0 {START} 0 {START + 12e-12} {{vdd}})
 x0 vddb 0 en ibn ibp bias
-xpre 0 0 0 0 ibn lpc lpz vdd 0 vpreset
-vmpc lpc sweep 0
+xpre 0 0 0 0 ibn lpc lpz vdd 0 itap vpreset
+{pumpbench.CALIBRATION_HOLD}{pumpbench._calibrating('xct', 'itap')}vmpc lpc sweep 0
 vmpz lpz sweep 0
 .meas tran vbias find v(ibn) at={samples[0]}
 .tran 0.1n {len(levels) * hold}
@@ -171,7 +171,7 @@ xdrst rstsrc rstb vdd 0 drv
 xdrst2 rstb rst vdd 0 drv
 x0 vddb 0 vdd ibn ibp bias
 xp ref fdiv rst up upb dn dnb vddp 0 pfd
-xc up upb dn dnb {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} vdd ibn ibp vctrl vddc 0 cp
+xc up upb dn dnb {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} vdd ibn ibp vctrl vddc 0 itap cp
 {FILTER.format(tag="f", vctrl="vctrl", vz="vz")}.ic v(vctrl)={{vdd/2}} v(vz)={{vdd/2}}
 .meas tran vend find v(vctrl) at={stop - 1e-9}
 .tran 1p {stop}
@@ -222,11 +222,12 @@ def preset_taps(c):
     enable = 40e-9
     stop = 400e-9
     lines = [deck_head(c, "preset taps"), "x0 vdd 0 vdd ibn ibp bias\n"
-             f"ven en 0 pwl(0 0 {enable} 0 {enable + 12e-12} {{vdd}})\n"]
+             f"ven en 0 pwl(0 0 {enable} 0 {enable + 12e-12} {{vdd}})\n", pumpbench.CALIBRATION_HOLD]
     vectors = []
     for sel in range(8):
         bits = " ".join("vdd" if (sel >> bit) & 1 else "0" for bit in (2, 1, 0))
-        lines.append(f"xpre{sel} en {bits} ibn vc{sel} vz{sel} vdd 0 vpreset\n")
+        lines.append(f"xpre{sel} en {bits} ibn vc{sel} vz{sel} vdd 0 i{sel} vpreset\n")
+        lines.append(pumpbench._calibrating(f"xct{sel}", f"i{sel}"))
         lines.append(FILTER.format(tag=str(sel), vctrl=f"vc{sel}", vz=f"vz{sel}"))
         vectors += [f"v(vc{sel})", f"v(vz{sel})"]
     lines.append(f".ic {' '.join(f'v(vc{s})=0 v(vz{s})=0' for s in range(8))}\n")
@@ -256,7 +257,8 @@ def pump_start(c):
     # The operating point settles the bias with the pump off. Separate up and dn pulses each
     # cycle let the charge of each be read from the current into a fixed vctrl.
     enable = 2 * PERIOD
-    cycles = 30
+    # The servo takes up the code legs that enable switches on, which took 72 ns at tt.
+    cycles = 50
     width = 250e-12
     edge = 12e-12
     stop = enable + cycles * PERIOD
@@ -265,7 +267,7 @@ def pump_start(c):
     def train(offset, invert):
         low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
         points = [f"0 {low}"]
-        for k in range(int(stop / PERIOD)):
+        for k in range(round(stop / PERIOD)):
             rise = k * PERIOD + offset
             points += [f"{rise:.6g} {low}", f"{rise + edge:.6g} {high}",
                        f"{rise + edge + width:.6g} {high}", f"{rise + 2 * edge + width:.6g} {low}"]
@@ -281,18 +283,18 @@ def pump_start(c):
         switches = " ".join(f"{name}{tag}" for name in ("up", "upb", "dn", "dnb"))
         for name in ("up", "upb", "dn", "dnb"):
             lines.append(f"xd{name}{tag} s{name}src {name}{tag} vdd 0 drv\n")
-        lines.append(f"xc{tag} {switches} {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} en ibn ibp out{tag} vdd 0 cp\n"
+        lines.append(f"xc{tag} {switches} {pumpbench.code_ties(pumpbench.NOMINAL_CODE)} en ibn ibp out{tag} vdd 0 itap{tag} cp\n"
                      f"vm{tag} out{tag} hold{tag} 0\nvhold{tag} hold{tag} 0 {level:.4f}\n")
         vectors += [f"i(vm{tag})", f"v(xc{tag}.dump)"]
     # A 5 ps step ceiling let the first switch edge stop Newton at ff, so the ceiling is 2 ps.
-    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop} 0 2p\n")
+    lines.append(f".meas tran vbias find v(ibn) at={enable}\n.tran 1p {stop + 0.1e-9:.6g} 0 2p\n")
     lines.append(control("start.txt", vectors))
     spice.run("".join(lines), c.folder, "start", expected=["vbias"])
     names = [name for tag in levels for name in (f"i(vm{tag})", f"xc{tag}.dump")]
     wave = spice.read_wrdata(c.folder / "start.txt", names)
     time = wave["time"]
 
-    first = [k * PERIOD for k in range(int(stop / PERIOD))]
+    first = [k * PERIOD for k in range(round(stop / PERIOD))]
     starts = np.array(first) + up_at
     settled = (first[-5], stop)
     figures = {}
