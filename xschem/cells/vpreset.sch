@@ -85,20 +85,21 @@ legs and the head pulls it to 0.57 V at ss and 105 C, where the pass gates lose 
 reverse gate bias and pass about 50 nA into vctrl and vz.} 2380 380 0 0 0.2 0.2 {}
 T {300 k each: about 1 uA, 0.6 % off the tap step} 2380 545 0 0 0.2 0.2 {}
 T {TAP CURRENT} -20 700 0 0 0.4 0.4 {}
-T {itap: 8 units of the pump, sunk by its tap copy} -20 845 0 0 0.2 0.2 {}
+T {itap: 4 times the pump's base of 8 units, sunk by its tap copy} -20 845 0 0 0.2 0.2 {}
 T {The step comes from the pump's own chain, so a tap step scales with Icp R and the trim sees the pump's mismatch.} -20 870 0 0 0.2 0.2 {}
-C {nfet.sym} 600 800 0 0 {name=mnfe model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 600 800 0 0 {name=mnfe model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 620 770 0 0 {name=l49 lab=pg}
 C {lab_pin.sym} 580 800 0 0 {name=l50 lab=en}
 C {lab_pin.sym} 620 830 0 0 {name=l51 lab=itap}
 C {lab_pin.sym} 620 800 0 0 {name=l52 lab=vss}
-T {enable} 580 845 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 800 0 0 {name=mpg model=pmos_lvt l=40n nfin=5}
+T {enable, scaled with the 40 uA} 580 845 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 800 0 0 {name=mpg model=pmos_lvt l=40n nfin=20}
 C {lab_pin.sym} 1220 770 0 0 {name=l53 lab=pg}
 C {lab_pin.sym} 1180 800 0 0 {name=l54 lab=pg}
 C {lab_pin.sym} 1220 830 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1220 800 0 0 {name=l56 lab=vdd}
-T {PMOS diode, 10 uA at tt} 1180 845 0 0 0.2 0.2 {}
+T {PMOS diode, 40 uA at tt: 2 uA a fin as the legs, and 3.4 mV of offset
+against Icp, which it does not share} 1180 845 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 800 0 0 {name=mpgoff model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 770 0 0 {name=l57 lab=pg}
 C {lab_pin.sym} 1780 800 0 0 {name=l58 lab=en}
