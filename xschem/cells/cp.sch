@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The unit current is set by mnd against mnb, 1.25 uA at tt. The dn sink is mirrored from the DAC.
+T {The unit current is set by nfin(mnd) / nfin(mnb), 1.25 uA at tt. The dn sink is mirrored from the DAC.
 The servo sets the up source so that both currents cancel on the dump node between pulses.} -300 -640 0 0 0.3 0.3 {}
 T {Each side turns its vctrl switch one gate before its dump switch, and an 8-fin gate drives
 every switch gate, so both sides steer alike. Driving mpsd from up and mpsw from upb turned
@@ -34,13 +34,13 @@ T {mpm as mpd, mnb 17 fins: sets the unit with mnd} 580 90 0 0 0.2 0.2 {}
 
 T {CURRENT DAC} -40 200 0 0 0.4 0.4 {}
 T {TAP COPY} 480 520 0 0 0.4 0.4 {}
-C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=160n nfin=136}
+C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 540 590 0 0 {name=l180 lab=itap}
 C {lab_pin.sym} 500 620 0 0 {name=l181 lab=vbn}
 C {lab_pin.sym} 540 620 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 540 650 0 0 {name=l183 lab=vss}
-T {160 nm as mnd, so the ratio holds over corners. The step does not share this device with Icp,
-and 136 fins cut its offset to 1.3 mV and keep the taps within 1 mV of the 40 nm copy.} 580 630 0 0 0.2 0.2 {}
+T {4 times mnd at its density. The step does not share this device with Icp, so its offset
+is cut to half of mnd's (2.4 mV).} 580 630 0 0 0.2 0.2 {}
 C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 340 150 0 0 {name=l13 lab=vss}
@@ -288,12 +288,11 @@ N 1570 230 1570 270 {lab=nd}
 C {lab_pin.sym} 1770 230 0 0 {name=l135 lab=nd}
 
 T {DN SINK} 1500 380 0 0 0.4 0.4 {}
-C {nfet.sym} 1550 300 0 0 {name=mnd model=nmos_lvt l=160n nfin=33}
+C {nfet.sym} 1550 300 0 0 {name=mnd model=nmos_lvt l=40n nfin=10}
 C {lab_pin.sym} 1530 300 0 0 {name=l136 lab=vbn}
 C {lab_pin.sym} 1570 300 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1570 330 0 0 {name=l138 lab=vss}
-T {1.25 uA a unit at tt against mnb's 17 fins. At 160 nm a fin carries 0.3 of a
-40 nm fin here, so 33 fins give the current of 10 at 40 nm with 2.6 mV of offset, not 4.7 mV.} 1600 310 0 0 0.2 0.2 {}
+T {10 fins against mnb's 17: 1.25 uA a unit at tt} 1600 310 0 0 0.2 0.2 {}
 
 C {capa.sym} 1900 300 0 0 {name=cdump value="\{1p*cspread\}" m=1}
 C {lab_pin.sym} 1900 270 0 0 {name=l139 lab=dump}
