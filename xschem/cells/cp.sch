@@ -34,12 +34,13 @@ T {mpm as mpd, mnb 17 fins: sets the unit with mnd} 580 90 0 0 0.2 0.2 {}
 
 T {CURRENT DAC} -40 200 0 0 0.4 0.4 {}
 T {TAP COPY} 480 520 0 0 0.4 0.4 {}
-C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=40n nfin=10}
+C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 540 590 0 0 {name=l180 lab=itap}
 C {lab_pin.sym} 500 620 0 0 {name=l181 lab=vbn}
 C {lab_pin.sym} 540 620 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 540 650 0 0 {name=l183 lab=vss}
-T {as mnd, the last device that the preset's step does not share with Icp} 580 630 0 0 0.2 0.2 {}
+T {4 times mnd at its density. The step does not share this device with Icp, so its offset
+is cut to half of mnd's (2.4 mV).} 580 630 0 0 0.2 0.2 {}
 C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 340 150 0 0 {name=l13 lab=vss}
