@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from waiquad import bench, divcount, measure, pumpbench, spice, vcobench  # noqa: E402
 
 SPICE = spice.ROOT / "spice"
-RING_CELLS = ["bias", "vco", "buf", "vpreset", "lf"]
+RING_CELLS = ["bias", "cp", "vco", "buf", "vpreset", "lf"]
 TOP_BAND = vcobench.BANDS - 1
 GUESS = {0: 2e9, TOP_BAND: 9e9}  # sets only the holds and step of the ring runs
 

@@ -363,3 +363,81 @@ runs of the named bench at the named corner, on schematics.
 - 324 of the 4498 cells are tie cells that hold the set input of the kit's only flip-flop with
   an asynchronous reset.
 
+
+## Matching of the pump and trim
+Figures from the match bench (30 fixed seeds, 15 mV over the root of fins on every FinFET of
+bias, cp and vpreset) and the pump hand bench, at wire load 1.
+- The replica loop set the up side from 5-fin copies of the 10-fin mains, so up and dn parted by
+  15 to 19 % at one sigma at code 0 and the worst part sat 28 to 33 ps off. The up source is now
+  servoed to the dn sink from the dump node, where both main currents meet between pulses:
+  0.3 to 0.4 % at one sigma, and the worst offset is 1.8 / 1.9 / 2.5 ps at tt / ss / ff.
+- The servo amplifier's first cut, lvt loads with a 2-fin follower, left the dump 5 to 7 mV above
+  vctrl, so up and dn parted by 0.87 % on average and 4.2 % in the worst seed. slvt loads, a
+  16-fin pair and a 6-fin follower bring the mean to 0.2 % and the worst to 0.86 %.
+- With both sides switched on nothing closes the servo, so the noise deck's operating point ran
+  the up source to about 70 uA. The noise deck and the lock bench's operating point now hold or
+  nodeset the dump and the servo's compensation node at their idle values; without the nodeset
+  the whole IP's operating point failed at tt.
+- The code legs are gated off while the pump is disabled, so the tap copy carries the base 8
+  units whatever code is held. Enabling the pump then steps dn by code/8, and the servo needs 52 to
+  172 ns to follow. The pump bench's start run is 50 cycles long for it.
+- The pump's window offset grew with the servo: 3.5 / 4.2 / 3.6 ps at the bottom of the window
+  (tt / ss / ff) against 2.65 ps before, and up against dn reads -2.09 % at ss, code 15, the top
+  of the window. Both are outside the pump's own budget, not a row; still open.
+- Bandwidth after trim under mismatch, three attempts. First, the preset's step from a 10-fin
+  copy of the dn sink: 14.69 / 13.20 / 15.72 MHz greatest at tt / ss / ff. Second, the copy at 40
+  fins and the preset's diode at 20 fins: 13.26 / 11.79 / 12.95 MHz, with 2 and 3 parts of 30 over
+  12 MHz at tt and ff. Third, the dn sink at 160 nm and 33 fins: 12.18 MHz at tt and 11.35 at ss,
+  taken out because it moved the pump's code slope by 2 to 3 % and its offsets. What is left comes
+  from the dn sink against the copy and from the code legs, which join only after the trim.
+- A servoed pump read at DC with the up side alone rails the servo (100 uA). The match bench reads
+  up as dn plus the net current with both sides on after an idle point.
+- A DC point of bias and cp from scratch took 700 to 850 Newton iterations, and decks of 20 or
+  more copies fell back to gmin stepping. The match bench starts each seed from a nodeset of the
+  nominal part's solution and puts at most four copies in a deck.
+- The current in the source that holds vctrl rings from point to point after an edge under trap.
+  Interpolating the read window's ends on it gave 30 to 60 nA of error, so the bench averages
+  between sample points.
+
+## Bias under mismatch
+- The 5-fin core put the bias current 19 to 21 % apart at one sigma, and 31 to 38 % as a 5-fin
+  load sees it, because mn1 was also the ibn diode. The core is now 160 and 1280 fins with
+  degenerated 40-fin PMOS mirrors, and a separate 26-fin diode at the loads' 2 uA a fin drives ibn:
+  6.1 / 4.6 / 6.6 % as a load sees it at tt / ss / ff, 1.9 to 2.7 % of which is the core. The
+  diode alone gives 5.2 to 5.7 %, and 5 % would take about 90 uA in it, past the 60 uW budget.
+- An 80-fin PMOS pair with a 1040-fin output mirror failed the loop bench's operating point for
+  band 12 at ff (NaN on every node). The PMOS were halved, which passed all 16 bands.
+- With nothing but wire on ibn the start-up kick stalled the pump bench at 1.2 ns at tt. 0.2 pF on
+  ibn fixed it, and the core lines carry none, since that slowed start-up past 130 ns.
+
+## Lock bench against the model
+- The model was compared only with the settling run, whose oscillator and divider are fitted to
+  the model's own curve. The hold runs are now compared too; with Kvco doubled or halved in the
+  model the hold-run figure reads 21 to 43 %.
+- With the servoed pump at ff the hold runs read 19 and 23 % against the model, because the start
+  frequency was allowed 5e-4 off target (2 ps a reference cycle) and the runs started 3.5e-4 off,
+  a ramp the model does not have. The start frequency is now matched within 1e-4: 6.0 / 4.5 /
+  3.0 % at tt / ss / ff in hand runs.
+- At ff the kit's models turn the solution to NaN at a PFD reset and pump-gate edge above a 1.8 ps
+  step; the node that ngspice names is only the deck's first free node.
+- The settling-run folders were named to a whole picosecond, so the 2.5 ps run's log was
+  overwritten by the 2.0 ps run's.
+
+## Divider bench range
+- The divider bench counted at a fixed 3.5 and 9.1 GHz, taken from an earlier ring. Band 0 at the
+  trim's low tap runs 1.90 to 3.06 GHz and band 15 at its high tap 9.20 to 9.73 GHz, so both ends
+  fell inside what calibration drives. The bench now measures the taps and both bands in the same
+  run and counts from the lowest drive over 1.05 to the highest times 1.15, and costs 3.9 to 6.3
+  CPU minutes a run against 2.7 to 3.7.
+
+## Parameter sets
+- The logic, drift and quarter-spur rows read parameter sets written before the oscillator last
+  changed, so band frequencies were 0.80 % low to 0.58 % high at tt. Each set now names its
+  netlists by a digest that leaves out comment lines (xschem writes the schematic's absolute path
+  in one), and the benches that read a set fail when a digest differs.
+
+## Flow bench CPU
+- Detailed routing is three quarters of the flow bench's CPU, and its first pass leaves 400 to 640
+  violations under every placement density, padding and layer setting tried, so the second pass's
+  full re-route always follows. Only the final report's IR drop and pictures were dropped (about
+  8 s a run); the lever left is a smaller netlist.
