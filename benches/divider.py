@@ -21,7 +21,8 @@ BELOW = 1.05       # under the lowest drive
 ABOVE = 1.15       # over the highest drive
 EDGE = 12e-12      # 10 to 90 % of the source, which has no breakpoints to cut the step at
 STEPS = 50         # time points a cycle
-MAX_STEP = 2.5e-12
+# At 2.5 ps the low end stalled at tt and ff in most runs, each stall late in the run.
+MAX_STEP = 1.9e-12
 RETRIES = (0.75, 0.55)  # step scales for the reruns of a run that stalls
 SEQUENCE = [16, 29, 30]
 START = 8          # input cycles of start-up the pre-run allows beyond one output period

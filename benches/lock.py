@@ -147,6 +147,13 @@ def main():
     else:
         raise measure.MeasureError("the IP's frequency does not come within reach of the target")
     print(f"vctrl_start_v = {ip.vstart:.4f}")
+
+    # The hold and whole runs start at the pre-run's frequency, not on target, so the model
+    # compared with them starts with vctrl offset by the same frequency error.
+    start_error = frequency / TARGET - 1
+    start_offset = start_error / slopes[0]
+    print(f"start_frequency_error_ppm = {start_error * 1e6:.1f}")
+    print(f"model_start_offset_mv = {start_offset * 1e3:.4f}")
     print(f"prerun_cpu_minutes = {clock.lap() / 60:.2f}")
 
     # MODEL'S SETTLING TIME
@@ -275,13 +282,18 @@ def main():
     run, times, _ = list(runs.values())[-1]
     modelled = None
     if offset_benched:
-        responses = {"settle": settle_errors[1]}
-        responses.update({label: figures["errors"] for (_, figures), (_, label) in zip(holds, signs)})
-        if whole is not None:
-            responses["whole"] = runs["transistors"][2]
         static = model.load(params).static_error(code)
-        respond = lambda step, cycles: model.phase_step(params, band, code, MODULUS, step, cycles)
-        agreement, modelled_runs = lockbench.model_errors(responses, respond, static)
+        agreement, modelled_runs = lockbench.model_errors(
+            {"settle": settle_errors[1]},
+            lambda step, cycles: model.phase_step(params, band, code, MODULUS, step, cycles), static)
+        started = {label: figures["errors"] for (_, figures), (_, label) in zip(holds, signs)}
+        if whole is not None:
+            started["whole"] = runs["transistors"][2]
+        figures_started, modelled_started = lockbench.model_errors(
+            started, lambda step, cycles: model.phase_step(params, band, code, MODULUS, step, cycles,
+                                                           vctrl_offset_v=start_offset), static)
+        agreement.update(figures_started)
+        modelled_runs.update(modelled_started)
         for label, value in agreement.items():
             print(f"model_error_{label}_pct = {value:.2f}")
         worst, value = measure.worst_figure(agreement)

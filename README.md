@@ -129,7 +129,10 @@ make test    # everything CI runs: netlists, unit tests, then signoff run on eac
 
 `make run CORNER=ss` runs another corner. `make params` writes the model's parameter sets
 tests/cases/params_tt.json, params_ss.json and params_ff.json from the loop bench at each corner,
-and `make logic` runs the logic bench on them. `make spacing-records` writes the spacing bench's
+and `make logic` runs the logic bench on them. Every committed parameter set and spacing record
+names the netlists it was benched on by a digest that leaves out comment lines, and the logic,
+drift and loop benches fail, naming the cells and the make target, when a digest differs from
+the tree's. `make spacing-records` writes the spacing bench's
 records tests/cases/spacing_*.json that the loop model's quarter spur reads, `make drift-params`
 the cold and hot parameter sets of the drift bench, and `make crossings` the crossings record
 doc/crossings.md. `.ci/run` installs the Python packages and the
@@ -149,7 +152,7 @@ signoff/pending, which CI prints.
 | xschem/symbols | The FinFET symbols for ASAP7 |
 | spice | Upper levels: prescaler, divider, the IP's top (waiquad) |
 | rtl | The control logic, one module a file |
-| benches | Command benches run by signoff (loop, divider, spacing, duty, lock, logic, drift) and hand benches (pump) |
+| benches | Command benches run by signoff (loop, divider, spacing, duty, match, lock, logic, drift, flow) and hand benches (pump) |
 | waiquad | Python: ngspice runs, block benches, measurements, the loop model, the logic runner |
 | tests | Unit tests; tests/logic holds the cocotb bench and the reset test, tests/cases inputs written here, tests/faults the planted faults |
 | dev | The behavioural development loop, kept apart from the IP, the crossings runner and the phase-noise plot script |

@@ -58,17 +58,17 @@ because ref is a SystemVerilog keyword.
 
 | Block | Cell | Transistors | What it is |
 |---|---|---|---|
-| bias | bias | 13 | Beta multiplier with start-up, 10 uA on a mirror unit of 5 fins at l = 40 nm |
+| bias | bias | 18 | Beta multiplier with start-up, a 160 and 1280-fin NMOS core at 4 uA a branch under a degenerated 40-fin PMOS mirror, and a 26-fin output diode at 2 uA a fin, so 10 uA on a mirror unit of 5 fins at l = 40 nm |
 | pfd | pfd | 34 | Tri-state, two dynamic flip-flops, reset through a NOR and two inverters |
-| cp | cp | 57 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, replica loop that sets the dn sink, dump node held at vctrl by a follower |
+| cp | cp | 51 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, the dn sink mirrored from the code DAC and the up source servoed to it from the dump node, a tap copy of the dn sink (port itap) that carries the base 8 units while the pump is off |
 | lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
-| vpreset | vpreset | 26 | Current DAC from the bias mirror into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Ibias R |
+| vpreset | vpreset | 25 | Current DAC from the pump's tap copy into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Iunit R, so a tap step follows the pump's base current |
 | vco | vco | 152 | Fixed share of about 400 uA mirrored from the bias through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
 | ctrl | rtl/*.sv | logic | Sequencer, band search, gain trim, lock detect, registers |
 
-The analog top holds 672 transistors.
+The analog top holds 670 transistors.
 
 ### Oscillator
 
@@ -104,9 +104,10 @@ falling edge, while neither cell is deciding on a swallow.
 ## Calibration and lock
 
 After reset the logic enables the bias with fast high and opens the mirror-line filter after 64
-reference cycles. It then waits 1024 cycles (4 us) for the filter and the pump's replica loop to
-settle. The pump is enabled only when the loop closes, well over 0.4 us after the bias. Lock time
-is counted from the start of band search.
+reference cycles. It then waits 1024 cycles (4 us) for the filter and the pump's servo to
+settle. While the pump is disabled its switches steer both sources into the dump node, so the
+servo runs from the bias, and the pump is enabled only when the loop closes. Lock time is
+counted from the start of band search.
 
 | Step | What the logic does | Reference cycles |
 |---|---|---|
@@ -117,9 +118,9 @@ is counted from the start of band search.
 | Lock detect | One fdiv edge in every reference cycle, counted at the falling reference edge, for two windows of 64 cycles | 128 after settling |
 
 The trim rule sets 8 + code = (2 N x 371 + 16 d) / (32 d), rounded down, where d is the count
-difference between the two trim taps. The taps are spread by a mirrored bias current in
-resistors of the filter's kind, so d is proportional to Kvco Ibias R, the product that sets the
-bandwidth. A code outside 0 to 15 is clamped and sets cal_fail. A search that ends at band 0
+difference between the two trim taps. The taps are spread by a copy of the pump's dn sink in
+resistors of the filter's kind, so d is proportional to Kvco Iunit R, the product that sets the
+bandwidth, and the trim sees the mismatch of the pump's code DAC and mirrors. A code outside 0 to 15 is clamped and sets cal_fail. A search that ends at band 0
 counting above the target or at band 15 counting below it also sets cal_fail. In both cases the
 nearest band and code are kept and the loop still closes.
 

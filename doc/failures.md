@@ -417,7 +417,11 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
 - With the servoed pump at ff the hold runs read 19 and 23 % against the model, because the start
   frequency was allowed 5e-4 off target (2 ps a reference cycle) and the runs started 3.5e-4 off,
   a ramp the model does not have. The start frequency is now matched within 1e-4: 6.0 / 4.5 /
-  3.0 % at tt / ss / ff in hand runs.
+  3.0 % at tt / ss / ff in hand runs. Within that window the figure still moved: a clean-clone
+  sign-off's ss run started 0.93e-4 slow and read 11.2 %. The model compared with the hold and
+  whole runs now starts with vctrl offset by the pre-run's measured frequency error, and the match
+  is back at 5e-4. On the printed errors of those runs it reads 3.7 and 5.2 % at ss (0.14 mV
+  offset), and 2.5 and 2.7 % at ff on the runs that had read 19 and 23 % (0.33 mV).
 - At ff the kit's models turn the solution to NaN at a PFD reset and pump-gate edge above a 1.8 ps
   step; the node that ngspice names is only the deck's first free node.
 - The settling-run folders were named to a whole picosecond, so the 2.5 ps run's log was
