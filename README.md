@@ -32,54 +32,57 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 ## Results
 
 Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
-commit 1ba6d65 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
+commit a4778f2 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
 is extracted). The bench named in each row made it. The loop bench's model rows are model figures
 with parameters benched by the same bench at that corner, and its jitter and spur rows are model
 estimates (the ring's ISF from kicked transients and .noise of the ring, bias, pump and filter;
-spurs from the benched pump errors and the spacing bench's record). The spacing and duty rows are
-the worst of 30 fixed mismatch seeds. The logic's flow rows come from the routed layout of the logic.
+spurs from the benched pump errors and the spacing bench's record). The spacing, duty and match
+rows are the worst of 30 fixed mismatch seeds. The logic's flow rows come from the routed layout
+of the logic. Rows marked own are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window | at most 4.0 GHz | 2.09 | 1.84 | 2.73 | 2.09, 1.84, 2.73 | loop, schematic | met |
-| Highest frequency in the window | at least 7.5 GHz | 10.22 | 9.96 | 10.79 | 9.96, 9.61, 10.60 | loop, schematic | met |
-| Least overlap of adjacent bands | at least 3 % | 15.9 | 5.6 | 23.1 | 16.2, 6.0, 23.1 | loop, schematic | met |
-| Least bandwidth after trim | at least 6 MHz | 8.45 | 7.88 | 8.41 | 8.41, 7.81, 8.35 | loop, model | met |
-| Greatest bandwidth after trim | at most 12 MHz | 10.12 | 10.24 | 10.07 | 10.09, 10.21, 10.21 | loop, model | met |
-| Least phase margin | at least 55 deg | 60.8 | 60.4 | 60.8 | 60.8, 60.4, 60.8 | loop, model | met |
-| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.56 | 2.54 | 2.54, 2.56, 2.56 | loop, model with the logic | met |
-| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.61 | 2.46 | 2.34 | 2.56, 2.35, 2.46 | loop, model estimate | met |
-| Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.3 | -66.0 | -62.4 | -63.7, -64.2, -61.7 | loop, model with the spacing record | met |
-| Reference spur, N = 30 (stretch) | at most -35 dBc | -133.2 | -144.2 | -131.8 | -134.5, -144.8, -127.6 | loop, model | met |
+| Lowest frequency in the window | at most 4.0 GHz | 2.07 | 1.86 | 2.66 | 2.07, 1.85, 2.66 | loop, schematic | met |
+| Highest frequency in the window | at least 7.5 GHz | 10.19 | 10.00 | 10.64 | 9.92, 9.65, 10.46 | loop, schematic | met |
+| Least overlap of adjacent bands | at least 3 % | 16.1 | 5.5 | 23.8 | 16.4, 5.8, 23.8 | loop, schematic | met |
+| Least bandwidth after trim | at least 6 MHz | 8.34 | 8.12 | 8.18 | 8.34, 7.88, 8.22 | loop, model | met |
+| Greatest bandwidth after trim | at most 12 MHz | 9.92 | 10.14 | 9.97 | 10.02, 10.12, 9.89 | loop, model | met |
+| Least phase margin | at least 55 deg | 60.8 | 60.6 | 60.7 | 60.8, 60.4, 60.7 | loop, model | met |
+| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.56, 2.54 | loop, model with the logic | met |
+| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.72 | 2.49 | 2.56 | 2.72, 2.45, 2.57 | loop, model estimate | met |
+| Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.5 | -64.9 | -62.7 | -63.3, -64.0, -62.2 | loop, model with the spacing record | met |
+| Reference spur, N = 30 (stretch) | at most -35 dBc | -129.4 | -115.4 | -126.8 | -127.6, -115.3, -123.8 | loop, model | met |
 | Phase spacing error at the multiplexer, worst of 30 seeds | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
 | Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 49.7, 53.3 | 49.1, 52.6 | 49.9, 53.4 | 49.7 to 53.4, 49.3 to 53.0, 49.9 to 53.4 | duty, schematic | met |
-| Wrong divider periods, 3.5 and 9.1 GHz, N = 16, 29, 30 and a modulus change | 0 | 0 | 0 | 0 | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.30 | 2.19 | 0.24 | | lock, settling run | met |
-| Phase step at the start of the settling run | at least 200 ps | 238.7 | 239.5 | 240.4 | | lock, settling run | met |
+| Wrong divider periods from 5 % below the lowest to 15 % above the highest ring frequency that calibration drives, N = 16, 29, 30 and a modulus change | 0 | 0 (2.14 to 10.81 GHz) | 0 (1.82 to 11.01 GHz) | 0 (2.86 to 11.02 GHz) | 0, 0, 0 | divider, schematic | met |
+| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 0.70 | 0.98 | 0.00 | | lock, settling run | met |
+| Phase step at the start of the settling run | at least 200 ps | 238.8 | 239.5 | 240.4 | | lock, settling run | met |
 | Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
-| Model against the settling run, phase-step response | at most 20 % | 1.36 | 1.06 | 1.20 | | lock, model | met |
-| Power at 7.5 GHz in lock | at most 20 mW | 2.84 | | | 2.89 at tt | lock, hold run (transistors) | met |
+| Model against the settling and hold runs, worst, phase-step response | at most 20 % | 4.39 | 5.48 | 5.37 | | lock, model | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 2.88 | | | 2.93 at tt | lock, hold run (transistors) | met |
 | Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.17, 239.8 | two-run form | two-run form | | lock --whole (`make run`), hand run on b894c3e | pending: left out of CI |
+| Static offset of bias, pump and preset, worst of 30 seeds (own) | at most 5 ps | 1.76 | 1.88 | 2.48 | | match, pump pulses and the model | met |
+| Bandwidth after trim, least and greatest of 30 seeds, N = 16 to 30 (own) | 6 to 12 MHz | 7.36, 13.26 | 6.88, 11.79 | 7.29, 12.95 | | match, model on each seed's benches | pending: greatest at tt and ff |
+| Phase margin after trim, least of 30 seeds (own) | at least 55 deg | 66.1 | 66.4 | 60.4 | | match, model | met |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
-| Drift: cases that lose lock when band and code are held from one end of temperature and supply to the other | 0 (own row) | 77 of 90 | | | | drift, model on benched curves | pending |
-| Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own rows) | 0, 8, 2.58 | | | | drift, logic against the model | met |
+| Drift: cases that lose lock when band and code are held from one end of temperature and supply to the other | 0 (own) | 84 of 90 | | | | drift, model on benched curves | pending |
+| Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own) | 0, 8, 2.58 | | | | drift, logic against the model | met |
 | Logic after the stock flow: worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.030 (slow), +0.022 (fast), 0 | | | | flow, routed layout of the logic | met |
 
-The whole transistor run is estimated at 34.2, 38.2 and 41.2 CPU minutes at tt, ss and ff,
-over the 30 minutes that the specification allows a corner, so every corner takes the two-run
-form in CI and `make run` makes the whole run.
+The whole transistor run is estimated at 34.5, 37.2 and 41.1 CPU minutes at tt, ss and ff, over the 30
+minutes that the specification allows a corner, so every corner takes the two-run form in CI and
+`make run` makes the whole run.
 
-CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 3.6 to 4.4 a
-corner and wire load, spacing 6.0 to 6.4, duty 2.6 to 3.0, divider 2.7 to 3.7, lock 15.8 at tt,
-14.8 at ss, 20.2 at ff (where the kit's models stall the IP's runs above a 1.8 ps step) and 5.5
-at tt with the wire loads doubled, flow 8.3, logic 0.5 and drift 0.4. The three planted faults
-(a loop filter C2 typed a decade high, caught by phase_margin; a lock detector that counts a
-cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in the
-divide-by-2 cell, caught by phase_spacing) took 30.7 CPU minutes and 740 s of wall time. In all
-193.0 CPU minutes, within the 200-minute ceiling, and 44 minutes of wall time. The layout fault
-is built but not yet run in the sign-off, since its flow run of about 5.5 CPU minutes would
-leave no margin under the ceiling (signoff/pending).
+CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 3.5 to 4.1 a
+corner and wire load, spacing 5.4 to 5.6, duty 2.3 to 2.7, divider 3.5 to 4.6, match 3.0 to 4.0,
+lock 13.9 at tt, 13.4 at ss, 17.6 at ff (where the kit's models stall the IP's runs above a
+1.8 ps step) and 5.1 at tt with the wire loads doubled, flow 7.5, logic 0.4 and drift 0.3. The
+four planted faults (a loop filter C2 typed a decade high, caught by phase_margin; a lock detector
+that counts a cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in
+the divide-by-2 cell, caught by phase_spacing; the detailed router stopped after its first pass,
+caught by flow_violations) took 33.6 CPU minutes and 684 s of wall time. In all
+198.1 CPU minutes, within the 200-minute ceiling, and 35 minutes of wall time.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures
@@ -110,10 +113,10 @@ bench layout, drawn by dev/layout_plot.py with KLayout.
 ![Routed logic](doc/plots/logic_layout.png)
 
 The oscillator holds 80 % of its current as a filtered fixed share from the bias, and its 16
-bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 6.9 GHz/V and the gain trim puts the
-nominal part at code 5 to 6. Tuning falls with temperature (16 to 19 % a band at ss, 37 to 40 %
-at ff), and at the same vctrl the ring runs 23 to 25 % faster at 105 C and 0.665 V than at 0 C
-and 0.735 V, so a band calibrated at one end of the range loses lock at the other in 77 of 90
+bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 7.0 GHz/V and the gain trim puts the
+nominal part at code 5 to 6. Tuning falls with temperature (16 to 18 % a band at ss, 39 to 42 %
+at ff), and at the same vctrl the ring runs about a fifth faster at 105 C and 0.665 V than at 0 C
+and 0.735 V, so a band calibrated at one end of the range loses lock at the other in 84 of 90
 cases. The logic then confirms the loss and calibrates again with clk_out held low, which the
 drift bench shows, but lock itself does not hold across the drift yet. doc/datasheet.md and
 doc/failures.md give the details, and doc/design_review.rst the review findings with their tests.

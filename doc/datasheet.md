@@ -139,32 +139,33 @@ calibration with clk_out low, and 64 clean windows set the lock flag again.
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
 block figures below marked loop come from the loop bench in that sign-off (the clean-clone run of
-commit 1ba6d65); those marked pump come from the pump hand bench (`python3 benches/pump.py
---corner C`) on circuits that have not changed since, and the divider's power from the first
-loop's sign-off, before the select register's write clock was added (8 of the divider's 370
+commit a4778f2). Those marked pump come from the pump hand bench (`python3 benches/pump.py
+--corner C`) on the servoed pump of commit 504f97c, before the bias core went to 40 fins and the
+tap copy to 40 fins; it was not run again on the final cells. The divider's power comes from the
+first loop's sign-off, before the select register's write clock was added (8 of the divider's 370
 transistors). All are on schematics with wires at their estimate.
 
 | Figure | Budget | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Band step, least to greatest (%) | 8 to 9.5 | 8.39 to 9.46 | 9.62 to 11.20 | 5.96 to 8.11 | loop |
-| Tuning of a band within the window (%) | 25 to 30 | 28.5 to 32.2 | 15.7 to 18.7 | 37.5 to 40.6 | loop |
-| Local against trim slope, worst over the middle of the window | within 15 % | 0.94 | 0.94 | 0.95 | loop |
-| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 7.04 | 4.90 | 7.53 | loop |
-| Drift room below and above the 7.5 GHz lock point (%) | 5 | 10.4, 7.1 | 5.7, 10.6 | 13.0, 13.3 | loop |
-| Fixed share of the ring current at 7.5 GHz (%) | 60 | 81.2 | 84.6 | 73.4 | loop |
-| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.76 | 1.52 | 2.51 | loop |
+| Band step, least to greatest (%) | 8 to 9.5 | 8.40 to 9.46 | 9.59 to 11.19 | 5.98 to 8.11 | loop |
+| Tuning of a band within the window (%) | 25 to 30 | 28.8 to 32.5 | 15.5 to 18.4 | 38.8 to 41.9 | loop |
+| Local against trim slope, worst over the middle of the window | within 15 % | 0.94 | 0.93 | 0.95 | loop |
+| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 7.05 | 4.86 | 7.96 | loop |
+| Drift room below and above the 7.5 GHz lock point (%) | 5 | 10.9, 6.7 | 5.1, 11.1 | 15.0, 11.7 | loop |
+| Fixed share of the ring current at 7.5 GHz (%) | 60 | 80.6 | 85.5 | 77.2 | loop |
 | Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
 | Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.5, 50.8 | 51.1, 52.0 | loop |
-| Pump current at code 6 (uA) | about 17 | 17.2 | 17.1 | 20.7 | loop |
-| Trimmed code over N = 16 to 30 | near 6 | 5 to 6 | 8 to 10 | 4 to 5 | loop (model calibration) |
-| Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 6, 15 (%) | 2 | 0.86 | 1.53 | 0.73 | pump |
-| Pump and PFD offset at zero phase, mid window (ps) | 2 | 0.67 | 0.43 | 0.19 | pump |
-| Pump and PFD offset at zero phase, 0.2 V (ps) | 2 | 2.65 | 2.65 | 3.24 | pump |
-| Pump leakage at 105 C, disabled (nA) | 3 | 1.73 | 1.62 | 1.76 | pump |
-| PFD reset pulse (ps) | 40 to 60 | 47.4 | 69.8 | 34.7 | pump |
-| PFD up against dn skew (ps) | 2 | 0.22 | 0.27 | 0.21 | pump |
-| Preset settling time constant on the filter (ns) | | 13.8 | 19.8 | 8.7 | pump |
+| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.76 | 1.52 | 2.35 | loop |
+| Pump current at code 6 (uA) | about 17 | 16.7 | 17.0 | 19.9 | loop |
+| Trimmed code over N = 16 to 30 | near 6 | 5 to 6 | 8 to 11 | 4 to 5 | loop (model calibration) |
+| Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 6, 15 (%) | 2 | 0.23 | -2.09 (code 15, 0.50 V) | 0.23 | pump |
+| Pump and PFD offset at zero phase, mid window (ps) | 2 | 0.89 | 1.48 | 0.78 | pump |
+| Pump and PFD offset at zero phase, 0.2 V (ps) | 2 | 3.50 | 4.17 | 3.59 | pump |
+| Pump leakage at 105 C, worst of off, closed and idle (nA) | 3 | 0.028 | 0.048 | 0.016 | pump |
+| Pump current settled after enable (ns) | | 72.5 | 172.5 | 52.5 | pump |
 | Divider power at 7.5 GHz, N = 30 (mW) | 3 | 0.90 | 0.53 | 1.47 | divider (first loop's sign-off; the bench no longer runs 7.5 GHz) |
+
+The PFD's reset pulse and skew and the preset's settling were not run again on the final cells.
 
 The model's rows after gain trim come from the same loop bench. Bandwidth is the closed-loop
 -3 dB point and margin includes the reference sampling as exp(-s T/2), worst over N = 16 to 30
@@ -182,9 +183,9 @@ do not add up to the total exactly. The logic is not included.
 
 | Block | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Whole IP in lock | 2.84 | 2.24 | 4.01 | lock, hold runs (transistors), sign-off of 1ba6d65 |
-| Oscillator with its bias share | 1.76 | 1.52 | 2.51 | loop, sign-off of 1ba6d65 |
-| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of 1ba6d65 |
+| Whole IP in lock | 2.88 | 2.29 | 4.06 | lock, hold runs (transistors), sign-off of a4778f2 |
+| Oscillator with its bias share | 1.76 | 1.52 | 2.35 | loop, sign-off of a4778f2 |
+| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of a4778f2 |
 | Divider, N = 30 | 0.90 | 0.53 | 1.47 | divider, first loop's sign-off |
 
 ## Lock on transistors
@@ -198,24 +199,26 @@ hold runs of ten reference cycles of the whole IP on transistors from +30 ps and
 step. That run takes about 36 CPU minutes at tt, over the 30 minutes the specification allows a
 corner, so CI leaves it out at every corner. The whole-run figures below are from
 `make run CORNER=tt` on commit b894c3e, outside CI; the others are from the sign-off run named in
-the README, on schematics.
+the README, on schematics. The model is compared with each run from that run's first error,
+and with the hold runs from the frequency that the pre-run measured at the start voltage, since
+the hold runs start there and not exactly on target.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, code | 13, 6 | 13, 9 | 12, 5 |
+| Band, code | 13, 6 | 13, 10 | 12, 5 |
 | Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.17 (`make run`) | not run | not run |
-| Whole run: CPU minutes | 33.5 measured, 34.2 estimated | estimated 38.2 | estimated 41.2 |
-| Settling run: step, residual (ps) | 238.7, 1.30 | 239.5, 2.19 | 240.4, 0.24 |
+| Whole run: CPU minutes | 33.5 measured, 34.5 estimated | estimated 37.2 | estimated 41.1 |
+| Settling run: step, residual (ps) | 238.8, 0.70 | 239.5, 0.98 | 240.4, 0.00 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
-| Power at 7.5 GHz in lock (mW) | 2.84 | 2.24 | 4.01 |
-| Model against the settling run (% of the step) | 1.36 | 1.06 | 1.20 |
+| Power at 7.5 GHz in lock (mW) | 2.88 | 2.29 | 4.06 |
+| Model against the settling run, the late and early hold runs (% of the first error) | 1.51, 3.04, 4.39 | 1.14, 3.58, 5.48 | 2.74, 5.37, 3.99 |
 
 The whole run at tt is 360 ns long and ends 6.17 ps off, still on the slow tail of the filter
 zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off named in the README (commit 1ba6d65), on schematics.
+Figures are from the clean-clone sign-off named in the README (commit a4778f2), on schematics.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
 
@@ -223,13 +226,26 @@ falling with the square root of the fin count, over 30 fixed seeds.
 |---|---|---|---|---|
 | Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.16 | spacing, schematic |
 | Worst spacing error over 30 seeds, wires 1x and 2x (ps) | 1.64, 1.85 | 2.13, 2.45 | 1.39, 1.53 | spacing, schematic |
-| Duty at the buffer, nominal band 0, band 15, 7.5 GHz band (%) | 50.9, 51.8, 51.6 | 50.5, 50.8, 50.8 | 51.0, 52.0, 51.7 | duty, schematic |
 | Duty over 30 seeds, least to greatest (%) | 49.7 to 53.3 | 49.1 to 52.6 | 49.9 to 53.4 | duty, schematic |
-| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.61 | 2.46 | 2.34 | loop, model estimate |
-| Jitter shares: oscillator, filter, pump, bias (%) | 83.5, 14.7, 1.7, 0.1 | 85.8, 12.3, 1.9, 0.1 | 81.3, 16.8, 1.7, 0.2 | loop, model estimate |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -94.6 | -93.6 | -97.8 | loop, model estimate |
-| Quarter-reference spur, nominal and worst seed (dBc) | -74.1, -64.3 | -73.6, -66.0 | -75.2, -62.4 | loop, model with the spacing record |
-| Reference spur (dBc) | -133.2 | -144.2 | -131.8 | loop, model |
+| Static offset of bias, pump and preset, worst of 30 seeds (ps) | 1.76 | 1.88 | 2.48 | match, pump pulses at zero phase |
+| Up against dn at code 6 over 30 seeds, sigma and worst (%) | 0.37, -0.84 | 0.51, -1.40 | 0.38, -0.92 | match, schematic |
+| Icp at code 6, sigma over 30 seeds (%) | 15.5 | 11.8 | 17.0 | match, schematic |
+| Bias current as a 5-fin load sees it, sigma over 30 seeds (%) | 6.1 | 4.6 | 6.6 | match, schematic |
+| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 7.36 to 13.26 | 6.88 to 11.79 | 7.29 to 12.95 | match, model on each seed's benches |
+| Parts of 30 outside 6 to 12 MHz after trim | 2 | 0 | 3 | match, model |
+| Least phase margin after trim over 30 seeds (deg) | 66.1 | 66.4 | 60.4 | match, model |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.72 | 2.49 | 2.56 | loop, model estimate |
+| Jitter shares: oscillator, filter, pump, bias (%) | 79.3, 13.9, 6.8, 0.1 | 81.8, 11.2, 7.0, 0.1 | 79.0, 14.7, 6.2, 0.1 | loop, model estimate |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -93.9 | -93.5 | -96.5 | loop, model estimate |
+| Quarter-reference spur, nominal and worst seed (dBc) | -74.3, -64.5 | -72.6, -64.9 | -75.5, -62.7 | loop, model with the spacing record |
+| Reference spur (dBc) | -129.4 | -115.4 | -126.8 | loop, model |
+
+The match bench benches each seed's bias, pump and preset as one part: the pump's up and dn
+currents at every code and the preset's taps at DC, the net charge of three pump pulses at zero
+phase, then the model's calibration and trim for that part at N = 16 to 30 at the corner's
+passives. The trim cancels what the preset's tap current shares with Icp, which is the bias, the
+pump's code DAC base and its mirrors. It does not cancel the dn sink against its tap copy, nor the
+code legs, which join after the trim, so 2 and 3 parts of 30 exceed 12 MHz at tt and ff.
 
 The jitter estimate takes the ring's impulse sensitivity from kicked transients at the 7.5 GHz
 band, the device noise from .noise at 40 points of the cycle, and the bias, pump and filter noise
@@ -237,9 +253,10 @@ from .noise of their decks, each shaped by the loop after trim. It is not a simu
 
 The drift bench holds the band and code calibrated at one end of temperature and supply (0 C at
 0.735 V, 105 C at 0.665 V) and checks lock at the other on the loop bench's tuning curves of
-both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in 13 of 90 cases. In every lost
-case run through the logic against the model, the loss is confirmed, clk_out is held low and the
-loop locks again within 2.58 us of the new calibration.
+both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in 6 of 90 cases (13 of 90 before
+the bias core went to 40 fins). In every lost case run through the logic against the model, the
+loss is confirmed, clk_out is held low and the loop locks again within 2.58 us of the new
+calibration.
 
 ## Logic layout
 
@@ -258,30 +275,35 @@ bench in the clean-clone sign-off named in the README:
 | Route violations after detailed routing | 0 |
 | Cells, cell area, core area | 4498, 514.4 um2, 1338.4 um2 |
 
-A gain trim in a forced band 15 counts ck4 at 9.66 GHz at the high tap at ff (a 414 ps period),
-faster than the SDC's 435 ps. A hand run of the flow with ck4 at 410 ps closed (+28.0 ps setup,
+A gain trim in a forced band 15 counts ck4 at 9.58 GHz at the high tap at ff (a 418 ps period,
+measured by the divider bench in the same sign-off), faster than the SDC's 435 ps. A hand run of the flow with ck4 at 410 ps closed (+28.0 ps setup,
 +21.7 ps hold) but is not yet in the sign-off.
 
 ## Known limits
 
-- Tuning per band follows temperature more than process: 15.7 to 18.6 % at ss and 105 C against
-  37.3 to 40.5 % at ff and 0 C. A band calibrated at one end of temperature and supply loses
-  lock at the other in 77 of 90 cases (drift bench), and the logic recalibrates with clk_out
+- Tuning per band follows temperature more than process: 15.5 to 18.4 % at ss and 105 C against
+  38.8 to 41.9 % at ff and 0 C. A band calibrated at one end of temperature and supply loses
+  lock at the other in 84 of 90 cases (drift bench), and the logic recalibrates with clk_out
   held low, so a core clock sees a gap of about 2.6 us after such a drift.
 - With the passives against the transistors (doc/crossings.md), the gain trim saturates at ss
   models, 105 C and R and C at 0.8, and band 15 does not reach N = 26 to 30 at the search tap at
-  ff models, 0 C and R and C at 1.2.
-- The band steps follow cspread while the ring's own capacitance does not, so they are 9.8 to
-  11.2 % at ss and 6.0 to 8.0 % at ff. Range and overlap are met at every corner and both wire
+  ff models, 0 C and R and C at 1.2. The crossings were not run again on the final cells.
+- Under mismatch the bandwidth after trim reaches 13.3 MHz at tt and 12.9 MHz at ff in the worst
+  of 30 parts (match bench), because the pump's dn sink and code legs are not shared with the
+  preset's tap current.
+- The band steps follow cspread while the ring's own capacitance does not, so they are 9.6 to
+  11.2 % at ss and 6.0 to 8.1 % at ff. Range and overlap are met at every corner and both wire
   loads.
-- The PFD reset pulse misses 40 to 60 ps at ss and ff, and grows to 66 ps at tt with the wire
-  loads doubled.
-- The pump's offset grows towards the window's ends (2.65 ps at 0.2 V at tt and ss) and its code
-  range is compressed at ss (code 15 over code 0 is 2.44 against 2.875).
-- The up switches are driven two stages from the PFD flip-flops and the dn switches three, so
-  the paths are not of equal depth. Both sides close the vctrl switch one stage before they open
-  the dump switch, which is what sets the offset.
-- The divider bench takes about 5 CPU minutes at ff, where its first driver node stalls the
-  solver in some runs and the run is repeated at a finer step.
+- The PFD reset pulse missed 40 to 60 ps at ss and ff, and grew to 66 ps at tt with the wire
+  loads doubled, on the pump before the servo; it was not run again.
+- The servoed pump's offset grows towards the window's ends (3.5 / 4.2 / 3.6 ps at 0.2 V at tt,
+  ss and ff), up against dn reads -2.09 % at ss, code 15 and 0.50 V, and the servo takes 52 to
+  172 ns to follow the code legs after the pump is enabled (pump hand bench on commit 504f97c).
+- The bias current as a 5-fin load sees it spreads 6.1 and 6.6 % at one sigma at tt and ff,
+  against a 5 % budget. The output diode at the loads' current density gives 5.2 to 5.7 % alone.
+- The up switches are driven through one gate in the pump and the dn switches through two, so the
+  paths are not of equal depth (read in the pump's netlist).
+- The divider bench counts from 1.8 GHz at ss to 11.0 GHz at ff at a 1.9 ps step and reruns a
+  stalled run at a finer step.
 - The OR gates that clock the select registers load b1 and b2 on one input and b3 and b4 on the
   other, which leaves about 0.15 ps of systematic spacing error.
