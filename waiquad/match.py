@@ -457,9 +457,5 @@ def sigma_pct(values):
 
 
 def mismatch_pct(up, dn):
-    """Up against dn in percent of their mean; both are magnitudes and must be positive."""
-    for value in (up, dn):
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not value > 0 \
-                or not math.isfinite(value):
-            raise MatchError(f"a pump current of {value!r} is not a positive number")
-    return 200.0 * (up - dn) / (up + dn)
+    """Up against dn in percent of their mean, for one part; both are magnitudes."""
+    return pumpmeas.mismatch_pct([up], [dn])
