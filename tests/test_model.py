@@ -28,7 +28,7 @@ def held(band=12, sel=3, n=16, **extra):
 def started(params=PARAMS):
     """A plant whose bias and mirror line have settled."""
     plant = model.Plant(params)
-    for _ in range(64):
+    for _ in range(256):
         plant.cycle(held(fast=1))
     return plant
 
@@ -146,13 +146,86 @@ def test_fitted_trim_constant_gives_its_crossover(monkeypatch):
     assert figures.crossover_hz == pytest.approx(4.5e6, rel=0.06)
 
 
-def test_close_tap():
-    # target 16 n = 480 lies a quarter of the way from 460 to 540, so sel 1 + 1
-    assert model.close_tap(460, 540, 30) == 2
-    assert model.close_tap(470, 490, 30) == 3
-    assert model.close_tap(500, 540, 30) == 0
-    assert model.close_tap(300, 320, 30) == 7
-    assert model.close_tap(500, 500, 30) == 3
+# FS
+
+def test_fs_steps_known_answers():
+    # 1.196 % a step: 12 % takes ten steps, and the limit and a dead count stop the count
+    assert model.fs_steps(100, 100, 10) == 0
+    assert model.fs_steps(100, 101, 10) == 1
+    assert model.fs_steps(100, 112, 31) == 10
+    assert model.fs_steps(100, 1000, 5) == 5
+    assert model.fs_steps(0, 10, 7) == 7
+
+
+def test_coarse_fs_in_either_direction():
+    # band 15 at 230 against 247 (240 plus 1/32) is 7.4 % short, so seven steps up
+    assert model.coarse_fs(230, 60, 30) == 39
+    # band 0 at 140 against 124 (128 less 1/32) is 12.9 % high, so eleven steps down
+    assert model.coarse_fs(300, 140, 16) == 21
+    assert model.coarse_fs(300, 60, 24) == model.FS_MID
+
+
+def test_fine_fs_rounds_to_the_nearest_step():
+    # 470 and 490 lie 2.1 % either side of 480, which is 1.7 steps, so two steps each way
+    assert model.fine_fs(470, 30, 32) == 34
+    assert model.fine_fs(490, 30, 32) == 30
+    assert model.fine_fs(482, 30, 32) == 32
+    assert model.fine_fs(400, 30, 32, limit=1) == 33
+    assert model.fine_fs(470, 30, 63) == 63
+
+
+def test_fs_adds_a_current_rather_than_a_gain():
+    assert PARAMS.fs_ratio(model.FS_MID) == 1.0
+    assert PARAMS.fs_ratio(63) == pytest.approx(10.992 / 7.5942)
+    centre = PARAMS.curves[12].frequency(PARAMS.taps[3])
+    added = centre * (PARAMS.fs_ratio(40) - 1)
+    for sel in (1, 5):
+        v = PARAMS.taps[sel]
+        assert PARAMS.frequency(12, v, 40) - PARAMS.curves[12].frequency(v) == pytest.approx(added)
+    assert PARAMS.frequency(12, PARAMS.taps[3], 40) == pytest.approx(centre * PARAMS.fs_ratio(40))
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("fs"),
+    lambda d: d["fs"].pop("fast_tau_s"),
+    lambda d: d["preset"].pop("track_taps_v"),
+    lambda d: d["preset"]["track_taps_v"].pop("t5"),
+    lambda d: d["fs"].update(freq_hz=[7e9, 6e9, 8e9]),
+    lambda d: d["fs"].update(monotonic=False),
+    lambda d: d["fs"].update(codes=[0, 31, 63]),
+    lambda d: d["fs"].update(fast_tau_s="40n"),
+], ids=["fs", "tau", "track_taps", "t5", "falling", "not_monotonic", "middle", "garbled"])
+def test_bad_fs_input_fails(change):
+    with pytest.raises(model.ModelError):
+        model.Parameters(edited(change))
+
+
+@pytest.mark.parametrize("vz, expected", [
+    (0.35, (0, 0, 0)), (0.40, (1, 0, 0)), (0.42, (1, 0, 1)), (0.30, (0, 1, 0)), (0.28, (0, 1, 1)),
+])
+def test_comparators(vz, expected):
+    found = PARAMS.comparators(vz)
+    assert (found["above"], found["below"], found["outside"]) == expected
+
+
+def test_fs_step_follows_the_fast_lag():
+    quick, slow = started(), started()
+    before = quick.cycle(held(fast=1)).frequency_hz
+    slow.cycle(held(fast=0))
+    for _ in range(model.FS_SETTLE_CYCLES):
+        a = quick.cycle(held(fast=1, fs=40))
+        b = slow.cycle(held(fast=0, fs=40))
+    full = PARAMS.frequency(12, PARAMS.taps[3], 40) - before
+    # 128 ns is 3.2 time constants of 40 ns, against 20 us with fast low
+    assert (a.frequency_hz - before) / full == pytest.approx(1 - math.exp(-3.2), abs=0.02)
+    assert (b.frequency_hz - before) / full < 0.01
+
+
+def test_calibrate_puts_the_lock_point_at_the_centre_tap():
+    for n in (16, 23, 30):
+        cal = model.calibrate(PARAMS, n)
+        offset = PARAMS.frequency(cal.band, PARAMS.taps[3], cal.fs) / (n * PARAMS.fref) - 1
+        assert abs(offset) < 0.01 and cal.sel == model.SEARCH_SEL
 
 
 # LINEAR LOOP
@@ -241,7 +314,7 @@ def test_loop_rows_sweep_about_the_nominal_passives():
 def test_loop_rows_list_unreached_modulus():
     def change(d):
         for band in d["bands"]:
-            band["freq_hz"] = [f * 0.6 for f in band["freq_hz"]]
+            band["freq_hz"] = [f * 0.45 for f in band["freq_hz"]]
     rows = model.loop_rows(edited(change))
     assert rows["unreached"] and rows["unreached"][-1] == 30
 
@@ -289,7 +362,7 @@ def test_calibrate_nominal():
 def test_calibrate_fails_when_bands_fall_short():
     def change(d):
         for band in d["bands"]:
-            band["freq_hz"] = [f * 0.6 for f in band["freq_hz"]]
+            band["freq_hz"] = [f * 0.45 for f in band["freq_hz"]]
     cal = model.calibrate(edited(change), 30)
     assert cal.band == 15 and cal.cal_fail and not cal.in_window
 
@@ -383,7 +456,7 @@ def test_vco_off_gives_no_edges():
 
 def test_mirror_filter_slows_start_without_fast():
     quick, slow = model.Plant(PARAMS), model.Plant(PARAMS)
-    for _ in range(64):
+    for _ in range(256):
         a = quick.cycle(held(fast=1))
         b = slow.cycle(held(fast=0))
     assert a.frequency_hz == pytest.approx(PARAMS.curves[12].frequency(PARAMS.taps[3]), rel=1e-3)
@@ -487,7 +560,7 @@ def test_run_lock_matches_calibration_and_locks():
     run = model.run_lock(PARAMS, 30)
     cal = model.calibrate(PARAMS, 30)
     assert run.locked and run.lock_time_s < 4e-6
-    assert run.calibration.band == cal.band
+    assert run.calibration.band == cal.band and run.calibration.fs == cal.fs
     assert abs(run.calibration.code - cal.code) <= 1
     assert run.trace["frequency_hz"][-1] == pytest.approx(7.5e9, rel=1e-4)
 

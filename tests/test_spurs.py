@@ -10,8 +10,9 @@ import pytest
 from waiquad import digest, model, spurs
 
 CASES = Path(__file__).parent / "cases"
+SYNTHETIC = CASES / "synthetic_fs"  # the committed sets lack fs until the loop bench measures it
 RECORD = CASES / "spacing_example.json"
-DATA = json.loads((CASES / "params_tt.json").read_text())
+DATA = json.loads((SYNTHETIC / "params_tt.json").read_text())
 PARAMS = model.Parameters(DATA)
 FREF = 250e6
 
@@ -30,7 +31,7 @@ def pump(up=None, dn=None, leakage=0.0, offset=0.0):
 def transfer(params, n, frequency):
     """|G / (1 + G)| at the calibrated lock point, from the model's open loop."""
     calibration = model.calibrate(params, n)
-    kvco = params.curves[calibration.band].slope(params.lock_voltage(calibration.band, n))
+    kvco = params.curves[calibration.band].slope(params.lock_voltage(calibration.band, n, calibration.fs))
     gain = model.open_loop(frequency, params.icp(calibration.code), kvco, n, params.r, params.c1,
                            params.c2, params.fref)
     return abs(gain / (1 + gain))
@@ -144,7 +145,7 @@ def test_ideal_pump_gives_no_reference_spur():
 def test_leakage_gives_the_textbook_reference_spur(leakage):
     params = pump(leakage=leakage)
     calibration = model.calibrate(params, 30)
-    kvco = params.curves[calibration.band].slope(params.lock_voltage(calibration.band, 30))
+    kvco = params.curves[calibration.band].slope(params.lock_voltage(calibration.band, 30, calibration.fs))
     impedance = abs(model.impedance(2j * math.pi * FREF, params.r, params.c1, params.c2))
     expected = 20 * math.log10(kvco * abs(leakage) * impedance / FREF)
     assert spurs.reference_linear(params)[1] == pytest.approx(expected, abs=0.01)
@@ -258,7 +259,7 @@ def test_report_prints_the_worst_sample_figures(tmp_path, monkeypatch, capsys):
     divider_tree(tmp_path / "clone")
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     corner = SimpleNamespace(name="tt", wirex=1.0)
-    spurs.report(corner, CASES / "params_tt.json", tmp_path / "clone")
+    spurs.report(corner, SYNTHETIC / "params_tt.json", tmp_path / "clone")
     text = capsys.readouterr().out
     found = figures(text)
     record = spurs.read_spacing(RECORD)
@@ -273,7 +274,7 @@ def test_report_prints_the_worst_sample_figures(tmp_path, monkeypatch, capsys):
 def test_report_without_a_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(model.ModelError, match="spacing_ss_w2.json"):
-        spurs.report(SimpleNamespace(name="ss", wirex=2.0), CASES / "params_tt.json")
+        spurs.report(SimpleNamespace(name="ss", wirex=2.0), SYNTHETIC / "params_tt.json")
 
 
 def test_report_on_a_changed_divider_fails(tmp_path, monkeypatch):
@@ -282,11 +283,11 @@ def test_report_on_a_changed_divider_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(spurs.SpurError, match="spacing_tt_w1.json was benched on netlists of spice/div.spice "
                                               ".*make spacing-records"):
-        spurs.report(SimpleNamespace(name="tt", wirex=1.0), CASES / "params_tt.json", tmp_path / "bench")
+        spurs.report(SimpleNamespace(name="tt", wirex=1.0), SYNTHETIC / "params_tt.json", tmp_path / "bench")
 
 
 def test_report_on_a_record_without_digests_fails(tmp_path, monkeypatch):
     (tmp_path / "spacing_tt_w1.json").write_text(RECORD.read_text())
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(spurs.SpurError, match="names no netlists by digest"):
-        spurs.report(SimpleNamespace(name="tt", wirex=1.0), CASES / "params_tt.json")
+        spurs.report(SimpleNamespace(name="tt", wirex=1.0), SYNTHETIC / "params_tt.json")

@@ -104,6 +104,21 @@ class Blend:
         self.taps = mix(a.taps, b.taps)
         self.settle = mix(a.settle, b.settle)
         self.spacing = mix(a.spacing, b.spacing)
+        self.track_taps = {name: mix(a.track_taps[name], b.track_taps[name]) for name in a.track_taps}
+        self.fast_tau, self.mirror_tau = mix(a.fast_tau, b.fast_tau), mix(a.mirror_tau, b.mirror_tau)
+        self.fs_table = [mix(x, y) for x, y in zip(a.fs_table, b.fs_table)]
+
+    def fs_ratio(self, fs):
+        return self.fs_table[fs]
+
+    def centre_frequency(self, band):
+        return (1.0 - self.share) * self.start.centre_frequency(band) + self.share * self.end.centre_frequency(band)
+
+    def frequency(self, band, vctrl, fs=model.FS_MID):
+        return model.Parameters.frequency(self, band, vctrl, fs)
+
+    def comparators(self, vz):
+        return model.Parameters.comparators(self, vz)
 
     def icp(self, code):
         return 0.5 * (self.up[code] + self.dn[code])
@@ -198,7 +213,8 @@ def track(start, end, calibration, n, ramp_cycles=RAMP_CYCLES, hold_cycles=HOLD_
     if ramp_cycles < 0 or hold_cycles < 1:
         raise DriftError("the ramp must not be negative and the hold must last a cycle or more")
     controls = model.Controls(en_bias=1, en_cp=1, en_vco=1, sel=calibration.sel, band=calibration.band,
-                              code=calibration.code, n=n, pfd_rst=0, gate=1).checked()
+                              code=calibration.code, fs=calibration.fs, n=n, pfd_rst=0,
+                              gate=1).checked()
     plant = model.Plant(start, seed=seed)
     plant.place_in_lock(controls, start.static_error(calibration.code))
     blend = Blend(start, end)

@@ -402,7 +402,7 @@ def after_trim(params, moduli=range(model.N_MIN, model.N_MAX + 1)):
         row = {"n": n, "band": cal.band, "code": cal.code, "saturated": cal.saturated,
                "reached": cal.in_window, "static_s": params.static_error(cal.code)}
         if cal.in_window:
-            kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n))
+            kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n, cal.fs))
             figures = model.loop_figures(params.icp(cal.code), kvco, n, params.r, params.c1, params.c2,
                                          params.fref)
             row.update(bw_hz=figures.bandwidth_hz, pm_deg=figures.margin_deg)

@@ -28,13 +28,29 @@ TRIM_WINDOW = 64
 TRIM_CONSTANT = 371
 TRIM_SCALE = 16
 
-# BIAS START-UP
-# The ring's fixed share (about 80 % at 7.5 GHz, loop bench) comes through the mirror line, which
-# follows the bias at start-up speed while fast is high and through its 1 M, 20 pF filter once
-# fast falls.
+# FIXED SHARE
+# The ring's fixed share (about 80 % at 7.5 GHz, loop bench) and the fs DAC's current come through
+# the mirror line, which follows with fs.fast_tau_s while fast is high and through its 1 M, 20 pF
+# filter once fast falls. Those parts are of the loop filter's R and C1 kinds, so the filter's
+# values give the corner's spread.
 FIXED_SHARE = 0.8
-BIAS_START_S = 12.5e-9
-MIRROR_FILTER_HZ = 8e3
+MIRROR_FILTER_S = 20e-6
+LOOP_R_OHM = 10e3
+LOOP_C1_F = 12e-12
+FS_BITS = 6
+FS_MID = 32
+FS_SETTLE_CYCLES = 32
+COARSE_WINDOW = 32
+FINE_WINDOW = 64
+
+# fs steps are counted as powers of 1 + 49/4096 (1.196 %) on counts with 8 fractional bits, the
+# same integer steps as the logic. The half step for rounding is 24/4096.
+STEP_NUMERATOR = 49
+HALF_STEP_NUMERATOR = 24
+STEP_SHIFT = 12
+STEP_FRACTION_BITS = 8
+COARSE_MARGIN_SHIFT = 5  # target kept 1/32 inside the bank
+TRACK_TAPS = ("t1", "t2", "t4", "t5")
 
 STEPS_PER_PERIOD = 16
 SPREADS = (-0.2, 0.0, 0.2)
@@ -204,8 +220,72 @@ class Parameters:
         if self.settle <= 0:
             raise ModelError("preset.settle_s must be positive")
 
+        track = _item(preset, "track_taps_v", "preset")
+        self.track_taps = {name: _number(_item(track, name, "preset.track_taps_v"), f"track_taps_v.{name}")
+                           for name in TRACK_TAPS}
+        if np.any(np.diff([self.track_taps[name] for name in TRACK_TAPS]) <= 0):
+            raise ModelError("preset.track_taps_v must rise from t1 to t5")
+
         divider = _item(data, "divider", "parameters")
         self.spacing = _numbers(_item(divider, "spacing_s", "divider"), "divider.spacing_s", PHASES)
+
+        self._read_fs(_item(data, "fs", "parameters"))
+        self.mirror_tau = MIRROR_FILTER_S * (self.r / LOOP_R_OHM) * (self.c1 / LOOP_C1_F)
+        self.centre = [curve if isinstance(curve, Unbenched) else curve.frequency(self.taps[SEARCH_SEL])
+                       for curve in self.curves]
+
+    def _read_fs(self, fs):
+        bits = _number(_item(fs, "bits", "fs"), "fs.bits")
+        mid = _number(_item(fs, "mid", "fs"), "fs.mid")
+        if bits != FS_BITS or mid != FS_MID:
+            raise ModelError(f"fs must have {FS_BITS} bits and its middle at {FS_MID}, not {bits:g} and {mid:g}")
+        codes = _numbers(_item(fs, "codes", "fs"), "fs.codes", 3)
+        freq = _numbers(_item(fs, "freq_hz", "fs"), "fs.freq_hz", 3)
+        if codes[1] != FS_MID or np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[2] > 2 ** FS_BITS - 1:
+            raise ModelError(f"fs.codes must rise through {FS_MID} inside the code range")
+        if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+            raise ModelError("fs.freq_hz must be positive and rise with the code")
+        if _item(fs, "monotonic", "fs") is not True:
+            raise ModelError("fs.monotonic is not true, and the logic's fs steps rely on it")
+        self.fs_band = int(_number(_item(fs, "band", "fs"), "fs.band"))
+        self.fs_vctrl = _number(_item(fs, "vctrl_v", "fs"), "fs.vctrl_v")
+        self.fs_step_pct = _number(_item(fs, "step_pct", "fs"), "fs.step_pct")
+        self.fast_tau = _number(_item(fs, "fast_tau_s", "fs"), "fs.fast_tau_s")
+        if self.fast_tau <= 0 or self.fs_step_pct <= 0:
+            raise ModelError("fs.fast_tau_s and fs.step_pct must be positive")
+
+        # Quadratic through the three codes, on its end slopes beyond them
+        ratio = freq / freq[1]
+        quadratic = np.polyfit(codes, ratio, 2)
+        slope = np.polyder(quadratic)
+        table = []
+        for code in range(2 ** FS_BITS):
+            end = codes[0] if code < codes[0] else codes[2] if code > codes[2] else code
+            table.append(float(np.polyval(quadratic, end) + np.polyval(slope, end) * (code - end)))
+        table = [value / table[FS_MID] for value in table]
+        if np.any(np.diff(table) <= 0) or table[0] <= 0:
+            raise ModelError("fs.freq_hz gives a ratio that does not rise over every code")
+        self.fs_table = table
+
+    def fs_ratio(self, fs):
+        """Ring frequency at the centre tap against fs = 32."""
+        return self.fs_table[fs]
+
+    def frequency(self, band, vctrl, fs=FS_MID):
+        """Settled ring frequency: the fs DAC adds a current that does not depend on vctrl."""
+        return self.curves[band].frequency(vctrl) + self.centre_frequency(band) * (self.fs_ratio(fs) - 1.0)
+
+    def centre_frequency(self, band):
+        centre = self.centre[band]
+        if isinstance(centre, Unbenched):
+            raise MissingBand(band)
+        return centre
+
+    def comparators(self, vz):
+        """vcmp outputs for vz: above tap 4, below tap 2, outside taps 1 to 5."""
+        taps = self.track_taps
+        return {"above": int(vz > taps["t4"]), "below": int(vz < taps["t2"]),
+                "outside": int(vz < taps["t1"] or vz > taps["t5"])}
 
     def icp(self, code):
         return 0.5 * (self.up[code] + self.dn[code])
@@ -218,8 +298,8 @@ class Parameters:
         offsets = np.concatenate([[0.0], np.cumsum(error[:-1])])
         return [float(x) for x in offsets - np.min(offsets)]
 
-    def lock_voltage(self, band, n):
-        return self.curves[band].voltage(n * self.fref)
+    def lock_voltage(self, band, n, fs=FS_MID):
+        return self.curves[band].voltage(n * self.fref - self.centre_frequency(band) * (self.fs_ratio(fs) - 1.0))
 
     def static_error(self, code):
         """Phase error at which the pump's net charge per cycle cancels the leakage."""
@@ -257,29 +337,16 @@ def trim_code(count_low, count_high, n):
     return code, False
 
 
-def close_tap(count_low, count_high, n):
-    """Preset tap for closing the loop, interpolated along the trim counts to the 64-cycle target
-    16 n: sel = 1 + 4 (16 n - count_low) / (count_high - count_low), rounded half up (floor
-    division), clamped to 0..7. The centre tap when the counts do not rise."""
-    count_low, count_high, n = _integers(count_low, count_high, n)
-    difference = count_high - count_low
-    if difference <= 0:
-        return SEARCH_SEL
-    below, above = TRIM_SELS
-    numerator = (above - below) * (TRIM_WINDOW // 4 * n - count_low)
-    sel = below + (2 * numerator + difference) // (2 * difference)
-    return min(max(sel, 0), TAPS - 1)
-
-
 def fit_trim_constant(params, n=30, crossover_hz=6e6):
     """TRIM_CONSTANT that puts this corner's loop at the given crossover at modulus n, for setting
     the constant again from the benched typical corner."""
     params = load(params)
-    band = calibrate(params, n).band
+    calibration = calibrate(params, n)
+    band = calibration.band
     curve = params.curves[band]
     low, high = (curve.frequency(params.taps[s]) for s in TRIM_SELS)
     difference = TRIM_WINDOW / 4 * (high - low) / params.fref
-    kvco = curve.slope(params.lock_voltage(band, n))
+    kvco = curve.slope(params.lock_voltage(band, n, calibration.fs))
     unit = float(np.mean((params.up + params.dn) / 2 / (BASE_UNITS + np.arange(CODES))))
 
     def excess(units):
@@ -308,6 +375,7 @@ class Controls:
     sel: int = SEARCH_SEL
     band: int = 0
     code: int = 0
+    fs: int = FS_MID
     n: int = N_MIN
     pfd_rst: int = 1
     gate: int = 0
@@ -329,7 +397,8 @@ class Controls:
 
 
 FIELDS = (("en_bias", 1), ("en_cp", 1), ("en_vco", 1), ("en_pre", 1), ("fast", 1), ("sel", TAPS - 1),
-          ("band", BANDS - 1), ("code", CODES - 1), ("n", 31), ("pfd_rst", 1), ("gate", 1))
+          ("band", BANDS - 1), ("code", CODES - 1), ("fs", 2 ** FS_BITS - 1), ("n", 31), ("pfd_rst", 1),
+          ("gate", 1))
 
 
 @dataclass(frozen=True)
@@ -356,8 +425,9 @@ class Plant:
     its static offset is a pump pulse of the code's current and of length |offset_s| at each reset,
     pulling down when offset_s is positive, so a positive offset_s makes fdiv lag in lock. A new
     modulus is taken at the next fdiv falling edge, n // 2 oscillator cycles after a rising edge,
-    and sets the length of the period that holds that falling edge. The ring's fixed share follows
-    the bias through the mirror line, quickly while fast is high and through its filter after."""
+    and sets the length of the period that holds that falling edge. The ring's fixed share and the
+    fs DAC's current follow the bias and the code through the mirror line, a first-order lag of
+    fs.fast_tau_s while fast is high and of the line's own filter after."""
 
     def __init__(self, params, seed=1):
         self.params = load(params)
@@ -367,6 +437,8 @@ class Plant:
         self.offsets = p.phase_offsets()
         self.vctrl = self.vz = float(p.taps[SEARCH_SEL])
         self.mirror = 0.0
+        self.fs_level = 0.0  # lagged fs ratio less one
+        self._fs_middle = 0.0
         self.theta = float(self.random.uniform(0.0, 1.0))
         self.up = self.dn = False
         self.events = []  # (time, kind) due in this period or later
@@ -502,6 +574,7 @@ class Plant:
         p = self.params
         running = bool(controls.en_vco and controls.en_bias)
         curve = p.curves[controls.band]
+        added = p.centre_frequency(controls.band) * self._fs_middle if running else 0.0
         preset_tap = float(p.taps[controls.sel]) if controls.en_pre and controls.en_bias else None
         step = self.period / STEPS_PER_PERIOD
         t = start
@@ -512,7 +585,7 @@ class Plant:
             theta0 = self.theta
 
             def theta_at(dt):
-                return theta0 + dt * share * curve.frequency(mean(dt)) if running else theta0
+                return theta0 + dt * (share * curve.frequency(mean(dt)) + added) if running else theta0
 
             theta_end = theta_at(t_end - t)
             while running:
@@ -521,7 +594,7 @@ class Plant:
                     break
                 if target < theta0 - 1e-6:
                     raise ModelError(f"divider {kind} edge at {target} cycles lies behind the oscillator phase")
-                dt = self._solve(theta_at, state, curve, share, target, theta0, theta_end, t_end - t)
+                dt = self._solve(theta_at, state, curve, share, added, target, theta0, theta_end, t_end - t)
                 time = self._edge(kind, target, t + dt, controls, edges)
                 if kind == "rise" and time < t_end:
                     t_end = max(time, t + dt)
@@ -535,7 +608,7 @@ class Plant:
                 self._pfd(event[1], event[0], controls)
 
     @staticmethod
-    def _solve(theta_at, state, curve, share, target, theta0, theta_end, span):
+    def _solve(theta_at, state, curve, share, added, target, theta0, theta_end, span):
         dt = span * (target - theta0) / (theta_end - theta0) if theta_end > theta0 else span
         low, high = 0.0, span
         for _ in range(6):
@@ -544,7 +617,7 @@ class Plant:
                 high = dt
             else:
                 low = dt
-            rate = share * curve.frequency(state(dt)[0])
+            rate = share * curve.frequency(state(dt)[0]) + added
             dt = dt - error / rate if rate > 0 else 0.5 * (low + high)
             if not low <= dt <= high:
                 dt = 0.5 * (low + high)
@@ -553,14 +626,25 @@ class Plant:
         return min(max(dt, 0.0), span)
 
     def _share(self, controls):
-        """Ring current share for this period, and the mirror line's state at its end."""
+        """Ring current share for this period from the mirror line's state in its middle, which
+        also sets the fs DAC's added frequency for the period."""
         if not controls.en_bias:
-            self.mirror = 0.0
+            self.mirror = self.fs_level = 0.0
+            self._fs_middle = 0.0
             return 0.0
-        tau = BIAS_START_S if controls.fast else 1.0 / (2 * math.pi * MIRROR_FILTER_HZ)
-        middle = 1.0 - (1.0 - self.mirror) * math.exp(-0.5 * self.period / tau)
-        self.mirror = 1.0 - (1.0 - self.mirror) * math.exp(-self.period / tau)
+        p = self.params
+        tau = p.fast_tau if controls.fast else p.mirror_tau
+        half, whole = math.exp(-0.5 * self.period / tau), math.exp(-self.period / tau)
+        goal = p.fs_ratio(controls.fs) - 1.0
+        middle = 1.0 - (1.0 - self.mirror) * half
+        self._fs_middle = goal + (self.fs_level - goal) * half
+        self.mirror = 1.0 - (1.0 - self.mirror) * whole
+        self.fs_level = goal + (self.fs_level - goal) * whole
         return 1.0 - FIXED_SHARE * (1.0 - middle)
+
+    def comparators(self):
+        """vcmp outputs for vz at this reference edge, which the logic reads one period later."""
+        return self.params.comparators(self.vz)
 
     def cycle(self, controls):
         controls = controls.checked()
@@ -611,9 +695,10 @@ class Plant:
         if not abs(error_s) < T / 2:
             raise ModelError("the placed phase error must be within half a reference period")
         n = int(controls.n)
-        self.vctrl = self.vz = p.lock_voltage(controls.band, n) + vctrl_offset_v
-        frequency = p.curves[controls.band].frequency(self.vctrl)
+        self.vctrl = self.vz = p.lock_voltage(controls.band, n, controls.fs) + vctrl_offset_v
+        frequency = p.frequency(controls.band, self.vctrl, controls.fs)
         self.mirror = 1.0
+        self.fs_level = self._fs_middle = p.fs_ratio(controls.fs) - 1.0
         self.up = self.dn = False
         self.events, self.pulse_current = [], 0.0
         self.carried = {"rise": [], "fall": [], "ck4": []}
@@ -646,6 +731,11 @@ class Calibration:
     search_counts: dict
     cal_fail: bool
     in_window: bool
+    fs: int
+    coarse_fs: int
+    coarse_counts: tuple  # band 15 and band 0 at fs 32
+    fine_counts: tuple    # the kept band before and, where fs moved, after the fine step
+    peak_hz: float        # highest ring frequency that a count of this calibration drove
 
 
 def search_band(count, n):
@@ -672,23 +762,82 @@ def search_band(count, n):
     return chosen, counts, beyond
 
 
-def window_count(params, band, vctrl, cycles):
-    """ck4 edges in a window of reference cycles with vctrl held."""
-    return int(math.floor(cycles * params.curves[band].frequency(vctrl) / (4 * params.fref)))
+def window_count(params, band, vctrl, cycles, fs=FS_MID):
+    """ck4 edges in a window of reference cycles with vctrl and fs held."""
+    return int(math.floor(cycles * params.frequency(band, vctrl, fs) / (4 * params.fref)))
+
+
+# FS STEPS
+
+def fs_steps(small, large, limit):
+    """Steps of 1.196 % that take small up to large or beyond, at most limit, in the logic's
+    integer arithmetic."""
+    small, large, limit = _integers(small, large, limit)
+    value, goal, steps = small << STEP_FRACTION_BITS, large << STEP_FRACTION_BITS, 0
+    while value < goal and steps < limit:
+        value += (value * STEP_NUMERATOR) >> STEP_SHIFT
+        steps += 1
+    return steps
+
+
+def half_step_below(count):
+    return count - ((count * HALF_STEP_NUMERATOR) >> STEP_SHIFT)
+
+
+def coarse_fs(count_top, count_bottom, n):
+    """fs after the coarse step, from the 32-cycle counts of bands 15 and 0 at the centre tap with
+    fs at 32: raised until band 15 lies 1/32 above the target 8 n, or lowered until band 0 lies
+    1/32 below it, and left at 32 when the target is inside."""
+    count_top, count_bottom, n = _integers(count_top, count_bottom, n)
+    target = COARSE_WINDOW // 4 * n
+    high, low = target + (target >> COARSE_MARGIN_SHIFT), target - (target >> COARSE_MARGIN_SHIFT)
+    if count_top < high:
+        return FS_MID + fs_steps(count_top, high, 2 ** FS_BITS - 1 - FS_MID)
+    if count_bottom > low:
+        return FS_MID - fs_steps(low, count_bottom, FS_MID)
+    return FS_MID
+
+
+def fine_fs(count, n, fs, limit=2 ** FS_BITS):
+    """fs that brings the 64-cycle count of the kept band at the centre tap to within half a step
+    of the target 16 n, with at most limit steps."""
+    count, n, fs = _integers(count, n, fs)
+    target = FINE_WINDOW // 4 * n
+    if count < target:
+        return fs + fs_steps(count, half_step_below(target), min(limit, 2 ** FS_BITS - 1 - fs))
+    return fs - fs_steps(target, half_step_below(count), min(limit, fs))
 
 
 def calibrate(params, n):
-    """Band, code and closing tap as the logic finds them, with counts taken from the curves at the
-    settled taps (band search at sel 3, trim at sel 1 and sel 5)."""
+    """Coarse fs, band, code and fine fs as the logic finds them, with counts taken from the
+    settled curves at the taps (coarse fs, band search and fine fs at sel 3, trim at sel 1 and
+    sel 5). The loop closes at the centre tap."""
     params = load(params)
-    taps = params.taps
-    band, counts, beyond = search_band(lambda b: window_count(params, b, taps[SEARCH_SEL], SEARCH_WINDOW), n)
-    low, high = (window_count(params, band, taps[s], TRIM_WINDOW) for s in TRIM_SELS)
+    centre = params.taps[SEARCH_SEL]
+    windows = []
+
+    def count(band, vctrl, cycles, fs):
+        windows.append(params.frequency(band, vctrl, fs))
+        return window_count(params, band, vctrl, cycles, fs)
+
+    coarse = (count(BANDS - 1, centre, COARSE_WINDOW, FS_MID), count(0, centre, COARSE_WINDOW, FS_MID))
+    fs = coarse_fs(*coarse, n)
+    band, counts, beyond = search_band(lambda b: count(b, centre, SEARCH_WINDOW, fs), n)
+    low, high = (count(band, params.taps[s], TRIM_WINDOW, fs) for s in TRIM_SELS)
     code, saturated = trim_code(low, high, n)
+
+    fine = [count(band, centre, FINE_WINDOW, fs)]
+    stepped = fine_fs(fine[0], n, fs)
+    if stepped != fs:
+        fine.append(count(band, centre, FINE_WINDOW, stepped))
+        stepped = fine_fs(fine[1], n, stepped, limit=1)
+
     bottom, top = params.curves[band].reach
-    return Calibration(band=band, code=code, saturated=saturated, sel=close_tap(low, high, n),
-                       count_low=low, count_high=high, search_counts=counts,
-                       cal_fail=saturated or beyond, in_window=bottom <= n * params.fref <= top)
+    added = params.centre_frequency(band) * (params.fs_ratio(stepped) - 1.0)
+    return Calibration(band=band, code=code, saturated=saturated, sel=SEARCH_SEL, count_low=low,
+                       count_high=high, search_counts=counts, cal_fail=saturated or beyond,
+                       in_window=bottom <= n * params.fref - added <= top, fs=stepped, coarse_fs=fs,
+                       coarse_counts=coarse, fine_counts=tuple(fine), peak_hz=max(windows))
 
 
 # LINEAR LOOP
@@ -773,7 +922,7 @@ def loop_rows(params, resistor_tracks=False, passive_scale=(1.0, 1.0)):
         if not cal.in_window:
             unreached.append(n)
             continue
-        kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n))
+        kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n, cal.fs))
         for dr in SPREADS:
             r = params.r / r_scale * (1 + dr)
             icp = params.icp(cal.code) * params.r / r if resistor_tracks else params.icp(cal.code)
@@ -812,7 +961,7 @@ def linear_phase_step(icp, kvco, n, r, c1, c2, fref, step_s, cycles):
 
 # PHASE STEP
 
-def phase_step(params, band, code, n, step_s, cycles, seed=1, vctrl_offset_v=0.0):
+def phase_step(params, band, code, n, step_s, cycles, seed=1, vctrl_offset_v=0.0, fs=FS_MID):
     """Phase error at each of `cycles` reference edges, fdiv edge minus reference edge in seconds
     (positive when fdiv lags), for a loop started in lock at band, code and modulus n with vctrl
     at its lock value and the first fdiv edge step_s later than the static error puts it. The
@@ -820,16 +969,16 @@ def phase_step(params, band, code, n, step_s, cycles, seed=1, vctrl_offset_v=0.0
     starts vctrl and vz vctrl_offset_v away from the lock value."""
     params = load(params)
     controls = Controls(en_bias=1, en_cp=1, en_vco=1, en_pre=0, fast=0, sel=SEARCH_SEL, band=band,
-                        code=code, n=n, pfd_rst=0, gate=1).checked()
+                        code=code, fs=fs, n=n, pfd_rst=0, gate=1).checked()
     plant = Plant(params, seed=seed)
     plant.place_in_lock(controls, params.static_error(code) + step_s, vctrl_offset_v)
     return np.array([plant.cycle(controls).phase_error_s for _ in range(int(cycles))])
 
 
-def linear_step(params, band, code, n, step_s, cycles):
+def linear_step(params, band, code, n, step_s, cycles, fs=FS_MID):
     """The same step from the linear loop at the lock point's local Kvco, static error excluded."""
     params = load(params)
-    kvco = params.curves[band].slope(params.lock_voltage(band, n))
+    kvco = params.curves[band].slope(params.lock_voltage(band, n, fs))
     return linear_phase_step(params.icp(code), kvco, n, params.r, params.c1, params.c2, params.fref,
                              step_s, cycles)
 
@@ -838,6 +987,7 @@ def linear_step(params, band, code, n, step_s, cycles):
 
 BIAS_FAST_CYCLES = 64
 BIAS_WAIT_CYCLES = 1024
+COARSE_LEAD_CYCLES = 96  # coarse fs starts this far before the wait ends
 PRESET_CYCLES = 40
 SWITCH_CYCLES = 4  # band change and count synchroniser before each search window
 CLOSE_CYCLES = 4
@@ -855,18 +1005,20 @@ class LockRun:
 
 
 def run_lock(params, n, seed=1, limit=4000):
-    """Start-up, calibration and lock of the plant driven by a plain reference sequence, with the
-    lock time counted from the preset to the search tap until the lock flag. The trace holds
-    per-cycle vctrl, frequency and phase error."""
+    """Start-up, calibration and lock of the plant driven by a plain reference sequence, with fast
+    high until the loop closes and the lock time counted from the preset to the search tap until
+    the lock flag. Lock needs exact counts and vz inside taps 1 and 5. The trace holds per-cycle
+    vctrl, frequency and phase error."""
     params = load(params)
     if not N_MIN <= n <= N_MAX:
         raise ModelError(f"modulus {n} outside {N_MIN} to {N_MAX}")
     plant = Plant(params, seed=seed)
-    trace = {"vctrl_v": [], "frequency_hz": [], "phase_error_s": [], "fdiv_rise": []}
+    trace = {"vctrl_v": [], "frequency_hz": [], "phase_error_s": [], "fdiv_rise": [], "outside": []}
 
     def run(controls, cycles):
         ck4 = 0
         for _ in range(cycles):
+            trace["outside"].append(plant.comparators()["outside"])
             cycle = plant.cycle(controls)
             ck4 += len(cycle.ck4_rise)
             trace["vctrl_v"].append(cycle.vctrl_v)
@@ -875,57 +1027,77 @@ def run_lock(params, n, seed=1, limit=4000):
             trace["fdiv_rise"].append(cycle.fdiv_rise)
         return ck4
 
-    # Bias and mirror filter
-    idle = Controls(en_bias=1, en_vco=1, en_pre=1, fast=1, sel=SEARCH_SEL, band=0, n=N_MIN)
-    run(idle, BIAS_FAST_CYCLES)
-    idle = Controls(en_bias=1, en_vco=1, en_pre=1, fast=0, sel=SEARCH_SEL, band=0, n=N_MIN)
-    run(idle, BIAS_WAIT_CYCLES)
+    def held(band, sel=SEARCH_SEL, fs=FS_MID, code=0, n=N_MIN):
+        return Controls(en_bias=1, en_vco=1, en_pre=1, fast=1, sel=sel, band=band, code=code, fs=fs, n=n)
+
+    # Bias, wait and coarse fs
+    run(Controls(en_bias=1, fast=1, n=N_MIN), BIAS_FAST_CYCLES + BIAS_WAIT_CYCLES - COARSE_LEAD_CYCLES)
+    run(held(BANDS - 1), PRESET_CYCLES)
+    coarse = []
+    for band in (BANDS - 1, 0):
+        run(held(band), SWITCH_CYCLES)
+        coarse.append(run(held(band), COARSE_WINDOW))
+    fs = coarse_fs(*coarse, n)
+    run(held(0, fs=fs), FS_SETTLE_CYCLES)
     start = len(trace["vctrl_v"])
 
     # Band search
-    run(idle, PRESET_CYCLES)
+    run(held(8, fs=fs), PRESET_CYCLES)
 
     def search_count(band):
-        controls = Controls(en_bias=1, en_vco=1, en_pre=1, sel=SEARCH_SEL, band=band, n=N_MIN)
-        run(controls, SWITCH_CYCLES)
-        return run(controls, SEARCH_WINDOW)
+        run(held(band, fs=fs), SWITCH_CYCLES)
+        return run(held(band, fs=fs), SEARCH_WINDOW)
 
     band, counts, beyond = search_band(search_count, n)
-    run(idle, (SWITCH_CYCLES + SEARCH_WINDOW) * (SEARCH_WINDOWS - len(counts)))
+    run(held(band, fs=fs), (SWITCH_CYCLES + SEARCH_WINDOW) * (SEARCH_WINDOWS - len(counts)))
 
     # Gain trim
     trim = []
     for sel in TRIM_SELS:
-        controls = Controls(en_bias=1, en_vco=1, en_pre=1, sel=sel, band=band, n=N_MIN)
-        run(controls, PRESET_CYCLES)
-        trim.append(run(controls, TRIM_WINDOW))
+        run(held(band, sel, fs), PRESET_CYCLES)
+        trim.append(run(held(band, sel, fs), TRIM_WINDOW))
     code, saturated = trim_code(trim[0], trim[1], n)
-    sel = close_tap(trim[0], trim[1], n)
+
+    # Fine fs
+    run(held(band, fs=fs, code=code), PRESET_CYCLES)
+    fine = [run(held(band, fs=fs, code=code), FINE_WINDOW)]
+    stepped = fine_fs(fine[0], n, fs)
+    if stepped != fs:
+        run(held(band, fs=stepped, code=code), FS_SETTLE_CYCLES)
+        fine.append(run(held(band, fs=stepped, code=code), FINE_WINDOW))
+        checked = fine_fs(fine[1], n, stepped, limit=1)
+        if checked != stepped:
+            stepped = checked
+            run(held(band, fs=stepped, code=code), FS_SETTLE_CYCLES)
+
     bottom, top = params.curves[band].reach
-    calibration = Calibration(band=band, code=code, saturated=saturated, sel=sel, count_low=trim[0],
+    added = params.centre_frequency(band) * (params.fs_ratio(stepped) - 1.0)
+    calibration = Calibration(band=band, code=code, saturated=saturated, sel=SEARCH_SEL, count_low=trim[0],
                               count_high=trim[1], search_counts=counts, cal_fail=saturated or beyond,
-                              in_window=bottom <= n * params.fref <= top)
+                              in_window=bottom <= n * params.fref - added <= top, fs=stepped,
+                              coarse_fs=fs, coarse_counts=tuple(coarse), fine_counts=tuple(fine),
+                              peak_hz=max(trace["frequency_hz"]))
 
     # Close the loop
-    run(Controls(en_bias=1, en_vco=1, en_pre=1, sel=sel, band=band, code=code, n=N_MIN), PRESET_CYCLES)
-    run(Controls(en_bias=1, en_vco=1, en_pre=1, sel=sel, band=band, code=code, n=n), CLOSE_CYCLES)
-    closed = Controls(en_bias=1, en_cp=1, en_vco=1, en_pre=0, sel=sel, band=band, code=code, n=n,
-                      pfd_rst=0)
+    run(held(band, fs=stepped, code=code, n=n), CLOSE_CYCLES)
+    closed = Controls(en_bias=1, en_cp=1, en_vco=1, en_pre=0, sel=SEARCH_SEL, band=band, code=code,
+                      fs=stepped, n=n, pfd_rst=0)
 
     # Lock detect, windows between reference falling edges
     half = params.period / 2
-    count, length, exact, opened, locked = 0, 0, 0, False, False
+    count, length, exact, opened, locked, inside = 0, 0, 0, False, False, True
     while not locked and len(trace["vctrl_v"]) - start < limit:
         run(closed, 1)
         rises = trace["fdiv_rise"][-1]
         early = sum(1 for t in rises if t < half)
+        inside = inside and not trace["outside"][-1]
         if opened:
             count += early
             length += 1
             if length == LOCK_WINDOW:
-                exact = exact + 1 if count == LOCK_WINDOW else 0
+                exact = exact + 1 if count == LOCK_WINDOW and inside else 0
                 locked = exact >= LOCK_WINDOWS
-                count, length = 0, 0
+                count, length, inside = 0, 0, True
         opened = True
         count += len(rises) - early
 

@@ -512,11 +512,11 @@ def report(c, cells, netlist, measured, params_path):
     # BIAS LINES, PUMP, DUTY
     kvco_isf, (line_frequencies, line) = bias_line_noise(c, cells, band, vctrl, sensitivities)
     pump_frequencies, pump = pump_noise(c, netlist, calibration.code,
-                                        params.lock_voltage(calibration.band, MODULUS))
+                                        params.lock_voltage(calibration.band, MODULUS, calibration.fs))
     duty = pump_duty(c)
 
     # LOOP SHAPING
-    kvco = params.curves[calibration.band].slope(params.lock_voltage(calibration.band, MODULUS))
+    kvco = params.curves[calibration.band].slope(params.lock_voltage(calibration.band, MODULUS, calibration.fs))
     if abs(kvco_isf / kvco - 1) > KVCO_AGREEMENT:
         raise jitter.JitterError(f"the ISF gives {kvco_isf / 1e9:.3f} GHz/V of oscillator gain against "
                                  f"{kvco / 1e9:.3f} GHz/V from the tuning sweep")

@@ -127,11 +127,11 @@ def lock_point(params, n):
     calibration = model.calibrate(params, n)
     if not calibration.in_window or calibration.cal_fail:
         raise SpurError(f"calibration does not reach a usable band and code at N = {n}")
-    band, code = calibration.band, calibration.code
-    kvco = params.curves[band].slope(params.lock_voltage(band, n))
+    band, code, fs = calibration.band, calibration.code, calibration.fs
+    kvco = params.curves[band].slope(params.lock_voltage(band, n, fs))
     if kvco <= 0:
         raise SpurError(f"band {band} has no gain at its lock point for N = {n}")
-    return {"n": n, "band": band, "code": code, "kvco": kvco, "icp": params.icp(code)}
+    return {"n": n, "band": band, "code": code, "fs": fs, "kvco": kvco, "icp": params.icp(code)}
 
 
 def closed_loop(params, point, frequency):
@@ -168,7 +168,7 @@ def locked_timing(params, point, settle=SETTLE_CYCLES, cycles=RECORD_CYCLES, poi
     lock, and the oscillator's timing error at each (s, + late)."""
     n = point["n"]
     controls = model.Controls(en_bias=1, en_cp=1, en_vco=1, band=point["band"], code=point["code"],
-                              n=n, pfd_rst=0, gate=1)
+                              fs=point["fs"], n=n, pfd_rst=0, gate=1)
     plant = _Probe(params)
     plant.place_in_lock(controls, params.static_error(point["code"]))
     for k in range(settle + cycles):
