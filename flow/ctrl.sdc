@@ -1,10 +1,12 @@
 # CLOCKS
-# ck4 is timed at the highest rate that band search reaches over the corners (band 15 at the
-# search tap, 9.18 GHz at ff). fdiv divides the same oscillator by at least 16, so four ck4
-# periods bound it.
+# ck4 is timed at 414 ps, a quarter of the highest rate that any calibration count can drive: band
+# 15 at the trim's high tap at ff with fs at 32, the highest code coarse fs chooses there (the
+# model gives 9.57 GHz, 418 ps). Coarse fs counts band 15 at the centre tap on every calibration,
+# which reaches 9.21 GHz (434 ps) at ss. fdiv divides the same oscillator by at least 16, so four
+# ck4 periods bound it.
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-create_clock -name ck4 -period 435 [get_ports ck4]
-create_clock -name fdiv -period 1740 [get_ports fdiv]
+create_clock -name ck4 -period 414 [get_ports ck4]
+create_clock -name fdiv -period 1656 [get_ports fdiv]
 
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
@@ -23,10 +25,16 @@ set_input_delay -clock ref_clk -min 0 $register_inputs
 set_output_delay -clock ref_clk -max 1600 [get_ports {rdata[*]}]
 set_output_delay -clock ref_clk -min 0 [get_ports {rdata[*]}]
 
+# COMPARATORS
+# vcmp's latches fire on the reference edge and settle within half a period.
+set comparator_inputs [get_ports {above below outside}]
+set_input_delay -clock ref_clk -max 2000 $comparator_inputs
+set_input_delay -clock ref_clk -min 0 $comparator_inputs
+
 # ANALOG CONTROLS
 # The divider takes m3, m2 and div at the fdiv falling edge, which in lock comes half a
 # reference period after the rising edge, so every control must settle by then.
-set analog_outputs [get_ports {en_bias en_cp en_vco en_pre fast sel[*] band[*] code[*] m3 m2 div[*] pfd_rst gate locked cal_fail}]
+set analog_outputs [get_ports {en_bias en_cp en_vco en_pre fast sel[*] band[*] code[*] fs[*] m3 m2 div[*] pfd_rst gate locked cal_fail}]
 set_output_delay -clock ref_clk -max 2000 $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
 
@@ -34,7 +42,7 @@ set_output_delay -clock ref_clk -min 0 $analog_outputs
 # Each synchroniser's first stage and the count that the drain handshake qualifies are bounded
 # at one ck4 period, with no hold check. The raw reset reaches the reset synchronisers of all
 # three clocks, so it is bounded the same way.
-set crossing_bound 435
+set crossing_bound 414
 
 set_input_delay -clock ref_clk 0 [get_ports rst_n]
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports rst_n]

@@ -1,6 +1,5 @@
 // Start-up, calibration, lock detection and registers of the Waiquad PLL.
 module ctrl #(
-  parameter int REACH_EIGHTHS = 14, // nearest window end from the centre tap, in eighths of half the trim span
   parameter int TRIM_CONSTANT = 371
 ) (
   input  logic       ref_clk,
@@ -19,6 +18,10 @@ module ctrl #(
   output logic [2:0] sel,
   output logic [3:0] band,
   output logic [3:0] code,
+  output logic [5:0] fs,
+  input  logic       above,   // vz above tap 4, for tracking
+  input  logic       below,   // vz below tap 2, for tracking
+  input  logic       outside, // vz outside taps 1 to 5
   output logic       m3,
   output logic       m2,
   output logic [1:0] div,
@@ -30,7 +33,9 @@ module ctrl #(
 
   localparam int FAST_CYCLES   = 64;
   localparam int WAIT_CYCLES   = 1024;
+  localparam int COARSE_LEAD   = 96;   // coarse fs starts this far before the wait ends
   localparam int PRESET_CYCLES = 40;
+  localparam int SETTLE_CYCLES = 32;   // mirror-line filter after an fs step, fast high
   localparam int BAND_CYCLES   = 2;    // ring settling after a band step
   localparam int APPLY_CYCLES  = 4;    // covers the fdiv falling edge that loads the modulus
   localparam int RELOCK_CYCLES = 2048;
@@ -40,9 +45,11 @@ module ctrl #(
   localparam logic [2:0] LOW_TAP    = 3'd1;
   localparam logic [2:0] HIGH_TAP   = 3'd5;
   localparam int         COUNT_BITS = 11;
+  localparam logic [5:0] FS_MID     = 6'd32;
+  localparam logic [5:0] FS_TOP     = 6'd63;
 
   typedef enum logic [3:0] {
-    BIAS, WAIT, PRESET, SEARCH, TRIM, TRIM_CODE, TAP, CLOSE, ACQUIRE, LOCKED, LOSS
+    BIAS, WAIT, COARSE, PRESET, SEARCH, TRIM, TRIM_CODE, FINE, CLOSE, ACQUIRE, LOCKED, LOSS
   } state_t;
 
   // RESET
@@ -95,6 +102,7 @@ module ctrl #(
   logic [4:0]            window_timer;
   logic [7:0]            window_start, fdiv_last;
   logic                  busy;
+  logic                  fs_up, fine_checked;
 
   // TRIM RULE
   logic       trim_start, trim_done, trim_saturated;
@@ -106,38 +114,15 @@ module ctrl #(
     .done(trim_done), .code(trim_code), .saturated(trim_saturated)
   );
 
-  // BAND REACH AND PRESET TAP
-  // The trim counts are extrapolated along their slope to the window's ends, 16 times over, and
-  // 5 % is kept clear at each end for drift. Against these ends the 64-cycle target 16 N becomes
-  // 20 x 256 N, which is compared on every write while locked. REACH_EIGHTHS takes the nearest
-  // end over the corners (the low end at ss, where the centre tap sits below the window's
-  // middle), so a same-band relock never eats into the drift room, at the cost of a few
-  // calibrations that were not needed.
-  localparam int SPAN_BITS  = COUNT_BITS + 7;
-  localparam int REACH_BITS = SPAN_BITS + 5;
-
-  logic signed [COUNT_BITS:0]   slope;
-  logic signed [SPAN_BITS-1:0]  low_end, high_end;
-  logic signed [REACH_BITS-1:0] reach_low, reach_high, reach_goal;
+  // BAND REACH
+  // A write while locked keeps the band when its 64-cycle target 16 N lies between the trim counts
+  // at taps 1 and 5, moved by what fine fs added after the trim, because lock needs vz inside
+  // those taps. Drift is left to fs rather than kept as room in vctrl.
+  logic signed [COUNT_BITS+1:0] fine_shift, reach_low, reach_high, reach_goal;
   logic                         in_reach;
 
-  assign slope    = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign low_end  = SPAN_BITS'(8 + REACH_EIGHTHS) * $signed({1'b0, count_low})
-                  + SPAN_BITS'(8 - REACH_EIGHTHS) * $signed({1'b0, count_high});
-  assign high_end = SPAN_BITS'(8 - REACH_EIGHTHS) * $signed({1'b0, count_low})
-                  + SPAN_BITS'(8 + REACH_EIGHTHS) * $signed({1'b0, count_high});
-  assign reach_goal = $signed(REACH_BITS'(modulus) * REACH_BITS'(5120));
+  assign reach_goal = $signed({4'b0, modulus, 4'b0});
   assign in_reach   = reach_goal >= reach_low && reach_goal <= reach_high;
-
-  // The closing tap is 1 + 4 (16 N - count_low) / slope rounded half up. One tap a cycle is
-  // tried while the trim rule runs: tap k + 1 is passed when 8 (16 N - count_low) + slope reaches
-  // 2 k slope.
-  logic signed [COUNT_BITS+6:0] tap_goal, tap_threshold;
-  logic [2:0]                   tap;
-  logic                         trim_finished;
-
-  assign tap_goal = $signed({6'b0, target, 7'b0}) - $signed({4'b0, count_low, 3'b0})
-                  + (COUNT_BITS+7)'(slope);
 
   // BAND SEARCH DECISION
   logic [3:0]  keep_band, next_trial;
@@ -155,6 +140,31 @@ module ctrl #(
   assign above_margin  = $signed({3'b0, count_rejected}) - $signed({1'b0, search_target});
   assign below_margin  = $signed({1'b0, search_target}) - $signed({3'b0, measured});
   assign upper_nearer  = have_rejected && band != 4'hF && above_margin < below_margin;
+
+  // FS STEPS
+  // Coarse fs keeps the target 1/32 inside bands 15 and 0 in their 32-cycle counts. Fine fs
+  // rounds to the nearest step by counting towards the larger count less half a step.
+  logic                  steps_start, steps_done;
+  logic [COUNT_BITS-1:0] steps_from, steps_to;
+  logic [5:0]            steps_limit, steps;
+  logic [COUNT_BITS-1:0] coarse_high, coarse_low, fine_target;
+  logic                  fine_low;
+
+  fs_steps #(.WIDTH(COUNT_BITS)) fs_stepper (
+    .clk(ref_clk), .rst_n(rst_sync_n), .start(steps_start),
+    .from_count(steps_from), .to_count(steps_to), .limit(steps_limit), .done(steps_done), .steps
+  );
+
+  function automatic logic [COUNT_BITS-1:0] half_step_below(input logic [COUNT_BITS-1:0] count);
+    logic [COUNT_BITS+4:0] product;
+    product = (COUNT_BITS + 5)'(count) * (COUNT_BITS + 5)'(24);
+    return count - COUNT_BITS'(product >> 12);
+  endfunction
+
+  assign coarse_high = COUNT_BITS'(search_target) + COUNT_BITS'(search_target >> 5);
+  assign coarse_low  = COUNT_BITS'(search_target) - COUNT_BITS'(search_target >> 5);
+  assign fine_target = COUNT_BITS'({target, 4'b0});
+  assign fine_low    = measured < fine_target;
 
   // SEQUENCER
   logic before_lock, calibrate, confirmed_loss, lock_miss, window_miss, relock_expired, modulus_moved;
@@ -179,6 +189,12 @@ module ctrl #(
       measure_start  <= 1'b0;
       measure_long   <= 1'b0;
       trim_start     <= 1'b0;
+      steps_start    <= 1'b0;
+      steps_from     <= '0;
+      steps_to       <= '0;
+      steps_limit    <= '0;
+      fs_up          <= 1'b0;
+      fine_checked   <= 1'b0;
       target         <= 5'd16;
       kept           <= '0;
       count_rejected <= '0;
@@ -188,9 +204,7 @@ module ctrl #(
       count_high     <= '0;
       reach_low      <= '0;
       reach_high     <= '0;
-      tap            <= '0;
-      tap_threshold  <= '0;
-      trim_finished  <= 1'b0;
+      fine_shift     <= '0;
       relock         <= 1'b0;
       good_cycles    <= '0;
       window_timer   <= '0;
@@ -204,6 +218,7 @@ module ctrl #(
       sel            <= CENTRE_TAP;
       band           <= 4'd8;
       code           <= 4'd6;
+      fs             <= FS_MID;
       {m3, m2, div}  <= 4'd0;
       pfd_rst        <= 1'b1;
       gate           <= 1'b0;
@@ -217,6 +232,7 @@ module ctrl #(
     end else begin
       measure_start <= 1'b0;
       trim_start    <= 1'b0;
+      steps_start   <= 1'b0;
       fdiv_last     <= fdiv_count;
       window_timer  <= window_timer - 1'b1;
       if (window_timer == 0) begin
@@ -240,8 +256,9 @@ module ctrl #(
         endcase
 
       if (calibrate) begin
-        state         <= PRESET;
         timer         <= 11'(PRESET_CYCLES - 1);
+        fast          <= 1'b1;
+        fs            <= FS_MID;
         target        <= modulus;
         measuring     <= 1'b0;
         relock        <= 1'b0;
@@ -258,8 +275,13 @@ module ctrl #(
         kept          <= '0;
         have_rejected <= 1'b0;
         search_beyond <= 1'b0;
-        if (!band_forced)
-          band <= 4'd8;
+        // A forced band skips coarse fs, which would overwrite it
+        if (band_forced)
+          state <= PRESET;
+        else begin
+          state <= COARSE;
+          band  <= 4'hF;
+        end
         if (confirmed_loss && lost_count != 4'hF)
           lost_count <= lost_count + 1'b1;
       end else
@@ -268,14 +290,71 @@ module ctrl #(
             en_bias <= 1'b1;
             if (timer == 0) begin
               state <= WAIT;
-              fast  <= 1'b0;
-              timer <= 11'(WAIT_CYCLES - 1);
+              timer <= 11'(WAIT_CYCLES - COARSE_LEAD - 1);
             end else
               timer <= timer - 1'b1;
           end
 
           WAIT:
             timer <= timer - 1'b1;
+
+          // Bands 15 and 0 counted at the centre tap with fs at 32, then fs moved by the count
+          // ratio where the target lies outside them, and the filter given time to follow.
+          COARSE:
+            case (step)
+              3'd0, 3'd1:
+                if (!measuring) begin
+                  if (timer != 0)
+                    timer <= timer - 1'b1;
+                  else if (measure_ready) begin
+                    measuring     <= 1'b1;
+                    measure_start <= 1'b1;
+                    measure_long  <= 1'b0;
+                  end
+                end else if (measure_done) begin
+                  measuring <= 1'b0;
+                  step      <= step + 1'b1;
+                  if (step == 0) begin
+                    count_high <= measured;
+                    band       <= 4'h0;
+                    timer      <= 11'(BAND_CYCLES - 1);
+                  end else
+                    count_low <= measured;
+                end
+
+              3'd2: begin
+                steps_start <= 1'b1;
+                step        <= 3'd3;
+                if (count_high < coarse_high) begin
+                  fs_up       <= 1'b1;
+                  steps_from  <= count_high;
+                  steps_to    <= coarse_high;
+                  steps_limit <= FS_TOP - FS_MID;
+                end else if (count_low > coarse_low) begin
+                  fs_up       <= 1'b0;
+                  steps_from  <= coarse_low;
+                  steps_to    <= count_low;
+                  steps_limit <= FS_MID;
+                end else
+                  steps_limit <= '0;
+              end
+
+              3'd3:
+                if (steps_done) begin
+                  fs    <= fs_up ? fs + steps : fs - steps;
+                  timer <= steps == 0 ? '0 : 11'(SETTLE_CYCLES - 1);
+                  step  <= 3'd4;
+                end
+
+              default:
+                if (timer == 0) begin
+                  state <= PRESET;
+                  band  <= 4'd8;
+                  timer <= 11'(PRESET_CYCLES - 1);
+                  step  <= '0;
+                end else
+                  timer <= timer - 1'b1;
+            endcase
 
           PRESET:
             if (timer == 0) begin
@@ -341,65 +420,104 @@ module ctrl #(
                 sel       <= HIGH_TAP;
                 timer     <= 11'(PRESET_CYCLES - 1);
               end else begin
-                count_high    <= measured;
-                state         <= TRIM_CODE;
-                trim_start    <= 1'b1;
-                trim_finished <= 1'b0;
-                step          <= '0;
-                tap           <= '0;
-                tap_threshold <= '0;
+                count_high <= measured;
+                state      <= TRIM_CODE;
+                trim_start <= 1'b1;
+                sel        <= CENTRE_TAP;
+                timer      <= 11'(PRESET_CYCLES - 1);
               end
             end
 
           TRIM_CODE: begin
-            if (trim_done)
-              trim_finished <= 1'b1;
-            if (step != 3'd7) begin
-              step          <= step + 1'b1;
-              tap_threshold <= tap_threshold + 2 * slope;
-              if (tap_goal >= tap_threshold)
-                tap <= tap + 1'b1;
-            end else if (trim_done || trim_finished) begin
+            if (timer != 0)
+              timer <= timer - 1'b1;
+            if (trim_done) begin
               if (!force_code)
                 code <= trim_code;
-              cal_fail   <= search_beyond || (!force_code && trim_saturated);
-              state      <= TAP;
-              sel        <= slope > 0 ? tap : CENTRE_TAP;
-              reach_low  <= REACH_BITS'(21) * low_end;
-              reach_high <= REACH_BITS'(19) * high_end;
-              timer      <= 11'(PRESET_CYCLES - 1);
+              cal_fail     <= search_beyond || (!force_code && trim_saturated);
+              state        <= FINE;
+              step         <= '0;
+              fine_checked <= 1'b0;
             end
           end
 
-          TAP:
-            if (timer == 0) begin
-              state         <= CLOSE;
-              {m3, m2, div} <= 4'(target - 5'd16);
-              timer         <= 11'(APPLY_CYCLES - 1);
-            end else
-              timer <= timer - 1'b1;
+          // The kept band counted at the centre tap, fs stepped to the nearest code, and one
+          // more count that may move it by a single step. The loop closes at the centre tap.
+          FINE:
+            case (step)
+              3'd0:
+                if (!measuring) begin
+                  if (timer != 0)
+                    timer <= timer - 1'b1;
+                  else if (measure_ready) begin
+                    measuring     <= 1'b1;
+                    measure_start <= 1'b1;
+                    measure_long  <= 1'b1;
+                  end
+                end else if (measure_done) begin
+                  measuring   <= 1'b0;
+                  steps_start <= 1'b1;
+                  fs_up       <= fine_low;
+                  if (!fine_checked)
+                    fine_shift <= $signed({2'b0, fine_target}) - $signed({2'b0, measured});
+                  steps_from  <= fine_low ? measured : fine_target;
+                  steps_to    <= half_step_below(fine_low ? fine_target : measured);
+                  if (fine_checked)
+                    steps_limit <= fine_low ? 6'(fs != FS_TOP) : 6'(fs != 0);
+                  else
+                    steps_limit <= fine_low ? FS_TOP - fs : fs;
+                  step <= 3'd1;
+                end
+
+              3'd1:
+                if (steps_done) begin
+                  if (steps == 0) begin
+                    if (!fine_checked)
+                      fine_shift <= '0;
+                    state         <= CLOSE;
+                    {m3, m2, div} <= 4'(target - 5'd16);
+                    timer         <= 11'(APPLY_CYCLES - 1);
+                  end else begin
+                    fs           <= fs_up ? fs + steps : fs - steps;
+                    timer        <= 11'(SETTLE_CYCLES - 1);
+                    fine_checked <= 1'b1;
+                    step         <= fine_checked ? 3'd2 : 3'd0;
+                  end
+                end
+
+              default:
+                if (timer == 0) begin
+                  state         <= CLOSE;
+                  {m3, m2, div} <= 4'(target - 5'd16);
+                  timer         <= 11'(APPLY_CYCLES - 1);
+                end else
+                  timer <= timer - 1'b1;
+            endcase
 
           CLOSE:
             if (timer == 0) begin
               state       <= ACQUIRE;
+              reach_low   <= $signed({2'b0, count_low}) + fine_shift;
+              reach_high  <= $signed({2'b0, count_high}) + fine_shift;
               en_pre      <= 1'b0;
               en_cp       <= 1'b1;
               pfd_rst     <= 1'b0;
+              fast        <= 1'b0;
               good_cycles <= '0;
             end else
               timer <= timer - 1'b1;
 
-          // Lock needs two successive windows of 64 exact counts, and any cycle without exactly
-          // one fdiv edge restarts the first window.
+          // Lock needs two successive windows of 64 exact counts with vz inside taps 1 and 5, and
+          // any cycle without exactly one fdiv edge or with vz outside restarts the first window.
           ACQUIRE: begin
             if (relock)
               timer <= timer - 1'b1;
-            if (lock_miss)
+            if (lock_miss || outside)
               good_cycles <= '0;
             else if (good_cycles == 7'd127) begin
               state        <= LOCKED;
               locked       <= 1'b1;
-              gate         <= 1'b1;
+              gate         <= !cal_fail;
               window_timer <= 5'd31;
               window_start <= fdiv_count;
             end else
@@ -449,6 +567,7 @@ module ctrl #(
       3'd2:    rdata = {4'b0, band};
       3'd3:    rdata = {4'b0, code};
       3'd4:    rdata = {lost_count, bad_modulus, busy, cal_fail, locked};
+      3'd5:    rdata = {2'b0, fs};  // track_limit, bit 6, stays low without tracking
       default: rdata = 8'h00;
     endcase
 

@@ -6,16 +6,16 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from waiquad import digest
+from waiquad import digest, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 PARAMS = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "logic"
-SOURCES = ("reset_sync.sv", "ck4_counter.sv", "fdiv_counter.sv", "trim_rule.sv", "ctrl.sv")
+SOURCES = ("reset_sync.sv", "ck4_counter.sv", "fdiv_counter.sv", "trim_rule.sv", "fs_steps.sv", "ctrl.sv")
 TIMESCALE = ("1ps", "1ps")
-CAL_FAIL_CASES = ("no_band_reaches", "band_short", "saturated_code")
+CAL_FAIL_CASES = ("no_band_reaches", "band_short", "band_short_slightly", "saturated_code")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -156,8 +156,9 @@ def check_params(params_dir=PARAMS, tree=ROOT):
     for path, data in sets.items():
         try:
             digest.check(data, path, "make params", tree)
-        except digest.DigestError as error:
-            raise LogicSimError(str(error)) from None
+            model.Parameters(data)
+        except (digest.DigestError, model.ModelError) as error:
+            raise LogicSimError(f"{path}: {error}") from None
 
 
 def run_all(folder=BUILD, params_dir=PARAMS, tree=ROOT):

@@ -2,15 +2,16 @@ from harness import STATE, STATES, BenchError, Loop
 
 from waiquad import model
 
-START_UP_CYCLES = 1200   # reset to the start of band search is 1090 cycles
+START_UP_CYCLES = 1300   # reset to the start of band search is 1110 to 1150 cycles
 LOCK_LIMIT_CYCLES = 2500 # from the start of band search
 
 
 class Calibration:
     """What one pass of calibration did, read from the logic as it ran."""
 
-    def __init__(self, start):
-        self.start = start
+    def __init__(self, start, began):
+        self.start = start  # band search, where the lock time starts
+        self.began = began  # coarse fs, or band search when the band is forced
         self.search_counts = []  # (band, count) in order
         self.band = None
         self.code = None
@@ -20,9 +21,13 @@ class Calibration:
         self.target = None
         self.cal_fail = None
         self.forced_code = False
+        self.coarse_counts = []  # (band, count) before band search
+        self.coarse_fs = None
+        self.fine_counts = []
+        self.fs = None
 
 
-CALIBRATING = {STATE[name] for name in ("PRESET", "SEARCH", "TRIM", "TRIM_CODE", "TAP")}
+CALIBRATING = {STATE[name] for name in ("COARSE", "PRESET", "SEARCH", "TRIM", "TRIM_CODE", "FINE")}
 CLOSED = {STATE[name] for name in ("ACQUIRE", "LOCKED", "LOSS")}
 FAST_CYCLES = 64
 PRESET_CYCLES = 40
@@ -32,8 +37,8 @@ BIAS_AHEAD_CYCLES = 100  # 0.4 us of bias before the pump
 
 class Watch:
     """Follows the logic each period, notes every calibration pass and collects faults of the
-    sequence: the start-up order, and the pump off, preset on, N = 16 and clk_out gated during
-    calibration. An unknown fdiv count while the loop is closed fails the case at once, because
+    sequence: the start-up order, fast high until the loop closes, and the pump off, preset on,
+    N = 16 and clk_out gated during calibration. An unknown fdiv count while the loop is closed fails the case at once, because
     the lock detector would read it as a run of good cycles."""
 
     def __init__(self, loop: Loop):
@@ -43,8 +48,9 @@ class Watch:
         self.faults = []
         self.previous = None
         self.bias_on = None
-        self.fast_off = None
         self.pump_on = None
+        self.coarse = []
+        self.coarse_began = None
 
     def fault(self, text):
         if text not in self.faults:
@@ -54,33 +60,43 @@ class Watch:
         loop = self.loop
         state = loop.state()
         controls = sample.controls
+        counted = loop.internal("measuring") and loop.internal("measure_done")
+        if state == STATE["COARSE"] and self.previous != STATE["COARSE"]:
+            self.coarse, self.coarse_began = [], sample.cycle
+        if state == STATE["COARSE"] and counted:
+            self.coarse.append((loop.internal("band"), loop.internal("measured")))
         if state == STATE["PRESET"] and loop.internal("timer") == PRESET_CYCLES - 1:
-            self.passes.append(Calibration(sample.cycle))
-            if self.fast_off is None or sample.cycle - self.fast_off < WAIT_CYCLES:
-                self.fault(f"band search started in cycle {sample.cycle}, fast fell in {self.fast_off}")
+            coarse = self.previous == STATE["COARSE"]
+            current = Calibration(sample.cycle, self.coarse_began if coarse else sample.cycle)
+            if coarse:
+                current.coarse_counts, current.coarse_fs = self.coarse, controls.fs
+            self.passes.append(current)
+            if len(self.passes) == 1 and (self.bias_on is None or sample.cycle - self.bias_on < FAST_CYCLES + WAIT_CYCLES):
+                self.fault(f"band search started in cycle {sample.cycle}, en_bias rose in {self.bias_on}")
         current = self.passes[-1] if self.passes else None
         if current is not None:
-            if state == STATE["SEARCH"] and loop.internal("measuring") and loop.internal("measure_done"):
+            if state == STATE["SEARCH"] and counted:
                 current.search_counts.append((loop.internal("band"), loop.internal("measured")))
-            if self.previous == STATE["TRIM_CODE"] and state == STATE["TAP"]:
+            if state == STATE["FINE"] and counted:
+                current.fine_counts.append((loop.internal("fs"), loop.internal("measured")))
+            if self.previous == STATE["FINE"] and state == STATE["CLOSE"]:
                 current.band = loop.internal("band")
                 current.code = loop.internal("code")
                 current.sel = loop.internal("sel")
+                current.fs = loop.internal("fs")
                 current.count_low = loop.internal("count_low")
                 current.count_high = loop.internal("count_high")
                 current.target = loop.internal("target")
                 current.cal_fail = loop.internal("cal_fail")
                 current.forced_code = bool(loop.internal("force_code"))
 
-        # Start-up order
+        # Start-up order and the filter short
         if controls.en_bias and self.bias_on is None:
             self.bias_on = sample.cycle
-        if self.bias_on is not None and not controls.fast and self.fast_off is None:
-            self.fast_off = sample.cycle
-            if abs(self.fast_off - self.bias_on - FAST_CYCLES) > 1:
-                self.fault(f"fast fell {self.fast_off - self.bias_on} cycles after en_bias")
-        if controls.fast and self.bias_on is not None and sample.cycle - self.bias_on > FAST_CYCLES + 1:
-            self.fault("fast high too long")
+        if state in CLOSED and controls.fast:
+            self.fault(f"fast high in state {STATES[state]}")
+        if state not in CLOSED and not controls.fast:
+            self.fault(f"fast low in state {STATES[state]}")
         if controls.en_cp and self.pump_on is None:
             self.pump_on = sample.cycle
             if self.bias_on is None or self.pump_on - self.bias_on < BIAS_AHEAD_CYCLES:
@@ -141,9 +157,30 @@ def check_pass(calibration):
             faults.append(f"code {calibration.code}, trim rule gives {code} for counts {low}, {high} at N = {n}")
     else:
         saturated = False
-    sel = model.close_tap(low, high, n)
-    if calibration.sel != sel:
-        faults.append(f"closing tap {calibration.sel}, the model gives {sel}")
+    if calibration.sel != model.SEARCH_SEL:
+        faults.append(f"closing tap {calibration.sel}, not the centre tap")
+
+    # Coarse fs, and fine fs from the counts the logic took
+    fs = model.FS_MID
+    if calibration.coarse_counts:
+        bands = [band for band, _ in calibration.coarse_counts]
+        if bands != [model.BANDS - 1, 0]:
+            faults.append(f"coarse fs counted bands {bands}")
+        else:
+            fs = model.coarse_fs(calibration.coarse_counts[0][1], calibration.coarse_counts[1][1], n)
+            if calibration.coarse_fs != fs:
+                faults.append(f"coarse fs {calibration.coarse_fs}, the model gives {fs}")
+    fine = calibration.fine_counts
+    if not 1 <= len(fine) <= 2 or fine[0][0] != fs:
+        faults.append(f"fine fs counts {fine} after coarse fs {fs}")
+    else:
+        stepped = model.fine_fs(fine[0][1], n, fs)
+        if len(fine) == 2:
+            if fine[1][0] != stepped or stepped == fs:
+                faults.append(f"fine fs checked at {fine[1][0]}, the model steps to {stepped}")
+            stepped = model.fine_fs(fine[1][1], n, fine[1][0], limit=1)
+        if calibration.fs != stepped:
+            faults.append(f"fine fs {calibration.fs}, the model gives {stepped} from counts {fine}")
 
     if calibration.search_counts:
         band, beyond, search_faults = replay_search(calibration.search_counts, n)

@@ -10,8 +10,8 @@ from waiquad import model
 PERIOD_PS = 4000
 TIME_BITS = 14
 EDGES = 32
-OUTPUTS = ("en_bias", "en_cp", "en_vco", "en_pre", "fast", "sel", "band", "code", "m3", "m2", "div",
-           "pfd_rst", "gate", "locked", "cal_fail")
+OUTPUTS = ("en_bias", "en_cp", "en_vco", "en_pre", "fast", "sel", "band", "code", "fs", "m3", "m2",
+           "div", "pfd_rst", "gate", "locked", "cal_fail")
 
 # STATUS REGISTER
 LOCKED, CAL_FAIL, BUSY, BAD_MODULUS = 0x01, 0x02, 0x04, 0x08
@@ -68,6 +68,7 @@ class Sample:
     locked: int
     frequency_hz: float
     clk_out_running: bool
+    outside: int
 
 
 class Loop:
@@ -82,6 +83,7 @@ class Loop:
         self.pending_write = None
         self.writing = False
         self.observers = []  # called with every sample
+        self.drop_every = None  # hide one fdiv rise from the logic every this many cycles
 
     # Edges of one period
 
@@ -96,6 +98,8 @@ class Loop:
         else:
             falls = []
         fdiv_rise = [min(int(round(t * 1e12)), PERIOD_PS - 1) for t in result.fdiv_rise]
+        if self.drop_every and self.cycle % self.drop_every == 0:
+            fdiv_rise = fdiv_rise[1:]
         fdiv_fall = [min(int(round(t * 1e12)), PERIOD_PS - 1) for t in result.fdiv_fall]
         dut.ck4_rise.value = pack(rises)
         dut.ck4_fall.value = pack(falls)
@@ -120,7 +124,8 @@ class Loop:
         n = model.modulus(values["m3"], values["m2"], values["div"])
         return model.Controls(en_bias=values["en_bias"], en_cp=values["en_cp"], en_vco=values["en_vco"],
                               en_pre=values["en_pre"], fast=values["fast"], sel=values["sel"],
-                              band=values["band"], code=values["code"], n=n, pfd_rst=values["pfd_rst"],
+                              band=values["band"], code=values["code"], fs=values["fs"], n=n,
+                              pfd_rst=values["pfd_rst"],
                               gate=values["gate"])
 
     async def step(self):
@@ -129,6 +134,10 @@ class Loop:
         await ReadWrite()
         values = self.outputs()
         controls = self.controls(values)
+
+        # vcmp latches vz at this edge, and the logic reads it at the next
+        for name, value in self.plant.comparators().items():
+            getattr(dut, name).value = value
         result = self.plant.cycle(controls)
         self._load(result)
 
@@ -144,7 +153,7 @@ class Loop:
             self.writing = True
 
         sample = Sample(self.cycle, controls, values["locked"], float(result.frequency_hz),
-                        bool(result.clk_out_running))
+                        bool(result.clk_out_running), int(dut.outside.value))
         self.history.append(sample)
         for observer in self.observers:
             observer(sample)
@@ -194,5 +203,6 @@ class Loop:
 
 
 # STATE CODES OF ctrl
-STATES = ("BIAS", "WAIT", "PRESET", "SEARCH", "TRIM", "TRIM_CODE", "TAP", "CLOSE", "ACQUIRE", "LOCKED", "LOSS")
+STATES = ("BIAS", "WAIT", "COARSE", "PRESET", "SEARCH", "TRIM", "TRIM_CODE", "FINE", "CLOSE", "ACQUIRE",
+          "LOCKED", "LOSS")
 STATE = {name: index for index, name in enumerate(STATES)}

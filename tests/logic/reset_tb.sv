@@ -17,6 +17,8 @@ module reset_tb;
   logic       en_bias, en_cp, en_vco, en_pre, fast;
   logic [2:0] sel;
   logic [3:0] band, code;
+  logic [5:0] fs;
+  logic       above = 1'b0, below = 1'b0, outside = 1'b1;
   logic       m3, m2;
   logic [1:0] div;
   logic       pfd_rst, gate, locked, cal_fail;
@@ -30,14 +32,14 @@ module reset_tb;
   always #1931 if (running) fdiv = ~fdiv;
 
   // CHECKS
-  logic [15:0] unknown = '0;
+  logic [16:0] unknown = '0;
   int          checks = 0;
 
   task automatic check(input string when);
-    logic [15:0] now;
+    logic [16:0] now;
     now = {$isunknown(rdata), $isunknown(en_bias), $isunknown(en_cp), $isunknown(en_vco),
            $isunknown(en_pre), $isunknown(fast), $isunknown(sel), $isunknown(band),
-           $isunknown(code), $isunknown(m3), $isunknown(m2), $isunknown(div),
+           $isunknown(code), $isunknown(fs), $isunknown(m3), $isunknown(m2), $isunknown(div),
            $isunknown(pfd_rst), $isunknown(gate), $isunknown(locked), $isunknown(cal_fail)};
     if (now & ~unknown)
       $display("unknown outputs %b %s", now, when);

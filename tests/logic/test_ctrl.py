@@ -6,6 +6,7 @@ from harness import BAD_MODULUS, BUSY, CAL_FAIL, LOCKED, STATE, load_params, rec
 from waiquad import model
 
 LOCK_TIME_LIMIT_US = 4.0
+CENTRE_LIMIT = 0.01  # kept band at the centre tap against N fref after fine fs
 HOLD_CYCLES = 300
 RELOCK_LIMIT_CYCLES = 1500
 RELOCK_TIMEOUT_CYCLES = 2048
@@ -25,17 +26,35 @@ def settled_frequency(loop, n, cycles=64):
 
 
 def top_band_scale(n, shortfall):
-    """Frequency scale that leaves the top band of tt short of N fref by this share."""
+    """Frequency scale that leaves the top band of tt at the top of fs short of N fref by this
+    share."""
     base = model.Parameters(load_params("tt"))
-    return n * base.fref / (base.curves[model.BANDS - 1].reach[1] * (1 + shortfall))
+    top = model.BANDS - 1
+    highest = base.frequency(top, base.window[1], 2 ** model.FS_BITS - 1)
+    return n * base.fref / (highest * (1 + shortfall))
+
+
+def midway_scale(corner, n, band):
+    """Frequency scale that puts N fref midway between band and the band above at the centre tap."""
+    base = model.Parameters(load_params(corner))
+    centre = base.taps[model.SEARCH_SEL]
+    middle = (base.frequency(band, centre) * base.frequency(band + 1, centre)) ** 0.5
+    return n * base.fref / middle
+
+
+def centre_offset(loop, calibration, n):
+    """Kept band at the centre tap with the final fs, against N fref, less one."""
+    p = loop.params
+    return p.frequency(calibration.band, p.taps[model.SEARCH_SEL], calibration.fs) / (n * p.fref) - 1.0
 
 
 def drift(loop, band, n, shortfall=0.03):
-    """Move a band's curve down until it tops out this share below N fref."""
-    curve = loop.params.curves[band]
-    factor = n * loop.params.fref / (curve.reach[1] * (1 + shortfall))
-    loop.params.curves[band] = model.Curve(curve.vctrl, curve.freq * factor, (curve.low, curve.high),
-                                           f"bands[{band}] drifted")
+    """Move a band's curve down until it tops out this share below N fref at the fs in use."""
+    p = loop.params
+    curve = p.curves[band]
+    factor = n * p.fref / (p.frequency(band, curve.high, loop.internal("fs")) * (1 + shortfall))
+    p.curves[band] = model.Curve(curve.vctrl, curve.freq * factor, (curve.low, curve.high), f"bands[{band}] drifted")
+    p.centre[band] *= factor
 
 
 def gate_before(loop, cycle, begin=0):
@@ -43,8 +62,8 @@ def gate_before(loop, cycle, begin=0):
     return [s.cycle for s in loop.history[begin:cycle] if s.controls.gate]
 
 
-async def lock_and_check(dut, corner, n, name):
-    params = load_params(corner)
+async def lock_and_check(dut, corner, n, name, scale=1.0):
+    params = load_params(corner, scale=scale)
     loop, watch = await start(dut, params, n)
     locked = await until_locked(loop)
     faults = check_pass(watch.passes[0]) if watch.passes else ["no calibration"]
@@ -64,8 +83,14 @@ async def lock_and_check(dut, corner, n, name):
             faults.append(f"locked {error * 100:.3f} % off N fref")
         if not loop.history[-1].clk_out_running:
             faults.append("clk_out is not running in lock")
-        record(name, corner=corner, n=n, lock_time_us=lock_time, band=watch.passes[0].band,
-               code=watch.passes[0].code, frequency_error=error)
+        calibration = watch.passes[0]
+        offset = centre_offset(loop, calibration, n)
+        if abs(offset) > CENTRE_LIMIT:
+            faults.append(f"the lock point lies {offset * 100:.2f} % from the centre tap")
+        record(name, corner=corner, n=n, scale=scale, lock_time_us=lock_time, band=calibration.band,
+               code=calibration.code, coarse_fs=calibration.coarse_fs, fs=calibration.fs,
+               centre_offset_pct=offset * 100, vz_from_centre_mv=(loop.plant.vz - loop.params.taps[model.SEARCH_SEL]) * 1e3,
+               frequency_error=error)
     if watch.passes and watch.passes[0].cal_fail:
         faults.append("cal_fail set")
     conclude(faults, watch)
@@ -106,6 +131,52 @@ async def lock_ff_29(dut):
 @cocotb.test()
 async def lock_ff_30(dut):
     await lock_and_check(dut, "ff", 30, "lock_ff_30")
+
+
+# TARGETS BETWEEN BANDS
+
+@cocotb.test()
+async def midway_tt_24(dut):
+    await lock_and_check(dut, "tt", 24, "midway_tt_24", midway_scale("tt", 24, 10))
+
+
+@cocotb.test()
+async def midway_ss_29(dut):
+    await lock_and_check(dut, "ss", 29, "midway_ss_29", midway_scale("ss", 29, 12))
+
+
+@cocotb.test()
+async def midway_ff_17(dut):
+    await lock_and_check(dut, "ff", 17, "midway_ff_17", midway_scale("ff", 17, 4))
+
+
+# COARSE FS
+# Every band scaled as at the crossings of passives against transistors (0.84 and 1.2), and further
+# so that coarse fs must move by many steps.
+
+@cocotb.test()
+async def coarse_084_ss_30(dut):
+    await lock_and_check(dut, "ss", 30, "coarse_084_ss_30", 0.84)
+
+
+@cocotb.test()
+async def coarse_084_tt_30(dut):
+    await lock_and_check(dut, "tt", 30, "coarse_084_tt_30", 0.84)
+
+
+@cocotb.test()
+async def coarse_120_ff_16(dut):
+    await lock_and_check(dut, "ff", 16, "coarse_120_ff_16", 1.2)
+
+
+@cocotb.test()
+async def coarse_070_ss_30(dut):
+    await lock_and_check(dut, "ss", 30, "coarse_070_ss_30", 0.7)
+
+
+@cocotb.test()
+async def coarse_145_ff_16(dut):
+    await lock_and_check(dut, "ff", 16, "coarse_145_ff_16", 1.45)
 
 
 # CALIBRATION THAT CANNOT SUCCEED
@@ -149,8 +220,16 @@ async def no_band_reaches(dut):
 @cocotb.test()
 async def band_short(dut):
     n = 30
-    faults, watch = await closes_without_lock(dut, load_params("tt", scale=top_band_scale(n, 0.015)), n,
+    faults, watch = await closes_without_lock(dut, load_params("tt", scale=top_band_scale(n, 0.005)), n,
                                               "band_short")
+    conclude(faults, watch)
+
+
+@cocotb.test()
+async def band_short_slightly(dut):
+    n = 30
+    faults, watch = await closes_without_lock(dut, load_params("tt", scale=top_band_scale(n, 0.0005)), n,
+                                              "band_short_slightly")
     conclude(faults, watch)
 
 
@@ -177,6 +256,29 @@ async def saturated_code(dut):
     conclude(faults, watch)
 
 
+# SLIPS WITH VZ INSIDE THE WINDOW
+# The logic misses one fdiv rise every 100 cycles while the loop itself stays locked with vz near
+# the centre tap, so only the count can refuse lock here.
+
+@cocotb.test()
+async def slips_inside_window(dut):
+    n = 24
+    loop, watch = await start(dut, load_params("tt"), n)
+    await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: loop.state() == STATE["ACQUIRE"])
+    closed = loop.cycle
+    loop.drop_every = 100
+    await loop.run(UNLOCKED_CYCLES, until=lambda s: s.locked)
+    faults = []
+    run = loop.history[closed:]
+    outside = sum(s.outside for s in run) / len(run)
+    if any(s.locked for s in run):
+        faults.append(f"locked in cycle {loop.history[-1].cycle} with fdiv rises missing")
+    if outside > 0.1:
+        faults.append(f"vz outside taps 1 and 5 for {outside:.0%} of the run")
+    record("slips_inside_window", n=n, cycles=len(run), outside_share=outside)
+    conclude(faults, watch)
+
+
 # MODULUS WRITES WHILE LOCKED
 
 async def locked_at(dut, corner, n):
@@ -187,9 +289,22 @@ async def locked_at(dut, corner, n):
     return loop, watch
 
 
-async def same_band_step(dut, n, new_n, name):
-    loop, watch = await locked_at(dut, "tt", n)
+def lock_inside(loop, calibration, n):
+    """Whether the model puts vz at N inside taps 1 and 5 in the calibrated band and fs."""
+    p = loop.params
+    try:
+        vz = p.lock_voltage(calibration.band, n, calibration.fs)
+    except model.ModelError:
+        return False
+    return p.track_taps["t1"] < vz < p.track_taps["t5"]
+
+
+async def one_step(dut, corner, n, new_n, name):
+    """A modulus write while locked: the loop relocks in its band when the model puts the new lock
+    point inside taps 1 and 5, and otherwise calibrates at once."""
+    loop, watch = await locked_at(dut, corner, n)
     band = loop.history[-1].controls.band
+    inside = lock_inside(loop, watch.passes[0], new_n)
     faults = []
 
     # A refused value leaves the loop locked
@@ -204,35 +319,56 @@ async def same_band_step(dut, n, new_n, name):
     await loop.run(4)
     if loop.history[-1].locked:
         faults.append("the lock flag stayed up after the write")
-    relocked = await until_locked(loop, RELOCK_LIMIT_CYCLES)
-    if relocked is None:
-        faults.append(f"no relock within {RELOCK_LIMIT_CYCLES} cycles")
+    relocked = await until_locked(loop, RELOCK_LIMIT_CYCLES if inside else LOCK_LIMIT_CYCLES)
     after = loop.history[written:]
-    if len(watch.passes) != 1:
-        faults.append("calibrated again")
-    if not all(s.clk_out_running for s in after):
-        faults.append("clk_out stopped")
-    if any(s.controls.band != band for s in after):
-        faults.append("band changed")
+    if relocked is None:
+        faults.append("no relock")
+    if inside:
+        if len(watch.passes) != 1:
+            faults.append("calibrated again although the new lock point lies inside taps 1 and 5")
+        if not all(s.clk_out_running for s in after):
+            faults.append("clk_out stopped")
+        if any(s.controls.band != band for s in after):
+            faults.append("band changed")
+    else:
+        if len(watch.passes) != 2 or watch.passes[1].began > written + 4:
+            faults.append("no calibration at once although the new lock point lies outside taps 1 and 5")
+        elif relocked is not None:
+            faults += check_pass(watch.passes[1])
+            if (relocked - watch.passes[1].start) * loop.params.period * 1e6 > LOCK_TIME_LIMIT_US:
+                faults.append("the new calibration took too long to lock")
+            if gate_before(loop, relocked, written + 2):
+                faults.append("clk_out ran during the new calibration")
     if relocked is not None:
         await loop.run(64)
         error = settled_frequency(loop, new_n)
         if abs(error) > 1e-3:
             faults.append(f"relocked {error * 100:.3f} % off N fref")
         peak = max(s.frequency_hz for s in after)
-        record(name, n=n, new_n=new_n, band=band, relock_us=(relocked - written) * loop.params.period * 1e6,
-               peak_ghz=peak / 1e9)
+        record(name, corner=corner, n=n, new_n=new_n, band=band, new_band=watch.passes[-1].band,
+               inside=int(inside), calibrations=len(watch.passes),
+               relock_us=(relocked - written) * loop.params.period * 1e6, peak_ghz=peak / 1e9)
     conclude(faults, watch)
 
 
 @cocotb.test()
 async def step_write_16(dut):
-    await same_band_step(dut, 16, 17, "step_write_16")
+    await one_step(dut, "tt", 16, 17, "step_write_16")
 
 
 @cocotb.test()
 async def step_write_29(dut):
-    await same_band_step(dut, 29, 28, "step_write_29")
+    await one_step(dut, "tt", 29, 28, "step_write_29")
+
+
+@cocotb.test()
+async def step_write_ss_20(dut):
+    await one_step(dut, "ss", 20, 21, "step_write_ss_20")
+
+
+@cocotb.test()
+async def step_write_ff_24(dut):
+    await one_step(dut, "ff", 24, 25, "step_write_ff_24")
 
 
 @cocotb.test()
@@ -284,8 +420,8 @@ async def write_before_lock(dut, state, delay, name, n=20, new_n=26):
     locked = await until_locked(loop)
     if len(watch.passes) != 2:
         faults.append(f"{len(watch.passes)} calibrations, not 2")
-    elif watch.passes[1].start > written + 4:
-        faults.append(f"calibration restarted {watch.passes[1].start - written} cycles after the write")
+    elif watch.passes[1].began > written + 4:
+        faults.append(f"calibration restarted {watch.passes[1].began - written} cycles after the write")
     else:
         faults += check_pass(watch.passes[1])
         if watch.passes[1].target != new_n:
@@ -343,7 +479,7 @@ async def loss_of_lock(dut):
     if status >> 4 != 1:
         faults.append(f"lost_count {status >> 4}, not 1")
     record("loss_of_lock", n=n, band=band, new_band=watch.passes[-1].band,
-           recalibrated_after=(watch.passes[-1].start - drifted) if len(watch.passes) == 2 else None)
+           recalibrated_after=(watch.passes[-1].began - drifted) if len(watch.passes) == 2 else None)
     conclude(faults, watch)
 
 
@@ -370,6 +506,9 @@ async def registers(dut):
     if await until_locked(loop) is None:
         faults.append("no lock before forcing")
     searched = (await loop.read(2), await loop.read(3))
+    tracking = await loop.read(5)
+    if tracking != loop.internal("fs"):
+        faults.append(f"register 5 reads {tracking:#04x} with fs at {loop.internal('fs')}")
     loop.write(1, 0b110)
     await loop.run(2)
     loop.write(2, 9)
@@ -388,7 +527,8 @@ async def registers(dut):
         faults.append(f"band {calibration.band}, code {calibration.code} after forcing 9 and 11")
     if (await loop.read(2)) != 9 or (await loop.read(3)) != 11:
         faults.append("band or pump register does not read back")
-    record("registers", searched_band=searched[0], searched_code=searched[1], passes=len(watch.passes))
+    record("registers", searched_band=searched[0], searched_code=searched[1], tracking=tracking,
+           passes=len(watch.passes))
     conclude(faults, watch)
 
 
@@ -396,21 +536,21 @@ async def registers(dut):
 
 @cocotb.test()
 async def relock_timeout(dut):
-    """A one-step write whose band has drifted out of reach: the relock must give up and
-    calibrate again."""
-    n, new_n = 16, 17
+    """A one-step write inside the band's reach whose band then drifts away: the relock must give
+    up and calibrate again."""
+    n, new_n = 29, 28
     loop, watch = await locked_at(dut, "tt", n)
     band = loop.history[-1].controls.band
     written = loop.cycle
     loop.write(0, new_n)
     await loop.run(4)
     drift(loop, band, new_n)
-    await loop.run(RELOCK_TIMEOUT_CYCLES + 100, until=lambda s: len(watch.passes) == 2)
+    await loop.run(RELOCK_TIMEOUT_CYCLES + 300, until=lambda s: len(watch.passes) == 2)
     faults = []
     if len(watch.passes) != 2:
         faults.append("no new calibration")
     else:
-        waited = watch.passes[1].start - written
+        waited = watch.passes[1].began - written
         if not RELOCK_TIMEOUT_CYCLES <= waited <= RELOCK_TIMEOUT_CYCLES + 8:
             faults.append(f"calibrated again {waited} cycles after the write")
         relocked = await until_locked(loop)

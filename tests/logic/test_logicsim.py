@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -49,6 +50,7 @@ def test_missing_parameter_file_fails(tmp_path):
 
 # NETLISTS OF THE PARAMETER SETS
 
+MODEL_SET = json.loads((Path(__file__).resolve().parent.parent / "cases" / "loop_params.json").read_text())
 VCO = "** sch_path: {root}/xschem/cells/vco.sch\n.subckt vco vctrl out vdd vss\nNmn out vctrl vss vss nmos_lvt l=40n nfin=4\n.ends\n"
 
 
@@ -59,7 +61,7 @@ def stamped(folder, tree, vco=VCO):
     netlists = digest.digests(digest.cell_paths(["vco"]), tree)
     folder.mkdir(exist_ok=True)
     for corner in logicsim.CORNERS:
-        (folder / f"params_{corner}.json").write_text(json.dumps({"source": "test", "netlists": netlists}))
+        (folder / f"params_{corner}.json").write_text(json.dumps({**MODEL_SET, "netlists": netlists}))
 
 
 def test_sets_benched_on_the_tree_pass(tmp_path):
@@ -83,4 +85,13 @@ def test_set_without_digests_fails(tmp_path):
     with pytest.raises(logicsim.LogicSimError, match="params_ss.json names no netlists"):
         logicsim.check_params(tmp_path / "cases", tmp_path / "bench")
     with pytest.raises(logicsim.LogicSimError, match="params_ss.json names no netlists"):
+        logicsim.run_all(tmp_path / "build", tmp_path / "cases", tmp_path / "bench")
+
+
+def test_set_without_fs_fails(tmp_path):
+    stamped(tmp_path / "cases", tmp_path / "bench")
+    data = json.loads((tmp_path / "cases" / "params_ff.json").read_text())
+    del data["fs"]
+    (tmp_path / "cases" / "params_ff.json").write_text(json.dumps(data))
+    with pytest.raises(logicsim.LogicSimError, match="params_ff.json: parameters has no fs"):
         logicsim.run_all(tmp_path / "build", tmp_path / "cases", tmp_path / "bench")
