@@ -95,6 +95,8 @@ def main():
     # The model calibrates, and a band's curve is swept on transistors only when the model first
     # needs it: the four search decisions, the neighbour and the trim ask for four to six bands.
     # The pump's offset plays no part in calibration, so it is benched once the code is known.
+    # With the wire loads doubled only power is judged, so the offset and the oscillator's input
+    # capacitance, which serve the settling run and the model, are not benched there.
     while True:
         try:
             calibration = model.calibrate(parameters(), MODULUS)
@@ -105,13 +107,14 @@ def main():
             curves[missing.band] = (curve.volts, curve.freqs)
     print(f"# bands swept for calibration: {' '.join(str(b) for b, curve in enumerate(curves) if curve is not None)}")
     band, code = calibration.band, calibration.code
-    try:
-        icp = 0.5 * (currents["up"][code] + currents["dn"][code])
-        pump["offset_s"] = pumpbench.offset(blocks, netlist, code=code, icp={"mid": icp})["mid"]["offset_s"]
-        offset_benched = True
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"# pump offset bench failed: {error}")
-        offset_benched = False
+    offset_benched = False
+    if c.wirex == 1:
+        try:
+            icp = 0.5 * (currents["up"][code] + currents["dn"][code])
+            pump["offset_s"] = pumpbench.offset(blocks, netlist, code=code, icp={"mid": icp})["mid"]["offset_s"]
+            offset_benched = True
+        except (spice.SimulationError, measure.MeasureError) as error:
+            print(f"# pump offset bench failed: {error}")
     params = parameters()
     loopparams.write(folder / "params.json", params)
     volts, freqs = curves[band]
@@ -119,7 +122,9 @@ def main():
         print(f"# band {band} at {volt:.3f} V: {freq / 1e9:.4f} GHz")
     vcurve, kvco = tuning.crossing(volts, freqs, TARGET)
     slopes = lockbench.frequency_fit(volts, freqs, vcurve)
-    input_capacitance = lockbench.input_capacitance(c, netlists, folder / "tuning", band, vcurve)
+    input_capacitance = None
+    if c.wirex == 1:
+        input_capacitance = lockbench.input_capacitance(c, netlists, folder / "tuning", band, vcurve)
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"cal_fail = {int(calibration.cal_fail)}")
@@ -128,7 +133,8 @@ def main():
     print(f"icp_ua = {1e6 * 0.5 * (currents['up'][code] + currents['dn'][code]):.2f}")
     if offset_benched:
         print(f"pump_offset_ps = {pump['offset_s'] * 1e12:.2f}")
-    print(f"vco_input_ff = {input_capacitance * 1e15:.3f}")
+    if input_capacitance is not None:
+        print(f"vco_input_ff = {input_capacitance * 1e15:.3f}")
     print(f"blocks_cpu_minutes = {clock.lap() / 60:.2f}")
 
     # START IN LOCK ON TRANSISTORS
