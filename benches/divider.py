@@ -26,6 +26,7 @@ MAX_STEP = 1.9e-12
 RETRIES = (0.75, 0.55)  # step scales for the reruns of a run that stalls
 SEQUENCE = [16, 29, 30]
 START = 8          # input cycles of start-up the pre-run allows beyond one output period
+SHORT = 12         # input cycles of the first pre-run, run again to the full wait when it holds no edge
 SKIP = 1           # start-up periods left out
 MARGIN = 4         # input cycles run past the last fdiv edge expected
 
@@ -139,9 +140,11 @@ def at_finer_steps(frequency, runs):
 def first_edge(c, cells, name, frequency, sequence, step):
     """Time of the first fdiv rising edge, from a run of the same deck with the first modulus held."""
     body = "\n".join(modulus_lines(sequence, [], c.vdd))
-    wait = sequence[0] + START
     # A stop on the edge would cut this run short, but ngspice logs a paused run as a failed one.
-    control = f""".meas tran vlast find v(fdiv) at={0.999 * wait / frequency:.5g}
+    # The first edge came 4.9 to 8.5 input cycles in at every corner, so a short run finds it, and
+    # it is the same edge as in a longer run of the same deck and step.
+    for wait in (min(SHORT, sequence[0] + START), sequence[0] + START):
+        control = f""".meas tran vlast find v(fdiv) at={0.999 * wait / frequency:.5g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -150,12 +153,12 @@ run
 wrdata first.txt v(fdiv)
 .endc
 """
-    folder = transient(c, cells, f"{name}_first", frequency, body, wait / frequency, step, control, ["vlast"])
-    wave = spice.read_wrdata(folder / "first.txt", ["fdiv"])
-    edges = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
-    if edges.size == 0:
-        raise divcount.CountError(f"{name}: no fdiv edge in {wait} input cycles")
-    return edges[0]
+        folder = transient(c, cells, f"{name}_first", frequency, body, wait / frequency, step, control, ["vlast"])
+        wave = spice.read_wrdata(folder / "first.txt", ["fdiv"])
+        edges = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
+        if edges.size:
+            return edges[0]
+    raise divcount.CountError(f"{name}: no fdiv edge in {wait} input cycles")
 
 
 def simulate(c, cells, name, frequency, sequence, changes, stop, step):
