@@ -14,20 +14,26 @@ from waiquad.spacing import MODULUS, PERIOD, PRESCALE, SWITCHED  # noqa: E402
 STEPS = 96           # time points an input period
 SEEDS = 30
 FREQUENCY = 1 / PERIOD
-LEAD = 1.0           # input periods a window runs before the edge it measures
+LEAD = 1.0           # input periods the closing window runs before the edge it measures
+OPENING_LEAD = 0.75  # and the opening window
 TAIL = 0.15          # input periods a window runs after it
 SETTLE = 0.25        # input periods the opening window runs after the select step
 FIRST = MODULUS + 8  # input periods by which fdiv must have risen once
+EARLY = 24           # input periods by which fdiv has risen in the runs so far (20.4 at tt)
 STOP = (FIRST + PRESCALE * MODULUS + SWITCHED + 1) * PERIOD
+SHORT_STOP = (EARLY + PRESCALE * MODULUS + SWITCHED + 1) * PERIOD
 TOLERANCE = 0.03e-12  # windows against the whole run, and against windows started a period earlier
 SELECT = ["00", "10", "11", "01"]  # phase select {x1, x0} in the order it steps
 
 # A sample does not rerun the whole deck. Each of its four switched periods is taken from two
-# windows of the flat deck, each started from the nominal run's node voltages one input period
-# before the edge it measures. The opening window holds the edge that opens the period, the fdiv
-# edge and the select step, and the closing window the edge five input periods later. The bench
-# fails unless the nominal windows reproduce the whole run and the worst sample's windows started
-# one period earlier reproduce its own.
+# windows of the flat deck, each started from the nominal run's node voltages before the edge it
+# measures. The opening window holds the edge that opens the period, the fdiv edge and the select
+# step, and the closing window the edge five input periods later. The bench fails unless the
+# nominal windows reproduce the whole run and the worst sample's windows started one period
+# earlier reproduce its own. The closing window needs a whole input period of lead, since at 0.75
+# of a period it missed a nominal window at ff by 0.054 ps. The opening window at 0.75 of a period
+# matched a whole period to 0.0001 ps at tt, ss, ss with wires doubled and ff, but at half a period
+# it moved the worst sample by 0.027 ps at ss with wires doubled.
 #
 # The step is a whole fraction of the input period and every window starts on a time point of
 # the whole run, so all runs share one grid locked to the input and the step error of a phase
@@ -81,7 +87,7 @@ class Runner:
         self.level = c.vdd / 2
         self.windows = 0
 
-    def nominal(self):
+    def nominal(self, stop):
         saves = "\n".join("save " + " ".join(f"v({name})" for name in self.names[index:index + 20])
                           for index in range(0, len(self.names), 20))
         control = f""".control
@@ -97,11 +103,11 @@ write nominal.raw
         # wires doubled, since it fights the input.
         start = {f"xdiv.xpre.{name}{index}": self.c.vdd * (index == 2) for name in "ab" for index in range(1, 5)}
         folder = self.c.folder / "nominal"
-        text = deck(self.c, "nominal", self.bench_lines + self.divider_lines, STOP, self.step, control, start)
+        text = deck(self.c, "nominal", self.bench_lines + self.divider_lines, stop, self.step, control, start)
         spice.run(text, folder, "nominal", expected=["vlast"], minutes=20)
         wave = spacing.read_raw(folder / "nominal.raw", self.names)
         (folder / "nominal.raw").unlink()
-        if wave["time"][-1] < 0.999 * STOP:
+        if wave["time"][-1] < 0.999 * stop:
             raise spacing.SpacingError(f"the whole run ended at {wave['time'][-1]:.4g} s")
         return wave
 
@@ -179,7 +185,7 @@ def nominal_periods(runner, wave):
         bit, rising = taken[0]
         values = part[f"xdiv.xpre.{bit}"]
         step = (measure.crossings(part["time"], values, runner.level, rising)[0] - first) / PERIOD
-        opening = spacing.window_span(first, first, LEAD, step + SETTLE, runner.step)
+        opening = spacing.window_span(first, first, OPENING_LEAD, step + SETTLE, runner.step)
         closing = spacing.window_span(last, last, LEAD, TAIL, runner.step)
         clock = fdiv[(fdiv > first) & (fdiv < last)]
         if clock.size != 1:
@@ -249,8 +255,17 @@ def main():
         netlists = digest.digests(digest.cell_paths(divider.leaf_cells()) + decks)
     runner = Runner(c, *flat_netlist(c))
 
-    wave = runner.nominal()
-    periods = nominal_periods(runner, wave)
+    # The whole run is first made for an early fdiv edge, and made again at full length only when
+    # it lacks the four switched periods. Both have the same time points up to the shorter stop.
+    stop = SHORT_STOP
+    wave = runner.nominal(stop)
+    try:
+        periods = nominal_periods(runner, wave)
+    except spacing.SpacingError as error:
+        print(f"# whole run of {stop * 1e9:.2f} ns: {error}, run again to {STOP * 1e9:.2f} ns")
+        stop = STOP
+        wave = runner.nominal(stop)
+        periods = nominal_periods(runner, wave)
     del wave
     whole_cpu = cpu_seconds()
     whole = np.array([period["error"] for period in periods])
@@ -282,11 +297,11 @@ def main():
     cpu = cpu_seconds()
     print(f"# corner {c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C), wirex {c.wirex:g}, schematic, "
           f"{FREQUENCY / 1e9:g} GHz input, N = {MODULUS}, DIV = 1")
-    print(f"# whole run {STOP * 1e9:.2f} ns, step T/{STEPS} ({runner.step * 1e12:.3f} ps), windows on its grid")
-    for kind, span in (("opening", f"the switched period to {SETTLE:g} after the select step"),
-                       ("closing", f"its last edge to {TAIL:g} after it")):
+    print(f"# whole run {stop * 1e9:.2f} ns, step T/{STEPS} ({runner.step * 1e12:.3f} ps), windows on its grid")
+    for kind, lead, span in (("opening", OPENING_LEAD, f"the switched period to {SETTLE:g} after the select step"),
+                             ("closing", LEAD, f"its last edge to {TAIL:g} after it")):
         lengths = " ".join(f"{period[kind][1] / PERIOD:.2f}" for period in periods)
-        print(f"# {kind} windows from {LEAD:g} input period before {span}, {lengths} input periods")
+        print(f"# {kind} windows from {lead:g} input period before {span}, {lengths} input periods")
     print(f"# switched periods 1 to 4 leave phase select {', '.join(SELECT)}")
     print(f"# the select stepped in its second safe window in {late} of {PRESCALE * len(results)} sample periods")
     print(f"# nominal whole run {' '.join(f'{value * 1e12:+.3f}' for value in whole)} ps, "
