@@ -97,6 +97,12 @@ def model_part(c, netlist, measured, params_path, netlists=None):
     print(f"icp_code6_ua = {1e6 * (params['pump']['up_a'][6] + params['pump']['dn_a'][6]) / 2:.3f}")
     print(f"offset_ps = {1e12 * params['pump']['offset_s']:.3f}")
     print(f"leakage_na = {1e9 * params['pump']['leakage_a']:.3f}")
+    print(f"# taps mV {' '.join(f'{1e3 * tap:.1f}' for tap in params['preset']['taps_v'])}")
+    track = pump["track"]
+    for name in pumpbench.TRACK:
+        print(f"track_{name}_mv = {1e3 * track['track_taps_v'][name]:.2f}")
+        print(f"track_{name}_shift_mv = {1e3 * (track['track_taps_v'][name] - track['trim_taps_v'][name]):+.2f}")
+    print(f"itap_running_pct = {100 * (track['itap_running_a'] / track['itap_trim_a'] - 1):+.2f}")
 
     # BANDWIDTH AND MARGIN AFTER TRIM
     # Every resistor of the filter's kind moves together, so the bias current, the pump unit and

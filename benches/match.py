@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, loopparams, match, mismatch, model, pumpbench, spice, vcobench  # noqa: E402
+from waiquad import bench, loopparams, match, mismatch, model, pumpbench, spice, vcmpbench, vcobench  # noqa: E402
 
-CELLS = ["bias", "cp", "vpreset", "lf", "vco", "buf", "split", "div2"]
+CELLS = ["bias", "cp", "vpreset", "vcmp", "lf", "vco", "buf", "split", "div2"]
 
 
 def main():
@@ -56,6 +56,28 @@ def main():
     print(f"blocks_cpu_min = {bench.cpu_minutes() - clock:.2f}")
     print(f"dc_cpu_min = {dc_cpu:.2f}")
     print(f"pulse_cpu_min = {pulse_cpu:.2f}")
+
+    # COMPARATORS
+    clock = bench.cpu_minutes()
+    comparator = vcmpbench.part_lines(text)
+    decision = vcmpbench.decision(c, comparator, parts)
+    kick = vcmpbench.kickback(c, comparator, vcmpbench.filter_part(text), parts)
+    trips = vcmpbench.offsets(c, comparator, list(match.SEEDS), parts)
+    spreads_mv, worst_mv = {}, {}
+    for tap in vcmpbench.LATCHES:
+        of_latch = {seed: trips[(seed, tap)] for seed in match.SEEDS}
+        spreads_mv[tap] = 1e3 * vcmpbench.sigma(of_latch.values())
+        seed, worst = vcmpbench.worst(of_latch)
+        worst_mv[tap] = 1e3 * worst
+        print(f"# latch on {tap}: offset mean {1e3 * np.mean(list(of_latch.values())):+.2f} mV, sigma "
+              f"{spreads_mv[tap]:.2f} mV, worst seed {seed} at {worst_mv[tap]:+.2f} mV")
+    print(f"vcmp_offset_sigma_mv = {max(spreads_mv.values()):.3f}")
+    print(f"vcmp_offset_worst_mv = {max(abs(value) for value in worst_mv.values()):.3f}")
+    print(f"# offsets read on a ramp of {1e3 * (vcmpbench.RUNGS[1] - vcmpbench.RUNGS[0]):g} mV rungs, "
+          "so each is known to half a rung")
+    print(f"vcmp_kickback_mv = {1e3 * kick:.4f}")
+    print(f"vcmp_decision_ns = {1e9 * decision:.4f}")
+    print(f"vcmp_cpu_min = {bench.cpu_minutes() - clock:.2f}")
 
     # MODEL FOR EACH PART
     # The tuning curves are nominal, and a band is swept on transistors only when calibration

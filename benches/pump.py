@@ -115,7 +115,7 @@ vddb vddb 0 {{vdd}}
 vsweep sweep 0 pwl({' '.join(points)})
 ven en 0 pwl(0 0 {START} 0 {START + 12e-12} {{vdd}})
 x0 vddb 0 en ibn ibp bias
-xpre 0 0 0 0 ibn lpc lpz vdd 0 itap vpreset
+xpre 0 0 0 0 ibn lpc lpz vdd 0 itap t1 t2 t4 t5 vpreset
 {pumpbench.CALIBRATION_HOLD}{pumpbench._calibrating('xct', 'itap')}vmpc lpc sweep 0
 vmpz lpz sweep 0
 .meas tran vbias find v(ibn) at={samples[0]}
@@ -226,7 +226,7 @@ def preset_taps(c):
     vectors = []
     for sel in range(8):
         bits = " ".join("vdd" if (sel >> bit) & 1 else "0" for bit in (2, 1, 0))
-        lines.append(f"xpre{sel} en {bits} ibn vc{sel} vz{sel} vdd 0 i{sel} vpreset\n")
+        lines.append(f"xpre{sel} en {bits} ibn vc{sel} vz{sel} vdd 0 i{sel} {pumpbench._track(f'p{sel}')} vpreset\n")
         lines.append(pumpbench._calibrating(f"xct{sel}", f"i{sel}"))
         lines.append(FILTER.format(tag=str(sel), vctrl=f"vc{sel}", vz=f"vz{sel}"))
         vectors += [f"v(vc{sel})", f"v(vz{sel})"]

@@ -19,8 +19,10 @@ Nmp1 ibp ibp vdd vdd pmos_lvt l=40n nfin=5
 Nmu vctrl up vdd vdd pmos_lvt l=20n nfin=4
 Nmd vctrl dn vss vss nmos_lvt l=20n nfin=4
 .ends
-.subckt vpreset en sel2 sel1 sel0 ibn vctrl vz vdd vss{pre_extra}
+.subckt vpreset en sel2 sel1 sel0 ibn vctrl vz vdd vss t1 t2 t4 t5{pre_extra}
 Nmt vctrl en vz vss nmos_slvt l=20n nfin=32
+R1 t1 t2 100
+R2 t4 t5 100
 .ends
 .subckt lf vctrl vz vss
 R1 vctrl vz {{10k*rspread}} m=1
@@ -38,7 +40,7 @@ def cells(cp_extra="", pre_extra=""):
 def test_instances_follow_the_port_lists():
     lines = match.instances(cells())
     assert lines[1] == "xc up upb dn dnb code3 code2 code1 code0 encp ibn ibp vc vdd 0 cp"
-    assert lines[2] == "xpre enpre sel2 sel1 sel0 ibn tap tapz vdd 0 vpreset"
+    assert lines[2] == "xpre enpre sel2 sel1 sel0 ibn tap tapz vdd 0 t1 t2 t4 t5 vpreset"
     moved = cells().replace(".subckt bias vdd vss en ibn ibp", ".subckt bias en ibn ibp vdd vss")
     assert match.instances(moved)[0] == "xb en ibn ibp vdd 0 bias"
 
@@ -46,7 +48,7 @@ def test_instances_follow_the_port_lists():
 def test_a_port_on_both_pump_and_preset_is_a_link():
     lines = match.instances(cells(" itap", " itap"))
     assert lines[1].endswith(" vdd 0 link_itap cp")
-    assert lines[2].endswith(" vdd 0 link_itap vpreset")
+    assert lines[2].endswith(" vdd 0 t1 t2 t4 t5 link_itap vpreset")
 
 
 @pytest.mark.parametrize("text", [cells(" itap"), cells("", " itap"),

@@ -114,7 +114,8 @@ def modulus_bits(modulus):
 def ip_nets(band, code, modulus=MODULUS, sel=3):
     """The IP's nets in lock: every block enabled but the preset, fast low, the clock gate open."""
     high = lambda value: "vdd" if value else "vss"
-    nets = {name: name for name in ("ref", "rst", "clk_out", "fdiv", "ck4", "vctrl", "vdd", "vss")}
+    nets = {name: name for name in ("ref", "rst", "clk_out", "fdiv", "ck4", "above", "below", "outside",
+                                    "vctrl", "vdd", "vss")}
     nets.update(en_bias="vdd", en_cp="vdd", en_vco="vdd", en_pre="vss", fast="vss", gate="vdd")
     for bit in range(4):
         nets[f"band{bit}"] = high(band >> bit & 1)

@@ -100,7 +100,9 @@ def assemble(corner, source, window, curves, pump, preset, loop_filter, spacing=
                   for curve in curves],
         "pump": {key: pump[key] for key in ("up_a", "dn_a", "leakage_a", "offset_s")},
         "filter": {key: float(loop_filter[key]) for key in ("r_ohm", "c1_f", "c2_f")},
-        "preset": {"taps_v": list(preset["taps_v"]), "settle_s": float(preset["settle_s"])},
+        "preset": {"taps_v": list(preset["taps_v"]), "settle_s": float(preset["settle_s"]),
+                   **({"track_taps_v": {name: float(volts) for name, volts in preset["track_taps_v"].items()}}
+                      if "track_taps_v" in preset else {})},
         "divider": {"spacing_s": [float(s) for s in spacing]},
     }
     _check_finite(params)

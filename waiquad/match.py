@@ -37,7 +37,8 @@ NETS = {
            "code1": "code1", "code0": "code0", "en": "encp", "ibn": "ibn", "ibp": "ibp", "vctrl": "vc",
            "vdd": "vdd", "vss": "0"},
     "vpreset": {"en": "enpre", "sel2": "sel2", "sel1": "sel1", "sel0": "sel0", "ibn": "ibn",
-                "vctrl": "tap", "vz": "tapz", "vdd": "vdd", "vss": "0"},
+                "vctrl": "tap", "vz": "tapz", "vdd": "vdd", "vss": "0", "t1": "t1", "t2": "t2", "t4": "t4",
+                "t5": "t5"},
     "lf": {"vctrl": "tap", "vz": "tapz", "vss": "0"},
 }
 LABELS = {"bias": "xb", "cp": "xc", "vpreset": "xpre", "lf": "xlf"}

@@ -245,7 +245,8 @@ def preset(c, netlist, settle_sel=(1, 5), stop=300e-9):
     """Tap voltages for sel 0 to 7 and the time constant of vctrl settling to a tap through the filter."""
     lines = [_head(c, netlist, "preset taps"), "x0 vdd 0 vdd ibn ibp bias\n", CALIBRATION_HOLD]
     for sel in range(8):
-        lines.append(f"xpre{sel} vdd {_bits(sel)} ibn t{sel} z{sel} vdd 0 i{sel} vpreset\nxlf{sel} t{sel} z{sel} 0 lf\n"
+        lines.append(f"xpre{sel} vdd {_bits(sel)} ibn t{sel} z{sel} vdd 0 i{sel} {_track(f'p{sel}')} vpreset\n"
+                     f"xlf{sel} t{sel} z{sel} 0 lf\n"
                      f"{_calibrating(f'xc{sel}', f'i{sel}')}")
     lines.append(OPERATING_POINT)
     vectors = [f"v(t{sel})" for sel in range(8)]
@@ -263,7 +264,7 @@ def preset(c, netlist, settle_sel=(1, 5), stop=300e-9):
         sources.append(f"vs{bit} s{bit} 0 pwl(0 {before} {move:.4g} {before} {move + EDGE:.4g} {after})")
     deck = _head(c, netlist, "preset settling") + "\n".join(sources) + f"""
 x0 vdd 0 vdd ibn ibp bias
-xpre vdd s2 s1 s0 ibn vc vz vdd 0 itap vpreset
+xpre vdd s2 s1 s0 ibn vc vz vdd 0 itap {_track('')} vpreset
 {CALIBRATION_HOLD}{_calibrating('xc', 'itap')}xlf vc vz 0 lf
 .meas tran probe find v(vc) at={stop - 1e-9:.4g}
 .tran 0.1n {stop:.4g} 0 0.5n
@@ -284,6 +285,40 @@ def _calibrating(name, itap):
     return f"{name} 0 vdd 0 vdd {code_ties(NOMINAL_CODE)} 0 ibn ibp cal vdd 0 {itap} cp\n"
 
 
+TRACK = ("t1", "t2", "t4", "t5")
+
+
+def _track(suffix):
+    return " ".join(f"{name}{suffix}" for name in TRACK)
+
+
+def track_taps(c, netlist, code=NOMINAL_CODE, sel=3):
+    """Taps 1, 2, 4 and 5 with the preset switches open and the pump enabled and idle, as while
+    the loop runs, beside the same taps and the tap current during calibration."""
+    level = c.vdd / 2
+    deck = _head(c, netlist, "tracking taps") + f"""x0 vdd 0 vdd ibn ibp bias
+vhold hold 0 {level:.5f}
+xcr 0 vdd 0 vdd {code_ties(code)} vdd ibn ibp hold vdd 0 ir cp
+vmr irp ir 0
+xpr 0 {_bits(sel)} ibn vcr vzr vdd 0 irp {_track('r')} vpreset
+xlr vcr vzr 0 lf
+vhr vcr hold 0
+{CALIBRATION_HOLD}{_calibrating('xcc', 'ic')}vmc icp ic 0
+xpc vdd {_bits(sel)} ibn vcc vzc vdd 0 icp {_track('c')} vpreset
+xlc vcc vzc 0 lf
+""" + OPERATING_POINT
+    vectors = [f"v({name}{case})" for case in "rc" for name in TRACK] + ["i(vmr)", "i(vmc)"]
+    deck += _control("pump_track.txt", vectors)
+    spice.run(deck, c.folder, "pump_track", expected=["vbias"])
+    wave = spice.read_wrdata(c.folder / "pump_track.txt", vectors)
+    out = {"track_taps_v": {name: float(wave[f"v({name}r)"][0]) for name in TRACK},
+           "trim_taps_v": {name: float(wave[f"v({name}c)"][0]) for name in TRACK},
+           "itap_running_a": float(wave["i(vmr)"][0]), "itap_trim_a": float(wave["i(vmc)"][0])}
+    if min(out["itap_running_a"], out["itap_trim_a"]) <= 0:
+        raise measure.MeasureError("the tap current is zero or flows the wrong way")
+    return out
+
+
 def _bits(sel):
     return " ".join("vdd" if (sel >> bit) & 1 else "0" for bit in (2, 1, 0))
 
@@ -297,6 +332,9 @@ def parameters(c, netlist, code=NOMINAL_CODE):
     static = offset(c, netlist, code=code, icp=icp)["mid"]
     # In lock the pump is enabled and idle between pulses, not off.
     leak = leakage(c, netlist)
+    taps = preset(c, netlist)
+    track = track_taps(c, netlist)
+    taps["track_taps_v"] = track["track_taps_v"]
     return {"pump": {"up_a": mid["up"], "dn_a": mid["dn"], "leakage_a": leak["idle"],
                      "offset_s": static["offset_s"]},
-            "preset": preset(c, netlist)}
+            "preset": taps, "track": track}

@@ -35,12 +35,33 @@ T {mpm as mpd, mnb 17 fins: sets the unit with mnd} 580 90 0 0 0.2 0.2 {}
 T {CURRENT DAC} -40 200 0 0 0.4 0.4 {}
 T {TAP COPY} 480 520 0 0 0.4 0.4 {}
 C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 540 590 0 0 {name=l180 lab=itap}
+C {lab_pin.sym} 540 590 0 0 {name=l180 lab=ta}
 C {lab_pin.sym} 500 620 0 0 {name=l181 lab=vbn}
 C {lab_pin.sym} 540 620 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 540 650 0 0 {name=l183 lab=vss}
 T {4 times mnd at its density. The step does not share this device with Icp, so its offset
 is cut to half of mnd's (2.4 mV).} 580 630 0 0 0.2 0.2 {}
+C {nfet.sym} 520 540 0 0 {name=mtsa model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 540 510 0 0 {name=l300 lab=itap}
+C {lab_pin.sym} 500 540 0 0 {name=l301 lab=enb}
+C {lab_pin.sym} 540 570 0 0 {name=l302 lab=ta}
+C {lab_pin.sym} 540 540 0 0 {name=l303 lab=vss}
+T {on while the pump is off} 580 550 0 0 0.2 0.2 {}
+C {nfet.sym} 900 540 0 0 {name=mtsb model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 920 510 0 0 {name=l304 lab=itap}
+C {lab_pin.sym} 880 540 0 0 {name=l305 lab=en}
+C {lab_pin.sym} 920 570 0 0 {name=l306 lab=tb}
+C {lab_pin.sym} 920 540 0 0 {name=l307 lab=vss}
+T {on while the pump runs} 960 550 0 0 0.2 0.2 {}
+C {nfet.sym} 900 620 0 0 {name=mtapb model=nmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 920 590 0 0 {name=l308 lab=tb}
+C {lab_pin.sym} 880 620 0 0 {name=l309 lab=ibn}
+C {lab_pin.sym} 920 620 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 920 650 0 0 {name=l311 lab=vss}
+T {20 fins of ibn: within about 1 % of the trim's tap current} 960 630 0 0 0.2 0.2 {}
+T {Once the pump is enabled the code legs raise vbn, so mtap would carry (8 + code) / 8 of the
+base and spread the taps that vcmp reads. The tap current is taken from ibn instead while the
+pump runs, which holds it to the trim's value within the two copies' mismatch.} 480 680 0 0 0.2 0.2 {}
 C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 340 150 0 0 {name=l13 lab=vss}
@@ -446,6 +467,12 @@ C {lab_pin.sym} 2900 1120 0 0 {name=l259 lab=vss}
 C {capa.sym} 3000 1090 0 0 {name=cw30 value="\{0.15f*wirex*cspread\}" m=1}
 C {lab_pin.sym} 3000 1060 0 0 {name=l260 lab=itap}
 C {lab_pin.sym} 3000 1120 0 0 {name=l261 lab=vss}
+C {capa.sym} 3100 1090 0 0 {name=cw31 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 3100 1060 0 0 {name=l312 lab=ta}
+C {lab_pin.sym} 3100 1120 0 0 {name=l313 lab=vss}
+C {capa.sym} 3200 1090 0 0 {name=cw32 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 3200 1060 0 0 {name=l314 lab=tb}
+C {lab_pin.sym} 3200 1120 0 0 {name=l315 lab=vss}
 
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=up}
 C {ipin.sym} -300 -470 0 0 {name=p2 lab=upb}

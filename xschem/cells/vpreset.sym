@@ -6,9 +6,9 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 200 {}
+B 4 -60 -20 60 280 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
-T {@name} -50 205 0 0 0.2 0.2 {}
+T {@name} -50 285 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
 L 4 -80 0 -60 0 {}
 T {en} -55 -6 0 0 0.15 0.15 {}
@@ -39,3 +39,15 @@ T {vss} -55 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=itap dir=inout}
 L 4 -80 180 -60 180 {}
 T {itap} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=t1 dir=out}
+L 4 -80 200 -60 200 {}
+T {t1} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=t2 dir=out}
+L 4 -80 220 -60 220 {}
+T {t2} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=t4 dir=out}
+L 4 -80 240 -60 240 {}
+T {t4} -55 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=t5 dir=out}
+L 4 -80 260 -60 260 {}
+T {t5} -55 254 0 0 0.15 0.15 {}
