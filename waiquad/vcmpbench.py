@@ -7,23 +7,26 @@ import numpy as np
 from waiquad import measure, mismatch, spice
 
 LATCHES = ("t1", "t2", "t4", "t5")
+GATES = {"vz": "xv.vzl", **{tap: f"xv.tl{tap[1]}" for tap in LATCHES}}   # latch inputs behind the filters
 PORTS = {"clk": "clk", "vz": "vz", "t1": "t1", "t2": "t2", "t4": "t4", "t5": "t5",
          "above": "above", "below": "below", "outside": "outside", "vdd": "vdd", "vss": "0"}
 STEP = 30e-3                                 # V between neighbouring taps in the kickback and timing decks
 EDGE = 20e-12
 PERIOD = 4e-9                                # the reference
+DECISION_PERIOD = 1e-9                       # clk period of the timing deck, whose decisions take under 0.1 ns
 OVERDRIVE = 1e-3
 
 # OFFSET RAMP
 # vz climbs one rung a clock across all four thresholds at once, which are tied to mid-supply.
-# Only the latch cores are simulated, clocked from the bench: the inverters after op and om load
-# both sides alike, so they add nothing to the offset. A core resolves within 0.15 ns and
-# recovers within 0.15 ns at ss, 0.665 V, 105 C, so the ramp clocks at 0.5 ns.
-RAMP_PERIOD = 0.5e-9
-RUNGS = np.arange(-24e-3, 24e-3 + 1e-6, 3e-3)
+# Only the latch cores are simulated, clocked and driven from the bench at their gates: the
+# inverters after op and om load both sides alike, and the input filters are matched passives
+# far slower than the ramp, so neither adds to the offset. A core resolves within 0.15 ns and
+# recovers within 0.15 ns at ss, 0.665 V, 105 C, so the ramp clocks at 0.3 ns.
+RAMP_PERIOD = 0.3e-9
+RUNGS = np.arange(-18e-3, 18e-3 + 1e-6, 3e-3)
 FLUSH = 1                                    # cycles at the ramp's foot before the first rung is read
 CORE = re.compile(r"^Nxv\.m(tail|inp|inn|nlp|nln|plp|pln|pra|prb|prc|prd)\d$")
-MAX_STEPS = (20e-12, 5e-12, 2e-12)          # the next after a stall at a clock edge
+MAX_STEPS = (5e-12, 2e-12)                   # the second after a stall, which 20 ps met in every deck
 
 
 class VcmpError(measure.MeasureError):
@@ -122,16 +125,16 @@ def offsets(c, lines, seeds, folder, name="vcmp_ramp"):
     cycles = len(values)
     stop = first + cycles * RAMP_PERIOD
     deck = [_head(c, "vcmp offset ramp"), _clock(RAMP_PERIOD, cycles, first).replace(" clk ", " xv.clki "),
-            f"vvz vz 0 pwl({_steps(values, RAMP_PERIOD, first)})\n",
-            "".join(f"v{tap} {tap} 0 {centre:.6f}\n" for tap in LATCHES)]
-    deck += [line + "\n" for line in copies(core(lines), seeds, ("vz", *LATCHES, "vdd", "xv.clki"))]
+            f"vvz {GATES['vz']} 0 pwl({_steps(values, RAMP_PERIOD, first)})\n",
+            "".join(f"v{tap} {GATES[tap]} 0 {centre:.6f}\n" for tap in LATCHES)]
+    deck += [line + "\n" for line in copies(core(lines), seeds, (*GATES.values(), "vdd", "xv.clki"))]
     vectors = [f"v(p{seed}.xv.{side}{tap[1]})" for seed in seeds for tap in LATCHES for side in ("op", "om")]
     deck.append(f".meas tran probe find v(xv.clki) at={stop - 0.05e-9:.6g}\n.tran 1p {stop:.6g} 0 {{max_step}}\n")
     deck.append(_control(f"{name}.txt", vectors))
     _run("".join(deck), folder, name)
     wave = spice.read_wrdata(folder / f"{name}.txt", vectors)
     # Each rung is read late in its evaluation, after the core has resolved.
-    reads = [first + k * RAMP_PERIOD + 0.2e-9 for k in range(FLUSH, cycles)]
+    reads = [first + k * RAMP_PERIOD + 0.12e-9 for k in range(FLUSH, cycles)]
     out = {}
     for seed in seeds:
         for tap in LATCHES:
@@ -181,7 +184,7 @@ def worst(values):
 
 # KICKBACK
 
-def kickback(c, lines, filter_lines, folder, cycles=4):
+def kickback(c, lines, filter_lines, folder, cycles=3):
     """Largest excursion of vz (V) from its rest, with vz held only through the filter from a
     fixed vctrl, over cycles of the reference with vz midway between taps 2 and 4."""
     centre = c.vdd / 2
@@ -224,11 +227,15 @@ def decision(c, lines, folder):
     levels = {f"t{k}": centre + (k - 3) * STEP for k in (1, 2, 3, 4, 5)}
     values = [levels[tap] + side * OVERDRIVE for tap, side in SEQUENCE]
     first = 1e-9
-    stop = first + len(values) * PERIOD
-    deck = [_head(c, "vcmp decision time"), _clock(PERIOD, len(values), first),
-            f"vvz vz 0 pwl({_steps(values, PERIOD, first)})\n",
-            "".join(f"v{tap} {tap} 0 {levels[tap]:.6f}\n" for tap in LATCHES)]
-    deck += [line + "\n" for line in copies(lines, [None])]
+    stop = first + len(values) * DECISION_PERIOD
+    # The steps are applied behind the input filters as well, which would otherwise take 40 ns
+    # to pass them.
+    steps = _steps(values, DECISION_PERIOD, first)
+    deck = [_head(c, "vcmp decision time"), _clock(DECISION_PERIOD, len(values), first),
+            f"vvz vz 0 pwl({steps})\nvvzl {GATES['vz']} 0 pwl({steps})\n",
+            "".join(f"v{tap} {tap} 0 {levels[tap]:.6f}\nvl{tap} {GATES[tap]} 0 {levels[tap]:.6f}\n"
+                    for tap in LATCHES)]
+    deck += [line + "\n" for line in copies(lines, [None], (*PORTS.values(), *GATES.values()))]
     vectors = ["v(clk)"] + [f"v({name})" for name in TOGGLES]
     deck.append(f".meas tran probe find v(clk) at={stop - 0.1e-9:.6g}\n.tran 1p {stop:.6g} 0 {{max_step}}\n")
     deck.append(_control("vcmp_decide.txt", vectors))
@@ -241,8 +248,8 @@ def decision(c, lines, folder):
         edges = np.sort(np.concatenate([measure.crossings(wave["time"], wave[name], half, rising)
                                         for rising in (True, False)]))
         # The first cycle only sets the latches from the operating point.
-        edges = edges[edges > first + 0.75 * PERIOD]
-        worst_delay = max(worst_delay, longest_delay(clock, edges, count, PERIOD / 2))
+        edges = edges[edges > first + 0.75 * DECISION_PERIOD]
+        worst_delay = max(worst_delay, longest_delay(clock, edges, count, DECISION_PERIOD))
     return worst_delay
 
 

@@ -4,6 +4,43 @@ K {}
 V {}
 S {}
 E {}
+T {INPUT FILTERS} -800 500 0 0 0.4 0.4 {}
+C {res.sym} -800 600 0 0 {name=rvz value="\{100k*rspread\}" m=1}
+C {lab_pin.sym} -800 570 0 0 {name=li1 lab=vz}
+C {lab_pin.sym} -800 630 0 0 {name=li2 lab=vzl}
+C {capa.sym} -600 600 0 0 {name=cvz value="\{400f*cspread\}" m=1}
+C {lab_pin.sym} -600 570 0 0 {name=li3 lab=vzl}
+C {lab_pin.sym} -600 630 0 0 {name=li4 lab=vss}
+T {vz side: 100 k, 400 fF} -820 645 0 0 0.2 0.2 {}
+C {res.sym} -800 800 0 0 {name=rt1 value="\{400k*rspread\}" m=1}
+C {lab_pin.sym} -800 770 0 0 {name=li5 lab=t1}
+C {lab_pin.sym} -800 830 0 0 {name=li6 lab=tl1}
+C {capa.sym} -700 800 0 0 {name=ct1 value="\{100f*cspread\}" m=1}
+C {lab_pin.sym} -700 770 0 0 {name=li7 lab=tl1}
+C {lab_pin.sym} -700 830 0 0 {name=li8 lab=vss}
+C {res.sym} -600 800 0 0 {name=rt2 value="\{400k*rspread\}" m=1}
+C {lab_pin.sym} -600 770 0 0 {name=li9 lab=t2}
+C {lab_pin.sym} -600 830 0 0 {name=li10 lab=tl2}
+C {capa.sym} -500 800 0 0 {name=ct2 value="\{100f*cspread\}" m=1}
+C {lab_pin.sym} -500 770 0 0 {name=li11 lab=tl2}
+C {lab_pin.sym} -500 830 0 0 {name=li12 lab=vss}
+C {res.sym} -400 800 0 0 {name=rt4 value="\{400k*rspread\}" m=1}
+C {lab_pin.sym} -400 770 0 0 {name=li13 lab=t4}
+C {lab_pin.sym} -400 830 0 0 {name=li14 lab=tl4}
+C {capa.sym} -300 800 0 0 {name=ct4 value="\{100f*cspread\}" m=1}
+C {lab_pin.sym} -300 770 0 0 {name=li15 lab=tl4}
+C {lab_pin.sym} -300 830 0 0 {name=li16 lab=vss}
+C {res.sym} -200 800 0 0 {name=rt5 value="\{400k*rspread\}" m=1}
+C {lab_pin.sym} -200 770 0 0 {name=li17 lab=t5}
+C {lab_pin.sym} -200 830 0 0 {name=li18 lab=tl5}
+C {capa.sym} -100 800 0 0 {name=ct5 value="\{100f*cspread\}" m=1}
+C {lab_pin.sym} -100 770 0 0 {name=li19 lab=tl5}
+C {lab_pin.sym} -100 830 0 0 {name=li20 lab=vss}
+T {tap side: 400 k, 100 fF for each latch, a quarter of the vz side's load} -820 845 0 0 0.2 0.2 {}
+T {Each decision pulls both inputs of a latch down by about 1.2 fC and returns it in reset. The RC of 40 ns
+holds that charge on the local capacitors, so vz sees a twentieth of it, and the vz and tap sides dip alike
+and cancel in the comparison. The network is slow against a clock period, which vz never is.} -820 880 0 0 0.2 0.2 {}
+
 T {CLOCK BUFFER} -800 -100 0 0 0.4 0.4 {}
 C {pfet.sym} -800 0 0 0 {name=mpc1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -780 -30 0 0 {name=lc1 lab=clkb}
@@ -70,12 +107,12 @@ C {lab_pin.sym} 420 230 0 0 {name=la31 lab=y1}
 C {lab_pin.sym} 420 200 0 0 {name=la32 lab=vss}
 C {nfet.sym} 200 400 0 0 {name=minp1 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 220 370 0 0 {name=la33 lab=x1}
-C {lab_pin.sym} 180 400 0 0 {name=la34 lab=vz}
+C {lab_pin.sym} 180 400 0 0 {name=la34 lab=vzl}
 C {lab_pin.sym} 220 430 0 0 {name=la35 lab=s1}
 C {lab_pin.sym} 220 400 0 0 {name=la36 lab=vss}
 C {nfet.sym} 400 400 0 0 {name=minn1 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 420 370 0 0 {name=la37 lab=y1}
-C {lab_pin.sym} 380 400 0 0 {name=la38 lab=t1}
+C {lab_pin.sym} 380 400 0 0 {name=la38 lab=tl1}
 C {lab_pin.sym} 420 430 0 0 {name=la39 lab=s1}
 C {lab_pin.sym} 420 400 0 0 {name=la40 lab=vss}
 C {nfet.sym} 300 600 0 0 {name=mtail1 model=nmos_lvt l=20n nfin=24}
@@ -187,12 +224,12 @@ C {lab_pin.sym} 1620 230 0 0 {name=lb31 lab=y2}
 C {lab_pin.sym} 1620 200 0 0 {name=lb32 lab=vss}
 C {nfet.sym} 1400 400 0 0 {name=minp2 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 1420 370 0 0 {name=lb33 lab=x2}
-C {lab_pin.sym} 1380 400 0 0 {name=lb34 lab=vz}
+C {lab_pin.sym} 1380 400 0 0 {name=lb34 lab=vzl}
 C {lab_pin.sym} 1420 430 0 0 {name=lb35 lab=s2}
 C {lab_pin.sym} 1420 400 0 0 {name=lb36 lab=vss}
 C {nfet.sym} 1600 400 0 0 {name=minn2 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 1620 370 0 0 {name=lb37 lab=y2}
-C {lab_pin.sym} 1580 400 0 0 {name=lb38 lab=t2}
+C {lab_pin.sym} 1580 400 0 0 {name=lb38 lab=tl2}
 C {lab_pin.sym} 1620 430 0 0 {name=lb39 lab=s2}
 C {lab_pin.sym} 1620 400 0 0 {name=lb40 lab=vss}
 C {nfet.sym} 1500 600 0 0 {name=mtail2 model=nmos_lvt l=20n nfin=24}
@@ -304,12 +341,12 @@ C {lab_pin.sym} 2820 230 0 0 {name=ld31 lab=y4}
 C {lab_pin.sym} 2820 200 0 0 {name=ld32 lab=vss}
 C {nfet.sym} 2600 400 0 0 {name=minp4 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 2620 370 0 0 {name=ld33 lab=x4}
-C {lab_pin.sym} 2580 400 0 0 {name=ld34 lab=vz}
+C {lab_pin.sym} 2580 400 0 0 {name=ld34 lab=vzl}
 C {lab_pin.sym} 2620 430 0 0 {name=ld35 lab=s4}
 C {lab_pin.sym} 2620 400 0 0 {name=ld36 lab=vss}
 C {nfet.sym} 2800 400 0 0 {name=minn4 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 2820 370 0 0 {name=ld37 lab=y4}
-C {lab_pin.sym} 2780 400 0 0 {name=ld38 lab=t4}
+C {lab_pin.sym} 2780 400 0 0 {name=ld38 lab=tl4}
 C {lab_pin.sym} 2820 430 0 0 {name=ld39 lab=s4}
 C {lab_pin.sym} 2820 400 0 0 {name=ld40 lab=vss}
 C {nfet.sym} 2700 600 0 0 {name=mtail4 model=nmos_lvt l=20n nfin=24}
@@ -421,12 +458,12 @@ C {lab_pin.sym} 4020 230 0 0 {name=le31 lab=y5}
 C {lab_pin.sym} 4020 200 0 0 {name=le32 lab=vss}
 C {nfet.sym} 3800 400 0 0 {name=minp5 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 3820 370 0 0 {name=le33 lab=x5}
-C {lab_pin.sym} 3780 400 0 0 {name=le34 lab=vz}
+C {lab_pin.sym} 3780 400 0 0 {name=le34 lab=vzl}
 C {lab_pin.sym} 3820 430 0 0 {name=le35 lab=s5}
 C {lab_pin.sym} 3820 400 0 0 {name=le36 lab=vss}
 C {nfet.sym} 4000 400 0 0 {name=minn5 model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 4020 370 0 0 {name=le37 lab=y5}
-C {lab_pin.sym} 3980 400 0 0 {name=le38 lab=t5}
+C {lab_pin.sym} 3980 400 0 0 {name=le38 lab=tl5}
 C {lab_pin.sym} 4020 430 0 0 {name=le39 lab=s5}
 C {lab_pin.sym} 4020 400 0 0 {name=le40 lab=vss}
 C {nfet.sym} 3900 600 0 0 {name=mtail5 model=nmos_lvt l=20n nfin=24}
@@ -501,7 +538,7 @@ tail 24 fins for a decision well inside 2 ns at ss, 0.665 V, 105 C; reset 4 fins
 inner nodes, which only need to recharge within the low half of clk. Each output drives a 2-fin inverter, so the set-reset latch of NOR gates
 loads both sides alike whatever it holds.} 0 1100 0 0 0.2 0.2 {}
 T {Both inner nodes fall to ground in every decision and are recharged in reset, so the charge kicked
-into vz returns each cycle. The 64-fin gates set its size, about 0.1 mV on C1 for the four latches.} 0 1200 0 0 0.2 0.2 {}
+into vz returns each cycle. Alone, the 64-fin gates would move C1 by 0.38 mV.} 0 1200 0 0 0.2 0.2 {}
 
 T {OUTPUTS} 4900 -100 0 0 0.4 0.4 {}
 C {pfet.sym} 4900 0 0 0 {name=mpab model=pmos_lvt l=20n nfin=2}
@@ -702,6 +739,21 @@ C {lab_pin.sym} 4500 1730 0 0 {name=lw131 lab=vss}
 C {capa.sym} 4600 1700 0 0 {name=cw132 value="\{0.15f*wirex*cspread\}" m=1}
 C {lab_pin.sym} 4600 1670 0 0 {name=lw132 lab=pb5}
 C {lab_pin.sym} 4600 1730 0 0 {name=lw133 lab=vss}
+C {capa.sym} 600 1500 0 0 {name=cw7 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 600 1470 0 0 {name=lw200 lab=vzl}
+C {lab_pin.sym} 600 1530 0 0 {name=lw201 lab=vss}
+C {capa.sym} 800 1500 0 0 {name=cw8 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 800 1470 0 0 {name=lw202 lab=tl1}
+C {lab_pin.sym} 800 1530 0 0 {name=lw203 lab=vss}
+C {capa.sym} 1000 1500 0 0 {name=cw9 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 1000 1470 0 0 {name=lw204 lab=tl2}
+C {lab_pin.sym} 1000 1530 0 0 {name=lw205 lab=vss}
+C {capa.sym} 1200 1500 0 0 {name=cw19 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=lw206 lab=tl4}
+C {lab_pin.sym} 1200 1530 0 0 {name=lw207 lab=vss}
+C {capa.sym} 1400 1500 0 0 {name=cw29 value="\{0.15f*wirex*cspread\}" m=1}
+C {lab_pin.sym} 1400 1470 0 0 {name=lw208 lab=tl5}
+C {lab_pin.sym} 1400 1530 0 0 {name=lw209 lab=vss}
 C {ipin.sym} -1200 -240 0 0 {name=p1 lab=clk}
 C {ipin.sym} -1200 -220 0 0 {name=p2 lab=vz}
 C {ipin.sym} -1200 -200 0 0 {name=p3 lab=t1}
