@@ -532,13 +532,14 @@ C {lab_pin.sym} 4380 1000 0 0 {name=le90 lab=q5}
 C {lab_pin.sym} 4420 1030 0 0 {name=le91 lab=vss}
 C {lab_pin.sym} 4420 1000 0 0 {name=le92 lab=vss}
 
-T {Sizes of every latch: input pair 64 fins, so its own offset is 15 mV times the root of 2/64 (2.7 mV);
-cross-coupled NMOS 12 fins and PMOS 8 fins, whose offsets the input pair's gain divides;
-tail 24 fins for a decision well inside 2 ns at ss, 0.665 V, 105 C; reset 4 fins on the outputs and 2 on the
-inner nodes, which only need to recharge within the low half of clk. Each output drives a 2-fin inverter, so the set-reset latch of NOR gates
-loads both sides alike whatever it holds.} 0 1100 0 0 0.2 0.2 {}
+T {Every latch alike. Input pair 64 fins, 2.7 mV of offset for the pair (15 mV over the root of 32).
+Cross-coupled NMOS 12 fins and PMOS 8 fins, whose offsets the input pair's gain divides.
+Tail 24 fins, a decision in 76 ps at ss, 0.665 V, 105 C.
+Reset 4 fins on the outputs and 2 on the inner nodes, recharged within 0.15 ns.
+Each output drives a 2-fin inverter, so the NOR set-reset latch loads both sides alike whatever it holds.
+NAND gates straight on op and om gave a few mV of hysteresis.} 0 1100 0 0 0.2 0.2 {}
 T {Both inner nodes fall to ground in every decision and are recharged in reset, so the charge kicked
-into vz returns each cycle. Alone, the 64-fin gates would move C1 by 0.38 mV.} 0 1200 0 0 0.2 0.2 {}
+into vz returns each cycle. Without the input filters it moved C1 by 0.38 mV.} 0 1250 0 0 0.2 0.2 {}
 
 T {OUTPUTS} 4900 -100 0 0 0.4 0.4 {}
 C {pfet.sym} 4900 0 0 0 {name=mpab model=pmos_lvt l=20n nfin=2}
