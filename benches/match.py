@@ -61,7 +61,7 @@ def main():
     clock = bench.cpu_minutes()
     comparator = vcmpbench.part_lines(text)
     decision = vcmpbench.decision(c, comparator, parts)
-    kick = vcmpbench.kickback(c, comparator, vcmpbench.filter_part(text), parts)
+    kick, drift = vcmpbench.kickback(c, comparator, vcmpbench.filter_part(text), parts)
     trips = vcmpbench.offsets(c, comparator, list(match.SEEDS), parts)
     spreads_mv, worst_mv = {}, {}
     for tap in vcmpbench.LATCHES:
@@ -76,6 +76,7 @@ def main():
     print(f"# offsets read on a ramp of {1e3 * (vcmpbench.RUNGS[1] - vcmpbench.RUNGS[0]):g} mV rungs, "
           "so each is known to half a rung")
     print(f"vcmp_kickback_mv = {1e3 * kick:.4f}")
+    print(f"# vz moved {1e3 * drift:+.4f} mV over the kickback run as the input filters settled")
     print(f"vcmp_decision_ns = {1e9 * decision:.4f}")
     print(f"vcmp_cpu_min = {bench.cpu_minutes() - clock:.2f}")
 

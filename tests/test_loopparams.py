@@ -60,3 +60,17 @@ def test_assemble_rejects_non_finite():
     pump["leakage_a"] = math.nan
     with pytest.raises(loopparams.ParameterError):
         loopparams.assemble(corner, "test", (0.2, 0.5), curves, pump, preset, loop_filter)
+
+
+def test_assemble_carries_the_tracking_taps():
+    corner = SimpleNamespace(name="tt", wirex=1, vdd=0.7)
+    curves = [([0.2, 0.5], [1e9 * (1 + band), 1.2e9 * (1 + band)]) for band in range(16)]
+    pump = {"up_a": [1e-5] * 16, "dn_a": [1e-5] * 16, "leakage_a": 1e-10, "offset_s": 0.0}
+    loop_filter = {"r_ohm": 1e4, "c1_f": 12e-12, "c2_f": 0.3e-12}
+    track = {"t1": 0.29, "t2": 0.32, "t4": 0.37, "t5": 0.40}
+    preset = {"taps_v": [0.3] * 8, "settle_s": 4e-8, "track_taps_v": track}
+    params = loopparams.assemble(corner, "test", (0.2, 0.5), curves, pump, preset, loop_filter)
+    assert params["preset"]["track_taps_v"] == track
+    del preset["track_taps_v"]
+    params = loopparams.assemble(corner, "test", (0.2, 0.5), curves, pump, preset, loop_filter)
+    assert "track_taps_v" not in params["preset"]

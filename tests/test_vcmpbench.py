@@ -54,29 +54,32 @@ def test_worst_of_nothing_fails():
 
 # KICKBACK
 
-def test_peak_excursion_reads_a_kick_of_either_sign():
-    time = np.linspace(0, 10e-9, 1001)
+def test_cycle_excursion_reads_a_kick_of_either_sign():
+    time = np.linspace(0, 8e-9, 801)
     rest = 0.35 + np.zeros_like(time)
-    up = rest + 1e-4 * ((time > 4e-9) & (time < 5e-9))
-    down = rest - 2e-4 * ((time > 4e-9) & (time < 5e-9))
-    assert vcmpbench.peak_excursion(time, up, 1e-9, 9e-9) == pytest.approx(1e-4)
-    assert vcmpbench.peak_excursion(time, down, 1e-9, 9e-9) == pytest.approx(2e-4)
+    up = rest + 1e-4 * ((time > 1e-9) & (time < 2e-9))
+    down = rest - 2e-4 * ((time > 5e-9) & (time < 6e-9))
+    assert vcmpbench.cycle_excursion(time, up, [0, 4e-9, 8e-9]) == pytest.approx(1e-4)
+    assert vcmpbench.cycle_excursion(time, down, [0, 4e-9, 8e-9]) == pytest.approx(2e-4)
 
 
-def test_peak_excursion_measures_from_the_level_at_start():
-    time = np.linspace(0, 10e-9, 1001)
-    value = 0.30 + 1e-3 * (time > 6e-9)
-    assert vcmpbench.peak_excursion(time, value, 1e-9, 9e-9) == pytest.approx(1e-3)
+def test_cycle_excursion_leaves_out_a_slow_drift():
+    time = np.linspace(0, 8e-9, 801)
+    drift = 0.35 + 1e-3 * time / 8e-9
+    assert vcmpbench.cycle_excursion(time, drift, [0, 4e-9, 8e-9]) == pytest.approx(5e-4, rel=0.01)
+    assert vcmpbench.cycle_excursion(time, drift, [0, 1e-9, 2e-9, 3e-9, 4e-9]) == pytest.approx(1.25e-4, rel=0.01)
 
 
-def test_peak_excursion_with_a_garbled_wave_fails():
-    time = np.linspace(0, 10e-9, 1001)
+def test_cycle_excursion_with_a_garbled_wave_fails():
+    time = np.linspace(0, 8e-9, 801)
     value = np.full_like(time, 0.35)
-    value[500] = math.nan
+    value[100] = math.nan
     with pytest.raises(VcmpError):
-        vcmpbench.peak_excursion(time, value, 1e-9, 9e-9)
+        vcmpbench.cycle_excursion(time, value, [0, 4e-9, 8e-9])
     with pytest.raises(VcmpError):
-        vcmpbench.peak_excursion(time[:5], value[:5], 0, 1e-9)
+        vcmpbench.cycle_excursion(time[:5], value[:5], [0, 1e-9])
+    with pytest.raises(VcmpError):
+        vcmpbench.cycle_excursion(time, np.full_like(time, 0.35), [0])
 
 
 # DECISION TIME

@@ -20,11 +20,11 @@ OVERDRIVE = 1e-3
 # vz climbs one rung a clock across all four thresholds at once, which are tied to mid-supply.
 # Only the latch cores are simulated, clocked and driven from the bench at their gates: the
 # inverters after op and om load both sides alike, and the input filters are matched passives
-# far slower than the ramp, so neither adds to the offset. A core resolves within 0.15 ns and
+# far slower than the ramp, so neither adds to the offset. The cores start in reset, so the
+# first rung needs no flush. A core resolves within 0.15 ns and
 # recovers within 0.15 ns at ss, 0.665 V, 105 C, so the ramp clocks at 0.3 ns.
 RAMP_PERIOD = 0.3e-9
 RUNGS = np.arange(-18e-3, 18e-3 + 1e-6, 3e-3)
-FLUSH = 1                                    # cycles at the ramp's foot before the first rung is read
 CORE = re.compile(r"^Nxv\.m(tail|inp|inn|nlp|nln|plp|pln|pra|prb|prc|prd)\d$")
 MAX_STEPS = (5e-12, 2e-12)                   # the second after a stall, which 20 ps met in every deck
 
@@ -120,7 +120,7 @@ def offsets(c, lines, seeds, folder, name="vcmp_ramp"):
     """Input offset (V, + when vz must rise above its tap to read above it) of each latch of each
     seed, from one ramp deck that holds every seed."""
     centre = c.vdd / 2
-    values = [centre + RUNGS[0]] * FLUSH + [centre + rung for rung in RUNGS]
+    values = [centre + rung for rung in RUNGS]
     first = 0.25e-9
     cycles = len(values)
     stop = first + cycles * RAMP_PERIOD
@@ -134,7 +134,7 @@ def offsets(c, lines, seeds, folder, name="vcmp_ramp"):
     _run("".join(deck), folder, name)
     wave = spice.read_wrdata(folder / f"{name}.txt", vectors)
     # Each rung is read late in its evaluation, after the core has resolved.
-    reads = [first + k * RAMP_PERIOD + 0.12e-9 for k in range(FLUSH, cycles)]
+    reads = [first + k * RAMP_PERIOD + 0.12e-9 for k in range(cycles)]
     out = {}
     for seed in seeds:
         for tap in LATCHES:
@@ -185,8 +185,9 @@ def worst(values):
 # KICKBACK
 
 def kickback(c, lines, filter_lines, folder, cycles=3):
-    """Largest excursion of vz (V) from its rest, with vz held only through the filter from a
-    fixed vctrl, over cycles of the reference with vz midway between taps 2 and 4."""
+    """Largest excursion of vz (V) within a cycle from its value at that cycle's clock edge, with
+    vz held only through the filter from a fixed vctrl, vz midway between taps 2 and 4. Returns
+    the kick and the slow shift of vz over the run."""
     centre = c.vdd / 2
     first = 1e-9
     stop = first + cycles * PERIOD
@@ -199,18 +200,26 @@ def kickback(c, lines, filter_lines, folder, cycles=3):
     deck.append(_control("vcmp_kick.txt", ["v(vz)"]))
     _run("".join(deck), folder, "vcmp_kick")
     wave = spice.read_wrdata(folder / "vcmp_kick.txt", ["vz"])
-    return peak_excursion(wave["time"], wave["vz"], first - 0.1e-9, stop)
+    edges = [first + k * PERIOD for k in range(cycles + 1)]
+    shift = float(np.interp(stop, wave["time"], wave["vz"]) - np.interp(first, wave["time"], wave["vz"]))
+    return cycle_excursion(wave["time"], wave["vz"], edges), shift
 
 
-def peak_excursion(time, value, start, stop):
-    """Largest distance of value from its level at start, over start to stop."""
+def cycle_excursion(time, value, edges):
+    """Largest distance of value, within each span between successive edges, from its level at
+    the span's first edge. A drift carried over from earlier cycles is not a kick and is left out."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if time.size != value.size or inside.sum() < 10 or not np.all(np.isfinite(value[inside])):
-        raise VcmpError("too few finite points in the window")
-    rest = float(np.interp(start, time, value))
-    return float(np.max(np.abs(value[inside] - rest)))
+    if time.size != value.size or len(edges) < 2:
+        raise VcmpError("unequal arrays or fewer than two edges")
+    worst = 0.0
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10 or not np.all(np.isfinite(value[inside])):
+            raise VcmpError("too few finite points in a cycle")
+        rest = float(np.interp(start, time, value))
+        worst = max(worst, float(np.max(np.abs(value[inside] - rest))))
+    return worst
 
 
 # DECISION TIME

@@ -41,27 +41,6 @@ C {lab_pin.sym} 540 620 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 540 650 0 0 {name=l183 lab=vss}
 T {4 times mnd at its density. The step does not share this device with Icp, so its offset
 is cut to half of mnd's (2.4 mV).} 580 630 0 0 0.2 0.2 {}
-C {nfet.sym} 520 540 0 0 {name=mtsa model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 540 510 0 0 {name=l300 lab=itap}
-C {lab_pin.sym} 500 540 0 0 {name=l301 lab=enb}
-C {lab_pin.sym} 540 570 0 0 {name=l302 lab=ta}
-C {lab_pin.sym} 540 540 0 0 {name=l303 lab=vss}
-T {on while the pump is off} 580 550 0 0 0.2 0.2 {}
-C {nfet.sym} 900 540 0 0 {name=mtsb model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 920 510 0 0 {name=l304 lab=itap}
-C {lab_pin.sym} 880 540 0 0 {name=l305 lab=en}
-C {lab_pin.sym} 920 570 0 0 {name=l306 lab=tb}
-C {lab_pin.sym} 920 540 0 0 {name=l307 lab=vss}
-T {on while the pump runs} 960 550 0 0 0.2 0.2 {}
-C {nfet.sym} 900 620 0 0 {name=mtapb model=nmos_lvt l=40n nfin=20}
-C {lab_pin.sym} 920 590 0 0 {name=l308 lab=tb}
-C {lab_pin.sym} 880 620 0 0 {name=l309 lab=ibn}
-C {lab_pin.sym} 920 620 0 0 {name=l310 lab=vss}
-C {lab_pin.sym} 920 650 0 0 {name=l311 lab=vss}
-T {20 fins of ibn: within about 1 % of the trim's tap current} 960 630 0 0 0.2 0.2 {}
-T {Once the pump is enabled the code legs raise vbn, so mtap would carry (8 + code) / 8 of the
-base and spread the taps that vcmp reads. The tap current is taken from ibn instead while the
-pump runs, which holds it to the trim's value within the two copies' mismatch.} 480 680 0 0 0.2 0.2 {}
 C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 340 150 0 0 {name=l13 lab=vss}
@@ -490,3 +469,24 @@ C {iopin.sym} 1950 75 0 0 {name=p12 lab=vctrl}
 C {iopin.sym} -300 -140 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -300 -110 0 0 {name=p14 lab=vss}
 C {iopin.sym} -300 -80 0 0 {name=p15 lab=itap}
+C {nfet.sym} 520 540 0 0 {name=mtsa model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 540 510 0 0 {name=l300 lab=itap}
+C {lab_pin.sym} 500 540 0 0 {name=l301 lab=enb}
+C {lab_pin.sym} 540 570 0 0 {name=l302 lab=ta}
+C {lab_pin.sym} 540 540 0 0 {name=l303 lab=vss}
+T {on while the pump is off} 580 550 0 0 0.2 0.2 {}
+C {nfet.sym} 900 540 0 0 {name=mtsb model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 920 510 0 0 {name=l304 lab=itap}
+C {lab_pin.sym} 880 540 0 0 {name=l305 lab=en}
+C {lab_pin.sym} 920 570 0 0 {name=l306 lab=tb}
+C {lab_pin.sym} 920 540 0 0 {name=l307 lab=vss}
+T {on while the pump runs} 960 550 0 0 0.2 0.2 {}
+C {nfet.sym} 900 620 0 0 {name=mtapb model=nmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 920 590 0 0 {name=l308 lab=tb}
+C {lab_pin.sym} 880 620 0 0 {name=l309 lab=ibn}
+C {lab_pin.sym} 920 620 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 920 650 0 0 {name=l311 lab=vss}
+T {20 fins of ibn: within about 1 % of the trim's tap current} 960 630 0 0 0.2 0.2 {}
+T {Once the pump is enabled the code legs raise vbn, so mtap would carry (8 + code) / 8 of the
+base and spread the taps that vcmp reads. The tap current is taken from ibn instead while the
+pump runs, which holds it to the trim's value within the two copies' mismatch.} 480 680 0 0 0.2 0.2 {}
