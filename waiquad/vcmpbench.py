@@ -21,8 +21,8 @@ OVERDRIVE = 1e-3
 # Only the latch cores are simulated, clocked and driven from the bench at their gates: the
 # inverters after op and om load both sides alike, and the input filters are matched passives
 # far slower than the ramp, so neither adds to the offset. The cores start in reset, so the
-# first rung needs no flush. A core resolves within 0.15 ns and
-# recovers within 0.15 ns at ss, 0.665 V, 105 C, so the ramp clocks at 0.3 ns.
+# first rung needs no flush. A core resolves and recovers within 0.15 ns at ss, 0.665 V, 105 C,
+# so the ramp clocks at 0.3 ns. The offsets read at 0.4 ns lay within 0.1 mV of these.
 RAMP_PERIOD = 0.3e-9
 RUNGS = np.arange(-18e-3, 18e-3 + 1e-6, 3e-3)
 CORE = re.compile(r"^Nxv\.m(tail|inp|inn|nlp|nln|plp|pln|pra|prb|prc|prd)\d$")
