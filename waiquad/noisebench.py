@@ -36,7 +36,8 @@ CROSSING_NODES = ("n1", "n2", "out")
 SUPPLIES = {"vdd", "vss"}
 
 VCO_NETS = {"vctrl": "vctrl", "band3": "band3", "band2": "band2", "band1": "band1", "band0": "band0",
-            "en": "en", "fast": "fast", "ibn": "ibn", "out": "osc", "vdd": "vddvco", "vss": "0"}
+            "en": "en", "fast": "fast", "ibn": "ibn", "out": "osc", "vdd": "vddvco", "vss": "0",
+            **vcobench.FS_NETS}
 
 
 @dataclass
@@ -401,6 +402,7 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
 {band_sources(band)}
+{vcobench.fs_lines()}
 vctrl vctrl 0 {vctrl:.5f} ac 1
 xbias vdd 0 en ibn ibp bias
 {vco}

@@ -76,7 +76,21 @@ def fixed_device(path):
     raise spice.SimulationError(f"{path}: no device on ibf in the vco")
 
 
-def supply_lines(band):
+FS_MID = 32                                  # middle of the fixed-share DAC
+FS_NETS = {f"fs{k}": f"fs{k}" for k in range(6)}
+
+
+def fs_lines(code=FS_MID):
+    """Sources on the fs pins of the vco for one code."""
+    return "\n".join(f"vfs{k} fs{k} 0 {{vdd}}" if (code >> k) & 1 else f"vfs{k} fs{k} 0 0" for k in range(6))
+
+
+def fs_tied(code=FS_MID, high="vdd", low="0"):
+    """The vco's fs pins tied to rails for one code."""
+    return {f"fs{k}": high if (code >> k) & 1 else low for k in range(6)}
+
+
+def supply_lines(band, fs=FS_MID):
     """Supplies, enables and band bits of a deck around the oscillator and buffer."""
     bits = "\n".join(f"vband{k} band{k} 0 {{vdd}}" if (band >> k) & 1 else f"vband{k} band{k} 0 0"
                      for k in range(4))
@@ -86,7 +100,8 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
 vgate gate 0 {{vdd}}
-{bits}"""
+{bits}
+{fs_lines(fs)}"""
 
 
 def band_deck(c, cells, band, volts, holds, step):
@@ -97,7 +112,7 @@ def band_deck(c, cells, band, volts, holds, step):
     time = float(np.sum(holds))
     vco = instance("xvco", "vco", {"vctrl": "vctrl", "band3": "band3", "band2": "band2", "band1": "band1",
                                    "band0": "band0", "en": "en", "fast": "fast", "ibn": "ibn",
-                                   "out": "osc", "vdd": "vddvco", "vss": "0"}, cells)
+                                   "out": "osc", "vdd": "vddvco", "vss": "0", **FS_NETS}, cells)
     return f"""* loop bench, vco tuning curve of band {band}
 .include {spice.header(c)}
 .include {cells}
