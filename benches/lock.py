@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, lockbench, loopparams, measure, model, pumpbench, spice, tuning, vcobench  # noqa: E402
+from waiquad import bench, fsbench, lockbench, loopparams, measure, model, pumpbench, spice, tuning, vcobench  # noqa: E402
 from waiquad.lockbench import CYCLES, MODULUS, PERIOD, TARGET, TOLERANCE  # noqa: E402
 
 STEP = 240e-12
@@ -84,12 +84,15 @@ def main():
     currents = pumpbench.currents(blocks, netlist)["mid"]
     leakage = pumpbench.leakage(blocks, netlist)
     preset = pumpbench.preset(blocks, netlist)
+    preset["track_taps_v"] = pumpbench.track_taps(blocks, netlist)["track_taps_v"]
+    fs = fsbench.figures(tuning_corner, netlist, fsbench.BAND, 0.5 * (low + high), TARGET)
+    fsbench.report(fs)
     pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["idle"], "offset_s": 0.0}
     loop_filter = loopparams.filter_values(cells, spreads)
 
     def parameters():
         return loopparams.assemble(c, f"lock bench at {c.name}, wirex {c.wirex:g}", (low, high), curves,
-                                   pump, preset, loop_filter)
+                                   pump, preset, loop_filter, fs=fs)
 
     # BAND AND CODE FROM CALIBRATION
     # The model calibrates, and a band's curve is swept on transistors only when the model first

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, digest, logicsim, loopparams, model, noisebench, pumpbench, spice, spurs, tuning, vcobench  # noqa: E402
+from waiquad import bench, digest, fsbench, logicsim, loopparams, model, noisebench, pumpbench, spice, spurs, tuning, vcobench  # noqa: E402
 
 TARGET = 7.5e9
 PUMP_CELLS = ["bias", "pfd", "cp", "lf", "vpreset"]
@@ -72,11 +72,15 @@ def tuning_part(c, cells):
     print(f"vco_power_mw = {np.interp(vctrl, curve.volts, curve.vco_power) * 1e3:.4f}")
     print(f"buf_power_mw = {np.interp(vctrl, curve.volts, curve.buf_power) * 1e3:.4f}")
 
+    # FIXED SHARE AGAINST FS
+    fs = fsbench.figures(c, cells, band, 0.5 * (low + high), TARGET)
+    fsbench.report(fs)
+
     # DUTY AT THE WINDOW CENTRE
     print(f"buf_duty_pct_band0 = {100 * curves[0].duty:.3f}")
     print(f"buf_duty_pct_band15 = {100 * curves[-1].duty:.3f}")
     return {"low": low, "high": high, "taps": taps, "curves": curves, "band_7g5": band,
-            "vctrl_7g5": vctrl, "kvco_7g5": kvco}
+            "vctrl_7g5": vctrl, "kvco_7g5": kvco, "fs": fs}
 
 
 def model_part(c, netlist, measured, params_path, netlists=None):
@@ -89,7 +93,7 @@ def model_part(c, netlist, measured, params_path, netlists=None):
               f"{c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C, wirex {c.wirex:g}) from schematic netlists")
     curves = [(curve.volts, curve.freqs) for curve in measured["curves"]]
     params = loopparams.assemble(c, source, (measured["low"], measured["high"]), curves,
-                                 pump["pump"], pump["preset"], loop_filter)
+                                 pump["pump"], pump["preset"], loop_filter, fs=measured["fs"])
     if netlists:
         params["command"] = digest.command()
         params["netlists"] = netlists

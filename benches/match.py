@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waiquad import bench, loopparams, match, mismatch, model, pumpbench, spice, vcmpbench, vcobench  # noqa: E402
+from waiquad import bench, fsbench, loopparams, match, mismatch, model, pumpbench, spice, vcmpbench, vcobench  # noqa: E402
 
 CELLS = ["bias", "cp", "vpreset", "vcmp", "lf", "vco", "buf", "split", "div2"]
 
@@ -31,6 +31,7 @@ def main():
     nominal = match.run_dc(c, lines, parts, "nominal", nodes)
     nominal.offset = match.run_pulses(c, lines, parts, "nominal", nominal.icp(match.NOMINAL_CODE), nominal.idle)
     settle = pumpbench.preset(blocks, netlist)["settle_s"]
+    track = pumpbench.track_taps(blocks, netlist)["track_taps_v"]
     spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
     loop_filter = loopparams.filter_values(text, spreads)
     print(f"devices_offset = {sum(line[0] == 'N' for line in lines)}")
@@ -84,14 +85,17 @@ def main():
     # The tuning curves are nominal, and a band is swept on transistors only when calibration
     # of some part first asks for it.
     low, high, levels = vcobench.levels(tuning)
+    fs = fsbench.figures(tuning, netlist, fsbench.BAND, 0.5 * (low + high), 7.5e9)
+    fsbench.report(fs)
     curves = [None] * vcobench.BANDS
 
     def rows_of(part, label):
         pump = {"up_a": part.up, "dn_a": part.dn, "leakage_a": part.idle, "offset_s": part.offset}
-        preset = {"taps_v": part.taps, "settle_s": settle}
+        # Tracking taps play no part in the trim, so the nominal part's serve every seed.
+        preset = {"taps_v": part.taps, "settle_s": settle, "track_taps_v": track}
         while True:
             params = loopparams.assemble(c, f"match bench at {c.name}, {label}", (low, high), curves, pump,
-                                         preset, loop_filter)
+                                         preset, loop_filter, fs=fs)
             try:
                 return match.after_trim(params)
             except model.MissingBand as missing:

@@ -85,7 +85,7 @@ def filter_values(text, spreads):
 
 
 def assemble(corner, source, window, curves, pump, preset, loop_filter, spacing=(0.0, 0.0, 0.0, 0.0),
-             fref=250e6):
+             fref=250e6, fs=None):
     """The parameter file's contents; every number is checked finite."""
     params = {
         "source": source,
@@ -104,6 +104,7 @@ def assemble(corner, source, window, curves, pump, preset, loop_filter, spacing=
                    **({"track_taps_v": {name: float(volts) for name, volts in preset["track_taps_v"].items()}}
                       if "track_taps_v" in preset else {})},
         "divider": {"spacing_s": [float(s) for s in spacing]},
+        **({"fs": dict(fs)} if fs is not None else {}),
     }
     _check_finite(params)
     return params

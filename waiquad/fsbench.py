@@ -1,0 +1,171 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from waiquad import measure, spice, vcobench
+
+BITS = 6
+MID = 32
+CODES = (0, MID, 2 ** BITS - 1)
+STEP_FROM, STEP_TO = 32, 48                  # the coarse step of the start-up, 16 codes
+RISES = (4, 10)
+BAND = 12                                    # band of the lock and match benches' fs runs, which come before any band is chosen                              # ring periods counted between these rises
+
+
+def ring_deck(c, cells, band, vctrl, code, f_guess):
+    """Short ring run at one fs code, the filter shorted so the line sits at the code's level."""
+    step = 1 / (vcobench.STEPS * 1.6 * f_guess)
+    length = 16 / (0.55 * f_guess)
+    vco = vcobench.instance("xvco", "vco", {"vctrl": "vctrl", "band3": "band3", "band2": "band2",
+                                            "band1": "band1", "band0": "band0", "en": "en", "fast": "fast",
+                                            "ibn": "ibn", "out": "osc", "vdd": "vddvco", "vss": "0",
+                                            **vcobench.FS_NETS}, cells)
+    supplies = vcobench.supply_lines(band, code).replace("vfast fast 0 0", "vfast fast 0 {vdd}")
+    return f"""* fs code {code}, band {band}, vctrl {vctrl:.4f} V
+.include {spice.header(c)}
+.include {cells}
+{supplies}
+vctrl vctrl 0 {vctrl:.5f}
+
+* BIAS, OSCILLATOR AND BUFFER
+xbias vdd 0 en ibn ibp bias
+{vco}
+xbuf osc gate clk tap vddbuf 0 buf
+cspine clk 0 {{20f*cspread}}
+
+.ic v(osc)=0
+.tran {step:.3e} {length:.4e} 0 {step:.3e}
+.meas tran first when v(osc)={c.vdd / 2:.4f} rise={RISES[0]}
+.meas tran last when v(osc)={c.vdd / 2:.4f} rise={RISES[1]}
+.end
+"""
+
+
+def line_deck(c, cells, codes):
+    """Bias and DAC with the ring disabled: the filtered line at each code, one operating point each."""
+    vco = vcobench.instance("xvco", "vco", {"vctrl": "0", "band3": "0", "band2": "0", "band1": "0",
+                                            "band0": "0", "en": "0", "fast": "vdd", "ibn": "ibn",
+                                            "out": "osc", "vdd": "vdd", "vss": "0", **vcobench.FS_NETS}, cells)
+    steps = []
+    for code in codes:
+        steps += [f"alter vfs{k} = {c.vdd if (code >> k) & 1 else 0.0}" for k in range(BITS)]
+        steps += ["op", f"print v(xvco.ibf)"]
+    return f"""* fs DAC, the line at every code
+.include {spice.header(c)}
+.include {cells}
+vdd vdd 0 {{vdd}}
+{vcobench.fs_lines(0)}
+xbias vdd 0 vdd ibn ibp bias
+{vco}
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def step_deck(c, cells, rise_at=1e-9, length=400e-9):
+    """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
+    vco = vcobench.instance("xvco", "vco", {"vctrl": "0", "band3": "0", "band2": "0", "band1": "0",
+                                            "band0": "0", "en": "0", "fast": "vdd", "ibn": "ibn",
+                                            "out": "osc", "vdd": "vdd", "vss": "0", **vcobench.FS_NETS}, cells)
+    sources = []
+    for k in range(BITS):
+        before, after = (STEP_FROM >> k) & 1, (STEP_TO >> k) & 1
+        if before == after:
+            sources.append(f"vfs{k} fs{k} 0 {c.vdd if before else 0}")
+        else:
+            low, high = (0, c.vdd) if after else (c.vdd, 0)
+            sources.append(f"vfs{k} fs{k} 0 pwl(0 {low} {rise_at:.3e} {low} {rise_at + 50e-12:.3e} {high})")
+    return f"""* fs step {STEP_FROM} to {STEP_TO} with fast high
+.include {spice.header(c)}
+.include {cells}
+vdd vdd 0 {{vdd}}
+{chr(10).join(sources)}
+xbias vdd 0 vdd ibn ibp bias
+{vco}
+.tran 0.1n {length:.3e} 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fsstep.txt v(xvco.ibf) v(xvco.fsd)
+.endc
+.end
+"""
+
+
+def line_levels(text, count):
+    """The line's voltage at each operating point of line_deck, in order."""
+    found = [float(value) for value in re.findall(r"^v\(xvco\.ibf\)\s*=\s*([-+0-9.eE]+)", text, re.M)]
+    if len(found) != count:
+        raise spice.SimulationError(f"fs line: {len(found)} operating points of {count}")
+    return np.array(found)
+
+
+def monotonic(levels):
+    return bool(np.all(np.diff(levels) > 0))
+
+
+def settling_tau(times, line, start):
+    """Time constant of the line's approach to its final value after a step at start, from the
+    residual between 30 % and 5 % of the step."""
+    times, line = np.asarray(times, float), np.asarray(line, float)
+    if times.size < 10 or not times[0] <= start < times[-1]:
+        raise measure.MeasureError("fs step: waveform does not span the step")
+    before = float(np.interp(start, times, line))
+    final = float(line[-1])
+    if abs(final - before) < 1e-3:
+        raise measure.MeasureError("fs step: the line did not move")
+    residual = np.abs((final - line) / (final - before))
+    after = times > start
+    crossings = []
+    for level in (0.30, 0.05):
+        below = np.nonzero(after & (residual <= level))[0]
+        if below.size == 0:
+            raise measure.MeasureError(f"fs step: the line never came within {level:.0%} of its final value")
+        crossings.append(times[below[0]])
+    return (crossings[1] - crossings[0]) / np.log(0.30 / 0.05)
+
+
+def step_pct(codes, freqs, at=MID):
+    """Frequency change per code at code 'at', in % of the frequency there (quadratic through the
+    three points)."""
+    codes, freqs = np.asarray(codes, float), np.asarray(freqs, float)
+    if codes.size != 3 or np.any(freqs <= 0):
+        raise measure.MeasureError("fs: three positive frequencies are needed")
+    fit = np.polyfit(codes, freqs, 2)
+    return 100 * np.polyval(np.polyder(fit), at) / np.polyval(fit, at)
+
+
+def figures(c, cells, band, vctrl, f_guess, folder=None):
+    """The params block "fs": frequency at three codes in one band at one vctrl, the DAC's
+    monotonicity and the fast time constant, each from its own short run."""
+    folder = Path(folder or Path(c.folder) / "fs")
+    freqs = []
+    for code in CODES:
+        found = spice.run(ring_deck(c, cells, band, vctrl, code, f_guess), folder, f"ring_fs{code}",
+                          expected=["first", "last"])
+        freqs.append((RISES[1] - RISES[0]) / (found["last"] - found["first"]))
+    codes = range(2 ** BITS)
+    spice.run(line_deck(c, cells, codes), folder, "line")
+    levels = line_levels((folder / "line.log").read_text(), len(codes))
+    spice.run(step_deck(c, cells), folder, "step")
+    wave = spice.read_wrdata(folder / "fsstep.txt", ["xvco.ibf"])
+    tau = settling_tau(wave["time"], wave["xvco.ibf"], 1e-9)
+    return {"bits": BITS, "mid": MID, "codes": list(CODES), "freq_hz": [float(f) for f in freqs],
+            "band": int(band), "vctrl_v": float(vctrl), "step_pct": float(step_pct(CODES, freqs)),
+            "monotonic": monotonic(levels), "fast_tau_s": float(tau),
+            "line_v": [float(v) for v in levels]}
+
+
+def report(fs):
+    f0, f32, f63 = fs["freq_hz"]
+    print(f"# fs band {fs['band']} at {fs['vctrl_v']:.4f} V: " + " ".join(
+        f"code {code} {f / 1e9:.4f} GHz" for code, f in zip(fs["codes"], fs["freq_hz"])))
+    print(f"fs_step_pct = {fs['step_pct']:.4f}")
+    print(f"fs_monotonic = {int(fs['monotonic'])}")
+    print(f"fs_up_pct = {100 * (f63 / f32 - 1):.3f}")
+    print(f"fs_down_pct = {100 * (1 - f0 / f32):.3f}")
+    print(f"fs_fast_tau_ns = {1e9 * fs['fast_tau_s']:.3f}")
