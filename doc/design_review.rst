@@ -327,8 +327,8 @@ Review of the second loop
 
 The second loop was read as netlists, RTL, benches and plots, and its sign-off was repeated on a
 clean clone. The cases were found by reading, and each was then confirmed or refuted by the run
-named in its last column. G1, G2 and G5 to G7 belong to the fixed share under calibration and to
-holding lock over drift, which are not built yet, so their runs are not made yet either.
+named in its last column. G1 and G5 to G7 belong to holding lock over drift, which is built only
+in part, so some of their runs are not made yet.
 
 .. list-table::
    :header-rows: 1
@@ -344,15 +344,22 @@ holding lock over drift, which are not built yet, so their runs are not made yet
      - The fixed share is a copy of the beta multiplier, close to PTAT and scaling with 1/R, and
        carries 73 to 85 % of the ring current, so a band calibrated at one end of temperature and
        supply cannot hold lock at the other (77 of 90 drift cases lose lock).
-     - Not built yet: the fixed share as a DAC under calibration and tracking.
-     - drift bench row drift_lock_held, unmet and in signoff/pending; the drift bench in both
-       pairings of temperature with supply is not built yet.
+     - The fixed share is a 6-bit DAC ahead of the mirror-line filter, about 1.2 % of frequency a
+       code at code 32, and calibration sets it (coarse fs from bands 15 and 0, fine fs after the
+       trim). Tracking while locked is not built yet.
+     - loop bench rows fs_step, fs_monotonic, fs_up and fs_down at every corner; drift bench row
+       drift_lock_held, unmet and in signoff/pending until tracking; the drift bench in both
+       pairings is not built yet.
    * - G2
      - serious
      - The mirror-line filter's 20 pF is left short of its final value when band search starts,
        because fast falls long before the filter has charged.
-     - Not built yet: fast held through the wait and every calibration step.
-     - Not built yet: the start bench (filter rest at band search).
+     - fast is held from reset until the loop closes, the fast switch is 20 fins, and the DAC's
+       diode sets a fast time constant of 13 to 38 ns. The rest at band search, 32 cycles after a
+       coarse step of 16 codes, was 0.03 / 0.66 / 0.006 mV at tt / ss / ff in hand runs of the
+       start bench. The 2-fin switch was not run again, so the 50 to 114 mV of the case are the
+       reading's figures.
+     - start bench row start_rest at every corner.
    * - G3
      - serious
      - The replica devices (5 fins) set the up side against mains of 10 fins, so up and dn part by
@@ -373,9 +380,11 @@ holding lock over drift, which are not built yet, so their runs are not made yet
      - serious
      - Lock detect passes a loop 0.05 to 0.78 % off frequency at the end of its range, opens the
        gate with cal_fail set and flaps below 0.05 %.
-     - Not built yet: lock also needs vz inside taps 1 and 5, and the gate stays shut with
-       cal_fail.
-     - Not built yet: logic bench cases at 0.5 % and 0.05 % short.
+     - Lock needs exact counts and vz inside taps 1 and 5 (vcmp, outside low) for 128 cycles, and
+       the gate opens only with cal_fail clear. Confirmed: with band 15 0.5 % and 0.05 % short at
+       fs 63 the logic never locks.
+     - logic bench cases band_short and band_short_slightly; match bench rows vcmp_offset_sigma,
+       vcmp_kickback and vcmp_decision.
    * - G6
      - serious
      - The first acquisition has no time-out, so the logic waits for ever with fdiv stuck.
@@ -424,3 +433,58 @@ holding lock over drift, which are not built yet, so their runs are not made yet
      - xschem/cells/pfd.sch carried a stale note about a generator that no longer exists.
      - The note is removed.
      - Read in xschem/cells/pfd.sch.
+
+Review of the drift plan
+------------------------
+
+The plan for the fixed share under calibration, vcmp, tracking and the cold start was read again
+and worked by hand before it was built. D1, D2 and D5 are built. D3 and D4 belong to tracking
+while locked, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - serious
+     - Lock qualified on vz between taps 2 and 4 while nearest-band search leaves the lock point up
+       to 5.5 % off, so many targets never lock and a one-step write never qualifies.
+     - Fine fs after the trim puts the lock point at the centre tap, and lock is qualified on taps
+       1 and 5. Confirmed on the model: every lock and midway case sat within 0.7 % of the centre
+       tap. A write from N = 16 to 17 at tt still lands beyond tap 5, so the logic calibrates again
+       (3.74 us) rather than relocking in the band.
+     - logic bench cases midway_tt_24, midway_ss_29, midway_ff_17, step_write_16, step_write_29,
+       step_write_ss_20, step_write_ff_24.
+   * - D2
+     - serious
+     - fs moved by 8 steps with the filter open reaches the ring over 20 us, so a repeated search
+       sees part of it and lock runs past 4 us.
+     - Coarse fs inside the wait from counts of bands 15 and 0, fast held through every step, band
+       search once. Confirmed on the model: lock in 3.21 to 3.37 us at tt, ss and ff, and with
+       every band at 0.7, 0.84, 1.2 and 1.45 times.
+     - loop bench row lock_time at every corner; logic bench cases coarse_084_tt_30,
+       coarse_084_ss_30, coarse_120_ff_16, coarse_070_ss_30, coarse_145_ff_16. The crossings
+       have not been run again.
+   * - D3
+     - serious
+     - Shifting a band's reach by the fs steps counts the drift twice.
+     - The reach is taken from the trim counts at taps 1 and 5, shifted by the fine fs step only.
+       The fs steps of tracking are not built yet.
+     - Not built yet: logic bench writes after a modelled drift.
+   * - D4
+     - serious
+     - Icp follows the PTAT bias while Kvco is flat, so the bandwidth leaves 6 to 12 MHz after drift.
+     - Not built yet: the code follows fs.
+     - Not built yet: drift bench bandwidth and margin after drift.
+   * - D5
+     - serious
+     - The start, match and drift benches as first planned run the ring for microseconds.
+     - The start bench keeps the ring stopped, the fs figures come from three short ring runs, a DC
+       sweep and a step with the ring stopped, and CPU was made first in the spacing, divider and
+       lock benches and by aiming lf_c2_decade at the match bench.
+     - CPU minutes of each bench in the README, from the clean-clone sign-off.

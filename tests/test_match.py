@@ -9,7 +9,7 @@ from waiquad import match, mismatch, model, spice, vcobench
 from waiquad.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-SYNTHETIC = CASES / "synthetic_fs"  # the committed sets lack fs until the loop bench measures it
+BENCHED = CASES
 
 CELLS = """
 .subckt bias vdd vss en ibn ibp
@@ -214,14 +214,14 @@ def test_mismatch_pct_in_both_orders():
 # MODEL AFTER TRIM
 
 def test_after_trim_follows_calibration_and_the_linear_loop():
-    params = model.load(SYNTHETIC / "params_tt.json")
+    params = model.load(BENCHED / "params_tt.json")
     rows = match.after_trim(params)
     assert [row["n"] for row in rows] == list(range(16, 31))
     for row in rows:
         cal = model.calibrate(params, row["n"])
         assert (row["band"], row["code"]) == (cal.band, cal.code)
         assert row["static_s"] == params.static_error(cal.code)
-    data = json.loads((SYNTHETIC / "params_tt.json").read_text())
+    data = json.loads((BENCHED / "params_tt.json").read_text())
     data["pump"]["up_a"] = [2 * value for value in data["pump"]["up_a"]]
     data["pump"]["dn_a"] = [2 * value for value in data["pump"]["dn_a"]]
     doubled = match.after_trim(data)
@@ -232,7 +232,7 @@ def test_after_trim_follows_calibration_and_the_linear_loop():
 
 
 def test_after_trim_asks_for_a_band_left_out():
-    data = json.loads((SYNTHETIC / "params_tt.json").read_text())
+    data = json.loads((BENCHED / "params_tt.json").read_text())
     data["bands"][8] = None
     with pytest.raises(model.MissingBand):
         match.after_trim(data)

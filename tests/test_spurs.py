@@ -10,9 +10,9 @@ import pytest
 from waiquad import digest, model, spurs
 
 CASES = Path(__file__).parent / "cases"
-SYNTHETIC = CASES / "synthetic_fs"  # the committed sets lack fs until the loop bench measures it
+BENCHED = CASES
 RECORD = CASES / "spacing_example.json"
-DATA = json.loads((SYNTHETIC / "params_tt.json").read_text())
+DATA = json.loads((BENCHED / "params_tt.json").read_text())
 PARAMS = model.Parameters(DATA)
 FREF = 250e6
 
@@ -259,7 +259,7 @@ def test_report_prints_the_worst_sample_figures(tmp_path, monkeypatch, capsys):
     divider_tree(tmp_path / "clone")
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     corner = SimpleNamespace(name="tt", wirex=1.0)
-    spurs.report(corner, SYNTHETIC / "params_tt.json", tmp_path / "clone")
+    spurs.report(corner, BENCHED / "params_tt.json", tmp_path / "clone")
     text = capsys.readouterr().out
     found = figures(text)
     record = spurs.read_spacing(RECORD)
@@ -274,7 +274,7 @@ def test_report_prints_the_worst_sample_figures(tmp_path, monkeypatch, capsys):
 def test_report_without_a_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(model.ModelError, match="spacing_ss_w2.json"):
-        spurs.report(SimpleNamespace(name="ss", wirex=2.0), SYNTHETIC / "params_tt.json")
+        spurs.report(SimpleNamespace(name="ss", wirex=2.0), BENCHED / "params_tt.json")
 
 
 def test_report_on_a_changed_divider_fails(tmp_path, monkeypatch):
@@ -283,11 +283,11 @@ def test_report_on_a_changed_divider_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(spurs.SpurError, match="spacing_tt_w1.json was benched on netlists of spice/div.spice "
                                               ".*make spacing-records"):
-        spurs.report(SimpleNamespace(name="tt", wirex=1.0), SYNTHETIC / "params_tt.json", tmp_path / "bench")
+        spurs.report(SimpleNamespace(name="tt", wirex=1.0), BENCHED / "params_tt.json", tmp_path / "bench")
 
 
 def test_report_on_a_record_without_digests_fails(tmp_path, monkeypatch):
     (tmp_path / "spacing_tt_w1.json").write_text(RECORD.read_text())
     monkeypatch.setattr(spurs, "CASES", tmp_path)
     with pytest.raises(spurs.SpurError, match="names no netlists by digest"):
-        spurs.report(SimpleNamespace(name="tt", wirex=1.0), SYNTHETIC / "params_tt.json")
+        spurs.report(SimpleNamespace(name="tt", wirex=1.0), BENCHED / "params_tt.json")

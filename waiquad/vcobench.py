@@ -147,7 +147,16 @@ wrdata band{band}.txt v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten)
 
 def measure_band(c, cells, band, volts, holds, step):
     name = f"band{band}"
-    spice.run(band_deck(c, cells, band, volts, holds, step), c.folder, name, expected=["oscmax"])
+    deck = band_deck(c, cells, band, volts, holds, step)
+    try:
+        spice.run(deck, c.folder, name, expected=["oscmax"])
+    except spice.SimulationError as error:
+        # The DAC's diode node can stall the operating point (tt, 0 C, 0.735 V, band 4); a shunt of
+        # 1 T on every node, 0.7 pA at most, lets it converge.
+        if "operating point" not in str(error):
+            raise
+        print(f"# band {band}: operating point failed, run again with rshunt 1e12")
+        spice.run(deck.replace("\n.tran", "\n.option rshunt=1e12\n.tran", 1), c.folder, name, expected=["oscmax"])
     probe = re.escape(fixed_device(cells))
     found = re.search(rf"{probe}\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
     if not found:

@@ -445,3 +445,42 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   violations under every placement density, padding and layer setting tried, so the second pass's
   full re-route always follows. Only the final report's IR drop and pictures were dropped (about
   8 s a run); the lever left is a smaller netlist.
+
+## Fixed-share DAC
+- A plain linear DAC could not give both about 1.2 % a code at code 32 and 1.3 times the frequency
+  at code 63 at ss, because the ring's frequency bends over at the top codes. The DAC now adds 1 unit
+  a code up to 32 and 2 units a code above, so the step grows where the ring saturates.
+- The ring's enable device (nenf) at 40 fins dropped 0.14 V at ss and took the fixed-share mirror's
+  drain room at the top codes, which held fs 63 near 1.29 times code 32. It is 200 fins now.
+- A binary upper bit is not monotonic under mismatch at sensible sizes, so the three upper bits
+  switch thermometer segments of 8 and 16 units, each unit over its own degeneration resistor.
+
+## Start bench
+- Every PWL corner in the start deck (the bias enable, the coarse fs step, the ring's enable) stalled
+  at the bias's start-up node kickp with "timestep too small" under the 1 ns step ceiling. The
+  enable now follows the smooth supply ramp and the fs step is a tanh of 2 ns; enabling the ring for
+  the last 50 ns still stalls, so the ring stays stopped (signoff/pending, start_ring_run).
+
+## Tap string and comparators
+- With NAND set-reset gates straight on the StrongARM outputs, the previous decision changed the
+  load on one side, and a 1 mV overdrive read wrong at ss. Both outputs now drive 2-fin inverters
+  into a NOR latch, so both sides are loaded alike.
+- Four latches with 64-fin inputs kicked vz (C1) by 0.38 mV. RC filters of 40 ns on vz and on each
+  tap, the tap side sized so both dip alike, bring it to 0.009 to 0.040 mV.
+- The first string (90 uA on 300 ohm with a 1.8 k divider and a 16-fin selector) settled with 32 ns
+  at tt and 50 ns at ss. It carries 180 uA on 160 ohm with a 1.2 k divider and a 48-fin selector.
+- The tap copy mirrored the dn sink's gate, which carries 8 + code units once the code legs turn
+  on, so with the pump enabled the taps would spread by (8 + code)/8. While the pump runs the tap
+  current now comes from a 20-fin copy of ibn, and the taps move by 0.2 to 0.9 mV.
+- The string centres at mid-supply, where the single-node preset sat 5 to 19 mV below it, so every
+  tap moved up by up to 27 mV at ss.
+- Every comparator deck stopped with "timestep too small" at a 20 ps and at a 5 ps ceiling; they
+  run at 2 ps.
+
+## Calibration with fs
+- Fine fs moves the band by up to 4.8 % after the trim, while the band's reach came from the trim
+  counts alone, so a write from N = 16 to 17 at tt was accepted and then sat unqualified until the
+  relock timer ran out. The reach is now taken from the trim counts at taps 1 and 5, shifted by the
+  fine step.
+- Qualifying lock on vz hid the planted lock-detect fault, because both band-short cases keep vz
+  outside the window. A case that drops one fdiv rise every 100 cycles with vz inside catches it.
