@@ -12,6 +12,13 @@ from waiquad import bench, fsbench, loopparams, match, mismatch, model, pumpbenc
 CELLS = ["bias", "cp", "vpreset", "vcmp", "lf", "vco", "buf", "split", "div2"]
 
 
+def numpy_scalar(value):
+    """numpy's scalars (the model's flags) as JSON numbers and booleans."""
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not JSON serializable")
+
+
 def main():
     c, _ = spice.bench_corner("match")
     folder = Path(c.folder)
@@ -167,7 +174,7 @@ def main():
     table = {seed: {"up_a": part.up, "dn_a": part.dn, "idle_a": part.idle, "bias_a": part.bias,
                     "taps_v": part.taps, "offset_s": part.offset, "rows": rows[seed]}
              for seed, part in found.items()}
-    (folder / "match_parts.json").write_text(json.dumps(table, indent=1) + "\n")
+    (folder / "match_parts.json").write_text(json.dumps(table, indent=1, default=numpy_scalar) + "\n")
     for seed in found:
         print(f"# seed {seed}: up/dn {mismatch6[seed]:+.1f} %, pulse {1e12 * pulse[seed]:+.2f} ps, "
               f"bw {bw_low[seed] / 1e6:.2f} to {bw_high[seed] / 1e6:.2f} MHz, pm {margin[seed]:.1f} deg, "

@@ -16,15 +16,17 @@ figure is also run with its wire loads doubled.
 | ref | in | 250 MHz reference |
 | rst | in | Holds both PFD flip-flops in reset while high (ctrl's pfd_rst) |
 | en_bias, en_cp, en_vco, en_pre | in | Enables of the bias, the pump, the oscillator and the preset, active high |
-| fast | in | Shorts the RC filter on the oscillator's fixed-share mirror line while high, for start-up |
+| fast | in | Shorts the RC filter on the oscillator's fixed-share mirror line while high, from reset until the loop closes |
 | sel2, sel1, sel0 | in | Preset tap; 3 is the search voltage, 1 and 5 are the trim taps |
 | band3 to band0 | in | Oscillator band; 0 is the lowest |
+| fs5 to fs0 | in | Fixed-share code of the oscillator, 32 in the middle, about 1.2 % of frequency a code there |
 | code3 to code0 | in | Pump code, Icp = 1.25 uA x (8 + code) at tt, following the bias current |
 | m3, m2, div1, div0 | in | Modulus, N = 16 + 8 m3 + 4 m2 + 2 div1 + div0, retimed on the falling edge of fdiv |
 | gate | in | clk_out runs while high and is held low while low; the gate changes only while the clock is low |
 | clk_out | out | Clock to the 20 fF spine |
 | fdiv | out | Divided clock, one rising edge every N output cycles |
 | ck4 | out | Multiplexer output through a minimum inverter, a quarter of the oscillator during calibration |
+| above, below, outside | out | vcmp: vz above tap 4, below tap 2, outside taps 1 to 5, decided on each rising edge of ref |
 | vctrl | out | Oscillator control voltage, for observation |
 | vdd, vss | supply | 0.7 V +-5 % |
 
@@ -40,6 +42,8 @@ because ref is a SystemVerilog keyword.
 | addr[2:0], wdata[7:0], write, rdata[7:0] | in, out | Register port |
 | en_bias, en_cp, en_vco, en_pre, fast | out | Block enables and the mirror-line filter short |
 | sel[2:0], band[3:0], code[3:0] | out | Preset tap, band and pump code |
+| fs[5:0] | out | Fixed-share code, 32 after reset |
+| above, below, outside | in | vcmp outputs; outside qualifies lock, above and below are for tracking (not used yet) |
 | m3, m2, div[1:0] | out | Modulus, forced to N = 16 with DIV = 0 during calibration |
 | pfd_rst, gate | out | PFD held in reset until the loop closes; clk_out gate |
 | locked, cal_fail | out | Status, also in register 4 |
@@ -53,6 +57,7 @@ because ref is a SystemVerilog keyword.
 | 2 | band | band[3:0], read back after search or forced |
 | 3 | pump | code[3:0], read back after trim or forced |
 | 4 | status | locked, cal_fail, busy, bad_modulus, lost_count[3:0] |
+| 5 | tracking | fs[5:0] read back, track_limit in bit 6 (reads 0 until tracking is built) |
 
 ## Blocks
 
@@ -60,22 +65,27 @@ because ref is a SystemVerilog keyword.
 |---|---|---|---|
 | bias | bias | 18 | Beta multiplier with start-up, a 160 and 1280-fin NMOS core at 4 uA a branch under a degenerated 40-fin PMOS mirror, and a 26-fin output diode at 2 uA a fin, so 10 uA on a mirror unit of 5 fins at l = 40 nm |
 | pfd | pfd | 34 | Tri-state, two dynamic flip-flops, reset through a NOR and two inverters |
-| cp | cp | 51 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, the dn sink mirrored from the code DAC and the up source servoed to it from the dump node, a tap copy of the dn sink (port itap) that carries the base 8 units while the pump is off |
+| cp | cp | 54 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, the dn sink mirrored from the code DAC and the up source servoed to it from the dump node, a tap current (port itap) from a copy of the dn sink while the pump is off and from a 20-fin copy of ibn while it runs |
 | lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
-| vpreset | vpreset | 25 | Current DAC from the pump's tap copy into the midpoint of a supply divider, tap = vdd/2 + (sel - 3) Iunit R, so a tap step follows the pump's base current |
-| vco | vco | 152 | Fixed share of about 400 uA mirrored from the bias through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
+| vpreset | vpreset | 45 | Eight taps on seven 160-ohm resistors carrying 180 uA from the pump's tap current, centred at vdd/2 by a 1.2 k divider, a selector tree onto vctrl and vz while presetting; taps 1, 2, 4 and 5 stay on the string for vcmp |
+| vcmp | vcmp | 104 | Four clocked StrongARM latches of vz against taps 1, 2, 4 and 5 behind 40 ns input filters, each into a NOR set-reset latch |
+| vco | vco | 192 | Fixed share of about 400 uA at fs 32 from a 6-bit DAC on the bias, through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
 | ctrl | rtl/*.sv | logic | Sequencer, band search, gain trim, lock detect, registers |
 
-The analog top holds 670 transistors.
+The analog top holds 837 transistors.
 
 ### Oscillator
 
 The ring current is mostly a fixed share mirrored from the bias, about 80 % at the 7.5 GHz lock
 point at every corner, so the ring is starved only lightly and its gain stays moderate. The
 mirror line runs through a 1 M, 20 pF filter (8 kHz at tt), which keeps the bias's noise out of
-the ring, and the fast pin shorts the filter's resistor while the bias starts. A source-degenerated
+the ring, and the fast pin shorts the filter's resistor through calibration. The fixed share is set
+by a 6-bit DAC ahead of the filter (fs): a 33-unit base, thermometer segments of 8 and 16 units on
+the upper three bits and binary units below, one unit a code up to 32 and two above, so the ring
+runs at 0.68 to 0.70 of its code-32 frequency at fs 0 and 1.33 to 1.48 times at fs 63, and a code
+reaches the ring only through the filter. A source-degenerated
 slvt V-to-I adds the part that follows vctrl, so the local slope stays within 15 % of the slope
 between the trim taps over the middle of the window. The band bank has 15 thermometer segments
 per node, each 9 % smaller than the one above it, so every band step is close to the same
@@ -103,9 +113,11 @@ falling edge, while neither cell is deciding on a swallow.
 
 ## Calibration and lock
 
-After reset the logic enables the bias with fast high and opens the mirror-line filter after 64
-reference cycles. It then waits 1024 cycles (4 us) for the filter and the pump's servo to
-settle. While the pump is disabled its switches steer both sources into the dump node, so the
+After reset the logic enables the bias with fast high, and fast stays high through the wait and
+every calibration step until the loop closes. The wait of 1024 cycles (4 us) lets the filter and
+the pump's servo settle, and its last 96 cycles hold coarse fs: bands 15 and 0 are counted at the
+centre tap with fs at 32, and where the target lies outside the bank fs moves by the count ratio
+(1.196 % a code) and settles for 32 cycles. While the pump is disabled its switches steer both sources into the dump node, so the
 servo runs from the bias, and the pump is enabled only when the loop closes. Lock time is
 counted from the start of band search.
 
@@ -114,8 +126,9 @@ counted from the start of band search.
 | Preset | vpreset holds vctrl and vz at the centre tap, the pump is off, N = 16 with DIV = 0 | 40 |
 | Band search | Four binary decisions, then one comparison with the neighbouring band, each counting ck4 over 32 cycles against 8 N | about 180 |
 | Gain trim | ck4 counted over 64 cycles at taps 1 and 5, code from the count difference | about 140 |
-| Close loop | vpreset to the tap interpolated from the two trim counts, the real N applied at the fdiv falling edge, preset released, pump enabled, PFD out of reset | about 10 |
-| Lock detect | One fdiv edge in every reference cycle, counted at the falling reference edge, for two windows of 64 cycles | 128 after settling |
+| Fine fs | The kept band counted at the centre tap over 64 cycles and fs stepped to within half a code of the target, with one check after a move | about 100 to 200 |
+| Close loop | The real N applied at the fdiv falling edge, preset released from the centre tap, fast low, pump enabled, PFD out of reset | about 10 |
+| Lock detect | One fdiv edge in every reference cycle, counted at the falling reference edge, and vz inside taps 1 and 5, for two windows of 64 cycles | 128 after settling |
 
 The trim rule sets 8 + code = (2 N x 371 + 16 d) / (32 d), rounded down, where d is the count
 difference between the two trim taps. The taps are spread by a copy of the pump's dn sink in
@@ -128,10 +141,10 @@ The target modulus is latched when calibration starts and when a write is accept
 If the modulus register differs from the latched target at any time before lock, calibration
 starts again with the new target. A write while locked drops the lock flag and is applied at the
 falling edge of fdiv. The loop relocks in the same band, with clk_out running, when the new
-target lies inside the band's reach, which is the two trim counts extrapolated along the trim
-slope to 14 eighths of half the trim span on either side of the centre tap. Otherwise it
+target lies inside the band's reach, which is the span between the two trim counts shifted by the
+fine fs step. Otherwise it
 calibrates again with clk_out held low. The gate holds clk_out low from before calibration until
-lock. A 32-cycle window with a count off by one or more drops the lock flag. Any further such
+lock, and never opens with cal_fail set. A 32-cycle window with a count off by one or more drops the lock flag. Any further such
 window within the next 64 confirms the loss, which counts in lost_count and starts a new
 calibration with clk_out low, and 64 clean windows set the lock flag again.
 
