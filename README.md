@@ -19,14 +19,15 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
                   +-----+ up, dn +----+ icp  +----+ vctrl +---------------+     +-------------+
  ref 250 MHz --+->| pfd |------->| cp |----->| lf |------>| vco           |---->| buf         |--> clk_out
                |  +--^--+        +-^--+      +-^--+       | 3-stage ring, |     | 3 inverters,|    (20 fF spine)
-               |     |      bias --+ code      | vpreset  | 16 bands      |     | clock gate  |
+               |     |      bias --+ code      | vpreset  | 16 bands, fs  |     | clock gate  |
                |     |                         |          +-------^-------+     +------+------+
                |     | fdiv  +-----------------------------------------------------+   | tap
                |     +-------| div: split, div2, div2, mux4, div23, div23          |<--+
                |             |      phase_sel <- phase_map <- m3, m2, div[1:0]     |--> ck4
                |             +-----------------------------------------------------+
-               +--> ctrl (rtl/, reference clock): sequencer, band search, gain trim, lock detect,
-                    registers; drives band, code, sel, the enables, fast, the modulus and gate
+               |                               +-> vcmp (vz against taps 1, 2, 4, 5) -> above, below, outside
+               +--> ctrl (rtl/, reference clock): sequencer, coarse fs, band search, gain trim, fine fs,
+                    lock detect, registers; drives band, code, fs, sel, the enables, fast, the modulus and gate
 ```
 
 ## Results
