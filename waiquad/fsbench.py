@@ -42,11 +42,16 @@ cspine clk 0 {{20f*cspread}}
 """
 
 
+def stopped_vco(cells):
+    """The vco with its ring disabled and the filter shorted, fs on its own nets."""
+    return vcobench.instance("xvco", "vco", {"vctrl": "0", "band3": "0", "band2": "0", "band1": "0",
+                                             "band0": "0", "en": "0", "fast": "vdd", "ibn": "ibn",
+                                             "out": "osc", "vdd": "vdd", "vss": "0", **vcobench.FS_NETS}, cells)
+
+
 def line_deck(c, cells, codes):
     """Bias and DAC with the ring disabled: the filtered line at each code, one operating point each."""
-    vco = vcobench.instance("xvco", "vco", {"vctrl": "0", "band3": "0", "band2": "0", "band1": "0",
-                                            "band0": "0", "en": "0", "fast": "vdd", "ibn": "ibn",
-                                            "out": "osc", "vdd": "vdd", "vss": "0", **vcobench.FS_NETS}, cells)
+    vco = stopped_vco(cells)
     steps = []
     for code in codes:
         steps += [f"alter vfs{k} = {c.vdd if (code >> k) & 1 else 0.0}" for k in range(BITS)]
@@ -67,9 +72,7 @@ xbias vdd 0 vdd ibn ibp bias
 
 def step_deck(c, cells, rise_at=1e-9, length=400e-9):
     """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
-    vco = vcobench.instance("xvco", "vco", {"vctrl": "0", "band3": "0", "band2": "0", "band1": "0",
-                                            "band0": "0", "en": "0", "fast": "vdd", "ibn": "ibn",
-                                            "out": "osc", "vdd": "vdd", "vss": "0", **vcobench.FS_NETS}, cells)
+    vco = stopped_vco(cells)
     sources = []
     for k in range(BITS):
         before, after = (STEP_FROM >> k) & 1, (STEP_TO >> k) & 1
