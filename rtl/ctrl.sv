@@ -101,6 +101,7 @@ module ctrl #(
   logic [6:0]            good_cycles;
   logic [4:0]            window_timer;
   logic [7:0]            window_start, fdiv_last;
+  logic                  window_outside; // vz outside taps 1 and 5 in some cycle of this window
   logic                  busy;
   logic                  fs_up, fine_checked;
 
@@ -171,7 +172,8 @@ module ctrl #(
 
   assign modulus_moved  = modulus != target;
   assign before_lock    = state != BIAS && state != WAIT && state != LOCKED;
-  assign window_miss    = window_timer == 0 && fdiv_count - window_start != 8'd32;
+  assign window_miss    = window_timer == 0
+                       && (fdiv_count - window_start != 8'd32 || window_outside || outside);
   assign lock_miss      = fdiv_count - fdiv_last != 8'd1;
   assign confirmed_loss = state == LOSS && window_miss;
   assign relock_expired = state == ACQUIRE && relock && timer == 0;
@@ -209,6 +211,7 @@ module ctrl #(
       good_cycles    <= '0;
       window_timer   <= '0;
       window_start   <= '0;
+      window_outside <= 1'b0;
       fdiv_last      <= '0;
       en_bias        <= 1'b0;
       en_cp          <= 1'b0;
@@ -230,14 +233,16 @@ module ctrl #(
       bad_modulus    <= 1'b0;
       lost_count     <= '0;
     end else begin
-      measure_start <= 1'b0;
-      trim_start    <= 1'b0;
-      steps_start   <= 1'b0;
-      fdiv_last     <= fdiv_count;
-      window_timer  <= window_timer - 1'b1;
+      measure_start  <= 1'b0;
+      trim_start     <= 1'b0;
+      steps_start    <= 1'b0;
+      fdiv_last      <= fdiv_count;
+      window_timer   <= window_timer - 1'b1;
+      window_outside <= window_outside || outside;
       if (window_timer == 0) begin
-        window_timer <= 5'd31;
-        window_start <= fdiv_count;
+        window_timer   <= 5'd31;
+        window_start   <= fdiv_count;
+        window_outside <= 1'b0;
       end
 
       // Register writes
@@ -515,15 +520,19 @@ module ctrl #(
             if (lock_miss || outside)
               good_cycles <= '0;
             else if (good_cycles == 7'd127) begin
-              state        <= LOCKED;
-              locked       <= 1'b1;
-              gate         <= !cal_fail;
-              window_timer <= 5'd31;
-              window_start <= fdiv_count;
+              state          <= LOCKED;
+              locked         <= 1'b1;
+              gate           <= !cal_fail;
+              window_timer   <= 5'd31;
+              window_start   <= fdiv_count;
+              window_outside <= 1'b0;
             end else
               good_cycles <= good_cycles + 1'b1;
           end
 
+          // A window is missed when its count is not 32 or vz left taps 1 and 5 in any of its
+          // cycles. With fs held, a drifted band can keep the counts exact with vz parked outside
+          // the taps, where lock would never have been declared.
           LOCKED:
             if (modulus_moved) begin
               state         <= ACQUIRE;

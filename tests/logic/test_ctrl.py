@@ -483,6 +483,65 @@ async def loss_of_lock(dut):
     conclude(faults, watch)
 
 
+class ScaledCurve:
+    """A band's curve times a factor that a case can move from cycle to cycle."""
+
+    def __init__(self, curve):
+        self.curve = curve
+        self.low, self.high = curve.low, curve.high
+        self.factor = 1.0
+
+    def frequency(self, v):
+        return self.factor * self.curve.frequency(v)
+
+
+# The band slows over 1000 cycles until its lock point sits midway between tap 5 and the top of
+# the pump window. The loop tracks it with every count exact, so only vz can show the loss.
+@cocotb.test()
+async def vz_leaves_taps(dut):
+    n, ramp = 20, 1000
+    loop, watch = await locked_at(dut, "tt", n)
+    p = loop.params
+    band, fs = loop.history[-1].controls.band, loop.internal("fs")
+    goal = 0.5 * (p.track_taps["t5"] + p.window[1])
+    final = n * p.fref / p.frequency(band, goal, fs)
+    curve, centre = ScaledCurve(p.curves[band]), p.centre[band]
+    p.curves[band] = curve
+    began = loop.cycle
+    counts = []
+
+    def follow(sample):
+        curve.factor = 1.0 + (final - 1.0) * min((sample.cycle + 1 - began) / ramp, 1.0)
+        p.centre[band] = centre * curve.factor
+        if loop.state() in (STATE["LOCKED"], STATE["LOSS"]):
+            counts.append(loop.internal("fdiv_count"))
+
+    loop.observers.append(follow)
+    await loop.run(ramp + LOCK_LIMIT_CYCLES, until=lambda s: len(watch.passes) == 2)
+    faults = []
+    dropped = next((s.cycle for s in loop.history[began:] if not s.locked), None)
+    slips = sum(1 for before, after in zip(counts, counts[1:]) if (after - before) % 256 != 1)
+    if slips:
+        faults.append(f"{slips} cycles without exactly one fdiv edge while locked or in loss")
+    if len(watch.passes) != 2:
+        faults.append("no new calibration with vz outside taps 1 and 5")
+    else:
+        relocked = await until_locked(loop)
+        if relocked is None:
+            faults.append("no relock")
+        else:
+            faults += check_pass(watch.passes[1])
+            if gate_before(loop, relocked, watch.passes[1].start):
+                faults.append("clk_out ran during the new calibration")
+    status = await loop.read(4)
+    if status >> 4 != 1:
+        faults.append(f"lost_count {status >> 4}, not 1")
+    record("vz_leaves_taps", n=n, band=band, new_band=watch.passes[-1].band, factor=final,
+           flag_drop_cycles=None if dropped is None else dropped - began,
+           recalibrated_after=(watch.passes[-1].began - began) if len(watch.passes) == 2 else None)
+    conclude(faults, watch)
+
+
 # REGISTERS
 
 @cocotb.test()

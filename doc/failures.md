@@ -484,3 +484,17 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   fine step.
 - Qualifying lock on vz hid the planted lock-detect fault, because both band-short cases keep vz
   outside the window. A case that drops one fdiv rise every 100 cycles with vz inside catches it.
+- In LOCKED the logic watched only the 32-cycle counts, so a held band that drifted until vz sat
+  outside taps 1 and 5 stayed locked with exact counts and never recalibrated (drift bench at tt,
+  N = 20 cold to hot and N = 29 hot to cold, clk_out 0.17 and 0.12 % off N fref at the worst
+  point, no loss in 4000 cycles). A lock window is now also missed when vz was outside in any of
+  its cycles, and a missed window leads to loss and its confirmation as before. The logic bench
+  case vz_leaves_taps slows a band until its lock point sits between tap 5 and the top of the
+  pump window, and it fails on the old logic.
+- Those two cases were meant to stop where the held band is 0.5 % past its reach, but the drift
+  model left out the held fs code (30 and 35 in the model's calibration) and stopped 2.1 and
+  2.5 % inside the reach, where the loop held without a slip. Reach and room now add the held
+  fs, so the worst hot-to-cold case at tt is N = 21. The logic case finds its marginal stop from
+  the band and fs the logic chose, because the logic's fine step can land one code from the
+  model's (29 against 30 at N = 20). At those stops the old logic also confirmed the loss from
+  the counts, but only 1944 and 1433 cycles into the drift against 472 and 408 now.
