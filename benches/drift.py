@@ -31,8 +31,8 @@ def report(process, start, end, holds):
         if entry.loop is not None:
             detail += (f", bandwidth {entry.loop.bandwidth_hz / 1e6:.2f} MHz, "
                        f"margin {entry.loop.margin_deg:.1f} deg")
-        print(f"# {prefix} N {entry.n}: band {cal.band}, code {cal.code}, vctrl {room.vctrl_v:.3f} V, "
-              f"room {room.below_mv:.1f} and {room.above_mv:.1f} mV, {room.below_pct:.2f} and "
+        print(f"# {prefix} N {entry.n}: band {cal.band}, code {cal.code}, fs {cal.fs}, "
+              f"vctrl {room.vctrl_v:.3f} V, room {room.below_mv:.1f} and {room.above_mv:.1f} mV, {room.below_pct:.2f} and "
               f"{room.above_pct:.2f} %, {state}{detail}")
 
     held = [entry for entry in holds if entry.held]
@@ -54,9 +54,11 @@ def report(process, start, end, holds):
     return lost
 
 
-def logic_cases(process, start, end, parameters, lost):
+def logic_cases(process, start, end, lost):
     """The lost case with the largest shortfall, drifted the whole way, and at the processes in
-    MARGINAL_PROCESSES the same modulus stopped just past its band's reach."""
+    MARGINAL_PROCESSES the same modulus stopped just past its band's reach. The logic case finds
+    that stop from the band and fs it holds, because its own calibration can differ from the
+    model's by an fs step, and a step is about 1.3 %."""
     if not lost:
         return []
     worst = drift.least_room(lost, "least_pct")
@@ -64,10 +66,8 @@ def logic_cases(process, start, end, parameters, lost):
     cases = [{"name": name, "start": f"{process}_{start}", "end": f"{process}_{end}", "n": worst.n,
               "ramp_cycles": drift.RAMP_CYCLES, "share": 1.0, "limit_cycles": LIMIT_CYCLES}]
     if process in MARGINAL_PROCESSES:
-        share = drift.crossing_share(parameters[start], parameters[end], worst.calibration.band, worst.n,
-                                     MARGINAL)
-        cases.append({**cases[0], "name": name + "_marginal", "share": share,
-                      "ramp_cycles": round(drift.RAMP_CYCLES * share)})
+        marginal = {key: value for key, value in cases[0].items() if key != "share"}
+        cases.append({**marginal, "name": name + "_marginal", "excess": MARGINAL})
     return cases
 
 
@@ -91,7 +91,7 @@ def main():
             totals["lost"] += len(lost)
             totals["mv"] += [entry.room.least_mv for entry in holds]
             totals["pct"] += [entry.room.least_pct for entry in holds]
-            cases += logic_cases(process, start, end, parameters, lost)
+            cases += logic_cases(process, start, end, lost)
     print(f"held_cases = {totals['held']}")
     print(f"lost_cases = {totals['lost']}")
     print(f"least_room_mv = {min(totals['mv']):.1f}")

@@ -65,6 +65,18 @@ def test_room_without_drift_is_the_band_reach():
     assert room.reached
 
 
+def test_room_takes_the_held_fs():
+    n, fs = 24, 34
+    band = model.calibrate(START, n).band
+    added = START.centre_frequency(band) * (START.fs_ratio(fs) - 1)
+    bottom, top = START.curves[band].reach
+    room = drift.room(START, band, n, fs)
+    assert room.below_pct == pytest.approx(100 * (1 - (bottom + added) / 6e9))
+    assert room.above_pct == pytest.approx(100 * ((top + added) / 6e9 - 1))
+    assert room.vctrl_v == pytest.approx(START.lock_voltage(band, n, fs))
+    assert room.vctrl_v < drift.room(START, band, n).vctrl_v
+
+
 @pytest.mark.parametrize("factor, short_side", [(1.2, "below"), (0.8, "above")])
 def test_room_of_a_band_too_fast_or_too_slow(factor, short_side):
     n = 24
@@ -100,6 +112,14 @@ def test_crossing_share_of_a_scaled_end():
     assert share == pytest.approx((6e9 * 1.005 / bottom - 1) / 0.3, abs=1e-5)
     with pytest.raises(drift.DriftError):
         drift.crossing_share(START, scaled(1.01), band, n, 0.005)
+
+
+def test_crossing_share_takes_the_held_fs():
+    n, fs = 24, 34
+    band = model.calibrate(START, n).band
+    bottom = START.curves[band].reach[0] + START.centre_frequency(band) * (START.fs_ratio(fs) - 1)
+    share = drift.crossing_share(START, scaled(1.3), band, n, 0.005, fs)
+    assert share == pytest.approx((6e9 * 1.005 / bottom - 1) / 0.3, abs=1e-5)
 
 
 # LOOP THROUGH THE DRIFT

@@ -126,22 +126,22 @@ class Blend:
     def phase_offsets(self):
         return model.Parameters.phase_offsets(self)
 
-    def miss(self, band, n):
-        """How far N fref lies beyond the band's reach at this share, as a fraction of N fref
-        (negative while the band reaches it)."""
-        curve = self.curves[band]
+    def miss(self, band, n, fs=model.FS_MID):
+        """How far N fref lies beyond the reach of the band at code fs at this share, as a fraction
+        of N fref (negative while the band reaches it)."""
         target = n * self.fref
-        bottom, top = (curve.frequency(v) for v in self.window)
+        bottom, top = (self.frequency(band, v, fs) for v in self.window)
         return max(bottom / target - 1.0, 1.0 - top / target)
 
 
-def crossing_share(start, end, band, n, excess=0.0):
-    """Share of the way from start to end at which N fref first lies excess beyond the band's reach."""
+def crossing_share(start, end, band, n, excess=0.0, fs=model.FS_MID):
+    """Share of the way from start to end at which N fref first lies excess beyond the reach of the
+    band held at code fs."""
     blend = Blend(start, end)
 
     def beyond(share):
         blend.set(share)
-        return blend.miss(band, n) - excess
+        return blend.miss(band, n, fs) - excess
 
     if beyond(0.0) >= 0:
         raise DriftError(f"band {band} misses N = {n} by {excess:.2%} or more at the start")
@@ -154,9 +154,10 @@ def crossing_share(start, end, band, n, excess=0.0):
 
 @dataclass(frozen=True)
 class Room:
-    """Where N fref falls on the held band's curve at the far end. The mV figures are the room left
-    to each end of the pump window, extrapolated along the end slope when the band falls short,
-    so a negative figure is the vctrl the pump would need beyond the window."""
+    """Where N fref falls on the held band's curve at the far end, with its fs code held. The mV
+    figures are the room left to each end of the pump window, extrapolated along the end slope
+    when the band falls short, so a negative figure is the vctrl the pump would need beyond the
+    window."""
     vctrl_v: float
     below_mv: float
     above_mv: float
@@ -176,18 +177,19 @@ class Room:
         return self.below_pct >= 0 and self.above_pct >= 0
 
 
-def room(params, band, n):
+def room(params, band, n, fs=model.FS_MID):
     params = model.load(params)
     curve = params.curves[band]
     target = n * params.fref
-    bottom, top = curve.reach
+    added = params.centre_frequency(band) * (params.fs_ratio(fs) - 1.0)
+    bottom, top = (f + added for f in curve.reach)
     low, high = curve.low, curve.high
     if target > top:
         vctrl = high + (target - top) / curve.slope(high)
     elif target < bottom:
         vctrl = low - (bottom - target) / curve.slope(low)
     else:
-        vctrl = curve.voltage(target)
+        vctrl = curve.voltage(target - added)
     return Room(vctrl_v=float(vctrl), below_mv=float(1e3 * (vctrl - low)), above_mv=float(1e3 * (high - vctrl)),
                 below_pct=100.0 * (1.0 - bottom / target), above_pct=100.0 * (top / target - 1.0))
 
@@ -266,7 +268,7 @@ def hold(start, end, n, **options):
     calibration = model.calibrate(start, n)
     if not calibration.in_window:
         raise DriftError(f"no band reaches N = {n} at the calibration end ({start.source})")
-    far = room(end, calibration.band, n)
+    far = room(end, calibration.band, n, calibration.fs)
     if not far.reached:
         return Hold(n=n, calibration=calibration, room=far, track=None, loop=None)
     kvco = end.curves[calibration.band].slope(far.vctrl_v)
@@ -290,8 +292,9 @@ def least_room(holds, key="least_mv"):
 # LOGIC AGAINST THE MODEL
 
 def relock(cases, ends, folder):
-    """Run the logic's drift cases (dicts of name, start, end, n, ramp_cycles, share and
-    limit_cycles) against the model, with ends mapping each end's name to its parameter file.
+    """Run the logic's drift cases (dicts of name, start, end, n, ramp_cycles, limit_cycles and
+    either share or excess, how far past its reach the held band stops) against the model, with
+    ends mapping each end's name to its parameter file.
     Returns each case's figures, with passed 1 where the case found no fault."""
     folder = Path(folder)
     staged = folder / "params"

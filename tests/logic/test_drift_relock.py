@@ -27,17 +27,23 @@ def cases():
 async def drift_case(dut, case):
     """Lock at the first end, move the plant towards the other with the logic running, and
     follow what the logic does until it has locked again."""
-    n, ramp, share, limit = case["n"], case["ramp_cycles"], case["share"], case["limit_cycles"]
+    n, ramp, limit = case["n"], case["ramp_cycles"], case["limit_cycles"]
     loop, watch = await start(dut, load_params(case["start"]), n)
     faults = []
     locked = await until_locked(loop)
     if locked is None:
         return [f"no lock at {case['start']} before the drift"], {}
     await loop.run(SETTLED_CYCLES)
-    band, code = watch.passes[0].band, watch.passes[0].code
+    band, code, fs = watch.passes[0].band, watch.passes[0].code, watch.passes[0].fs
 
     # Drift
-    blend = drift.Blend(loop.params, model.Parameters(load_params(case["end"])))
+    end = model.Parameters(load_params(case["end"]))
+    if "excess" in case:
+        share = drift.crossing_share(loop.params, end, band, n, case["excess"], fs)
+        ramp = round(ramp * share)
+    else:
+        share = case["share"]
+    blend = drift.Blend(loop.params, end)
     loop.plant.params = blend
     began = loop.cycle
 
@@ -63,6 +69,7 @@ async def drift_case(dut, case):
     dropped = next((s.cycle for s in drifted if not s.locked), None)
     rises = sum(1 for before, after in zip(drifted, drifted[1:]) if after.locked and not before.locked)
     figures = {"n": n, "start": case["start"], "end": case["end"], "share": share, "band": band, "code": code,
+               "fs": fs,
                "flag_drop_cycles": None if dropped is None else dropped - began,
                "flag_rises": rises, "clk_out_error_pct": 100 * max(running, default=0.0)}
     if len(watch.passes) > 1:
