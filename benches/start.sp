@@ -1,13 +1,22 @@
-* start: bias and the fixed-share line from a supply ramp, fast held high, a coarse fs step, ring stopped
+* start: bias and the fixed-share line from a supply ramp, fast held high, a coarse fs step, the ring run for the last 50 ns
 .include header.spice
 .include cells.spice
 
 * SUPPLY RAMP AND ENABLES
 * Every edge is smooth, because a ramp or a PWL corner with a 1 ns ceiling stalls the bias (kickp).
-.param tstep=4.0u tsearch=4.128u tstop=4.2u
+.param tstep=4.0u tsearch=4.128u tring=4.15u tstop=4.2u tgrid=10p
 bvdd vdd 0 v={vdd}*0.5*(1+tanh((time-25n)/8n))
 ben en 0 v=v(vdd)
+bring ring 0 v={vdd}*0.5*(1+tanh((time-{tring})/0.2n))
 vfast fast 0 {vdd}
+
+* STEP GRID FOR THE RING'S RUN
+* The ring needs a fine step, and a step near the 1 ns ceiling into its enable stops the run
+* (timestep too small at kickp). Every corner of this pulse is a breakpoint and ngspice takes four
+* or five steps between two, so from 1 ns before the enable the step averages a fifth of tgrid.
+* Grids of 12 ps and 14 ps stopped the same way at ff.
+vgrid grid 0 pulse(0 1 {tring-1n} {tgrid} {tgrid} {tgrid} {4*tgrid})
+rgrid grid 0 1meg
 
 * FS 32, THEN THE COARSE STEP TO 48
 bfs5 fs5 0 v=v(vdd)
@@ -26,17 +35,18 @@ vctrl vctrl 0 {vdd/2}
 
 * BIAS, OSCILLATOR AND BUFFER LOAD
 xbias vdd 0 en ibn ibp bias
-xvco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 0 fast ibn osc vdd 0 vco
+xvco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 ring fast ibn osc vdd 0 vco
 xbuf osc vdd clk tap vdd 0 buf
 cspine clk 0 {20f*cspread}
 
 .tran 0.1n {tstop} 0 1n
 .meas tran rest_v find par('v(xvco.fsd)-v(xvco.ibf)') at={tsearch}
 .meas tran ibn_final find v(ibn) at={tstep}
+.meas tran ring_period trig v(osc) val={vdd/2} rise=1 td={tstop-2n} targ v(osc) val={vdd/2} rise=2 td={tstop-2n}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata start.txt v(ibn) v(xvco.ibf) v(xvco.fsd)
+wrdata start.txt v(ibn) v(xvco.ibf) v(xvco.fsd) v(osc)
 .endc
 .end

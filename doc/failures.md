@@ -458,8 +458,17 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
 ## Start bench
 - Every PWL corner in the start deck (the bias enable, the coarse fs step, the ring's enable) stalled
   at the bias's start-up node kickp with "timestep too small" under the 1 ns step ceiling. The
-  enable now follows the smooth supply ramp and the fs step is a tanh of 2 ns; enabling the ring for
-  the last 50 ns still stalls, so the ring stays stopped (signoff/pending, start_ring_run).
+  enable now follows the smooth supply ramp and the fs step is a tanh of 2 ns.
+- Enabling the ring for the last 50 ns stalled at kickp as well, with the step cut down to 1e-21 s,
+  also with a 2 ns tanh enable, with 40 or 100 Newton iterations a point and with KLU. The same
+  kind of stall at t = 0 (ngdebug set) showed kickp as NaN. ngspice starts each retry from the
+  failed iterate, which would explain why no smaller step helps. At ff the stall named enb, or dsum
+  with a 1 T shunt on every node, so the node named is not the cause. 1 G shunts on the stack nodes
+  of the band decoder and the DAC did not help. With a fine step the ring starts, and kickp moves by
+  6 nV and ibn by under 1 nV, so the bias start-up holds.
+- A pulse from 1 ns before the enable now puts a breakpoint every 10 ps, for about 47 steps a ring
+  cycle. With 12 ps the ff run still stalled 3.3 ns after the enable and 14 ps stalled at
+  the enable, so where it strikes depends on the step pattern. Every corner runs at 10 ps.
 
 ## Tap string and comparators
 - With NAND set-reset gates straight on the StrongARM outputs, the previous decision changed the
