@@ -225,6 +225,33 @@ runs of the named bench at the named corner, on schematics.
   middle node each stalled within 16 ns in hand runs of the ff pre-run deck (the 1 uV level
   passed once and stalled in the next bench run). Still open.
 
+- We tried larger step ceilings on the tt settling deck (456 ns, 3 ps, 7.5 CPU minutes). It
+  stalled ("Timestep too small") at 3.5 ps after 15.5 ns, at 5 ps on the first reference edge,
+  at 8 ps after 66 ps and at 12 ps on an fdiv edge while the PFD was still in reset. Gear
+  integration at 8 ps stalled at the same fdiv edge. At 4 ps the deck ran 120 ns at tt and with
+  the ss models, but the whole tt run stalled at 443.5 ns after 5.1 CPU minutes. At the last accepted point
+  a bench driver is in the middle of its edge, yet the reference driver alone ran 30 ns at 12 ps.
+  Each rejected step is cut by 8 down to 1e-23 s and never converges again, so ngspice does not
+  recover once Newton fails on such an edge. The settling run stays at 3 ps.
+- The settling run's figures move with the step ceiling by far more than 0.05 ps. Against the
+  3 ps run, the whole 2.5 ps run at tt moved settle_step_ps from 238.51 to 238.67 ps,
+  settle_residual_ps from 1.14 to 1.34 ps and single phase errors by up to 0.87 ps. settle_ns
+  stayed at 216.0 ns. Over the first 120 ns the 2 and 4 ps runs moved single errors by up to 0.44
+  and 1.07 ps, and with the ss models the 4 ps run moved them by up to 1.42 ps. The reference crossings agree within 0.13 ps, so the spread comes from the phase
+  integrator, that is from the pump charge of each cycle, and it does not shrink steadily with
+  the step.
+- The operating point leaves the four set-reset latches of vcmp at their metastable point
+  (q = qb = 0.324 V at tt, above and below at 0.566 V), in the settling deck and in the IP decks.
+  They resolve within about 60 ps and the first reference edge rewrites them, so no figure
+  depends on them. At 8 ps that resolution stalled the settling run. An .ic on the latches
+  removed only that stall, and it moved the ff IP stall below from 7.81 to 9.70 ns, so the
+  decks are unchanged.
+- The tt hold deck run with the ff models stalled at 7.808 ns at 2.5 ps in two runs alike,
+  during a falling edge of clk_out and the divider's input tap. Up to there it took 9.1 Newton
+  iterations a point, against 4.1 for the same deck and interval at tt, so the ff models also
+  cost more than twice the iterations at every point. No node was found to mend, and the ff
+  runs keep their 1.8 ps start.
+
 ## CI budget
 - The clean-clone sign-off of 5c2d466 took about 210 CPU minutes, over the 200-minute ceiling.
   The lock bench now sweeps only the bands that calibration asks for (8, 12, 13 and 14 at tt),
