@@ -233,13 +233,13 @@ runs of the named bench at the named corner, on schematics.
   a bench driver is in the middle of its edge, yet the reference driver alone ran 30 ns at 12 ps.
   Each rejected step is cut by 8 down to 1e-23 s and never converges again, so ngspice does not
   recover once Newton fails on such an edge. The settling run stays at 3 ps.
-- The settling run's figures move with the step ceiling by far more than 0.05 ps. Against the
-  3 ps run, the whole 2.5 ps run at tt moved settle_step_ps from 238.51 to 238.67 ps,
+- The settling run's figures move with the step ceiling by far more than 0.05 ps. Against the 3 ps
+  run, the whole 2.5 ps run at tt moved settle_step_ps from 238.51 to 238.67 ps,
   settle_residual_ps from 1.14 to 1.34 ps and single phase errors by up to 0.87 ps. settle_ns
   stayed at 216.0 ns. Over the first 120 ns the 2 and 4 ps runs moved single errors by up to 0.44
-  and 1.07 ps, and with the ss models the 4 ps run moved them by up to 1.42 ps. The reference crossings agree within 0.13 ps, so the spread comes from the phase
-  integrator, that is from the pump charge of each cycle, and it does not shrink steadily with
-  the step.
+  and 1.07 ps, and with the ss models the 4 ps run moved them by up to 1.42 ps. The reference
+  crossings agree within 0.13 ps, so the spread comes from the phase integrator, that is from the
+  pump charge of each cycle, and it does not shrink steadily with the step.
 - The operating point leaves the four set-reset latches of vcmp at their metastable point
   (q = qb = 0.324 V at tt, above and below at 0.566 V), in the settling deck and in the IP decks.
   They resolve within about 60 ps and the first reference edge rewrites them, so no figure
