@@ -96,6 +96,36 @@ def main():
     fsbench.report(fs)
     curves = [None] * vcobench.BANDS
 
+    # FIXED-SHARE DAC
+    # The steps are judged on the diode's current, which the fixed-share device copies into the
+    # ring, because the line's voltage steps shrink as the diode's gm rises with the code.
+    clock = bench.cpu_minutes()
+    dac = fsbench.line_part(text, netlist)
+    line, current = fsbench.run_part(c, dac, parts, "fs_nominal")
+    gap = fsbench.agrees(line, fs["line_v"])
+    lines_of, currents_of = {}, {}
+    for seed in match.SEEDS:
+        lines_of[seed], currents_of[seed] = fsbench.run_part(c, match.part(dac, seed), parts, f"fs_seed{seed}")
+    dac_spread = fsbench.spread(currents_of)
+    line_spread = fsbench.spread(lines_of)
+    print(f"fs_devices_offset = {sum(element[0] == 'N' for element in dac)}")
+    (least, _), (greatest, _) = fsbench.step_ratios(current)
+    print(f"# fs nominal DAC: current steps {least:.3f} to {greatest:.3f} of the mean step")
+    print(f"# fs DAC part within {1e6 * gap:.3f} uV of the whole cells' line at every code (nominal)")
+    print(f"fs_reversals = {dac_spread['reversals']}")
+    print(f"fs_step_ratio_min = {dac_spread['ratio_min']:.4f}")
+    print(f"fs_step_ratio_min_seed = {dac_spread['ratio_min_seed']}")
+    print(f"fs_step_ratio_max = {dac_spread['ratio_max']:.4f}")
+    print(f"fs_step_ratio_max_seed = {dac_spread['ratio_max_seed']}")
+    print(f"# fs steps of the diode current: least from code {dac_spread['ratio_min_code']}, "
+          f"greatest from code {dac_spread['ratio_max_code']}")
+    print(f"fs_line_reversals = {line_spread['reversals']}")
+    print(f"fs_line_step_ratio_min = {line_spread['ratio_min']:.4f}")
+    print(f"fs_line_step_ratio_max = {line_spread['ratio_max']:.4f}")
+    print(f"# fs line steps: least seed {line_spread['ratio_min_seed']} from code {line_spread['ratio_min_code']}, "
+          f"greatest seed {line_spread['ratio_max_seed']} from code {line_spread['ratio_max_code']}")
+    print(f"fs_cpu_min = {bench.cpu_minutes() - clock:.2f}")
+
     def rows_of(part, label):
         pump = {"up_a": part.up, "dn_a": part.dn, "leakage_a": part.idle, "offset_s": part.offset}
         # Tracking taps play no part in the trim, so the nominal part's serve every seed.

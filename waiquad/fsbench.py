@@ -3,14 +3,15 @@ from pathlib import Path
 
 import numpy as np
 
-from waiquad import measure, spice, vcobench
+from waiquad import measure, mismatch, spice, vcobench
 
 BITS = 6
 MID = 32
 CODES = (0, MID, 2 ** BITS - 1)
 STEP_FROM, STEP_TO = 32, 48                  # the coarse step of the start-up, 16 codes
-RISES = (4, 10)
-BAND = 12                                    # band of the lock and match benches' fs runs, which come before any band is chosen                              # ring periods counted between these rises
+RISES = (4, 10)                              # ring periods counted between these rises
+FS_PINS = tuple(f"fs{bit}" for bit in range(BITS))
+BAND = 12                                    # band of the lock and match benches' fs runs, which come before any band is chosen
 
 
 def ring_deck(c, cells, band, vctrl, code, f_guess):
@@ -172,3 +173,154 @@ def report(fs):
     print(f"fs_up_pct = {100 * (f63 / f32 - 1):.3f}")
     print(f"fs_down_pct = {100 * (1 - f0 / f32):.3f}")
     print(f"fs_fast_tau_ns = {1e9 * fs['fast_tau_s']:.3f}")
+
+
+
+# DAC UNDER MISMATCH
+# A part is the bias with the vco's DAC, mirror and filter, the elements through whose channels
+# the line's DC current flows. With the ring disabled the ring and band bank carry none of it,
+# and at 150 devices more a part they would cost most of the run.
+SUBSTEPS = (8, 16)                           # sweep points a code, the second after a stall
+AGREEMENT = 5e-6                             # V, the nominal part against the whole cells' line
+PARTS = "xvco."
+LINE = f"{PARTS}ibf"
+
+
+class LineError(measure.MeasureError):
+    pass
+
+
+def _channels(words):
+    """Nodes an element conducts between at DC, and its gate (None for a passive)."""
+    if words[0][0].upper() == "N":
+        return [words[1], words[3]], words[2]
+    return words[1:3], None
+
+
+def dac_elements(lines, output=LINE, inner=PARTS):
+    """The lines outside the vco, and the vco's lines whose channels reach the output, directly
+    or through the gates that drive those channels. Nets outside the vco end the search."""
+    under = [line for line in lines if line.split()[0][1:].lower().startswith(inner)]
+    kept, seen, frontier = set(), set(), [output]
+    while frontier:
+        node = frontier.pop()
+        if node in seen or not node.startswith(inner):
+            continue
+        seen.add(node)
+        for line in under:
+            channel, gate = _channels(line.split())
+            if node in channel:
+                kept.add(line)
+                frontier += [*channel, *([gate] if gate else [])]
+    if not kept:
+        raise spice.SimulationError(f"fs line: no element of the vco reaches {output}")
+    return [line for line in lines if line in kept or line not in under]
+
+
+def line_part(text, cells):
+    """Flat lines of the bias and the stopped vco's DAC, wired as in the line deck."""
+    try:
+        flat = mismatch.flatten(mismatch.subcircuits(text), ["xbias vdd 0 vdd ibn ibp bias", stopped_vco(cells)])
+    except mismatch.NetlistError as error:
+        raise spice.SimulationError(f"fs line: {error}") from None
+    return dac_elements(flat)
+
+
+def line_diode(lines, inner=PARTS):
+    """The vco's NMOS diode to ground, whose current the fixed-share device mirrors."""
+    found = [line.split()[0] for line in lines if line[0] in "Nn" and line.split()[0][1:].lower().startswith(inner)
+             and line.split()[1] == line.split()[2] and line.split()[3] == "0"]
+    if len(found) != 1:
+        raise spice.SimulationError(f"fs line: {len(found)} diodes to ground in the vco where one was due")
+    return found[0]
+
+
+def _bit(node, bit):
+    return f"(floor({node}/{2 ** bit})-2*floor({node}/{2 ** (bit + 1)}))"
+
+
+def code_sources(substeps):
+    """fs pins from one swept source, v(code) = substeps times the code. Between two codes every
+    bit moves in a straight line from its old level to its new one."""
+    whole = f"floor(v(code)/{substeps}+1e-6)"
+    fraction = f"(v(code)/{substeps}-{whole})"
+    lines = ["vcode code 0 0"]
+    for bit in range(BITS):
+        low, high = _bit(whole, bit), _bit(f"({whole}+1)", bit)
+        lines.append(f"bfs{bit} fs{bit} 0 v={{vdd}}*({low}+({high}-{low})*{fraction})")
+    return "\n".join(lines)
+
+
+def sweep_deck(c, lines, wave, substeps=SUBSTEPS[0]):
+    """One part's line and diode current at each of the 64 codes in one DC sweep. A whole code
+    at once on the switch gates leaves Newton without a start it converges from, and each code
+    then costs a gmin stepping of close to 200 iterations, so the bits move in substeps and the
+    line is read at whole codes. Parts run one to a deck, because 6 parts in one sweep stalled
+    at the bias's start-up node where each part alone converged."""
+    current = f"@{line_diode(lines).lower()}[ids]"
+    last = (2 ** BITS - 1) * substeps
+    return (f"* fs DAC, the line of one part at every code\n.include {spice.header(c)}\n"
+            f".option rshunt=1e12\nvdd vdd 0 {{vdd}}\n{code_sources(substeps)}\n" + "\n".join(lines)
+            + f"\n.dc vcode 0 {last} 1\n.control\nsave v({LINE}) {current}\nset wr_singlescale\n"
+            f"set wr_vecnames\nrun\nwrdata {wave} v({LINE}) {current}\nquit\n.endc\n.end\n")
+
+
+def sweep_levels(path, current, substeps):
+    """The line and the diode current at the whole codes of a sweep deck's waveform."""
+    data = spice.read_wrdata(path, [LINE, current])
+    points = np.arange((2 ** BITS - 1) * substeps + 1, dtype=float)
+    if data["time"].size != points.size or np.any(np.abs(data["time"] - points) > 1e-6):
+        raise spice.SimulationError(f"fs sweep: {data['time'].size} points where {points.size} were due")
+    return data[LINE][::substeps], data[current][::substeps]
+
+
+def run_part(c, lines, folder, name):
+    """(line, diode current) of one part at every code."""
+    current = f"@{line_diode(lines).lower()}[ids]"
+    for substeps in SUBSTEPS:
+        try:
+            spice.run(sweep_deck(c, lines, f"{name}.txt", substeps), folder, name)
+            return sweep_levels(Path(folder) / f"{name}.txt", current, substeps)
+        except spice.SimulationError:
+            if substeps == SUBSTEPS[-1]:
+                raise
+
+
+def agrees(part, whole, limit=AGREEMENT):
+    """The nominal part's line against the whole cells' line from line_deck; a gap past the
+    limit at any code fails, because the part would then have lost an element that matters."""
+    part, whole = np.asarray(part, dtype=float), np.asarray(whole, dtype=float)
+    if part.shape != whole.shape:
+        raise LineError(f"{part.size} codes of the part against {whole.size} of the whole cells")
+    gap = float(np.max(np.abs(part - whole)))
+    if not gap <= limit:
+        raise LineError(f"the DAC part's line is {1e6 * gap:.2f} uV from the whole cells' line")
+    return gap
+
+
+def step_ratios(levels):
+    """Least and greatest code step over the mean step, each with the code it starts from."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 3 or not np.all(np.isfinite(levels)):
+        raise LineError("three or more finite levels are needed")
+    steps = np.diff(levels)
+    mean = (levels[-1] - levels[0]) / steps.size
+    if not mean > 0:
+        raise LineError("the line does not rise from the first code to the last")
+    ratios = steps / mean
+    least, greatest = int(np.argmin(ratios)), int(np.argmax(ratios))
+    return (float(ratios[least]), least), (float(ratios[greatest]), greatest)
+
+
+def spread(levels_by_seed):
+    """Reversals (parts with a step that does not rise) and the least and greatest step ratio
+    over the parts, each with its seed and code; the first seed on a tie."""
+    if not levels_by_seed:
+        raise LineError("no parts")
+    ratios = {seed: step_ratios(levels) for seed, levels in levels_by_seed.items()}
+    least = min(ratios, key=lambda seed: ratios[seed][0][0])
+    greatest = max(ratios, key=lambda seed: ratios[seed][1][0])
+    return {"reversals": sum(not monotonic(levels) for levels in levels_by_seed.values()),
+            "ratio_min": ratios[least][0][0], "ratio_min_seed": least, "ratio_min_code": ratios[least][0][1],
+            "ratio_max": ratios[greatest][1][0], "ratio_max_seed": greatest,
+            "ratio_max_code": ratios[greatest][1][1]}

@@ -454,6 +454,18 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   drain room at the top codes, which held fs 63 near 1.29 times code 32. It is 200 fins now.
 - A binary upper bit is not monotonic under mismatch at sensible sizes, so the three upper bits
   switch thermometer segments of 8 and 16 units, each unit over its own degeneration resistor.
+- Over the 30 mismatch seeds of the match bench the DAC's current rises at every code at tt, ss
+  and ff, but seed 26 steps from code 15 to 16 by only 0.249 of its mean step at tt (0.341 at ss,
+  0.213 at ff), under the 0.25 of row fs_step_ratio_low. It is the carry from the binary legs (7
+  units on 28 fins) to the second 8-unit segment (32 fins), where the two sets' errors add. The
+  DAC is left as it is. The lever is the area of the binary and segment units or their
+  degeneration, which no run here has tried yet.
+- A DC sweep that switched the fs bits a whole code at a time went through a gmin stepping of close
+  to 200 iterations at every code, because Newton did not converge from the previous code's
+  solution (an operating point without gmin stepping ran to NaN), so 64 codes cost as much as 64
+  separate operating points. The bits now move in 8 substeps a code and the line is read at whole
+  codes. Six parts in one sweep stalled at the bias's start-up node (kickp) even
+  with a 1 T shunt, so each part has a deck of its own.
 
 ## Start bench
 - Every PWL corner in the start deck (the bias enable, the coarse fs step, the ring's enable) stalled
