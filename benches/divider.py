@@ -179,7 +179,10 @@ wrdata wave.txt v(ck) v(fdiv) i(vdiv)
 def count(c, wave, least):
     level = c.vdd / 2
     inputs = measure.crossings(wave["time"], wave["ck"], level)
+    # An fdiv edge that falls after the last input edge of the record has no input cycle to be
+    # placed on (at 14 GHz the divider's delay is about one input period), so it is left out.
     outputs = measure.crossings(wave["time"], wave["fdiv"], level)
+    outputs = outputs[outputs <= inputs[-1]] if inputs.size else outputs
     if outputs.size < SKIP + 1 + least:
         raise divcount.CountError(f"only {outputs.size} fdiv edges, {SKIP + 1 + least} needed")
     outputs = outputs[SKIP:]

@@ -166,3 +166,23 @@ def test_span_does_not_depend_on_order():
 def test_bad_drives_or_margins_fail(drives, below, above):
     with pytest.raises(divcount.CountError):
         divcount.drive_span(drives, below, above)
+
+
+def test_divider_count_leaves_out_an_edge_past_the_input_record():
+    import importlib.util
+    from pathlib import Path
+    from types import SimpleNamespace
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+    spec = importlib.util.spec_from_file_location("divider_bench", path)
+    divider = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(divider)
+    period, modulus = 1e-10, 4
+    time = np.arange(0, 21.5 * period, period / 50)
+    ck = 0.35 * (1 + np.sin(2 * np.pi * time / period))
+    # fdiv rises 1.2 input periods after every fourth input edge, the last past the record's end
+    phase = ((time - 1.2 * period) / (modulus * period)) % 1
+    fdiv = np.where((phase < 0.5) & (time > 1.2 * period), 0.7, 0.0)
+    counts, outputs = divider.count(SimpleNamespace(vdd=0.7), {"time": time, "ck": ck, "fdiv": fdiv}, least=3)
+    assert np.all(counts == modulus)
+    assert outputs[-1] <= time[-1]

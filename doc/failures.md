@@ -460,6 +460,10 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   fell inside what calibration drives. The bench now measures the taps and both bands in the same
   run and counts from the lowest drive over 1.05 to the highest times 1.15, and costs 3.9 to 6.3
   CPU minutes a run against 2.7 to 3.7.
+- At slow_rc_low the 14 GHz count stopped with "output edges lie outside the input record": the
+  run's last fdiv edge came after its last input edge, since the divider's delay is about one
+  input period at 14 GHz. The count now leaves out an fdiv edge beyond the record's last input
+  edge, and that crossing then counted 8 periods with no error.
 
 ## Parameter sets
 - The logic, drift and quarter-spur rows read parameter sets written before the oscillator last
@@ -483,9 +487,10 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   switch thermometer segments of 8 and 16 units, each unit over its own degeneration resistor.
 - Over the 30 mismatch seeds of the match bench the DAC's current rises at every code at tt, ss
   and ff, but seed 26 steps from code 15 to 16 by only 0.249 of its mean step at tt (0.341 at ss,
-  0.213 at ff), under the 0.25 of row fs_step_ratio_low. It is the carry from the binary legs (7
+  0.213 at ff), under the 0.25 of row fs_step_ratio_low. With the thermometer switches at 8 fins
+  (below) it reads 0.255 at tt and 0.218 at ff. It is the carry from the binary legs (7
   units on 28 fins) to the second 8-unit segment (32 fins), where the two sets' errors add. The
-  DAC is left as it is. The lever is the area of the binary and segment units or their
+  units are left as they are. The lever is the area of the binary and segment units or their
   degeneration, which no run here has tried yet.
 - A DC sweep that switched the fs bits a whole code at a time went through a gmin stepping of close
   to 200 iterations at every code, because Newton did not converge from the previous code's
@@ -493,6 +498,13 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   separate operating points. The bits now move in 8 substeps a code and the line is read at whole
   codes. Six parts in one sweep stalled at the bias's start-up node (kickp) even
   with a 1 T shunt, so each part has a deck of its own.
+- At the crossing of ss models, 0.665 V, 105 C and R at 0.8 the nominal line fell from code 55 to
+  56 (-0.22 mV where a code gives 1.6 mV), so the loop bench stopped there. The 16-unit segment
+  that code 56 adds runs through three 4-fin switches in series, and at that supply and
+  temperature their drop took the segment source out of saturation. The thermometer switches are
+  8 fins now. A hand run of the line (bias and vco, every code) at that crossing and at tt, ss, ff
+  and ss at 0 C then rose at every code, the least step (one unit, below code 32) at 0.71 to 0.73
+  of the mean step.
 
 ## Start bench
 - Every PWL corner in the start deck (the bias enable, the coarse fs step, the ring's enable) stalled
@@ -500,14 +512,16 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   enable now follows the smooth supply ramp and the fs step is a tanh of 2 ns.
 - Enabling the ring for the last 50 ns stalled at kickp as well, with the step cut down to 1e-21 s,
   also with a 2 ns tanh enable, with 40 or 100 Newton iterations a point and with KLU. The same
-  kind of stall at t = 0 (ngdebug set) showed kickp as NaN. ngspice starts each retry from the
-  failed iterate, which would explain why no smaller step helps. At ff the stall named enb, or dsum
+  kind of stall at t = 0 (ngdebug set) showed kickp as NaN. A reading of the ngspice source
+  suggests that each retry starts from the failed iterate, which would explain why no smaller step
+  helps; this was not confirmed. At ff the stall named enb, or dsum
   with a 1 T shunt on every node, so the node named is not the cause. 1 G shunts on the stack nodes
   of the band decoder and the DAC did not help. With a fine step the ring starts, and kickp moves by
   6 nV and ibn by under 1 nV, so the bias start-up holds.
 - A pulse from 1 ns before the enable now puts a breakpoint every 10 ps, for about 47 steps a ring
   cycle. With 12 ps the ff run still stalled 3.3 ns after the enable and 14 ps stalled at
-  the enable, so where it strikes depends on the step pattern. Every corner runs at 10 ps.
+  the enable, so where it strikes depends on the step pattern. Every corner runs at 10 ps, and a change to
+  the cells can bring the stall back.
 
 ## Tap string and comparators
 - With NAND set-reset gates straight on the StrongARM outputs, the previous decision changed the
