@@ -359,7 +359,8 @@ in part, so some of their runs are not made yet.
        coarse step of 16 codes, was 0.03 / 0.66 / 0.006 mV at tt / ss / ff in hand runs of the
        start bench. The 2-fin switch was not run again, so the 50 to 114 mV of the case are the
        reading's figures.
-     - start bench row start_rest at every corner.
+     - start bench rows start_rest, start_ring and start_ring_kick at every corner (the ring runs
+       in the last 50 ns: it starts within 0.3 ns and moves the line by under 0.08 mV).
    * - G3
      - serious
      - The replica devices (5 fins) set the up side against mains of 10 fins, so up and dn part by
@@ -468,8 +469,8 @@ while locked, which is not built yet.
        search once. Confirmed on the model: lock in 3.21 to 3.37 us at tt, ss and ff, and with
        every band at 0.7, 0.84, 1.2 and 1.45 times.
      - loop bench row lock_time at every corner; logic bench cases coarse_084_tt_30,
-       coarse_084_ss_30, coarse_120_ff_16, coarse_070_ss_30, coarse_145_ff_16. The crossings
-       have not been run again.
+       coarse_084_ss_30, coarse_120_ff_16, coarse_070_ss_30, coarse_145_ff_16; `make crossings`
+       (Crossings, Results), where calibration now succeeds at fast_rc_high.
    * - D3
      - serious
      - Shifting a band's reach by the fs steps counts the drift twice.
@@ -486,5 +487,8 @@ while locked, which is not built yet.
      - The start, match and drift benches as first planned run the ring for microseconds.
      - The start bench keeps the ring stopped, the fs figures come from three short ring runs, a DC
        sweep and a step with the ring stopped, and CPU was made first in the spacing, divider and
-       lock benches and by aiming lf_c2_decade at the match bench.
+       lock benches. The start bench now runs the ring in its last 50 ns on a 10 ps breakpoint grid
+       (1.6 to 1.9 CPU minutes a corner). lf_c2_decade is aimed at the loop bench's phase margin
+       (30.1 deg at tt in a hand run), the shortest bench that shows it, and the tuning sweep takes
+       50 steps a cycle at each band's fastest level. CI is still over its 200 CPU minutes.
      - CPU minutes of each bench in the README, from the clean-clone sign-off.

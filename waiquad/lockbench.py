@@ -32,7 +32,7 @@ TOP = spice.ROOT / "spice" / "waiquad.spice"
 
 # Blocks that the settling run replaces by the phase integrator and its driver
 BEHAVIOURAL = ("vco", "buf", "div")
-SETTLE_MAX_STEPS = (3e-12, 2.5e-12, 2e-12, 1.5e-12)  # Newton stalls now and then at a pump edge at 4 ps and more
+SETTLE_MAX_STEPS = (3e-12, 2.5e-12, 2e-12, 1.5e-12)  # 3.5 ps and more stalled at a driver, reference or fdiv edge
 # At ff the settling deck stalled at 35.6 ns at 3 ps and at 43.5 ns at 2.5 ps in every run of the
 # same deck, with either linear solver, and ran at 2 ps. The solution turns NaN at a pump edge; the
 # node that the log names is only the first free node of the deck.

@@ -16,7 +16,8 @@ CENTRE = FRACTIONS.index(0.5)
 BANDS = 16
 STEPS = 50                                   # time steps a cycle
 MAX_STEP = 2e-12
-SWEEP_MAX_STEP = 4e-12                       # 62 steps a cycle of each band's fastest level, at most this
+SWEEP_MAX_STEP = 4e-12                       # 50 steps a cycle of each band's fastest level, at most this
+BAND_RATIO = 1.1                             # a band's fastest level over the band below's, at most
 RETRY_STEPS = (1.0, 0.85, 0.7)               # the kit's models stall now and then at one time point
 START = 0.6e-9                               # the ring runs fast for about 0.5 ns after start-up
 EDGE_TIME = 5e-12                            # vctrl step time constant
@@ -235,10 +236,12 @@ def sweep(c, cells, bands=range(BANDS)):
     low, high, volts = levels(c)
     curves = []
     below = np.full(len(volts), FIRST_GUESS)
-    fastest = 4 * FIRST_GUESS
+    # Band 0 tunes about 31 % across the window, so its fastest level is taken as twice the
+    # lowest frequency expected, which holds 50 steps a cycle up to 5 GHz.
+    fastest = 2 * FIRST_GUESS / BAND_RATIO
     for band in bands:
         holds = holds_for(below, centre_extra=band in (0, BANDS - 1))
-        step = min(SWEEP_MAX_STEP, 1.0 / (STEPS * 1.25 * fastest))
+        step = min(SWEEP_MAX_STEP, 1.0 / (STEPS * BAND_RATIO * fastest))
         curves.append(attempt(c, cells, band, volts, holds, step))
         below = curves[-1].freqs
         fastest = below.max()
