@@ -33,7 +33,7 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 ## Results
 
 Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
-commit a4778f2 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
+commit 023b556 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
 is extracted). The bench named in each row made it. The loop bench's model rows are model figures
 with parameters benched by the same bench at that corner, and its jitter and spur rows are model
 estimates (the ring's ISF from kicked transients and .noise of the ring, bias, pump and filter;
@@ -43,51 +43,60 @@ of the logic. Rows marked own are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window | at most 4.0 GHz | 2.07 | 1.86 | 2.66 | 2.07, 1.85, 2.66 | loop, schematic | met |
-| Highest frequency in the window | at least 7.5 GHz | 10.19 | 10.00 | 10.64 | 9.92, 9.65, 10.46 | loop, schematic | met |
-| Least overlap of adjacent bands | at least 3 % | 16.1 | 5.5 | 23.8 | 16.4, 5.8, 23.8 | loop, schematic | met |
-| Least bandwidth after trim | at least 6 MHz | 8.34 | 8.12 | 8.18 | 8.34, 7.88, 8.22 | loop, model | met |
-| Greatest bandwidth after trim | at most 12 MHz | 9.92 | 10.14 | 9.97 | 10.02, 10.12, 9.89 | loop, model | met |
-| Least phase margin | at least 55 deg | 60.8 | 60.6 | 60.7 | 60.8, 60.4, 60.7 | loop, model | met |
-| Lock time from band search, N = 30 | at most 4 us | 2.54 | 2.55 | 2.56 | 2.54, 2.56, 2.54 | loop, model with the logic | met |
-| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.72 | 2.49 | 2.56 | 2.72, 2.45, 2.57 | loop, model estimate | met |
-| Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.5 | -64.9 | -62.7 | -63.3, -64.0, -62.2 | loop, model with the spacing record | met |
-| Reference spur, N = 30 (stretch) | at most -35 dBc | -129.4 | -115.4 | -126.8 | -127.6, -115.3, -123.8 | loop, model | met |
+| Lowest frequency in the window | at most 4.0 GHz | 2.12 | 1.93 | 2.73 | 2.12, 1.93, 2.73 | loop, schematic | met |
+| Highest frequency in the window | at least 7.5 GHz | 10.31 | 10.23 | 10.79 | 10.04, 9.87, 10.60 | loop, schematic | met |
+| Least overlap of adjacent bands | at least 3 % | 15.4 | 4.5 | 22.9 | 15.7, 4.9, 23.0 | loop, schematic | met |
+| Least bandwidth after trim | at least 6 MHz | 8.27 | 8.30 | 8.18 | 8.22, 8.41, 8.22 | loop, model | met |
+| Greatest bandwidth after trim | at most 12 MHz | 9.83 | 9.78 | 9.82 | 9.98, 9.76, 9.95 | loop, model | met |
+| Least phase margin | at least 55 deg | 60.7 | 60.7 | 60.7 | 60.7, 60.8, 60.7 | loop, model | met |
+| Lock time from band search with coarse and fine fs, N = 30 | at most 4 us | 3.22 | 3.35 | 3.38 | 3.24, 3.22, 3.34 | loop, model with the logic | met |
+| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.72 | 2.26 | 2.45 | 2.73, 2.50, 2.59 | loop, model estimate | met |
+| Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.7 | -65.5 | -62.8 | -63.4, -64.2, -62.1 | loop, model with the spacing record | met |
+| Reference spur, N = 30 (stretch) | at most -35 dBc | -129.5 | -116.1 | -126.9 | -127.7, -115.6, -123.8 | loop, model | met |
 | Phase spacing error at the multiplexer, worst of 30 seeds | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
-| Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 49.7, 53.3 | 49.1, 52.6 | 49.9, 53.4 | 49.7 to 53.4, 49.3 to 53.0, 49.9 to 53.4 | duty, schematic | met |
-| Wrong divider periods from 5 % below the lowest to 15 % above the highest ring frequency that calibration drives, N = 16, 29, 30 and a modulus change | 0 | 0 (2.14 to 10.81 GHz) | 0 (1.82 to 11.01 GHz) | 0 (2.86 to 11.02 GHz) | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 0.70 | 0.98 | 0.00 | | lock, settling run | met |
-| Phase step at the start of the settling run | at least 200 ps | 238.8 | 239.5 | 240.4 | | lock, settling run | met |
-| Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
-| Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold run (transistors) | met |
-| Model against the settling and hold runs, worst, phase-step response | at most 20 % | 4.39 | 5.48 | 5.37 | | lock, model | met |
-| Power at 7.5 GHz in lock | at most 20 mW | 2.88 | | | 2.93 at tt | lock, hold run (transistors) | met |
+| Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 49.3, 53.8 | 48.2, 53.3 | 49.6, 53.9 | 49.4 to 53.9, 48.5 to 53.8, 49.6 to 53.9 | duty, schematic | met |
+| Wrong divider periods from 5 % below the lowest to 15 % above the highest ring frequency that calibration drives, N = 16, 29, 30 and a modulus change | 0 | 0 (2.20 to 11.02 GHz) | 0 (1.90 to 11.39 GHz) | 0 (2.92 to 11.22 GHz) | 0, 0, 0 | divider, schematic | met |
+| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 1.51 | 3.77 | 0.13 | | lock, settling run | met |
+| Phase step at the start of the settling run | at least 200 ps | 238.5 | 239.0 | 240.1 | | lock, settling run | met |
+| Wrong fdiv counts, ten cycles from lock | 0 | 0 | 0 | 0 | | lock, hold runs (transistors) | met |
+| Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold runs (transistors) | met |
+| Model against the settling and hold runs, worst, phase-step response | at most 20 % | 9.29 | 4.21 | 10.59 | | lock, model | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 3.38 | | | 3.43 at tt | lock, hold run (transistors) | met |
 | Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.17, 239.8 | two-run form | two-run form | | lock --whole (`make run`), hand run on b894c3e | pending: left out of CI |
-| Static offset of bias, pump and preset, worst of 30 seeds (own) | at most 5 ps | 1.76 | 1.88 | 2.48 | | match, pump pulses and the model | met |
-| Bandwidth after trim, least and greatest of 30 seeds, N = 16 to 30 (own) | 6 to 12 MHz | 7.36, 13.26 | 6.88, 11.79 | 7.29, 12.95 | | match, model on each seed's benches | pending: greatest at tt and ff |
-| Phase margin after trim, least of 30 seeds (own) | at least 55 deg | 66.1 | 66.4 | 60.4 | | match, model | met |
-| Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 20, 3, 0 | | | | logic, RTL against the model | met |
-| Drift: cases that lose lock when band and code are held from one end of temperature and supply to the other | 0 (own) | 84 of 90 | | | | drift, model on benched curves | pending |
-| Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own) | 0, 8, 2.58 | | | | drift, logic against the model | met |
-| Logic after the stock flow: worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.030 (slow), +0.022 (fast), 0 | | | | flow, routed layout of the logic | met |
+| fs step at code 32, band 13 at 0.35 V (own) | 0.8 to 1.6 % | 1.21 | 1.01 | 1.29 | 1.21, 0.99, 1.28 | loop, schematic | met |
+| fs line rises at every code (own) | 1 | 1 | 1 | 1 | 1, 1, 1 | loop, schematic (DC) | met |
+| Frequency at fs 63 and fs 0 against fs 32 (own) | at least +30 %, at least -25 % | +44.2, -31.8 | +33.2, -30.5 | +48.4, -32.2 | +44.2 -31.8, +32.1 -29.9, +47.8 -32.0 | loop, schematic | met |
+| Filter rest at band search, ring start after en, kick of the ring on the line (own) | at most 1 mV, 50 ns, 1 mV | 0.027, 0.18, 0.052 | 0.66, 0.29, 0.040 | 0.012, 0.26, 0.075 | | start, schematic from a supply ramp | met |
+| fs DAC over 30 seeds: seeds with a falling code, least and greatest step over the mean (own) | 0, at least 0.25, at most 2 | 0, 0.255, 1.92 | 0, 0.345, 1.75 | 0, 0.218, 1.98 | | match, schematic (DC) | pending: least step at ff |
+| Comparators: offset sigma, kickback on vz, decision at the reference (own) | at most 5 mV, 0.1 mV, 2 ns | 3.47, 0.018, 0.056 | 3.64, 0.009, 0.076 | 3.87, 0.040, 0.044 | | match, schematic | met |
+| Static offset of bias, pump and preset, worst of 30 seeds (own) | at most 5 ps | 1.76 | 1.87 | 2.49 | | match, pump pulses and the model | met |
+| Bandwidth after trim, least and greatest of 30 seeds, N = 16 to 30 (own) | 6 to 12 MHz | 6.89, 12.94 | 7.53, 11.37 | 7.17, 12.78 | | match, model on each seed's benches | pending: greatest at tt and ff |
+| Phase margin after trim, least of 30 seeds (own) | at least 55 deg | 66.1 | 66.6 | 60.2 | | match, model | met |
+| Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 33, 4, 0 | | | | logic, RTL against the model | met |
+| Drift: cases that lose lock when band, code and fs are held from one end of temperature and supply to the other | 0 (own) | 90 of 90 | | | | drift, model on benched curves | pending: tracking not built |
+| Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own) | 0, 8, 3.40 | | | | drift, logic against the model | met |
+| Logic after the stock flow: worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.030 (slow), +0.019 (fast), 0 | | | | flow, routed layout of the logic | met |
 
-The whole transistor run is estimated at 34.5, 37.2 and 41.1 CPU minutes at tt, ss and ff, over the 30
+The whole transistor run is estimated at 43.7, 49.3 and 52.1 CPU minutes at tt, ss and ff, over the 30
 minutes that the specification allows a corner, so every corner takes the two-run form in CI and
 `make run` makes the whole run.
 
-CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 3.5 to 4.1 a
-corner and wire load, spacing 5.4 to 5.6, duty 2.3 to 2.7, divider 3.5 to 4.6, match 3.0 to 4.0,
-lock 13.9 at tt, 13.4 at ss, 17.6 at ff (where the kit's models stall the IP's runs above a
-1.8 ps step) and 5.1 at tt with the wire loads doubled, flow 7.5, logic 0.4 and drift 0.3. The
-four planted faults (a loop filter C2 typed a decade high, caught by phase_margin; a lock detector
-that counts a cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in
-the divide-by-2 cell, caught by phase_spacing; the detailed router stopped after its first pass,
-caught by flow_violations) took 33.6 CPU minutes and 684 s of wall time. In all
-198.1 CPU minutes, within the 200-minute ceiling, and 35 minutes of wall time.
+CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 5.4 to 7.0 a
+corner and wire load, spacing 5.9 to 7.0, duty 3.9 to 4.8, divider 4.0 to 5.0, match 7.8 to 8.9,
+lock 26.7 at tt, 26.1 at ss, 33.9 at ff (where the kit's models stall the IP's runs above a
+1.8 ps step) and 8.7 at tt with the wire loads doubled, start 1.6 to 2.0, flow 9.4, logic 0.9
+and drift 0.4, so 264.7 for the rows. The four planted faults (a loop filter C2 typed a decade
+high, caught by phase_margin in the loop bench; a lock detector that counts a cycle with no fdiv
+edge as good, caught by logic_failures; a weak phase-2 pull-up in the divide-by-2 cell, caught by
+phase_spacing; the detailed router stopped after its first pass, caught by flow_violations) took
+47.3 CPU minutes and 800 s of wall time. In all about 312 CPU minutes and 55 minutes of wall time,
+over the 200-minute ceiling (signoff/pending, ci_cpu_ceiling).
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures
-too, in doc/crossings.md.
+too, in doc/crossings.md. Every printed row is met at three of them. At ss models, 105 C and R and
+C at 0.8 the gain trim saturates at every modulus, because the fixed share carries 91 % of the
+ring current there, and that crossing stays in signoff/pending.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -108,18 +117,21 @@ ff in the clean-clone sign-off named above (`make plots RUN=...` draws them from
 
 The histogram above holds the four switched-period errors of each of the 30 seeds of the spacing
 bench at tt, ss, ff and ss with the wire loads doubled, in the same clean-clone sign-off, and the
-routed logic below (metal and vias only, 4498 cells on a 1338 um2 core) is that sign-off's flow
+routed logic below (metal and vias only, 3899 cells on a 1178 um2 core) is that sign-off's flow
 bench layout, drawn by dev/layout_plot.py with KLayout.
 
 ![Routed logic](doc/plots/logic_layout.png)
 
-The oscillator holds 80 % of its current as a filtered fixed share from the bias, and its 16
-bands step by 8.4 to 9.4 % at tt, so Kvco at 7.5 GHz is 7.0 GHz/V and the gain trim puts the
-nominal part at code 5 to 6. Tuning falls with temperature (16 to 18 % a band at ss, 39 to 42 %
-at ff), and at the same vctrl the ring runs about a fifth faster at 105 C and 0.665 V than at 0 C
-and 0.735 V, so a band calibrated at one end of the range loses lock at the other in 84 of 90
-cases. The logic then confirms the loss and calibrates again with clk_out held low, which the
-drift bench shows, but lock itself does not hold across the drift yet. doc/datasheet.md and
+The oscillator holds 74 to 83 % of its current as a fixed share set by a 6-bit DAC (fs) behind a
+1 M, 20 pF filter, and its 16 bands step by 8.4 to 9.5 % at tt, so Kvco at 7.5 GHz is 7.0 GHz/V
+and the gain trim puts the nominal part at code 5 to 7. Calibration moves fs at the end of the
+4 us wait so that the target lies inside the bank, searches the band once, trims the pump code,
+then steps fs until the lock point sits at the centre tap, and lock is declared on exact counts
+with vz between taps 1 and 5 of the preset string. At the same vctrl the ring runs about a fifth
+faster at 105 C and 0.665 V than at 0 C and 0.735 V, and with fs held where calibration left it a
+band calibrated at one end of that range loses lock at the other in all 90 drift cases. The logic
+then confirms the loss and calibrates again with clk_out held low, which the drift bench shows;
+tracking while locked, which moves fs to hold lock, is not built yet. doc/datasheet.md and
 doc/failures.md give the details, and doc/design_review.rst the review findings with their tests.
 
 ## Set-up

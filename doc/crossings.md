@@ -7,8 +7,8 @@ covers exact division. Tuning, pump and divider figures come from the schematic 
 estimated wire loads (wirex 1). Bandwidth, margin, lock time, jitter and spurs are model figures,
 with parameters benched by the loop bench at the same crossing.
 
-The tables were written by `dev/crossings.py report` from the run of `make -j2 crossings`, which
-took 60.7 CPU minutes for the 12 bench runs, all on the same netlists (digest ad5ce470ba52 of
+The tables were written by `dev/crossings.py report` from the run of `make -j3 crossings`, which
+took 101.3 CPU minutes for the 12 bench runs, all on the same netlists (digest 5676cba5e39d of
 build/netlist and spice). Limits are the specification's rows that hold at the crossing's base
 corner with single wire loads. A bench that stopped after printing some figures still has those
 figures judged.
@@ -26,67 +26,67 @@ figures judged.
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 1.3704 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 8.7487 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 12.593 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 8.157 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 9.988 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 60.63 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 2.572 | at most 4 us | met |
-| jitter | loop.jitter_ps | 2.9622 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 1.4013 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 8.8547 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 11.971 | at least 3 % | met |
+| bandwidth_low | loop.bw_min_mhz | 8.23 | at least 6 MHz | met |
+| bandwidth_high | loop.bw_max_mhz | 9.898 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 60.69 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.256 | at most 4 us | met |
+| jitter | loop.jitter_ps | 3.0365 | at most 4 ps | met |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured (stretch) |
-| reference_spur | loop.spur_ref_dbc | -134.99 | at most -35 dBc | met (stretch) |
+| reference_spur | loop.spur_ref_dbc | -130.4 | at most -35 dBc | met (stretch) |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 6.86 |
-| loop | `python3 benches/loop.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 6.85 |
-| divider | `python3 benches/divider.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 3.06 |
+| pump | `python3 benches/pump.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 15.19 |
+| loop | `python3 benches/loop.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 6.84 |
+| divider | `python3 benches/divider.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 5.66 |
 
 ### fast_hot
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 3.6234 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 11.8933 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 8.768 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 8.668 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 10.263 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 60.97 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 2.552 | at most 4 us | met |
-| jitter | loop.jitter_ps | 1.9763 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 3.7662 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 12.192 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 7.713 | at least 3 % | met |
+| bandwidth_low | loop.bw_min_mhz | 8.268 | at least 6 MHz | met |
+| bandwidth_high | loop.bw_max_mhz | 9.806 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 60.71 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.304 | at most 4 us | met |
+| jitter | loop.jitter_ps | 1.9409 | at most 4 ps | met |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured (stretch) |
-| reference_spur | loop.spur_ref_dbc | -140.04 | at most -35 dBc | met (stretch) |
+| reference_spur | loop.spur_ref_dbc | -112.34 | at most -35 dBc | met (stretch) |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 6.71 |
-| loop | `python3 benches/loop.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 4.97 |
-| divider | `python3 benches/divider.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 3.11 |
+| pump | `python3 benches/pump.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 14.96 |
+| loop | `python3 benches/loop.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 5.47 |
+| divider | `python3 benches/divider.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 3.50 |
 
 ### slow_rc_low
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 3.1898 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 11.9758 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 3.561 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 6.065 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 8.025 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 58.05 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 2.576 | at most 4 us | met |
-| jitter | loop.jitter_ps | 1.6987 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 3.4247 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 12.5157 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 1.556 | at least 3 % | missed |
+| bandwidth_low | loop.bw_min_mhz | 5.732 | at least 6 MHz | missed |
+| bandwidth_high | loop.bw_max_mhz | 7.28 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 57.38 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.48 | at most 4 us | met |
+| jitter | loop.jitter_ps | 1.7907 | at most 4 ps | met |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured, the bench failed |
 | reference_spur | loop.spur_ref_dbc |  | at most -35 dBc | not measured, the bench failed |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 6.59 |
-| loop | `python3 benches/loop.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 1 | 4.63 |
-| divider | `python3 benches/divider.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 3.05 |
+| pump | `python3 benches/pump.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 13.86 |
+| loop | `python3 benches/loop.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 1 | 5.35 |
+| divider | `python3 benches/divider.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 3.63 |
 
 The loop bench stopped at slow_rc_low with exit 1: `calibration does not reach a usable band and
 code at N = 30`
@@ -95,29 +95,23 @@ code at N = 30`
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 1.3136 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 7.5607 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 26.42 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 8.184 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 10.419 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 60.65 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 2.54 | at most 4 us | met |
-| jitter | loop.jitter_ps | 3.0496 | at most 4 ps | met |
-| quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured, the bench failed |
-| reference_spur | loop.spur_ref_dbc |  | at most -35 dBc | not measured, the bench failed |
+| range_low | loop.fmin_ghz | 1.374 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 7.7423 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 25.141 | at least 3 % | met |
+| bandwidth_low | loop.bw_min_mhz | 8.014 | at least 6 MHz | met |
+| bandwidth_high | loop.bw_max_mhz | 9.779 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 60.52 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.376 | at most 4 us | met |
+| jitter | loop.jitter_ps | 3.1264 | at most 4 ps | met |
+| quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured (stretch) |
+| reference_spur | loop.spur_ref_dbc | -134.61 | at most -35 dBc | met (stretch) |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 1 | 3.58 |
-| loop | `python3 benches/loop.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 1 | 6.81 |
-| divider | `python3 benches/divider.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 4.45 |
-
-The pump bench stopped at fast_rc_high with exit 1: `ngspice failed: doAnalyses: TRAN:  Timestep too
-small; time = 4.00036e-08, timestep = 2.5e-22: trouble with node "ibp"; run simulation(s) aborted`
-
-The loop bench stopped at fast_rc_high with exit 1: `calibration does not reach a usable band and
-code at N = 30`
+| pump | `python3 benches/pump.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 14.14 |
+| loop | `python3 benches/loop.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 6.89 |
+| divider | `python3 benches/divider.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 5.80 |
 
 ### Figures without a row
 
@@ -126,102 +120,94 @@ works at the crossing, and the pump figures reach the rows through the model's p
 
 | Figure | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|
-| pump.cp_unit_ua | 0.923 | 1.978 | 1.961 | failed |
-| pump.cp_code_range | 2.684 | 2.477 | 2.029 | failed |
-| pump.cp_mismatch_pct | 0.6623 | 1.712 | 2.795 | failed |
-| pump.cp_offset_ps | 0.7657 | 0.225 | 0.3922 | failed |
-| pump.cp_offset_window_ps | 3.085 | 2.221 | 1.57 | failed |
-| pump.pfd_ref_lead_ps | 99.85 | 99.96 | 99.84 | failed |
-| pump.pfd_div_lead_ps | -100.3 | -100.7 | -100.6 | failed |
-| pump.pfd_reset_min_ps | 63.41 | 41.89 | 58.31 | failed |
-| pump.pfd_reset_ps | 63.69 | 42.24 | 58.72 | failed |
-| pump.cp_leak_hot_na | 1.623 | 1.76 | 1.623 | failed |
-| pump.preset_leak_na | 0.1225 | 1.639 | 1.067 | failed |
-| pump.bias_start_ns | 26.22 | 9.887 | 16.31 | failed |
-| pump.preset_settle_ns | 121.6 | 52.1 | 57.91 | failed |
-| pump.preset_centre_frac | 0.4616 | 0.4463 | 0.3654 | failed |
-| pump.cp_start_ns | 0.5 | 0.5 | 0.5 | failed |
-| pump.cp_dump_mv | -4.953 | -7.506 | -10.93 | failed |
-| pump.pump_uw | 42.11 | 90.15 | 86.12 | failed |
-| loop.band_7g5 | 15 | 9 | 9 | 15 |
-| loop.vctrl_7g5_v | 0.2951 | 0.2933 | 0.3818 | 0.5268 |
-| loop.kvco_7g5_ghz_per_v | 7.312 | 5.019 | 3.471 | 7.391 |
-| loop.drift_below_pct | 7.937 | 5.927 | 8.239 | 31.8 |
-| loop.drift_above_pct | 5.326 | 3.707 | 3.353 | 0.81 |
-| loop.step_min_pct | 10.44 | 5.574 | 6.792 | 9.039 |
-| loop.step_max_pct | 11.86 | 8.154 | 9.115 | 9.475 |
-| loop.tuning_min_pct | 26.71 | 16.57 | 11.23 | 47.83 |
-| loop.tuning_max_pct | 31.45 | 18.57 | 13.16 | 51.28 |
-| loop.slope_ratio_worst | 0.9122 | 0.9567 | 0.9278 | 0.9402 |
-| loop.buf_duty_pct_band0 | 50.81 | 50.93 | 50.66 | 50.98 |
-| loop.buf_duty_pct_band15 | 51.54 | 52.14 | 52.1 | 51.55 |
-| loop.icp_code6_ua | 12.58 | 26.26 | 24.41 | 12.81 |
-| loop.offset_ps | 0.76 | 0.225 | 0.393 | 0.4 |
-| loop.leakage_na | -0.002 | -0.002 | -0.001 | -0.003 |
-| loop.code_min | 5 | 8 | 14 | 3 |
-| loop.code_max | 7 | 9 | 15 | 6 |
-| loop.bw_max_icp_held_mhz | 9.8 | 16.17 | 11.99 | 10.27 |
-| loop.pm_min_icp_held_deg | 56.57 | 60.97 | 58.05 | 56.61 |
-| divider.periods | 10 | 10 | 10 | 10 |
-| divider.power_mw | 0.5984 | 0.9166 | 0.5305 | 1.472 |
+| pump.cp_unit_ua | 0.8977 | 1.977 | 1.814 | 1.011 |
+| pump.cp_code_range | 2.652 | 2.513 | 2.281 | 2.697 |
+| pump.cp_mismatch_pct | 0.347 | -2.228 | -3.687 | 0.2139 |
+| pump.cp_offset_ps | 1.023 | 1.155 | 1.171 | 0.5813 |
+| pump.cp_offset_window_ps | 3.572 | 3.336 | 3.404 | 4.187 |
+| pump.pfd_ref_lead_ps | 99.81 | 100 | 99.84 | 99.94 |
+| pump.pfd_div_lead_ps | -100.4 | -100.9 | -100.8 | -100.5 |
+| pump.pfd_reset_min_ps | 63.73 | 42.22 | 58.51 | 40.54 |
+| pump.pfd_reset_ps | 64.07 | 42.65 | 59.01 | 40.83 |
+| pump.cp_leak_hot_na | 0.0494 | 0.05201 | 0.129 | 0.002899 |
+| pump.preset_leak_na | 0.02966 | 2.581 | 1.36 | 0.09447 |
+| pump.bias_start_ns | 10.93 | 7.491 | 8.617 | 3.68 |
+| pump.preset_settle_ns | 188 | 78.14 | 96.32 | 159.8 |
+| pump.preset_centre_frac | 0.494 | 0.4732 | 0.4827 | 0.4857 |
+| pump.cp_start_ns | 148.5 | 68.5 | 136.5 | 76.5 |
+| pump.cp_dump_mv | -1.961 | -4.324 | -5.128 | -1.445 |
+| pump.pump_uw | 70.53 | 150.8 | 141.2 | 85.98 |
+| loop.band_7g5 | 15 | 8 | 9 | 15 |
+| loop.vctrl_7g5_v | 0.2779 | 0.3488 | 0.2445 | 0.5016 |
+| loop.kvco_7g5_ghz_per_v | 6.605 | 4.508 | 2.825 | 7.261 |
+| loop.drift_below_pct | 6.147 | 8.726 | 1.676 | 28.94 |
+| loop.drift_above_pct | 6.616 | 6.512 | 0.107 | 3.231 |
+| loop.step_min_pct | 10.43 | 5.537 | 6.608 | 9.017 |
+| loop.step_max_pct | 11.84 | 8.133 | 9.093 | 9.462 |
+| loop.tuning_min_pct | 25.8 | 15.32 | 9.166 | 45.27 |
+| loop.tuning_max_pct | 30.4 | 17.19 | 10.84 | 48.49 |
+| loop.slope_ratio_worst | 0.9036 | 0.9479 | 0.9066 | 0.9396 |
+| loop.buf_duty_pct_band0 | 50.79 | 50.92 | 50.63 | 50.96 |
+| loop.buf_duty_pct_band15 | 51.53 | 52.17 | 52.12 | 51.56 |
+| loop.icp_code6_ua | 12.14 | 26.23 | 23.38 | 13.72 |
+| loop.offset_ps | 1.02 | 1.154 | 1.171 | 0.579 |
+| loop.leakage_na | -0.002 | 0.052 | 0.129 | -0.003 |
+| loop.code_min | 6 | 8 | 15 | 2 |
+| loop.code_max | 8 | 10 | 15 | 6 |
+| loop.bw_max_icp_held_mhz | 9.703 | 15.33 | 10.6 | 9.574 |
+| loop.pm_min_icp_held_deg | 56.68 | 60.71 | 57.38 | 56.36 |
+| divider.periods | 8 | 8 | 8 | 8 |
 
 ## Findings
 
-Every block works at slow_cold and fast_hot, and every row that the benches print is met there.
-At the two passive crossings every printed row is met as well, but calibration fails at the top
-of the modulus range, so the loop bench stops in its spur estimate, and the pump bench stops on a
-convergence stall at fast_rc_high. No cell was changed for this record. The calibration results
-below come from `model.calibrate` over N = 16 to 30 on the parameter file that the loop bench
-wrote in its folder under build/hand (for example loop_ss_v0.665_t105_r0.8_c0.8_w1), so they are
-model figures.
+The record is of the cells with the fs DAC, its thermometer switches at 8 fins, the tap string and
+vcmp, and the calibration with coarse and fine fs. Every block works at slow_cold, fast_hot and
+fast_rc_high, and every row that the benches print is met there. At slow_rc_low the loop bench
+stops because calibration fails at every modulus. The calibration results below come from
+`model.calibrate` over N = 16 to 30 on the parameter file that the loop bench wrote in its folder
+under build/hand (loop_ss_v0.665_t105_r0.8_c0.8_w1), so they are model figures.
+
+### Top band at fast_rc_high, now met
+
+- Coarse fs moves the whole bank toward the target before band search, so band 15 at the search
+  tap no longer stops calibration for N = 26 to 30. range_high is met at 7.74 GHz, lock time
+  is 3.38 us at N = 30, and the trimmed code runs 2 to 6.
+- The 7.5 GHz lock point still sits high in band 15 (vctrl 0.50 V), with 3.2 % of drift room above
+  it.
 
 ### Trim saturation at slow_rc_low
 
-- The trim saturates at N = 18, 23, 25 and 27 to 30, which sets cal_fail. The logic then keeps
-  the nearest band and code and still closes the loop, and the spur estimate refuses such a lock
-  point, which is why the loop bench exits 1.
-- The cause is a low oscillator gain. At ss models, 105 C and R and C at 0.8 a band tunes only
-  11.2 to 13.2 %, and Kvco at 7.5 GHz is 3.47 GHz/V in band 9 (7.31 GHz/V at slow_cold). The
-  count difference between the trim taps is then too small for 23 units.
-- The pump's code range is compressed as well. Code 15 gives 31.9 uA against 15.7 uA at code 0,
-  a ratio of 2.03 where exact units give 23/8, so code 15 falls about 13 uA short of the 45 uA
-  that 23 units would give. bandwidth_low is met by 1 % (6.065 MHz at N = 30, code 15).
-- A mend needs more tuning per band at the hot end with low R, or a code range that reaches
-  further (a wider code or a larger unit), and top codes that keep their units at 0.665 V and
-  105 C.
+- At ss models, 105 C, 0.665 V and R and C at 0.8 the trim saturates at code 15 for every N from 16
+  to 30 (fs 28 to 36), which sets cal_fail. bandwidth_low is missed at 5.73 MHz and band_overlap at
+  1.56 %, against 3.56 % in the record before the fs DAC.
+- The cause is the oscillator's gain. The fixed share carries 91 % of the ring current at this
+  crossing (74 to 85 % at tt, ss and ff), because both the DAC and the bias scale with 1/R while
+  the V-to-I share at the hot end does not, so a band tunes only 9.2 to 10.8 % and Kvco at 7.5 GHz
+  is 2.8 GHz/V in band 9. The count difference between the trim taps is then too small for the
+  code range.
+- Two attempts are recorded. Coarse and fine fs (the present calibration) did not lift the gain,
+  since fs moves the fixed share only by about 1.2 % of frequency a code. With the thermometer
+  switches at 4 fins the line also fell from code 55 to 56 here, which stopped the loop bench
+  before calibration; the switches at 8 fins mended that (the line now rises at every code) and
+  left the trim saturated.
+- The third attempt, run by hand and not adopted, took the V-to-I degeneration rdeg from 1200 to
+  800 ohm (`python3 benches/loop.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` on a scratch
+  copy of this commit with that one resistor changed). At this crossing the fixed share fell to
+  77 %, a band tuned 11.6 to 13.7 %, band_overlap rose to 4.04 % and bandwidth_low to 7.15 MHz, and
+  calibration failed only at N = 27, 29 and 30 (code 15). At tt and ff the trim then sat at codes
+  2 to 3 and 2, with Kvco at 7.5 GHz of 8.8 and 9.6 GHz/V, so the pump's code range would have to
+  move down with it. This is the best figure so far.
+- A mend needs a fixed share that follows the resistor spread less than the V-to-I share does,
+  or more V-to-I range at the hot end together with a pump code range that follows it.
 
-### Top band at fast_rc_high
+### Divider bench at slow_rc_low
 
-- At ff models, 0.735 V, 0 C and R and C at 1.2, band 15 reaches 7.56 GHz only at the top of
-  the control window, so range_high is met by 0.8 %. At the search tap (0.365 V) band 15 runs at
-  6.27 GHz, the band search finds every target from N = 26 up beyond the top band, and cal_fail
-  is set for N = 26 to 30. The loop bench exits 1 in its spur estimate at N = 30.
-- The 7.5 GHz lock point sits at vctrl 0.527 V in band 15 with 0.81 % of drift room above it.
-- The ring's bias and V-to-I currents scale with 1/R and its band capacitors with C, so this
-  crossing is the slowest of all. The low end has little room to give, because fmin is 3.62 GHz
-  at fast_hot and 3.19 GHz at slow_rc_low, so the bands cannot simply move up by the 20 % that
-  band 15 lacks at the search tap. A mend needs about 10 % more span over the 16 bands, or a
-  ring current that follows the resistor spread less.
-
-### Pump bench stall at fast_rc_high
-
-- The preset-taps deck of the pump bench stopped with "Timestep too small" at the enable edge
-  (40 ns, trouble at ibp). That deck has no step ceiling. Run alone, the same deck stalls in the
-  same way at the ff corner's own R and C (0.8), so the stall is not due to the crossing.
-- With a 10 ps ceiling on that deck (and with 5 ps and 1 ps) the deck runs. The whole pump
-  bench with the 10 ps ceiling, run from a scratch copy of the tree with the same pump cells, ran
-  to the end at fast_rc_high in 8.3 CPU minutes: unit 0.93 uA, code range 2.76, offset 0.40 ps
-  at mid window and 3.59 ps at worst over the window, PFD reset pulse 40.1 to 40.3 ps, leakage
-  at 105 C 1.76 nA, preset settling 110 ns. The 10 ps ceiling went into benches/pump.py after
-  this record, so the record above is of the bench without it.
+- The 14.08 GHz count stopped once on a last fdiv edge beyond the record's last input edge. The
+  count now leaves out such an edge, and the divider counted exactly at every crossing.
 
 ### Other observations
 
-- The PFD reset pulse runs from 41.9 ps (fast_hot) to 63.7 ps (slow_cold), inside the spread
-  already listed as open for the ss and ff corners.
-- band_overlap at slow_rc_low is 3.56 % against 3 %, the smallest margin of any met row here.
-- Drift room above the 7.5 GHz lock point is 5.3 % at slow_cold, 3.7 % at fast_hot, 3.4 % at
-  slow_rc_low and 0.81 % at fast_rc_high.
-- The divider counted exactly at every crossing. At fast_rc_high two of its runs (the 3.5 GHz
-  pre-run and the 9.1 GHz run) stalled and were rerun at a finer step by the bench, and that
-  bench run took 4.45 CPU minutes against about 3.1 elsewhere.
+- The pump bench ran at every crossing. Its mismatch is -3.7 % at slow_rc_low and -2.2 % at
+  fast_hot against the 2 % budget, and the offset over the window reaches 4.2 ps at fast_rc_high.
+- Drift room above the 7.5 GHz lock point is 6.6 % at slow_cold, 6.5 % at fast_hot, 0.1 % at
+  slow_rc_low and 3.2 % at fast_rc_high.

@@ -121,6 +121,12 @@ centre tap with fs at 32, and where the target lies outside the bank fs moves by
 servo runs from the bias, and the pump is enabled only when the loop closes. Lock time is
 counted from the start of band search.
 
+From a supply ramp the bias starts within the ramp, and with fast high the mirror line follows a
+coarse step of 16 fs codes with a time constant of 12 to 38 ns. At the moment band search would
+start, 128 ns after that step, the line rests 0.027 / 0.66 / 0.012 mV from its final value at
+tt / ss / ff, and the ring, enabled after it, runs steadily within 0.3 ns and moves the line by
+under 0.08 mV (start bench, clean-clone sign-off of 023b556).
+
 | Step | What the logic does | Reference cycles |
 |---|---|---|
 | Preset | vpreset holds vctrl and vz at the centre tap, the pump is off, N = 16 with DIV = 0 | 40 |
@@ -144,7 +150,8 @@ falling edge of fdiv. The loop relocks in the same band, with clk_out running, w
 target lies inside the band's reach, which is the span between the two trim counts shifted by the
 fine fs step. Otherwise it
 calibrates again with clk_out held low. The gate holds clk_out low from before calibration until
-lock, and never opens with cal_fail set. A 32-cycle window with a count off by one or more drops the lock flag. Any further such
+lock, and never opens with cal_fail set. A 32-cycle window with a count off by one or more, or with vz outside taps 1 and 5 in any of its
+cycles, drops the lock flag. Any further such
 window within the next 64 confirms the loss, which counts in lost_count and starts a new
 calibration with clk_out low, and 64 clean windows set the lock flag again.
 
@@ -152,7 +159,7 @@ calibration with clk_out low, and 64 clean windows set the lock flag again.
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
 block figures below marked loop come from the loop bench in that sign-off (the clean-clone run of
-commit a4778f2). Those marked pump come from the pump hand bench (`python3 benches/pump.py
+commit 023b556). Those marked pump come from the pump hand bench (`python3 benches/pump.py
 --corner C`) on the servoed pump of commit 504f97c, before the bias core went to 40 fins and the
 tap copy to 40 fins; it was not run again on the final cells. The divider's power comes from the
 first loop's sign-off, before the select register's write clock was added (8 of the divider's 370
@@ -160,17 +167,17 @@ transistors). All are on schematics with wires at their estimate.
 
 | Figure | Budget | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Band step, least to greatest (%) | 8 to 9.5 | 8.40 to 9.46 | 9.59 to 11.19 | 5.98 to 8.11 | loop |
-| Tuning of a band within the window (%) | 25 to 30 | 28.8 to 32.5 | 15.5 to 18.4 | 38.8 to 41.9 | loop |
+| Band step, least to greatest (%) | 8 to 9.5 | 8.37 to 9.46 | 9.46 to 11.17 | 5.97 to 8.14 | loop |
+| Tuning of a band within the window, fs 32 (%) | 25 to 30 | 27.8 to 31.4 | 14.3 to 17.1 | 37.3 to 40.4 | loop |
 | Local against trim slope, worst over the middle of the window | within 15 % | 0.94 | 0.93 | 0.95 | loop |
-| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 7.05 | 4.86 | 7.96 | loop |
-| Drift room below and above the 7.5 GHz lock point (%) | 5 | 10.9, 6.7 | 5.1, 11.1 | 15.0, 11.7 | loop |
-| Fixed share of the ring current at 7.5 GHz (%) | 60 | 80.6 | 85.5 | 77.2 | loop |
+| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 6.96 | 4.22 | 7.49 | loop |
+| Drift room below and above the 7.5 GHz lock point, fs 32 (%) | 5 | 9.1, 8.1 | 1.6, 3.1 | 12.8, 13.3 | loop |
+| Fixed share of the ring current at 7.5 GHz, fs 32 (%) | 60 | 82.8 | 77.4 | 73.6 | loop |
 | Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
-| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.5, 50.8 | 51.1, 52.0 | loop |
-| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.76 | 1.52 | 2.35 | loop |
+| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.4, 50.7 | 51.0, 52.0 | loop |
+| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.86 | 1.81 | 2.63 | loop |
 | Pump current at code 6 (uA) | about 17 | 16.7 | 17.0 | 19.9 | loop |
-| Trimmed code over N = 16 to 30 | near 6 | 5 to 6 | 8 to 11 | 4 to 5 | loop (model calibration) |
+| Trimmed code over N = 16 to 30 | near 6 | 5 to 7 | 9 to 11 | 4 to 5 | loop (model calibration) |
 | Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 6, 15 (%) | 2 | 0.23 | -2.09 (code 15, 0.50 V) | 0.23 | pump |
 | Pump and PFD offset at zero phase, mid window (ps) | 2 | 0.89 | 1.48 | 0.78 | pump |
 | Pump and PFD offset at zero phase, 0.2 V (ps) | 2 | 3.50 | 4.17 | 3.59 | pump |
@@ -185,7 +192,7 @@ The model's rows after gain trim come from the same loop bench. Bandwidth is the
 and over R, C1 and C2 each at -20 %, nominal and +20 % of their nominal values. The bias current,
 the pump unit and the trim taps are set by resistors of the filter's kind, so a spread of R
 scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth is 12.3 MHz at
-tt, 10.2 MHz at ss and 15.9 MHz at ff, and the least margin 58.9, 56.1 and 60.6 deg (printed by
+tt, 9.6 MHz at ss and 15.4 MHz at ff, and the least margin 58.8, 56.8 and 60.7 deg (printed by
 the loop bench as bw_max_icp_held_mhz and pm_min_icp_held_deg).
 
 ### Power by block
@@ -196,9 +203,9 @@ do not add up to the total exactly. The logic is not included.
 
 | Block | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Whole IP in lock | 2.88 | 2.29 | 4.06 | lock, hold runs (transistors), sign-off of a4778f2 |
-| Oscillator with its bias share | 1.76 | 1.52 | 2.35 | loop, sign-off of a4778f2 |
-| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of a4778f2 |
+| Whole IP in lock | 3.38 | 2.92 | 4.70 | lock, hold runs (transistors), sign-off of 023b556 |
+| Oscillator with its bias share and the fs DAC | 1.86 | 1.81 | 2.63 | loop, sign-off of 023b556 |
+| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of 023b556 |
 | Divider, N = 30 | 0.90 | 0.53 | 1.47 | divider, first loop's sign-off |
 
 ## Lock on transistors
@@ -209,8 +216,9 @@ every corner: a settling run from a 240 ps step with pfd, cp, lf, vpreset and bi
 transistors and the oscillator and divider behavioural, fitted to their benched curve, and two
 hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps.
 `make run` (the lock bench with --whole) also runs the whole IP on transistors from the same
-step. That run takes about 36 CPU minutes at tt, over the 30 minutes the specification allows a
-corner, so CI leaves it out at every corner. The whole-run figures below are from
+step. That run took 33.5 CPU minutes at tt on the 672 devices of commit b894c3e and is estimated
+at 43.7 to 52.1 on the present 837, over the 30 minutes the specification allows a corner, so CI
+leaves it out at every corner. The whole-run figures below are from
 `make run CORNER=tt` on commit b894c3e, outside CI; the others are from the sign-off run named in
 the README, on schematics. The model is compared with each run from that run's first error,
 and with the hold runs from the frequency that the pre-run measured at the start voltage, since
@@ -218,20 +226,20 @@ the hold runs start there and not exactly on target.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, code | 13, 6 | 13, 10 | 12, 5 |
+| Band, code | 13, 6 | 12, 11 | 12, 5 |
 | Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.17 (`make run`) | not run | not run |
-| Whole run: CPU minutes | 33.5 measured, 34.5 estimated | estimated 37.2 | estimated 41.1 |
-| Settling run: step, residual (ps) | 238.8, 0.70 | 239.5, 0.98 | 240.4, 0.00 |
+| Whole run: CPU minutes | 33.5 measured on 672 devices; 43.7 estimated on 837 | estimated 49.3 | estimated 52.1 |
+| Settling run: step, residual (ps) | 238.5, 1.51 | 239.0, 3.77 | 240.1, 0.13 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
-| Power at 7.5 GHz in lock (mW) | 2.88 | 2.29 | 4.06 |
-| Model against the settling run, the late and early hold runs (% of the first error) | 1.51, 3.04, 4.39 | 1.14, 3.58, 5.48 | 2.74, 5.37, 3.99 |
+| Power at 7.5 GHz in lock (mW) | 3.38 | 2.92 | 4.70 |
+| Model against the settling run, the late and early hold runs (% of the first error) | 1.75, 9.29, 8.63 | 2.02, 4.21, 4.03 | 2.17, 10.59, 9.99 |
 
 The whole run at tt is 360 ns long and ends 6.17 ps off, still on the slow tail of the filter
 zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off named in the README (commit a4778f2), on schematics.
+Figures are from the clean-clone sign-off named in the README (commit 023b556), on schematics.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
 
@@ -239,37 +247,40 @@ falling with the square root of the fin count, over 30 fixed seeds.
 |---|---|---|---|---|
 | Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.16 | spacing, schematic |
 | Worst spacing error over 30 seeds, wires 1x and 2x (ps) | 1.64, 1.85 | 2.13, 2.45 | 1.39, 1.53 | spacing, schematic |
-| Duty over 30 seeds, least to greatest (%) | 49.7 to 53.3 | 49.1 to 52.6 | 49.9 to 53.4 | duty, schematic |
-| Static offset of bias, pump and preset, worst of 30 seeds (ps) | 1.76 | 1.88 | 2.48 | match, pump pulses at zero phase |
-| Up against dn at code 6 over 30 seeds, sigma and worst (%) | 0.37, -0.84 | 0.51, -1.40 | 0.38, -0.92 | match, schematic |
+| Duty over 30 seeds, least to greatest (%) | 49.3 to 53.8 | 48.2 to 53.3 | 49.6 to 53.9 | duty, schematic |
+| Static offset of bias, pump and preset, worst of 30 seeds (ps) | 1.76 | 1.87 | 2.49 | match, pump pulses at zero phase |
+| Up against dn at code 6 over 30 seeds, sigma and worst (%) | 0.37, -0.84 | 0.51, -1.40 | 0.32, +0.82 | match, schematic |
 | Icp at code 6, sigma over 30 seeds (%) | 15.5 | 11.8 | 17.0 | match, schematic |
 | Bias current as a 5-fin load sees it, sigma over 30 seeds (%) | 6.1 | 4.6 | 6.6 | match, schematic |
-| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 7.36 to 13.26 | 6.88 to 11.79 | 7.29 to 12.95 | match, model on each seed's benches |
-| Parts of 30 outside 6 to 12 MHz after trim | 2 | 0 | 3 | match, model |
-| Least phase margin after trim over 30 seeds (deg) | 66.1 | 66.4 | 60.4 | match, model |
-| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.72 | 2.49 | 2.56 | loop, model estimate |
-| Jitter shares: oscillator, filter, pump, bias (%) | 79.3, 13.9, 6.8, 0.1 | 81.8, 11.2, 7.0, 0.1 | 79.0, 14.7, 6.2, 0.1 | loop, model estimate |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -93.9 | -93.5 | -96.5 | loop, model estimate |
-| Quarter-reference spur, nominal and worst seed (dBc) | -74.3, -64.5 | -72.6, -64.9 | -75.5, -62.7 | loop, model with the spacing record |
-| Reference spur (dBc) | -129.4 | -115.4 | -126.8 | loop, model |
+| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 6.89 to 12.94 | 7.53 to 11.37 | 7.17 to 12.78 | match, model on each seed's benches |
+| Parts of 30 outside 6 to 12 MHz after trim | 1 | 0 | 3 | match, model |
+| Least phase margin after trim over 30 seeds (deg) | 66.1 | 66.6 | 60.2 | match, model |
+| Comparator offset over 30 seeds, sigma and worst (mV) | 3.47, 10.5 | 3.64, 10.5 | 3.87, 10.5 | match, schematic (3 mV rungs) |
+| fs DAC over 30 seeds: least and greatest code step over the mean step | 0.255, 1.92 | 0.345, 1.75 | 0.218, 1.98 | match, schematic (DC) |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.72 | 2.26 | 2.45 | loop, model estimate |
+| Jitter shares: oscillator, filter, pump, bias (%) | 79.6, 13.7, 6.7, 0.0 | 80.6, 11.8, 7.5, 0.1 | 77.3, 15.9, 6.7, 0.0 | loop, model estimate |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -93.8 | -94.0 | -96.8 | loop, model estimate |
+| Quarter-reference spur, nominal and worst seed (dBc) | -74.5, -64.7 | -73.2, -65.5 | -75.6, -62.8 | loop, model with the spacing record |
+| Reference spur (dBc) | -129.5 | -116.1 | -126.9 | loop, model |
 
 The match bench benches each seed's bias, pump and preset as one part: the pump's up and dn
 currents at every code and the preset's taps at DC, the net charge of three pump pulses at zero
 phase, then the model's calibration and trim for that part at N = 16 to 30 at the corner's
 passives. The trim cancels what the preset's tap current shares with Icp, which is the bias, the
 pump's code DAC base and its mirrors. It does not cancel the dn sink against its tap copy, nor the
-code legs, which join after the trim, so 2 and 3 parts of 30 exceed 12 MHz at tt and ff.
+code legs, which join after the trim, so 1 and 3 parts of 30 exceed 12 MHz at tt and ff.
 
 The jitter estimate takes the ring's impulse sensitivity from kicked transients at the 7.5 GHz
 band, the device noise from .noise at 40 points of the cycle, and the bias, pump and filter noise
 from .noise of their decks, each shaped by the loop after trim. It is not a simulated jitter.
 
-The drift bench holds the band and code calibrated at one end of temperature and supply (0 C at
-0.735 V, 105 C at 0.665 V) and checks lock at the other on the loop bench's tuning curves of
-both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in 6 of 90 cases (13 of 90 before
-the bias core went to 40 fins). In every lost case run through the logic against the model, the
-loss is confirmed, clk_out is held low and the loop locks again within 2.58 us of the new
-calibration.
+The drift bench holds the band, code and fs calibrated at one end of temperature and supply (0 C
+at 0.735 V, 105 C at 0.665 V) and checks lock at the other on the loop bench's tuning curves of
+both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in none of the 90 cases, since
+tracking while locked is not built and fs stays where calibration left it. In every lost case
+run through the logic against the model, including the marginal ones stopped just past the band's
+reach, the loss is confirmed (on a count off, or on vz outside taps 1 and 5), clk_out is held low
+and the loop locks again within 3.40 us.
 
 ## Logic layout
 
@@ -277,34 +288,37 @@ The logic goes through the stock OpenROAD flow on asap7 by flow/run.sh (`make fl
 bench): synthesis with read_slang at the slow library, floorplan at 35 % utilisation, placement,
 clock tree and detailed routing, then each corner timed in a session of its own on the final
 layout and its parasitics with a 5 % derate early and late. ref_clk is timed at 4000 ps, ck4 at
-435 ps (band 15 at the search tap, 9.18 GHz at ff) and fdiv at four ck4 periods, and each
+414 ps (band 15 at the trim's high tap at ff with fs 32, from the model) and fdiv at four ck4 periods, and each
 synchroniser's first stage is bounded at one ck4 period with no hold check. Figures from the flow
 bench in the clean-clone sign-off named in the README:
 
 | Figure | Value |
 |---|---|
 | Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.030 ns |
-| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.022 ns |
+| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.019 ns |
 | Route violations after detailed routing | 0 |
-| Cells, cell area, core area | 4498, 514.4 um2, 1338.4 um2 |
+| Cells, cell area, core area | 3899, 461.0 um2, 1177.7 um2 |
 
-A gain trim in a forced band 15 counts ck4 at 9.58 GHz at the high tap at ff (a 418 ps period,
-measured by the divider bench in the same sign-off), faster than the SDC's 435 ps. A hand run of the flow with ck4 at 410 ps closed (+28.0 ps setup,
-+21.7 ps hold) but is not yet in the sign-off.
+A gain trim in a forced band 15 at ss counts ck4 at 9.90 GHz at the high tap (a 404 ps period,
+measured by the divider bench in the same sign-off), faster than the SDC's 414 ps. The flow has
+not been run with ck4 at 400 ps.
 
 ## Known limits
 
-- Tuning per band follows temperature more than process: 15.5 to 18.4 % at ss and 105 C against
-  38.8 to 41.9 % at ff and 0 C. A band calibrated at one end of temperature and supply loses
-  lock at the other in 84 of 90 cases (drift bench), and the logic recalibrates with clk_out
-  held low, so a core clock sees a gap of about 2.6 us after such a drift.
-- With the passives against the transistors (doc/crossings.md), the gain trim saturates at ss
-  models, 105 C and R and C at 0.8, and band 15 does not reach N = 26 to 30 at the search tap at
-  ff models, 0 C and R and C at 1.2. The crossings were not run again on the final cells.
-- Under mismatch the bandwidth after trim reaches 13.3 MHz at tt and 12.9 MHz at ff in the worst
+- Tuning per band follows temperature more than process: 14.3 to 17.1 % at ss and 105 C against
+  37.3 to 40.4 % at ff and 0 C (fs 32). A band calibrated at one end of temperature and supply
+  loses lock at the other in every one of the 90 drift cases, because tracking while locked is not
+  built yet, and the logic recalibrates with clk_out held low, so a core clock sees a gap of up
+  to 3.4 us after such a drift.
+- With the passives against the transistors (Crossings, Findings), the gain trim saturates at
+  every modulus at ss models, 105 C and R and C at 0.8, where the fixed share carries 91 % of the
+  ring current. The other three crossings meet every printed row.
+- Over 30 mismatch seeds the fs DAC rises at every code, but one seed's step from code 15 to 16
+  is 0.218 of the mean step at ff, under the project's 0.25.
+- Under mismatch the bandwidth after trim reaches 12.9 MHz at tt and 12.8 MHz at ff in the worst
   of 30 parts (match bench), because the pump's dn sink and code legs are not shared with the
   preset's tap current.
-- The band steps follow cspread while the ring's own capacitance does not, so they are 9.6 to
+- The band steps follow cspread while the ring's own capacitance does not, so they are 9.5 to
   11.2 % at ss and 6.0 to 8.1 % at ff. Range and overlap are met at every corner and both wire
   loads.
 - The PFD reset pulse missed 40 to 60 ps at ss and ff, and grew to 66 ps at tt with the wire
@@ -316,7 +330,7 @@ measured by the divider bench in the same sign-off), faster than the SDC's 435 p
   against a 5 % budget. The output diode at the loads' current density gives 5.2 to 5.7 % alone.
 - The up switches are driven through one gate in the pump and the dn switches through two, so the
   paths are not of equal depth (read in the pump's netlist).
-- The divider bench counts from 1.8 GHz at ss to 11.0 GHz at ff at a 1.9 ps step and reruns a
+- The divider bench counts from 1.9 GHz at ss to 11.4 GHz at ss at a 1.9 ps step and reruns a
   stalled run at a finer step.
 - The OR gates that clock the select registers load b1 and b2 on one input and b3 and b4 on the
   other, which leaves about 0.15 ps of systematic spacing error.

@@ -280,6 +280,18 @@ runs of the named bench at the named corner, on schematics.
   levels, and the reruns at doubled holds took the tuning sweep at tt from 2.6 to 4.1 CPU
   minutes. Duty runs at 100 steps a cycle with no step ceiling stalled at 4.1 ps in band 0 and
   its reruns doubled that band's time.
+- The clean-clone sign-off of bbdf4fa, with the fs DAC, the tap string and vcmp (837 devices),
+  took about 225 CPU minutes for the rows, and the faults on top. The tuning sweep now takes 50
+  steps a cycle at each band's fastest level, and band 0 runs at the 4 ps ceiling where it ran at
+  2.5 ps from a guess of four times its lowest frequency (7,549 points against about 2,200 for the
+  other bands). A hand run at tt moved fmax by 0.04 % and overlap from 15.46 to 15.44 %. The
+  settling run is 1.25 times the model's settling time, where it was 1.5, and lf_c2_decade is
+  caught by the loop bench's phase margin (30.1 deg at tt), which is cheaper than the match bench.
+- The clean-clone sign-off of 023b556 still took 264.7 CPU minutes for the rows and 47.3 for the
+  faults. Under eight benches at once every bench's own CPU figure rose (the loop bench from 5.8
+  alone to 5.4 to 7.0, spacing from 5.5 to 5.9 to 7.0), so the sweep's saving did not show. The
+  hold runs of the whole IP cost 13 to 18 CPU minutes a corner at 4.1 Newton iterations a point
+  (9.1 at ff), the lock bench's largest part (the Lock bench section above gives the ceilings tried).
 
 ## Drift after calibration
 - A band chosen at one end of temperature and supply loses lock at the other in 77 of 90 cases
