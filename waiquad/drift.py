@@ -114,6 +114,9 @@ class Blend:
     def centre_frequency(self, band):
         return (1.0 - self.share) * self.start.centre_frequency(band) + self.share * self.end.centre_frequency(band)
 
+    def fs_offset(self, band, fs):
+        return model.Parameters.fs_offset(self, band, fs)
+
     def frequency(self, band, vctrl, fs=model.FS_MID):
         return model.Parameters.frequency(self, band, vctrl, fs)
 
@@ -181,7 +184,7 @@ def room(params, band, n, fs=model.FS_MID):
     params = model.load(params)
     curve = params.curves[band]
     target = n * params.fref
-    added = params.centre_frequency(band) * (params.fs_ratio(fs) - 1.0)
+    added = params.fs_offset(band, fs)
     bottom, top = (f + added for f in curve.reach)
     low, high = curve.low, curve.high
     if target > top:

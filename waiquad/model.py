@@ -271,9 +271,14 @@ class Parameters:
         """Ring frequency at the centre tap against fs = 32."""
         return self.fs_table[fs]
 
+    def fs_offset(self, band, fs):
+        """Frequency that code fs adds to a band against fs = 32. The DAC adds a current that does
+        not depend on vctrl, so the offset is the same across the window."""
+        return self.centre_frequency(band) * (self.fs_ratio(fs) - 1.0)
+
     def frequency(self, band, vctrl, fs=FS_MID):
-        """Settled ring frequency: the fs DAC adds a current that does not depend on vctrl."""
-        return self.curves[band].frequency(vctrl) + self.centre_frequency(band) * (self.fs_ratio(fs) - 1.0)
+        """Settled ring frequency."""
+        return self.curves[band].frequency(vctrl) + self.fs_offset(band, fs)
 
     def centre_frequency(self, band):
         centre = self.centre[band]
@@ -299,7 +304,7 @@ class Parameters:
         return [float(x) for x in offsets - np.min(offsets)]
 
     def lock_voltage(self, band, n, fs=FS_MID):
-        return self.curves[band].voltage(n * self.fref - self.centre_frequency(band) * (self.fs_ratio(fs) - 1.0))
+        return self.curves[band].voltage(n * self.fref - self.fs_offset(band, fs))
 
     def static_error(self, code):
         """Phase error at which the pump's net charge per cycle cancels the leakage."""
@@ -833,7 +838,7 @@ def calibrate(params, n):
         stepped = fine_fs(fine[1], n, stepped, limit=1)
 
     bottom, top = params.curves[band].reach
-    added = params.centre_frequency(band) * (params.fs_ratio(stepped) - 1.0)
+    added = params.fs_offset(band, stepped)
     return Calibration(band=band, code=code, saturated=saturated, sel=SEARCH_SEL, count_low=low,
                        count_high=high, search_counts=counts, cal_fail=saturated or beyond,
                        in_window=bottom <= n * params.fref - added <= top, fs=stepped, coarse_fs=fs,
@@ -1071,7 +1076,7 @@ def run_lock(params, n, seed=1, limit=4000):
             run(held(band, fs=stepped, code=code), FS_SETTLE_CYCLES)
 
     bottom, top = params.curves[band].reach
-    added = params.centre_frequency(band) * (params.fs_ratio(stepped) - 1.0)
+    added = params.fs_offset(band, stepped)
     calibration = Calibration(band=band, code=code, saturated=saturated, sel=SEARCH_SEL, count_low=trim[0],
                               count_high=trim[1], search_counts=counts, cal_fail=saturated or beyond,
                               in_window=bottom <= n * params.fref - added <= top, fs=stepped,
