@@ -3,7 +3,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from cocotb.triggers import ReadWrite, RisingEdge
+from cocotb.triggers import ClockCycles, ReadWrite, RisingEdge, Timer
 
 from waiquad import model
 
@@ -12,6 +12,9 @@ TIME_BITS = 14
 EDGES = 32
 OUTPUTS = ("en_bias", "en_cp", "en_vco", "en_pre", "fast", "sel", "band", "code", "fs", "m3", "m2",
            "div", "pfd_rst", "gate", "locked", "cal_fail")
+
+COMPARATORS = ("above", "below", "outside")
+TRACK_LIMIT = 0x40  # register 5
 
 # STATUS REGISTER
 LOCKED, CAL_FAIL, BUSY, BAD_MODULUS = 0x01, 0x02, 0x04, 0x08
@@ -71,6 +74,13 @@ class Sample:
     outside: int
 
 
+@dataclass
+class SteadySample:
+    cycle: int
+    outputs: dict
+    state: int
+
+
 class Loop:
     """The control logic closed around the model's plant, one reference period a step."""
 
@@ -84,6 +94,7 @@ class Loop:
         self.writing = False
         self.observers = []  # called with every sample
         self.drop_every = None  # hide one fdiv rise from the logic every this many cycles
+        self.steady_history = []
 
     # Edges of one period
 
@@ -167,6 +178,58 @@ class Loop:
             if until is not None and until(sample):
                 return sample
         return None
+
+    # Steady mode
+
+    def track_limit(self):
+        if hasattr(self.dut.dut, "track_limit"):
+            return self.internal("track_limit")
+        value = self.dut.rdata.value
+        if not value.is_resolvable:
+            raise BenchError(f"register 5 reads {value} in cycle {self.cycle}")
+        return int(bool(int(value) & TRACK_LIMIT))
+
+    def steady_outputs(self):
+        values = self.outputs()
+        values["track_limit"] = self.track_limit()
+        return values
+
+    async def steady(self, cycles, comparators_of, every=256):
+        """Hold the loop locked for cycles reference periods with the harness's own fdiv, setting
+        the comparators from comparators_of(cycle, outputs) before every chunk of every cycles,
+        then place the edge-by-edge plant in lock again at the controls reached."""
+        dut = self.dut
+        if self.pending_write is not None or self.writing:
+            raise BenchError("a register write is under way at the start of steady mode")
+        address = dut.addr.value
+        dut.steady.value = 1
+        if not hasattr(dut.dut, "track_limit"):
+            # Register 5 is read through rdata, which needs the address in place before the first read
+            dut.addr.value = 5
+            await Timer(1, unit="ps")
+            await ReadWrite()
+        try:
+            outputs = self.steady_outputs()
+            left = cycles
+            while left > 0:
+                chunk = min(every, left)
+                wanted = comparators_of(self.cycle, dict(outputs))
+                if set(wanted) != set(COMPARATORS):
+                    raise BenchError(f"comparators_of gave {sorted(wanted)}, not {list(COMPARATORS)}")
+                for name in COMPARATORS:
+                    getattr(dut, name).value = int(bool(wanted[name]))
+                await ClockCycles(dut.ref_clk, chunk)
+                await ReadWrite()
+                self.cycle += chunk
+                left -= chunk
+                outputs = self.steady_outputs()
+                self.steady_history.append(SteadySample(self.cycle, dict(outputs), self.state()))
+        finally:
+            dut.steady.value = 0
+            dut.addr.value = address
+        self.plant.place_in_lock(self.controls(outputs), 0.0)
+        for name, value in self.plant.comparators().items():
+            getattr(dut, name).value = value
 
     async def reset(self, cycles=4):
         self.dut.rst_n.value = 0

@@ -29,6 +29,7 @@ module tb_ctrl;
   logic [EDGES*TIME_BITS-1:0] fdiv_rise = '0, fdiv_fall = '0;
   logic [7:0]                 ck4_rises = '0, ck4_falls = '0, fdiv_rises = '0, fdiv_falls = '0;
   logic                       load = 1'b0;
+  logic                       steady = 1'b0;
 
   always #2000 ref_clk = ~ref_clk;
 
@@ -42,6 +43,14 @@ module tb_ctrl;
     for (int i = 0; i < fdiv_falls; i++)
       fdiv <= #(fdiv_fall[i*TIME_BITS +: TIME_BITS]) 1'b0;
   end
+
+  // STEADY PLANT
+  // A locked divider played without Python, so that long locked stretches run at Icarus speed.
+  always @(posedge ref_clk)
+    if (steady) begin
+      fdiv <= #100 1'b1;
+      fdiv <= #2100 1'b0;
+    end
 
   ctrl dut (.*);
 

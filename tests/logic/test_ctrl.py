@@ -622,3 +622,47 @@ async def relock_timeout(dut):
         faults.append("locked in the drifted band")
     record("relock_timeout", n=n, new_n=new_n, band=band, new_band=watch.passes[-1].band)
     conclude(faults, watch)
+
+
+# STEADY MODE
+# The harness plays a locked divider for a long stretch with vz between taps 2 and 4, so the
+# logic must hold lock, band, code and fs, and the edge-by-edge plant must take over in lock.
+
+STEADY_CYCLES = 60_000
+
+
+def quiet(cycle, outputs):
+    return {"above": 0, "below": 0, "outside": 0}
+
+
+@cocotb.test()
+async def steady_hold(dut):
+    n = 24
+    loop, watch = await locked_at(dut, "tt", n)
+    before = loop.outputs()
+    began = loop.cycle
+    await loop.steady(STEADY_CYCLES, quiet)
+    faults = []
+    held = loop.steady_history
+    if loop.cycle != began + STEADY_CYCLES or not held or held[-1].cycle != loop.cycle:
+        faults.append(f"steady mode ended in cycle {loop.cycle}, {len(held)} samples")
+    for sample in held:
+        moved = [name for name in ("band", "code", "fs", "sel", "m3", "m2", "div") if sample.outputs[name] != before[name]]
+        if sample.state != STATE["LOCKED"] or not sample.outputs["locked"] or not sample.outputs["gate"] or moved:
+            faults.append(f"cycle {sample.cycle}: state {sample.state}, locked {sample.outputs['locked']}, "
+                          f"gate {sample.outputs['gate']}, moved {moved}")
+            break
+        if sample.outputs["track_limit"]:
+            faults.append(f"track_limit set in cycle {sample.cycle}")
+            break
+    resumed = len(loop.history)
+    await loop.run(HOLD_CYCLES)
+    after = loop.history[resumed:]
+    if not all(s.locked and s.clk_out_running for s in after):
+        faults.append("lock or clk_out lost on the edge-by-edge plant after steady mode")
+    if abs(settled_frequency(loop, n)) > 1e-3:
+        faults.append("off N fref after steady mode")
+    if len(watch.passes) != 1:
+        faults.append(f"{len(watch.passes)} calibrations")
+    record("steady_hold", n=n, cycles=STEADY_CYCLES, samples=len(held), fs=before["fs"])
+    conclude(faults, watch)
