@@ -15,7 +15,8 @@ PARAMS = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "logic"
 SOURCES = ("reset_sync.sv", "ck4_counter.sv", "fdiv_counter.sv", "trim_rule.sv", "fs_steps.sv", "ctrl.sv")
 TIMESCALE = ("1ps", "1ps")
-CAL_FAIL_CASES = ("no_band_reaches", "band_short", "band_short_slightly", "saturated_code")
+CAL_FAIL_CASES = ("no_band_reaches", "band_short", "band_short_slightly", "saturated_code", "fdiv_stopped_acquire",
+                  "fdiv_stopped_locked", "ck4_stopped_acquire", "ck4_stopped_locked")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -123,8 +124,11 @@ def lock_time_us(params_path, folder):
     return entry["lock_time_us"]
 
 
+RESET_LOCKS = 4  # first release, modulus write, forced start, reset while locked
+
+
 def reset_test(folder):
-    """Outputs left unknown after reset, from the Icarus reset test."""
+    """Outputs left unknown after reset and the locks reached, from the Icarus reset test."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -138,9 +142,10 @@ def reset_test(folder):
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     (folder / "reset.log").write_text(ran.stdout + ran.stderr)
     found = re.search(r"^reset_unknown = (\d+)$", ran.stdout, re.M)
-    if ran.returncode != 0 or not found:
+    locks = re.search(r"^reset_locks = (\d+)$", ran.stdout, re.M)
+    if ran.returncode != 0 or not found or not locks:
         raise LogicSimError(f"the reset test did not finish, see {folder / 'reset.log'}")
-    return int(found.group(1))
+    return int(found.group(1)), int(locks.group(1))
 
 
 def check_params(params_dir=PARAMS, tree=ROOT):
@@ -169,12 +174,15 @@ def run_all(folder=BUILD, params_dir=PARAMS, tree=ROOT):
     trim_cases, trim_figures = run(folder, "test_trim", toplevel="trim_rule", params_dir=params_dir)
     cases.update(trim_cases)
     figures.update(trim_figures)
+    unknown, locks = reset_test(folder)
+    cases["reset_test"] = "pass" if unknown == 0 and locks == RESET_LOCKS else "fail"
+    figures["reset_test"] = {"reset_unknown": unknown, "locks": locks, "locks_expected": RESET_LOCKS}
     reported = [name for name in CAL_FAIL_CASES
                 if cases.get(name) == "pass" and figures.get(name, {}).get("reported") == 1]
     totals = {
         "failures": sum(1 for result in cases.values() if result != "pass"),
         "cases": len(cases),
         "cal_fail_cases": len(reported),
-        "reset_unknown": reset_test(folder),
+        "reset_unknown": unknown,
     }
     return cases, figures, totals

@@ -25,6 +25,27 @@ class Calibration:
         self.coarse_fs = None
         self.fine_counts = []
         self.fs = None
+        self.closed = None  # first cycle in ACQUIRE
+        self.closed_code = None
+        self.closed_fs = None
+
+    @property
+    def fine_shift(self):
+        """What fine fs moved the 64-cycle count by: the target less the first count when fine fs
+        stepped, else nothing."""
+        if len(self.fine_counts) < 2:
+            return 0
+        return model.FINE_WINDOW // 4 * self.target - self.fine_counts[0][1]
+
+    def reach(self):
+        """64-cycle counts between which a modulus written while locked keeps the band: the trim's
+        counts narrowed by one tap step and moved by fine fs."""
+        step = (self.count_high - self.count_low) >> 2
+        return self.count_low + step + self.fine_shift, self.count_high - step + self.fine_shift
+
+    def in_reach(self, n):
+        low, high = self.reach()
+        return low <= model.FINE_WINDOW // 4 * n <= high
 
 
 CALIBRATING = {STATE[name] for name in ("COARSE", "PRESET", "SEARCH", "TRIM", "TRIM_CODE", "FINE")}
@@ -70,6 +91,7 @@ class Watch:
             current = Calibration(sample.cycle, self.coarse_began if coarse else sample.cycle)
             if coarse:
                 current.coarse_counts, current.coarse_fs = self.coarse, controls.fs
+            current.forced_code = bool(loop.internal("force_code"))
             self.passes.append(current)
             if len(self.passes) == 1 and (self.bias_on is None or sample.cycle - self.bias_on < FAST_CYCLES + WAIT_CYCLES):
                 self.fault(f"band search started in cycle {sample.cycle}, en_bias rose in {self.bias_on}")
@@ -88,25 +110,31 @@ class Watch:
                 current.count_high = loop.internal("count_high")
                 current.target = loop.internal("target")
                 current.cal_fail = loop.internal("cal_fail")
-                current.forced_code = bool(loop.internal("force_code"))
+            if self.previous == STATE["CLOSE"] and state == STATE["ACQUIRE"] and current.closed is None:
+                current.closed = sample.cycle
+                current.closed_code = controls.code
+                current.closed_fs = controls.fs
 
         # Start-up order and the filter short
         if controls.en_bias and self.bias_on is None:
             self.bias_on = sample.cycle
         if state in CLOSED and controls.fast:
             self.fault(f"fast high in state {STATES[state]}")
-        if state not in CLOSED and not controls.fast:
+        if state not in CLOSED and self.previous not in CLOSED and not controls.fast:
             self.fault(f"fast low in state {STATES[state]}")
         if controls.en_cp and self.pump_on is None:
             self.pump_on = sample.cycle
             if self.bias_on is None or self.pump_on - self.bias_on < BIAS_AHEAD_CYCLES:
                 self.fault(f"pump enabled in cycle {self.pump_on}, bias in {self.bias_on}")
 
-        if state in CALIBRATING:
+        # The steps come one cycle after the gate drops, so a calibration started from a closed
+        # loop may show the loop's settings in its first cycle
+        if state in CALIBRATING and self.previous not in CLOSED:
             if controls.en_cp or not controls.pfd_rst or not controls.en_pre:
                 self.fault(f"pump on or preset off in state {STATES[state]}")
             if controls.n != model.N_MIN:
                 self.fault(f"N = {controls.n} in state {STATES[state]}")
+        if state in CALIBRATING:
             if controls.gate:
                 self.fault(f"clk_out gate open in state {STATES[state]}")
         if state in CLOSED:
@@ -208,6 +236,20 @@ async def start(dut, params, n, seed=1):
     if loop.internal("target") != n:
         raise BenchError(f"the logic took N = {loop.internal('target')}, not {n}")
     return loop, watch
+
+
+# TRACKING RULE
+
+def dac_units(fs):
+    """Units of the fixed-share DAC at code fs."""
+    return 33 + fs if fs <= 32 else 2 * fs + 1
+
+
+def followed_code(code, fs_ref, fs):
+    """Pump code that tracking gives at fs for a loop closed with code at fs_ref."""
+    reference = model.BASE_UNITS + code
+    units = (2 * reference * dac_units(fs) + dac_units(fs_ref)) // (2 * dac_units(fs_ref))
+    return min(max(units - model.BASE_UNITS, 0), model.CODES - 1)
 
 
 async def until_locked(loop, limit=LOCK_LIMIT_CYCLES):

@@ -72,6 +72,7 @@ class Sample:
     frequency_hz: float
     clk_out_running: bool
     outside: int
+    state: int
 
 
 @dataclass
@@ -94,6 +95,7 @@ class Loop:
         self.writing = False
         self.observers = []  # called with every sample
         self.drop_every = None  # hide one fdiv rise from the logic every this many cycles
+        self.stopped = set()  # "fdiv" or "ck4": no edges of that clock reach the logic
         self.steady_history = []
 
     # Edges of one period
@@ -112,6 +114,10 @@ class Loop:
         if self.drop_every and self.cycle % self.drop_every == 0:
             fdiv_rise = fdiv_rise[1:]
         fdiv_fall = [min(int(round(t * 1e12)), PERIOD_PS - 1) for t in result.fdiv_fall]
+        if "ck4" in self.stopped:
+            rises, falls = [], []
+        if "fdiv" in self.stopped:
+            fdiv_rise, fdiv_fall = [], []
         dut.ck4_rise.value = pack(rises)
         dut.ck4_fall.value = pack(falls)
         dut.fdiv_rise.value = pack(fdiv_rise)
@@ -145,6 +151,7 @@ class Loop:
         await ReadWrite()
         values = self.outputs()
         controls = self.controls(values)
+        state = self.state()
 
         # vcmp latches vz at this edge, and the logic reads it at the next
         for name, value in self.plant.comparators().items():
@@ -164,7 +171,7 @@ class Loop:
             self.writing = True
 
         sample = Sample(self.cycle, controls, values["locked"], float(result.frequency_hz),
-                        bool(result.clk_out_running), int(dut.outside.value))
+                        bool(result.clk_out_running), int(dut.outside.value), state)
         self.history.append(sample)
         for observer in self.observers:
             observer(sample)
@@ -197,7 +204,8 @@ class Loop:
     async def steady(self, cycles, comparators_of, every=256):
         """Hold the loop locked for cycles reference periods with the harness's own fdiv, setting
         the comparators from comparators_of(cycle, outputs) before every chunk of every cycles,
-        then place the edge-by-edge plant in lock again at the controls reached."""
+        then place the edge-by-edge plant in lock again at the controls reached. A chunk's sample
+        holds the outputs after its last edge, numbered as Sample.cycle is."""
         dut = self.dut
         if self.pending_write is not None or self.writing:
             raise BenchError("a register write is under way at the start of steady mode")
@@ -223,11 +231,14 @@ class Loop:
                 self.cycle += chunk
                 left -= chunk
                 outputs = self.steady_outputs()
-                self.steady_history.append(SteadySample(self.cycle, dict(outputs), self.state()))
+                self.steady_history.append(SteadySample(self.cycle - 1, dict(outputs), self.state()))
         finally:
             dut.steady.value = 0
             dut.addr.value = address
-        self.plant.place_in_lock(self.controls(outputs), 0.0)
+        try:
+            self.plant.place_in_lock(self.controls(outputs), 0.0)
+        except model.ModelError as error:
+            raise BenchError(f"the plant cannot lock where steady mode ended, cycle {self.cycle}: {error}") from None
         for name, value in self.plant.comparators().items():
             getattr(dut, name).value = value
 
@@ -238,6 +249,16 @@ class Loop:
         self.dut.wdata.value = 0
         await self.run(cycles)
         self.dut.rst_n.value = 1
+
+    def write_now(self, address, data):
+        """Register write that the logic takes at the next reference edge, for an observer that
+        must hit one exact cycle."""
+        if self.pending_write is not None or self.writing:
+            raise BenchError("a write is already under way")
+        self.dut.addr.value = address
+        self.dut.wdata.value = data
+        self.dut.write.value = 1
+        self.writing = True
 
     def write(self, address, data):
         """Register write in the next reference period."""
