@@ -62,6 +62,7 @@ module ck4_counter #(
   logic [5:0] timer;
   logic       echo_meta, echo_sync;
   logic       seen;
+  logic       stale; // echo still high from a window that ck4 stopped in
 
   assign ready = phase == IDLE;
 
@@ -75,12 +76,15 @@ module ck4_counter #(
     end
 
   // Count held at zero when ck4 never answered, because the counter then still holds an old window.
+  // A ck4 that stops inside a window leaves the echo high, so the drain gives up after its limit
+  // with the count so far, and later windows read zero until the echo has fallen.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       phase <= IDLE;
       run   <= 1'b0;
       timer <= '0;
       seen  <= 1'b0;
+      stale <= 1'b0;
       done  <= 1'b0;
       count <= '0;
     end else begin
@@ -92,9 +96,10 @@ module ck4_counter #(
             run   <= 1'b1;
             timer <= long_window ? 6'd63 : 6'd31;
             seen  <= 1'b0;
+            stale <= echo_sync;
           end
         COUNT: begin
-          if (echo_sync)
+          if (echo_sync && !stale)
             seen <= 1'b1;
           if (timer == 0) begin
             phase <= DRAIN;
@@ -107,7 +112,7 @@ module ck4_counter #(
           if (!echo_sync || timer == 0) begin
             phase <= IDLE;
             done  <= 1'b1;
-            count <= (seen || echo_sync) ? {high, low} : '0;
+            count <= (seen || (echo_sync && !stale)) ? {high, low} : '0;
           end else
             timer <= timer - 1'b1;
         default:

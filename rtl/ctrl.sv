@@ -31,15 +31,16 @@ module ctrl #(
   output logic       cal_fail
 );
 
-  localparam int FAST_CYCLES   = 64;
-  localparam int WAIT_CYCLES   = 1024;
-  localparam int COARSE_LEAD   = 96;   // coarse fs starts this far before the wait ends
-  localparam int PRESET_CYCLES = 40;
-  localparam int SETTLE_CYCLES = 32;   // mirror-line filter after an fs step, fast high
-  localparam int BAND_CYCLES   = 2;    // ring settling after a band step
-  localparam int APPLY_CYCLES  = 4;    // covers the fdiv falling edge that loads the modulus
-  localparam int RELOCK_CYCLES = 2048;
-  localparam int CLEAR_WINDOWS = 64;   // clean lock windows that end a loss without a calibration
+  localparam int FAST_CYCLES    = 64;
+  localparam int WAIT_CYCLES    = 1024;
+  localparam int COARSE_LEAD    = 96;   // coarse fs starts this far before the wait ends
+  localparam int PRESET_CYCLES  = 40;
+  localparam int SETTLE_CYCLES  = 32;   // mirror-line filter after an fs step, fast high
+  localparam int BAND_CYCLES    = 2;    // ring settling after a band step
+  localparam int APPLY_CYCLES   = 4;    // covers the fdiv falling edge that loads the modulus
+  localparam int ACQUIRE_CYCLES = 2048; // every acquisition, after a calibration or a write
+  localparam int TRIES          = 3;    // acquisitions of one calibration, retries included
+  localparam int CLEAR_WINDOWS  = 64;   // clean lock windows that end a loss without a calibration
 
   localparam logic [2:0] CENTRE_TAP = 3'd3;
   localparam logic [2:0] LOW_TAP    = 3'd1;
@@ -77,15 +78,20 @@ module ctrl #(
   // REGISTERS
   logic [4:0] modulus;          // register 0
   logic       force_band, force_code;
+  logic [3:0] band_written, code_written;
   logic       bad_modulus;
   logic [3:0] lost_count;
-  logic       start_request, control_write, band_forced;
+  logic       start_request, control_write, modulus_write;
+  logic       band_forced, code_forced;
   logic       modulus_valid;
 
   assign modulus_valid = wdata[7:4] == 4'b0001 && wdata[3:0] != 4'hF;
+  assign modulus_write = write && addr == 3'd0 && modulus_valid;
   assign control_write = write && addr == 3'd1;
   assign start_request = control_write && wdata[0];
-  assign band_forced   = control_write ? wdata[1] : force_band; // a start may set it in the same write
+  // A start may set the force bits in the same write
+  assign band_forced   = control_write ? wdata[1] : force_band;
+  assign code_forced   = control_write ? wdata[2] : force_code;
 
   // STATE
   state_t                state;
@@ -104,6 +110,10 @@ module ctrl #(
   logic                  window_outside; // vz outside taps 1 and 5 in some cycle of this window
   logic                  busy;
   logic                  fs_up, fine_checked;
+  logic                  band_held, code_held; // forced at the start of this calibration
+  logic                  gate_closing;         // gate dropped, the calibration starts next cycle
+  logic [1:0]            expiries;             // of this calibration's acquisitions
+  logic                  given_up;
 
   // TRIM RULE
   logic       trim_start, trim_done, trim_saturated;
@@ -117,12 +127,13 @@ module ctrl #(
 
   // BAND REACH
   // A write while locked keeps the band when its 64-cycle target 16 N lies between the trim counts
-  // at taps 1 and 5, moved by what fine fs added after the trim, because lock needs vz inside
-  // those taps. Drift is left to fs rather than kept as room in vctrl.
-  logic signed [COUNT_BITS+1:0] fine_shift, reach_low, reach_high, reach_goal;
+  // at taps 1 and 5 narrowed by one tap step, moved by what fine fs added after the trim. Tracking
+  // steps leave the reach where calibration put it, because fs has cancelled the drift since.
+  logic signed [COUNT_BITS+1:0] fine_shift, reach_low, reach_high, reach_goal, tap_step;
   logic                         in_reach;
 
   assign reach_goal = $signed({4'b0, modulus, 4'b0});
+  assign tap_step   = ($signed({2'b0, count_high}) - $signed({2'b0, count_low})) >>> 2;
   assign in_reach   = reach_goal >= reach_low && reach_goal <= reach_high;
 
   // BAND SEARCH DECISION
@@ -167,20 +178,41 @@ module ctrl #(
   assign fine_target = COUNT_BITS'({target, 4'b0});
   assign fine_low    = measured < fine_target;
 
-  // SEQUENCER
-  logic before_lock, calibrate, confirmed_loss, lock_miss, window_miss, relock_expired, modulus_moved;
+  // TRACKING
+  logic       calibrate, track_start, track_running, track_up, track_down, track_limit;
+  logic       follow_start, follow_done;
+  logic [3:0] follow_code;
 
-  assign modulus_moved  = modulus != target;
-  assign before_lock    = state != BIAS && state != WAIT && state != LOCKED;
-  assign window_miss    = window_timer == 0
-                       && (fdiv_count - window_start != 8'd32 || window_outside || outside);
-  assign lock_miss      = fdiv_count - fdiv_last != 8'd1;
-  assign confirmed_loss = state == LOSS && window_miss;
-  assign relock_expired = state == ACQUIRE && relock && timer == 0;
+  assign track_start = state == CLOSE && timer == 0;
+
+  tracking tracker (
+    .clk(ref_clk), .rst_n(rst_sync_n), .start(track_start), .stop(calibrate), .above, .below, .fs,
+    .running(track_running), .up(track_up), .down(track_down), .limit(track_limit)
+  );
+
+  code_follow follower (
+    .clk(ref_clk), .rst_n(rst_sync_n), .capture(track_start), .start(follow_start), .code_in(code),
+    .fs, .done(follow_done), .code(follow_code)
+  );
+
+  // SEQUENCER
+  // At an end of fs the counts alone judge lock, since vz may then sit outside the taps for good.
+  logic before_lock, confirmed_loss, lock_miss, vz_miss, window_miss, modulus_moved;
+  logic acquire_expired, tries_spent;
+
+  assign modulus_moved   = modulus != target;
+  assign before_lock     = state != BIAS && state != WAIT && state != LOCKED;
+  assign vz_miss         = !track_limit && (window_outside || outside);
+  assign window_miss     = window_timer == 0 && (fdiv_count - window_start != 8'd32 || vz_miss);
+  assign lock_miss       = fdiv_count - fdiv_last != 8'd1;
+  assign confirmed_loss  = state == LOSS && window_miss;
+  assign acquire_expired = state == ACQUIRE && timer == 0 && !given_up;
+  assign tries_spent     = acquire_expired && !relock && expiries == 2'(TRIES - 1);
   assign calibrate = (state == WAIT && timer == 0)
                   || (before_lock && (modulus_moved || start_request))
                   || (state == LOCKED && (start_request || (modulus_moved && !in_reach)))
-                  || confirmed_loss || relock_expired;
+                  || (given_up && modulus_write)
+                  || confirmed_loss || (acquire_expired && !tries_spent);
 
   always_ff @(posedge ref_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -197,6 +229,12 @@ module ctrl #(
       steps_limit    <= '0;
       fs_up          <= 1'b0;
       fine_checked   <= 1'b0;
+      band_held      <= 1'b0;
+      code_held      <= 1'b0;
+      gate_closing   <= 1'b0;
+      expiries       <= '0;
+      given_up       <= 1'b0;
+      follow_start   <= 1'b0;
       target         <= 5'd16;
       kept           <= '0;
       count_rejected <= '0;
@@ -230,12 +268,16 @@ module ctrl #(
       modulus        <= 5'd16;
       force_band     <= 1'b0;
       force_code     <= 1'b0;
+      band_written   <= 4'd8;
+      code_written   <= 4'd6;
       bad_modulus    <= 1'b0;
       lost_count     <= '0;
     end else begin
       measure_start  <= 1'b0;
       trim_start     <= 1'b0;
       steps_start    <= 1'b0;
+      follow_start   <= 1'b0;
+      gate_closing   <= 1'b0;
       fdiv_last      <= fdiv_count;
       window_timer   <= window_timer - 1'b1;
       window_outside <= window_outside || outside;
@@ -255,12 +297,23 @@ module ctrl #(
             end else
               bad_modulus <= 1'b1;
           3'd1: {force_code, force_band} <= wdata[2:1];
-          3'd2: if (force_band) band <= wdata[3:0];
-          3'd3: if (force_code) code <= wdata[3:0];
+          3'd2: if (force_band) band_written <= wdata[3:0];
+          3'd3: if (force_code) code_written <= wdata[3:0];
           default: ;
         endcase
 
-      if (calibrate) begin
+      if (calibrate)
+        expiries <= acquire_expired && !relock ? expiries + 1'b1 : '0;
+      if (confirmed_loss && lost_count != 4'hF)
+        lost_count <= lost_count + 1'b1;
+
+      // The gate closes a cycle ahead of the first step, so the pulse in flight at the buffer
+      // ends on the old band, fs and modulus.
+      if (calibrate && gate) begin
+        gate         <= 1'b0;
+        locked       <= 1'b0;
+        gate_closing <= 1'b1;
+      end else if (calibrate || gate_closing) begin
         timer         <= 11'(PRESET_CYCLES - 1);
         fast          <= 1'b1;
         fs            <= FS_MID;
@@ -280,16 +333,20 @@ module ctrl #(
         kept          <= '0;
         have_rejected <= 1'b0;
         search_beyond <= 1'b0;
+        given_up      <= 1'b0;
+        band_held     <= band_forced;
+        code_held     <= code_forced;
+        if (code_forced)
+          code <= code_written;
         // A forced band skips coarse fs, which would overwrite it
-        if (band_forced)
+        if (band_forced) begin
           state <= PRESET;
-        else begin
+          band  <= band_written;
+        end else begin
           state <= COARSE;
           band  <= 4'hF;
         end
-        if (confirmed_loss && lost_count != 4'hF)
-          lost_count <= lost_count + 1'b1;
-      end else
+      end else begin
         case (state)
           BIAS: begin
             en_bias <= 1'b1;
@@ -363,7 +420,7 @@ module ctrl #(
 
           PRESET:
             if (timer == 0) begin
-              if (force_band) begin
+              if (band_held) begin
                 state <= TRIM;
                 sel   <= LOW_TAP;
                 timer <= 11'(PRESET_CYCLES - 1);
@@ -437,9 +494,9 @@ module ctrl #(
             if (timer != 0)
               timer <= timer - 1'b1;
             if (trim_done) begin
-              if (!force_code)
+              if (!code_held)
                 code <= trim_code;
-              cal_fail     <= search_beyond || (!force_code && trim_saturated);
+              cal_fail     <= search_beyond || (!code_held && trim_saturated);
               state        <= FINE;
               step         <= '0;
               fine_checked <= 1'b0;
@@ -502,8 +559,9 @@ module ctrl #(
           CLOSE:
             if (timer == 0) begin
               state       <= ACQUIRE;
-              reach_low   <= $signed({2'b0, count_low}) + fine_shift;
-              reach_high  <= $signed({2'b0, count_high}) + fine_shift;
+              timer       <= 11'(ACQUIRE_CYCLES - 1);
+              reach_low   <= $signed({2'b0, count_low}) + tap_step + fine_shift;
+              reach_high  <= $signed({2'b0, count_high}) - tap_step + fine_shift;
               en_pre      <= 1'b0;
               en_cp       <= 1'b1;
               pfd_rst     <= 1'b0;
@@ -514,25 +572,30 @@ module ctrl #(
 
           // Lock needs two successive windows of 64 exact counts with vz inside taps 1 and 5, and
           // any cycle without exactly one fdiv edge or with vz outside restarts the first window.
-          ACQUIRE: begin
-            if (relock)
+          // The third expiry of a calibration's acquisition leaves the loop closed with the gate
+          // shut until a start or a modulus write.
+          ACQUIRE:
+            if (tries_spent) begin
+              given_up <= 1'b1;
+              cal_fail <= 1'b1;
+            end else if (!given_up) begin
               timer <= timer - 1'b1;
-            if (lock_miss || outside)
-              good_cycles <= '0;
-            else if (good_cycles == 7'd127) begin
-              state          <= LOCKED;
-              locked         <= 1'b1;
-              gate           <= !cal_fail;
-              window_timer   <= 5'd31;
-              window_start   <= fdiv_count;
-              window_outside <= 1'b0;
-            end else
-              good_cycles <= good_cycles + 1'b1;
-          end
+              if (lock_miss || (outside && !track_limit))
+                good_cycles <= '0;
+              else if (good_cycles == 7'd127) begin
+                state          <= LOCKED;
+                locked         <= 1'b1;
+                gate           <= !cal_fail;
+                window_timer   <= 5'd31;
+                window_start   <= fdiv_count;
+                window_outside <= 1'b0;
+              end else
+                good_cycles <= good_cycles + 1'b1;
+            end
 
           // A window is missed when its count is not 32 or vz left taps 1 and 5 in any of its
-          // cycles. With fs held, a drifted band can keep the counts exact with vz parked outside
-          // the taps, where lock would never have been declared.
+          // cycles. A drifted band can keep the counts exact with vz parked outside the taps,
+          // where lock would never have been declared.
           LOCKED:
             if (modulus_moved) begin
               state         <= ACQUIRE;
@@ -540,7 +603,7 @@ module ctrl #(
               {m3, m2, div} <= 4'(modulus - 5'd16);
               locked        <= 1'b0;
               relock        <= 1'b1;
-              timer         <= 11'(RELOCK_CYCLES - 1);
+              timer         <= 11'(ACQUIRE_CYCLES - 1);
               good_cycles   <= '0;
             end else if (window_miss) begin
               state  <= LOSS;
@@ -564,6 +627,16 @@ module ctrl #(
           default:
             state <= BIAS;
         endcase
+
+        // Tracking steps keep the gate open
+        if (track_up)
+          fs <= fs + 1'b1;
+        if (track_down)
+          fs <= fs - 1'b1;
+        follow_start <= track_up || track_down;
+        if (follow_done && track_running && !code_held)
+          code <= follow_code;
+      end
     end
 
   // READ BACK
@@ -576,7 +649,7 @@ module ctrl #(
       3'd2:    rdata = {4'b0, band};
       3'd3:    rdata = {4'b0, code};
       3'd4:    rdata = {lost_count, bad_modulus, busy, cal_fail, locked};
-      3'd5:    rdata = {2'b0, fs};  // track_limit, bit 6, stays low without tracking
+      3'd5:    rdata = {1'b0, track_limit, fs};
       default: rdata = 8'h00;
     endcase
 
