@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waiquad import model
+from waiquad import drift, model
 
 CASE = Path(__file__).parent / "cases" / "loop_params.json"
 DATA = json.loads(CASE.read_text())
@@ -568,3 +569,206 @@ def test_run_lock_matches_calibration_and_locks():
 def test_run_lock_refuses_bad_modulus():
     with pytest.raises(model.ModelError):
         model.run_lock(PARAMS, 31)
+
+
+# TRACKING
+
+def test_dac_units_known_answers():
+    assert [model.dac_units(c) for c in (0, 1, 31, 32, 33, 63)] == [33, 34, 64, 65, 67, 127]
+
+
+@pytest.mark.parametrize("code_ref, fs_ref, fs, expected", [
+    (6, 32, 32, 6),   # no move keeps the code
+    (6, 32, 40, 9),   # 14 * 81 / 65 = 17.45 units
+    (6, 32, 24, 4),   # 14 * 57 / 65 = 12.28 units
+    (3, 40, 33, 1),   # 11 * 67 / 81 = 9.10 units
+    (3, 33, 40, 5),   # 11 * 81 / 67 = 13.30 units
+    (1, 1, 18, 6),    # 9 * 51 / 34 = 13.5 units, rounded up
+    (6, 32, 63, 15),  # 27.4 units, clamped
+    (0, 63, 0, 0),    # 8 * 33 / 127 = 2.1 units, clamped
+])
+def test_follow_code_known_answers(code_ref, fs_ref, fs, expected):
+    assert model.follow_code(code_ref, fs_ref, fs) == expected
+
+
+def samples(tracker, pattern, first=1):
+    """Feed (above, below) pairs at successive sample cycles; return the steps made."""
+    made = []
+    for k, (above, below) in enumerate(pattern, start=first):
+        step = tracker.sample(k * model.TRACK_SAMPLE_CYCLES, above, below)
+        if step:
+            made.append((k * model.TRACK_SAMPLE_CYCLES, step))
+    return made
+
+
+def test_tracker_steps_are_spaced_from_closure():
+    tracker = model.Tracker(40, 13)
+    made = samples(tracker, [(1, 0)] * 300)
+    # 25,000 cycles are 97.7 samples, so steps fall at samples 98, 196 and 294
+    assert made == [(25088, 1), (50176, 1), (75264, 1)]
+    # the code follows from closure's reference: 21 units scaled by 83, 85 and 87 against 81
+    assert tracker.steps == [(25088, 41, 14), (50176, 42, 14), (75264, 43, 15)]
+    assert (tracker.fs, tracker.code, tracker.track_limit) == (43, 15, False)
+
+
+def test_tracker_steps_down_on_two_samples_below():
+    tracker = model.Tracker(40, 13)
+    made = samples(tracker, [(0, 0)] * 97 + [(0, 1), (0, 0), (0, 1), (0, 1)])
+    # one sample below is not enough, the second of a pair is
+    assert made == [(101 * 256, -1)]
+    assert tracker.steps == [(25856, 39, 12)]
+
+
+def test_tracker_needs_two_successive_samples():
+    tracker = model.Tracker(40, 13)
+    assert samples(tracker, [(1, 0), (0, 0)] * 100 + [(0, 1), (1, 0)] * 100) == []
+    assert tracker.fs == 40 and tracker.steps == []
+
+
+def test_tracker_forced_code_is_kept():
+    tracker = model.Tracker(40, 13, forced_code=True)
+    samples(tracker, [(1, 0)] * 100)
+    assert tracker.steps == [(25088, 41, 13)]
+
+
+def test_tracker_counts_spacing_from_its_closure():
+    tracker = model.Tracker(40, 13, closure=1000)
+    made = [tracker.sample(1000 + k * 256, 1, 0) for k in range(1, 100)]
+    assert made.index(1) == 97
+
+
+@pytest.mark.parametrize("fs, pattern, wanted", [(62, (1, 0), 1), (1, (0, 1), -1)])
+def test_tracker_end_stop_sets_track_limit(fs, pattern, wanted):
+    tracker = model.Tracker(fs, 6)
+    samples(tracker, [pattern] * 195)
+    assert tracker.fs == fs + wanted and not tracker.track_limit
+    # the next wanted step runs past the end: no step, and none later either way
+    assert tracker.sample(196 * 256, *pattern) == 0
+    assert tracker.track_limit and tracker.fs == fs + wanted
+    flipped = pattern[::-1]
+    assert samples(tracker, [flipped] * 400, first=197) == []
+    assert tracker.fs == fs + wanted and len(tracker.steps) == 1
+
+
+def test_tracker_refuses_garbled_input():
+    for fs, code in ((64, 6), (-1, 6), (32, 16), (32.0, 6), (None, 6)):
+        with pytest.raises(model.ModelError):
+            model.Tracker(fs, code)
+    tracker = model.Tracker(32, 6)
+    tracker.sample(512, 0, 0)
+    for cycle, above, below in ((768, 2, 0), (768, 1, 1), (256, 0, 0), (768.0, 0, 0)):
+        with pytest.raises(model.ModelError):
+            tracker.sample(cycle, above, below)
+    for bad in ((64, 6, 32), (6, 32, -1), (16, 32, 32)):
+        with pytest.raises(model.ModelError):
+            model.follow_code(*bad)
+
+
+def test_slow_loop_lag_at_one_time_constant():
+    tau = 1000 * T
+    loop = model.SlowLoop(PARAMS, 12, 30, 31, tau)
+    before = loop.state
+    assert before.level == pytest.approx(PARAMS.fs_ratio(31) - 1.0)
+    after = loop.advance(1000, 33)
+    moved = (after.level - before.level) / (PARAMS.fs_ratio(33) - PARAMS.fs_ratio(31))
+    assert moved == pytest.approx(1 - math.exp(-1), abs=1e-9)
+    # in two halves the same, so the lag is integrated exactly
+    halves = model.SlowLoop(PARAMS, 12, 30, 31, tau)
+    halves.advance(500, 33)
+    assert halves.advance(500, 33).level == pytest.approx(after.level, abs=1e-12)
+
+
+def test_slow_loop_puts_vz_where_the_band_meets_the_target():
+    loop = model.SlowLoop(PARAMS, 12, 30, 31, 20e-6)
+    start = loop.state
+    assert start.reached
+    assert start.vz == pytest.approx(PARAMS.lock_voltage(12, 30, 31), abs=1e-6)
+    # a faster ring needs less vctrl
+    later = loop.advance(25_000, 35)
+    assert later.vz < start.vz - 0.01
+    frequency = PARAMS.curves[12].frequency(later.vz) + PARAMS.centre_frequency(12) * later.level
+    assert frequency == pytest.approx(30 * PARAMS.fref, rel=1e-9)
+    assert later.comparators == PARAMS.comparators(later.vz)
+
+
+@pytest.mark.parametrize("fs, end, flag", [(63, 0, "below"), (0, 1, "above")])
+def test_slow_loop_outside_the_window_is_not_reached(fs, end, flag):
+    loop = model.SlowLoop(PARAMS, 12, 30, fs, 20e-6)
+    assert not loop.state.reached
+    assert loop.state.vz == PARAMS.window[end]
+    assert loop.state.comparators[flag] == 1 and loop.state.comparators["outside"] == 1
+
+
+def test_slow_loop_follows_a_blend():
+    def faster(d):
+        for band in d["bands"]:
+            band["freq_hz"] = [f * 1.03 for f in band["freq_hz"]]
+    end = model.Parameters(edited(faster))
+    blend = drift.Blend(PARAMS, end)
+    loop = model.SlowLoop(blend, 12, 30, 31, 20e-6)
+    assert loop.state.vz == pytest.approx(model.SlowLoop(PARAMS, 12, 30, 31, 20e-6).state.vz, abs=1e-6)
+    blend.set(1.0)
+    assert loop.advance(0, 31).vz == pytest.approx(model.SlowLoop(end, 12, 30, 31, 20e-6).state.vz, abs=1e-6)
+    assert loop.state.vz < PARAMS.lock_voltage(12, 30, 31) - 0.01
+
+
+def test_slow_loop_refuses_garbled_input():
+    for band, n, fs, tau in ((16, 30, 31, 20e-6), (12, 31, 31, 20e-6), (12, 30, 64, 20e-6),
+                             (12, 30, 31, -20e-6), (12, 30, 31, 0.0), (12, 30, 31, math.nan)):
+        with pytest.raises(model.ModelError):
+            model.SlowLoop(PARAMS, band, n, fs, tau)
+    loop = model.SlowLoop(PARAMS, 12, 30, 31, 20e-6)
+    for cycles, fs in ((-1, 31), (10, -1), (10.5, 31)):
+        with pytest.raises(model.ModelError):
+            loop.advance(cycles, fs)
+
+
+def test_plant_mirror_tau_given_or_from_the_filter():
+    closed = model.Controls(en_bias=1, en_cp=1, en_vco=1, band=12, code=6, n=30, fs=31, pfd_rst=0)
+    stepped = dataclasses.replace(closed, fs=33)
+    runs = []
+    for tau in (None, PARAMS.mirror_tau, 2e-6):
+        plant = model.Plant(PARAMS, mirror_tau_s=tau)
+        plant.place_in_lock(closed, 0.0)
+        runs.append([plant.cycle(stepped).vctrl_v for _ in range(100)])
+    assert runs[0] == runs[1]
+    # a line ten times quicker pulls vctrl down further
+    assert runs[2][-1] < runs[0][-1] - 1e-3
+    with pytest.raises(model.ModelError):
+        model.Plant(PARAMS, mirror_tau_s=-1e-6)
+
+
+def step_estimate(params, band, code, n, fs, tau, stepped):
+    """Linear estimate of a tracking step's peak error: the line ramps the ring at fraction / tau,
+    which a type-II loop follows fraction / (tau wn^2) behind."""
+    kvco = params.curves[band].slope(params.lock_voltage(band, n, fs))
+    wn2 = params.icp(code) * kvco / (n * (params.c1 + params.c2))
+    fraction = params.centre_frequency(band) * abs(params.fs_ratio(stepped) - params.fs_ratio(fs)) / (n * params.fref)
+    return fraction / (tau * wn2)
+
+
+def test_fs_step_error_against_the_linear_estimate():
+    estimate = max(step_estimate(PARAMS, 12, 6, 30, 31, 20e-6, fs) for fs in (30, 32))
+    error = model.fs_step_error(PARAMS, 12, 6, 30, 31, 20e-6)
+    assert error == pytest.approx(estimate, rel=0.3)
+    assert 1e-12 < error < 4e-12
+    # half the line's time constant, twice the ramp
+    assert model.fs_step_error(PARAMS, 12, 6, 30, 31, 10e-6) == pytest.approx(2 * error, rel=0.1)
+
+
+@pytest.mark.parametrize("freq_hz", [[7.35e9, 7.5942e9, 8.1e9], [7.25e9, 7.5942e9, 7.8e9]],
+                         ids=["steeper_up", "steeper_down"])
+def test_fs_step_error_takes_the_worse_direction(freq_hz):
+    def change(d):
+        d["fs"].update(codes=[30, 32, 34], freq_hz=freq_hz)
+    params = model.Parameters(edited(change))
+    up, down = (step_estimate(params, 12, 6, 30, 32, 20e-6, fs) for fs in (33, 31))
+    assert abs(up / down - 1) > 0.2
+    error = model.fs_step_error(params, 12, 6, 30, 32, 20e-6)
+    assert error == pytest.approx(max(up, down), rel=0.1)
+
+
+def test_fs_step_error_refuses_garbled_input():
+    for fs, tau, cycles in ((64, 20e-6, 100), (-1, 20e-6, 100), (31, -20e-6, 100), (31, 20e-6, 0)):
+        with pytest.raises(model.ModelError):
+            model.fs_step_error(PARAMS, 12, 6, 30, fs, tau, cycles=cycles)

@@ -1,7 +1,7 @@
 import json
 import math
 import operator
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -316,6 +316,13 @@ def load(source):
     return source if isinstance(source, Parameters) else Parameters(source)
 
 
+def _time_constant(value, where):
+    value = _number(value, where)
+    if value <= 0:
+        raise ModelError(f"{where} must be positive, not {value:g}")
+    return value
+
+
 # TRIM RULE
 
 def _integers(*values):
@@ -432,11 +439,13 @@ class Plant:
     modulus is taken at the next fdiv falling edge, n // 2 oscillator cycles after a rising edge,
     and sets the length of the period that holds that falling edge. The ring's fixed share and the
     fs DAC's current follow the bias and the code through the mirror line, a first-order lag of
-    fs.fast_tau_s while fast is high and of the line's own filter after."""
+    fs.fast_tau_s while fast is high and of the line's own filter after (mirror_tau_s where given,
+    otherwise the filter's values scaled from MIRROR_FILTER_S)."""
 
-    def __init__(self, params, seed=1):
+    def __init__(self, params, seed=1, mirror_tau_s=None):
         self.params = load(params)
         self.random = np.random.default_rng(seed)
+        self.mirror_tau_s = None if mirror_tau_s is None else _time_constant(mirror_tau_s, "mirror_tau_s")
         p = self.params
         self.period = p.period
         self.offsets = p.phase_offsets()
@@ -638,7 +647,10 @@ class Plant:
             self._fs_middle = 0.0
             return 0.0
         p = self.params
-        tau = p.fast_tau if controls.fast else p.mirror_tau
+        if controls.fast:
+            tau = p.fast_tau
+        else:
+            tau = p.mirror_tau if self.mirror_tau_s is None else self.mirror_tau_s
         half, whole = math.exp(-0.5 * self.period / tau), math.exp(-self.period / tau)
         goal = p.fs_ratio(controls.fs) - 1.0
         middle = 1.0 - (1.0 - self.mirror) * half
@@ -1110,3 +1122,170 @@ def run_lock(params, n, seed=1, limit=4000):
     return LockRun(calibration=calibration, locked=locked,
                    lock_time_s=cycles * params.period if locked else math.nan, start_cycle=start,
                    trace={key: (np.array(value) if key != "fdiv_rise" else value) for key, value in trace.items()})
+
+
+# TRACKING
+
+TRACK_SAMPLE_CYCLES = 256
+TRACK_SPACING_CYCLES = 25_000
+FS_TOP = 2 ** FS_BITS - 1
+FS_STEP_SETTLE_CYCLES = 200
+# The peak of a tracking step comes a few of the loop's time constants after the step (0.5 us at tt),
+# long before the mirror line's ramp has faded, so 2 us covers it.
+FS_STEP_CYCLES = 500
+
+
+def _code(value, top, where):
+    (value,) = _integers(value)
+    if not 0 <= value <= top:
+        raise ModelError(f"{where} must lie from 0 to {top}, not {value}")
+    return value
+
+
+def _flag(value, where):
+    if isinstance(value, (bool, np.bool_)):
+        return int(value)
+    if value not in (0, 1) or isinstance(value, float):
+        raise ModelError(f"{where} must be 0 or 1, not {value!r}")
+    return int(value)
+
+
+def dac_units(fs):
+    """Units of the vco's fixed-share DAC at code fs: one a code up to the middle, two above it."""
+    fs = _code(fs, FS_TOP, "fs")
+    return FS_MID + 1 + fs if fs <= FS_MID else 2 * fs + 1
+
+
+def follow_code(code_ref, fs_ref, fs):
+    """Pump code after tracking has moved fs from fs_ref, the code at closure being code_ref: 8 + code
+    scaled by the DAC's units at fs against fs_ref, rounded half up and clamped to 0..15."""
+    code_ref = _code(code_ref, CODES - 1, "code_ref")
+    reference, units = dac_units(fs_ref), dac_units(fs)
+    scaled = (2 * (BASE_UNITS + code_ref) * units + reference) // (2 * reference)
+    return min(max(scaled - BASE_UNITS, 0), CODES - 1)
+
+
+class Tracker:
+    """The logic's tracking from loop closure, one call a vcmp sample with its cycle counted on the
+    same clock as closure. Two successive samples above step fs up, two below step it down, no
+    sooner than TRACK_SPACING_CYCLES after the last step or the closure. A step wanted past either
+    end of fs sets track_limit and stops tracking both ways. The code follows fs after each step
+    unless it was forced. steps holds (cycle, fs, code) after each step."""
+
+    def __init__(self, fs, code, forced_code=False, closure=0):
+        self.fs = self.fs_ref = _code(fs, FS_TOP, "fs")
+        self.code = self.code_ref = _code(code, CODES - 1, "code")
+        self.forced_code = bool(forced_code)
+        (self.cycle,) = _integers(closure)
+        self.last_step = self.cycle
+        self.track_limit = False
+        self.previous = None
+        self.steps = []
+
+    def sample(self, cycle, above, below):
+        (cycle,) = _integers(cycle)
+        if cycle < self.cycle:
+            raise ModelError(f"sample at cycle {cycle} comes before cycle {self.cycle}")
+        above, below = _flag(above, "above"), _flag(below, "below")
+        if above and below:
+            raise ModelError("vz cannot lie above tap 4 and below tap 2 at once")
+        previous, self.previous = self.previous, (above, below)
+        self.cycle = cycle
+        if self.track_limit or previous is None:
+            return 0
+        wanted = 1 if above and previous[0] else -1 if below and previous[1] else 0
+        if not wanted or cycle - self.last_step < TRACK_SPACING_CYCLES:
+            return 0
+        if self.fs + wanted not in range(FS_TOP + 1):
+            self.track_limit = True
+            return 0
+        self.fs += wanted
+        if not self.forced_code:
+            self.code = follow_code(self.code_ref, self.fs_ref, self.fs)
+        self.last_step = cycle
+        self.steps.append((cycle, self.fs, self.code))
+        return wanted
+
+
+@dataclass(frozen=True)
+class SlowState:
+    vz: float
+    comparators: dict
+    reached: bool
+    level: float  # the mirror line's lagged fs ratio less one
+
+
+class SlowLoop:
+    """The locked loop on a time scale far slower than its settling: vz sits where the band's curve
+    plus the fs DAC's lagged share gives N fref exactly. params can be Parameters or anything with
+    their curves, centre_frequency, fs_ratio, window, period and comparators (a drift blend), read
+    afresh at each advance. Outside the window vz is held at the nearer end and reached is false."""
+
+    def __init__(self, params, band, n, fs, mirror_tau_s):
+        self.params = load(params) if isinstance(params, (dict, str, Path)) else params
+        self.band = _code(band, BANDS - 1, "band")
+        (self.n,) = _integers(n)
+        if not N_MIN <= self.n <= N_MAX:
+            raise ModelError(f"modulus {self.n} outside {N_MIN} to {N_MAX}")
+        self.tau = _time_constant(mirror_tau_s, "mirror_tau_s")
+        self.fs = _code(fs, FS_TOP, "fs")
+        self.level = self.params.fs_ratio(self.fs) - 1.0
+        self.cycle = 0
+        self.state = self._settled()
+
+    def advance(self, cycles, fs):
+        """Move on by cycles reference periods with fs applied through them."""
+        (cycles,) = _integers(cycles)
+        if cycles < 0:
+            raise ModelError(f"cannot advance by {cycles} cycles")
+        self.fs = _code(fs, FS_TOP, "fs")
+        p = self.params
+        goal = p.fs_ratio(self.fs) - 1.0
+        self.level = goal + (self.level - goal) * math.exp(-cycles * p.period / self.tau)
+        self.cycle += cycles
+        self.state = self._settled()
+        return self.state
+
+    def _settled(self):
+        p = self.params
+        curve = p.curves[self.band]
+        target = self.n * p.fref - p.centre_frequency(self.band) * self.level
+        low, high = p.window
+        bottom, top = curve.frequency(low), curve.frequency(high)
+        if target < bottom:
+            vz, reached = low, False
+        elif target > top:
+            vz, reached = high, False
+        else:
+            vz = optimize.brentq(lambda v: curve.frequency(v) - target, low, high, xtol=1e-9)
+            reached = True
+        vz = float(vz)
+        return SlowState(vz=vz, comparators=p.comparators(vz), reached=reached, level=float(self.level))
+
+
+def fs_step_error(params, band, code, n, fs, mirror_tau_s, cycles=FS_STEP_CYCLES, seed=1):
+    """Peak phase error in seconds of one tracking step of fs, to fs - 1 and to fs + 1 (the worse of
+    the two), from lock in the edge-by-edge plant with the mirror line at mirror_tau_s, less the
+    settled error before the step."""
+    params = load(params)
+    fs = _code(fs, FS_TOP, "fs")
+    (cycles,) = _integers(cycles)
+    if cycles < 1:
+        raise ModelError("the step must be followed for a cycle or more")
+    _time_constant(mirror_tau_s, "mirror_tau_s")
+    controls = Controls(en_bias=1, en_cp=1, en_vco=1, sel=SEARCH_SEL, band=band, code=code, fs=fs, n=n,
+                        pfd_rst=0, gate=1).checked()
+    worst = 0.0
+    for stepped in (fs - 1, fs + 1):
+        if not 0 <= stepped <= FS_TOP:
+            continue
+        plant = Plant(params, seed=seed, mirror_tau_s=mirror_tau_s)
+        plant.place_in_lock(controls, params.static_error(controls.code))
+        for _ in range(FS_STEP_SETTLE_CYCLES):
+            before = plant.cycle(controls).phase_error_s
+        moved = replace(controls, fs=stepped)
+        errors = np.array([plant.cycle(moved).phase_error_s for _ in range(cycles)])
+        if not math.isfinite(before) or not np.all(np.isfinite(errors)):
+            raise ModelError(f"the loop lost its phase error in the step of fs from {fs} to {stepped}")
+        worst = max(worst, float(np.max(np.abs(errors - before))))
+    return worst
