@@ -13,7 +13,8 @@ RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 PARAMS = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "logic"
-SOURCES = ("reset_sync.sv", "ck4_counter.sv", "fdiv_counter.sv", "trim_rule.sv", "fs_steps.sv", "ctrl.sv")
+SOURCES = ("reset_sync.sv", "ck4_counter.sv", "fdiv_counter.sv", "trim_rule.sv", "fs_steps.sv", "tracking.sv", "code_follow.sv",
+           "ctrl.sv")
 TIMESCALE = ("1ps", "1ps")
 CAL_FAIL_CASES = ("no_band_reaches", "band_short", "band_short_slightly", "saturated_code", "fdiv_stopped_acquire",
                   "fdiv_stopped_locked", "ck4_stopped_acquire", "ck4_stopped_locked")

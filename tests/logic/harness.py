@@ -235,10 +235,15 @@ class Loop:
         finally:
             dut.steady.value = 0
             dut.addr.value = address
+        plant = self.plant
         try:
-            self.plant.place_in_lock(self.controls(outputs), 0.0)
+            plant.place_in_lock(self.controls(outputs), 0.0)
         except model.ModelError as error:
             raise BenchError(f"the plant cannot lock where steady mode ended, cycle {self.cycle}: {error}") from None
+        # The placed rise can fall a rounding error before the reference edge, inside the half
+        # period the plant has already run, and the logic would then miss it
+        if plant.next_rise is None and not plant.carried["rise"]:
+            plant.carried["rise"].append(plant.period)
         for name, value in self.plant.comparators().items():
             getattr(dut, name).value = value
 

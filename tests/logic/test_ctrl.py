@@ -806,7 +806,10 @@ async def stops_in_lock(dut, clock, name):
     faults = []
     if clock == "fdiv":
         # A loss, then a calibration that cannot lock
-        await loop.run(4 * 32 + 8, until=lambda s: len(watch.passes) == 2)
+        await loop.run(4 * 32 + 8, until=lambda s: s.state in CALIBRATING)
+        if loop.history[-1].state not in CALIBRATING:
+            faults.append("no calibration after fdiv stopped in lock")
+        await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: len(watch.passes) == 2)
         if len(watch.passes) != 2:
             faults.append("no calibration after fdiv stopped in lock")
         else:
@@ -957,8 +960,9 @@ def held(above=0, below=0, outside=0, follow=None, outside_at_limit=False):
     return comparators_of
 
 
-async def on_sample_grid(loop, closed, offset=16):
-    """Step until steady chunks end offset cycles after the logic's tracking samples."""
+async def on_sample_grid(loop, closed, offset=64):
+    """Step until steady chunks end offset cycles after the logic's tracking samples, which leaves
+    the pump code's serial rescaling time to finish before each chunk's sample."""
     await loop.run((closed + offset + 1 - loop.cycle) % TRACK_SAMPLE_CYCLES)
 
 
@@ -1161,7 +1165,8 @@ async def write_in_calibration(dut, where, register, name):
         written = await take_write(loop, 1, START)
     else:
         written = await take_write(loop, address, value)
-    if where == "TAP_STEP" and loop.history[-1].controls.sel != 5:
+    # A start restarts calibration in the same edge, so only the other writes show the step
+    if where == "TAP_STEP" and register != "control" and loop.history[-1].controls.sel != 5:
         faults.append("the write missed the tap step")
 
     if register in ("modulus", "control"):
@@ -1211,7 +1216,8 @@ async def write_in_loss(dut, register, name):
         faults += await restarted(loop, watch, written, n)
     else:
         written = await take_write(loop, address, value)
-        await loop.run(4 * 32, until=lambda s: len(watch.passes) == 2)
+        await loop.run(4 * 32, until=lambda s: s.state in CALIBRATING)
+        await loop.run(LOCK_LIMIT_CYCLES, until=lambda s: len(watch.passes) == 2)
         if len(watch.passes) != 2:
             faults.append("no calibration after the loss")
         else:
