@@ -3,7 +3,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from cocotb.triggers import ClockCycles, ReadWrite, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, ReadWrite, RisingEdge
 
 from waiquad import model
 
@@ -188,17 +188,9 @@ class Loop:
 
     # Steady mode
 
-    def track_limit(self):
-        if hasattr(self.dut.dut, "track_limit"):
-            return self.internal("track_limit")
-        value = self.dut.rdata.value
-        if not value.is_resolvable:
-            raise BenchError(f"register 5 reads {value} in cycle {self.cycle}")
-        return int(bool(int(value) & TRACK_LIMIT))
-
     def steady_outputs(self):
         values = self.outputs()
-        values["track_limit"] = self.track_limit()
+        values["track_limit"] = self.internal("track_limit")  # register 5, bit 6
         return values
 
     async def steady(self, cycles, comparators_of, every=256):
@@ -209,13 +201,7 @@ class Loop:
         dut = self.dut
         if self.pending_write is not None or self.writing:
             raise BenchError("a register write is under way at the start of steady mode")
-        address = dut.addr.value
         dut.steady.value = 1
-        if not hasattr(dut.dut, "track_limit"):
-            # Register 5 is read through rdata, which needs the address in place before the first read
-            dut.addr.value = 5
-            await Timer(1, unit="ps")
-            await ReadWrite()
         try:
             outputs = self.steady_outputs()
             left = cycles
@@ -234,7 +220,6 @@ class Loop:
                 self.steady_history.append(SteadySample(self.cycle - 1, dict(outputs), self.state()))
         finally:
             dut.steady.value = 0
-            dut.addr.value = address
         plant = self.plant
         try:
             plant.place_in_lock(self.controls(outputs), 0.0)
