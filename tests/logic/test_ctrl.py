@@ -1237,6 +1237,41 @@ async def write_in_loss(dut, register, name):
     conclude(faults, watch)
 
 
+async def modulus_written(loop, watch, calibration, band, new_n):
+    """A modulus write while locked: a same-band relock with vz inside taps 1 and 5 when 16 N lies
+    inside the narrowed reach, and otherwise a calibration at once with clk_out held low. Returns
+    whether it lay inside, the cycle the write was taken and the faults."""
+    inside = calibration.in_reach(new_n)
+    written = await take_write(loop, 0, new_n)
+    await loop.run(4)
+    faults = []
+    if loop.history[-1].locked:
+        faults.append("the lock flag stayed up after the write")
+    if inside:
+        relocked = await until_locked(loop, ACQUIRE_CYCLES)
+        after = [s for s in loop.history if s.cycle >= written]
+        if relocked is None:
+            faults.append("no relock in band")
+        if len(watch.passes) != 1 or any(s.controls.band != band for s in after):
+            faults.append("left the band although the write lies inside the reach")
+        if not all(s.clk_out_running for s in after):
+            faults.append("clk_out stopped in a same-band relock")
+        await loop.run(64)
+        faults += taps_held(loop)
+        if abs(settled_frequency(loop, new_n)) > 1e-3:
+            faults.append("relocked off N fref")
+    else:
+        faults += await restarted(loop, watch, written, new_n)
+        if len(watch.passes) > 1:
+            again = watch.passes[1]
+            faults += gate_order(loop, again.began)
+            running = [s.cycle for s in loop.history if again.began < s.cycle < (again.closed or loop.cycle)
+                       and s.clk_out_running]
+            if running:
+                faults.append(f"clk_out ran in cycle {running[0]} of the new calibration")
+    return inside, written, faults
+
+
 async def write_in_tracking(dut, register, name, steady=True):
     """Writes once tracking has moved fs, with the taps spread so that a one-step write lies inside
     the narrowed reach. Without steady the loop is only locked."""
@@ -1254,25 +1289,8 @@ async def write_in_tracking(dut, register, name, steady=True):
     await loop.run(64)
     band = loop.history[-1].controls.band
     if register == "modulus":
-        inside = calibration.in_reach(TRACKED_NEW_N)
-        written = await take_write(loop, 0, TRACKED_NEW_N)
-        if inside:
-            relocked = await until_locked(loop, ACQUIRE_CYCLES)
-            after = [s for s in loop.history if s.cycle >= written]
-            if relocked is None:
-                faults.append("no relock in band")
-            if len(watch.passes) != 1 or any(s.controls.band != band for s in after):
-                faults.append("left the band although the write lies inside the reach")
-            if not all(s.clk_out_running for s in after):
-                faults.append("clk_out stopped in a same-band relock")
-            await loop.run(64)
-            faults += taps_held(loop)
-            if abs(settled_frequency(loop, TRACKED_NEW_N)) > 1e-3:
-                faults.append("relocked off N fref")
-        else:
-            faults += await restarted(loop, watch, written, TRACKED_NEW_N)
-            if len(watch.passes) > 1:
-                faults += gate_order(loop, watch.passes[1].began)
+        _, written, more = await modulus_written(loop, watch, calibration, band, TRACKED_NEW_N)
+        faults += more
     elif register == "control":
         written = await take_write(loop, 1, START)
         faults += await restarted(loop, watch, written, n)
@@ -1382,30 +1400,8 @@ async def drift_then_write(dut, new_n, name):
         faults.append("lock lost on the hot plant after the drift")
     faults += taps_held(loop)
 
-    inside = calibration.in_reach(new_n)
-    written = await take_write(loop, 0, new_n)
-    await loop.run(4)
-    if loop.history[-1].locked:
-        faults.append("the lock flag stayed up after the write")
-    if inside:
-        relocked = await until_locked(loop, ACQUIRE_CYCLES)
-        after = [s for s in loop.history if s.cycle >= written]
-        if relocked is None:
-            faults.append("no relock in band")
-        if len(watch.passes) != 1 or any(s.controls.band != band for s in after):
-            faults.append("left the band although the write lies inside the reach")
-        if not all(s.clk_out_running for s in after):
-            faults.append("clk_out stopped in a same-band relock")
-        await loop.run(64)
-        faults += taps_held(loop)
-    else:
-        faults += await restarted(loop, watch, written, new_n)
-        if len(watch.passes) > 1:
-            faults += gate_order(loop, watch.passes[1].began)
-            stepped = [s.cycle for s in loop.history if s.cycle > watch.passes[1].began and s.clk_out_running
-                       and s.cycle < (watch.passes[1].closed or loop.cycle)]
-            if stepped:
-                faults.append(f"clk_out ran in cycle {stepped[0]} of the new calibration")
+    inside, _, more = await modulus_written(loop, watch, calibration, band, new_n)
+    faults += more
     low, high = calibration.reach()
     record(name, n=n, new_n=new_n, band=band, fs_cold=calibration.fs, fs_hot=fs, reach_low=low, reach_high=high,
            count=model.FINE_WINDOW // 4 * new_n, inside=int(inside), passes=len(watch.passes))
