@@ -161,7 +161,7 @@ async def track_case(dut, case):
         await loop.steady(cycles, comparators_of)
     except Dropped:
         pass
-    except model.ModelError as error:
+    except (BenchError, model.ModelError) as error:
         faults.append(f"the plant could not take over in lock after the drift: {error}")
     for task in tasks:
         task.cancel()
