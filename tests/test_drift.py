@@ -1,23 +1,30 @@
 import copy
+import dataclasses
 import json
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from waiquad import digest, drift, logicsim, model
+from waiquad import drift, fsbench, logicsim, measure, model
 
 CASE = Path(__file__).parent / "cases" / "loop_params.json"
 DATA = json.loads(CASE.read_text())
 START = model.Parameters(DATA)
 
 
-def scaled(factor, current=1.0):
+def scaled(factor, current=1.0, tau=None, unbenched=()):
     """The test parameters with every band's frequency and every pump current scaled."""
     data = copy.deepcopy(DATA)
     for band in data["bands"]:
         band["freq_hz"] = [f * factor for f in band["freq_hz"]]
     for key in ("up_a", "dn_a"):
         data["pump"][key] = [i * current for i in data["pump"][key]]
+    if tau is not None:
+        data["fs"]["mirror_tau_s"] = tau
+    for band in unbenched:
+        data["bands"][band] = None
     return model.Parameters(data)
 
 
@@ -49,6 +56,15 @@ def test_ends_with_other_filters_fail():
     data["filter"]["r_ohm"] *= 1.2
     with pytest.raises(drift.DriftError):
         drift.Blend(START, model.Parameters(data))
+
+
+def test_blend_asks_only_for_the_bands_it_uses():
+    blend = drift.Blend(START, scaled(1.1, unbenched=[3]))
+    blend.set(0.5)
+    assert blend.curves[9].frequency(0.35) == pytest.approx(1.05 * START.curves[9].frequency(0.35), rel=1e-6)
+    with pytest.raises(model.MissingBand) as raised:
+        blend.curves[3].frequency(0.35)
+    assert raised.value.band == 3
 
 
 # ROOM AT THE FAR END
@@ -91,19 +107,6 @@ def test_room_of_a_band_too_fast_or_too_slow(factor, short_side):
     assert not room.reached
 
 
-def test_least_room_picks_the_smallest_in_either_order():
-    n = 24
-    band = model.calibrate(START, n).band
-    wide = drift.Hold(n=n, calibration=None, room=drift.room(START, band, n), track=None, loop=None)
-    narrow = drift.Hold(n=n, calibration=None, room=drift.room(scaled(1.05), band, n), track=None, loop=None)
-    for order in ((wide, narrow), (narrow, wide)):
-        assert drift.least_room(order, "least_mv") is narrow
-        assert drift.least_room(order, "least_pct") is narrow
-    assert drift.least_room((wide, wide)) is wide
-    with pytest.raises(drift.DriftError):
-        drift.least_room([])
-
-
 def test_crossing_share_of_a_scaled_end():
     n = 24
     band = model.calibrate(START, n).band
@@ -122,83 +125,205 @@ def test_crossing_share_takes_the_held_fs():
     assert share == pytest.approx((6e9 * 1.005 / bottom - 1) / 0.3, abs=1e-5)
 
 
-# LOOP THROUGH THE DRIFT
+# LOOP THROUGH THE DRIFT WITH TRACKING
 
-def test_small_drift_holds_lock():
-    entry = drift.hold(START, scaled(1.03), 24, ramp_cycles=300, hold_cycles=100)
-    assert entry.held and entry.track.lost_cycles == 0
-    assert entry.track.peak_error_s < 200e-12
-    assert entry.track.vctrl_v < START.lock_voltage(entry.calibration.band, 24)
-    assert entry.loop.margin_deg > 50
+TAU = 20e-6
 
 
-def test_band_short_at_the_far_end_is_lost_without_a_run():
-    entry = drift.hold(START, scaled(1.25), 24)
-    assert not entry.held and entry.track is None and entry.room.below_pct < 0
+def test_mirror_tau_read_from_the_set():
+    assert drift.mirror_tau(scaled(1.0, tau=18e-6)) == 18e-6
+    for garbled in (None, "20u", -1e-6, float("nan"), True):
+        with pytest.raises(drift.DriftError):
+            drift.mirror_tau(scaled(1.0, tau=garbled))
 
 
-def test_loop_slips_when_the_band_runs_out():
-    calibration = model.calibrate(START, 24)
-    result = drift.track(START, scaled(1.25), calibration, 24, ramp_cycles=300, hold_cycles=100)
-    assert result.lost_cycles > 0 and not result.held
-    assert 0 < result.first_lost < 400
+def test_drift_tau_takes_the_slower_line_in_either_order():
+    slow, fast = scaled(1.0, tau=25e-6), scaled(1.1, tau=18e-6)
+    assert drift.drift_tau(slow, fast) == 25e-6
+    assert drift.drift_tau(fast, slow) == 25e-6
 
 
-def test_modulus_out_of_range_fails():
+@pytest.mark.parametrize("factor, sense", [(1.1, -1), (0.9, 1)])
+def test_direction_of_a_faster_or_slower_end(factor, sense):
+    cal = model.calibrate(START, 24)
+    assert drift.direction(START, scaled(factor), cal.band, 24, cal.fs) == sense
+
+
+def test_no_drift_holds_without_a_step():
+    entry = drift.follow(START, START, 24, TAU, drift_cycles=50_000, hold_cycles=0)
+    cal = model.calibrate(START, 24)
+    assert entry.held and entry.cause is None and entry.steps == 0
+    assert (entry.fs, entry.code, entry.track_limit) == (cal.fs, cal.code, False)
+    assert entry.vz_v == pytest.approx(START.lock_voltage(cal.band, 24, cal.fs), abs=1e-6)
+    assert entry.least_tap_mv == pytest.approx(1e3 * (entry.vz_v - 0.29), abs=1e-3)
+
+
+def centred_codes(params, band, n):
+    """fs codes whose lock voltage lies between taps 2 and 4, where tracking stops stepping."""
+    taps = params.track_taps
+    codes = []
+    for fs in range(model.FS_TOP + 1):
+        try:
+            vz = params.lock_voltage(band, n, fs)
+        except model.ModelError:
+            continue
+        if taps["t2"] <= vz <= taps["t4"]:
+            codes.append(fs)
+    return codes
+
+
+@pytest.mark.parametrize("factor", [1.08, 0.93])
+def test_slow_drift_is_tracked_to_the_centre(factor):
+    end = scaled(factor)
+    entry = drift.follow(START, end, 24, TAU, drift_cycles=400_000, hold_cycles=100_000)
+    cal = entry.calibration
+    assert entry.held and not entry.track_limit
+    assert entry.fs in centred_codes(end, cal.band, 24)
+    assert np.sign(entry.fs - cal.fs) == entry.direction == (1 if factor < 1 else -1)
+    assert entry.steps == abs(entry.fs - cal.fs) >= 4
+    assert entry.code == model.follow_code(cal.code, cal.fs, entry.fs)
+    assert entry.fs_room == (model.FS_TOP - entry.fs if factor < 1 else entry.fs)
+
+
+def test_drift_faster_than_tracking_leaves_the_taps():
+    entry = drift.follow(START, scaled(1.1), 24, TAU, drift_cycles=30_000, hold_cycles=20_000)
+    assert not entry.held and entry.cause == "taps" and not entry.track_limit
+    assert 0 < entry.lost_cycle <= 50_000 and entry.steps <= 1
+    assert entry.least_tap_mv < 0
+
+
+def test_end_of_fs_sets_track_limit_and_the_window_ends_lock():
+    # fs 0 takes off 32 % of the band's centre, so a ring 2.2 times as fast, drifting slowly
+    # enough for every step, runs fs to 0 and vz out of taps 1 and 5, then out of the window
+    entry = drift.follow(START, scaled(2.2), 24, TAU, drift_cycles=5_000_000, hold_cycles=0)
+    assert entry.track_limit and entry.fs == 0 and entry.steps == entry.calibration.fs
+    assert not entry.held and entry.cause == "window"
+    assert entry.fs_room == 0 and entry.least_tap_mv == pytest.approx(-90.0)
+
+
+def test_saturated_calibration_is_lost_at_once(monkeypatch):
+    real = model.calibrate
+
+    def saturated(params, n):
+        return dataclasses.replace(real(params, n), saturated=True, cal_fail=True)
+
+    monkeypatch.setattr(model, "calibrate", saturated)
+    entry = drift.follow(START, scaled(1.05), 24, TAU)
+    assert (entry.lost_cycle, entry.cause) == (0, "cal_fail")
+
+
+def test_follow_refuses_bad_input():
     with pytest.raises(drift.DriftError):
-        drift.hold(START, START, 31)
+        drift.follow(START, START, 31, TAU)
+    with pytest.raises(drift.DriftError):
+        drift.follow(START, START, 24, TAU, drift_cycles=0)
+    with pytest.raises(model.ModelError):
+        drift.follow(START, START, 24, -TAU)
+
+
+def test_after_takes_the_followed_code_and_the_far_end_slope():
+    end = scaled(0.93, current=1.3)
+    entry = drift.follow(START, end, 24, TAU, drift_cycles=400_000, hold_cycles=100_000)
+    band = entry.calibration.band
+    figures = drift.after(end, entry, TAU)
+    expected = model.loop_figures(end.icp(entry.code), end.curves[band].slope(entry.vz_v), 24, end.r, end.c1,
+                                  end.c2, end.fref)
+    assert figures.loop.bandwidth_hz == pytest.approx(expected.bandwidth_hz)
+    assert figures.loop.margin_deg == pytest.approx(expected.margin_deg)
+    assert entry.code != entry.calibration.code
+    held = model.loop_figures(end.icp(entry.calibration.code), end.curves[band].slope(entry.vz_v), 24, end.r,
+                              end.c1, end.c2, end.fref)
+    assert figures.loop.bandwidth_hz != pytest.approx(held.bandwidth_hz, rel=0.02)
+    assert 0 < figures.step_error_s < 20e-12
+
+
+def test_after_refuses_a_lost_case():
+    entry = drift.follow(START, scaled(1.1), 24, TAU, drift_cycles=30_000, hold_cycles=20_000)
+    with pytest.raises(drift.DriftError):
+        drift.after(START, entry, TAU)
+
+
+def drift_case(n, fs, sense):
+    return drift.Drift(n=n, calibration=None, direction=sense, lost_cycle=None, cause=None, fs=fs, code=6,
+                       track_limit=False, steps=0, vz_v=0.35, least_tap_mv=60.0)
+
+
+def test_fs_room_in_the_direction_of_the_drift():
+    assert drift_case(24, 50, 1).fs_room == 13
+    assert drift_case(24, 50, -1).fs_room == 50
+    assert drift_case(24, 63, 1).fs_room == 0
+
+
+def test_least_fs_room_in_either_order():
+    wide, narrow, tie = drift_case(20, 40, -1), drift_case(21, 9, -1), drift_case(22, 54, 1)
+    assert drift.least_fs_room((wide, narrow)) is narrow
+    assert drift.least_fs_room((narrow, wide)) is narrow
+    assert drift.least_fs_room((narrow, tie)) is narrow
+    assert drift.least_fs_room((tie, narrow)) is tie
+    with pytest.raises(drift.DriftError):
+        drift.least_fs_room([])
+
+
+def test_held_room_keeps_the_calibration_fs():
+    end = scaled(1.25)
+    calibration, room = drift.held_room(START, end, 24)
+    assert calibration == model.calibrate(START, 24)
+    assert room == drift.room(end, calibration.band, 24, calibration.fs)
+    assert not room.reached
+
+
+# MIRROR LINE
+
+def mirror_wave(tau=20e-6, step=1.5e-3, length=100e-6, rise=1e-6):
+    times = np.linspace(0, length, 5001)
+    line = 0.31 + np.where(times < rise, 0.0, step * (1 - np.exp(-(times - rise) / tau)))
+    return times, line
+
+
+@pytest.mark.parametrize("step", [1.5e-3, -0.3e-3])
+def test_mirror_tau_of_five_time_constants(step):
+    times, line = mirror_wave(step=step)
+    assert fsbench.mirror_tau(times, line, 1e-6) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_mirror_tau_fits_the_final_value():
+    times, line = mirror_wave()
+    assert fsbench.settling_tau(times, line, 1e-6) < 0.96 * 20e-6
+    assert fsbench.mirror_tau(times, line, 1e-6) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_mirror_tau_refuses_a_wave_it_cannot_fit():
+    times, line = mirror_wave()
+    with pytest.raises(measure.MeasureError):
+        fsbench.mirror_tau(times, np.full(times.size, 0.31), 1e-6)
+    with pytest.raises(measure.MeasureError):
+        fsbench.mirror_tau(times[:30], line[:30], 1e-6)
+    short_times, short_line = mirror_wave(length=30e-6)
+    with pytest.raises(measure.MeasureError):
+        fsbench.mirror_tau(short_times, short_line, 1e-6)
+    broken = line.copy()
+    broken[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        fsbench.mirror_tau(times, broken, 1e-6)
+
+
+def test_mirror_deck_steps_one_code_with_the_filter_open(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn out vdd vss\n.ends\n")
+    corner = spice_corner(tmp_path)
+    deck = fsbench.mirror_deck(corner, cells, 20e-9)
+    assert "xvco 0 0 0 0 0 fs5 fs4 fs3 fs2 fs1 fs0 0 0 ibn osc vdd 0 vco" in deck
+    assert "vfs0 fs0 0 pwl(0 0 1e-06 0 1.00005e-06 0.7)" in deck
+    assert all(f"vfs{k} fs{k} 0 0\n" in deck for k in range(1, 5)) and "vfs5 fs5 0 0.7\n" in deck
+    assert ".tran 2.000e-08 1.000e-04 0 2.000e-08" in deck
+
+
+def spice_corner(folder):
+    from waiquad import spice
+    return spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 1.0, None, folder / "header.spice", None, folder)
 
 
 # FILES AND THE LOGIC RUN
-
-def test_missing_parameter_file_fails(tmp_path):
-    (tmp_path / "params_drift_tt_cold.json").write_text(CASE.read_text())
-    with pytest.raises(drift.DriftError, match="params_drift_tt_hot"):
-        drift.parameter_files(tmp_path, "tt")
-
-
-def test_garbled_parameter_file_fails(tmp_path):
-    (tmp_path / "params_drift_tt_cold.json").write_text(CASE.read_text())
-    (tmp_path / "params_drift_tt_hot.json").write_text(CASE.read_text()[:300])
-    with pytest.raises(model.ModelError):
-        drift.parameter_files(tmp_path, "tt")
-
-
-def drift_sets(folder, tree, ends=drift.ENDS):
-    """The test parameters as both ends of tt, benched on a tree holding the bias cell."""
-    netlists = tree / "build" / "netlist"
-    netlists.mkdir(parents=True, exist_ok=True)
-    (netlists / "bias.spice").write_text(f"** sch_path: {tree}/xschem/cells/bias.sch\n" + BIAS)
-    stamp = digest.digests(digest.cell_paths(["bias"]), tree)
-    folder.mkdir(exist_ok=True)
-    for end in ends:
-        (folder / f"params_drift_tt_{end}.json").write_text(json.dumps({**DATA, "netlists": stamp}))
-
-
-BIAS = ".subckt bias vdd vss en ibn ibp\nNmn1 ibn ibn vss vss nmos_lvt l=40n nfin=5\n.ends\n"
-
-
-def test_sets_benched_on_the_tree_pass(tmp_path):
-    drift_sets(tmp_path / "cases", tmp_path / "bench")
-    drift_sets(tmp_path / "unused", tmp_path / "clone")
-    paths, parameters = drift.parameter_files(tmp_path / "cases", "tt", tmp_path / "clone")
-    assert sorted(paths) == ["cold", "hot"]
-    assert parameters["hot"].r == START.r
-
-
-def test_set_on_a_changed_netlist_fails(tmp_path):
-    drift_sets(tmp_path / "cases", tmp_path / "bench")
-    (tmp_path / "bench" / "build" / "netlist" / "bias.spice").write_text(BIAS.replace("nfin=5", "nfin=10"))
-    with pytest.raises(drift.DriftError, match="netlists of bias .*make drift-params"):
-        drift.parameter_files(tmp_path / "cases", "tt", tmp_path / "bench")
-
-
-def test_set_without_digests_fails(tmp_path):
-    drift_sets(tmp_path / "cases", tmp_path / "bench", ends=["hot"])
-    (tmp_path / "cases" / "params_drift_tt_cold.json").write_text(CASE.read_text())
-    with pytest.raises(drift.DriftError, match="params_drift_tt_cold.json names no netlists .*make drift-params"):
-        drift.parameter_files(tmp_path / "cases", "tt", tmp_path / "bench")
-
 
 CASES = [{"name": "a", "start": "tt_cold", "end": "tt_hot", "n": 20, "ramp_cycles": 10, "share": 1.0,
           "limit_cycles": 100},
@@ -229,3 +354,35 @@ def test_relock_stages_the_ends_and_cases(tmp_path, monkeypatch):
     assert seen["files"] == ["drift_cases.json", "params_tt_cold.json", "params_tt_hot.json"]
     assert seen["cases"] == CASES
     assert [results[name]["passed"] for name in ("a", "b")] == [1, 0]
+
+
+TRACK_CASES = [{"name": "a", "start": "tt_cold_high", "end": "tt_hot_low", "n": 20, "drift_cycles": 1000,
+                "hold_cycles": 100, "mirror_tau_s": TAU}]
+
+
+def test_track_logic_stages_the_ends_and_cases(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(folder, module, params_dir=None, **kwargs):
+        seen["module"] = module
+        seen["files"] = sorted(path.name for path in Path(params_dir).iterdir())
+        seen["cases"] = json.loads((Path(params_dir) / "drift_track_cases.json").read_text())
+        return {"drift_track": "fail"}, {"a": {"passed": 0}}
+
+    monkeypatch.setattr(logicsim, "run", run)
+    results = drift.track_logic(TRACK_CASES, {"tt_cold_high": CASE, "tt_hot_low": CASE}, tmp_path)
+    assert seen["module"] == "test_drift_track"
+    assert seen["files"] == ["drift_track_cases.json", "params_tt_cold_high.json", "params_tt_hot_low.json"]
+    assert seen["cases"] == TRACK_CASES
+    assert results == {"a": {"passed": 0}}
+
+
+@pytest.mark.parametrize("outcome, figures", [
+    ({"drift_track": "pass"}, {}),
+    ({"drift_track": "fail"}, {"a": {"passed": 1}}),
+    ({"drift_relock": "pass"}, {"a": {"passed": 1}}),
+], ids=["case_missing", "failed_outside_cases", "other_test"])
+def test_track_run_that_cannot_be_read_fails(tmp_path, monkeypatch, outcome, figures):
+    monkeypatch.setattr(logicsim, "run", lambda *args, **kwargs: (outcome, figures))
+    with pytest.raises(logicsim.LogicSimError):
+        drift.track_logic(TRACK_CASES, {"tt_cold_high": CASE, "tt_hot_low": CASE}, tmp_path)

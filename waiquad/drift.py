@@ -1,5 +1,4 @@
-"""Band and code held from calibration at one end of the temperature and supply range while the loop
-drifts to the other, in the model."""
+"""The locked loop carried from one end of the temperature and supply range to the other, in the model."""
 
 import json
 import math
@@ -10,36 +9,24 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from waiquad import digest, logicsim, model
+from waiquad import logicsim, model
 
-SETTLE_CYCLES = 50
-# A real drift of temperature takes milliseconds. The ramp is far faster so that a case runs in a
-# second, and still slow against the loop's settling (R C1 near 120 ns), so the loop tracks it.
+# A relock case drifts far faster than a real die, in 1000 cycles, so that the logic's lock
+# detect and new calibration are seen in a second of simulation. Tracking cannot step in that
+# time, so the band is held with its fs.
 RAMP_CYCLES = 1000
-HOLD_CYCLES = 200
-ENDS = ("cold", "hot")
+
+# Tracking moves fs by one step (1.2 %) at most every 100 us, so it follows about 12 % a
+# millisecond. The widest drift takes back about 25 % of frequency (21 steps, ss), 2.1 ms at
+# tracking's fastest, so a drift of 4 ms asks for about half the pace that tracking keeps, and
+# is still far faster than a die's temperature moves. 0.4 ms held at the far end lets the last
+# steps and the mirror line settle.
+DRIFT_CYCLES = 1_000_000
+HOLD_CYCLES = 100_000
 
 
 class DriftError(model.ModelError):
     pass
-
-
-# PARAMETER FILES
-
-def parameter_files(folder, process, tree=digest.ROOT):
-    """Paths and parameters of the cold (0 C, 0.735 V) and hot (105 C, 0.665 V) ends at one process.
-    Each set must have been benched on the tree's netlists."""
-    paths = {end: Path(folder) / f"params_drift_{process}_{end}.json" for end in ENDS}
-    missing = [str(path) for path in paths.values() if not path.is_file()]
-    if missing:
-        raise DriftError(f"no parameter file {', '.join(missing)}: run make drift-params")
-    parameters = {end: model.load(path) for end, path in paths.items()}
-    for end, path in paths.items():
-        try:
-            digest.check(parameters[end].data, path, "make drift-params", tree)
-        except digest.DigestError as error:
-            raise DriftError(str(error)) from None
-    return paths, parameters
 
 
 # PARAMETERS PART WAY
@@ -71,6 +58,23 @@ class BlendCurve:
         return self.table[i] + (x - i) * (self.table[i + 1] - self.table[i])
 
 
+class BlendCurves:
+    """The blend's curves, each made when first used, so that a band benched at only one end
+    raises MissingBand only where it is needed."""
+
+    def __init__(self, blend):
+        self.blend = blend
+        self.made = {}
+
+    def __len__(self):
+        return len(self.blend.start.curves)
+
+    def __getitem__(self, band):
+        if band not in self.made:
+            self.made[band] = BlendCurve(self.blend, self.blend.start.curves[band], self.blend.end.curves[band])
+        return self.made[band]
+
+
 class Blend:
     """Loop parameters part way from one benched end to the other. Each band's frequency at a given
     vctrl, the pump, the window and the taps move linearly with share (0 at the start, 1 at the
@@ -85,7 +89,7 @@ class Blend:
         self.start, self.end = start, end
         self.fref, self.period = start.fref, start.period
         self.r, self.c1, self.c2 = start.r, start.c1, start.c2
-        self.curves = [BlendCurve(self, a, b) for a, b in zip(start.curves, end.curves)]
+        self.curves = BlendCurves(self)
         self.set(0.0)
 
     def set(self, share):
@@ -197,108 +201,133 @@ def room(params, band, n, fs=model.FS_MID):
                 below_pct=100.0 * (1.0 - bottom / target), above_pct=100.0 * (top / target - 1.0))
 
 
-# LOOP THROUGH THE DRIFT
+# LOOP THROUGH THE DRIFT WITH TRACKING
 
-@dataclass(frozen=True)
-class Track:
-    lost_cycles: int        # without one fdiv edge between reference falling edges, or past T/2
-    first_lost: int | None  # reference cycles from the start of the ramp
-    peak_error_s: float
-    vctrl_v: float          # at the end of the run
-
-    @property
-    def held(self):
-        return self.lost_cycles == 0
+def mirror_tau(params):
+    """The mirror line's benched time constant (fs.mirror_tau_s) of a parameter set."""
+    value = model.load(params).data.get("fs", {}).get("mirror_tau_s")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise DriftError(f"{model.load(params).source}: no benched fs.mirror_tau_s")
+    return float(value)
 
 
-def track(start, end, calibration, n, ramp_cycles=RAMP_CYCLES, hold_cycles=HOLD_CYCLES, seed=1):
-    """Lock at start with the calibration's band, code and tap, move the plant to end over
-    ramp_cycles and stay there for hold_cycles."""
+def drift_tau(start, end):
+    """The slower of the two ends' mirror lines, since the line's lag is what tracking waits for."""
+    return max(mirror_tau(start), mirror_tau(end))
+
+
+def direction(start, end, band, n, fs):
+    """+1 where the drift from start to end moves fs up (the band runs slower at the end at the
+    start's lock voltage), -1 where it moves fs down."""
     start, end = model.load(start), model.load(end)
-    if ramp_cycles < 0 or hold_cycles < 1:
-        raise DriftError("the ramp must not be negative and the hold must last a cycle or more")
-    controls = model.Controls(en_bias=1, en_cp=1, en_vco=1, sel=calibration.sel, band=calibration.band,
-                              code=calibration.code, fs=calibration.fs, n=n, pfd_rst=0,
-                              gate=1).checked()
-    plant = model.Plant(start, seed=seed)
-    plant.place_in_lock(controls, start.static_error(calibration.code))
-    blend = Blend(start, end)
-    plant.params = blend
-
-    half = blend.period / 2
-    errors, counts = [], []
-    carried = None
-    for cycle in range(SETTLE_CYCLES + ramp_cycles + hold_cycles):
-        ramped = cycle - SETTLE_CYCLES
-        blend.set(1.0 if ramped >= ramp_cycles else max(ramped, 0) / ramp_cycles)
-        plant.offsets = blend.phase_offsets()
-        result = plant.cycle(controls)
-        early = sum(1 for t in result.fdiv_rise if t < half)
-        if carried is not None:
-            counts.append(carried + early)
-        carried = len(result.fdiv_rise) - early
-        errors.append(result.phase_error_s)
-
-    errors = np.array(errors)
-    outside = ~np.isfinite(errors) | (np.abs(np.nan_to_num(errors, nan=half)) >= half)
-    lost = sorted({cycle + 1 for cycle, count in enumerate(counts) if count != 1}
-                  | {int(cycle) for cycle in np.nonzero(outside)[0]})
-    finite = np.abs(errors[np.isfinite(errors)])
-    return Track(lost_cycles=len(lost), first_lost=lost[0] - SETTLE_CYCLES if lost else None,
-                 peak_error_s=float(finite.max()) if finite.size else math.nan, vctrl_v=float(plant.vctrl))
+    vz = start.lock_voltage(band, n, fs)
+    return 1 if end.frequency(band, vz, fs) < n * end.fref else -1
 
 
 @dataclass(frozen=True)
-class Hold:
+class Drift:
     n: int
     calibration: model.Calibration
-    room: Room
-    track: Track | None
-    loop: model.LoopFigures | None  # the held code at the far end's lock point
+    direction: int
+    lost_cycle: int | None  # the sample at which lock was lost, in cycles from closure
+    cause: str | None       # taps (outside taps 1 and 5 with track_limit low), window or cal_fail
+    fs: int
+    code: int
+    track_limit: bool
+    steps: int
+    vz_v: float
+    least_tap_mv: float     # least room of vz to taps 1 and 5 over the samples
 
     @property
     def held(self):
-        return self.room.reached and self.track is not None and self.track.held
+        return self.lost_cycle is None
+
+    @property
+    def fs_room(self):
+        """fs steps left to the end of fs in the direction the drift moved it."""
+        return model.FS_TOP - self.fs if self.direction > 0 else self.fs
 
 
-def hold(start, end, n, **options):
-    """Band and code from calibration at start, their room at end, and the loop run through the
-    drift. The loop is run only when the band still reaches N fref at end, because a band that
-    falls short must slip, and a band a little short would slip its first cycle only after the run."""
+def follow(start, end, n, mirror_tau_s, drift_cycles=DRIFT_CYCLES, hold_cycles=HOLD_CYCLES):
+    """Calibrate at start, then carry the locked loop to end in slow time, the share rising
+    linearly over drift_cycles and held at 1 for hold_cycles, with the logic's tracking sampled
+    every 256 cycles from closure. Lock is lost at a sample where vz lies outside taps 1 and 5 while
+    track_limit is low, or outside the pump window."""
     start, end = model.load(start), model.load(end)
     if not model.N_MIN <= n <= model.N_MAX:
         raise DriftError(f"modulus {n} outside {model.N_MIN} to {model.N_MAX}")
+    if drift_cycles < 1 or hold_cycles < 0:
+        raise DriftError("the drift must last a cycle or more and the hold must not be negative")
     calibration = model.calibrate(start, n)
     if not calibration.in_window:
         raise DriftError(f"no band reaches N = {n} at the calibration end ({start.source})")
-    far = room(end, calibration.band, n, calibration.fs)
-    if not far.reached:
-        return Hold(n=n, calibration=calibration, room=far, track=None, loop=None)
-    kvco = end.curves[calibration.band].slope(far.vctrl_v)
-    figures = model.loop_figures(end.icp(calibration.code), kvco, n, end.r, end.c1, end.c2, end.fref)
-    return Hold(n=n, calibration=calibration, room=far, track=track(start, end, calibration, n, **options),
-                loop=figures)
+    band, fs = calibration.band, calibration.fs
+    blend = Blend(start, end)
+    loop = model.SlowLoop(blend, band, n, fs, mirror_tau_s)
+    tracker = model.Tracker(fs, calibration.code)
+    sense = direction(start, end, band, n, fs)
+
+    def case(state, lost=None, cause=None, least=math.inf):
+        return Drift(n=n, calibration=calibration, direction=sense, lost_cycle=lost, cause=cause,
+                     fs=tracker.fs, code=tracker.code, track_limit=tracker.track_limit,
+                     steps=len(tracker.steps), vz_v=state.vz, least_tap_mv=least)
+
+    if calibration.cal_fail:
+        return case(loop.state, 0, "cal_fail")
+    every = model.TRACK_SAMPLE_CYCLES
+    least = math.inf
+    for cycle in range(every, drift_cycles + hold_cycles + every, every):
+        blend.set(min(cycle / drift_cycles, 1.0))
+        state = loop.advance(every, tracker.fs)
+        taps = blend.track_taps
+        least = min(least, 1e3 * min(state.vz - taps["t1"], taps["t5"] - state.vz))
+        if not state.reached:
+            return case(state, cycle, "window", least)
+        if state.comparators["outside"] and not tracker.track_limit:
+            return case(state, cycle, "taps", least)
+        tracker.sample(cycle, state.comparators["above"], state.comparators["below"])
+    return case(state, least=least)
 
 
-def sweep(start, end, moduli=range(model.N_MIN, model.N_MAX + 1), **options):
-    start, end = model.load(start), model.load(end)
-    return [hold(start, end, n, **options) for n in moduli]
+@dataclass(frozen=True)
+class After:
+    loop: model.LoopFigures
+    step_error_s: float
 
 
-def least_room(holds, key="least_mv"):
-    """The hold whose room (least_mv or least_pct) is smallest; the first one on a tie."""
-    if not holds:
+def after(end, entry, mirror_tau_s):
+    """Loop figures at the far end with Icp at the followed code and Kvco of the held band at the
+    final vz, and the peak error of one more tracking step there."""
+    end = model.load(end)
+    if not entry.held:
+        raise DriftError(f"N = {entry.n} lost lock in the drift")
+    band = entry.calibration.band
+    kvco = end.curves[band].slope(entry.vz_v)
+    figures = model.loop_figures(end.icp(entry.code), kvco, entry.n, end.r, end.c1, end.c2, end.fref)
+    error = model.fs_step_error(end, band, entry.code, entry.n, entry.fs, mirror_tau_s)
+    return After(loop=figures, step_error_s=error)
+
+
+def least_fs_room(entries):
+    """The case with the least fs room; the first one on a tie."""
+    if not entries:
         raise DriftError("no cases")
-    return min(holds, key=lambda entry: getattr(entry.room, key))
+    return min(entries, key=lambda entry: entry.fs_room)
+
+
+# HELD FS, FAST DRIFT
+
+def held_room(start, end, n):
+    """Calibration at start and the room at end with its band and fs held."""
+    calibration = model.calibrate(start, n)
+    return calibration, room(end, calibration.band, n, calibration.fs)
 
 
 # LOGIC AGAINST THE MODEL
 
-def relock(cases, ends, folder):
-    """Run the logic's drift cases (dicts of name, start, end, n, ramp_cycles, limit_cycles and
-    either share or excess, how far past its reach the held band stops) against the model, with
-    ends mapping each end's name to its parameter file.
-    Returns each case's figures, with passed 1 where the case found no fault."""
+def _logic(cases, ends, folder, listing, module, test):
+    """Stage the ends (a name and its parameter file each) and the cases, run the logic's test
+    against the model, and return each case's figures."""
     folder = Path(folder)
     staged = folder / "params"
     if staged.exists():
@@ -306,13 +335,27 @@ def relock(cases, ends, folder):
     staged.mkdir(parents=True)
     for name, path in ends.items():
         shutil.copyfile(path, staged / f"params_{name}.json")
-    (staged / "drift_cases.json").write_text(json.dumps(list(cases), indent=1) + "\n")
-    results, figures = logicsim.run(folder, "test_drift_relock", params_dir=staged)
-    if set(results) != {"drift_relock"}:
-        raise logicsim.LogicSimError(f"the drift run gave cases {sorted(results)}")
-    if results["drift_relock"] != "pass" and all(figures.get(case["name"], {}).get("passed") for case in cases):
-        raise logicsim.LogicSimError("the drift run failed outside its cases")
+    (staged / listing).write_text(json.dumps(list(cases), indent=1) + "\n")
+    results, figures = logicsim.run(folder, module, params_dir=staged)
+    if set(results) != {test}:
+        raise logicsim.LogicSimError(f"the {test} run gave cases {sorted(results)}")
+    if results[test] != "pass" and all(figures.get(case["name"], {}).get("passed") for case in cases):
+        raise logicsim.LogicSimError(f"the {test} run failed outside its cases")
     missing = [case["name"] for case in cases if case["name"] not in figures]
     if missing:
-        raise logicsim.LogicSimError(f"the drift run recorded nothing for {', '.join(missing)}")
+        raise logicsim.LogicSimError(f"the {test} run recorded nothing for {', '.join(missing)}")
     return {case["name"]: figures[case["name"]] for case in cases}
+
+
+def relock(cases, ends, folder):
+    """Run the logic's drift cases (dicts of name, start, end, n, ramp_cycles, limit_cycles and
+    either share or excess, how far past its reach the held band stops) against the model, with
+    ends mapping each end's name to its parameter file.
+    Returns each case's figures, with passed 1 where the case found no fault."""
+    return _logic(cases, ends, folder, "drift_cases.json", "test_drift_relock", "drift_relock")
+
+
+def track_logic(cases, ends, folder):
+    """Run the logic's tracking through a slow drift (cases of name, start, end, n, drift_cycles,
+    hold_cycles and mirror_tau_s) against the model's tracker, as relock does."""
+    return _logic(cases, ends, folder, "drift_track_cases.json", "test_drift_track", "drift_track")

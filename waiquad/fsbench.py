@@ -1,7 +1,9 @@
+import math
 import re
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from waiquad import measure, mismatch, spice, vcobench
 
@@ -43,10 +45,10 @@ cspine clk 0 {{20f*cspread}}
 """
 
 
-def stopped_vco(cells):
-    """The vco with its ring disabled and the filter shorted, fs on its own nets."""
+def stopped_vco(cells, fast="vdd"):
+    """The vco with its ring disabled and the filter shorted (fast on vdd), fs on its own nets."""
     return vcobench.instance("xvco", "vco", {"vctrl": "0", "band3": "0", "band2": "0", "band1": "0",
-                                             "band0": "0", "en": "0", "fast": "vdd", "ibn": "ibn",
+                                             "band0": "0", "en": "0", "fast": fast, "ibn": "ibn",
                                              "out": "osc", "vdd": "vdd", "vss": "0", **vcobench.FS_NETS}, cells)
 
 
@@ -71,22 +73,27 @@ xbias vdd 0 vdd ibn ibp bias
 """
 
 
-def step_deck(c, cells, rise_at=1e-9, length=400e-9):
-    """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
-    vco = stopped_vco(cells)
+def step_sources(c, first, second, rise_at):
+    """fs pin sources that move from code first to code second in 50 ps at rise_at."""
     sources = []
     for k in range(BITS):
-        before, after = (STEP_FROM >> k) & 1, (STEP_TO >> k) & 1
+        before, after = (first >> k) & 1, (second >> k) & 1
         if before == after:
             sources.append(f"vfs{k} fs{k} 0 {c.vdd if before else 0}")
         else:
             low, high = (0, c.vdd) if after else (c.vdd, 0)
-            sources.append(f"vfs{k} fs{k} 0 pwl(0 {low} {rise_at:.3e} {low} {rise_at + 50e-12:.3e} {high})")
+            sources.append(f"vfs{k} fs{k} 0 pwl(0 {low} {rise_at:.9g} {low} {rise_at + 50e-12:.9g} {high})")
+    return "\n".join(sources)
+
+
+def step_deck(c, cells, rise_at=1e-9, length=400e-9):
+    """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
+    vco = stopped_vco(cells)
     return f"""* fs step {STEP_FROM} to {STEP_TO} with fast high
 .include {spice.header(c)}
 .include {cells}
 vdd vdd 0 {{vdd}}
-{chr(10).join(sources)}
+{step_sources(c, STEP_FROM, STEP_TO, rise_at)}
 xbias vdd 0 vdd ibn ibp bias
 {vco}
 .tran 0.1n {length:.3e} 0 1n
@@ -98,6 +105,90 @@ wrdata fsstep.txt v(xvco.ibf) v(xvco.fsd)
 .endc
 .end
 """
+
+
+# One tracking step with the filter open, as in lock. The line's own 1 M and 20 pF settle in
+# about 20 us, so the run lasts five of them. A step ceiling of 20 ns read the time constant
+# within 0.01 % of a 1 ns ceiling at a tenth of the CPU. The kit's models stalled at the bias's
+# start-up node (tt, 0.665 V, 105 C) on a 50 ns ceiling, so a stalled run is made again on a
+# shorter one.
+MIRROR_FROM, MIRROR_TO = MID, MID + 1
+MIRROR_LENGTH = 100e-6
+MIRROR_RISE = 1e-6
+MIRROR_STEPS = (20e-9, 5e-9, 1e-9)
+MIRROR_LEAST_V = 100e-6
+
+
+def mirror_deck(c, cells, step=MIRROR_STEPS[0], first=MIRROR_FROM, second=MIRROR_TO, rise_at=MIRROR_RISE,
+                length=MIRROR_LENGTH):
+    """One fs step with fast low and the ring disabled, for the mirror line's time constant."""
+    vco = stopped_vco(cells, fast="0")
+    return f"""* fs step {first} to {second} with fast low
+.include {spice.header(c)}
+.include {cells}
+vdd vdd 0 {{vdd}}
+{step_sources(c, first, second, rise_at)}
+xbias vdd 0 vdd ibn ibp bias
+{vco}
+.tran {step:.3e} {length:.3e} 0 {step:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata mirror.txt v(xvco.ibf)
+.endc
+.end
+"""
+
+
+def mirror_tau(times, line, start):
+    """Time constant of a single-pole fit to the line after a step at start. The final value is
+    fitted too, because a run of five time constants still leaves 0.7 % of the step to go, and
+    taking the last sample as final would read the time constant 6 % short."""
+    times, line = np.asarray(times, float), np.asarray(line, float)
+    if times.size < 20 or not times[0] <= start < times[-1] or not np.all(np.isfinite(line)):
+        raise measure.MeasureError("mirror step: waveform does not span the step")
+    before = float(np.interp(start, times, line))
+    move = float(line[-1]) - before
+    if abs(move) < MIRROR_LEAST_V:
+        raise measure.MeasureError(f"mirror step: the line moved {1e6 * move:.1f} uV")
+    after = times > start
+    reached = np.nonzero(after & ((line - before) / move >= 1 - math.exp(-1)))[0]
+    if reached.size == 0:
+        raise measure.MeasureError("mirror step: the line never came within 1/e of its last value")
+    guess = float(times[reached[0]] - start)
+    t, v = times[after] - start, line[after]
+    if t[-1] < 3 * guess:
+        raise measure.MeasureError("mirror step: the run is too short for a fit")
+
+    def curve(x, final, step, tau):
+        return final - step * np.exp(-x / tau)
+
+    try:
+        (_, _, tau), _ = optimize.curve_fit(curve, t, v, p0=(line[-1], move, guess))
+    except (RuntimeError, ValueError) as error:
+        raise measure.MeasureError(f"mirror step: no fit ({error})") from None
+    if not 0.5 * guess < tau < 2 * guess:
+        raise measure.MeasureError(f"mirror step: fitted time constant {tau:.3g} s against {guess:.3g} s at 1/e")
+    return float(tau)
+
+
+def mirror_figures(c, cells, folder=None):
+    """The mirror line's time constant for one fs step in lock, with its step in volts."""
+    folder = Path(folder or Path(c.folder) / "fs")
+    for step in MIRROR_STEPS:
+        try:
+            spice.run(mirror_deck(c, cells, step), folder, "mirror")
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == MIRROR_STEPS[-1]:
+                raise
+            print(f"# mirror step stalled on a {step * 1e9:g} ns ceiling, run again shorter")
+    wave = spice.read_wrdata(folder / "mirror.txt", ["xvco.ibf"])
+    line = wave["xvco.ibf"]
+    before = float(np.interp(MIRROR_RISE, wave["time"], line))
+    return {"mirror_tau_s": mirror_tau(wave["time"], line, MIRROR_RISE),
+            "mirror_step_v": float(line[-1] - before)}
 
 
 def line_levels(text, count):
