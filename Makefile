@@ -105,8 +105,12 @@ $(CROSSINGS:%=build/crossings/divider_%.json): build/crossings/divider_%.json: b
 	$(PYTHON) dev/crossings.py run divider $*
 
 # DRIFT AFTER CALIBRATION
-# Cold (0 C, 0.735 V) and hot (105 C, 0.665 V) ends of each process for benches/drift.py
-.PHONY: drift-params
+# The drift bench benches its own twelve ends in build/drift. drift-params writes the committed
+# cold (0 C, 0.735 V) and hot (105 C, 0.665 V) sets of each process that logic cases read.
+.PHONY: drift drift-params
+
+drift: deps netlists
+	$(PYTHON) benches/drift.py
 
 drift-params: deps netlists
 	for process in tt ss ff; do \

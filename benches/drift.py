@@ -97,45 +97,6 @@ def known_curves(params):
     return [None if entry is None else (entry["vctrl_v"], entry["freq_hz"]) for entry in params["bands"]]
 
 
-def bench_all(folder):
-    """Every end of every process, twelve in all, in a pool. Each pairing's two ends are then given
-    the bands benched at the other, so that a band held through the drift has a curve at both
-    ends. Returns the parameter sets by end name (tt_cold_high) and the CPU seconds of each."""
-    params, cpu = {}, {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        pending = {}
-        for process in PROCESSES:
-            for pairing in PAIRINGS.values():
-                for end in pairing:
-                    job = pool.submit(bench_end, process, end, Path(folder) / f"{process}_{end}")
-                    pending[job] = ("end", process, end)
-        while pending:
-            done, _ = concurrent.futures.wait(pending, return_when=concurrent.futures.FIRST_COMPLETED)
-            for job in done:
-                kind, process, end = pending.pop(job)
-                name = f"{process}_{end}"
-                result, seconds = job.result()
-                cpu[name] = cpu.get(name, 0.0) + seconds
-                if kind == "bands":
-                    for band, (volts, freqs) in result.items():
-                        params[name]["bands"][band] = {"vctrl_v": [float(v) for v in volts],
-                                                       "freq_hz": [float(f) for f in freqs]}
-                    continue
-                params[name] = result
-                other = next(e for pairing in PAIRINGS.values() if end in pairing for e in pairing if e != end)
-                if f"{process}_{other}" not in params:
-                    continue
-                for first, second in ((end, other), (other, end)):
-                    here, there = params[f"{process}_{first}"], params[f"{process}_{second}"]
-                    missing = [band for band, entry in enumerate(there["bands"])
-                               if entry is not None and here["bands"][band] is None]
-                    if missing:
-                        job = pool.submit(bench_bands, process, first, Path(folder) / f"{process}_{first}",
-                                          missing, known_curves(here))
-                        pending[job] = ("bands", process, first)
-    return params, cpu
-
-
 # LOCKED LOOP THROUGH THE DRIFT, MODEL
 
 def directions():
@@ -207,10 +168,129 @@ def relock_cases(process, start, end, params):
 def logic_lines(results):
     for name, figures in results.items():
         detail = ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
-                           for key, value in figures.items() if key not in ("faults", "passed"))
+                           for key, value in figures.items() if key not in ("faults", "passed")
+                           and not isinstance(value, list))
         print(f"# {'pass' if figures['passed'] else 'fail'} {name}: {detail}"
               + (f"; {figures['faults']}" if figures["faults"] else ""))
     return [figures for figures in results.values() if figures["passed"]]
+
+
+def track_case(process, start, end, entries, params):
+    """The tracking case of one direction for the logic: its held modulus with the least fs room."""
+    least = drift.least_fs_room([entry for entry in entries if entry.held] or entries)
+    first, second = f"{process}_{start}", f"{process}_{end}"
+    return {"name": f"{first}_to_{end}_{least.n}", "start": first, "end": second, "n": least.n,
+            "drift_cycles": drift.DRIFT_CYCLES, "hold_cycles": drift.HOLD_CYCLES,
+            "mirror_tau_s": drift.drift_tau(params[first], params[second])}
+
+
+def logic_job(function, cases, ends, folder):
+    began = cpu_seconds()
+    return function(cases, ends, folder), cpu_seconds() - began
+
+
+class Run:
+    """The bench's jobs in one pool, each started as soon as what it needs is done: the twelve
+    ends, then the bands that each end of a pairing lacks against the other, so that a band held
+    through the drift has a curve at both ends, then the pairing's drifts in the model and its
+    relock cases, and after both directions its tracking cases."""
+
+    def __init__(self, pool, build):
+        self.pool, self.build = pool, build
+        self.pending = {}
+        self.params, self.files, self.cpu = {}, {}, {}
+        self.lacking = {}
+        self.runs, self.relock, self.track = {}, {}, {}
+        self.follow_cpu = self.logic_cpu = 0.0
+
+    def submit(self, kind, key, function, *args):
+        self.pending[self.pool.submit(function, *args)] = (kind, key)
+
+    def start(self):
+        for process in PROCESSES:
+            for pairing, ends in PAIRINGS.items():
+                for end in ends:
+                    self.submit("end", (process, pairing, end), bench_end, process, end,
+                                self.build / "ends" / f"{process}_{end}")
+
+    def wait(self):
+        """Run until every job is done. A failed job fails the bench, and the jobs not yet started
+        are dropped."""
+        try:
+            while self.pending:
+                done, _ = concurrent.futures.wait(self.pending, return_when=concurrent.futures.FIRST_COMPLETED)
+                for job in done:
+                    kind, key = self.pending.pop(job)
+                    result, seconds = job.result()
+                    getattr(self, kind)(key, result, seconds)
+        except BaseException:
+            for job in self.pending:
+                job.cancel()
+            raise
+
+    def end(self, key, result, seconds):
+        process, pairing, end = key
+        self.params[f"{process}_{end}"] = result
+        self.cpu[f"{process}_{end}"] = seconds
+        names = [f"{process}_{each}" for each in PAIRINGS[pairing]]
+        if not all(name in self.params for name in names):
+            return
+        self.lacking[(process, pairing)] = 0
+        for here, there in (names, names[::-1]):
+            missing = [band for band, entry in enumerate(self.params[there]["bands"])
+                       if entry is not None and self.params[here]["bands"][band] is None]
+            if missing:
+                self.lacking[(process, pairing)] += 1
+                each = here[len(process) + 1:]
+                self.submit("bands", (process, pairing, each), bench_bands, process, each,
+                            self.build / "ends" / here, missing, known_curves(self.params[here]))
+        if not self.lacking[(process, pairing)]:
+            self.ready(process, pairing)
+
+    def bands(self, key, result, seconds):
+        process, pairing, end = key
+        name = f"{process}_{end}"
+        for band, (volts, freqs) in result.items():
+            self.params[name]["bands"][band] = {"vctrl_v": [float(v) for v in volts],
+                                                "freq_hz": [float(f) for f in freqs]}
+        self.cpu[name] += seconds
+        self.lacking[(process, pairing)] -= 1
+        if not self.lacking[(process, pairing)]:
+            self.ready(process, pairing)
+
+    def ready(self, process, pairing):
+        ends = PAIRINGS[pairing]
+        for end in ends:
+            name = f"{process}_{end}"
+            self.files[name] = loopparams.write(self.build / f"params_{name}.json", self.params[name])
+        loaded = {f"{process}_{end}": model.load(self.params[f"{process}_{end}"]) for end in ends}
+        cases = []
+        for start, end in (ends, ends[::-1]):
+            self.submit("follow", (process, pairing, start, end), follow_direction,
+                        self.files[f"{process}_{start}"], self.files[f"{process}_{end}"])
+            cases += relock_cases(process, start, end, loaded)
+        if cases:
+            self.submit("logic", ("relock", process, pairing), logic_job, drift.relock, cases,
+                        self.pair_files(process, pairing), self.build / "relock" / f"{process}_{pairing}")
+
+    def pair_files(self, process, pairing):
+        return {f"{process}_{end}": self.files[f"{process}_{end}"] for end in PAIRINGS[pairing]}
+
+    def follow(self, key, result, seconds):
+        self.runs[key] = result
+        self.follow_cpu += seconds
+        process, pairing = key[:2]
+        ends = PAIRINGS[pairing]
+        keys = [(process, pairing, *ends), (process, pairing, *ends[::-1])]
+        if all(each in self.runs for each in keys):
+            cases = [track_case(process, *each[2:], [entry for entry, _ in self.runs[each]], self.params)
+                     for each in keys]
+            self.submit("logic", ("track", process, pairing), logic_job, drift.track_logic, cases,
+                        self.pair_files(process, pairing), self.build / "track" / f"{process}_{pairing}")
+
+    def logic(self, key, result, seconds):
+        getattr(self, key[0]).update(result)
+        self.logic_cpu += seconds
 
 
 def main():
@@ -220,33 +300,28 @@ def main():
     args = parser.parse_args()
     build = Path(args.build).resolve()
     began = time.monotonic()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        run = Run(pool, build)
+        run.start()
+        run.wait()
 
     # ENDS BENCHED IN THIS RUN
-    params, cpu = bench_all(build / "ends")
-    files = {}
-    for name in sorted(params):
-        files[name] = loopparams.write(build / f"params_{name}.json", params[name])
-        benched = [str(band) for band, entry in enumerate(params[name]["bands"]) if entry is not None]
-        fs = params[name]["fs"]
+    for name in sorted(run.params):
+        benched = [str(band) for band, entry in enumerate(run.params[name]["bands"]) if entry is not None]
+        fs = run.params[name]["fs"]
         print(f"# {name}: bands {' '.join(benched)}, fs step {fs['step_pct']:.3f} %, "
-              f"mirror {fs['mirror_tau_s'] * 1e6:.2f} us")
-        print(f"{name}_cpu_minutes = {cpu[name] / 60:.2f}")
+              f"mirror line {fs['mirror_tau_s'] * 1e6:.2f} us for {fs['mirror_step_v'] * 1e3:.2f} mV")
+        print(f"{name}_cpu_minutes = {run.cpu[name] / 60:.2f}")
         print(f"{name}_mirror_tau_us = {fs['mirror_tau_s'] * 1e6:.3f}")
-    print(f"benches_cpu_minutes = {sum(cpu.values()) / 60:.2f}")
-    loaded = {name: model.load(path) for name, path in files.items()}
+    print(f"benches_cpu_minutes = {sum(run.cpu.values()) / 60:.2f}")
+    print(f"follow_cpu_minutes = {run.follow_cpu / 60:.2f}")
+    print(f"logic_cpu_minutes = {run.logic_cpu / 60:.2f}")
 
     # LOCKED LOOP THROUGH THE DRIFT, MODEL
-    runs = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {key: pool.submit(follow_direction, files[f"{key[0]}_{key[2]}"], files[f"{key[0]}_{key[3]}"])
-                for key in directions()}
-        spent = 0.0
-        for key, job in jobs.items():
-            runs[key], seconds = job.result()
-            spent += seconds
-    print(f"follow_cpu_minutes = {spent / 60:.2f}")
     entries, held = [], []
-    for (process, pairing, start, end), found in runs.items():
+    for key in directions():
+        process, _, start, end = key
+        found = run.runs[key]
         report(f"{process}_{start}_to_{end}", found)
         entries += [entry for entry, _ in found]
         held += [(process, figures) for entry, figures in found if entry.held]
@@ -258,36 +333,25 @@ def main():
         print(f"bw_after_max_mhz = {max(f.loop.bandwidth_hz for _, f in held) / 1e6:.3f}")
         print(f"pm_after_min_deg = {min(f.loop.margin_deg for _, f in held):.2f}")
         for process in PROCESSES:
-            errors = [f.step_error_s for p, f in held if p == process]
+            errors = [f.step_error_s for each, f in held if each == process]
             if errors:
                 print(f"fs_step_error_ps_{process} = {max(errors) * 1e12:.3f}")
         print(f"fs_step_error_ps_max = {max(f.step_error_s for _, f in held) * 1e12:.3f}")
 
     # LOSS AND NEW CALIBRATION WITH FS HELD, LOGIC AGAINST THE MODEL
-    cases = [case for process, _, start, end in directions() for case in relock_cases(process, start, end, loaded)]
-    results = drift.relock(cases, files, build / "relock") if cases else {}
-    passed = logic_lines(results)
-    print(f"relock_cases = {len(results)}")
-    print(f"relock_failures = {len(results) - len(passed)}")
+    passed = logic_lines(run.relock)
+    print(f"relock_cases = {len(run.relock)}")
+    print(f"relock_failures = {len(run.relock) - len(passed)}")
     if passed:
         print(f"relock_us_max = {max(figures['relock_us'] for figures in passed):.3f}")
         print(f"loss_to_lock_us_max = {max(figures['loss_to_lock_us'] for figures in passed):.3f}")
-    if results:
-        print(f"clk_out_error_pct_max = {max(figures['clk_out_error_pct'] for figures in results.values()):.3f}")
+    if run.relock:
+        print(f"clk_out_error_pct_max = {max(figures['clk_out_error_pct'] for figures in run.relock.values()):.3f}")
 
     # TRACKING, LOGIC AGAINST THE MODEL
-    cases = []
-    for (process, pairing, start, end), found in runs.items():
-        pool_entries = [entry for entry, _ in found if entry.held] or [entry for entry, _ in found]
-        least = drift.least_fs_room(pool_entries)
-        first, second = f"{process}_{start}", f"{process}_{end}"
-        cases.append({"name": f"{first}_to_{end}_{least.n}", "start": first, "end": second, "n": least.n,
-                      "drift_cycles": drift.DRIFT_CYCLES, "hold_cycles": drift.HOLD_CYCLES,
-                      "mirror_tau_s": drift.drift_tau(loaded[first], loaded[second])})
-    results = drift.track_logic(cases, files, build / "track")
-    passed = logic_lines(results)
-    print(f"track_cases = {len(results)}")
-    print(f"track_failures = {len(results) - len(passed)}")
+    passed = logic_lines(run.track)
+    print(f"track_cases = {len(run.track)}")
+    print(f"track_failures = {len(run.track) - len(passed)}")
 
     print(f"wall_minutes = {(time.monotonic() - began) / 60:.2f}")
     print(f"cpu_minutes = {bench.cpu_minutes():.2f}")

@@ -86,25 +86,31 @@ def step_sources(c, first, second, rise_at):
     return "\n".join(sources)
 
 
-def step_deck(c, cells, rise_at=1e-9, length=400e-9):
-    """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
-    vco = stopped_vco(cells)
-    return f"""* fs step {STEP_FROM} to {STEP_TO} with fast high
+def stopped_step_deck(c, cells, first, second, rise_at, fast, tran, wave, vectors):
+    """A step of fs from code first to code second at rise_at with the ring disabled."""
+    state = "high" if fast == "vdd" else "low"
+    return f"""* fs step {first} to {second} with fast {state}
 .include {spice.header(c)}
 .include {cells}
 vdd vdd 0 {{vdd}}
-{step_sources(c, STEP_FROM, STEP_TO, rise_at)}
+{step_sources(c, first, second, rise_at)}
 xbias vdd 0 vdd ibn ibp bias
-{vco}
-.tran 0.1n {length:.3e} 0 1n
+{stopped_vco(cells, fast)}
+{tran}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata fsstep.txt v(xvco.ibf) v(xvco.fsd)
+wrdata {wave} {vectors}
 .endc
 .end
 """
+
+
+def step_deck(c, cells, rise_at=1e-9, length=400e-9):
+    """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
+    return stopped_step_deck(c, cells, STEP_FROM, STEP_TO, rise_at, "vdd", f".tran 0.1n {length:.3e} 0 1n",
+                             "fsstep.txt", "v(xvco.ibf) v(xvco.fsd)")
 
 
 # One tracking step with the filter open, as in lock. The line's own 1 M and 20 pF settle in
@@ -122,23 +128,8 @@ MIRROR_LEAST_V = 100e-6
 def mirror_deck(c, cells, step=MIRROR_STEPS[0], first=MIRROR_FROM, second=MIRROR_TO, rise_at=MIRROR_RISE,
                 length=MIRROR_LENGTH):
     """One fs step with fast low and the ring disabled, for the mirror line's time constant."""
-    vco = stopped_vco(cells, fast="0")
-    return f"""* fs step {first} to {second} with fast low
-.include {spice.header(c)}
-.include {cells}
-vdd vdd 0 {{vdd}}
-{step_sources(c, first, second, rise_at)}
-xbias vdd 0 vdd ibn ibp bias
-{vco}
-.tran {step:.3e} {length:.3e} 0 {step:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata mirror.txt v(xvco.ibf)
-.endc
-.end
-"""
+    return stopped_step_deck(c, cells, first, second, rise_at, "0", f".tran {step:.3e} {length:.3e} 0 {step:.3e}",
+                             "mirror.txt", "v(xvco.ibf)")
 
 
 def mirror_tau(times, line, start):
