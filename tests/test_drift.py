@@ -386,3 +386,101 @@ def test_track_run_that_cannot_be_read_fails(tmp_path, monkeypatch, outcome, fig
     monkeypatch.setattr(logicsim, "run", lambda *args, **kwargs: (outcome, figures))
     with pytest.raises(logicsim.LogicSimError):
         drift.track_logic(TRACK_CASES, {"tt_cold_high": CASE, "tt_hot_low": CASE}, tmp_path)
+
+
+# BENCH JOBS
+
+def bench_script():
+    import importlib.util
+    import sys
+    spec = importlib.util.spec_from_file_location("drift_bench", Path(__file__).parent.parent / "benches" / "drift.py")
+    script = importlib.util.module_from_spec(spec)
+    sys.modules["drift_bench"] = script
+    spec.loader.exec_module(script)
+    return script
+
+
+def fake_ends(script, monkeypatch, unbenched, failing=None):
+    """A bench run on one pairing of tt, whose ends are the test parameters with some bands left out."""
+    from waiquad import spice
+    calls = []
+
+    def end(process, name, folder):
+        if name == failing:
+            raise spice.SimulationError("Timestep too small")
+        data = copy.deepcopy(DATA)
+        for band in unbenched[name]:
+            data["bands"][band] = None
+        data["fs"]["mirror_tau_s"] = TAU
+        return data, 60.0
+
+    def bands(process, name, folder, wanted, known):
+        calls.append((name, tuple(wanted), tuple(band for band, curve in enumerate(known) if curve is None)))
+        return {band: (DATA["bands"][band]["vctrl_v"], DATA["bands"][band]["freq_hz"]) for band in wanted}, 30.0
+
+    def follow(start_path, end_path):
+        entry = drift_case(24, 30, -1)
+        return [(entry, None)], 6.0
+
+    monkeypatch.setattr(script, "PROCESSES", ("tt",))
+    monkeypatch.setattr(script, "PAIRINGS", {"a": ("cold_high", "hot_low")})
+    monkeypatch.setattr(script, "bench_end", end)
+    monkeypatch.setattr(script, "bench_bands", bands)
+    monkeypatch.setattr(script, "follow_direction", follow)
+    monkeypatch.setattr(script, "relock_cases", lambda *args: [])
+    monkeypatch.setattr(script, "logic_job", lambda function, cases, ends, folder: ({case["name"]: {"passed": 1}
+                                                                                   for case in cases}, 3.0))
+    return calls
+
+
+def run_bench(script, folder):
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        run = script.Run(pool, folder)
+        run.start()
+        run.wait()
+    return run
+
+
+def test_each_end_gets_the_bands_of_the_other(tmp_path, monkeypatch):
+    script = bench_script()
+    calls = fake_ends(script, monkeypatch, {"cold_high": [3, 15], "hot_low": [5]})
+    run = run_bench(script, tmp_path)
+    assert sorted(calls) == [("cold_high", (3, 15), (3, 15)), ("hot_low", (5,), (5,))]
+    for name in ("tt_cold_high", "tt_hot_low"):
+        written = json.loads((tmp_path / f"params_{name}.json").read_text())
+        assert all(entry is not None for entry in written["bands"])
+    assert run.cpu == {"tt_cold_high": 90.0, "tt_hot_low": 90.0}
+    assert sorted(run.runs) == [("tt", "a", "cold_high", "hot_low"), ("tt", "a", "hot_low", "cold_high")]
+    assert sorted(run.track) == ["tt_cold_high_to_hot_low_24", "tt_hot_low_to_cold_high_24"]
+
+
+def test_band_left_out_at_both_ends_is_not_benched(tmp_path, monkeypatch):
+    script = bench_script()
+    calls = fake_ends(script, monkeypatch, {"cold_high": [3], "hot_low": [3]})
+    run = run_bench(script, tmp_path)
+    assert calls == []
+    assert json.loads((tmp_path / "params_tt_hot_low.json").read_text())["bands"][3] is None
+    assert run.cpu == {"tt_cold_high": 60.0, "tt_hot_low": 60.0}
+
+
+def test_failed_end_fails_the_run(tmp_path, monkeypatch):
+    from waiquad import spice
+    script = bench_script()
+    fake_ends(script, monkeypatch, {"cold_high": [], "hot_low": []}, failing="hot_low")
+    with pytest.raises(spice.SimulationError):
+        run_bench(script, tmp_path)
+    assert not (tmp_path / "params_tt_cold_high.json").exists()
+
+
+def test_track_case_takes_the_least_room_of_the_held_cases():
+    script = bench_script()
+    params = {"tt_a": scaled(1.0, tau=18e-6), "tt_b": scaled(1.0, tau=25e-6)}
+    held, narrow = drift_case(20, 40, -1), drift_case(21, 9, -1)
+    lost = dataclasses.replace(drift_case(22, 2, -1), lost_cycle=512, cause="taps")
+    for entries in ((held, narrow, lost), (lost, narrow, held)):
+        case = script.track_case("tt", "a", "b", list(entries), params)
+        assert case["n"] == 21 and case["name"] == "tt_a_to_b_21"
+        assert case["mirror_tau_s"] == 25e-6
+        assert (case["drift_cycles"], case["hold_cycles"]) == (drift.DRIFT_CYCLES, drift.HOLD_CYCLES)
+    assert script.track_case("tt", "a", "b", [lost], params)["n"] == 22
