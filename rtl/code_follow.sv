@@ -1,4 +1,4 @@
-// Pump code rescaled by the fixed-share DAC's units since loop closure, one unit of the code a cycle.
+// Pump code moved by a quarter of the fixed-share DAC's change since loop closure, one unit a cycle.
 module code_follow (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,14 +11,16 @@ module code_follow (
 );
 
   localparam int BASE_UNITS = 8;
-  localparam int BITS       = 13; // 24 units at the largest D(fs_ref) fit
+  localparam int BITS       = 15; // 24 units at the largest D(fs_ref) fit
 
   // DAC units, 33 + c up to code 32 and two a code above it
   function automatic logic [6:0] dac_units(input logic [5:0] c);
     return c <= 6'd32 ? 7'd33 + 7'(c) : {c, 1'b1};
   endfunction
 
-  // Units are (2 u D(fs) + D(fs_ref)) / (2 D(fs_ref)) rounded down, with u = 8 + code at closure.
+  // Units are u (3 D(fs_ref) + D(fs)) / (4 D(fs_ref)) rounded half up, with u = 8 + code at
+  // closure. fs follows the bias's temperature drift, but Kvco falls as the ring heats and Icp
+  // rises, so the loop gain moves only about a quarter as much as the DAC's units.
   // Each cycle compares the numerator with the next whole number of units above the base.
   logic            running;
   logic [4:0]      units_ref;
@@ -45,15 +47,16 @@ module code_follow (
       end else if (start) begin
         running    <= 1'b1;
         above_base <= '0;
-        numerator  <= ((BITS'(units_ref) * BITS'(dac_units(fs))) << 1) + BITS'(dac_ref);
-        threshold  <= BITS'(dac_ref) * BITS'(2 * (BASE_UNITS + 1));
+        numerator  <= ((BITS'(units_ref) * (BITS'(dac_ref) * BITS'(3) + BITS'(dac_units(fs)))) << 1)
+                    + (BITS'(dac_ref) << 2);
+        threshold  <= BITS'(dac_ref) * BITS'(8 * (BASE_UNITS + 1));
       end else if (running) begin
         if (numerator < threshold || above_base == 4'hF) begin
           running <= 1'b0;
           done    <= 1'b1;
           code    <= above_base;
         end else begin
-          threshold  <= threshold + (BITS'(dac_ref) << 1);
+          threshold  <= threshold + (BITS'(dac_ref) << 3);
           above_base <= above_base + 1'b1;
         end
       end

@@ -572,8 +572,11 @@ module ctrl #(
 
           // Lock needs two successive windows of 64 exact counts with vz inside taps 1 and 5, and
           // any cycle without exactly one fdiv edge or with vz outside restarts the first window.
-          // The third expiry of a calibration's acquisition leaves the loop closed with the gate
-          // shut until a start or a modulus write.
+          // A calibration that set cal_fail is never declared locked, so its acquisition expires
+          // and it is tried again like any other, because a disturbance during the counts (a fast
+          // supply step, for instance) can saturate a trim that a second pass gets right. The third
+          // expiry of a calibration's acquisition leaves the loop closed with the gate shut until a
+          // start or a modulus write.
           ACQUIRE:
             if (tries_spent) begin
               given_up <= 1'b1;
@@ -582,15 +585,16 @@ module ctrl #(
               timer <= timer - 1'b1;
               if (lock_miss || (outside && !track_limit))
                 good_cycles <= '0;
-              else if (good_cycles == 7'd127) begin
+              else if (good_cycles != 7'd127)
+                good_cycles <= good_cycles + 1'b1;
+              else if (!cal_fail) begin
                 state          <= LOCKED;
                 locked         <= 1'b1;
-                gate           <= !cal_fail;
+                gate           <= 1'b1;
                 window_timer   <= 5'd31;
                 window_start   <= fdiv_count;
                 window_outside <= 1'b0;
-              end else
-                good_cycles <= good_cycles + 1'b1;
+              end
             end
 
           // A window is missed when its count is not 32 or vz left taps 1 and 5 in any of its

@@ -222,7 +222,7 @@ def test_follow_refuses_bad_input():
 
 
 def test_after_takes_the_followed_code_and_the_far_end_slope():
-    end = scaled(0.93, current=1.3)
+    end = scaled(0.9, current=1.3)
     entry = drift.follow(START, end, 24, TAU, drift_cycles=400_000, hold_cycles=100_000)
     band = entry.calibration.band
     figures = drift.after(end, entry, TAU)

@@ -579,13 +579,14 @@ def test_dac_units_known_answers():
 
 @pytest.mark.parametrize("code_ref, fs_ref, fs, expected", [
     (6, 32, 32, 6),   # no move keeps the code
-    (6, 32, 40, 9),   # 14 * 81 / 65 = 17.45 units
-    (6, 32, 24, 4),   # 14 * 57 / 65 = 12.28 units
-    (3, 40, 33, 1),   # 11 * 67 / 81 = 9.10 units
-    (3, 33, 40, 5),   # 11 * 81 / 67 = 13.30 units
-    (1, 1, 18, 6),    # 9 * 51 / 34 = 13.5 units, rounded up
-    (6, 32, 63, 15),  # 27.4 units, clamped
-    (0, 63, 0, 0),    # 8 * 33 / 127 = 2.1 units, clamped
+    (6, 32, 40, 7),   # 14 * (195 + 81) / 260 = 14.86 units
+    (6, 32, 24, 6),   # 14 * (195 + 57) / 260 = 13.57 units
+    (3, 40, 33, 3),   # 11 * (243 + 67) / 324 = 10.52 units
+    (3, 33, 40, 4),   # 11 * (201 + 81) / 268 = 11.57 units
+    (4, 15, 7, 4),    # 12 * (144 + 40) / 192 = 11.5 units, rounded up
+    (6, 32, 63, 9),   # 14 * (195 + 127) / 260 = 17.34 units
+    (15, 0, 63, 15),  # 39.4 units, clamped
+    (0, 63, 0, 0),    # 8 * (381 + 33) / 508 = 6.52 units, clamped
 ])
 def test_follow_code_known_answers(code_ref, fs_ref, fs, expected):
     assert model.follow_code(code_ref, fs_ref, fs) == expected
@@ -606,9 +607,10 @@ def test_tracker_steps_are_spaced_from_closure():
     made = samples(tracker, [(1, 0)] * 300)
     # 25,000 cycles are 97.7 samples, so steps fall at samples 98, 196 and 294
     assert made == [(25088, 1), (50176, 1), (75264, 1)]
-    # the code follows from closure's reference: 21 units scaled by 83, 85 and 87 against 81
-    assert tracker.steps == [(25088, 41, 14), (50176, 42, 14), (75264, 43, 15)]
-    assert (tracker.fs, tracker.code, tracker.track_limit) == (43, 15, False)
+    # the code follows from closure's reference: 21 units moved by a quarter of 83, 85 and 87
+    # against 81 are 21.13, 21.26 and 21.39, so the code stays
+    assert tracker.steps == [(25088, 41, 13), (50176, 42, 13), (75264, 43, 13)]
+    assert (tracker.fs, tracker.code, tracker.track_limit) == (43, 13, False)
 
 
 def test_tracker_steps_down_on_two_samples_below():
@@ -616,7 +618,7 @@ def test_tracker_steps_down_on_two_samples_below():
     made = samples(tracker, [(0, 0)] * 97 + [(0, 1), (0, 0), (0, 1), (0, 1)])
     # one sample below is not enough, the second of a pair is
     assert made == [(101 * 256, -1)]
-    assert tracker.steps == [(25856, 39, 12)]
+    assert tracker.steps == [(25856, 39, 13)]  # 20.87 units
 
 
 def test_tracker_needs_two_successive_samples():

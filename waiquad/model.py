@@ -1158,10 +1158,13 @@ def dac_units(fs):
 
 def follow_code(code_ref, fs_ref, fs):
     """Pump code after tracking has moved fs from fs_ref, the code at closure being code_ref: 8 + code
-    scaled by the DAC's units at fs against fs_ref, rounded half up and clamped to 0..15."""
+    moved by a quarter of the DAC's change in units from fs_ref to fs, rounded half up and clamped
+    to 0..15. The DAC follows the bias's temperature drift, but the benched Kvco falls by 20 to
+    30 % from 0 to 105 C while Icp rises by about 40 %, so the loop gain moves by about a quarter
+    of the DAC's ratio (drift bench)."""
     code_ref = _code(code_ref, CODES - 1, "code_ref")
     reference, units = dac_units(fs_ref), dac_units(fs)
-    scaled = (2 * (BASE_UNITS + code_ref) * units + reference) // (2 * reference)
+    scaled = (2 * (BASE_UNITS + code_ref) * (3 * reference + units) + 4 * reference) // (8 * reference)
     return min(max(scaled - BASE_UNITS, 0), CODES - 1)
 
 

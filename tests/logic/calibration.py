@@ -248,7 +248,8 @@ def dac_units(fs):
 def followed_code(code, fs_ref, fs):
     """Pump code that tracking gives at fs for a loop closed with code at fs_ref."""
     reference = model.BASE_UNITS + code
-    units = (2 * reference * dac_units(fs) + dac_units(fs_ref)) // (2 * dac_units(fs_ref))
+    units = ((2 * reference * (3 * dac_units(fs_ref) + dac_units(fs)) + 4 * dac_units(fs_ref))
+             // (8 * dac_units(fs_ref)))
     return min(max(units - model.BASE_UNITS, 0), model.CODES - 1)
 
 

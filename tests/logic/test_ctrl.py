@@ -17,6 +17,7 @@ RETRIES = 2
 HELD_CYCLES = 2500       # after the last expiry, longer than one acquisition
 UNLOCKED_CYCLES = 3000
 WIDE_TAPS = 1.7          # tap spread that puts a one-step write inside the narrowed reach at N = 29, ff
+RELOCK_TAPS = 1.4        # the same with the trim above code 0 after the band has drifted
 START, FORCE_BAND, FORCE_CODE = 0x01, 0x02, 0x04  # register 1
 TRACK_SAMPLE_CYCLES = 256
 TRACK_SPACING = 25_000
@@ -323,20 +324,13 @@ async def saturated_code(dut):
     nominal = model.calibrate(load_params("tt"), n)
     units = 28  # beyond the 23 of code 15
     spread = n * model.TRIM_CONSTANT / (model.TRIM_SCALE * units) / (nominal.count_high - nominal.count_low)
-    loop, watch = await start(dut, load_params("tt", tap_scale=spread), n)
-    locked = await until_locked(loop)
+    faults, watch = await closes_without_lock(dut, load_params("tt", tap_scale=spread), n, "saturated_code")
     calibration = watch.passes[0]
-    faults = check_pass(calibration)
     code, saturated = model.trim_code(calibration.count_low, calibration.count_high, n)
     if not saturated:
         faults.append(f"the trim rule does not saturate for counts {calibration.count_low}, {calibration.count_high}")
     if calibration.code != model.CODES - 1 or not calibration.cal_fail:
         faults.append(f"code {calibration.code}, cal_fail {calibration.cal_fail}")
-    status = await loop.read(4)
-    if not status & CAL_FAIL:
-        faults.append(f"status reads {status:#04x}")
-    record("saturated_code", n=n, code=calibration.code, cal_fail=calibration.cal_fail,
-           reported=int(bool(status & CAL_FAIL)), locked_cycle=locked)
     conclude(faults, watch)
 
 
@@ -689,9 +683,10 @@ async def registers(dut):
 async def relock_timeout(dut):
     """A one-step write inside the band's reach whose band then drifts away: the relock must give
     up and calibrate again. The narrowed reach of the benched taps holds no one-step write, so the
-    taps are spread here until 28 lies inside the reach at N = 29."""
+    taps are spread here until 28 lies inside the reach at N = 29. A wider spread pushes the new
+    calibration's trim below code 0, and a calibration with cal_fail set never locks."""
     n, new_n = 29, 28
-    loop, watch = await locked_with(dut, load_params("ff", tap_scale=WIDE_TAPS), n)
+    loop, watch = await locked_with(dut, load_params("ff", tap_scale=RELOCK_TAPS), n)
     band = loop.history[-1].controls.band
     assert watch.passes[0].in_reach(new_n), f"N = {new_n} lies outside the reach {watch.passes[0].reach()}"
     written = loop.cycle

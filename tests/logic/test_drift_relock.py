@@ -54,13 +54,31 @@ async def drift_case(dut, case):
 
     loop.observers.append(follow)
     await loop.run(limit, until=lambda s: len(watch.passes) > 1)
-    relocked = None
+    relocked, relocks = None, []
     if len(watch.passes) < 2:
         faults.append(f"no new calibration within {limit} cycles of the drift")
     else:
-        relocked = await until_locked(loop)
-        if relocked is None:
-            faults.append("no lock after the new calibration")
+        # A calibration that runs while the drift is still under way can keep a band that the rest
+        # of the drift carries past its reach, or saturate its trim on counts taken at two points of
+        # the drift. The logic must then confirm the new loss, or try the failed calibration again,
+        # so the case follows it until a lock taken after the drift's end holds.
+        while True:
+            relocked = await until_locked(loop, limit)
+            if relocked is None:
+                faults.append(f"no lock within {limit} cycles of a new calibration")
+                break
+            relocks.append(relocked - watch.passes[-1].start)
+            await loop.run(AFTER_CYCLES, until=lambda s: not s.locked)
+            if loop.history[-1].locked and loop.history[-1].clk_out_running:
+                break
+            if relocked - began >= ramp:
+                faults.append("lock or clk_out lost after a lock taken at the far end")
+                break
+            count = len(watch.passes)
+            await loop.run(limit, until=lambda s: len(watch.passes) > count)
+            if len(watch.passes) == count:
+                faults.append(f"no calibration within {limit} cycles of a loss in the drift")
+                break
     drifted = loop.history[began:]
 
     # Output and flag through the drift
@@ -73,21 +91,20 @@ async def drift_case(dut, case):
                "flag_drop_cycles": None if dropped is None else dropped - began,
                "flag_rises": rises, "clk_out_error_pct": 100 * max(running, default=0.0)}
     if len(watch.passes) > 1:
-        again = watch.passes[1]
-        figures.update(calibration_cycles=again.start - began, new_band=again.band, new_code=again.code,
+        again, last = watch.passes[1], watch.passes[-1]
+        figures.update(calibration_cycles=again.start - began, new_band=last.band, new_code=last.code,
                        calibrations=len(watch.passes) - 1)
-        faults += check_pass(again)
-        if relocked is not None:
-            if any(s.controls.gate for s in loop.history[again.start:relocked]):
-                faults.append("clk_out ran during the new calibration")
+        for calibration in watch.passes[1:]:
+            faults += check_pass(calibration)
+            closed = [s for s in loop.history if s.cycle >= calibration.start]
+            ended = next((k for k, s in enumerate(closed) if s.locked), len(closed))
+            if any(s.controls.gate for s in closed[:ended]):
+                faults.append(f"clk_out ran during the calibration of cycle {calibration.start}")
+        if relocked is not None and not faults:
             period_us = loop.params.period * 1e6
-            figures.update(relock_us=(relocked - again.start) * period_us,
-                           loss_to_lock_us=(relocked - dropped) * period_us)
+            figures.update(relock_us=max(relocks) * period_us, loss_to_lock_us=(relocked - dropped) * period_us)
 
             # Lock at the far end
-            await loop.run(AFTER_CYCLES, until=lambda s: not s.locked)
-            if not loop.history[-1].locked or not loop.history[-1].clk_out_running:
-                faults.append("lock or clk_out lost after the new calibration")
             recent = loop.history[-64:]
             error = sum(s.frequency_hz for s in recent) / len(recent) / target - 1.0
             if abs(error) > 1e-3:
