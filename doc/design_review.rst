@@ -95,7 +95,8 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
      - minor
      - The fdiv counter was timed at 250 MHz and overflows above 8 GHz.
      - Time the ck4 counter at its highest rate and size it for the largest count.
-     - Not built yet: the logic's flow rows.
+     - flow bench rows flow_setup_slack and flow_hold_slack with ck4 timed at 414 ps; a trim in
+       a forced band 15 at ss drives ck4 at 404 ps, which stands in signoff/pending.
    * - R12
      - minor
      - Closing the loop from the high trim preset slips about 1.4 cycles and lock takes 3.6 to
@@ -109,10 +110,10 @@ plainly that it is not built yet. Items that are not built yet also stand in sig
        chip heats. Every row passes because each corner calibrates at its own conditions.
      - Size each band's tuning to hold lock over the full temperature and supply range after
        calibration at either extreme.
-     - drift bench (model over the loop bench's tuning curves at 0 C and 0.735 V and at 105 C
-       and 0.665 V, tt, ss and ff): row drift_lock_held is unmet (77 of 90 cases lose lock) and
-       stands in signoff/pending; rows drift_relock_failures, drift_relock_cases and
-       drift_relock_time show that the logic confirms each loss and locks again with clk_out
+     - drift bench (ends at 0 C and 105 C with 0.665 V and 0.735 V in both pairings, tt, ss and
+       ff, benched in the same run): row drift_lock_held, met with tracking (0 of 180 cases lose
+       lock); rows drift_relock_failures, drift_relock_cases and drift_relock_time show that
+       after a drift too fast to track the logic confirms each loss and locks again with clk_out
        low (logic against the model).
    * - S2
      - serious
@@ -327,8 +328,7 @@ Review of the second loop
 
 The second loop was read as netlists, RTL, benches and plots, and its sign-off was repeated on a
 clean clone. The cases were found by reading, and each was then confirmed or refuted by the run
-named in its last column. G1 and G5 to G7 belong to holding lock over drift, which is built only
-in part, so some of their runs are not made yet.
+named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -346,10 +346,16 @@ in part, so some of their runs are not made yet.
        supply cannot hold lock at the other (77 of 90 drift cases lose lock).
      - The fixed share is a 6-bit DAC ahead of the mirror-line filter, about 1.2 % of frequency a
        code at code 32, and calibration sets it (coarse fs from bands 15 and 0, fine fs after the
-       trim). Tracking while locked is not built yet.
-     - loop bench rows fs_step, fs_monotonic, fs_up and fs_down at every corner; drift bench row
-       drift_lock_held, unmet and in signoff/pending until tracking; the drift bench in both
-       pairings is not built yet.
+       trim). From loop closure on, the logic samples vcmp every 256 cycles and steps fs by one
+       after two like samples above tap 4 or below tap 2, at most once in 25,088 cycles, and at
+       either end of fs it stops and sets track_limit. Confirmed and mended: in the drift bench,
+       which benches both pairings at each process in the same run, no case of 180 loses lock
+       over a 4 ms drift, and the logic's fs and code follow the model's tracker exactly in all 12
+       logic cases. The fs room left after the drift is 4 steps at ss (105 C, 0.735 V to 0 C,
+       0.665 V), under the project's 8.
+     - loop bench rows fs_step, fs_monotonic, fs_up and fs_down at every corner; drift bench rows
+       drift_lock_held, drift_cases, drift_fs_room and drift_track_failures; logic bench cases
+       track_to_top and track_to_bottom.
    * - G2
      - serious
      - The mirror-line filter's 20 pF is left short of its final value when band search starts,
@@ -382,22 +388,35 @@ in part, so some of their runs are not made yet.
      - Lock detect passes a loop 0.05 to 0.78 % off frequency at the end of its range, opens the
        gate with cal_fail set and flaps below 0.05 %.
      - Lock needs exact counts and vz inside taps 1 and 5 (vcmp, outside low) for 128 cycles, and
-       the gate opens only with cal_fail clear. Confirmed: with band 15 0.5 % and 0.05 % short at
-       fs 63 the logic never locks.
-     - logic bench cases band_short and band_short_slightly; match bench rows vcmp_offset_sigma,
-       vcmp_kickback and vcmp_decision.
+       a calibration that set cal_fail is never declared locked, so the gate stays shut and the
+       calibration is tried again at most twice. Confirmed: with band 15 0.5 % and 0.05 % short
+       of N = 30 the logic calibrates three times, never locks, never opens the gate, makes no
+       change between LOCKED and LOSS and ends with cal_fail set.
+     - logic bench cases band_short, band_short_slightly, no_band_reaches and saturated_code;
+       match bench rows vcmp_offset_sigma, vcmp_kickback and vcmp_decision.
    * - G6
      - serious
      - The first acquisition has no time-out, so the logic waits for ever with fdiv stuck.
-     - Not built yet: every acquisition timed and retried at most twice, then cal_fail.
-     - Not built yet: logic bench cases with fdiv and ck4 stopped.
+     - Every acquisition is timed at 2048 cycles. On expiry the logic calibrates again, and after
+       the third expiry of a calibration it sets cal_fail and holds the loop closed with clk_out
+       low until a start, a modulus write or reset. A ck4 that stops inside a count window made
+       later windows read the old count again; such windows now read zero, so a dead oscillator
+       reads as a band far too slow. Confirmed: fdiv stopped in ACQUIRE ended in three
+       calibrations and cal_fail, fdiv stopped while locked was a confirmed loss and a new
+       calibration, and ck4 stopped while locked kept the lock.
+     - logic bench cases fdiv_stopped_acquire, fdiv_stopped_locked, ck4_stopped_acquire and
+       ck4_stopped_locked.
    * - G7
      - moderate
      - A forced band takes effect at once on a running clk_out, and the gate drops on the same
        reference edge as a band or modulus step.
-     - Not built yet: forced values load when a calibration starts, and the gate closes one
-       cycle before any step.
-     - Not built yet: a logic bench gate-order case.
+     - A forced band or code is stored and loads only when a calibration starts. A calibration
+       that starts on a running clk_out drops the gate first and moves band, fs, sel and the
+       modulus one reference cycle later. Confirmed: a band written while locked leaves band, gate
+       and lock alone until a start.
+     - logic bench cases forced_band_locked, the 24 write cases (write_*_preset to
+       write_*_tracking), and the gate-order check on every calibration started from LOCKED or
+       LOSS.
    * - G8
      - serious
      - The logic, drift and quarter-spur rows read committed parameter files written before the
@@ -439,8 +458,7 @@ Review of the drift plan
 ------------------------
 
 The plan for the fixed share under calibration, vcmp, tracking and the cold start was read again
-and worked by hand before it was built. D1, D2 and D5 are built. D3 and D4 belong to tracking
-while locked, which is not built yet.
+and worked by hand before it was built. All five are built.
 
 .. list-table::
    :header-rows: 1
@@ -474,14 +492,28 @@ while locked, which is not built yet.
    * - D3
      - serious
      - Shifting a band's reach by the fs steps counts the drift twice.
-     - The reach is taken from the trim counts at taps 1 and 5, shifted by the fine fs step only.
-       The fs steps of tracking are not built yet.
-     - Not built yet: logic bench writes after a modelled drift.
+     - The reach is the span between the trim counts at taps 1 and 5 narrowed by one tap step at
+       each end, shifted by the fine fs step only, and set when the loop closes, so tracking never
+       moves it. Confirmed: after a modelled drift from 0 C to 105 C at tt, with fs tracked from
+       33 to 15, writes of N = 17 and 25 from N = 21 both lie outside the reach and calibrate again
+       with clk_out low, and a copy of the logic whose reach follows the fs steps accepted the write
+       of 17. With the narrowed reach no one-step write lies inside it at the benched taps, so
+       every such write calibrates again.
+     - logic bench cases drift_write_17, drift_write_25, step_write_16, step_write_29,
+       step_write_ss_20, step_write_ff_24 and relock_timeout.
    * - D4
      - serious
      - Icp follows the PTAT bias while Kvco is flat, so the bandwidth leaves 6 to 12 MHz after drift.
-     - Not built yet: the code follows fs.
-     - Not built yet: drift bench bandwidth and margin after drift.
+     - Refuted in part: the drift bench shows that Kvco falls by 20 to 30 % from 0 to 105 C while
+       Icp rises by about 40 %, and both move with supply, so the loop gain is close to flat over
+       temperature at ss and rises about 12 to 23 % at tt and ff, while a 5 % supply step moves it
+       by 8 to 21 %. Rescaling 8 + code by the DAC's ratio over-corrects (5.25 to 13.79 MHz after
+       drift). The code now moves by a quarter of the DAC's change in units since closure, which
+       gives 6.48 to 12.62 MHz and a margin of at least 65.7 deg. The supply part is not seen by
+       fs, so bandwidth_high after drift stays unmet at ss (105 C, 0.665 V to 0 C, 0.735 V, code
+       saturated at 15).
+     - drift bench rows drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin; logic
+       bench cases track_to_top and track_to_bottom check the code at every step.
    * - D5
      - serious
      - The start, match and drift benches as first planned run the ring for microseconds.

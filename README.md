@@ -128,11 +128,12 @@ and the gain trim puts the nominal part at code 5 to 7. Calibration moves fs at 
 4 us wait so that the target lies inside the bank, searches the band once, trims the pump code,
 then steps fs until the lock point sits at the centre tap, and lock is declared on exact counts
 with vz between taps 1 and 5 of the preset string. At the same vctrl the ring runs about a fifth
-faster at 105 C and 0.665 V than at 0 C and 0.735 V, and with fs held where calibration left it a
-band calibrated at one end of that range loses lock at the other in all 90 drift cases. The logic
-then confirms the loss and calibrates again with clk_out held low, which the drift bench shows;
-tracking while locked, which moves fs to hold lock, is not built yet. doc/datasheet.md and
-doc/failures.md give the details, and doc/design_review.rst the review findings with their tests.
+faster at 105 C than at 0 C, so from loop closure on the logic tracks: it samples the comparators
+every 256 reference cycles and steps fs by one after two like samples beyond taps 2 or 4, at most
+once in 100 us, and the pump code follows a quarter of the DAC's change. The drift bench carries
+the locked loop over 4 ms between 0 C and 105 C in both pairings with supply, at tt, ss and ff,
+on ends it benches itself, and no case loses lock. doc/datasheet.md and doc/failures.md give the
+details, and doc/design_review.rst the review findings with their tests.
 
 ## Set-up
 
@@ -146,12 +147,12 @@ make test    # everything CI runs: netlists, unit tests, then signoff run on eac
 `make run CORNER=ss` runs another corner. `make params` writes the model's parameter sets
 tests/cases/params_tt.json, params_ss.json and params_ff.json from the loop bench at each corner,
 and `make logic` runs the logic bench on them. Every committed parameter set and spacing record
-names the netlists it was benched on by a digest that leaves out comment lines, and the logic,
-drift and loop benches fail, naming the cells and the make target, when a digest differs from
-the tree's. `make spacing-records` writes the spacing bench's
-records tests/cases/spacing_*.json that the loop model's quarter spur reads, `make drift-params`
-the cold and hot parameter sets of the drift bench, and `make crossings` the crossings record
-doc/crossings.md. `.ci/run` installs the Python packages and the
+names the netlists it was benched on by a digest that leaves out comment lines, and the logic
+and loop benches fail, naming the cells and the make target, when a digest differs from the
+tree's. `make spacing-records` writes the spacing bench's records tests/cases/spacing_*.json that
+the loop model's quarter spur reads, `make drift-params` the cold and hot parameter sets that the
+logic bench's drift cases read, `make drift` runs the drift bench, which benches its own ends, and
+`make crossings` the crossings record doc/crossings.md. `.ci/run` installs the Python packages and the
 Debian packages used, then calls `make test`.
 
 The project needs these tools on PATH: ngspice with OSDI, xschem, Icarus Verilog 13 (iverilog and
@@ -168,7 +169,7 @@ signoff/pending, which CI prints.
 | xschem/symbols | The FinFET symbols for ASAP7 |
 | spice | Upper levels: prescaler, divider, the IP's top (waiquad) |
 | rtl | The control logic, one module a file |
-| benches | Command benches run by signoff (loop, divider, spacing, duty, match, lock, logic, drift, flow) and hand benches (pump) |
+| benches | Command benches run by signoff (loop, divider, spacing, duty, match, lock, start, logic, drift, flow) and hand benches (pump) |
 | waiquad | Python: ngspice runs, block benches, measurements, the loop model, the logic runner |
 | tests | Unit tests; tests/logic holds the cocotb bench and the reset test, tests/cases inputs written here, tests/faults the planted faults |
 | dev | The behavioural development loop, kept apart from the IP, the crossings runner and the phase-noise plot script |

@@ -43,7 +43,7 @@ because ref is a SystemVerilog keyword.
 | en_bias, en_cp, en_vco, en_pre, fast | out | Block enables and the mirror-line filter short |
 | sel[2:0], band[3:0], code[3:0] | out | Preset tap, band and pump code |
 | fs[5:0] | out | Fixed-share code, 32 after reset |
-| above, below, outside | in | vcmp outputs; outside qualifies lock, above and below are for tracking (not used yet) |
+| above, below, outside | in | vcmp outputs; outside qualifies lock, above and below drive tracking |
 | m3, m2, div[1:0] | out | Modulus, forced to N = 16 with DIV = 0 during calibration |
 | pfd_rst, gate | out | PFD held in reset until the loop closes; clk_out gate |
 | locked, cal_fail | out | Status, also in register 4 |
@@ -54,10 +54,10 @@ because ref is a SystemVerilog keyword.
 |---|---|---|
 | 0 | modulus | n[4:0], 16 to 30; any other value is refused and flags bad_modulus |
 | 1 | control | start, force_band, force_code |
-| 2 | band | band[3:0], read back after search or forced |
-| 3 | pump | code[3:0], read back after trim or forced |
-| 4 | status | locked, cal_fail, busy, bad_modulus, lost_count[3:0] |
-| 5 | tracking | fs[5:0] read back, track_limit in bit 6 (reads 0 until tracking is built) |
+| 2 | band | band[3:0] in use; a write with force_band set is stored and loads at the next calibration |
+| 3 | pump | code[3:0] in use, after trim and tracking; a write with force_code set is stored and loads at the next calibration |
+| 4 | status | locked (bit 0), cal_fail, busy, bad_modulus, lost_count[3:0] (bits 7 to 4) |
+| 5 | tracking | fs[5:0] in use (bits 5 to 0), track_limit (bit 6) |
 
 ## Blocks
 
@@ -133,8 +133,8 @@ under 0.08 mV (start bench, clean-clone sign-off of 023b556).
 | Band search | Four binary decisions, then one comparison with the neighbouring band, each counting ck4 over 32 cycles against 8 N | about 180 |
 | Gain trim | ck4 counted over 64 cycles at taps 1 and 5, code from the count difference | about 140 |
 | Fine fs | The kept band counted at the centre tap over 64 cycles and fs stepped to within half a code of the target, with one check after a move | about 100 to 200 |
-| Close loop | The real N applied at the fdiv falling edge, preset released from the centre tap, fast low, pump enabled, PFD out of reset | about 10 |
-| Lock detect | One fdiv edge in every reference cycle, counted at the falling reference edge, and vz inside taps 1 and 5, for two windows of 64 cycles | 128 after settling |
+| Close loop | The real N applied at the fdiv falling edge, preset released from the centre tap, fast low, pump enabled, PFD out of reset, tracking started | about 10 |
+| Lock detect | One fdiv edge in every reference cycle, counted at the falling reference edge, and vz inside taps 1 and 5, for two windows of 64 cycles, with cal_fail clear | 128 after settling, 2048 at most |
 
 The trim rule sets 8 + code = (2 N x 371 + 16 d) / (32 d), rounded down, where d is the count
 difference between the two trim taps. The taps are spread by a copy of the pump's dn sink in
@@ -146,14 +146,50 @@ nearest band and code are kept and the loop still closes.
 The target modulus is latched when calibration starts and when a write is accepted while locked.
 If the modulus register differs from the latched target at any time before lock, calibration
 starts again with the new target. A write while locked drops the lock flag and is applied at the
-falling edge of fdiv. The loop relocks in the same band, with clk_out running, when the new
-target lies inside the band's reach, which is the span between the two trim counts shifted by the
-fine fs step. Otherwise it
-calibrates again with clk_out held low. The gate holds clk_out low from before calibration until
-lock, and never opens with cal_fail set. A 32-cycle window with a count off by one or more, or with vz outside taps 1 and 5 in any of its
-cycles, drops the lock flag. Any further such
-window within the next 64 confirms the loss, which counts in lost_count and starts a new
-calibration with clk_out low, and 64 clean windows set the lock flag again.
+falling edge of fdiv. The loop relocks in the same band, with clk_out running, when 16 N lies
+inside the band's reach, which is the span between the two trim counts narrowed by one tap step
+(a quarter of their difference) at each end and shifted by the fine fs step. The reach is set when
+the loop closes, and tracking never moves it. At the benched taps no one-step write lies inside
+it, so a write of N +-1 calibrates again with clk_out held low (3.2 to 3.4 us).
+
+The gate holds clk_out low from before calibration until lock. A calibration that starts on a
+running clk_out (from lock, a confirmed loss or a write) first drops the gate, and band, fs, sel
+and the modulus move one reference cycle later, so the pulse in flight at the buffer finishes on
+the old setting. A band or code written with force_band or force_code set is stored and loads
+only when the next calibration starts. A 32-cycle window with a count off by one or more, or with
+vz outside taps 1 and 5 in any of its cycles, drops the lock flag. Any further such window within
+the next 64 confirms the loss, which counts in lost_count and starts a new calibration with
+clk_out low, and 64 clean windows set the lock flag again.
+
+Every acquisition is timed at 2048 cycles (8.2 us). A calibration that sets cal_fail is never
+declared locked. On expiry the logic calibrates again, and after the third expiry of one
+calibration's acquisitions it sets cal_fail, keeps the loop closed with clk_out held low and
+waits for a start, a modulus write or reset. A ck4 that stops counts as zero, so a dead
+oscillator ends in cal_fail too.
+
+### Tracking
+
+From loop closure on, the logic keeps the ring's fixed share where the loop needs it as the die
+heats, cools or its supply moves. It samples above and below every 256 reference cycles. Two
+successive samples with vz above tap 4 step fs up by one, and two below tap 2 step it down, with
+at least 25,088 cycles (100 us) between steps. A step reaches the ring through the mirror line's
+filter (20.0 us, benched with the ring stopped at every drift end), so the loop sees a slow ramp
+and the phase error of a step peaks at 2.2 to 2.4 ps (drift bench, model). Tracking follows about
+12 % of frequency a millisecond.
+
+After each step the pump code follows: with u = 8 + code and D(c) the DAC's units (33 + c up to
+code 32, 2 c + 1 above), both taken when the loop closed,
+
+    8 + code = u (3 D(fs_closed) + D(fs)) / (4 D(fs_closed)), rounded half up, clamped to 0..15.
+
+The DAC follows the bias's temperature drift, but Kvco falls as the ring heats while Icp rises,
+so the loop gain moves by about a quarter of the DAC's ratio. A forced code is not moved.
+
+At either end of fs, when a step is due at fs 63 or fs 0, tracking stops in both directions and
+sets track_limit (register 5, bit 6) until the next calibration. From then on lock is judged on
+the counts alone, so the loop stays locked and clk_out keeps running while every window counts
+exactly 32, even with vz outside taps 1 and 5. A drift that carries the band beyond its reach
+after that slips a count, and the loss is confirmed and calibrated as above.
 
 ## Results
 
@@ -274,13 +310,19 @@ The jitter estimate takes the ring's impulse sensitivity from kicked transients 
 band, the device noise from .noise at 40 points of the cycle, and the bias, pump and filter noise
 from .noise of their decks, each shaped by the loop after trim. It is not a simulated jitter.
 
-The drift bench holds the band, code and fs calibrated at one end of temperature and supply (0 C
-at 0.735 V, 105 C at 0.665 V) and checks lock at the other on the loop bench's tuning curves of
-both ends, for tt, ss and ff models and N = 16 to 30. Lock holds in none of the 90 cases, since
-tracking while locked is not built and fs stays where calibration left it. In every lost case
-run through the logic against the model, including the marginal ones stopped just past the band's
-reach, the loss is confirmed (on a count off, or on vz outside taps 1 and 5), clk_out is held low
-and the loop locks again within 3.40 us.
+The drift bench benches four ends at each of tt, ss and ff (0 C and 105 C, each at 0.665 V and
+0.735 V) in its own run: the pump at every code, the idle leakage, the preset and tracking taps,
+the fs figures, the mirror line's step with the ring stopped, and the band curves that
+calibration asks for. It calibrates at one end of each pairing (0 C at 0.735 V against 105 C at
+0.665 V, and 0 C at 0.665 V against 105 C at 0.735 V), carries the locked loop to the other over
+4 ms with the logic's tracking in the model, and then holds it there for 0.4 ms, for N = 16 to
+30 in both directions (180 cases). In the hand run before the sign-off no case lost lock, the
+least fs room left was 4 steps (ss), the bandwidth after drift was 6.48 to 12.62 MHz and the
+least margin 65.7 deg. The logic's tracking against the model in the least-room case of each
+process, pairing and direction (12 cases) gave the same fs, code and step cycles. A drift over
+1000 cycles, far faster than tracking, still loses lock, and in all 16 such cases the logic
+confirms the loss, holds clk_out low and locks again within 3.40 us of the calibration that
+locks.
 
 ## Logic layout
 
@@ -306,10 +348,16 @@ not been run with ck4 at 400 ps.
 ## Known limits
 
 - Tuning per band follows temperature more than process: 14.3 to 17.1 % at ss and 105 C against
-  37.3 to 40.4 % at ff and 0 C (fs 32). A band calibrated at one end of temperature and supply
-  loses lock at the other in every one of the 90 drift cases, because tracking while locked is not
-  built yet, and the logic recalibrates with clk_out held low, so a core clock sees a gap of up
-  to 3.4 us after such a drift.
+  37.3 to 40.4 % at ff and 0 C (fs 32). Tracking moves fs to hold lock over temperature and supply,
+  but from 105 C at 0.735 V to 0 C at 0.665 V at ss it leaves only 4 fs steps before the DAC's top
+  (drift bench).
+- The loop gain after a drift follows supply, which fs does not see, so the bandwidth after drift
+  reaches 12.62 MHz at ss from 105 C and 0.665 V to 0 C and 0.735 V, with the code followed to 15.
+- No one-step modulus write lies inside the narrowed reach at the benched taps, so every write
+  calibrates again with clk_out held low for 3.2 to 3.4 us.
+- A calibration that runs during a disturbance and sets cal_fail is tried again only after its
+  2048-cycle acquisition expires, so clk_out is held low for about 15 us in that case (drift bench,
+  a 1000-cycle drift at ss).
 - With the passives against the transistors (Crossings, Findings), the gain trim saturates at
   every modulus at ss models, 105 C and R and C at 0.8, where the fixed share carries 91 % of the
   ring current. The other three crossings meet every printed row.

@@ -572,3 +572,30 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   the band and fs the logic chose, because the logic's fine step can land one code from the
   model's (29 against 30 at N = 20). At those stops the old logic also confirmed the loss from
   the counts, but only 1944 and 1433 cycles into the drift against 472 and 408 now.
+
+## Holding lock over drift
+- The first code rule rescaled 8 + code by the fs DAC's units at the tracked code against those at
+  loop closure, as if Kvco were flat and Icp alone followed the bias. The drift bench, which benches
+  both pairings of temperature with supply at each process, showed Kvco falling 20 to 30 % from
+  0 C to 105 C while Icp rises about 40 %, so the rule over-corrected: 5.25 to 13.79 MHz after
+  drift, with the code driven to 15 going cold and to 0 to 2 going hot. The code now moves by a
+  quarter of the DAC's change (6.48 to 12.62 MHz in the same bench). Holding the code gives 6.33 to
+  13.11 MHz on the same ends. What is left follows supply, which fs does not see: at ss a 5 %
+  supply step moves the loop gain by about 21 %, so the case from 105 C and 0.665 V to 0 C and
+  0.735 V ends at 12.62 MHz with the code at 15.
+- fs room: from 105 C and 0.735 V to 0 C and 0.665 V at ss tracking takes fs from 36 to 59,
+  leaving 4 steps against the 8 we want. The DAC's top (1.46 times code 32) is the limit.
+- A relock case of the fast drift (ss, 105 C and 0.735 V to 0 C and 0.665 V, N = 18, the drift over
+  1000 cycles) started its new calibration 377 cycles into the drift. The trim's two counts were
+  taken at two points of the drift, the code saturated at 15 and cal_fail was set, and the logic
+  then locked with the gate shut and stayed there. A calibration with cal_fail set is now never
+  declared locked, so its acquisition expires and it is tried again like any other. The case now
+  locks after the retry, 15.4 us after the loss, and follows the logic until a lock taken after
+  the drift's end holds. saturated_code, whose trim cannot succeed, now sees three calibrations.
+  relock_timeout spread its taps 1.7 times, which put the new calibration's trim below code 0;
+  it now spreads them 1.4 times, which still puts the one-step write inside the narrowed reach.
+- After ck4 stopped inside a count window, later windows read the stale count again, so a dead
+  oscillator looked like a working band. Such windows now read zero.
+- The mirror line's step deck with the ring stopped stalled ("timestep too small" at the bias's
+  kickp) at a 50 ns step ceiling at tt, 0.665 V and 105 C. It runs at 20 ns and retries a stalled
+  run at 5 ns and 1 ns; 20 ns and 1 ns gave the same time constant within 0.01 % at tt.
