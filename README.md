@@ -33,7 +33,7 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
 ## Results
 
 Every figure below comes from `signoff run signoff/waiquad.toml` in `.ci/run` on a clean clone of
-commit 023b556 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
+commit af5dfe8 with an empty HOME, on schematic netlists with the wire loads estimated (no layout
 is extracted). The bench named in each row made it. The loop bench's model rows are model figures
 with parameters benched by the same bench at that corner, and its jitter and spur rows are model
 estimates (the ring's ISF from kicked transients and .noise of the ring, bias, pump and filter;
@@ -62,7 +62,7 @@ of the logic. Rows marked own are the project's own, beside the specification's.
 | Corrections of the wrong sign, ten cycles from +-30 ps | 0 | 0 | 0 | 0 | | lock, hold runs (transistors) | met |
 | Model against the settling and hold runs, worst, phase-step response | at most 20 % | 9.29 | 4.21 | 10.59 | | lock, model | met |
 | Power at 7.5 GHz in lock | at most 20 mW | 3.38 | | | 3.43 at tt | lock, hold run (transistors) | met |
-| Largest phase error and step, whole transistor run | at most 10 ps, at least 200 ps | 6.17, 239.8 | two-run form | two-run form | | lock --whole (`make run`), hand run on b894c3e | pending: left out of CI |
+| Largest phase error and step, whole transistor run (no row: the limits take the two-run form at every corner) | at most 10 ps, at least 200 ps | 6.17, 239.8 | | | | lock --whole (`make run`), hand run on b894c3e | recorded outside CI |
 | fs step at code 32, band 13 at 0.35 V (own) | 0.8 to 1.6 % | 1.21 | 1.01 | 1.29 | 1.21, 0.99, 1.28 | loop, schematic | met |
 | fs line rises at every code (own) | 1 | 1 | 1 | 1 | 1, 1, 1 | loop, schematic (DC) | met |
 | Frequency at fs 63 and fs 0 against fs 32 (own) | at least +30 %, at least -25 % | +44.2, -31.8 | +33.2, -30.5 | +48.4, -32.2 | +44.2 -31.8, +32.1 -29.9, +47.8 -32.0 | loop, schematic | met |
@@ -72,25 +72,29 @@ of the logic. Rows marked own are the project's own, beside the specification's.
 | Static offset of bias, pump and preset, worst of 30 seeds (own) | at most 5 ps | 1.76 | 1.87 | 2.49 | | match, pump pulses and the model | met |
 | Bandwidth after trim, least and greatest of 30 seeds, N = 16 to 30 (own) | 6 to 12 MHz | 6.89, 12.94 | 7.53, 11.37 | 7.17, 12.78 | | match, model on each seed's benches | pending: greatest at tt and ff |
 | Phase margin after trim, least of 30 seeds (own) | at least 55 deg | 66.1 | 66.6 | 60.2 | | match, model | met |
-| Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 33, 4, 0 | | | | logic, RTL against the model | met |
-| Drift: cases that lose lock when band, code and fs are held from one end of temperature and supply to the other | 0 (own) | 90 of 90 | | | | drift, model on benched curves | pending: tracking not built |
-| Drift: relock failures, relock cases, longest relock | 0, 8, 4 us (own) | 0, 8, 3.40 | | | | drift, logic against the model | met |
-| Logic after the stock flow: worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.030 (slow), +0.019 (fast), 0 | | | | flow, routed layout of the logic | met |
+| Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 70, 8, 0 | | | | logic, RTL against the model | met |
+| Drift with tracking, 4 ms between 0 C and 105 C in both pairings with 0.665 and 0.735 V, tt, ss and ff: cases that lose lock (own) | 0 of at least 180 | 0 of 180 | | | | drift, model on ends benched in the run | met |
+| Drift: fs steps left after the drift (own) | at least 8 | 4 | | | | drift, model | pending |
+| Drift: bandwidth after drift, least and greatest, and least margin (own) | 6 to 12 MHz, at least 55 deg | 6.48, 12.62, 65.7 | | | | drift, model | pending: greatest |
+| Drift: tracking cases in which the logic differs from the model or loses lock (own) | 0 | 0 of 12 | | | | drift, logic against the model | met |
+| Drift too fast to track (1000 cycles): relock failures, relock cases, longest relock from the calibration that locks (own); longest from loss to lock, no row | 0, 8, 4 us | 0, 16, 3.40; 15.4 (a calibration during the drift saturated its trim and was tried again) | | | | drift, logic against the model | met |
+| Logic after the stock flow: worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.026 (slow), +0.019 (fast), 0 | | | | flow, routed layout of the logic | met |
 
 The whole transistor run is estimated at 43.7, 49.3 and 52.1 CPU minutes at tt, ss and ff, over the 30
 minutes that the specification allows a corner, so every corner takes the two-run form in CI and
 `make run` makes the whole run.
 
-CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 5.4 to 7.0 a
-corner and wire load, spacing 5.9 to 7.0, duty 3.9 to 4.8, divider 4.0 to 5.0, match 7.8 to 8.9,
-lock 26.7 at tt, 26.1 at ss, 33.9 at ff (where the kit's models stall the IP's runs above a
-1.8 ps step) and 8.7 at tt with the wire loads doubled, start 1.6 to 2.0, flow 9.4, logic 0.9
-and drift 0.4, so 264.7 for the rows. The four planted faults (a loop filter C2 typed a decade
-high, caught by phase_margin in the loop bench; a lock detector that counts a cycle with no fdiv
-edge as good, caught by logic_failures; a weak phase-2 pull-up in the divide-by-2 cell, caught by
-phase_spacing; the detailed router stopped after its first pass, caught by flow_violations) took
-47.3 CPU minutes and 800 s of wall time. In all about 312 CPU minutes and 55 minutes of wall time,
-over the 200-minute ceiling (signoff/pending, ci_cpu_ceiling).
+CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 5.7 to 6.8 a
+corner and wire load, spacing 6.5 to 7.4, duty 4.0 to 4.8, divider 3.9 to 5.5, match 6.6 to 7.7,
+lock 25.8 at tt, 25.3 at ss, 31.5 at ff (where the kit's models stall the IP's runs above a
+1.8 ps step) and 7.8 at tt with the wire loads doubled, start 1.4 to 1.6, flow 12.3, logic 4.0
+and drift 60.2 (18.3 minutes of wall time on four workers), so 325.8 for the rows. The four
+planted faults (a loop filter C2 typed a decade high, caught by phase_margin in the loop bench; a
+lock detector that counts a cycle with no fdiv edge as good, caught by logic_failures; a weak
+phase-2 pull-up in the divide-by-2 cell, caught by phase_spacing; the detailed router stopped
+after its first pass, caught by flow_violations) took 41.5 CPU minutes and 680 s of wall time.
+In all about 367 CPU minutes and 56 minutes of wall time, over the 200-minute ceiling
+(signoff/pending, ci_cpu_ceiling).
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures
@@ -117,7 +121,7 @@ ff in the clean-clone sign-off named above (`make plots RUN=...` draws them from
 
 The histogram above holds the four switched-period errors of each of the 30 seeds of the spacing
 bench at tt, ss, ff and ss with the wire loads doubled, in the same clean-clone sign-off, and the
-routed logic below (metal and vias only, 3899 cells on a 1178 um2 core) is that sign-off's flow
+routed logic below (metal and vias only, 5171 cells on a 1541 um2 core) is that sign-off's flow
 bench layout, drawn by dev/layout_plot.py with KLayout.
 
 ![Routed logic](doc/plots/logic_layout.png)

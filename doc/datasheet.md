@@ -275,7 +275,8 @@ zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off named in the README (commit 023b556), on schematics.
+Figures are from the clean-clone sign-off of commit 023b556, on schematics, and the drift figures
+from the drift bench as stated below.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
 
@@ -316,9 +317,9 @@ the fs figures, the mirror line's step with the ring stopped, and the band curve
 calibration asks for. It calibrates at one end of each pairing (0 C at 0.735 V against 105 C at
 0.665 V, and 0 C at 0.665 V against 105 C at 0.735 V), carries the locked loop to the other over
 4 ms with the logic's tracking in the model, and then holds it there for 0.4 ms, for N = 16 to
-30 in both directions (180 cases). In the hand run before the sign-off no case lost lock, the
-least fs room left was 4 steps (ss), the bandwidth after drift was 6.48 to 12.62 MHz and the
-least margin 65.7 deg. The logic's tracking against the model in the least-room case of each
+30 in both directions (180 cases). In the clean-clone sign-off of commit af5dfe8 no case lost
+lock, the least fs room left was 4 steps (ss), the bandwidth after drift was 6.48 to 12.62 MHz
+and the least margin 65.7 deg, all from the model on the ends benched in that run. The logic's tracking against the model in the least-room case of each
 process, pairing and direction (12 cases) gave the same fs, code and step cycles. A drift over
 1000 cycles, far faster than tracking, still loses lock, and in all 16 such cases the logic
 confirms the loss, holds clk_out low and locks again within 3.40 us of the calibration that
@@ -332,14 +333,14 @@ clock tree and detailed routing, then each corner timed in a session of its own 
 layout and its parasitics with a 5 % derate early and late. ref_clk is timed at 4000 ps, ck4 at
 414 ps (band 15 at the trim's high tap at ff with fs 32, from the model) and fdiv at four ck4 periods, and each
 synchroniser's first stage is bounded at one ck4 period with no hold check. Figures from the flow
-bench in the clean-clone sign-off named in the README:
+bench in the clean-clone sign-off of commit af5dfe8:
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.030 ns |
+| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.026 ns |
 | Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.019 ns |
 | Route violations after detailed routing | 0 |
-| Cells, cell area, core area | 3899, 461.0 um2, 1177.7 um2 |
+| Cells, cell area, core area | 5171, 601.0 um2, 1541.2 um2 |
 
 A gain trim in a forced band 15 at ss counts ck4 at 9.90 GHz at the high tap (a 404 ps period,
 measured by the divider bench in the same sign-off), faster than the SDC's 414 ps. The flow has
