@@ -177,8 +177,8 @@ filter (20.0 us, benched with the ring stopped at every drift end), so the loop 
 and the phase error of a step peaks at 2.2 to 2.4 ps (drift bench, model). Tracking follows about
 12 % of frequency a millisecond.
 
-After each step the pump code follows: with u = 8 + code and D(c) the DAC's units (33 + c up to
-code 32, 2 c + 1 above), both taken when the loop closed,
+After each step the pump code follows. With u = 8 + code and fs_closed taken when the loop
+closed, and D(c) the DAC's units at code c (33 + c up to code 32, 2 c + 1 above),
 
     8 + code = u (3 D(fs_closed) + D(fs)) / (4 D(fs_closed)), rounded half up, clamped to 0..15.
 
