@@ -41,6 +41,8 @@ plots:
 	$(PYTHON) dev/spacing_histogram.py doc/plots/spacing.png tt=$(RUN)/spec/spacing/tt/samples.json \
 		ss=$(RUN)/spec/spacing/ss/samples.json ff=$(RUN)/spec/spacing/ff/samples.json \
 		"ss, wires doubled=$(RUN)/spec/spacing/ss_wirex_2/samples.json"
+	$(PYTHON) dev/tracking_plot.py doc/plots/tracking.png $(RUN)/spec/drift/tt/drift \
+		ss:hot_high:cold_low:19 tt:cold_high:hot_low:20
 
 # HAND BENCHES
 bench-pump: deps netlists

@@ -185,6 +185,25 @@ def test_slow_drift_is_tracked_to_the_centre(factor):
     assert entry.fs_room == (model.FS_TOP - entry.fs if factor < 1 else entry.fs)
 
 
+def test_trace_follows_every_sample_and_the_steps():
+    trace = []
+    entry = drift.follow(START, scaled(0.93), 24, TAU, drift_cycles=400_000, hold_cycles=100_000, trace=trace)
+    cycles = [row[0] for row in trace]
+    assert cycles == list(range(model.TRACK_SAMPLE_CYCLES, 500_000 + model.TRACK_SAMPLE_CYCLES,
+                                model.TRACK_SAMPLE_CYCLES))
+    assert trace[0][1] == pytest.approx(256 / 400_000) and trace[-1][1] == 1.0
+    # fs is recorded before each sample's decision, so the last row holds the final fs or one step short
+    assert abs(trace[-1][3] - entry.fs) <= 1 and trace[0][3] == entry.calibration.fs
+    steps = sum(1 for before, after in zip(trace, trace[1:]) if after[3] != before[3])
+    assert steps in (entry.steps, entry.steps - 1)
+
+
+def test_no_trace_unless_asked():
+    entry = drift.follow(START, scaled(0.93), 24, TAU, drift_cycles=400_000, hold_cycles=100_000)
+    traced = drift.follow(START, scaled(0.93), 24, TAU, drift_cycles=400_000, hold_cycles=100_000, trace=[])
+    assert entry == traced
+
+
 def test_drift_faster_than_tracking_leaves_the_taps():
     entry = drift.follow(START, scaled(1.1), 24, TAU, drift_cycles=30_000, hold_cycles=20_000)
     assert not entry.held and entry.cause == "taps" and not entry.track_limit

@@ -248,11 +248,12 @@ class Drift:
         return model.FS_TOP - self.fs if self.direction > 0 else self.fs
 
 
-def follow(start, end, n, mirror_tau_s, drift_cycles=DRIFT_CYCLES, hold_cycles=HOLD_CYCLES):
+def follow(start, end, n, mirror_tau_s, drift_cycles=DRIFT_CYCLES, hold_cycles=HOLD_CYCLES, trace=None):
     """Calibrate at start, then carry the locked loop to end in slow time, the share rising
     linearly over drift_cycles and held at 1 for hold_cycles, with the logic's tracking sampled
     every 256 cycles from closure. Lock is lost at a sample where vz lies outside taps 1 and 5 while
-    track_limit is low, or outside the pump window."""
+    track_limit is low, or outside the pump window. A list given as trace gets (cycle, share, vz,
+    fs, code) at every sample, taken before the tracker decides on it."""
     start, end = model.load(start), model.load(end)
     if not model.N_MIN <= n <= model.N_MAX:
         raise DriftError(f"modulus {n} outside {model.N_MIN} to {model.N_MAX}")
@@ -279,6 +280,8 @@ def follow(start, end, n, mirror_tau_s, drift_cycles=DRIFT_CYCLES, hold_cycles=H
     for cycle in range(every, drift_cycles + hold_cycles + every, every):
         blend.set(min(cycle / drift_cycles, 1.0))
         state = loop.advance(every, tracker.fs)
+        if trace is not None:
+            trace.append((cycle, blend.share, state.vz, tracker.fs, tracker.code))
         taps = blend.track_taps
         least = min(least, 1e3 * min(state.vz - taps["t1"], taps["t5"] - state.vz))
         if not state.reached:

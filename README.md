@@ -126,6 +126,13 @@ bench layout, drawn by dev/layout_plot.py with KLayout.
 
 ![Routed logic](doc/plots/logic_layout.png)
 
+![Tracking through a drift](doc/plots/tracking.png)
+
+The plot above is the model's tracking through two of the drift bench's cases (the least fs room,
+ss from 105 C and 0.735 V to 0 C and 0.665 V at N = 19, and tt from 0 C and 0.735 V to 105 C and
+0.665 V at N = 20) on the ends that the drift bench benched in the same clean-clone sign-off,
+drawn by dev/tracking_plot.py: vz against the tracking taps, fs and the pump code that follows it.
+
 The oscillator holds 74 to 83 % of its current as a fixed share set by a 6-bit DAC (fs) behind a
 1 M, 20 pF filter, and its 16 bands step by 8.4 to 9.5 % at tt, so Kvco at 7.5 GHz is 7.0 GHz/V
 and the gain trim puts the nominal part at code 5 to 7. Calibration moves fs at the end of the

@@ -185,6 +185,12 @@ closed, and D(c) the DAC's units at code c (33 + c up to code 32, 2 c + 1 above)
 The DAC follows the bias's temperature drift, but Kvco falls as the ring heats while Icp rises,
 so the loop gain moves by about a quarter of the DAC's ratio. A forced code is not moved.
 
+![Tracking through a drift](plots/tracking.png)
+
+The plot shows two drift bench cases in the model, on the ends benched in the clean-clone
+sign-off of commit af5dfe8 (dev/tracking_plot.py): vz rides tap 4 or tap 2 while fs steps every
+100 us or so, and the code moves a unit every few steps.
+
 At either end of fs, when a step is due at fs 63 or fs 0, tracking stops in both directions and
 sets track_limit (register 5, bit 6) until the next calibration. From then on lock is judged on
 the counts alone, so the loop stays locked and clk_out keeps running while every window counts
