@@ -27,7 +27,8 @@ at each corner and gives bandwidth, margin and, with the logic under cocotb, loc
                |             +-----------------------------------------------------+
                |                               +-> vcmp (vz against taps 1, 2, 4, 5) -> above, below, outside
                +--> ctrl (rtl/, reference clock): sequencer, coarse fs, band search, gain trim, fine fs,
-                    lock detect, registers; drives band, code, fs, sel, the enables, fast, the modulus and gate
+                    lock detect, tracking of fs and code, registers; drives band, code, fs, sel, the enables,
+                    fast, the modulus and gate
 ```
 
 ## Results

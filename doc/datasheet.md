@@ -72,7 +72,7 @@ because ref is a SystemVerilog keyword.
 | vco | vco | 192 | Fixed share of about 400 uA at fs 32 from a 6-bit DAC on the bias, through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
-| ctrl | rtl/*.sv | logic | Sequencer, band search, gain trim, lock detect, registers |
+| ctrl | rtl/*.sv | logic | Sequencer, coarse and fine fs, band search, gain trim, lock detect, tracking of fs and the pump code, registers |
 
 The analog top holds 837 transistors.
 
