@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -29,9 +28,7 @@ MARGINAL_PROCESSES = ("tt",)
 
 
 def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return 60 * bench.cpu_minutes()
 
 
 def end_corner(process, end, folder):
