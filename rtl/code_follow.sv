@@ -5,17 +5,17 @@ module code_follow (
   input  logic       capture,  // loop closure, takes code and fs as the reference
   input  logic       start,    // one cycle after an fs step
   input  logic [3:0] code_in,
-  input  logic [5:0] fs,
+  input  logic [6:0] fs,
   output logic       done,
   output logic [3:0] code
 );
 
   localparam int BASE_UNITS = 8;
-  localparam int BITS       = 15; // 24 units at the largest D(fs_ref) fit
+  localparam int BITS       = 16; // 24 units at the largest D(fs_ref) fit
 
-  // DAC units, 33 + c up to code 32 and two a code above it
-  function automatic logic [6:0] dac_units(input logic [5:0] c);
-    return c <= 6'd32 ? 7'd33 + 7'(c) : {c, 1'b1};
+  // DAC units, c + 1 up to code 64 and two a code above it
+  function automatic logic [7:0] dac_units(input logic [6:0] c);
+    return c <= 7'd64 ? 8'(c) + 8'd1 : {c, 1'b0} - 8'd63;
   endfunction
 
   // Units are u (3 D(fs_ref) + D(fs)) / (4 D(fs_ref)) rounded half up, with u = 8 + code at
@@ -24,7 +24,7 @@ module code_follow (
   // Each cycle compares the numerator with the next whole number of units above the base.
   logic            running;
   logic [4:0]      units_ref;
-  logic [6:0]      dac_ref;
+  logic [7:0]      dac_ref;
   logic [3:0]      above_base;
   logic [BITS-1:0] numerator, threshold;
 
@@ -32,7 +32,7 @@ module code_follow (
     if (!rst_n) begin
       running    <= 1'b0;
       units_ref  <= 5'(BASE_UNITS);
-      dac_ref    <= 7'd65;
+      dac_ref    <= 8'd65;
       above_base <= '0;
       numerator  <= '0;
       threshold  <= '0;

@@ -18,7 +18,7 @@ module ctrl #(
   output logic [2:0] sel,
   output logic [3:0] band,
   output logic [3:0] code,
-  output logic [5:0] fs,
+  output logic [6:0] fs,
   input  logic       above,   // vz above tap 4, for tracking
   input  logic       below,   // vz below tap 2, for tracking
   input  logic       outside, // vz outside taps 1 to 5
@@ -46,8 +46,8 @@ module ctrl #(
   localparam logic [2:0] LOW_TAP    = 3'd1;
   localparam logic [2:0] HIGH_TAP   = 3'd5;
   localparam int         COUNT_BITS = 11;
-  localparam logic [5:0] FS_MID     = 6'd32;
-  localparam logic [5:0] FS_TOP     = 6'd63;
+  localparam logic [6:0] FS_MID     = 7'd64;
+  localparam logic [6:0] FS_TOP     = 7'd127;
 
   typedef enum logic [3:0] {
     BIAS, WAIT, COARSE, PRESET, SEARCH, TRIM, TRIM_CODE, FINE, CLOSE, ACQUIRE, LOCKED, LOSS
@@ -158,7 +158,7 @@ module ctrl #(
   // rounds to the nearest step by counting towards the larger count less half a step.
   logic                  steps_start, steps_done;
   logic [COUNT_BITS-1:0] steps_from, steps_to;
-  logic [5:0]            steps_limit, steps;
+  logic [6:0]            steps_limit, steps;
   logic [COUNT_BITS-1:0] coarse_high, coarse_low, fine_target;
   logic                  fine_low;
 
@@ -360,7 +360,7 @@ module ctrl #(
           WAIT:
             timer <= timer - 1'b1;
 
-          // Bands 15 and 0 counted at the centre tap with fs at 32, then fs moved by the count
+          // Bands 15 and 0 counted at the centre tap with fs at 64, then fs moved by the count
           // ratio where the target lies outside them, and the filter given time to follow.
           COARSE:
             case (step)
@@ -525,7 +525,7 @@ module ctrl #(
                   steps_from  <= fine_low ? measured : fine_target;
                   steps_to    <= half_step_below(fine_low ? fine_target : measured);
                   if (fine_checked)
-                    steps_limit <= fine_low ? 6'(fs != FS_TOP) : 6'(fs != 0);
+                    steps_limit <= fine_low ? 7'(fs != FS_TOP) : 7'(fs != 0);
                   else
                     steps_limit <= fine_low ? FS_TOP - fs : fs;
                   step <= 3'd1;
@@ -653,7 +653,7 @@ module ctrl #(
       3'd2:    rdata = {4'b0, band};
       3'd3:    rdata = {4'b0, code};
       3'd4:    rdata = {lost_count, bad_modulus, busy, cal_fail, locked};
-      3'd5:    rdata = {1'b0, track_limit, fs};
+      3'd5:    rdata = {track_limit, fs};
       default: rdata = 8'h00;
     endcase
 

@@ -7,9 +7,9 @@ module fs_steps #(
   input  logic             start,
   input  logic [WIDTH-1:0] from_count,
   input  logic [WIDTH-1:0] to_count,
-  input  logic [5:0]       limit,
+  input  logic [6:0]       limit,
   output logic             done,
-  output logic [5:0]       steps
+  output logic [6:0]       steps
 );
 
   localparam int FRACTION    = 8;
@@ -17,7 +17,7 @@ module fs_steps #(
   localparam int STEP_FACTOR = 49; // 49 / 4096 of the value a step
 
   logic                  running;
-  logic [5:0]            most;
+  logic [6:0]            most;
   logic [VALUE_BITS-1:0] value, goal;
   logic [VALUE_BITS+5:0] product;
 

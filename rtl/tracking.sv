@@ -6,14 +6,14 @@ module tracking (
   input  logic       stop,    // a calibration starts
   input  logic       above,   // vz above tap 4, ring too slow
   input  logic       below,   // vz below tap 2, ring too fast
-  input  logic [5:0] fs,
+  input  logic [6:0] fs,
   output logic       running,
   output logic       up,      // one cycle, fs steps at this edge
   output logic       down,
   output logic       limit    // an end of fs was wanted, tracking stopped
 );
 
-  localparam logic [5:0] FS_TOP = 6'd63;
+  localparam logic [6:0] FS_TOP = 7'd127;
 
   // Samples come every 256 cycles from closure, so 98 samples are the first count of them that
   // spans at least 25,000 cycles.
