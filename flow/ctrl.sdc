@@ -1,6 +1,6 @@
 # CLOCKS
 # ck4 is timed at 414 ps, a quarter of the highest rate that any calibration count can drive: band
-# 15 at the trim's high tap at ff with fs at 32, the highest code coarse fs chooses there (the
+# 15 at the trim's high tap at ff with fs at 64, the highest code coarse fs chooses there (the
 # model gives 9.57 GHz, 418 ps). Coarse fs counts band 15 at the centre tap on every calibration,
 # which reaches 9.21 GHz (434 ps) at ss. fdiv divides the same oscillator by at least 16, so four
 # ck4 periods bound it.
