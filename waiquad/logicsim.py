@@ -128,25 +128,37 @@ def lock_time_us(params_path, folder):
 RESET_LOCKS = 4  # first release, modulus write, forced start, reset while locked
 
 
-def reset_test(folder):
-    """Outputs left unknown after reset and the locks reached, from the Icarus reset test."""
+def _icarus(folder, name, toplevel, files, figures):
+    """Compile and run a plain Icarus test and return the named integer figures it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise LogicSimError("iverilog and vvp must be on PATH")
-    image = folder / "reset.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
-                               *map(str, sources()), str(TESTS / "reset_tb.sv")],
+    image = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", toplevel, *map(str, files)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise LogicSimError(f"Icarus could not compile the reset test: {compiled.stderr.strip()}")
+        raise LogicSimError(f"Icarus could not compile the {name} test: {compiled.stderr.strip()}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    (folder / "reset.log").write_text(ran.stdout + ran.stderr)
-    found = re.search(r"^reset_unknown = (\d+)$", ran.stdout, re.M)
-    locks = re.search(r"^reset_locks = (\d+)$", ran.stdout, re.M)
-    if ran.returncode != 0 or not found or not locks:
-        raise LogicSimError(f"the reset test did not finish, see {folder / 'reset.log'}")
-    return int(found.group(1)), int(locks.group(1))
+    log = folder / f"{name}.log"
+    log.write_text(ran.stdout + ran.stderr)
+    found = [re.search(rf"^{figure} = (\d+)$", ran.stdout, re.M) for figure in figures]
+    if ran.returncode != 0 or not all(found):
+        raise LogicSimError(f"the {name} test did not finish, see {log}")
+    return tuple(int(match.group(1)) for match in found)
+
+
+def reset_test(folder):
+    """Outputs left unknown after reset and the locks reached, from the Icarus reset test."""
+    return _icarus(folder, "reset", "reset_tb", [*sources(), TESTS / "reset_tb.sv"],
+                   ("reset_unknown", "reset_locks"))
+
+
+def follow_test(folder):
+    """Triples (code, fs_ref, fs) checked and those where code_follow differs from the code rule,
+    from the exhaustive Icarus test."""
+    return _icarus(folder, "follow", "follow_tb", [RTL / "code_follow.sv", TESTS / "follow_tb.sv"],
+                   ("follow_checked", "follow_mismatches"))
 
 
 def check_params(params_dir=PARAMS, tree=ROOT):

@@ -241,8 +241,8 @@ async def start(dut, params, n, seed=1):
 # TRACKING RULE
 
 def dac_units(fs):
-    """Units of the fixed-share DAC at code fs."""
-    return 33 + fs if fs <= 32 else 2 * fs + 1
+    """Units of the fixed-share DAC at code fs: one a code up to the middle, two a code above it."""
+    return fs + 1 if fs <= 64 else 2 * fs - 63
 
 
 def followed_code(code, fs_ref, fs):

@@ -14,7 +14,7 @@ OUTPUTS = ("en_bias", "en_cp", "en_vco", "en_pre", "fast", "sel", "band", "code"
            "div", "pfd_rst", "gate", "locked", "cal_fail")
 
 COMPARATORS = ("above", "below", "outside")
-TRACK_LIMIT = 0x40  # register 5
+TRACK_LIMIT = 0x80  # register 5
 
 # STATUS REGISTER
 LOCKED, CAL_FAIL, BUSY, BAD_MODULUS = 0x01, 0x02, 0x04, 0x08
@@ -190,7 +190,7 @@ class Loop:
 
     def steady_outputs(self):
         values = self.outputs()
-        values["track_limit"] = self.internal("track_limit")  # register 5, bit 6
+        values["track_limit"] = self.internal("track_limit")  # register 5, bit 7
         return values
 
     async def steady(self, cycles, comparators_of, every=256):

@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int  LOCK_LIMIT = 4000;   // cycles from a write or a release to lock
-  localparam real TARGET_HZ  = 6.0e9;  // band 8 at the centre tap with fs at 32
+  localparam real TARGET_HZ  = 6.0e9;  // band 8 at the centre tap with fs at 64
   localparam real BAND_STEP  = 1.06;
   localparam real TAP_STEP   = 0.03;   // of frequency, one tap
   localparam real FS_STEP    = 1.012;
@@ -21,7 +21,7 @@ module reset_tb;
   logic       en_bias, en_cp, en_vco, en_pre, fast;
   logic [2:0] sel;
   logic [3:0] band, code;
-  logic [5:0] fs;
+  logic [6:0] fs;
   logic       above = 1'b0, below = 1'b0, outside = 1'b0;
   logic       m3, m2;
   logic [1:0] div;
@@ -36,7 +36,7 @@ module reset_tb;
   logic closed, fdiv_free = 1'b0, fdiv_locked = 1'b0;
 
   always_comb begin
-    ring_hz = TARGET_HZ * BAND_STEP ** ($itor(band) - 8.0) * FS_STEP ** ($itor(fs) - 32.0);
+    ring_hz = TARGET_HZ * BAND_STEP ** ($itor(band) - 8.0) * FS_STEP ** ($itor(fs) - 64.0);
     ring_hz = ring_hz * (1.0 + TAP_STEP * ($itor(sel) - 3.0));
   end
 

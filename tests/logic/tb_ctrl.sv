@@ -17,7 +17,7 @@ module tb_ctrl;
   logic       en_bias, en_cp, en_vco, en_pre, fast;
   logic [2:0] sel;
   logic [3:0] band, code;
-  logic [5:0] fs;
+  logic [6:0] fs;
   logic       above = 1'b0, below = 1'b0, outside = 1'b0;
   logic       m3, m2;
   logic [1:0] div;

@@ -42,7 +42,7 @@ def top_band_scale(n, shortfall):
     share."""
     base = model.Parameters(load_params("tt"))
     top = model.BANDS - 1
-    highest = base.frequency(top, base.window[1], 2 ** model.FS_BITS - 1)
+    highest = base.frequency(top, base.window[1], model.FS_TOP)
     return n * base.fref / (highest * (1 + shortfall))
 
 
@@ -1001,7 +1001,7 @@ async def walk_to_end(dut, direction, name):
     loop, watch = await locked_at(dut, "tt", n)
     calibration = watch.passes[0]
     fs_ref, code_ref = calibration.closed_fs, calibration.closed_code
-    end = 2 ** model.FS_BITS - 1 if direction > 0 else 0
+    end = model.FS_TOP if direction > 0 else 0
     follow = Follow(loop, calibration.band, n, calibration.fs)
     faults = []
     await on_sample_grid(loop, calibration.closed)
