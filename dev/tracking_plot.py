@@ -41,7 +41,7 @@ for column, case in enumerate(args.cases):
     # FS AND THE CODE THAT FOLLOWS IT
     panels[1][column].step(time_ms, [row[3] for row in trace], where="post", lw=1.0)
     panels[1][column].set_ylabel("fs")
-    panels[1][column].set_ylim(0, 63)
+    panels[1][column].set_ylim(0, model.FS_TOP)
     panels[2][column].step(time_ms, [row[4] for row in trace], where="post", lw=1.0, color="tab:red")
     panels[2][column].set_ylabel("pump code")
     panels[2][column].set_ylim(-0.5, 15.5)

@@ -82,7 +82,7 @@ def test_room_without_drift_is_the_band_reach():
 
 
 def test_room_takes_the_held_fs():
-    n, fs = 24, 34
+    n, fs = 24, 66
     band = model.calibrate(START, n).band
     added = START.centre_frequency(band) * (START.fs_ratio(fs) - 1)
     bottom, top = START.curves[band].reach
@@ -118,7 +118,7 @@ def test_crossing_share_of_a_scaled_end():
 
 
 def test_crossing_share_takes_the_held_fs():
-    n, fs = 24, 34
+    n, fs = 24, 66
     band = model.calibrate(START, n).band
     bottom = START.curves[band].reach[0] + START.centre_frequency(band) * (START.fs_ratio(fs) - 1)
     share = drift.crossing_share(START, scaled(1.3), band, n, 0.005, fs)
@@ -212,10 +212,12 @@ def test_drift_faster_than_tracking_leaves_the_taps():
 
 
 def test_end_of_fs_sets_track_limit_and_the_window_ends_lock():
-    # fs 0 takes off 32 % of the band's centre, so a ring 2.2 times as fast, drifting slowly
-    # enough for every step, runs fs to 0 and vz out of taps 1 and 5, then out of the window
-    entry = drift.follow(START, scaled(2.2), 24, TAU, drift_cycles=5_000_000, hold_cycles=0)
-    assert entry.track_limit and entry.fs == 0 and entry.steps == entry.calibration.fs
+    # the top of fs adds 95 % to the band's centre, so a ring at 0.45 of its speed, drifting
+    # slowly enough for every step, runs fs to the top and vz out of taps 1 and 5, then out of
+    # the window
+    entry = drift.follow(START, scaled(0.45), 24, TAU, drift_cycles=5_000_000, hold_cycles=0)
+    assert entry.track_limit and entry.fs == model.FS_TOP
+    assert entry.steps == model.FS_TOP - entry.calibration.fs
     assert not entry.held and entry.cause == "window"
     assert entry.fs_room == 0 and entry.least_tap_mv == pytest.approx(-90.0)
 
@@ -268,13 +270,13 @@ def drift_case(n, fs, sense):
 
 
 def test_fs_room_in_the_direction_of_the_drift():
-    assert drift_case(24, 50, 1).fs_room == 13
-    assert drift_case(24, 50, -1).fs_room == 50
-    assert drift_case(24, 63, 1).fs_room == 0
+    assert drift_case(24, 114, 1).fs_room == 13
+    assert drift_case(24, 114, -1).fs_room == 114
+    assert drift_case(24, 127, 1).fs_room == 0
 
 
 def test_least_fs_room_in_either_order():
-    wide, narrow, tie = drift_case(20, 40, -1), drift_case(21, 9, -1), drift_case(22, 54, 1)
+    wide, narrow, tie = drift_case(20, 40, -1), drift_case(21, 9, -1), drift_case(22, 118, 1)
     assert drift.least_fs_room((wide, narrow)) is narrow
     assert drift.least_fs_room((narrow, wide)) is narrow
     assert drift.least_fs_room((narrow, tie)) is narrow

@@ -160,30 +160,30 @@ def test_fs_steps_known_answers():
 
 def test_coarse_fs_in_either_direction():
     # band 15 at 230 against 247 (240 plus 1/32) is 7.4 % short, so seven steps up
-    assert model.coarse_fs(230, 60, 30) == 39
+    assert model.coarse_fs(230, 60, 30) == model.FS_MID + 7
     # band 0 at 140 against 124 (128 less 1/32) is 12.9 % high, so eleven steps down
-    assert model.coarse_fs(300, 140, 16) == 21
+    assert model.coarse_fs(300, 140, 16) == model.FS_MID - 11
     assert model.coarse_fs(300, 60, 24) == model.FS_MID
 
 
 def test_fine_fs_rounds_to_the_nearest_step():
     # 470 and 490 lie 2.1 % either side of 480, which is 1.7 steps, so two steps each way
-    assert model.fine_fs(470, 30, 32) == 34
-    assert model.fine_fs(490, 30, 32) == 30
-    assert model.fine_fs(482, 30, 32) == 32
-    assert model.fine_fs(400, 30, 32, limit=1) == 33
-    assert model.fine_fs(470, 30, 63) == 63
+    assert model.fine_fs(470, 30, 64) == 66
+    assert model.fine_fs(490, 30, 64) == 62
+    assert model.fine_fs(482, 30, 64) == 64
+    assert model.fine_fs(400, 30, 64, limit=1) == 65
+    assert model.fine_fs(470, 30, 127) == 127
 
 
 def test_fs_adds_a_current_rather_than_a_gain():
     assert PARAMS.fs_ratio(model.FS_MID) == 1.0
-    assert PARAMS.fs_ratio(63) == pytest.approx(10.992 / 7.5942)
+    assert PARAMS.fs_ratio(95) == pytest.approx(10.992 / 7.5942)
     centre = PARAMS.curves[12].frequency(PARAMS.taps[3])
-    added = centre * (PARAMS.fs_ratio(40) - 1)
+    added = centre * (PARAMS.fs_ratio(72) - 1)
     for sel in (1, 5):
         v = PARAMS.taps[sel]
-        assert PARAMS.frequency(12, v, 40) - PARAMS.curves[12].frequency(v) == pytest.approx(added)
-    assert PARAMS.frequency(12, PARAMS.taps[3], 40) == pytest.approx(centre * PARAMS.fs_ratio(40))
+        assert PARAMS.frequency(12, v, 72) - PARAMS.curves[12].frequency(v) == pytest.approx(added)
+    assert PARAMS.frequency(12, PARAMS.taps[3], 72) == pytest.approx(centre * PARAMS.fs_ratio(72))
 
 
 @pytest.mark.parametrize("change", [
@@ -193,7 +193,7 @@ def test_fs_adds_a_current_rather_than_a_gain():
     lambda d: d["preset"]["track_taps_v"].pop("t5"),
     lambda d: d["fs"].update(freq_hz=[7e9, 6e9, 8e9]),
     lambda d: d["fs"].update(monotonic=False),
-    lambda d: d["fs"].update(codes=[0, 31, 63]),
+    lambda d: d["fs"].update(codes=[32, 63, 95]),
     lambda d: d["fs"].update(fast_tau_s="40n"),
 ], ids=["fs", "tau", "track_taps", "t5", "falling", "not_monotonic", "middle", "garbled"])
 def test_bad_fs_input_fails(change):
@@ -214,9 +214,9 @@ def test_fs_step_follows_the_fast_lag():
     before = quick.cycle(held(fast=1)).frequency_hz
     slow.cycle(held(fast=0))
     for _ in range(model.FS_SETTLE_CYCLES):
-        a = quick.cycle(held(fast=1, fs=40))
-        b = slow.cycle(held(fast=0, fs=40))
-    full = PARAMS.frequency(12, PARAMS.taps[3], 40) - before
+        a = quick.cycle(held(fast=1, fs=72))
+        b = slow.cycle(held(fast=0, fs=72))
+    full = PARAMS.frequency(12, PARAMS.taps[3], 72) - before
     # 128 ns is 3.2 time constants of 40 ns, against 20 us with fast low
     assert (a.frequency_hz - before) / full == pytest.approx(1 - math.exp(-3.2), abs=0.02)
     assert (b.frequency_hz - before) / full < 0.01
@@ -315,7 +315,7 @@ def test_loop_rows_sweep_about_the_nominal_passives():
 def test_loop_rows_list_unreached_modulus():
     def change(d):
         for band in d["bands"]:
-            band["freq_hz"] = [f * 0.45 for f in band["freq_hz"]]
+            band["freq_hz"] = [f * 0.35 for f in band["freq_hz"]]
     rows = model.loop_rows(edited(change))
     assert rows["unreached"] and rows["unreached"][-1] == 30
 
@@ -363,7 +363,7 @@ def test_calibrate_nominal():
 def test_calibrate_fails_when_bands_fall_short():
     def change(d):
         for band in d["bands"]:
-            band["freq_hz"] = [f * 0.45 for f in band["freq_hz"]]
+            band["freq_hz"] = [f * 0.35 for f in band["freq_hz"]]
     cal = model.calibrate(edited(change), 30)
     assert cal.band == 15 and cal.cal_fail and not cal.in_window
 
@@ -574,19 +574,21 @@ def test_run_lock_refuses_bad_modulus():
 # TRACKING
 
 def test_dac_units_known_answers():
-    assert [model.dac_units(c) for c in (0, 1, 31, 32, 33, 63)] == [33, 34, 64, 65, 67, 127]
+    assert [model.dac_units(c) for c in (0, 1, 31, 32, 63, 64, 65, 95, 127)] == [1, 2, 32, 33, 64, 65, 67, 127, 191]
 
 
 @pytest.mark.parametrize("code_ref, fs_ref, fs, expected", [
-    (6, 32, 32, 6),   # no move keeps the code
-    (6, 32, 40, 7),   # 14 * (195 + 81) / 260 = 14.86 units
-    (6, 32, 24, 6),   # 14 * (195 + 57) / 260 = 13.57 units
-    (3, 40, 33, 3),   # 11 * (243 + 67) / 324 = 10.52 units
-    (3, 33, 40, 4),   # 11 * (201 + 81) / 268 = 11.57 units
-    (4, 15, 7, 4),    # 12 * (144 + 40) / 192 = 11.5 units, rounded up
-    (6, 32, 63, 9),   # 14 * (195 + 127) / 260 = 17.34 units
-    (15, 0, 63, 15),  # 39.4 units, clamped
-    (0, 63, 0, 0),    # 8 * (381 + 33) / 508 = 6.52 units, clamped
+    (6, 64, 64, 6),    # no move keeps the code
+    (6, 64, 72, 7),    # 14 * (195 + 81) / 260 = 14.86 units
+    (6, 64, 56, 6),    # 14 * (195 + 57) / 260 = 13.57 units
+    (3, 72, 65, 3),    # 11 * (243 + 67) / 324 = 10.52 units
+    (3, 65, 72, 4),    # 11 * (201 + 81) / 268 = 11.57 units
+    (4, 47, 39, 4),    # 12 * (144 + 40) / 192 = 11.5 units, rounded up
+    (6, 64, 95, 9),    # 14 * (195 + 127) / 260 = 17.34 units
+    (15, 32, 95, 15),  # 39.4 units, clamped
+    (0, 95, 32, 0),    # 8 * (381 + 33) / 508 = 6.52 units, clamped
+    (8, 64, 127, 15),  # 16 * (195 + 191) / 260 = 23.75 units, clamped
+    (8, 64, 0, 4),     # 16 * (195 + 1) / 260 = 12.06 units
 ])
 def test_follow_code_known_answers(code_ref, fs_ref, fs, expected):
     assert model.follow_code(code_ref, fs_ref, fs) == expected
@@ -603,43 +605,43 @@ def samples(tracker, pattern, first=1):
 
 
 def test_tracker_steps_are_spaced_from_closure():
-    tracker = model.Tracker(40, 13)
+    tracker = model.Tracker(72, 13)
     made = samples(tracker, [(1, 0)] * 300)
     # 25,000 cycles are 97.7 samples, so steps fall at samples 98, 196 and 294
     assert made == [(25088, 1), (50176, 1), (75264, 1)]
     # the code follows from closure's reference: 21 units moved by a quarter of 83, 85 and 87
     # against 81 are 21.13, 21.26 and 21.39, so the code stays
-    assert tracker.steps == [(25088, 41, 13), (50176, 42, 13), (75264, 43, 13)]
-    assert (tracker.fs, tracker.code, tracker.track_limit) == (43, 13, False)
+    assert tracker.steps == [(25088, 73, 13), (50176, 74, 13), (75264, 75, 13)]
+    assert (tracker.fs, tracker.code, tracker.track_limit) == (75, 13, False)
 
 
 def test_tracker_steps_down_on_two_samples_below():
-    tracker = model.Tracker(40, 13)
+    tracker = model.Tracker(72, 13)
     made = samples(tracker, [(0, 0)] * 97 + [(0, 1), (0, 0), (0, 1), (0, 1)])
     # one sample below is not enough, the second of a pair is
     assert made == [(101 * 256, -1)]
-    assert tracker.steps == [(25856, 39, 13)]  # 20.87 units
+    assert tracker.steps == [(25856, 71, 13)]  # 20.87 units
 
 
 def test_tracker_needs_two_successive_samples():
-    tracker = model.Tracker(40, 13)
+    tracker = model.Tracker(72, 13)
     assert samples(tracker, [(1, 0), (0, 0)] * 100 + [(0, 1), (1, 0)] * 100) == []
-    assert tracker.fs == 40 and tracker.steps == []
+    assert tracker.fs == 72 and tracker.steps == []
 
 
 def test_tracker_forced_code_is_kept():
-    tracker = model.Tracker(40, 13, forced_code=True)
+    tracker = model.Tracker(72, 13, forced_code=True)
     samples(tracker, [(1, 0)] * 100)
-    assert tracker.steps == [(25088, 41, 13)]
+    assert tracker.steps == [(25088, 73, 13)]
 
 
 def test_tracker_counts_spacing_from_its_closure():
-    tracker = model.Tracker(40, 13, closure=1000)
+    tracker = model.Tracker(72, 13, closure=1000)
     made = [tracker.sample(1000 + k * 256, 1, 0) for k in range(1, 100)]
     assert made.index(1) == 97
 
 
-@pytest.mark.parametrize("fs, pattern, wanted", [(62, (1, 0), 1), (1, (0, 1), -1)])
+@pytest.mark.parametrize("fs, pattern, wanted", [(126, (1, 0), 1), (1, (0, 1), -1)])
 def test_tracker_end_stop_sets_track_limit(fs, pattern, wanted):
     tracker = model.Tracker(fs, 6)
     samples(tracker, [pattern] * 195)
@@ -653,47 +655,47 @@ def test_tracker_end_stop_sets_track_limit(fs, pattern, wanted):
 
 
 def test_tracker_refuses_garbled_input():
-    for fs, code in ((64, 6), (-1, 6), (32, 16), (32.0, 6), (None, 6)):
+    for fs, code in ((128, 6), (-1, 6), (64, 16), (64.0, 6), (None, 6)):
         with pytest.raises(model.ModelError):
             model.Tracker(fs, code)
-    tracker = model.Tracker(32, 6)
+    tracker = model.Tracker(64, 6)
     tracker.sample(512, 0, 0)
     for cycle, above, below in ((768, 2, 0), (768, 1, 1), (256, 0, 0), (768.0, 0, 0)):
         with pytest.raises(model.ModelError):
             tracker.sample(cycle, above, below)
-    for bad in ((64, 6, 32), (6, 32, -1), (16, 32, 32)):
+    for bad in ((64, 38, 64), (6, 64, -1), (6, 64, 128), (16, 64, 64)):
         with pytest.raises(model.ModelError):
             model.follow_code(*bad)
 
 
 def test_slow_loop_lag_at_one_time_constant():
     tau = 1000 * T
-    loop = model.SlowLoop(PARAMS, 12, 30, 31, tau)
+    loop = model.SlowLoop(PARAMS, 12, 30, 63, tau)
     before = loop.state
-    assert before.level == pytest.approx(PARAMS.fs_ratio(31) - 1.0)
-    after = loop.advance(1000, 33)
-    moved = (after.level - before.level) / (PARAMS.fs_ratio(33) - PARAMS.fs_ratio(31))
+    assert before.level == pytest.approx(PARAMS.fs_ratio(63) - 1.0)
+    after = loop.advance(1000, 65)
+    moved = (after.level - before.level) / (PARAMS.fs_ratio(65) - PARAMS.fs_ratio(63))
     assert moved == pytest.approx(1 - math.exp(-1), abs=1e-9)
     # in two halves the same, so the lag is integrated exactly
-    halves = model.SlowLoop(PARAMS, 12, 30, 31, tau)
-    halves.advance(500, 33)
-    assert halves.advance(500, 33).level == pytest.approx(after.level, abs=1e-12)
+    halves = model.SlowLoop(PARAMS, 12, 30, 63, tau)
+    halves.advance(500, 65)
+    assert halves.advance(500, 65).level == pytest.approx(after.level, abs=1e-12)
 
 
 def test_slow_loop_puts_vz_where_the_band_meets_the_target():
-    loop = model.SlowLoop(PARAMS, 12, 30, 31, 20e-6)
+    loop = model.SlowLoop(PARAMS, 12, 30, 63, 20e-6)
     start = loop.state
     assert start.reached
-    assert start.vz == pytest.approx(PARAMS.lock_voltage(12, 30, 31), abs=1e-6)
+    assert start.vz == pytest.approx(PARAMS.lock_voltage(12, 30, 63), abs=1e-6)
     # a faster ring needs less vctrl
-    later = loop.advance(25_000, 35)
+    later = loop.advance(25_000, 67)
     assert later.vz < start.vz - 0.01
     frequency = PARAMS.curves[12].frequency(later.vz) + PARAMS.centre_frequency(12) * later.level
     assert frequency == pytest.approx(30 * PARAMS.fref, rel=1e-9)
     assert later.comparators == PARAMS.comparators(later.vz)
 
 
-@pytest.mark.parametrize("fs, end, flag", [(63, 0, "below"), (0, 1, "above")])
+@pytest.mark.parametrize("fs, end, flag", [(95, 0, "below"), (32, 1, "above")])
 def test_slow_loop_outside_the_window_is_not_reached(fs, end, flag):
     loop = model.SlowLoop(PARAMS, 12, 30, fs, 20e-6)
     assert not loop.state.reached
@@ -707,27 +709,27 @@ def test_slow_loop_follows_a_blend():
             band["freq_hz"] = [f * 1.03 for f in band["freq_hz"]]
     end = model.Parameters(edited(faster))
     blend = drift.Blend(PARAMS, end)
-    loop = model.SlowLoop(blend, 12, 30, 31, 20e-6)
-    assert loop.state.vz == pytest.approx(model.SlowLoop(PARAMS, 12, 30, 31, 20e-6).state.vz, abs=1e-6)
+    loop = model.SlowLoop(blend, 12, 30, 63, 20e-6)
+    assert loop.state.vz == pytest.approx(model.SlowLoop(PARAMS, 12, 30, 63, 20e-6).state.vz, abs=1e-6)
     blend.set(1.0)
-    assert loop.advance(0, 31).vz == pytest.approx(model.SlowLoop(end, 12, 30, 31, 20e-6).state.vz, abs=1e-6)
-    assert loop.state.vz < PARAMS.lock_voltage(12, 30, 31) - 0.01
+    assert loop.advance(0, 63).vz == pytest.approx(model.SlowLoop(end, 12, 30, 63, 20e-6).state.vz, abs=1e-6)
+    assert loop.state.vz < PARAMS.lock_voltage(12, 30, 63) - 0.01
 
 
 def test_slow_loop_refuses_garbled_input():
-    for band, n, fs, tau in ((16, 30, 31, 20e-6), (12, 31, 31, 20e-6), (12, 30, 64, 20e-6),
-                             (12, 30, 31, -20e-6), (12, 30, 31, 0.0), (12, 30, 31, math.nan)):
+    for band, n, fs, tau in ((16, 30, 63, 20e-6), (12, 31, 63, 20e-6), (12, 30, 128, 20e-6),
+                             (12, 30, 63, -20e-6), (12, 30, 63, 0.0), (12, 30, 63, math.nan)):
         with pytest.raises(model.ModelError):
             model.SlowLoop(PARAMS, band, n, fs, tau)
-    loop = model.SlowLoop(PARAMS, 12, 30, 31, 20e-6)
-    for cycles, fs in ((-1, 31), (10, -1), (10.5, 31)):
+    loop = model.SlowLoop(PARAMS, 12, 30, 63, 20e-6)
+    for cycles, fs in ((-1, 63), (10, -1), (10.5, 63)):
         with pytest.raises(model.ModelError):
             loop.advance(cycles, fs)
 
 
 def test_plant_mirror_tau_given_or_from_the_filter():
-    closed = model.Controls(en_bias=1, en_cp=1, en_vco=1, band=12, code=6, n=30, fs=31, pfd_rst=0)
-    stepped = dataclasses.replace(closed, fs=33)
+    closed = model.Controls(en_bias=1, en_cp=1, en_vco=1, band=12, code=6, n=30, fs=63, pfd_rst=0)
+    stepped = dataclasses.replace(closed, fs=65)
     runs = []
     for tau in (None, PARAMS.mirror_tau, 2e-6):
         plant = model.Plant(PARAMS, mirror_tau_s=tau)
@@ -750,27 +752,27 @@ def step_estimate(params, band, code, n, fs, tau, stepped):
 
 
 def test_fs_step_error_against_the_linear_estimate():
-    estimate = max(step_estimate(PARAMS, 12, 6, 30, 31, 20e-6, fs) for fs in (30, 32))
-    error = model.fs_step_error(PARAMS, 12, 6, 30, 31, 20e-6)
+    estimate = max(step_estimate(PARAMS, 12, 6, 30, 63, 20e-6, fs) for fs in (62, 64))
+    error = model.fs_step_error(PARAMS, 12, 6, 30, 63, 20e-6)
     assert error == pytest.approx(estimate, rel=0.3)
     assert 1e-12 < error < 4e-12
     # half the line's time constant, twice the ramp
-    assert model.fs_step_error(PARAMS, 12, 6, 30, 31, 10e-6) == pytest.approx(2 * error, rel=0.1)
+    assert model.fs_step_error(PARAMS, 12, 6, 30, 63, 10e-6) == pytest.approx(2 * error, rel=0.1)
 
 
 @pytest.mark.parametrize("freq_hz", [[7.35e9, 7.5942e9, 8.1e9], [7.25e9, 7.5942e9, 7.8e9]],
                          ids=["steeper_up", "steeper_down"])
 def test_fs_step_error_takes_the_worse_direction(freq_hz):
     def change(d):
-        d["fs"].update(codes=[30, 32, 34], freq_hz=freq_hz)
+        d["fs"].update(codes=[62, 64, 66], freq_hz=freq_hz)
     params = model.Parameters(edited(change))
-    up, down = (step_estimate(params, 12, 6, 30, 32, 20e-6, fs) for fs in (33, 31))
+    up, down = (step_estimate(params, 12, 6, 30, 64, 20e-6, fs) for fs in (65, 63))
     assert abs(up / down - 1) > 0.2
-    error = model.fs_step_error(params, 12, 6, 30, 32, 20e-6)
+    error = model.fs_step_error(params, 12, 6, 30, 64, 20e-6)
     assert error == pytest.approx(max(up, down), rel=0.1)
 
 
 def test_fs_step_error_refuses_garbled_input():
-    for fs, tau, cycles in ((64, 20e-6, 100), (-1, 20e-6, 100), (31, -20e-6, 100), (31, 20e-6, 0)):
+    for fs, tau, cycles in ((128, 20e-6, 100), (-1, 20e-6, 100), (63, -20e-6, 100), (63, 20e-6, 0)):
         with pytest.raises(model.ModelError):
             model.fs_step_error(PARAMS, 12, 6, 30, fs, tau, cycles=cycles)

@@ -37,8 +37,8 @@ FIXED_SHARE = 0.8
 MIRROR_FILTER_S = 20e-6
 LOOP_R_OHM = 10e3
 LOOP_C1_F = 12e-12
-FS_BITS = 6
-FS_MID = 32
+FS_BITS = 7
+FS_MID = 64
 FS_SETTLE_CYCLES = 32
 COARSE_WINDOW = 32
 FINE_WINDOW = 64
@@ -254,25 +254,34 @@ class Parameters:
         if self.fast_tau <= 0 or self.fs_step_pct <= 0:
             raise ModelError("fs.fast_tau_s and fs.step_pct must be positive")
 
-        # Quadratic through the three codes, on its end slopes beyond them
+        # Quadratic through the three codes. Beyond them the ratio follows the DAC's units as a
+        # power law that meets the end slope, because the ring's frequency grows as a power of its
+        # current, and a straight line would run below zero long before code 0.
         ratio = freq / freq[1]
         quadratic = np.polyfit(codes, ratio, 2)
         slope = np.polyder(quadratic)
         table = []
         for code in range(2 ** FS_BITS):
-            end = codes[0] if code < codes[0] else codes[2] if code > codes[2] else code
-            table.append(float(np.polyval(quadratic, end) + np.polyval(slope, end) * (code - end)))
+            if codes[0] <= code <= codes[2]:
+                table.append(float(np.polyval(quadratic, code)))
+                continue
+            end = int(codes[0] if code < codes[0] else codes[2])
+            units = dac_units(end)
+            per_code = (dac_units(min(end + 1, FS_TOP)) - dac_units(max(end - 1, 0))) / 2
+            at_end = float(np.polyval(quadratic, end))
+            exponent = float(np.polyval(slope, end)) * units / (at_end * per_code)
+            table.append(at_end * (dac_units(code) / units) ** exponent)
         table = [value / table[FS_MID] for value in table]
         if np.any(np.diff(table) <= 0) or table[0] <= 0:
             raise ModelError("fs.freq_hz gives a ratio that does not rise over every code")
         self.fs_table = table
 
     def fs_ratio(self, fs):
-        """Ring frequency at the centre tap against fs = 32."""
+        """Ring frequency at the centre tap against fs at FS_MID."""
         return self.fs_table[fs]
 
     def fs_offset(self, band, fs):
-        """Frequency that code fs adds to a band against fs = 32. The DAC adds a current that does
+        """Frequency that code fs adds to a band against fs at FS_MID. The DAC adds a current that does
         not depend on vctrl, so the offset is the same across the window."""
         return self.centre_frequency(band) * (self.fs_ratio(fs) - 1.0)
 
@@ -750,7 +759,7 @@ class Calibration:
     in_window: bool
     fs: int
     coarse_fs: int
-    coarse_counts: tuple  # band 15 and band 0 at fs 32
+    coarse_counts: tuple  # band 15 and band 0 at FS_MID
     fine_counts: tuple    # the kept band before and, where fs moved, after the fine step
     peak_hz: float        # highest ring frequency that a count of this calibration drove
 
@@ -803,8 +812,8 @@ def half_step_below(count):
 
 def coarse_fs(count_top, count_bottom, n):
     """fs after the coarse step, from the 32-cycle counts of bands 15 and 0 at the centre tap with
-    fs at 32: raised until band 15 lies 1/32 above the target 8 n, or lowered until band 0 lies
-    1/32 below it, and left at 32 when the target is inside."""
+    fs at FS_MID: raised until band 15 lies 1/32 above the target 8 n, or lowered until band 0 lies
+    1/32 below it, and left at FS_MID when the target is inside."""
     count_top, count_bottom, n = _integers(count_top, count_bottom, n)
     target = COARSE_WINDOW // 4 * n
     high, low = target + (target >> COARSE_MARGIN_SHIFT), target - (target >> COARSE_MARGIN_SHIFT)
@@ -1153,7 +1162,7 @@ def _flag(value, where):
 def dac_units(fs):
     """Units of the vco's fixed-share DAC at code fs: one a code up to the middle, two above it."""
     fs = _code(fs, FS_TOP, "fs")
-    return FS_MID + 1 + fs if fs <= FS_MID else 2 * fs + 1
+    return fs + 1 if fs <= FS_MID else 2 * fs + 1 - FS_MID
 
 
 def follow_code(code_ref, fs_ref, fs):
