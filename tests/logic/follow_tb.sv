@@ -3,9 +3,9 @@
 
 module follow_tb;
 
-  localparam int BASE_UNITS = 8;
-  localparam int CODES      = 16;
-  localparam int FS_CODES   = 128;
+  localparam int BASE_UNITS    = 8;
+  localparam int CODES         = 16;
+  localparam int FS_CODES      = 128;
   localparam int ANSWER_CYCLES = 24;
 
   logic       clk = 1'b0;
