@@ -19,7 +19,7 @@ figure is also run with its wire loads doubled.
 | fast | in | Shorts the RC filter on the oscillator's fixed-share mirror line while high, from reset until the loop closes |
 | sel2, sel1, sel0 | in | Preset tap; 3 is the search voltage, 1 and 5 are the trim taps |
 | band3 to band0 | in | Oscillator band; 0 is the lowest |
-| fs5 to fs0 | in | Fixed-share code of the oscillator, 32 in the middle, about 1.2 % of frequency a code there |
+| fs6 to fs0 | in | Fixed-share code of the oscillator, 64 in the middle, about 1.2 % of frequency a code there |
 | code3 to code0 | in | Pump code, Icp = 1.25 uA x (8 + code) at tt, following the bias current |
 | m3, m2, div1, div0 | in | Modulus, N = 16 + 8 m3 + 4 m2 + 2 div1 + div0, retimed on the falling edge of fdiv |
 | gate | in | clk_out runs while high and is held low while low; the gate changes only while the clock is low |
@@ -42,7 +42,7 @@ because ref is a SystemVerilog keyword.
 | addr[2:0], wdata[7:0], write, rdata[7:0] | in, out | Register port |
 | en_bias, en_cp, en_vco, en_pre, fast | out | Block enables and the mirror-line filter short |
 | sel[2:0], band[3:0], code[3:0] | out | Preset tap, band and pump code |
-| fs[5:0] | out | Fixed-share code, 32 after reset |
+| fs[6:0] | out | Fixed-share code, 64 after reset |
 | above, below, outside | in | vcmp outputs; outside qualifies lock, above and below drive tracking |
 | m3, m2, div[1:0] | out | Modulus, forced to N = 16 with DIV = 0 during calibration |
 | pfd_rst, gate | out | PFD held in reset until the loop closes; clk_out gate |
@@ -57,7 +57,7 @@ because ref is a SystemVerilog keyword.
 | 2 | band | band[3:0] in use; a write with force_band set is stored and loads at the next calibration |
 | 3 | pump | code[3:0] in use, after trim and tracking; a write with force_code set is stored and loads at the next calibration |
 | 4 | status | locked (bit 0), cal_fail, busy, bad_modulus, lost_count[3:0] (bits 7 to 4) |
-| 5 | tracking | fs[5:0] in use (bits 5 to 0), track_limit (bit 6) |
+| 5 | tracking | fs[6:0] in use (bits 6 to 0), track_limit (bit 7) |
 
 ## Blocks
 
@@ -69,7 +69,7 @@ because ref is a SystemVerilog keyword.
 | lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
 | vpreset | vpreset | 45 | Eight taps on seven 160-ohm resistors carrying 180 uA from the pump's tap current, centred at vdd/2 by a 1.2 k divider, a selector tree onto vctrl and vz while presetting; taps 1, 2, 4 and 5 stay on the string for vcmp |
 | vcmp | vcmp | 104 | Four clocked StrongARM latches of vz against taps 1, 2, 4 and 5 behind 40 ns input filters, each into a NOR set-reset latch |
-| vco | vco | 192 | Fixed share of about 400 uA at fs 32 from a 6-bit DAC on the bias, through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
+| vco | vco | 192 | Fixed share of about 400 uA at fs 64 from a 7-bit DAC on the bias, through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
 | buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
 | ctrl | rtl/*.sv | logic | Sequencer, coarse and fine fs, band search, gain trim, lock detect, tracking of fs and the pump code, registers |
@@ -82,10 +82,11 @@ The ring current is mostly a fixed share mirrored from the bias, about 80 % at t
 point at every corner, so the ring is starved only lightly and its gain stays moderate. The
 mirror line runs through a 1 M, 20 pF filter (8 kHz at tt), which keeps the bias's noise out of
 the ring, and the fast pin shorts the filter's resistor through calibration. The fixed share is set
-by a 6-bit DAC ahead of the filter (fs): a 33-unit base, thermometer segments of 8 and 16 units on
-the upper three bits and binary units below, one unit a code up to 32 and two above, so the ring
-runs at 0.68 to 0.70 of its code-32 frequency at fs 0 and 1.33 to 1.48 times at fs 63, and a code
-reaches the ring only through the filter. A source-degenerated
+by a 7-bit DAC ahead of the filter (fs): a one-unit base, thermometer segments of 8 and 16 units on
+the upper four bits and binary units below, one unit a code up to 64 and two above, so the ring
+runs at 0.68 to 0.70 of its code-64 frequency at fs 32 and 1.33 to 1.48 times at fs 95, and a code
+reaches the ring only through the filter. Codes 0 to 31 and 96 to 127 are drift room that
+calibration leaves to tracking. A source-degenerated
 slvt V-to-I adds the part that follows vctrl, so the local slope stays within 15 % of the slope
 between the trim taps over the middle of the window. The band bank has 15 thermometer segments
 per node, each 9 % smaller than the one above it, so every band step is close to the same
@@ -178,7 +179,7 @@ and the phase error of a step peaks at 2.2 to 2.4 ps (drift bench, model). Track
 12 % of frequency a millisecond.
 
 After each step the pump code follows. With u = 8 + code and fs_closed taken when the loop
-closed, and D(c) the DAC's units at code c (33 + c up to code 32, 2 c + 1 above),
+closed, and D(c) the DAC's units at code c (c + 1 up to code 64, 2 c - 63 above),
 
     8 + code = u (3 D(fs_closed) + D(fs)) / (4 D(fs_closed)), rounded half up, clamped to 0..15.
 
@@ -191,8 +192,8 @@ The plot shows two drift bench cases in the model, on the ends benched in the cl
 sign-off of commit af5dfe8 (dev/tracking_plot.py): vz rides tap 4 or tap 2 while fs steps every
 100 us or so, and the code moves a unit every few steps.
 
-At either end of fs, when a step is due at fs 63 or fs 0, tracking stops in both directions and
-sets track_limit (register 5, bit 6) until the next calibration. From then on lock is judged on
+At either end of fs, when a step is due at fs 127 or fs 0, tracking stops in both directions and
+sets track_limit (register 5, bit 7) until the next calibration. From then on lock is judged on
 the counts alone, so the loop stays locked and clk_out keeps running while every window counts
 exactly 32, even with vz outside taps 1 and 5. A drift that carries the band beyond its reach
 after that slips a count, and the loss is confirmed and calibrated as above.
@@ -210,11 +211,11 @@ transistors). All are on schematics with wires at their estimate.
 | Figure | Budget | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Band step, least to greatest (%) | 8 to 9.5 | 8.37 to 9.46 | 9.46 to 11.17 | 5.97 to 8.14 | loop |
-| Tuning of a band within the window, fs 32 (%) | 25 to 30 | 27.8 to 31.4 | 14.3 to 17.1 | 37.3 to 40.4 | loop |
+| Tuning of a band within the window, fs at the middle (%) | 25 to 30 | 27.8 to 31.4 | 14.3 to 17.1 | 37.3 to 40.4 | loop |
 | Local against trim slope, worst over the middle of the window | within 15 % | 0.94 | 0.93 | 0.95 | loop |
 | Kvco at 7.5 GHz (GHz/V) | about 6.5 | 6.96 | 4.22 | 7.49 | loop |
-| Drift room below and above the 7.5 GHz lock point, fs 32 (%) | 5 | 9.1, 8.1 | 1.6, 3.1 | 12.8, 13.3 | loop |
-| Fixed share of the ring current at 7.5 GHz, fs 32 (%) | 60 | 82.8 | 77.4 | 73.6 | loop |
+| Drift room below and above the 7.5 GHz lock point, fs at the middle (%) | 5 | 9.1, 8.1 | 1.6, 3.1 | 12.8, 13.3 | loop |
+| Fixed share of the ring current at 7.5 GHz, fs at the middle (%) | 60 | 82.8 | 77.4 | 73.6 | loop |
 | Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
 | Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.4, 50.7 | 51.0, 52.0 | loop |
 | Oscillator power at 7.5 GHz (mW) | 1.7 | 1.86 | 1.81 | 2.63 | loop |
@@ -337,7 +338,7 @@ The logic goes through the stock OpenROAD flow on asap7 by flow/run.sh (`make fl
 bench): synthesis with read_slang at the slow library, floorplan at 35 % utilisation, placement,
 clock tree and detailed routing, then each corner timed in a session of its own on the final
 layout and its parasitics with a 5 % derate early and late. ref_clk is timed at 4000 ps, ck4 at
-414 ps (band 15 at the trim's high tap at ff with fs 32, from the model) and fdiv at four ck4 periods, and each
+414 ps (band 15 at the trim's high tap at ff with fs at the middle, from the model) and fdiv at four ck4 periods, and each
 synchroniser's first stage is bounded at one ck4 period with no hold check. Figures from the flow
 bench in the clean-clone sign-off of commit af5dfe8:
 
@@ -355,7 +356,7 @@ not been run with ck4 at 400 ps.
 ## Known limits
 
 - Tuning per band follows temperature more than process: 14.3 to 17.1 % at ss and 105 C against
-  37.3 to 40.4 % at ff and 0 C (fs 32). Tracking moves fs to hold lock over temperature and supply,
+  37.3 to 40.4 % at ff and 0 C (fs at the middle). Tracking moves fs to hold lock over temperature and supply,
   but from 105 C at 0.735 V to 0 C at 0.665 V at ss it leaves only 4 fs steps before the DAC's top
   (drift bench).
 - The loop gain after a drift follows supply, which fs does not see, so the bandwidth after drift
