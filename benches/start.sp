@@ -18,8 +18,9 @@ vfast fast 0 {vdd}
 vgrid grid 0 pulse(0 1 {tring-1n} {tgrid} {tgrid} {tgrid} {4*tgrid})
 rgrid grid 0 1meg
 
-* FS 32, THEN THE COARSE STEP TO 48
-bfs5 fs5 0 v=v(vdd)
+* FS 64, THEN THE COARSE STEP TO 80
+bfs6 fs6 0 v=v(vdd)
+vfs5 fs5 0 0
 bfs4 fs4 0 v={vdd}*0.5*(1+tanh((time-{tstep})/2n))
 vfs3 fs3 0 0
 vfs2 fs2 0 0
@@ -35,7 +36,7 @@ vctrl vctrl 0 {vdd/2}
 
 * BIAS, OSCILLATOR AND BUFFER LOAD
 xbias vdd 0 en ibn ibp bias
-xvco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 ring fast ibn osc vdd 0 vco
+xvco vctrl band3 band2 band1 band0 fs6 fs5 fs4 fs3 fs2 fs1 fs0 ring fast ibn osc vdd 0 vco
 xbuf osc vdd clk tap vdd 0 buf
 cspine clk 0 {20f*cspread}
 

@@ -7,10 +7,10 @@ from scipy import optimize
 
 from waiquad import measure, mismatch, spice, vcobench
 
-BITS = 6
-MID = 32
-CODES = (0, MID, 2 ** BITS - 1)
-STEP_FROM, STEP_TO = 32, 48                  # the coarse step of the start-up, 16 codes
+BITS = vcobench.FS_BITS
+MID = vcobench.FS_MID
+CODES = (32, MID, 95)                        # the currents of codes 0, 32 and 63 of the six-bit DAC
+STEP_FROM, STEP_TO = MID, MID + 16           # the coarse step of the start-up
 RISES = (4, 10)                              # ring periods counted between these rises
 FS_PINS = tuple(f"fs{bit}" for bit in range(BITS))
 BAND = 12                                    # band of the lock and match benches' fs runs, which come before any band is chosen
@@ -108,7 +108,7 @@ wrdata {wave} {vectors}
 
 
 def step_deck(c, cells, rise_at=1e-9, length=400e-9):
-    """The coarse step (32 to 48) with fast high and the ring disabled, for the fast time constant."""
+    """The coarse step with fast high and the ring disabled, for the fast time constant."""
     return stopped_step_deck(c, cells, STEP_FROM, STEP_TO, rise_at, "vdd", f".tran 0.1n {length:.3e} 0 1n",
                              "fsstep.txt", "v(xvco.ibf) v(xvco.fsd)")
 
@@ -334,7 +334,7 @@ def code_sources(substeps):
 
 
 def sweep_deck(c, lines, wave, substeps=SUBSTEPS[0]):
-    """One part's line and diode current at each of the 64 codes in one DC sweep. A whole code
+    """One part's line and diode current at every code in one DC sweep. A whole code
     at once on the switch gates leaves Newton without a start it converges from, and each code
     then costs a gmin stepping of close to 200 iterations, so the bits move in substeps and the
     line is read at whole codes. Parts run one to a deck, because 6 parts in one sweep stalled

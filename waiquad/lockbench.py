@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waiquad import divcount, loopparams, measure, pumpbench, spice
+from waiquad import divcount, loopparams, measure, pumpbench, spice, vcobench
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -111,7 +111,7 @@ def modulus_bits(modulus):
     return {"m3": step >> 3 & 1, "m2": step >> 2 & 1, "div1": step >> 1 & 1, "div0": step & 1}
 
 
-def ip_nets(band, code, modulus=MODULUS, sel=3, fs=32):
+def ip_nets(band, code, modulus=MODULUS, sel=3, fs=vcobench.FS_MID):
     """The IP's nets in lock: every block enabled but the preset, fast low, the clock gate open."""
     high = lambda value: "vdd" if value else "vss"
     nets = {name: name for name in ("ref", "rst", "clk_out", "fdiv", "ck4", "above", "below", "outside",
@@ -122,8 +122,7 @@ def ip_nets(band, code, modulus=MODULUS, sel=3, fs=32):
         nets[f"code{bit}"] = high(code >> bit & 1)
     for bit in range(3):
         nets[f"sel{bit}"] = high(sel >> bit & 1)
-    for bit in range(6):
-        nets[f"fs{bit}"] = high(fs >> bit & 1)
+    nets.update(vcobench.fs_tied(fs, "vdd", "vss"))
     nets.update({name: high(value) for name, value in modulus_bits(modulus).items()})
     return nets
 
@@ -214,13 +213,13 @@ class Stopwatch:
 
 # OSCILLATOR BENCHES
 
-def oscillator(text, bands, fs=32):
+def oscillator(text, bands, fs=vcobench.FS_MID):
     """The oscillator with its bias where it takes one, loaded by the buffer; band bits tied to the
     nets given."""
     vco_ports = subckt_ports(text, "vco")
     nets = {"vctrl": "vctrl", "en": "vdd", "fast": "0", "ibn": "ibn", "out": "osc", "vdd": "vdd", "vss": "0"}
     nets.update({f"band{bit}": bands[bit] for bit in range(4)})
-    nets.update({f"fs{bit}": "vdd" if fs >> bit & 1 else "0" for bit in range(6)})
+    nets.update(vcobench.fs_tied(fs))
     lines = []
     if "ibn" in vco_ports:
         lines.append(instance("xbias", "bias", subckt_ports(text, "bias"),

@@ -77,18 +77,19 @@ def fixed_device(path):
     raise spice.SimulationError(f"{path}: no device on ibf in the vco")
 
 
-FS_MID = 32                                  # middle of the fixed-share DAC
-FS_NETS = {f"fs{k}": f"fs{k}" for k in range(6)}
+FS_BITS = 7                                  # fixed-share DAC
+FS_MID = 64
+FS_NETS = {f"fs{k}": f"fs{k}" for k in range(FS_BITS)}
 
 
 def fs_lines(code=FS_MID):
     """Sources on the fs pins of the vco for one code."""
-    return "\n".join(f"vfs{k} fs{k} 0 {{vdd}}" if (code >> k) & 1 else f"vfs{k} fs{k} 0 0" for k in range(6))
+    return "\n".join(f"vfs{k} fs{k} 0 {{vdd}}" if (code >> k) & 1 else f"vfs{k} fs{k} 0 0" for k in range(FS_BITS))
 
 
 def fs_tied(code=FS_MID, high="vdd", low="0"):
     """The vco's fs pins tied to rails for one code."""
-    return {f"fs{k}": high if (code >> k) & 1 else low for k in range(6)}
+    return {f"fs{k}": high if (code >> k) & 1 else low for k in range(FS_BITS)}
 
 
 def supply_lines(band, fs=FS_MID):
