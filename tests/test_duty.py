@@ -8,7 +8,7 @@ CELLS = """* cells
 Nmn1 ibn ibn vss vss nmos_lvt l=40n nfin=5
 Nmp1 ibp ibp vdd vdd pmos_lvt l=40n nfin=5
 .ends
-.subckt vco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn
+.subckt vco vctrl band3 band2 band1 band0 fs6 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn
 + out vdd vss
 rf ibn ibf {1meg*rspread} m=1
 Nfix out ibf vss vss nmos_lvt l=40n nfin=200

@@ -21,8 +21,8 @@ def test_settling_tau_refuses_a_flat_or_short_wave():
 
 
 def test_step_pct_of_a_line():
-    # 1 % of the frequency at code 32 a code
-    freqs = [7.5e9 * (1 + 0.01 * (code - 32)) for code in fsbench.CODES]
+    # 1 % of the frequency at the middle code a code
+    freqs = [7.5e9 * (1 + 0.01 * (code - fsbench.MID)) for code in fsbench.CODES]
     assert fsbench.step_pct(fsbench.CODES, freqs) == pytest.approx(1.0, rel=1e-6)
     with pytest.raises(measure.MeasureError):
         fsbench.step_pct(fsbench.CODES, [7e9, 0.0, 8e9])
@@ -99,7 +99,7 @@ def test_code_sources_give_the_bits_at_whole_codes_and_move_between():
     bits = [line.split("v=", 1)[1] for line in sources[1:]]
     for code in range(2 ** fsbench.BITS):
         assert [evaluate(bit, code * substeps) for bit in bits] == [(code >> k) & 1 for k in range(fsbench.BITS)]
-    halfway = [evaluate(bit, 31.5 * substeps) for bit in bits]
+    halfway = [evaluate(bit, (fsbench.MID - 0.5) * substeps) for bit in bits]
     assert halfway == pytest.approx([0.5] * fsbench.BITS)
 
 
@@ -142,14 +142,15 @@ def test_agreement_with_the_whole_cells():
 
 def test_sweep_levels_read_whole_codes_only(tmp_path):
     substeps = 2
-    points = np.arange(63 * substeps + 1)
+    top = 2 ** fsbench.BITS - 1
+    points = np.arange(top * substeps + 1)
     rows = [" v-sweep xvco.ibf @nxvco.ndac[ids]"]
     rows += [f" {p:.6e} {0.28 + 1e-3 * p:.6e} {1e-6 * p:.6e}" for p in points]
     path = tmp_path / "sweep.txt"
     path.write_text("\n".join(rows) + "\n")
     line, current = fsbench.sweep_levels(path, "@nxvco.ndac[ids]", substeps)
-    assert line.size == 64 and line[1] == pytest.approx(0.28 + 2e-3)
-    assert current[63] == pytest.approx(1e-6 * 126)
+    assert line.size == top + 1 and line[1] == pytest.approx(0.28 + 2e-3)
+    assert current[top] == pytest.approx(1e-6 * 2 * top)
     path.write_text("\n".join(rows[:-1]) + "\n")
     with pytest.raises(spice.SimulationError):
         fsbench.sweep_levels(path, "@nxvco.ndac[ids]", substeps)

@@ -281,7 +281,7 @@ def test_shifted_curve_is_delayed():
 # NETLISTS AND RAWFILES
 
 CELLS = """* ring of two stages for the parser
-.subckt vco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn out vdd vss
+.subckt vco vctrl band3 band2 band1 band0 fs6 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn out vdd vss
 Nph1 ps1 pb vdd vdd pmos_lvt l=40n nfin=8
 Npi1 n1 out ps1 vdd pmos_lvt l=40n nfin=4
 Nni1 n1 out ns1 vss nmos_lvt l=40n nfin=4

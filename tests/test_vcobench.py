@@ -5,7 +5,7 @@ from waiquad import spice, vcobench
 NETLIST = """* two cells
 .subckt other a b
 .ends
-.subckt vco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn
+.subckt vco vctrl band3 band2 band1 band0 fs6 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn
 + out vdd vss
 rf ibn ibf 1meg
 N4 ibf fast ibn vss nmos_lvt l=20n nfin=2
@@ -13,7 +13,7 @@ N7 dfix ibf vss vss nmos_lvt l=40n nfin=200
 .ends
 """
 NETS = {"vctrl": "vc", "band3": "b3", "band2": "b2", "band1": "b1", "band0": "b0",
-        **{f"fs{k}": f"s{k}" for k in range(5, -1, -1)}, "en": "on", "fast": "f", "ibn": "bias", "out": "osc", "vdd": "supply", "vss": "0"}
+        **{f"fs{k}": f"s{k}" for k in range(6, -1, -1)}, "en": "on", "fast": "f", "ibn": "bias", "out": "osc", "vdd": "supply", "vss": "0"}
 
 
 @pytest.fixture
@@ -32,7 +32,7 @@ def test_ports_follow_continuation_lines(netlist):
 def test_instance_orders_nets_by_port(netlist):
     shuffled = dict(reversed(list(NETS.items())))
     line = vcobench.instance("xvco", "vco", shuffled, netlist)
-    assert line == "xvco vc b3 b2 b1 b0 s5 s4 s3 s2 s1 s0 on f bias osc supply 0 vco"
+    assert line == "xvco vc b3 b2 b1 b0 s6 s5 s4 s3 s2 s1 s0 on f bias osc supply 0 vco"
 
 
 def test_instance_missing_or_unknown_port_raises(netlist):
