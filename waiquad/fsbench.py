@@ -247,13 +247,13 @@ def figures(c, cells, band, vctrl, f_guess, folder=None):
 
 
 def report(fs):
-    f0, f32, f63 = fs["freq_hz"]
+    low, mid, high = fs["freq_hz"]
     print(f"# fs band {fs['band']} at {fs['vctrl_v']:.4f} V: " + " ".join(
         f"code {code} {f / 1e9:.4f} GHz" for code, f in zip(fs["codes"], fs["freq_hz"])))
     print(f"fs_step_pct = {fs['step_pct']:.4f}")
     print(f"fs_monotonic = {int(fs['monotonic'])}")
-    print(f"fs_up_pct = {100 * (f63 / f32 - 1):.3f}")
-    print(f"fs_down_pct = {100 * (1 - f0 / f32):.3f}")
+    print(f"fs_up_pct = {100 * (high / mid - 1):.3f}")
+    print(f"fs_down_pct = {100 * (1 - low / mid):.3f}")
     print(f"fs_fast_tau_ns = {1e9 * fs['fast_tau_s']:.3f}")
 
 
