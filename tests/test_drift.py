@@ -330,12 +330,12 @@ def test_mirror_tau_refuses_a_wave_it_cannot_fit():
 
 def test_mirror_deck_steps_one_code_with_the_filter_open(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt vco vctrl band3 band2 band1 band0 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn out vdd vss\n.ends\n")
+    cells.write_text(".subckt vco vctrl band3 band2 band1 band0 fs6 fs5 fs4 fs3 fs2 fs1 fs0 en fast ibn out vdd vss\n.ends\n")
     corner = spice_corner(tmp_path)
     deck = fsbench.mirror_deck(corner, cells, 20e-9)
-    assert "xvco 0 0 0 0 0 fs5 fs4 fs3 fs2 fs1 fs0 0 0 ibn osc vdd 0 vco" in deck
+    assert "xvco 0 0 0 0 0 fs6 fs5 fs4 fs3 fs2 fs1 fs0 0 0 ibn osc vdd 0 vco" in deck
     assert "vfs0 fs0 0 pwl(0 0 1e-06 0 1.00005e-06 0.7)" in deck
-    assert all(f"vfs{k} fs{k} 0 0\n" in deck for k in range(1, 5)) and "vfs5 fs5 0 0.7\n" in deck
+    assert all(f"vfs{k} fs{k} 0 0\n" in deck for k in range(1, 6)) and "vfs6 fs6 0 0.7\n" in deck
     assert ".tran 2.000e-08 1.000e-04 0 2.000e-08" in deck
 
 

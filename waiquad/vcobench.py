@@ -154,11 +154,14 @@ def measure_band(c, cells, band, volts, holds, step):
         spice.run(deck, c.folder, name, expected=["oscmax"])
     except spice.SimulationError as error:
         # The DAC's diode node can stall the operating point (tt, 0 C, 0.735 V, band 4); a shunt of
-        # 1 T on every node, 0.7 pA at most, lets it converge.
+        # 1 T on every node, 0.7 pA at most, lets it converge. With the seven-bit DAC's decoder
+        # the shunt alone still stalled at ff, band 5, fs 64, and gmin stepping in 100 steps
+        # instead of 10 converged.
         if "operating point" not in str(error):
             raise
-        print(f"# band {band}: operating point failed, run again with rshunt 1e12")
-        spice.run(deck.replace("\n.tran", "\n.option rshunt=1e12\n.tran", 1), c.folder, name, expected=["oscmax"])
+        print(f"# band {band}: operating point failed, run again with rshunt 1e12 and 100 gmin steps")
+        retry = deck.replace("\n.tran", "\n.option rshunt=1e12 gminsteps=100\n.tran", 1)
+        spice.run(retry, c.folder, name, expected=["oscmax"])
     probe = re.escape(fixed_device(cells))
     found = re.search(rf"{probe}\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
     if not found:

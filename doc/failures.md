@@ -517,6 +517,15 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   8 fins now. A hand run of the line (bias and vco, every code) at that crossing and at tt, ss, ff
   and ss at 0 C then rose at every code, the least step (one unit, below code 32) at 0.71 to 0.73
   of the mean step.
+- The seventh bit (see Holding lock over drift) doubled the segments to fifteen. With the units
+  as they were (4 fins over 70 k) the match bench's DAC sweep at tt rose at every one of the 128
+  codes but stepped by 0.190 of the mean at seed 1 (code 15, a lower segment about 7 % low) and by
+  2.040 at seed 5 (code 71, an upper segment high), so fs_step_ratio_high, met before, failed as
+  well. Each unit is now 8 fins over 89 k, which keeps the current at code 64 within 0.5 % (73.2
+  against 73.5 uA at tt) and raises the unit's degeneration from 70 to about 100 mV. Hand runs of
+  the DAC sweep of the match bench on the 30 seeds (scratch script, this cell) gave least and
+  greatest steps of 0.393 and 1.761 at tt, 0.476 and 1.685 at ss and 0.366 and 1.793 at ff, and
+  the nominal line still rose at every code at ss, 0.665 V, 105 C and R and C at 0.8.
 
 ## Start bench
 - Every PWL corner in the start deck (the bias enable, the coarse fs step, the ring's enable) stalled
