@@ -131,17 +131,18 @@ cspine clk 0 {{20f*cspread}}
 xsplit tap ck ckb vdd 0 split
 xdiv2 ck ckb p1 p2 p3 p4 vdd 0 div2
 
-* The ring would otherwise start at its metastable operating point.
+* The ring would otherwise start at its metastable operating point. The fixed share's current is
+* read at the transient's first point, the operating point with osc held low: a separate op would
+* solve the ring at its metastable point, which stalled at ff, 0 C, 0.735 V, band 13, fs 64.
 .ic v(osc)=0
 .tran {step:.3e} {time:.5e} 0 {step:.3e}
 .meas tran oscmax max v(osc)
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print {fixed_device(cells)}
-save v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten)
+save v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten) {fixed_device(cells)}
 run
+print {fixed_device(cells)}[0]
 wrdata band{band}.txt v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten)
 .endc
 """
@@ -154,16 +155,13 @@ def measure_band(c, cells, band, volts, holds, step):
         spice.run(deck, c.folder, name, expected=["oscmax"])
     except spice.SimulationError as error:
         # The DAC's diode node can stall the operating point (tt, 0 C, 0.735 V, band 4); a shunt of
-        # 1 T on every node, 0.7 pA at most, lets it converge. With the seven-bit DAC's decoder
-        # the shunt alone still stalled at ff, band 5, fs 64, and gmin stepping in 100 steps
-        # instead of 10 converged.
+        # 1 T on every node, 0.7 pA at most, lets it converge.
         if "operating point" not in str(error):
             raise
-        print(f"# band {band}: operating point failed, run again with rshunt 1e12 and 100 gmin steps")
-        retry = deck.replace("\n.tran", "\n.option rshunt=1e12 gminsteps=100\n.tran", 1)
-        spice.run(retry, c.folder, name, expected=["oscmax"])
+        print(f"# band {band}: operating point failed, run again with rshunt 1e12")
+        spice.run(deck.replace("\n.tran", "\n.option rshunt=1e12\n.tran", 1), c.folder, name, expected=["oscmax"])
     probe = re.escape(fixed_device(cells))
-    found = re.search(rf"{probe}\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
+    found = re.search(rf"{probe}\[0\]\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
     if not found:
         raise spice.SimulationError(f"{name}: no operating point of the fixed share")
     vectors = ["osc", "clk", "i(vvco)", "i(vbuf)", "xvco.sdeg", "xvco.ten"]
