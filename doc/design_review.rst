@@ -344,15 +344,17 @@ named in its last column.
      - The fixed share is a copy of the beta multiplier, close to PTAT and scaling with 1/R, and
        carries 73 to 85 % of the ring current, so a band calibrated at one end of temperature and
        supply cannot hold lock at the other (77 of 90 drift cases lose lock).
-     - The fixed share is a 6-bit DAC ahead of the mirror-line filter, about 1.2 % of frequency a
-       code at code 32, and calibration sets it (coarse fs from bands 15 and 0, fine fs after the
+     - The fixed share is a 7-bit DAC ahead of the mirror-line filter, about 1.2 % of frequency a
+       code at code 64, and calibration sets it (coarse fs from bands 15 and 0, fine fs after the
        trim). From loop closure on, the logic samples vcmp every 256 cycles and steps fs by one
        after two like samples above tap 4 or below tap 2, at most once in 25,088 cycles, and at
        either end of fs it stops and sets track_limit. Confirmed and mended: in the drift bench,
        which benches both pairings at each process in the same run, no case of 180 loses lock
        over a 4 ms drift, and the logic's fs and code follow the model's tracker exactly in all 12
-       logic cases. The fs room left after the drift is 4 steps at ss (105 C, 0.735 V to 0 C,
-       0.665 V), under the project's 8.
+       logic cases. With six bits the fs room left after the drift was 4 steps at ss (105 C,
+       0.735 V to 0 C, 0.665 V), under the project's 8; with the seventh bit the drift bench run
+       by signoff sim on commit 1a98199 leaves at least 35 steps (ss, 105 C, 0.665 V to 0 C,
+       0.735 V, N = 21).
      - loop bench rows fs_step, fs_monotonic, fs_up and fs_down at every corner; drift bench rows
        drift_lock_held, drift_cases, drift_fs_room and drift_track_failures; logic bench cases
        track_to_top and track_to_bottom.
@@ -509,9 +511,11 @@ and worked by hand before it was built. All five are built.
        temperature at ss and rises about 12 to 23 % at tt and ff, while a 5 % supply step moves it
        by 8 to 21 %. Rescaling 8 + code by the DAC's ratio over-corrects (5.25 to 13.79 MHz after
        drift). The code now moves by a quarter of the DAC's change in units since closure, which
-       gives 6.48 to 12.62 MHz and a margin of at least 65.7 deg. The supply part is not seen by
-       fs, so bandwidth_high after drift stays unmet at ss (105 C, 0.665 V to 0 C, 0.735 V, code
-       saturated at 15).
+       gave 6.48 to 12.62 MHz and a margin of at least 65.7 deg on the six-bit cell, and 6.48 to
+       12.40 MHz with a margin of at least 65.7 deg on the seven-bit cell (drift bench by signoff
+       sim, commit 1a98199). The supply part is not seen by fs, so bandwidth_high after drift
+       stays unmet at ff (0 C, 0.665 V to 105 C, 0.735 V, 12.40 MHz) and at ss (105 C, 0.665 V to
+       0 C, 0.735 V, 12.34 MHz).
      - drift bench rows drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin; logic
        bench cases track_to_top and track_to_bottom check the code at every step.
    * - D5

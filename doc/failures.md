@@ -526,6 +526,17 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   the DAC sweep of the match bench on the 30 seeds (scratch script, this cell) gave least and
   greatest steps of 0.393 and 1.761 at tt, 0.476 and 1.685 at ss and 0.366 and 1.793 at ff, and
   the nominal line still rose at every code at ss, 0.665 V, 105 C and R and C at 0.8.
+- On the fifteen-segment cell the loop bench at ff and at ff, 0 C, 0.735 V stopped at band 13
+  (and needed the 1 T shunt retry at bands 3, 5, 6 and 9 at other drift ends): "Transient op
+  failed", with trouble named at the bias's kickp, the DAC's dsum, fsd or the filter's ibf. The
+  tuning deck ran a separate `op` before its transient to read the fixed share's current, and that
+  op solves the ring at its metastable point, since .ic only holds osc low in the transient. Hand
+  runs of that op failed at codes 64 and 0 and converged at 32, 63, 65, 96 and 127; 1 G keepers
+  on all 38 decoder and segment nodes, gmin at 1e-10 and source stepping alone did not help, so the
+  decoder's floating nodes were not the cause. The transient's own operating point, with osc held
+  low, converged at every code, and there the fixed share reads 463.2375 uA at fs 63 against
+  463.2371 from the op. The deck now saves that current in the transient and reads its first point;
+  all nine loop-bench runs (tt, ss, ff and their drift ends) then ran with no retry.
 
 ## Start bench
 - Every PWL corner in the start deck (the bias enable, the coarse fs step, the ring's enable) stalled
@@ -594,6 +605,10 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   0.735 V ends at 12.62 MHz with the code at 15.
 - fs room: from 105 C and 0.735 V to 0 C and 0.665 V at ss tracking takes fs from 36 to 59,
   leaving 4 steps against the 8 we want. The DAC's top (1.46 times code 32) is the limit.
+  fs now has a seventh bit (see Fixed-share DAC): the six-bit law shifted up by 32 codes with 32
+  more at each end, so calibration starts at fs 64 and has 63 codes above it. The drift bench run
+  by `signoff sim` on the seven-bit cell (commit 1a98199) left at least 35 steps of room (ss, 105 C
+  and 0.665 V to 0 C and 0.735 V, N = 21, fs 69 to 92), with 0 of 180 cases losing lock.
 - A relock case of the fast drift (ss, 105 C and 0.735 V to 0 C and 0.665 V, N = 18, the drift over
   1000 cycles) started its new calibration 377 cycles into the drift. The trim's two counts were
   taken at two points of the drift, the code saturated at 15 and cal_fail was set, and the logic
