@@ -77,18 +77,19 @@ def fixed_device(path):
     raise spice.SimulationError(f"{path}: no device on ibf in the vco")
 
 
-FS_MID = 32                                  # middle of the fixed-share DAC
-FS_NETS = {f"fs{k}": f"fs{k}" for k in range(6)}
+FS_BITS = 7                                  # fixed-share DAC
+FS_MID = 64
+FS_NETS = {f"fs{k}": f"fs{k}" for k in range(FS_BITS)}
 
 
 def fs_lines(code=FS_MID):
     """Sources on the fs pins of the vco for one code."""
-    return "\n".join(f"vfs{k} fs{k} 0 {{vdd}}" if (code >> k) & 1 else f"vfs{k} fs{k} 0 0" for k in range(6))
+    return "\n".join(f"vfs{k} fs{k} 0 {{vdd}}" if (code >> k) & 1 else f"vfs{k} fs{k} 0 0" for k in range(FS_BITS))
 
 
 def fs_tied(code=FS_MID, high="vdd", low="0"):
     """The vco's fs pins tied to rails for one code."""
-    return {f"fs{k}": high if (code >> k) & 1 else low for k in range(6)}
+    return {f"fs{k}": high if (code >> k) & 1 else low for k in range(FS_BITS)}
 
 
 def supply_lines(band, fs=FS_MID):
@@ -130,17 +131,18 @@ cspine clk 0 {{20f*cspread}}
 xsplit tap ck ckb vdd 0 split
 xdiv2 ck ckb p1 p2 p3 p4 vdd 0 div2
 
-* The ring would otherwise start at its metastable operating point.
+* The ring would otherwise start at its metastable operating point. The fixed share's current is
+* read at the transient's first point, the operating point with osc held low: a separate op would
+* solve the ring at its metastable point, which stalled at ff, 0 C, 0.735 V, band 13, fs 64.
 .ic v(osc)=0
 .tran {step:.3e} {time:.5e} 0 {step:.3e}
 .meas tran oscmax max v(osc)
 .control
 set wr_singlescale
 set wr_vecnames
-op
-print {fixed_device(cells)}
-save v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten)
+save v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten) {fixed_device(cells)}
 run
+print {fixed_device(cells)}[0]
 wrdata band{band}.txt v(osc) v(clk) i(vvco) i(vbuf) v(xvco.sdeg) v(xvco.ten)
 .endc
 """
@@ -159,7 +161,7 @@ def measure_band(c, cells, band, volts, holds, step):
         print(f"# band {band}: operating point failed, run again with rshunt 1e12")
         spice.run(deck.replace("\n.tran", "\n.option rshunt=1e12\n.tran", 1), c.folder, name, expected=["oscmax"])
     probe = re.escape(fixed_device(cells))
-    found = re.search(rf"{probe}\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
+    found = re.search(rf"{probe}\[0\]\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
     if not found:
         raise spice.SimulationError(f"{name}: no operating point of the fixed share")
     vectors = ["osc", "clk", "i(vvco)", "i(vbuf)", "xvco.sdeg", "xvco.ten"]
