@@ -12,6 +12,7 @@ CELLS = ["bias", "vco", "buf"]
 RAMP_END = 50e-9                             # the supply's ramp, as in the deck (en follows it)
 STEP = 4.0e-6                                # coarse fs step, as in the deck
 RING = 4.15e-6                               # the ring's enable, as in the deck
+SETTLED = STEP - 20e-9                       # ibn read before the coarse fs step, as in the deck
 BIAS_BAND = 1e-3                             # V on ibn, about 1 % of its current
 STEADY_BAND = 0.01                           # of the final period
 STEADY_PERIODS = 10
@@ -19,9 +20,13 @@ FINAL_PERIODS = 10
 TREND_FIT = 40e-9                            # the line's settling is fitted over this before the enable
 
 
-def bias_start(times, ibn, final, after=RAMP_END):
-    """Time from the ramp's end until ibn stays within BIAS_BAND of its final value."""
+def bias_start(times, ibn, final, after=RAMP_END, before=SETTLED):
+    """Time from the ramp's end until ibn stays within BIAS_BAND of its final value, read up to
+    the coarse fs step: that step's edge kicks ibn by about 1 mV through the DAC's gate
+    capacitance, which is the step's, not the bias start's."""
     times, ibn = np.asarray(times, float), np.asarray(ibn, float)
+    inside = times <= before
+    times, ibn = times[inside], ibn[inside]
     later = times >= after
     if not np.any(later) or times[-1] <= after:
         raise measure.MeasureError("start: the waveform ends before the ramp does")

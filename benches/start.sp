@@ -42,7 +42,8 @@ cspine clk 0 {20f*cspread}
 
 .tran 0.1n {tstop} 0 1n
 .meas tran rest_v find par('v(xvco.fsd)-v(xvco.ibf)') at={tsearch}
-.meas tran ibn_final find v(ibn) at={tstep}
+* ibn is read 20 ns before the coarse step, whose edge kicks it by about 1 mV through the DAC.
+.meas tran ibn_final find v(ibn) at={tstep-20n}
 .meas tran ring_period trig v(osc) val={vdd/2} rise=1 td={tstop-2n} targ v(osc) val={vdd/2} rise=2 td={tstop-2n}
 .control
 set wr_singlescale

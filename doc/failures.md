@@ -555,6 +555,13 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   the enable, so where it strikes depends on the step pattern. Every corner runs at 10 ps, and a change to
   the cells can bring the stall back.
 
+- On the seven-bit DAC the clean-clone sign-off of be559f6 stopped the start bench at tt and ff
+  with "ibn never settles". The deck read ibn's final value at the coarse fs step's centre, and
+  that step's edge, through the gate capacitance of the DAC's 8-fin units (about 1500 fins on
+  ibn), kicked ibn by 1.05 mV at tt, just past the bench's 1 mV band, so every later point looked
+  unsettled. ibn is back within 0.01 mV of its value 10 ns after the step. The deck now reads ibn
+  20 ns before the step, and the bias start is judged up to that point.
+
 ## Tap string and comparators
 - With NAND set-reset gates straight on the StrongARM outputs, the previous decision changed the
   load on one side, and a 1 mV overdrive read wrong at ss. Both outputs now drive 2-fin inverters
