@@ -42,7 +42,7 @@ plots:
 		ss=$(RUN)/spec/spacing/ss/samples.json ff=$(RUN)/spec/spacing/ff/samples.json \
 		"ss, wires doubled=$(RUN)/spec/spacing/ss_wirex_2/samples.json"
 	$(PYTHON) dev/tracking_plot.py doc/plots/tracking.png $(RUN)/spec/drift/tt/drift \
-		ss:hot_high:cold_low:19 tt:cold_high:hot_low:20
+		ss:hot_high:cold_low:21 tt:cold_high:hot_low:20
 
 # HAND BENCHES
 bench-pump: deps netlists

@@ -353,8 +353,8 @@ named in its last column.
        over a 4 ms drift, and the logic's fs and code follow the model's tracker exactly in all 12
        logic cases. With six bits the fs room left after the drift was 4 steps at ss (105 C,
        0.735 V to 0 C, 0.665 V), under the project's 8; with the seventh bit the drift bench run
-       by signoff sim on commit 1a98199 leaves at least 35 steps (ss, 105 C, 0.665 V to 0 C,
-       0.735 V, N = 21).
+       by signoff sim on commit 1a98199 and in the clean-clone sign-off of d60e7bb leaves at
+       least 35 steps (ss, 105 C, 0.735 V to 0 C, 0.665 V, N = 21).
      - loop bench rows fs_step, fs_monotonic, fs_up and fs_down at every corner; drift bench rows
        drift_lock_held, drift_cases, drift_fs_room and drift_track_failures; logic bench cases
        track_to_top and track_to_bottom.
@@ -513,9 +513,9 @@ and worked by hand before it was built. All five are built.
        drift). The code now moves by a quarter of the DAC's change in units since closure, which
        gave 6.48 to 12.62 MHz and a margin of at least 65.7 deg on the six-bit cell, and 6.48 to
        12.40 MHz with a margin of at least 65.7 deg on the seven-bit cell (drift bench by signoff
-       sim, commit 1a98199). The supply part is not seen by fs, so bandwidth_high after drift
-       stays unmet at ff (0 C, 0.665 V to 105 C, 0.735 V, 12.40 MHz) and at ss (105 C, 0.665 V to
-       0 C, 0.735 V, 12.34 MHz).
+       sim on commit 1a98199 and in the clean-clone sign-off of d60e7bb). The supply part is not
+       seen by fs, so bandwidth_high after drift stays unmet at ff (0 C, 0.665 V to 105 C,
+       0.735 V, 12.40 MHz) and at ss (105 C, 0.665 V to 0 C, 0.735 V, 12.34 MHz).
      - drift bench rows drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin; logic
        bench cases track_to_top and track_to_bottom check the code at every step.
    * - D5

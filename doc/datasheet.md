@@ -124,9 +124,9 @@ counted from the start of band search.
 
 From a supply ramp the bias starts within the ramp, and with fast high the mirror line follows a
 coarse step of 16 fs codes with a time constant of 12 to 38 ns. At the moment band search would
-start, 128 ns after that step, the line rests 0.027 / 0.66 / 0.012 mV from its final value at
+start, 128 ns after that step, the line rests 0.031 / 0.66 / 0.009 mV from its final value at
 tt / ss / ff, and the ring, enabled after it, runs steadily within 0.3 ns and moves the line by
-under 0.08 mV (start bench, clean-clone sign-off of 023b556).
+under 0.08 mV (start bench, clean-clone sign-off of d60e7bb).
 
 | Step | What the logic does | Reference cycles |
 |---|---|---|
@@ -189,7 +189,7 @@ so the loop gain moves by about a quarter of the DAC's ratio. A forced code is n
 ![Tracking through a drift](plots/tracking.png)
 
 The plot shows two drift bench cases in the model, on the ends benched in the clean-clone
-sign-off of commit af5dfe8 (dev/tracking_plot.py): vz rides tap 4 or tap 2 while fs steps every
+sign-off of commit d60e7bb (dev/tracking_plot.py): vz rides tap 4 or tap 2 while fs steps every
 100 us or so, and the code moves a unit every few steps.
 
 At either end of fs, when a step is due at fs 127 or fs 0, tracking stops in both directions and
@@ -202,7 +202,7 @@ after that slips a count, and the loss is confirmed and calibrated as above.
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
 block figures below marked loop come from the loop bench in that sign-off (the clean-clone run of
-commit 023b556). Those marked pump come from the pump hand bench (`python3 benches/pump.py
+commit d60e7bb). Those marked pump come from the pump hand bench (`python3 benches/pump.py
 --corner C`) on the servoed pump of commit 504f97c, before the bias core went to 40 fins and the
 tap copy to 40 fins; it was not run again on the final cells. The divider's power comes from the
 first loop's sign-off, before the select register's write clock was added (8 of the divider's 370
@@ -210,17 +210,17 @@ transistors). All are on schematics with wires at their estimate.
 
 | Figure | Budget | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Band step, least to greatest (%) | 8 to 9.5 | 8.37 to 9.46 | 9.46 to 11.17 | 5.97 to 8.14 | loop |
-| Tuning of a band within the window, fs at the middle (%) | 25 to 30 | 27.8 to 31.4 | 14.3 to 17.1 | 37.3 to 40.4 | loop |
+| Band step, least to greatest (%) | 8 to 9.5 | 8.38 to 9.46 | 9.48 to 11.18 | 5.97 to 8.14 | loop |
+| Tuning of a band within the window, fs at the middle (%) | 25 to 30 | 28.0 to 31.6 | 14.5 to 17.3 | 37.6 to 40.7 | loop |
 | Local against trim slope, worst over the middle of the window | within 15 % | 0.94 | 0.93 | 0.95 | loop |
-| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 6.96 | 4.22 | 7.49 | loop |
-| Drift room below and above the 7.5 GHz lock point, fs at the middle (%) | 5 | 9.1, 8.1 | 1.6, 3.1 | 12.8, 13.3 | loop |
-| Fixed share of the ring current at 7.5 GHz, fs at the middle (%) | 60 | 82.8 | 77.4 | 73.6 | loop |
+| Kvco at 7.5 GHz (GHz/V) | about 6.5 | 6.98 | 4.23 | 7.89 | loop |
+| Drift room below and above the 7.5 GHz lock point, fs at the middle (%) | 5 | 9.6, 7.7 | 2.0, 2.8 | 13.3, 12.9 | loop |
+| Fixed share of the ring current at 7.5 GHz, fs at the middle (%) | 60 | 82.2 | 76.8 | 79.0 | loop |
 | Buffer power (mW) | 1.5 | 0.11 | 0.11 | 0.11 | loop |
-| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.4, 50.7 | 51.0, 52.0 | loop |
-| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.86 | 1.81 | 2.63 | loop |
+| Buffer duty, band 0 and band 15, no mismatch (%) | 48 to 52 | 50.9, 51.8 | 50.4, 50.8 | 51.0, 52.0 | loop |
+| Oscillator power at 7.5 GHz (mW) | 1.7 | 1.86 | 1.81 | 2.47 | loop |
 | Pump current at code 6 (uA) | about 17 | 16.7 | 17.0 | 19.9 | loop |
-| Trimmed code over N = 16 to 30 | near 6 | 5 to 7 | 9 to 11 | 4 to 5 | loop (model calibration) |
+| Trimmed code over N = 16 to 30 | near 6 | 5 to 7 | 8 to 11 | 4 to 5 | loop (model calibration) |
 | Pump up and dn mismatch, 0.20 V to vdd - 0.20 V, codes 0, 6, 15 (%) | 2 | 0.23 | -2.09 (code 15, 0.50 V) | 0.23 | pump |
 | Pump and PFD offset at zero phase, mid window (ps) | 2 | 0.89 | 1.48 | 0.78 | pump |
 | Pump and PFD offset at zero phase, 0.2 V (ps) | 2 | 3.50 | 4.17 | 3.59 | pump |
@@ -234,8 +234,8 @@ The model's rows after gain trim come from the same loop bench. Bandwidth is the
 -3 dB point and margin includes the reference sampling as exp(-s T/2), worst over N = 16 to 30
 and over R, C1 and C2 each at -20 %, nominal and +20 % of their nominal values. The bias current,
 the pump unit and the trim taps are set by resistors of the filter's kind, so a spread of R
-scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth is 12.3 MHz at
-tt, 9.6 MHz at ss and 15.4 MHz at ff, and the least margin 58.8, 56.8 and 60.7 deg (printed by
+scales Icp by 1/R and holds Icp R. With Icp held instead, the greatest bandwidth is 11.9 MHz at
+tt, 9.8 MHz at ss and 15.4 MHz at ff, and the least margin 58.9, 56.8 and 60.6 deg (printed by
 the loop bench as bw_max_icp_held_mhz and pm_min_icp_held_deg).
 
 ### Power by block
@@ -246,9 +246,9 @@ do not add up to the total exactly. The logic is not included.
 
 | Block | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Whole IP in lock | 3.38 | 2.92 | 4.70 | lock, hold runs (transistors), sign-off of 023b556 |
-| Oscillator with its bias share and the fs DAC | 1.86 | 1.81 | 2.63 | loop, sign-off of 023b556 |
-| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of 023b556 |
+| Whole IP in lock | 3.38 | 2.92 | 4.70 | lock, hold runs (transistors), sign-off of d60e7bb |
+| Oscillator with its bias share and the fs DAC | 1.86 | 1.81 | 2.47 | loop, sign-off of d60e7bb |
+| Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of d60e7bb |
 | Divider, N = 30 | 0.90 | 0.53 | 1.47 | divider, first loop's sign-off |
 
 ## Lock on transistors
@@ -260,7 +260,7 @@ transistors and the oscillator and divider behavioural, fitted to their benched 
 hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps.
 `make run` (the lock bench with --whole) also runs the whole IP on transistors from the same
 step. That run took 33.5 CPU minutes at tt on the 672 devices of commit b894c3e and is estimated
-at 43.7 to 52.1 on the present 837, over the 30 minutes the specification allows a corner, so CI
+at 45.5 to 55.0 on the present 884, over the 30 minutes the specification allows a corner, so CI
 leaves it out at every corner. The whole-run figures below are from
 `make run CORNER=tt` on commit b894c3e, outside CI; the others are from the sign-off run named in
 the README, on schematics. The model is compared with each run from that run's first error,
@@ -271,18 +271,18 @@ the hold runs start there and not exactly on target.
 |---|---|---|---|
 | Band, code | 13, 6 | 12, 11 | 12, 5 |
 | Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.17 (`make run`) | not run | not run |
-| Whole run: CPU minutes | 33.5 measured on 672 devices; 43.7 estimated on 837 | estimated 49.3 | estimated 52.1 |
-| Settling run: step, residual (ps) | 238.5, 1.51 | 239.0, 3.77 | 240.1, 0.13 |
+| Whole run: CPU minutes | 33.5 measured on 672 devices; 45.5 estimated on 884 | estimated 52.6 | estimated 55.0 |
+| Settling run: step, residual (ps) | 238.5, 2.04 | 239.0, 3.83 | 240.0, 0.42 |
 | Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
 | Power at 7.5 GHz in lock (mW) | 3.38 | 2.92 | 4.70 |
-| Model against the settling run, the late and early hold runs (% of the first error) | 1.75, 9.29, 8.63 | 2.02, 4.21, 4.03 | 2.17, 10.59, 9.99 |
+| Model against the settling run, the late and early hold runs (% of the first error) | 1.67, 3.83, 3.60 | 2.52, 4.76, 5.23 | 2.23, 5.36, 5.21 |
 
 The whole run at tt is 360 ns long and ends 6.17 ps off, still on the slow tail of the filter
 zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off of commit 023b556, on schematics, and the drift figures
+Figures are from the clean-clone sign-off of commit d60e7bb, on schematics, and the drift figures
 from the drift bench as stated below.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
@@ -291,28 +291,28 @@ falling with the square root of the fin count, over 30 fixed seeds.
 |---|---|---|---|---|
 | Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.16 | spacing, schematic |
 | Worst spacing error over 30 seeds, wires 1x and 2x (ps) | 1.64, 1.85 | 2.13, 2.45 | 1.39, 1.53 | spacing, schematic |
-| Duty over 30 seeds, least to greatest (%) | 49.3 to 53.8 | 48.2 to 53.3 | 49.6 to 53.9 | duty, schematic |
+| Duty over 30 seeds, least to greatest (%) | 48.9 to 53.3 | 47.3 to 52.7 | 49.1 to 53.4 | duty, schematic |
 | Static offset of bias, pump and preset, worst of 30 seeds (ps) | 1.76 | 1.87 | 2.49 | match, pump pulses at zero phase |
 | Up against dn at code 6 over 30 seeds, sigma and worst (%) | 0.37, -0.84 | 0.51, -1.40 | 0.32, +0.82 | match, schematic |
 | Icp at code 6, sigma over 30 seeds (%) | 15.5 | 11.8 | 17.0 | match, schematic |
 | Bias current as a 5-fin load sees it, sigma over 30 seeds (%) | 6.1 | 4.6 | 6.6 | match, schematic |
-| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 6.89 to 12.94 | 7.53 to 11.37 | 7.17 to 12.78 | match, model on each seed's benches |
-| Parts of 30 outside 6 to 12 MHz after trim | 1 | 0 | 3 | match, model |
-| Least phase margin after trim over 30 seeds (deg) | 66.1 | 66.6 | 60.2 | match, model |
+| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 6.91 to 12.99 | 7.17 to 11.33 | 7.21 to 12.79 | match, model on each seed's benches |
+| Parts of 30 outside 6 to 12 MHz after trim | 2 | 0 | 3 | match, model |
+| Least phase margin after trim over 30 seeds (deg) | 66.1 | 66.7 | 60.3 | match, model |
 | Comparator offset over 30 seeds, sigma and worst (mV) | 3.47, 10.5 | 3.64, 10.5 | 3.87, 10.5 | match, schematic (3 mV rungs) |
-| fs DAC over 30 seeds: least and greatest code step over the mean step | 0.255, 1.92 | 0.345, 1.75 | 0.218, 1.98 | match, schematic (DC) |
-| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.72 | 2.26 | 2.45 | loop, model estimate |
-| Jitter shares: oscillator, filter, pump, bias (%) | 79.6, 13.7, 6.7, 0.0 | 80.6, 11.8, 7.5, 0.1 | 77.3, 15.9, 6.7, 0.0 | loop, model estimate |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -93.8 | -94.0 | -96.8 | loop, model estimate |
-| Quarter-reference spur, nominal and worst seed (dBc) | -74.5, -64.7 | -73.2, -65.5 | -75.6, -62.8 | loop, model with the spacing record |
-| Reference spur (dBc) | -129.5 | -116.1 | -126.9 | loop, model |
+| fs DAC over 30 seeds: least and greatest code step over the mean step | 0.393, 1.76 | 0.476, 1.68 | 0.366, 1.79 | match, schematic (DC) |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.71 | 2.25 | 2.61 | loop, model estimate |
+| Jitter shares: oscillator, filter, pump, bias (%) | 79.3, 13.8, 6.8, 0.0 | 80.5, 11.9, 7.6, 0.1 | 80.1, 14.0, 5.9, 0.0 | loop, model estimate |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -93.9 | -94.1 | -96.2 | loop, model estimate |
+| Quarter-reference spur, nominal and worst seed (dBc) | -74.5, -64.7 | -73.1, -65.4 | -75.6, -62.8 | loop, model with the spacing record |
+| Reference spur (dBc) | -129.4 | -116.1 | -126.8 | loop, model |
 
 The match bench benches each seed's bias, pump and preset as one part: the pump's up and dn
 currents at every code and the preset's taps at DC, the net charge of three pump pulses at zero
 phase, then the model's calibration and trim for that part at N = 16 to 30 at the corner's
 passives. The trim cancels what the preset's tap current shares with Icp, which is the bias, the
 pump's code DAC base and its mirrors. It does not cancel the dn sink against its tap copy, nor the
-code legs, which join after the trim, so 1 and 3 parts of 30 exceed 12 MHz at tt and ff.
+code legs, which join after the trim, so 2 and 3 parts of 30 exceed 12 MHz at tt and ff.
 
 The jitter estimate takes the ring's impulse sensitivity from kicked transients at the 7.5 GHz
 band, the device noise from .noise at 40 points of the cycle, and the bias, pump and filter noise
@@ -324,8 +324,8 @@ the fs figures, the mirror line's step with the ring stopped, and the band curve
 calibration asks for. It calibrates at one end of each pairing (0 C at 0.735 V against 105 C at
 0.665 V, and 0 C at 0.665 V against 105 C at 0.735 V), carries the locked loop to the other over
 4 ms with the logic's tracking in the model, and then holds it there for 0.4 ms, for N = 16 to
-30 in both directions (180 cases). In the clean-clone sign-off of commit af5dfe8 no case lost
-lock, the least fs room left was 4 steps (ss), the bandwidth after drift was 6.48 to 12.62 MHz
+30 in both directions (180 cases). In the clean-clone sign-off of commit d60e7bb no case lost
+lock, the least fs room left was 35 steps (ss), the bandwidth after drift was 6.48 to 12.40 MHz
 and the least margin 65.7 deg, all from the model on the ends benched in that run. The logic's tracking against the model in the least-room case of each
 process, pairing and direction (12 cases) gave the same fs, code and step cycles. A drift over
 1000 cycles, far faster than tracking, still loses lock, and in all 16 such cases the logic
@@ -340,27 +340,28 @@ clock tree and detailed routing, then each corner timed in a session of its own 
 layout and its parasitics with a 5 % derate early and late. ref_clk is timed at 4000 ps, ck4 at
 414 ps (band 15 at the trim's high tap at ff with fs at the middle, from the model) and fdiv at four ck4 periods, and each
 synchroniser's first stage is bounded at one ck4 period with no hold check. Figures from the flow
-bench in the clean-clone sign-off of commit af5dfe8:
+bench in the clean-clone sign-off of commit d60e7bb:
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.026 ns |
-| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.019 ns |
+| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.022 ns |
+| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.020 ns |
 | Route violations after detailed routing | 0 |
-| Cells, cell area, core area | 5171, 601.0 um2, 1541.2 um2 |
+| Cells, cell area, core area | 5354, 624.3 um2, 1607.6 um2 |
 
-A gain trim in a forced band 15 at ss counts ck4 at 9.90 GHz at the high tap (a 404 ps period,
+A gain trim in a forced band 15 at ss counts ck4 at 9.87 GHz at the high tap (a 405 ps period,
 measured by the divider bench in the same sign-off), faster than the SDC's 414 ps. The flow has
 not been run with ck4 at 400 ps.
 
 ## Known limits
 
-- Tuning per band follows temperature more than process: 14.3 to 17.1 % at ss and 105 C against
-  37.3 to 40.4 % at ff and 0 C (fs at the middle). Tracking moves fs to hold lock over temperature and supply,
-  but from 105 C at 0.735 V to 0 C at 0.665 V at ss it leaves only 4 fs steps before the DAC's top
-  (drift bench).
+- Tuning per band follows temperature more than process: 14.5 to 17.3 % at ss and 105 C against
+  37.6 to 40.7 % at ff and 0 C (fs at the middle). Tracking moves fs to hold lock over temperature
+  and supply; from 105 C at 0.735 V to 0 C at 0.665 V at ss it takes fs from 69 to 92 and leaves
+  35 steps before the DAC's top (drift bench).
 - The loop gain after a drift follows supply, which fs does not see, so the bandwidth after drift
-  reaches 12.62 MHz at ss from 105 C and 0.665 V to 0 C and 0.735 V, with the code followed to 15.
+  reaches 12.40 MHz at ff from 0 C and 0.665 V to 105 C and 0.735 V, and 12.34 MHz at ss from
+  105 C and 0.665 V to 0 C and 0.735 V with the code followed to 15.
 - No one-step modulus write lies inside the narrowed reach at the benched taps, so every write
   calibrates again with clk_out held low for 3.2 to 3.4 us.
 - A calibration that runs during a disturbance and sets cal_fail is tried again only after its
@@ -369,9 +370,7 @@ not been run with ck4 at 400 ps.
 - With the passives against the transistors (Crossings, Findings), the gain trim saturates at
   every modulus at ss models, 105 C and R and C at 0.8, where the fixed share carries 91 % of the
   ring current. The other three crossings meet every printed row.
-- Over 30 mismatch seeds the fs DAC rises at every code, but one seed's step from code 15 to 16
-  is 0.218 of the mean step at ff, under the project's 0.25.
-- Under mismatch the bandwidth after trim reaches 12.9 MHz at tt and 12.8 MHz at ff in the worst
+- Under mismatch the bandwidth after trim reaches 13.0 MHz at tt and 12.8 MHz at ff in the worst
   of 30 parts (match bench), because the pump's dn sink and code legs are not shared with the
   preset's tap current.
 - The band steps follow cspread while the ring's own capacitance does not, so they are 9.5 to

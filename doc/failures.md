@@ -292,6 +292,12 @@ runs of the named bench at the named corner, on schematics.
   alone to 5.4 to 7.0, spacing from 5.5 to 5.9 to 7.0), so the sweep's saving did not show. The
   hold runs of the whole IP cost 13 to 18 CPU minutes a corner at 4.1 Newton iterations a point
   (9.1 at ff), the lock bench's largest part (the Lock bench section above gives the ceilings tried).
+- The seventh bit of fs raised CI from 367 to 429 CPU minutes (clean-clone sign-offs of af5dfe8
+  and d60e7bb) and the wall time from 56 to 68 minutes. The vco now holds 15 DAC segments and
+  their decoder, so the IP has 884 devices against 837 and every tuning, lock and drift run costs
+  more: the drift bench took 88.5 against 60.2 and the lock bench 99.0 against 90.4. The match
+  bench's DAC sweep reads 128 codes on 30 seeds, 10.3 to 12.1 a corner against 6.6 to 7.7. Not
+  mended; ci_cpu_ceiling stays in signoff/pending.
 
 ## Drift after calibration
 - A band chosen at one end of temperature and supply loses lock at the other in 77 of 90 cases
@@ -615,7 +621,8 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   fs now has a seventh bit (see Fixed-share DAC): the six-bit law shifted up by 32 codes with 32
   more at each end, so calibration starts at fs 64 and has 63 codes above it. The drift bench run
   by `signoff sim` on the seven-bit cell (commit 1a98199) left at least 35 steps of room (ss, 105 C
-  and 0.665 V to 0 C and 0.735 V, N = 21, fs 69 to 92), with 0 of 180 cases losing lock.
+  and 0.735 V to 0 C and 0.665 V, N = 21, fs 69 to 92), with 0 of 180 cases losing lock; the
+  clean-clone sign-off of d60e7bb gave the same.
 - A relock case of the fast drift (ss, 105 C and 0.735 V to 0 C and 0.665 V, N = 18, the drift over
   1000 cycles) started its new calibration 377 cycles into the drift. The trim's two counts were
   taken at two points of the drift, the code saturated at 15 and cal_fail was set, and the logic
