@@ -163,7 +163,7 @@ def measure_band(c, cells, band, volts, holds, step):
     probe = re.escape(fixed_device(cells))
     found = re.search(rf"{probe}\[0\]\s*=\s*([-+0-9.eE]+)", (c.folder / f"{name}.log").read_text())
     if not found:
-        raise spice.SimulationError(f"{name}: no operating point of the fixed share")
+        raise spice.SimulationError(f"{name}: no fixed-share current at the transient's first point")
     vectors = ["osc", "clk", "i(vvco)", "i(vbuf)", "xvco.sdeg", "xvco.ten"]
     wave = spice.read_wrdata(c.folder / f"{name}.txt", vectors)
     time = wave["time"]
