@@ -14,15 +14,18 @@ module ck4_counter #(
 );
 
   localparam int LOW         = 4;
+  localparam int MIDDLE      = 4;
+  localparam int TOP         = WIDTH - LOW - MIDDLE;
   localparam int DRAIN_LIMIT = 15;
 
   // CK4 DOMAIN
-  logic                 ck4_rst_n;
-  logic                 run;
-  logic                 run_meta, run_sync, run_last;
-  logic [LOW-1:0]       low;
-  logic [WIDTH-LOW-1:0] high;
-  logic                 carry;
+  logic              ck4_rst_n;
+  logic              run;
+  logic              run_meta, run_sync, run_last;
+  logic [LOW-1:0]    low;
+  logic [MIDDLE-1:0] middle;
+  logic [TOP-1:0]    top;
+  logic              low_carry, middle_carry;
 
   reset_sync ck4_reset (.clk(ck4), .rst_n(rst_async_n), .rst_sync_n(ck4_rst_n));
 
@@ -37,22 +40,29 @@ module ck4_counter #(
       run_last <= run_sync;
     end
 
-  // The carry into the high part is registered to keep the incrementer short at the highest ck4.
-  // It lands one edge late, which the drain handshake always covers.
+  // The carries into the middle and top parts are registered, so no incrementer is longer than
+  // four bits at the highest ck4. The top part lands two edges after the last count, one edge after
+  // the echo falls, and the reference domain takes the count two of its cycles after that.
   always_ff @(posedge ck4 or negedge ck4_rst_n)
     if (!ck4_rst_n) begin
-      low   <= '0;
-      high  <= '0;
-      carry <= 1'b0;
+      low          <= '0;
+      middle       <= '0;
+      top          <= '0;
+      low_carry    <= 1'b0;
+      middle_carry <= 1'b0;
     end else if (run_sync && !run_last) begin
-      low   <= LOW'(1);
-      high  <= '0;
-      carry <= 1'b0;
+      low          <= LOW'(1);
+      middle       <= '0;
+      top          <= '0;
+      low_carry    <= 1'b0;
+      middle_carry <= 1'b0;
     end else begin
       if (run_sync)
         low <= low + 1'b1;
-      carry <= run_sync && (&low);
-      high  <= high + carry;
+      low_carry    <= run_sync && (&low);
+      middle       <= middle + low_carry;
+      middle_carry <= low_carry && (&middle);
+      top          <= top + middle_carry;
     end
 
   // REFERENCE DOMAIN
@@ -112,7 +122,7 @@ module ck4_counter #(
           if (!echo_sync || timer == 0) begin
             phase <= IDLE;
             done  <= 1'b1;
-            count <= (seen || (echo_sync && !stale)) ? {high, low} : '0;
+            count <= (seen || (echo_sync && !stale)) ? {top, middle, low} : '0;
           end else
             timer <= timer - 1'b1;
         default:
