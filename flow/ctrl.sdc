@@ -1,15 +1,15 @@
 # CLOCKS
-# ck4 is timed at 326 ps, a quarter of the fastest ring that any calibration step counts, rounded
-# down. A forced band 15 skips coarse fs and is trimmed at tap 5 with fs at 64. At ss models with R
-# and C at 0.8 (0.665 V, 105 C) the divider bench gives 12.21 GHz there on the present cells, and the
-# crossings run gave 12.24 GHz (Crossings, slow_rc_low, a highest drive of 14.08 GHz over 1.15).
-# The coarse count of band 15 at tap 3, which runs at every calibration, reaches 11.96 GHz there, and
-# 11.32 GHz at ff, 0.665 V and 105 C. Every other count has fs at 64 or below, or above 64 only
-# because band 15 at tap 3 fell short of the target. fdiv divides the same ring by at least 16, so
-# four ck4 periods bound it.
+# ck4 is timed at 320 ps, a quarter of the top of band 15's control window at ss models with R and C
+# at 0.8 (0.665 V, 105 C), 12.49 GHz in the divider bench on the present cells. No calibration step
+# counts a faster ring. A forced band 15 skips coarse fs and is trimmed at tap 5 with fs at 64, which
+# runs 12.21 GHz there (12.24 GHz in Crossings, slow_rc_low), so the window top leaves 2 % for the
+# ring's mismatch. The coarse count of band 15 at tap 3, which runs at every calibration, reaches
+# 11.96 GHz there, and 11.32 GHz at ff, 0.665 V and 105 C. Every other count has fs at 64 or below,
+# or above 64 only because band 15 at tap 3 fell short of the target. fdiv divides the same ring by
+# at least 16, so four ck4 periods bound it.
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-create_clock -name ck4 -period 326 [get_ports ck4]
-create_clock -name fdiv -period 1304 [get_ports fdiv]
+create_clock -name ck4 -period 320 [get_ports ck4]
+create_clock -name fdiv -period 1280 [get_ports fdiv]
 
 set_clock_uncertainty -setup 20 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
@@ -45,7 +45,7 @@ set_output_delay -clock ref_clk -min 0 $analog_outputs
 # Each synchroniser's first stage and the count that the drain handshake qualifies are bounded
 # at one ck4 period, with no hold check. The raw reset reaches the reset synchronisers of all
 # three clocks, so it is bounded the same way.
-set crossing_bound 326
+set crossing_bound 320
 
 set_input_delay -clock ref_clk 0 [get_ports rst_n]
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports rst_n]
