@@ -6,11 +6,12 @@
 * A full-swing sine has the ring's edge at 7.5 GHz (20 to 80 % in 0.21 of a period at tt and ss).
 * gate toggles every cycles/2 periods plus walk/2, so each opening and each closing lands walk
 * later in the clock's period than the one before. The first gate period settles the buffer, and
-* the edges of the toggles that follow are counted.
+* the edges of the toggles that follow are counted. The run ends four periods after one more
+* opening, whose first pulse ends the low pulse of the last counted closing.
 * gate's edges are smooth (20 to 80 % in edge), because pulse corners stalled the run at ss.
 .param freq=7.5e9 cycles=7 walk=2e-12 toggles=68 edge=15e-12
 .param gperiod={cycles/freq+walk} settle={gperiod} counted={settle+toggles*gperiod}
-.param tstop={counted+gperiod/4+3/freq} tmax={0.01/freq}
+.param tstop={counted+gperiod/4+4/freq} tmax={0.01/freq}
 .param sharp={1.3863*gperiod/(6.2832*edge)} turn={6.283185307/gperiod}
 vin in 0 sin({vdd/2} {vdd/2} {freq})
 bgate gate 0 v={vdd/2}*(1+tanh(-{sharp}*cos({turn}*time)))
