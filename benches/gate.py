@@ -40,9 +40,11 @@ def main():
         print(f"# {name}: highest runt {100 * at.runt:.2f} % of vdd, gate {1e12 * at.phase:.1f} ps after tap rises")
         print(f"{name}_narrowest_pct = {100 * gatebench.worst(placed, opening)[0] / period:.3f}")
     narrow, runt = gatebench.worst(placed)
+    covered = min(gatebench.placements([one.phase for one in placed if one.opening == kind], period, step)
+                  for kind in (True, False))
     print(f"narrowest_pct = {100 * narrow / period:.3f}")
     print(f"runt_pct = {100 * runt:.3f}")
-    print(f"placements = {min(gatebench.placements([one.phase for one in placed if one.opening == kind], period, step) for kind in (True, False))}")
+    print(f"placements = {covered}")
     print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
 
 
