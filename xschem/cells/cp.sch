@@ -4,44 +4,62 @@ K {}
 V {}
 S {}
 E {}
-T {The unit current is set by nfin(mnd) / nfin(mnb), 1.25 uA at tt. The dn sink is mirrored from the DAC.
+T {The unit current is set by mnd against mnb (40 against 272 fins a device, four in series each),
+1.25 uA at tt. The dn sink is mirrored from the DAC, whose chain runs at four times the unit's
+current so that its mirrors meet the trim's accuracy at the same density.
 The servo sets the up source so that both currents cancel on the dump node between pulses.} -300 -640 0 0 0.3 0.3 {}
 T {Each side turns its vctrl switch one gate before its dump switch, and an 8-fin gate drives
 every switch gate, so both sides steer alike. Driving mpsd from up and mpsw from upb turned
 the up dump off before its switch came on, and that gap charge gave near 5 ps of offset.} -300 -580 0 0 0.22 0.22 {}
 
 T {PMOS DIODE} 250 -160 0 0 0.4 0.4 {}
-C {pfet.sym} 320 -50 2 1 {name=mpd model=pmos_lvt l=40n nfin=16}
+C {pfet.sym} 320 -50 2 1 {name=mpd model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 340 -80 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -50 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 340 -50 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 340 -20 0 0 {name=l4 lab=vbp}
-T {16 fins: takes the DAC, 2 uA a fin} 250 -120 0 0 0.2 0.2 {}
+T {64 fins: takes the DAC, 2 uA a fin at mid code} 250 -120 0 0 0.2 0.2 {}
 N 340 -20 340 120 {lab=vbp}
 
 T {DN REFERENCE} 480 -160 0 0 0.4 0.4 {}
-C {pfet.sym} 520 -50 2 1 {name=mpm model=pmos_lvt l=40n nfin=16}
+C {pfet.sym} 520 -50 2 1 {name=mpm model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 540 -80 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 500 -50 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 540 -50 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 540 -20 0 0 {name=l8 lab=vbn}
 N 540 -20 540 50 {lab=vbn}
-C {nfet.sym} 520 80 0 0 {name=mnb model=nmos_lvt l=40n nfin=17}
+C {nfet.sym} 520 80 0 0 {name=mnb model=nmos_lvt l=40n nfin=272}
 C {lab_pin.sym} 500 80 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 540 80 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 540 110 0 0 {name=l11 lab=vss}
-T {mpm as mpd, mnb 17 fins: sets the unit with mnd} 580 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 110 0 0 {name=l11 lab=nb1}
+C {nfet.sym} 3820 170 0 0 {name=mnb1 model=nmos_lvt l=40n nfin=272}
+C {lab_pin.sym} 3840 140 0 0 {name=l400 lab=nb1}
+C {lab_pin.sym} 3800 170 0 0 {name=l401 lab=vbn}
+C {lab_pin.sym} 3840 170 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} 3840 200 0 0 {name=l403 lab=nb2}
+C {nfet.sym} 3820 260 0 0 {name=mnb2 model=nmos_lvt l=40n nfin=272}
+C {lab_pin.sym} 3840 230 0 0 {name=l404 lab=nb2}
+C {lab_pin.sym} 3800 260 0 0 {name=l405 lab=vbn}
+C {lab_pin.sym} 3840 260 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 3840 290 0 0 {name=l407 lab=nb3}
+C {nfet.sym} 3820 350 0 0 {name=mnb3 model=nmos_lvt l=40n nfin=272}
+C {lab_pin.sym} 3840 320 0 0 {name=l408 lab=nb3}
+C {lab_pin.sym} 3800 350 0 0 {name=l409 lab=vbn}
+C {lab_pin.sym} 3840 350 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 3840 380 0 0 {name=l411 lab=vss}
+T {mpm as mpd; mnb to mnb3 as mnd to mnd3 at 6.8 times the fins, so every device of both
+stacks runs at one density and the unit holds at 1.25 uA} 580 90 0 0 0.2 0.2 {}
 
 T {CURRENT DAC} -40 200 0 0 0.4 0.4 {}
 T {TAP COPY} 480 520 0 0 0.4 0.4 {}
-C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 540 590 0 0 {name=l180 lab=ta}
-C {lab_pin.sym} 500 620 0 0 {name=l181 lab=vbn}
+C {nfet.sym} 520 620 0 0 {name=mtap model=nmos_lvt l=40n nfin=78}
+C {lab_pin.sym} 540 590 0 0 {name=l180 lab=itap}
+C {lab_pin.sym} 500 620 0 0 {name=l181 lab=ibn}
 C {lab_pin.sym} 540 620 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 540 650 0 0 {name=l183 lab=vss}
-T {4 times mnd at its density. The step does not share this device with Icp, so its offset
-is cut to half of mnd's (2.4 mV).} 580 630 0 0 0.2 0.2 {}
-C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=8}
+T {78 fins of ibn, 157 uA: the tap string's only source, in the trim and in lock alike. It copies
+the base from ibn and never the code legs, so the taps do not move with the code.} 580 630 0 0 0.2 0.2 {}
+C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 340 150 0 0 {name=l13 lab=vss}
 T {always on: DAC runs with the bias} 400 160 0 0 0.2 0.2 {}
@@ -53,70 +71,69 @@ N 340 250 500 250 {lab=dcode}
 N 500 250 660 250 {lab=dcode}
 C {lab_pin.sym} 660 250 2 0 {name=l185 lab=dcode}
 C {lab_pin.sym} 20 250 0 0 {name=l14 lab=dsum}
-C {nfet.sym} 180 200 0 0 {name=mce model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 180 200 0 0 {name=mce model=nmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 200 170 0 0 {name=l177 lab=dsum}
 C {lab_pin.sym} 160 200 0 0 {name=l178 lab=en}
 C {lab_pin.sym} 200 200 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 200 230 0 0 {name=l184 lab=dcode}
-T {Code legs off while the pump is off, so that the tap copy carries the base of 8 units
-whatever code the trim holds.} -40 90 0 0 0.2 0.2 {}
+T {code legs off while the pump is off} -40 90 0 0 0.2 0.2 {}
 
-C {nfet.sym} 0 300 0 0 {name=msb model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 300 0 0 {name=msb model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} -20 300 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l16 lab=vss}
 N 20 270 20 250 {lab=dsum}
 N 20 330 20 370 {lab=lb}
 C {lab_pin.sym} 20 330 0 0 {name=l17 lab=lb}
-C {nfet.sym} 0 400 0 0 {name=mdb model=nmos_lvt l=40n nfin=8}
+C {nfet.sym} 0 400 0 0 {name=mdb model=nmos_lvt l=40n nfin=32}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=ibn}
 C {lab_pin.sym} 20 400 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 430 0 0 {name=l20 lab=vss}
 T {always on: drop of a code switch} -60 450 0 0 0.2 0.2 {}
-T {base of 8 units, 2 uA a fin} -60 470 0 0 0.2 0.2 {}
+T {base of 8 units, 2 uA a fin, four fins a unit} -60 470 0 0 0.2 0.2 {}
 
-C {nfet.sym} 160 300 0 0 {name=ms0 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 160 300 0 0 {name=ms0 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 140 300 0 0 {name=l21 lab=code0}
 C {lab_pin.sym} 180 300 0 0 {name=l22 lab=vss}
 N 180 270 180 250 {lab=dcode}
 N 180 330 180 370 {lab=l0}
 C {lab_pin.sym} 180 330 0 0 {name=l23 lab=l0}
-C {nfet.sym} 160 400 0 0 {name=md0 model=nmos_lvt l=40n nfin=1}
+C {nfet.sym} 160 400 0 0 {name=md0 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 140 400 0 0 {name=l24 lab=ibn}
 C {lab_pin.sym} 180 400 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 180 430 0 0 {name=l26 lab=vss}
 T {1 unit} 160 450 0 0 0.2 0.2 {}
 
-C {nfet.sym} 320 300 0 0 {name=ms1 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 320 300 0 0 {name=ms1 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 300 300 0 0 {name=l27 lab=code1}
 C {lab_pin.sym} 340 300 0 0 {name=l28 lab=vss}
 N 340 270 340 250 {lab=dcode}
 N 340 330 340 370 {lab=l1}
 C {lab_pin.sym} 340 330 0 0 {name=l29 lab=l1}
-C {nfet.sym} 320 400 0 0 {name=md1 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 320 400 0 0 {name=md1 model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 300 400 0 0 {name=l30 lab=ibn}
 C {lab_pin.sym} 340 400 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 340 430 0 0 {name=l32 lab=vss}
 T {2 units} 320 450 0 0 0.2 0.2 {}
 
-C {nfet.sym} 480 300 0 0 {name=ms2 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 480 300 0 0 {name=ms2 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 460 300 0 0 {name=l33 lab=code2}
 C {lab_pin.sym} 500 300 0 0 {name=l34 lab=vss}
 N 500 270 500 250 {lab=dcode}
 N 500 330 500 370 {lab=l2}
 C {lab_pin.sym} 500 330 0 0 {name=l35 lab=l2}
-C {nfet.sym} 480 400 0 0 {name=md2 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 480 400 0 0 {name=md2 model=nmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 460 400 0 0 {name=l36 lab=ibn}
 C {lab_pin.sym} 500 400 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 500 430 0 0 {name=l38 lab=vss}
 T {4 units} 480 450 0 0 0.2 0.2 {}
 
-C {nfet.sym} 640 300 0 0 {name=ms3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 640 300 0 0 {name=ms3 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 620 300 0 0 {name=l39 lab=code3}
 C {lab_pin.sym} 660 300 0 0 {name=l40 lab=vss}
 N 660 270 660 250 {lab=dcode}
 N 660 330 660 370 {lab=l3}
 C {lab_pin.sym} 660 330 0 0 {name=l41 lab=l3}
-C {nfet.sym} 640 400 0 0 {name=md3 model=nmos_lvt l=40n nfin=8}
+C {nfet.sym} 640 400 0 0 {name=md3 model=nmos_lvt l=40n nfin=32}
 C {lab_pin.sym} 620 400 0 0 {name=l42 lab=ibn}
 C {lab_pin.sym} 660 400 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 660 430 0 0 {name=l44 lab=vss}
@@ -288,11 +305,28 @@ N 1570 230 1570 270 {lab=nd}
 C {lab_pin.sym} 1770 230 0 0 {name=l135 lab=nd}
 
 T {DN SINK} 1500 380 0 0 0.4 0.4 {}
-C {nfet.sym} 1550 300 0 0 {name=mnd model=nmos_lvt l=40n nfin=10}
+C {nfet.sym} 1550 300 0 0 {name=mnd model=nmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 1530 300 0 0 {name=l136 lab=vbn}
 C {lab_pin.sym} 1570 300 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 1570 330 0 0 {name=l138 lab=vss}
-T {10 fins against mnb's 17: 1.25 uA a unit at tt} 1600 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1570 330 0 0 {name=l138 lab=nd1}
+C {nfet.sym} 3550 1300 0 0 {name=mnd1 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 3570 1270 0 0 {name=l420 lab=nd1}
+C {lab_pin.sym} 3530 1300 0 0 {name=l421 lab=vbn}
+C {lab_pin.sym} 3570 1300 0 0 {name=l422 lab=vss}
+C {lab_pin.sym} 3570 1330 0 0 {name=l423 lab=nd2}
+C {nfet.sym} 3550 1400 0 0 {name=mnd2 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 3570 1370 0 0 {name=l424 lab=nd2}
+C {lab_pin.sym} 3530 1400 0 0 {name=l425 lab=vbn}
+C {lab_pin.sym} 3570 1400 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} 3570 1430 0 0 {name=l427 lab=nd3}
+C {nfet.sym} 3550 1500 0 0 {name=mnd3 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 3570 1470 0 0 {name=l428 lab=nd3}
+C {lab_pin.sym} 3530 1500 0 0 {name=l429 lab=vbn}
+C {lab_pin.sym} 3570 1500 0 0 {name=l430 lab=vss}
+C {lab_pin.sym} 3570 1530 0 0 {name=l431 lab=vss}
+T {Four 40-fin devices in series: a 160 nm device at the old density in kit lengths. Four times
+the fins of a single 10-fin sink at one current halve its offset, and the longer stack does not
+lower the density, which would raise gm/Id.} 1600 310 0 0 0.2 0.2 {}
 
 C {capa.sym} 1900 300 0 0 {name=cdump value="\{1p*cspread\}" m=1}
 C {lab_pin.sym} 1900 270 0 0 {name=l139 lab=dump}
@@ -446,12 +480,6 @@ C {lab_pin.sym} 2900 1120 0 0 {name=l259 lab=vss}
 C {capa.sym} 3000 1090 0 0 {name=cw30 value="\{0.15f*wirex*cspread\}" m=1}
 C {lab_pin.sym} 3000 1060 0 0 {name=l260 lab=itap}
 C {lab_pin.sym} 3000 1120 0 0 {name=l261 lab=vss}
-C {capa.sym} 3100 1090 0 0 {name=cw31 value="\{0.15f*wirex*cspread\}" m=1}
-C {lab_pin.sym} 3100 1060 0 0 {name=l312 lab=ta}
-C {lab_pin.sym} 3100 1120 0 0 {name=l313 lab=vss}
-C {capa.sym} 3200 1090 0 0 {name=cw32 value="\{0.15f*wirex*cspread\}" m=1}
-C {lab_pin.sym} 3200 1060 0 0 {name=l314 lab=tb}
-C {lab_pin.sym} 3200 1120 0 0 {name=l315 lab=vss}
 
 C {ipin.sym} -300 -500 0 0 {name=p1 lab=up}
 C {ipin.sym} -300 -470 0 0 {name=p2 lab=upb}
@@ -469,24 +497,3 @@ C {iopin.sym} 1950 75 0 0 {name=p12 lab=vctrl}
 C {iopin.sym} -300 -140 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -300 -110 0 0 {name=p14 lab=vss}
 C {iopin.sym} -300 -80 0 0 {name=p15 lab=itap}
-C {nfet.sym} 520 540 0 0 {name=mtsa model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 540 510 0 0 {name=l300 lab=itap}
-C {lab_pin.sym} 500 540 0 0 {name=l301 lab=enb}
-C {lab_pin.sym} 540 570 0 0 {name=l302 lab=ta}
-C {lab_pin.sym} 540 540 0 0 {name=l303 lab=vss}
-T {on while the pump is off} 580 550 0 0 0.2 0.2 {}
-C {nfet.sym} 900 540 0 0 {name=mtsb model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 920 510 0 0 {name=l304 lab=itap}
-C {lab_pin.sym} 880 540 0 0 {name=l305 lab=en}
-C {lab_pin.sym} 920 570 0 0 {name=l306 lab=tb}
-C {lab_pin.sym} 920 540 0 0 {name=l307 lab=vss}
-T {on while the pump runs} 960 550 0 0 0.2 0.2 {}
-C {nfet.sym} 900 620 0 0 {name=mtapb model=nmos_lvt l=40n nfin=20}
-C {lab_pin.sym} 920 590 0 0 {name=l308 lab=tb}
-C {lab_pin.sym} 880 620 0 0 {name=l309 lab=ibn}
-C {lab_pin.sym} 920 620 0 0 {name=l310 lab=vss}
-C {lab_pin.sym} 920 650 0 0 {name=l311 lab=vss}
-T {20 fins of ibn: within about 1 % of the trim's tap current} 960 630 0 0 0.2 0.2 {}
-T {Once the pump is enabled the code legs raise vbn, so mtap would carry (8 + code) / 8 of the
-base and spread the taps that vcmp reads. The tap current is taken from ibn instead while the
-pump runs, which holds it to the trim's value within the two copies' mismatch.} 480 680 0 0 0.2 0.2 {}
