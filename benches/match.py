@@ -38,7 +38,6 @@ def main():
     nominal = match.run_dc(c, lines, parts, "nominal", nodes)
     nominal.offset = match.run_pulses(c, lines, parts, "nominal", nominal.icp(match.NOMINAL_CODE), nominal.idle)
     settle = pumpbench.preset(blocks, netlist)["settle_s"]
-    track = pumpbench.track_taps(blocks, netlist)["track_taps_v"]
     spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
     loop_filter = loopparams.filter_values(text, spreads)
     print(f"devices_offset = {sum(line[0] == 'N' for line in lines)}")
@@ -48,6 +47,7 @@ def main():
     print(f"nominal_leakage_idle_pa = {1e12 * nominal.idle:.2f}")
     print(f"nominal_bias_ua = {1e6 * nominal.bias:.3f}")
     print(f"# nominal taps mV {' '.join(f'{1e3 * tap:.1f}' for tap in nominal.taps)}")
+    print(f"# nominal taps in lock mV {' '.join(f'{1e3 * nominal.track[tap]:.1f}' for tap in match.TRACK)}")
 
     # PARTS WITH OFFSETS
     found = {}
@@ -128,8 +128,7 @@ def main():
 
     def rows_of(part, label):
         pump = {"up_a": part.up, "dn_a": part.dn, "leakage_a": part.idle, "offset_s": part.offset}
-        # Tracking taps play no part in the trim, so the nominal part's serve every seed.
-        preset = {"taps_v": part.taps, "settle_s": settle, "track_taps_v": track}
+        preset = {"taps_v": part.taps, "settle_s": settle, "track_taps_v": part.track}
         while True:
             params = loopparams.assemble(c, f"match bench at {c.name}, {label}", (low, high), curves, pump,
                                          preset, loop_filter, fs=fs)
@@ -189,10 +188,23 @@ def main():
     print(f"icp_code0_sigma_pct = {match.sigma_pct({s: p.icp(0) for s, p in found.items()}):.3f}")
     print(f"bias_sigma_pct = {match.sigma_pct({s: p.bias for s, p in found.items()}):.3f}")
     print(f"tap_step_sigma_pct = {match.sigma_pct({s: p.taps[5] - p.taps[1] for s, p in found.items()}):.3f}")
+    shift = {seed: max(abs(part.track[tap] - part.taps[int(tap[1])]) for tap in match.TRACK)
+             for seed, part in found.items()}
+    shift_seed, shift_worst = match.largest(shift)
+    print(f"lock_tap_shift_mv_worst = {1e3 * shift_worst:.3f}")
+    print(f"# lock_tap_shift_mv_worst: seed {shift_seed}, taps 1, 2, 4 and 5 in lock against the trim's")
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
     print(f"saturated_cases = {saturated}")
     print(f"saturated_parts = {sum(any(row['saturated'] for row in table) for table in rows.values())}")
+    room_low, room_high = zip(*(match.code_room(table) for table in rows.values()))
+    print(f"code_room_low = {min(room_low):.3f}")
+    print(f"code_room_high = {min(room_high):.3f}")
+    nominal_low, nominal_high = match.code_room(nominal_rows)
+    print(f"nominal_code_room_low = {nominal_low:.3f}")
+    print(f"nominal_code_room_high = {nominal_high:.3f}")
+    print("# nominal trim by N: " + ", ".join(f"{row['n']} code {row['code']} ({row['units']:.2f} units)"
+                                             for row in nominal_rows))
     print(f"unreached_cases = {unreached}")
     print(f"nominal_bw_min_mhz = {min(row['bw_hz'] for row in nominal_rows if row['reached']) / 1e6:.3f}")
     print(f"nominal_bw_max_mhz = {max(row['bw_hz'] for row in nominal_rows if row['reached']) / 1e6:.3f}")

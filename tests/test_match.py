@@ -87,13 +87,25 @@ def test_a_copy_keeps_its_offsets_and_renames_its_nets():
 
 def test_states_set_the_switches():
     states = dict(match.dc_states())
-    assert len(states) == match.CODES + 1 + match.SELS
+    assert len(states) == match.CODES + 1 + match.SELS + 1
     assert states["dn9"] == {"en", "encp", "upb", "dn", "code3", "code0"}
     assert states[match.IDLE] == {"en", "encp", "upb", "dnb", "code3", "code2", "code1", "code0"}
     nominal = dict(match.nominal_states())
-    assert len(nominal) == 2 * match.CODES + match.SELS
+    assert len(nominal) == 2 * match.CODES + match.SELS + 1
     assert nominal["idle6"] == {"en", "encp", "upb", "dnb", "code2", "code1"}
     assert "encp" not in states["tap3"] and states["tap3"] >= {"enpre", "sel1", "sel0", "code2", "code1"}
+    assert states[match.LOCK] == {"en", "encp", "upb", "dnb", "code2", "code1"}
+
+
+def test_lock_state_reads_the_four_tracking_taps():
+    states = [state for state in match.dc_states() if state[0] in ("tap5", match.LOCK)]
+    assert match.names_of(states) == ["tap5", "lock_t1", "lock_t2", "lock_t4", "lock_t5"]
+    lines = match.part(match.part_lines(cells()), 3)
+    deck = match.dc_deck(spice.Corner("tt", "tt", 0.7, 25, 1, 1, 1, None, Path("h.spice"), None, Path(".")),
+                         lines, "test", None, states)
+    assert "let lock_t1 = v(lock.t1)" in deck and "let lock_t5 = v(lock.t5)" in deck
+    assert "let tap5 = v(tap5.tap)" in deck
+    assert "print lock_t4\n" in deck
 
 
 def test_both_on_ties_up_and_dn_to_one_switched_source():
@@ -221,6 +233,8 @@ def test_after_trim_follows_calibration_and_the_linear_loop():
         cal = model.calibrate(params, row["n"])
         assert (row["band"], row["code"]) == (cal.band, cal.code)
         assert row["static_s"] == params.static_error(cal.code)
+        if not row["saturated"]:
+            assert math.floor(row["units"] + 0.5) - model.BASE_UNITS == row["code"]
     data = json.loads((BENCHED / "params_tt.json").read_text())
     data["pump"]["up_a"] = [2 * value for value in data["pump"]["up_a"]]
     data["pump"]["dn_a"] = [2 * value for value in data["pump"]["dn_a"]]
@@ -229,6 +243,19 @@ def test_after_trim_follows_calibration_and_the_linear_loop():
         assert other["code"] == row["code"]
         assert other["bw_hz"] > 1.5 * row["bw_hz"]
         assert other["pm_deg"] != row["pm_deg"]
+
+
+def test_trim_units_before_rounding():
+    assert match.trim_units(100, 100 + model.TRIM_CONSTANT, 16) == pytest.approx(16 / model.TRIM_SCALE)
+    assert match.trim_units(200, 200, 30) == math.inf
+    assert match.trim_units(200, 190, 30) == math.inf
+
+
+def test_code_room_at_both_ends():
+    rows = [{"units": 10.0}, {"units": 18.4}, {"units": 12.0}]
+    low, high = match.code_room(rows)
+    assert low == pytest.approx(10.0 / 8)
+    assert high == pytest.approx(23 / 18.4)
 
 
 def test_after_trim_asks_for_a_band_left_out():

@@ -12,6 +12,8 @@ CODES = 16
 SELS = 8
 NOMINAL_CODE = 6
 IDLE = "idle15"                              # leakage at the largest code, as the pump bench takes it
+LOCK = "lock"                                # taps 1, 2, 4 and 5 as vcmp reads them in lock
+TRACK = ("t1", "t2", "t4", "t5")
 GROUP = 4                                    # states a DC deck
 MIRROR_FINS = 5                              # a load's mirror of ibn, l=40n, 2 uA a fin
 
@@ -109,8 +111,9 @@ def _bits(value, width):
 
 def dc_states(idle_codes=(CODES - 1,)):
     """(name, controls held high) of every operating point: dn at each code, the idle pump at
-    the given codes, and the preset taps with the pump off and the code at its value after reset,
-    as in the first calibration."""
+    the given codes, the preset taps with the pump off and the code at its value after reset,
+    as in the first calibration, and the string's taps with the pump enabled and idle and the
+    preset off, as in lock."""
     states = []
     for code in range(CODES):
         bits = {f"code{3 - k}" for k, bit in enumerate(_bits(code, 4)) if bit}
@@ -122,6 +125,7 @@ def dc_states(idle_codes=(CODES - 1,)):
     for sel in range(SELS):
         bits = {f"sel{2 - k}" for k, bit in enumerate(_bits(sel, 3)) if bit}
         states.append((f"tap{sel}", bits | held | {"en", "enpre", "upb", "dnb"}))
+    states.append((LOCK, held | {"en", "encp", "upb", "dnb"}))
     return states
 
 
@@ -138,10 +142,17 @@ def _head(c, title):
             f"vdd vdd 0 {{vdd}}\nvhold hold 0 {c.vdd / 2:.5f}\n")
 
 
-def _measures(name, prefix=""):
+def _measured(name, prefix=""):
+    """(vector, expression) of each figure a state gives."""
+    if name == LOCK:
+        return [(f"{LOCK}_{tap}", f"v({prefix}{tap})") for tap in TRACK]
     if name.startswith("tap"):
-        return f"let {name} = v({prefix}tap)"
-    return f"let {name} = {'-' if name.startswith('dn') else ''}i(vm{prefix.rstrip('.')})"
+        return [(name, f"v({prefix}tap)")]
+    return [(name, f"{'-' if name.startswith('dn') else ''}i(vm{prefix.rstrip('.')})")]
+
+
+def _measures(name, prefix=""):
+    return "\n".join(f"let {vector} = {expression}" for vector, expression in _measured(name, prefix))
 
 
 def _mirror(c, node):
@@ -156,7 +167,8 @@ def nominal_deck(c, lines, title):
     steps = []
     for name, high in nominal_states():
         steps += [f"alter v{control} dc={c.vdd if control in high else 0:.5f}" for control in CONTROLS]
-        steps += ["op", f"echo state {name}", "print all", _measures(name), f"print {name}"]
+        steps += ["op", f"echo state {name}", "print all", _measures(name)]
+        steps += [f"print {vector}" for vector, _ in _measured(name)]
         if name == IDLE:
             steps += ["let ibias = -i(vmirror)", "print ibias"]
     return (_head(c, title) + "\n".join(sources) + "\n" + _mirror(c, "ibn") + "\n" + "\n".join(lines)
@@ -181,12 +193,12 @@ def dc_deck(c, lines, title, nodeset, states):
             body.append(_mirror(c, f"{IDLE}.ibn"))
             measures.append("let ibias = -i(vmirror)")
     body += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)]
-    control = "\n".join(measures) + "\n" + "".join(f"print {name}\n" for name in names_of(states))
+    control = "\n".join(measures) + "\n" + "".join(f"print {vector}\n" for vector in names_of(states))
     return _head(c, title) + "\n".join(body) + "\n\n.control\nop\n" + control + "quit\n.endc\n.end\n"
 
 
 def names_of(states):
-    names = [name for name, _ in states]
+    names = [vector for name, _ in states for vector, _ in _measured(name)]
     return names + ["ibias"] if IDLE in names else names
 
 
@@ -196,7 +208,8 @@ class Part:
     dn: list
     idle: float                              # A, + charges vctrl up
     bias: float                              # A, a 5-fin mirror of ibn
-    taps: list                               # V, sel 0 to 7
+    taps: list                               # V, sel 0 to 7, pump off as in the trim
+    track: dict                              # V, taps 1, 2, 4 and 5 in lock
     offset: float = math.nan                 # s, + when fdiv must lag
 
     def icp(self, code):
@@ -208,7 +221,8 @@ def _part_of(values, name, up):
     if min(up + dn) <= 0 or values["ibias"] <= 0:
         raise MatchError(f"{name}: a pump or mirror current is zero or of the wrong sign")
     return Part(up=up, dn=dn, idle=values[IDLE], bias=values["ibias"],
-                taps=[values[f"tap{sel}"] for sel in range(SELS)])
+                taps=[values[f"tap{sel}"] for sel in range(SELS)],
+                track={tap: values[f"{LOCK}_{tap}"] for tap in TRACK})
 
 
 def nodes_of(lines):
@@ -401,7 +415,8 @@ def after_trim(params, moduli=range(model.N_MIN, model.N_MAX + 1)):
     for n in moduli:
         cal = model.calibrate(params, n)
         row = {"n": n, "band": cal.band, "code": cal.code, "saturated": cal.saturated,
-               "reached": cal.in_window, "static_s": params.static_error(cal.code)}
+               "units": trim_units(cal.count_low, cal.count_high, n), "reached": cal.in_window,
+               "static_s": params.static_error(cal.code)}
         if cal.in_window:
             kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n, cal.fs))
             figures = model.loop_figures(params.icp(cal.code), kvco, n, params.r, params.c1, params.c2,
@@ -409,6 +424,20 @@ def after_trim(params, moduli=range(model.N_MIN, model.N_MAX + 1)):
             row.update(bw_hz=figures.bandwidth_hz, pm_deg=figures.margin_deg)
         rows.append(row)
     return rows
+
+
+def trim_units(count_low, count_high, n):
+    """Pump units that the trim rule asks for before it rounds and clamps them."""
+    difference = count_high - count_low
+    return n * model.TRIM_CONSTANT / (model.TRIM_SCALE * difference) if difference > 0 else math.inf
+
+
+def code_room(rows):
+    """(room at the low end, room at the high end) of the code over the rows: the least ratio of
+    the units asked for to the base, and of the top of the code to the units asked for."""
+    units = [row["units"] for row in rows]
+    top = model.BASE_UNITS + model.CODES - 1
+    return min(units) / model.BASE_UNITS, top / max(units)
 
 
 # WORST OVER THE PARTS
