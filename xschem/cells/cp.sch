@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {The unit current is set by mnd against mnb (40 against 272 fins a device, four in series each),
-1.25 uA at tt. The dn sink is mirrored from the DAC, whose chain runs at four times the unit's
-current so that its mirrors meet the trim's accuracy at the same density.
+1.22 uA at tt. The dn sink is mirrored from the DAC, and the DAC and its mirrors carry four times
+the sink's current at 2 uA a fin, so that their offsets stay small against a step of the trim.
 The servo sets the up source so that both currents cancel on the dump node between pulses.} -300 -640 0 0 0.3 0.3 {}
 T {Each side turns its vctrl switch one gate before its dump switch, and an 8-fin gate drives
 every switch gate, so both sides steer alike. Driving mpsd from up and mpsw from upb turned
@@ -47,8 +47,8 @@ C {lab_pin.sym} 3840 320 0 0 {name=l408 lab=nb3}
 C {lab_pin.sym} 3800 350 0 0 {name=l409 lab=vbn}
 C {lab_pin.sym} 3840 350 0 0 {name=l410 lab=vss}
 C {lab_pin.sym} 3840 380 0 0 {name=l411 lab=vss}
-T {mpm as mpd; mnb to mnb3 as mnd to mnd3 at 6.8 times the fins, so every device of both
-stacks runs at one density and the unit holds at 1.25 uA} 580 90 0 0 0.2 0.2 {}
+T {mpm as mpd; mnb to mnb3 as mnd to mnd3 at 6.8 times the fins, so both stacks run at one
+density} 580 90 0 0 0.2 0.2 {}
 
 T {CURRENT DAC} -40 200 0 0 0.4 0.4 {}
 T {TAP COPY} 480 520 0 0 0.4 0.4 {}
@@ -57,8 +57,8 @@ C {lab_pin.sym} 540 590 0 0 {name=l180 lab=itap}
 C {lab_pin.sym} 500 620 0 0 {name=l181 lab=ibn}
 C {lab_pin.sym} 540 620 0 0 {name=l182 lab=vss}
 C {lab_pin.sym} 540 650 0 0 {name=l183 lab=vss}
-T {78 fins of ibn, 157 uA: the tap string's only source, in the trim and in lock alike. It copies
-the base from ibn and never the code legs, so the taps do not move with the code.} 580 630 0 0 0.2 0.2 {}
+T {78 fins of ibn, 157 uA: the string's only source in the trim and in lock alike. It copies ibn
+and never the code legs, so the taps stay put when the pump is enabled or the code moves.} 580 630 0 0 0.2 0.2 {}
 C {nfet.sym} 320 150 0 0 {name=men model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 340 150 0 0 {name=l13 lab=vss}
@@ -324,9 +324,8 @@ C {lab_pin.sym} 3570 1470 0 0 {name=l428 lab=nd3}
 C {lab_pin.sym} 3530 1500 0 0 {name=l429 lab=vbn}
 C {lab_pin.sym} 3570 1500 0 0 {name=l430 lab=vss}
 C {lab_pin.sym} 3570 1530 0 0 {name=l431 lab=vss}
-T {Four 40-fin devices in series: a 160 nm device at the old density in kit lengths. Four times
-the fins of a single 10-fin sink at one current halve its offset, and the longer stack does not
-lower the density, which would raise gm/Id.} 1600 310 0 0 0.2 0.2 {}
+T {Four 40-fin devices in series, a 160 nm sink in kit lengths at the DAC's density. More fins at
+one length would lower the density and raise gm/Id, which gives back most of what the area buys.} 1600 310 0 0 0.2 0.2 {}
 
 C {capa.sym} 1900 300 0 0 {name=cdump value="\{1p*cspread\}" m=1}
 C {lab_pin.sym} 1900 270 0 0 {name=l139 lab=dump}

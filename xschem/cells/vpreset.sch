@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l33 lab=itap}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=itap}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
-T {PMOS diode for the pump's tap copy, 160 uA at tt, 2 uA a fin} -20 345 0 0 0.2 0.2 {}
+T {PMOS diode for the pump's tap copy, 157 uA at tt, 2 uA a fin} -20 345 0 0 0.2 0.2 {}
 C {pfet.sym} 600 300 0 0 {name=mpsrc model=pmos_lvt l=40n nfin=90}
 C {lab_pin.sym} 620 270 0 0 {name=l37 lab=t7}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=itap}
