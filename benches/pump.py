@@ -109,7 +109,8 @@ def preset_leakage_and_bias(c):
         points += [f"{i * hold + (1e-9 if i else 0):.4g} {level:.4f}", f"{(i + 1) * hold:.4g} {level:.4f}"]
     samples = [(i + 1) * hold - 10e-9 for i in range(len(levels))]
     # The all-off operating point fails at ff with the default gmin. With 1e-10 S the preset
-    # leakage reads high by under a nanoampere, an order under its 10 nA limit.
+    # leakage reads high by under a nanoampere, an order under its 10 nA limit. The start-up
+    # kick stalled at tt 0.7 ns after en with a 0.2 ns or 1 ns step ceiling, and runs at 50 ps.
     deck = deck_head(c, "leakage and bias start-up") + f""".option gmin=1e-10
 vddb vddb 0 {{vdd}}
 vsweep sweep 0 pwl({' '.join(points)})
@@ -119,7 +120,7 @@ xpre 0 0 0 0 ibn lpc lpz vdd 0 itap t1 t2 t4 t5 vpreset
 {pumpbench.CALIBRATION_HOLD}{pumpbench._calibrating('xct', 'itap')}vmpc lpc sweep 0
 vmpz lpz sweep 0
 .meas tran vbias find v(ibn) at={samples[0]}
-.tran 0.1n {len(levels) * hold}
+.tran 0.1n {len(levels) * hold} 0 50p
 """ + control("leak.txt", ["i(vmpc)", "i(vmpz)", "v(ibn)"])
     spice.run(deck, c.folder, "leak", expected=["vbias"])
     names = ["i(vmpc)", "i(vmpz)", "ibn"]
