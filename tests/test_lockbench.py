@@ -90,8 +90,8 @@ def square(time, rising, high):
     return np.where((last >= 0) & (since < high), VDD, 0.0)
 
 
-def hold_run(errors, signs):
-    time = np.arange(0, 52e-9, 0.5e-12)
+def hold_run(errors, signs, kick=None):
+    time = np.arange(0, 3e-9 + (errors.size + 1.25) * PERIOD, 0.5e-12)
     ref = 3e-9 + PERIOD * np.arange(errors.size)
     fdiv = ref + errors
     clock = fdiv[0] - 40e-12 + PERIOD / 30 * np.arange(-60, 30 * errors.size + 30)
@@ -102,7 +102,8 @@ def hold_run(errors, signs):
     wave = {"time": time, "ref": square(time, ref, PERIOD / 2), "fdiv": square(time, fdiv, PERIOD / 2),
             "clk_out": square(time, clock, PERIOD / 60), "tap": square(time, clock - 15e-12, PERIOD / 60),
             "vctrl": vz, "vz": vz, "i(vdd)": np.full_like(time, -2e-3)}
-    return lockbench.Run(wave, ref[0] - 1.5e-9, ref[0] + 10.75 * PERIOD, 2e-12, 0.0, time.size)
+    return lockbench.Run(wave, ref[0] - 1.5e-9, ref[0] + (errors.size - 0.25) * PERIOD, 2e-12, 0.0, time.size,
+                         kick=kick)
 
 
 def test_hold_figures_counts_signs_and_power():
@@ -125,6 +126,109 @@ def test_hold_figures_catch_a_wrong_sign_either_way():
     signs = -np.sign(errors)
     figures = lockbench.hold_figures(hold_run(errors, signs), VDD, (12e-12, 0.3e-12))
     assert (figures["checked"], figures["wrong"]) == (4, 4)
+
+
+KICKED = np.array([30, 18, 9, -4, -12, -6, -2, 0, 1, 1, 1, -29, -17, -8, 4, 12, 6, 2, 0, -1, -1, -1]) * 1e-12
+
+
+def test_kicked_hold_run_checks_each_sign():
+    signs = np.sign(KICKED)
+    figures = lockbench.hold_figures(hold_run(KICKED, signs, (11, 30e-12)), VDD, (12e-12, 0.3e-12))
+    assert list(figures["counts"]) == [30] * 21
+    assert figures["errors"] == pytest.approx(KICKED, abs=0.6e-12)
+    assert figures["signs"] == {"late": (3, 0), "early": (3, 0)}
+    assert (figures["checked"], figures["wrong"]) == (6, 0)
+    assert figures["power"] == pytest.approx(1.4e-3)
+    segments = lockbench.sign_segments(figures["errors"], (11, 30e-12))
+    assert figures["errors"][segments["early"]][0] == pytest.approx(-29e-12, abs=0.6e-12)
+    assert figures["errors"][segments["late"]].size == figures["errors"][segments["early"]].size == 11
+
+
+def test_kicked_hold_run_catches_a_wrong_sign_in_either_half():
+    for wrong in (1, 12, 15):
+        signs = np.sign(KICKED)
+        signs[wrong] = -signs[wrong]
+        figures = lockbench.hold_figures(hold_run(KICKED, signs, (11, 30e-12)), VDD, (12e-12, 0.3e-12))
+        half = "late" if wrong < 11 else "early"
+        assert figures["signs"][half] == (3, 1)
+        assert figures["wrong"] == 1
+
+
+def test_kicked_hold_run_fails_without_a_checked_cycle_of_a_sign():
+    errors = KICKED.copy()
+    errors[11:] = np.clip(errors[11:], -9e-12, 9e-12)
+    with pytest.raises(measure.MeasureError, match="hold_early"):
+        lockbench.hold_figures(hold_run(errors, np.sign(errors), (11, 30e-12)), VDD, (12e-12, 0.3e-12))
+    with pytest.raises(measure.MeasureError):
+        lockbench.sign_segments(KICKED[:12], (11, 30e-12))
+    assert lockbench.sign_segments(KICKED, None) == {"late": slice(0, 22)}
+
+
+def test_kick_must_move_the_error_by_its_size():
+    lockbench.check_kick(KICKED, 11, 30e-12, "hold")
+    with pytest.raises(measure.MeasureError, match="moved"):
+        lockbench.check_kick(KICKED, 11, -30e-12, "hold")
+    with pytest.raises(measure.MeasureError, match="moved"):
+        lockbench.check_kick(KICKED, 12, 30e-12, "hold")
+    with pytest.raises(measure.MeasureError, match="none after"):
+        lockbench.check_kick(KICKED[:11], 11, 30e-12, "hold")
+
+
+def test_reference_kick_in_the_source():
+    plain = lockbench.clock_sources(1.2e-9, 5e-9)
+    assert "sin(2*pi*(time-1.2e-09)/4e-09)" in plain
+    kicked = lockbench.clock_sources(1.2e-9, 5e-9, (47.2e-9, 30e-12))
+    assert "time-1.2e-09-3e-11/2*(1+tanh((time-4.72e-08)/10p))" in kicked
+    assert plain.splitlines()[1:] == kicked.splitlines()[1:]
+
+
+def test_kick_placed_a_quarter_period_after_the_edge_before_it(monkeypatch):
+    given = []
+
+    def simulate(self, name, delay, release, stop, step, kick=None):
+        given.append((delay, release, stop, kick))
+        raise spice.SimulationError("stop here")
+
+    monkeypatch.setattr(lockbench.Transistors, "simulate", simulate)
+    ip = lockbench.Transistors(spice.Corner("tt", "tt", VDD, 27, 1, 1, 1, None, None, None, None), None, None,
+                               13, 6, 0.32)
+    edge = 5.5e-9
+    ip.preruns[2.5e-12] = (None, np.array([edge, edge + PERIOD, edge + 2 * PERIOD]))
+    with pytest.raises(spice.SimulationError):
+        ip.placed("hold", 30e-12, 90e-9, (11, 30e-12))
+    delay, release, stop, kick = given[0]
+    source_edge = edge - 30e-12 - lockbench.DRIVER_DELAY
+    assert delay == pytest.approx(source_edge % PERIOD)
+    assert release == pytest.approx(edge - 30e-12 - lockbench.LEAD_IN)
+    assert kick == pytest.approx((source_edge + 10.25 * PERIOD, 30e-12))
+
+
+def test_divider_delay_from_the_prerun(monkeypatch):
+    def simulate(self, name, delay, release, stop, step):
+        time = np.arange(0, stop, 0.5e-12)
+        tap = np.arange(0.1e-9, stop, PERIOD / 30)
+        fdiv = tap[30::30] + 37e-12
+        return lockbench.Run({"time": time, "fdiv": square(time, fdiv, PERIOD / 2),
+                              "tap": square(time, tap, PERIOD / 60)}, release, stop, step, 0.0, time.size)
+
+    monkeypatch.setattr(lockbench.Transistors, "simulate", simulate)
+    ip = lockbench.Transistors(spice.Corner("tt", "tt", VDD, 27, 1, 1, 1, None, None, None, None), None, None,
+                               13, 6, 0.32)
+    assert ip.divider_delay() == pytest.approx(37e-12, abs=1e-12)
+
+
+def test_residual_read_over_the_same_cycles():
+    times = 1.5e-9 + PERIOD * np.arange(40)
+    short = np.concatenate([np.full(14, 20e-12), np.linspace(8e-12, 1e-12, 16)])
+    long = np.concatenate([short, np.full(10, 0.5e-12)])
+    assert lockbench.residual_until(times[:30], short, 0.0, times[29]) == pytest.approx(8e-12)
+    assert lockbench.residual_until(times, long, 0.0, times[29]) == pytest.approx(8e-12)
+    assert lockbench.residual_until(times, long, 0.0, times[-1]) == pytest.approx(np.max(long[-16:]))
+    assert lockbench.residual_until(times + 2e-9, long, 2e-9, times[29]) == pytest.approx(8e-12)
+    with pytest.raises(measure.MeasureError):
+        lockbench.residual_until(times, long, 0.0, times[10])
+    with pytest.raises(measure.MeasureError):
+        lockbench.residual_until(times[:-1], long, 0.0, times[29])
 
 
 # MODEL AGAINST TRANSISTORS
@@ -215,3 +319,54 @@ def test_prerun_missing_its_third_edge_runs_again_at_full_length(monkeypatch):
     _, late = ip.prerun(2e-12)
     assert lengths == [pytest.approx(14.2e-9)]
     assert late == pytest.approx([5.5e-9, 9.5e-9, 13.5e-9], abs=1e-12)
+
+
+def kicked_first_order(first, kick, cycles, ratio, static=0.0):
+    """A first-order loop started at first and kicked by the reference at kick = (cycle, size)."""
+    cycle, size = kick
+    response = first_order(first, cycles, ratio, static)
+    response[cycle:] += first_order(-size, cycles - cycle, ratio)
+    return response
+
+
+def test_kicked_model_matches_its_own_loop():
+    static = -3e-12
+    kick = (11, 30e-12)
+    measured = kicked_first_order(33e-12, kick, 22, 0.6, static)
+    respond = lambda step, cycles: first_order(step, cycles, 0.6, static)
+    figures, modelled = lockbench.kicked_model_errors(measured, kick, respond, respond, static)
+    assert figures == pytest.approx({"hold_late": 0.0, "hold_early": 0.0}, abs=1e-9)
+    assert modelled[11] == pytest.approx(static + 33e-12 * 0.6 ** 11 - 30e-12)
+
+
+def test_kicked_model_catches_gain_start_and_kick_errors():
+    kick = (11, 30e-12)
+    measured = kicked_first_order(30e-12, kick, 22, 0.5)
+    respond = lambda step, cycles: first_order(step, cycles, 0.5)
+    twice = lambda step, cycles: first_order(step, cycles, 0.25)
+    figures, _ = lockbench.kicked_model_errors(measured, kick, twice, twice, 0.0)
+    assert figures["hold_late"] == pytest.approx(25.0)
+    assert figures["hold_early"] == pytest.approx(25.0, abs=0.1)
+    # a start offset that the model misses shows in the late half alone
+    offset = lambda step, cycles: first_order(step, cycles, 0.5) + 6e-12
+    figures, _ = lockbench.kicked_model_errors(measured, kick, offset, respond, 0.0)
+    assert figures["hold_late"] == pytest.approx(20.0)
+    assert figures["hold_early"] == pytest.approx(20.0, abs=0.1)
+    # the kick given with the wrong sign
+    figures, _ = lockbench.kicked_model_errors(measured, (11, -30e-12), respond, respond, 0.0)
+    assert figures["hold_late"] == pytest.approx(0.0)
+    assert figures["hold_early"] == pytest.approx(200.0, abs=0.1)
+
+
+def test_kicked_model_fails_on_missing_input():
+    kick = (11, 30e-12)
+    measured = kicked_first_order(30e-12, kick, 22, 0.5)
+    respond = lambda step, cycles: first_order(step, cycles, 0.5)
+    with pytest.raises(measure.MeasureError):
+        lockbench.kicked_model_errors(measured[:12], kick, respond, respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.kicked_model_errors(np.where(np.arange(22) == 5, np.nan, measured), kick, respond, respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.kicked_model_errors(measured, kick, lambda step, cycles: np.zeros(3), respond, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lockbench.kicked_model_errors(measured, kick, respond, lambda step, cycles: np.zeros(3), 0.0)

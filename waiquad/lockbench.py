@@ -292,11 +292,16 @@ wrdata wave.txt {' '.join(vectors)}
 """
 
 
-def clock_sources(delay, release):
+def clock_sources(delay, release, kick=None):
     # tanh edges of about 20 ps, so the sources add no breakpoints. The reference is held low
     # until 1 ns after release, so that every run starts from the same operating point and the
     # divider runs as it did in the pre-run that placed the reference.
-    return f"""brefsrc refsrc vss v={{vdd}}/4*(1+tanh(70*sin(2*pi*(time-{delay:.6g})/{PERIOD:.4g})))*(1+tanh((time-{release + 1e-9:.6g})/10p))
+    # A kick (time, size) delays every later reference edge by size. It is given at the top of a
+    # high half-period, where the sine is flat and the source's output does not move.
+    phase = f"time-{delay:.6g}"
+    if kick is not None:
+        phase += f"-{kick[1]:.6g}/2*(1+tanh((time-{kick[0]:.6g})/10p))"
+    return f"""brefsrc refsrc vss v={{vdd}}/4*(1+tanh(70*sin(2*pi*({phase})/{PERIOD:.4g})))*(1+tanh((time-{release + 1e-9:.6g})/10p))
 xrefdrv refsrc ref vdrv vss lockdrv
 brstsrc rstsrc vss v={{vdd}}/2*(1-tanh((time-{release:.6g})/10p))
 xrstdrv rstsrc rst vdrv vss lockdrv"""
@@ -311,6 +316,7 @@ class Run:
     cpu: float
     points: int
     placed: float = 0.0
+    kick: tuple = None                       # first compared reference edge after the kick, and its size
 
 
 @dataclass
@@ -335,11 +341,11 @@ class Transistors:
                 internal_net("div", "ck", netlists),
                 internal_net("vco", "out", netlists))
 
-    def simulate(self, name, delay, release, stop, step):
+    def simulate(self, name, delay, release, stop, step, kick=None):
         line, vz, tap, osc = self.nets()
         if not self.servo:
             self.servo = servo_nodeset(self.c, self.netlists, self.folder / "servo", "xip", self.code, self.vstart)
-        body = f"""{clock_sources(delay, release)}
+        body = f"""{clock_sources(delay, release, kick)}
 {line}
 .ic v(xip.{osc})=0 v(vctrl)={self.vstart:.5f} v(xip.{vz})={self.vstart:.5f}
 {self.servo}"""
@@ -422,20 +428,47 @@ class Transistors:
         """The fdiv edge that placed runs are timed from, in the pre-run at the first usable step."""
         return self.attempt("pre-run", lambda step: self.prerun(step)[1][0])
 
-    def placed(self, name, offset, length):
-        """A run whose first compared fdiv edge comes offset after its reference edge."""
+    def divider_delay(self):
+        """fdiv after the divider's input tap over the late edges of the pre-run at the first usable
+        step. The pfd is held in reset there, but the divider runs at the lock frequency from the
+        same supply, so it sees the delay that it has in lock."""
+        def delay_at(step):
+            run, late = self.prerun(step)
+            return measure.latest_delay(measure.crossings(run.wave["time"], run.wave["tap"], self.c.vdd / 2), late)
+        return self.attempt("pre-run", delay_at)
+
+    def placed(self, name, offset, length, kick=None):
+        """A run whose first compared fdiv edge comes offset after its reference edge. A kick
+        (cycle, size) delays the reference by size from compared edge cycle on, a quarter period
+        after the edge before it."""
         def run_at(step):
             edge = self.prerun(step)[1][0]
             release = edge - offset - LEAD_IN
             delay = (edge - offset - DRIVER_DELAY) % PERIOD
-            run = self.simulate(f"{name}_{step * 1e12:.1f}ps", delay, release, release + length, step)
-            run.placed = offset
-            first = phase_errors(run, self.c.vdd)[1][0]
-            if abs(first - offset) > PLACEMENT:
-                raise measure.MeasureError(f"{name}: first phase error {first * 1e12:.1f} ps, "
+            timed = None
+            if kick is not None:
+                timed = (edge - offset - DRIVER_DELAY + (kick[0] - 0.75) * PERIOD, kick[1])
+            run = self.simulate(f"{name}_{step * 1e12:.1f}ps", delay, release, release + length, step, timed)
+            run.placed, run.kick = offset, kick
+            errors = phase_errors(run, self.c.vdd)[1]
+            if abs(errors[0] - offset) > PLACEMENT:
+                raise measure.MeasureError(f"{name}: first phase error {errors[0] * 1e12:.1f} ps, "
                                            f"placed at {offset * 1e12:.1f} ps")
+            if kick is not None:
+                check_kick(errors, *kick, name)
             return run
         return self.attempt(name, run_at)
+
+
+def check_kick(errors, cycle, size, name):
+    """The kick must move the phase error by its size, within the placement tolerance, from the
+    cycle before it. The loop's own change over that cycle, a few ps in its tail, is within it."""
+    if errors.size <= cycle:
+        raise measure.MeasureError(f"{name}: {errors.size} phase errors, none after the kick at cycle {cycle}")
+    moved = errors[cycle - 1] - errors[cycle]
+    if abs(moved - size) > PLACEMENT:
+        raise measure.MeasureError(f"{name}: the kick moved the phase error by {-moved * 1e12:.1f} ps, "
+                                   f"given {-size * 1e12:.1f} ps")
 
 
 def phase_errors(run, vdd):
@@ -445,7 +478,8 @@ def phase_errors(run, vdd):
 
 
 def hold_figures(run, vdd, capacitances):
-    """fdiv counts, pump corrections and supply power over the run after release."""
+    """fdiv counts, pump corrections and supply power over the run after release. Corrections are
+    checked for each sign given, and a sign with no cycle beyond the dead zone fails."""
     wave = run.wave
     time = wave["time"]
     times, errors = phase_errors(run, vdd)
@@ -456,11 +490,38 @@ def hold_figures(run, vdd, capacitances):
     samples = np.append(times - PERIOD / 2, times[-1] + PERIOD / 2)
     samples = samples[samples <= time[-1]]
     charges = measure.filter_charges(time, wave["vctrl"], wave["vz"], *capacitances, samples)
-    checked, wrong = measure.wrong_sign_corrections(errors[:charges.size], charges, TOLERANCE)
+    signs = {}
+    for sign, part in sign_segments(errors[:charges.size], run.kick).items():
+        signs[sign] = measure.wrong_sign_corrections(errors[part], charges[part], TOLERANCE)
+        if signs[sign][0] == 0:
+            raise measure.MeasureError(f"hold_{sign}: no cycle beyond {TOLERANCE * 1e12:.0f} ps to check "
+                                       "the correction's sign")
+    checked, wrong = (sum(values) for values in zip(*signs.values()))
     power = measure.average_power(time, wave["i(vdd)"], vdd, times[0], times[-1])
     delay = measure.latest_delay(measure.crossings(time, wave["tap"], vdd / 2), fdiv)
-    return {"counts": counts, "errors": errors, "charges": charges, "checked": checked,
-            "wrong": wrong, "power": power, "delay": delay, "times": times}
+    return {"counts": counts, "errors": errors, "charges": charges, "checked": checked, "wrong": wrong,
+            "signs": signs, "power": power, "delay": delay, "times": times}
+
+
+def sign_segments(errors, kick):
+    """Slices of a hold run's phase errors by the sign that was given: late from the start, early
+    from the kick's cycle where there is a kick."""
+    if kick is None:
+        return {"late": slice(0, len(errors))}
+    cycle = kick[0]
+    if not 1 < cycle < len(errors) - 1:
+        raise measure.MeasureError(f"kick at cycle {cycle} of {len(errors)} leaves a sign without two errors")
+    return {"late": slice(0, cycle), "early": slice(cycle, len(errors))}
+
+
+def residual_until(times, errors, release, end, cycles=CYCLES):
+    """Largest |phase error| over the last cycles whose reference edges come by end after release,
+    so that two runs of different lengths are read over the same cycles."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape:
+        raise measure.MeasureError("one time per phase error")
+    return measure.residual(errors[times - release <= end], cycles)
 
 
 # SETTLING RUN
@@ -528,7 +589,7 @@ def settling_run(c, netlists, folder, band, code, vlock, slopes, delay, cin, off
             break
         except spice.SimulationError as failure:
             error = failure
-            print(f"# settling run stalled at a {step * 1e12:.1f} ps maximum step, run again")
+            print(f"# settling run stalled at a {step * 1e12:.1f} ps maximum step, run again", flush=True)
     else:
         raise error
     wave = spice.read_wrdata(folder / name / "wave.txt", ["ref", "fdiv", "vctrl", "lead"])
@@ -549,4 +610,27 @@ def model_errors(responses, respond, static):
             raise measure.MeasureError(f"{name}: fewer than two phase errors to compare with the model")
         modelled[name] = np.asarray(respond(errors[0] - static, errors.size), dtype=float)
         figures[name] = measure.response_error_pct(errors, modelled[name], errors[0])
+    return figures, modelled
+
+
+def kicked_model_errors(errors, kick, start, respond, static):
+    """Model error against a hold run kicked once, in percent of the first error of each sign.
+
+    start(step, cycles) gives the model's response from the run's start and respond(step, cycles)
+    its response from lock, each with the model's static error in it. Over these errors the loop is
+    linear, so the model's run is its response to the first error carried through the run, plus,
+    from the kick's cycle on, its response to the kick alone. A kick of size s delays the reference,
+    so it moves the phase error by -s."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the hold run's phase errors must be finite")
+    segments = sign_segments(errors, kick)
+    cycle, size = kick
+    modelled = np.asarray(start(errors[0] - static, errors.size), dtype=float)
+    kicked = np.asarray(respond(-size, errors.size - cycle), dtype=float) - static
+    if modelled.shape != errors.shape or kicked.shape != (errors.size - cycle,):
+        raise measure.MeasureError("the model's response does not cover the hold run")
+    modelled = modelled + np.concatenate([np.zeros(cycle), kicked])
+    figures = {f"hold_{sign}": measure.response_error_pct(errors[part], modelled[part], errors[part][0])
+               for sign, part in segments.items()}
     return figures, modelled
