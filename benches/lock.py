@@ -171,6 +171,7 @@ def main():
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"icp_ua = {1e6 * icp:.2f}")
     blocks_cpu = clock.lap()
+    wall(start, "calibration done")
 
     # PUMP OFFSET AND OSCILLATOR INPUT
     # Both serve the settling run and the model alone, so they run beside the probe and pre-runs.
