@@ -528,3 +528,82 @@ and worked by hand before it was built. All five are built.
        (30.1 deg at tt in a hand run), the shortest bench that shows it, and the tuning sweep takes
        50 steps a cycle at each band's fastest level. CI is still over its 200 CPU minutes.
      - CPU minutes of each bench in the README, from the clean-clone sign-off.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was read for faults at the limits of process, supply, temperature, passives
+and mismatch, and at mode changes, with two check runs: the match bench on thirty other seeds and
+the buffer's clock gate swept against the oscillator's phase. Each case was then confirmed or
+refuted by the run named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - H1
+     - serious
+     - The pump's unit chain (mdb, mpd, mpm, mnb, mnd) ran at 8 to 17 fins, so Icp spread 15.5 %
+       and the tap step 16.7 % at one sigma at tt, and after the trim the bandwidth spanned 6.91 to
+       12.99 MHz over the 30 seeds. The code range was not read by any row.
+     - Confirmed. The chain now runs at four times its fins and current at the same density, and
+       the dn sink and its diode are stacks of four 40 nm devices, so the sink's current per code
+       is kept (unit 1.224 uA against 1.239 at tt). Icp spreads 7.95 / 5.75 / 8.84 % and the
+       bandwidth after trim is 7.23 to 11.02, 7.86 to 10.39 and 7.83 to 11.81 MHz at tt / ss / ff,
+       with no part saturated (match bench by signoff sim on commit 087058c; on seeds 1001 to 1030
+       by hand, 7.73 to 10.40 at ss and 7.41 to 11.48 at ff). Refuted for the code range: its room
+       follows Kvco times the tap span, not the mirrors. At ss the nominal trim keeps 1.249 times of
+       room at the top (N = 27) and the parts 1.091, short of 1.25 (pump_code_room in
+       signoff/pending). Pump power rose from 100 to 218 uW.
+     - Match bench rows match_bandwidth_low, match_bandwidth_high, match_saturated_parts at tt, ss
+       and ff; match bench figures code_room_low and code_room_high; the crossings run (not yet
+       made on these cells).
+   * - H2
+     - serious
+     - The trim ran the tap string from a 40-fin copy on vbn and lock from a 20-fin copy on ibn, two
+       chains that shared only ibn.
+     - Confirmed by reading. One 78-fin copy on ibn, which never carries the code legs, feeds the
+       string in both modes. Its nominal taps sit within 0.03 mV of the trim's taps before, and the
+       largest shift between a seed's trim taps and its lock taps is 0.007 mV. The match bench now
+       models each seed with the taps it reads in lock.
+     - Match bench with each seed's lock-time taps (figure lock_tap_shift_mv_worst). The logic case
+       of a write at 0.8 of the narrowest seed's span is not built (narrowest_span_write in
+       signoff/pending).
+   * - H3
+     - moderate
+     - The gate latch's 1-fin output drove 19 fins and gate arrived at a phase that the divider
+       fixes, so opening or closing could cut a pulse on the spine.
+     - Confirmed at ss: the narrowest pulse was 43.4 % of the period with a 7.0 % runt, and 34.9 %
+       with an 11.2 % runt with the wires doubled (gate bench on the cell before). gate is now
+       sampled on tap's rising edge and retimed by a latch open while tap is high, so the gate latch
+       changes only in tap's low half, and its output is 6 fins. The narrowest pulse is 47.8 to
+       48.6 % at tt, ss and ff and both wire loads, with no runt above 0.12 %.
+     - Gate bench rows gate_narrowest_pulse, gate_narrowest_pulse_wire2x and gate_placements.
+   * - H4
+     - moderate
+     - ck4 was timed at 414 ps while a forced band 15 trimmed at tap 5 with fs 64 counts 12.21 GHz
+       at ss models, 105 C, 0.665 V and R and C at 0.8 (divider bench by hand).
+     - Confirmed. ck4 is timed at 320 ps, a quarter of band 15's window top there (12.49 GHz), and
+       the ck4 counter's upper part is split behind registered carries so that no incrementer is
+       longer than four bits. The flow by signoff sim at 320 ps gave +0.017 ns of setup and
+       +0.024 ns of hold slack and no route violation.
+     - Flow rows flow_setup_slack, flow_hold_slack and flow_violations.
+   * - H5
+     - moderate
+     - The fs DAC's least step fell below a quarter of the mean step on other seeds.
+     - Answered by the seven-bit DAC's wider binary units: the least step over the mean is 0.393 /
+       0.476 / 0.366 at tt / ss / ff with no reversal.
+     - Match bench row fs_step_ratio_low at every corner.
+   * - H6
+     - minor
+     - The whole run ended at the model's settling time plus 16 cycles and the settling run later,
+       so their residuals were read at different points.
+     - The whole run now runs to the settling run's end, and the lock bench prints both residuals
+       over the same cycles. A run cut to 70 ns at tt exercised the path (211.00 ps against
+       210.63 ps, still slewing); the whole runs at tt, ss and ff on these cells are not yet made.
+     - make run at tt, ss and ff (whole_runs_final_cells in signoff/pending).

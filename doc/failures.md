@@ -46,6 +46,10 @@ runs of the named bench at the named corner, on schematics.
 - Still open: to cover 4.0 to 7.5 GHz at every corner with ideal capacitors and resistor at
   their spread, each band tunes 30 to 56 % and Kvco at 7.5 GHz is about 10 GHz/V, about three
   times the plan's. The ring is not lightly starved, which puts loop bandwidth and jitter at risk.
+- The clock gate first took a single retiming latch on tap's falling edge. With the wires
+  doubled at ss a scan still left the gate latch at mid-supply at a rising edge of tap, so gate is
+  now sampled on tap's rising edge by a latch with a 4-fin keeper and retimed by a latch open
+  while tap is high. The gate bench walks the gate edge over a period in 2 ps steps.
 
 ## Charge pump
 - The NMOS-input error amplifier of the replica loop could not pull vbn low enough near
@@ -251,6 +255,14 @@ runs of the named bench at the named corner, on schematics.
   iterations a point, against 4.1 for the same deck and interval at tt, so the ff models also
   cost more than twice the iterations at every point. No node was found to mend, and the ff
   runs keep their 1.8 ps start.
+- The two hold runs became one run kicked from +30 ps to about -30 ps after ten cycles, beside
+  the settling run in a process of its own. At ff the bench took 26.8 minutes of wall time against
+  39, and its CPU did not fall (35.3 against 35.5), since the part of a hold run before release is
+  short. The early half now carries the late half's tail, and the model follows it by adding its
+  two step responses: the model's largest error rose from 3.8 to 11.1 % at tt and from 5.4 to
+  11.1 % at ff, against 4.4 and 3.2 % with the early half taken as a fresh step. The model moves
+  with the measured start frequency error (-259 ppm at ff), and taking it as zero puts the
+  figure at 27 %.
 
 ## CI budget
 - The clean-clone sign-off of 5c2d466 took about 210 CPU minutes, over the 200-minute ceiling.
@@ -344,6 +356,11 @@ runs of the named bench at the named corner, on schematics.
 - The buffer's 2-fin first inverter sets most of the spread (1.23 % sigma alone at ss, band 15).
   The rows are met with 1.4 % of margin on the fixed seeds; a wider first inverter would load
   the ring's output and is left for a later change of the oscillator.
+- The retimed clock gate (two latches more in the buffer, clocked one and two stages after tap)
+  leaves the duty at ss at 46.19 to 53.14 % and at 46.47 to 53.64 % with the wires doubled,
+  against 47.31 to 52.71 % on the buffer before. The nominal duty moved by 0.15 % only; the
+  seeds draw other offsets for the added devices, and no run has separated that from the load on
+  tap.
 
 ## Spacing bench
 - Windows started half an input period before the edge they measure missed the whole run by
@@ -407,7 +424,10 @@ runs of the named bench at the named corner, on schematics.
   did: 481 route violations against 0.
 - 324 of the 4498 cells are tie cells that hold the set input of the kit's only flip-flop with
   an asynchronous reset.
-
+- With ck4 timed at 326 ps the ck4 count's 7-bit upper incrementer missed by about 60 ps (it had
+  +25.5 ps at 414 ps). The upper part is now a 4-bit and a 3-bit part behind registered carries;
+  the count's final value is unchanged and its top bits settle one ck4 edge after the echo falls.
+  At 320 ps the flow gave +0.017 ns of setup slack.
 
 ## Matching of the pump and trim
 Figures from the match bench (30 fixed seeds, 15 mV over the root of fins on every FinFET of
@@ -443,6 +463,22 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
 - The current in the source that holds vctrl rings from point to point after an edge under trap.
   Interpolating the read window's ends on it gave 30 to 60 nA of error, so the bench averages
   between sample points.
+- The fourth attempt, adopted: the unit chain at four times its fins and current at the same
+  density (mdb 32, the code legs 4 to 32, mpd and mpm 64 fins). mnd at four times its fins would
+  have quartered its density and raised its gm over Id from about 20 to 30 per volt, which gives
+  back most of the gain, so the sink and its diode are stacks of four 40 nm devices. Icp spreads
+  7.95 / 5.75 / 8.84 % at one sigma (15.5 % at tt before) and the greatest bandwidth after trim is
+  11.02 / 10.39 / 11.81 MHz at tt / ss / ff with no part saturated (match bench by signoff sim on
+  commit 087058c). The pump draws 218 uW against 100, and its servo settles in 88.5 ns against
+  72.5 after enable.
+- The code's room at the top at ss (1.249 for the nominal part, 1.091 over the seeds) did not move
+  with the chain, because it follows Kvco times the tap span. It is in signoff/pending
+  (pump_code_room).
+- The match bench's DAC sweep was tried at 4, 2 and 1 points a code in place of 8 to save CPU. Each
+  cost 2 to 5 times more, since Newton took more iterations a point, and with 2 one seed landed on
+  another operating point 161 mV off. The sweep keeps 8 points a code.
+- The pump hand bench's leakage and bias start-up deck stalled at tt at the start-up kick on the
+  cells before and after the chain change. It runs with a 50 ps step ceiling.
 
 ## Bias under mismatch
 - The 5-fin core put the bias current 19 to 21 % apart at one sigma, and 31 to 38 % as a 5-fin
