@@ -17,6 +17,11 @@ vfast fast 0 {vdd}
 * Grids of 12 ps and 14 ps stopped the same way at ff.
 vgrid grid 0 pulse(0 1 {tring-1n} {tgrid} {tgrid} {tgrid} {4*tgrid})
 rgrid grid 0 1meg
+* The same at the supply ramp: with the retimed clock gate in the buffer the ramp stalled at 21 ns
+* (kickp at tt, the DAC's dsum at ff) under the 1 ns ceiling, so 300 pulses of 200 ps set
+* breakpoints over its first 60 ns.
+vgridr gridr 0 pulse(0 1 0 50p 50p 50p 200p 300)
+rgridr gridr 0 1meg
 
 * FS 64, THEN THE COARSE STEP TO 80
 bfs6 fs6 0 v=v(vdd)

@@ -561,8 +561,9 @@ refuted by the run named in its last column.
        room at the top (N = 27) and the parts 1.091, short of 1.25 (pump_code_room in
        signoff/pending). Pump power rose from 100 to 218 uW.
      - Match bench rows match_bandwidth_low, match_bandwidth_high, match_saturated_parts at tt, ss
-       and ff; match bench figures code_room_low and code_room_high; the crossings run (not yet
-       made on these cells).
+       and ff; match bench figures code_room_low and code_room_high; the crossings run
+       (Crossings), in which the trim sits at codes 3 to 10 at three crossings and saturates at
+       slow_rc_low.
    * - H2
      - serious
      - The trim ran the tap string from a 40-fin copy on vbn and lock from a 20-fin copy on ibn, two

@@ -7,8 +7,8 @@ covers exact division. Tuning, pump and divider figures come from the schematic 
 estimated wire loads (wirex 1). Bandwidth, margin, lock time, jitter and spurs are model figures,
 with parameters benched by the loop bench at the same crossing.
 
-The tables were written by `dev/crossings.py report` from the run of `make -j3 crossings`, which
-took 101.3 CPU minutes for the 12 bench runs, all on the same netlists (digest 5676cba5e39d of
+The tables were written by `dev/crossings.py report` from the run of `make -j2 crossings`, which
+took 124.9 CPU minutes for the 12 bench runs, all on the same netlists (digest e41a067cccb1 of
 build/netlist and spice). Limits are the specification's rows that hold at the crossing's base
 corner with single wire loads. A bench that stopped after printing some figures still has those
 figures judged.
@@ -26,92 +26,92 @@ figures judged.
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 1.4013 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 8.8547 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 11.971 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 8.23 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 9.898 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 60.69 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 3.256 | at most 4 us | met |
-| jitter | loop.jitter_ps | 3.0365 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 1.3959 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 8.8334 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 12.07 | at least 3 % | met |
+| bandwidth_low | loop.bw_min_mhz | 8.388 | at least 6 MHz | met |
+| bandwidth_high | loop.bw_max_mhz | 9.736 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 60.8 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.252 | at most 4 us | met |
+| jitter | loop.jitter_ps | 3.0949 | at most 4 ps | met |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured (stretch) |
-| reference_spur | loop.spur_ref_dbc | -130.4 | at most -35 dBc | met (stretch) |
+| reference_spur | loop.spur_ref_dbc | -138.83 | at most -35 dBc | met (stretch) |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 15.19 |
-| loop | `python3 benches/loop.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 6.84 |
-| divider | `python3 benches/divider.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 5.66 |
+| pump | `python3 benches/pump.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 19.97 |
+| loop | `python3 benches/loop.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 8.96 |
+| divider | `python3 benches/divider.py --corner ss --wirex 1 --vdd 0.665 --temp 0` | 0 | 5.73 |
 
 ### fast_hot
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 3.7662 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 12.192 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 7.713 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 8.268 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 9.806 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 60.71 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 3.304 | at most 4 us | met |
-| jitter | loop.jitter_ps | 1.9409 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 3.7476 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 12.1524 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 7.852 | at least 3 % | met |
+| bandwidth_low | loop.bw_min_mhz | 8.297 | at least 6 MHz | met |
+| bandwidth_high | loop.bw_max_mhz | 9.955 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 60.73 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.212 | at most 4 us | met |
+| jitter | loop.jitter_ps | 1.9203 | at most 4 ps | met |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured (stretch) |
-| reference_spur | loop.spur_ref_dbc | -112.34 | at most -35 dBc | met (stretch) |
+| reference_spur | loop.spur_ref_dbc | -112.01 | at most -35 dBc | met (stretch) |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 14.96 |
-| loop | `python3 benches/loop.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 5.47 |
-| divider | `python3 benches/divider.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 3.50 |
+| pump | `python3 benches/pump.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 20.37 |
+| loop | `python3 benches/loop.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 7.41 |
+| divider | `python3 benches/divider.py --corner ff --wirex 1 --vdd 0.665 --temp 105` | 0 | 3.35 |
 
 ### slow_rc_low
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 3.4247 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 12.5157 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 1.556 | at least 3 % | missed |
-| bandwidth_low | loop.bw_min_mhz | 5.732 | at least 6 MHz | missed |
-| bandwidth_high | loop.bw_max_mhz | 7.28 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 57.38 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 3.48 | at most 4 us | met |
-| jitter | loop.jitter_ps | 1.7907 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 3.4069 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 12.4761 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 1.73 | at least 3 % | missed |
+| bandwidth_low | loop.bw_min_mhz | 5.941 | at least 6 MHz | missed |
+| bandwidth_high | loop.bw_max_mhz | 7.524 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 57.81 | at least 55 deg | met |
+| lock_time | loop.lock_time_us |  | at most 4 us | not measured, the bench failed |
+| jitter | loop.jitter_ps |  | at most 4 ps | not measured, the bench failed |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured, the bench failed |
 | reference_spur | loop.spur_ref_dbc |  | at most -35 dBc | not measured, the bench failed |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 13.86 |
-| loop | `python3 benches/loop.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 1 | 5.35 |
-| divider | `python3 benches/divider.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 3.63 |
+| pump | `python3 benches/pump.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 18.07 |
+| loop | `python3 benches/loop.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 1 | 6.49 |
+| divider | `python3 benches/divider.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 3.49 |
 
-The loop bench stopped at slow_rc_low with exit 1: `calibration does not reach a usable band and
-code at N = 30`
+The loop bench stopped at slow_rc_low with exit 1: `the logic did not lock at N = 30 with
+/work/main/build/hand/loop_ss_v0.665_t105_r0.8_c0.8_w1/params.json`
 
 ### fast_rc_high
 
 | Row | Figure | Value | Limit | Result |
 |---|---|---|---|---|
-| range_low | loop.fmin_ghz | 1.374 | at most 4 GHz | met |
-| range_high | loop.fmax_ghz | 7.7423 | at least 7.5 GHz | met |
-| band_overlap | loop.overlap_pct | 25.141 | at least 3 % | met |
-| bandwidth_low | loop.bw_min_mhz | 8.014 | at least 6 MHz | met |
-| bandwidth_high | loop.bw_max_mhz | 9.779 | at most 12 MHz | met |
-| phase_margin | loop.pm_min_deg | 60.52 | at least 55 deg | met |
-| lock_time | loop.lock_time_us | 3.376 | at most 4 us | met |
-| jitter | loop.jitter_ps | 3.1264 | at most 4 ps | met |
+| range_low | loop.fmin_ghz | 1.3694 | at most 4 GHz | met |
+| range_high | loop.fmax_ghz | 7.7278 | at least 7.5 GHz | met |
+| band_overlap | loop.overlap_pct | 25.238 | at least 3 % | met |
+| bandwidth_low | loop.bw_min_mhz | 8.276 | at least 6 MHz | met |
+| bandwidth_high | loop.bw_max_mhz | 9.948 | at most 12 MHz | met |
+| phase_margin | loop.pm_min_deg | 60.72 | at least 55 deg | met |
+| lock_time | loop.lock_time_us | 3.344 | at most 4 us | met |
+| jitter | loop.jitter_ps | 3.1243 | at most 4 ps | met |
 | quarter_spur | loop.spur_quarter_dbc |  | at most -40 dBc | not measured (stretch) |
-| reference_spur | loop.spur_ref_dbc | -134.61 | at most -35 dBc | met (stretch) |
+| reference_spur | loop.spur_ref_dbc | -135.97 | at most -35 dBc | met (stretch) |
 | divider_exact | divider.errors | 0 | at most 0 | met |
 
 | Bench | Command | Exit | CPU minutes |
 |---|---|---|---|
-| pump | `python3 benches/pump.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 14.14 |
-| loop | `python3 benches/loop.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 6.89 |
-| divider | `python3 benches/divider.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 5.80 |
+| pump | `python3 benches/pump.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 16.66 |
+| loop | `python3 benches/loop.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 9.27 |
+| divider | `python3 benches/divider.py --corner ff --wirex 1 --rspread 1.2 --cspread 1.2` | 0 | 5.18 |
 
 ### Figures without a row
 
@@ -120,42 +120,42 @@ works at the crossing, and the pump figures reach the rows through the model's p
 
 | Figure | slow_cold | fast_hot | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|
-| pump.cp_unit_ua | 0.8977 | 1.977 | 1.814 | 1.011 |
-| pump.cp_code_range | 2.652 | 2.513 | 2.281 | 2.697 |
-| pump.cp_mismatch_pct | 0.347 | -2.228 | -3.687 | 0.2139 |
-| pump.cp_offset_ps | 1.023 | 1.155 | 1.171 | 0.5813 |
-| pump.cp_offset_window_ps | 3.572 | 3.336 | 3.404 | 4.187 |
+| pump.cp_unit_ua | 0.8919 | 1.956 | 1.814 | 0.9891 |
+| pump.cp_code_range | 2.696 | 2.576 | 2.343 | 2.736 |
+| pump.cp_mismatch_pct | 0.2178 | -2.139 | -3.787 | 0.1335 |
+| pump.cp_offset_ps | 0.5476 | 0.6718 | 0.6398 | -0.0519 |
+| pump.cp_offset_window_ps | 2.954 | 2.69 | 2.698 | 3.436 |
 | pump.pfd_ref_lead_ps | 99.81 | 100 | 99.84 | 99.94 |
 | pump.pfd_div_lead_ps | -100.4 | -100.9 | -100.8 | -100.5 |
 | pump.pfd_reset_min_ps | 63.73 | 42.22 | 58.51 | 40.54 |
 | pump.pfd_reset_ps | 64.07 | 42.65 | 59.01 | 40.83 |
-| pump.cp_leak_hot_na | 0.0494 | 0.05201 | 0.129 | 0.002899 |
-| pump.preset_leak_na | 0.02966 | 2.581 | 1.36 | 0.09447 |
-| pump.bias_start_ns | 10.93 | 7.491 | 8.617 | 3.68 |
-| pump.preset_settle_ns | 188 | 78.14 | 96.32 | 159.8 |
-| pump.preset_centre_frac | 0.494 | 0.4732 | 0.4827 | 0.4857 |
-| pump.cp_start_ns | 148.5 | 68.5 | 136.5 | 76.5 |
-| pump.cp_dump_mv | -1.961 | -4.324 | -5.128 | -1.445 |
-| pump.pump_uw | 70.53 | 150.8 | 141.2 | 85.98 |
+| pump.cp_leak_hot_na | 0.05224 | 0.05446 | 0.1435 | 0.002672 |
+| pump.preset_leak_na | 0.02978 | 2.585 | 1.399 | 0.09468 |
+| pump.bias_start_ns | 10.57 | 7.622 | 8.672 | 2.322 |
+| pump.preset_settle_ns | 188 | 78.1 | 95.56 | 160 |
+| pump.preset_centre_frac | 0.4939 | 0.4731 | 0.4806 | 0.4862 |
+| pump.cp_start_ns | 156.5 | 60.5 | 132.5 | 96.5 |
+| pump.cp_dump_mv | -1.331 | -4.176 | -5.01 | -1.189 |
+| pump.pump_uw | 152.9 | 328 | 304.2 | 184.8 |
 | loop.band_7g5 | 15 | 8 | 9 | 15 |
-| loop.vctrl_7g5_v | 0.2779 | 0.3488 | 0.2445 | 0.5016 |
-| loop.kvco_7g5_ghz_per_v | 6.605 | 4.508 | 2.825 | 7.261 |
-| loop.drift_below_pct | 6.147 | 8.726 | 1.676 | 28.94 |
-| loop.drift_above_pct | 6.616 | 6.512 | 0.107 | 3.231 |
-| loop.step_min_pct | 10.43 | 5.537 | 6.608 | 9.017 |
-| loop.step_max_pct | 11.84 | 8.133 | 9.093 | 9.462 |
-| loop.tuning_min_pct | 25.8 | 15.32 | 9.166 | 45.27 |
-| loop.tuning_max_pct | 30.4 | 17.19 | 10.84 | 48.49 |
-| loop.slope_ratio_worst | 0.9036 | 0.9479 | 0.9066 | 0.9396 |
-| loop.buf_duty_pct_band0 | 50.79 | 50.92 | 50.63 | 50.96 |
-| loop.buf_duty_pct_band15 | 51.53 | 52.17 | 52.12 | 51.56 |
-| loop.icp_code6_ua | 12.14 | 26.23 | 23.38 | 13.72 |
-| loop.offset_ps | 1.02 | 1.154 | 1.171 | 0.579 |
-| loop.leakage_na | -0.002 | 0.052 | 0.129 | -0.003 |
-| loop.code_min | 6 | 8 | 15 | 2 |
+| loop.vctrl_7g5_v | 0.2811 | 0.3554 | 0.2567 | 0.5037 |
+| loop.kvco_7g5_ghz_per_v | 7.233 | 4.535 | 3.105 | 7.274 |
+| loop.drift_below_pct | 6.468 | 9.167 | 2.176 | 29.17 |
+| loop.drift_above_pct | 6.371 | 6.154 | -0.23 | 3.037 |
+| loop.step_min_pct | 10.43 | 5.548 | 6.625 | 9.016 |
+| loop.step_max_pct | 11.85 | 8.132 | 9.094 | 9.462 |
+| loop.tuning_min_pct | 25.92 | 15.47 | 9.321 | 45.47 |
+| loop.tuning_max_pct | 30.57 | 17.37 | 11.03 | 48.68 |
+| loop.slope_ratio_worst | 0.907 | 0.9585 | 0.9119 | 0.9412 |
+| loop.buf_duty_pct_band0 | 50.77 | 50.85 | 50.58 | 50.9 |
+| loop.buf_duty_pct_band15 | 51.43 | 52.04 | 51.93 | 51.47 |
+| loop.icp_code6_ua | 12.15 | 26.25 | 23.68 | 13.51 |
+| loop.offset_ps | 0.541 | 0.673 | 0.642 | -0.054 |
+| loop.leakage_na | -0.002 | 0.054 | 0.144 | -0.003 |
+| loop.code_min | 6 | 8 | 15 | 3 |
 | loop.code_max | 8 | 10 | 15 | 6 |
-| loop.bw_max_icp_held_mhz | 9.703 | 15.33 | 10.6 | 9.574 |
-| loop.pm_min_icp_held_deg | 56.68 | 60.71 | 57.38 | 56.36 |
+| loop.bw_max_icp_held_mhz | 9.528 | 15.6 | 11.05 | 9.756 |
+| loop.pm_min_icp_held_deg | 56.9 | 60.73 | 57.81 | 56.74 |
 | divider.periods | 8 | 8 | 8 | 8 |
 
 ## Findings

@@ -20,7 +20,7 @@ figure is also run with its wire loads doubled.
 | sel2, sel1, sel0 | in | Preset tap; 3 is the search voltage, 1 and 5 are the trim taps |
 | band3 to band0 | in | Oscillator band; 0 is the lowest |
 | fs6 to fs0 | in | Fixed-share code of the oscillator, 64 in the middle, about 1.2 % of frequency a code there |
-| code3 to code0 | in | Pump code, Icp = 1.25 uA x (8 + code) at tt, following the bias current |
+| code3 to code0 | in | Pump code, Icp = 1.22 uA x (8 + code) at tt, following the bias current |
 | m3, m2, div1, div0 | in | Modulus, N = 16 + 8 m3 + 4 m2 + 2 div1 + div0, retimed on the falling edge of fdiv |
 | gate | in | clk_out runs while high and is held low while low; the gate changes only while the clock is low |
 | clk_out | out | Clock to the 20 fF spine |
@@ -65,16 +65,16 @@ because ref is a SystemVerilog keyword.
 |---|---|---|---|
 | bias | bias | 18 | Beta multiplier with start-up, a 160 and 1280-fin NMOS core at 4 uA a branch under a degenerated 40-fin PMOS mirror, and a 26-fin output diode at 2 uA a fin, so 10 uA on a mirror unit of 5 fins at l = 40 nm |
 | pfd | pfd | 34 | Tri-state, two dynamic flip-flops, reset through a NOR and two inverters |
-| cp | cp | 54 | Current steering on a base of 8 units of 1.25 uA and a 4-bit code, a local driver for every switch gate, the dn sink mirrored from the code DAC and the up source servoed to it from the dump node, a tap current (port itap) from a copy of the dn sink while the pump is off and from a 20-fin copy of ibn while it runs |
+| cp | cp | 54 | Current steering on a base of 8 units of 1.22 uA and a 4-bit code, a local driver for every switch gate, the code DAC and its mirrors at four times the fins and current of the unit for matching, the dn sink (a stack of four 40 nm devices) mirrored from the DAC and the up source servoed to it from the dump node, a tap current (port itap) from one 78-fin copy of ibn that never carries the code legs, in the trim and in lock alike |
 | lf | lf | 0 | R 10 k from vctrl to vz, C1 12 pF on vz, C2 0.3 pF on vctrl |
 | vpreset | vpreset | 45 | Eight taps on seven 160-ohm resistors carrying 180 uA from the pump's tap current, centred at vdd/2 by a 1.2 k divider, a selector tree onto vctrl and vz while presetting; taps 1, 2, 4 and 5 stay on the string for vcmp |
 | vcmp | vcmp | 104 | Four clocked StrongARM latches of vz against taps 1, 2, 4 and 5 behind 40 ns input filters, each into a NOR set-reset latch |
 | vco | vco | 192 | Fixed share of about 400 uA at fs 64 from a 7-bit DAC on the bias, through a 1 M, 20 pF filter, a degenerated slvt V-to-I for the rest, three starved inverters at l = 40 nm, 15 thermometer band segments of geometric size on every node and their decoder |
-| buf | buf | 20 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate |
+| buf | buf | 42 | Inverter chain with a latch-based clock gate, tap for the divider ahead of the gate; gate is sampled on tap's rising edge and retimed by a latch open while tap is high, so the gate latch (6-fin output) changes only in tap's low half and never shortens a pulse on the spine |
 | div | split, div2, or2, mux4, sbreg, mapff, mapadd, div23, dffn, inv4, inv1 | 370 | Phase-switching prescaler, two divide-by-2/3 cells, modulus retiming |
 | ctrl | rtl/*.sv | logic | Sequencer, coarse and fine fs, band search, gain trim, lock detect, tracking of fs and the pump code, registers |
 
-The analog top holds 837 transistors.
+The analog top holds 911 transistors.
 
 ### Oscillator
 
@@ -246,7 +246,7 @@ do not add up to the total exactly. The logic is not included.
 
 | Block | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Whole IP in lock | 3.38 | 2.92 | 4.70 | lock, hold runs (transistors), sign-off of d60e7bb |
+| Whole IP in lock | 3.59 | 3.15 | 4.95 | lock, kicked hold run (transistors), sign-off of 246bfc0 |
 | Oscillator with its bias share and the fs DAC | 1.86 | 1.81 | 2.47 | loop, sign-off of d60e7bb |
 | Buffer into the 20 fF spine | 0.11 | 0.11 | 0.11 | loop, sign-off of d60e7bb |
 | Divider, N = 30 | 0.90 | 0.53 | 1.47 | divider, first loop's sign-off |
@@ -256,8 +256,11 @@ do not add up to the total exactly. The logic is not included.
 The lock bench starts each run from the band and code that the model's calibration picks at
 that corner, with vctrl at its lock value, and runs it in the specification's two-run form at
 every corner: a settling run from a 240 ps step with pfd, cp, lf, vpreset and bias on
-transistors and the oscillator and divider behavioural, fitted to their benched curve, and two
-hold runs of ten reference cycles of the whole IP on transistors from +30 ps and -30 ps.
+transistors and the oscillator and divider behavioural, fitted to their benched curve, and one
+hold run of the whole IP on transistors that starts in lock 30 ps late and, after ten cycles, is
+kicked by a step of the reference to about 30 ps early for ten more. The two runs go side by
+side in processes of their own, and the model follows the kicked run as the sum of its two step
+responses.
 `make run` (the lock bench with --whole) also runs the whole IP on transistors from the same
 step. That run took 33.5 CPU minutes at tt on the 672 devices of commit b894c3e and is estimated
 at 45.5 to 55.0 on the present 884, over the 30 minutes the specification allows a corner, so CI
@@ -272,17 +275,17 @@ the hold runs start there and not exactly on target.
 | Band, code | 13, 6 | 12, 11 | 12, 5 |
 | Whole run: step, residual over the last 16 cycles (ps) | 239.8, 6.17 (`make run`) | not run | not run |
 | Whole run: CPU minutes | 33.5 measured on 672 devices; 45.5 estimated on 884 | estimated 52.6 | estimated 55.0 |
-| Settling run: step, residual (ps) | 238.5, 2.04 | 239.0, 3.83 | 240.0, 0.42 |
-| Hold runs: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
-| Power at 7.5 GHz in lock (mW) | 3.38 | 2.92 | 4.70 |
-| Model against the settling run, the late and early hold runs (% of the first error) | 1.67, 3.83, 3.60 | 2.52, 4.76, 5.23 | 2.23, 5.36, 5.21 |
+| Settling run: step, residual (ps) | 238.5, 2.13 | 239.0, 4.36 | 240.0, 0.14 |
+| Kicked hold run: wrong counts, wrong-sign corrections | 0, 0 | 0, 0 | 0, 0 |
+| Power at 7.5 GHz in lock (mW) | 3.59 | 3.15 | 4.95 |
+| Model against the settling run, the late and early halves of the kicked hold run (% of the first error) | 1.65, 3.96, 11.63 | 2.15, 3.97, 5.53 | 1.95, 9.14, 16.43 |
 
 The whole run at tt is 360 ns long and ends 6.17 ps off, still on the slow tail of the filter
 zero (R C1 = 120 ns). The model follows it within 1.27 % of the step.
 
 ## Mismatch, noise, spurs and drift
 
-Figures are from the clean-clone sign-off of commit d60e7bb, on schematics, and the drift figures
+Figures are from the clean-clone sign-off of commit 246bfc0, on schematics, except the jitter shares, phase noise and quarter spur rows, which are from that of d60e7bb, and the drift figures
 from the drift bench as stated below.
 Mismatch is a threshold offset on every FinFET of the blocks named, 15 mV sigma for one fin
 falling with the square root of the fin count, over 30 fixed seeds.
@@ -291,28 +294,31 @@ falling with the square root of the fin count, over 30 fixed seeds.
 |---|---|---|---|---|
 | Nominal switched-period errors at the multiplexer (ps) | +0.21, +0.04, -0.03, -0.23 | +0.31, +0.06, -0.03, -0.35 | +0.15, +0.02, -0.03, -0.16 | spacing, schematic |
 | Worst spacing error over 30 seeds, wires 1x and 2x (ps) | 1.64, 1.85 | 2.13, 2.45 | 1.39, 1.53 | spacing, schematic |
-| Duty over 30 seeds, least to greatest (%) | 48.9 to 53.3 | 47.3 to 52.7 | 49.1 to 53.4 | duty, schematic |
-| Static offset of bias, pump and preset, worst of 30 seeds (ps) | 1.76 | 1.87 | 2.49 | match, pump pulses at zero phase |
+| Duty over 30 seeds, least to greatest (%) | 48.7 to 53.5 | 46.2 to 53.1 | 48.9 to 53.5 | duty, schematic |
+| Static offset of bias, pump and preset, worst of 30 seeds (ps) | 1.55 | 1.98 | 2.37 | match, pump pulses at zero phase |
 | Up against dn at code 6 over 30 seeds, sigma and worst (%) | 0.37, -0.84 | 0.51, -1.40 | 0.32, +0.82 | match, schematic |
-| Icp at code 6, sigma over 30 seeds (%) | 15.5 | 11.8 | 17.0 | match, schematic |
+| Icp at code 6, sigma over 30 seeds (%) | 7.95 | 5.75 | 8.84 | match, schematic |
 | Bias current as a 5-fin load sees it, sigma over 30 seeds (%) | 6.1 | 4.6 | 6.6 | match, schematic |
-| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 6.91 to 12.99 | 7.17 to 11.33 | 7.21 to 12.79 | match, model on each seed's benches |
-| Parts of 30 outside 6 to 12 MHz after trim | 2 | 0 | 3 | match, model |
-| Least phase margin after trim over 30 seeds (deg) | 66.1 | 66.7 | 60.3 | match, model |
+| Bandwidth after trim over 30 seeds and N = 16 to 30 (MHz) | 7.23 to 11.02 | 7.86 to 10.39 | 7.83 to 11.81 | match, model on each seed's benches |
+| Parts of 30 outside 6 to 12 MHz after trim, parts whose trim saturates | 0, 0 | 0, 0 | 0, 0 | match, model |
+| Code room over 30 seeds, low and high end of the code's 8 to 23 units | 1.41, 1.29 | 1.80, 1.09 | 1.30, 1.35 | match, model |
+| Least phase margin after trim over 30 seeds (deg) | 66.3 | 67.2 | 61.4 | match, model |
 | Comparator offset over 30 seeds, sigma and worst (mV) | 3.47, 10.5 | 3.64, 10.5 | 3.87, 10.5 | match, schematic (3 mV rungs) |
 | fs DAC over 30 seeds: least and greatest code step over the mean step | 0.393, 1.76 | 0.476, 1.68 | 0.366, 1.79 | match, schematic (DC) |
-| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.71 | 2.25 | 2.61 | loop, model estimate |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps) | 2.71 | 2.23 | 2.62 | loop, model estimate |
 | Jitter shares: oscillator, filter, pump, bias (%) | 79.3, 13.8, 6.8, 0.0 | 80.5, 11.9, 7.6, 0.1 | 80.1, 14.0, 5.9, 0.0 | loop, model estimate |
 | Phase noise at 1 MHz in lock (dBc/Hz) | -93.9 | -94.1 | -96.2 | loop, model estimate |
 | Quarter-reference spur, nominal and worst seed (dBc) | -74.5, -64.7 | -73.1, -65.4 | -75.6, -62.8 | loop, model with the spacing record |
-| Reference spur (dBc) | -129.4 | -116.1 | -126.8 | loop, model |
+| Reference spur (dBc) | -136.7 | -115.9 | -130.9 | loop, model |
 
 The match bench benches each seed's bias, pump and preset as one part: the pump's up and dn
 currents at every code and the preset's taps at DC, the net charge of three pump pulses at zero
 phase, then the model's calibration and trim for that part at N = 16 to 30 at the corner's
 passives. The trim cancels what the preset's tap current shares with Icp, which is the bias, the
-pump's code DAC base and its mirrors. It does not cancel the dn sink against its tap copy, nor the
-code legs, which join after the trim, so 2 and 3 parts of 30 exceed 12 MHz at tt and ff.
+pump's code DAC base and its mirrors. It does not cancel the dn sink against the tap copy, nor the
+code legs, which join after the trim. Those run at four times the fins and current of the unit, so
+every part lies inside 6 to 12 MHz. The code keeps 1.25 times of room at both ends at tt and ff,
+but at ss the high end keeps 1.09 over the seeds (signoff/pending, pump_code_room).
 
 The jitter estimate takes the ring's impulse sensitivity from kicked transients at the 7.5 GHz
 band, the device noise from .noise at 40 points of the cycle, and the bias, pump and filter noise
@@ -338,20 +344,22 @@ The logic goes through the stock OpenROAD flow on asap7 by flow/run.sh (`make fl
 bench): synthesis with read_slang at the slow library, floorplan at 35 % utilisation, placement,
 clock tree and detailed routing, then each corner timed in a session of its own on the final
 layout and its parasitics with a 5 % derate early and late. ref_clk is timed at 4000 ps, ck4 at
-414 ps (band 15 at the trim's high tap at ff with fs at the middle, from the model) and fdiv at four ck4 periods, and each
+320 ps and fdiv at four ck4 periods, and each
 synchroniser's first stage is bounded at one ck4 period with no hold check. Figures from the flow
-bench in the clean-clone sign-off of commit d60e7bb:
+bench in the clean-clone sign-off of commit 246bfc0:
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.022 ns |
-| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.020 ns |
+| Worst setup slack, slow corner (SS, 0.63 V, 100 C) | +0.017 ns |
+| Worst hold slack, fast corner (FF, 0.77 V, 25 C) | +0.024 ns |
 | Route violations after detailed routing | 0 |
-| Cells, cell area, core area | 5354, 624.3 um2, 1607.6 um2 |
+| Cells, cell area, core area | 5301, 618.9 um2, 1586.0 um2 |
 
-A gain trim in a forced band 15 at ss counts ck4 at 9.87 GHz at the high tap (a 405 ps period,
-measured by the divider bench in the same sign-off), faster than the SDC's 414 ps. The flow has
-not been run with ck4 at 400 ps.
+ck4's period is a quarter of band 15's window top at ss models, 105 C, 0.665 V and R and C at
+0.8 (12.49 GHz in the divider bench by hand on the seven-bit cells). The fastest count that
+calibration makes is a forced band 15 trimmed at tap 5 with fs at 64, 12.21 GHz there, so the
+period leaves 2 % for the ring's mismatch. The ck4 counter's upper bits run behind registered
+carries so that no incrementer is longer than four bits.
 
 ## Known limits
 
@@ -360,8 +368,9 @@ not been run with ck4 at 400 ps.
   and supply; from 105 C at 0.735 V to 0 C at 0.665 V at ss it takes fs from 69 to 92 and leaves
   35 steps before the DAC's top (drift bench).
 - The loop gain after a drift follows supply, which fs does not see, so the bandwidth after drift
-  reaches 12.40 MHz at ff from 0 C and 0.665 V to 105 C and 0.735 V, and 12.34 MHz at ss from
-  105 C and 0.665 V to 0 C and 0.735 V with the code followed to 15.
+  reaches 12.42 MHz (clean-clone sign-off of 246bfc0; 12.40 MHz at ff from 0 C and 0.665 V to
+  105 C and 0.735 V and 12.34 MHz at ss from 105 C and 0.665 V to 0 C and 0.735 V on the cells
+  before the four-times pump chain).
 - No one-step modulus write lies inside the narrowed reach at the benched taps, so every write
   calibrates again with clk_out held low for 3.2 to 3.4 us.
 - A calibration that runs during a disturbance and sets cal_fail is tried again only after its
@@ -370,17 +379,25 @@ not been run with ck4 at 400 ps.
 - With the passives against the transistors (Crossings, Findings), the gain trim saturates at
   every modulus at ss models, 105 C and R and C at 0.8, where the fixed share carries 91 % of the
   ring current. The other three crossings meet every printed row.
-- Under mismatch the bandwidth after trim reaches 13.0 MHz at tt and 12.8 MHz at ff in the worst
-  of 30 parts (match bench), because the pump's dn sink and code legs are not shared with the
-  preset's tap current.
+- Under mismatch the bandwidth after trim stays within 7.2 to 11.8 MHz over 30 parts (match
+  bench), but at ss the pump code keeps only 1.09 times of room at its top over those parts and
+  1.25 for the nominal part at N = 27, so a part further out could saturate its trim and set
+  cal_fail at that N.
+- The model follows the kicked hold run's early half within 16.4 % at ff (limit 20), because that
+  half carries the late half's tail and the model is sensitive to the measured start frequency.
+- ck4 is timed at 320 ps, 2 % above the fastest count that calibration makes at the slow, low-R
+  crossing; mismatch in the ring was not simulated for it.
+- The retimed clock gate delays gl by about 2 to 2.5 oscillator periods, and the buffer's duty at
+  ss over 30 parts is 46.2 to 53.1 %, against 47.3 to 52.7 % before the gate's two latches.
 - The band steps follow cspread while the ring's own capacitance does not, so they are 9.5 to
   11.2 % at ss and 6.0 to 8.1 % at ff. Range and overlap are met at every corner and both wire
   loads.
 - The PFD reset pulse missed 40 to 60 ps at ss and ff, and grew to 66 ps at tt with the wire
   loads doubled, on the pump before the servo; it was not run again.
-- The servoed pump's offset grows towards the window's ends (3.5 / 4.2 / 3.6 ps at 0.2 V at tt,
-  ss and ff), up against dn reads -2.09 % at ss, code 15 and 0.50 V, and the servo takes 52 to
-  172 ns to follow the code legs after the pump is enabled (pump hand bench on commit 504f97c).
+- The servoed pump's offset grows towards the window's ends (2.84 / 3.46 ps at 0.2 V at tt and ss
+  on the four-times chain, pump hand bench on commit 795902c; 3.6 ps at ff on the chain before),
+  up against dn reads -2.07 % at ss, code 15 and 0.50 V, and the servo takes 88.5 ns at tt to
+  follow the code legs after the pump is enabled.
 - The bias current as a 5-fin load sees it spreads 6.1 and 6.6 % at one sigma at tt and ff,
   against a 5 % budget. The output diode at the loads' current density gives 5.2 to 5.7 % alone.
 - The up switches are driven through one gate in the pump and the dn switches through two, so the

@@ -262,7 +262,9 @@ runs of the named bench at the named corner, on schematics.
   two step responses: the model's largest error rose from 3.8 to 11.1 % at tt and from 5.4 to
   11.1 % at ff, against 4.4 and 3.2 % with the early half taken as a fresh step. The model moves
   with the measured start frequency error (-259 ppm at ff), and taking it as zero puts the
-  figure at 27 %.
+  figure at 27 %. In the clean-clone sign-off of 246bfc0, with the four-times pump chain as well,
+  the early half read 11.63 / 5.53 / 16.43 % at tt / ss / ff (limit 20), the late half 3.96 /
+  3.97 / 9.14 %.
 
 ## CI budget
 - The clean-clone sign-off of 5c2d466 took about 210 CPU minutes, over the 200-minute ceiling.
@@ -310,6 +312,12 @@ runs of the named bench at the named corner, on schematics.
   more: the drift bench took 88.5 against 60.2 and the lock bench 99.0 against 90.4. The match
   bench's DAC sweep reads 128 codes on 30 seeds, 10.3 to 12.1 a corner against 6.6 to 7.7. Not
   mended; ci_cpu_ceiling stays in signoff/pending.
+- The clean-clone sign-off of 246bfc0 took 445 CPU minutes for the rows and 46.4 for the faults
+  (491 minutes of user time, 86 minutes of wall time with two crossings runs beside it). The
+  buffer's clock gate added 22 devices to every tuning, lock and drift run (911 in the IP), the
+  loop bench rose from 6.0 to 7.3 to 7.7 to 8.7 a run, and the lock bench at ff took 42.4. One
+  kicked hold run beside the settling run cut the lock bench's wall time at ff from 39 to 26.8
+  minutes in `signoff sim`, not its CPU.
 
 ## Drift after calibration
 - A band chosen at one end of temperature and supply loses lock at the other in 77 of 90 cases
@@ -603,6 +611,11 @@ bias, cp and vpreset) and the pump hand bench, at wire load 1.
   ibn), kicked ibn by 1.05 mV at tt, just past the bench's 1 mV band, so every later point looked
   unsettled. ibn is back within 0.01 mV of its value 10 ns after the step. The deck now reads ibn
   20 ns before the step, and the bias start is judged up to that point.
+- The clean-clone sign-off of 246bfc0 stopped the start bench at tt and ff at 21 ns on the
+  supply ramp (timestep too small at the bias's kickp at tt and the DAC's dsum at ff), once the
+  buffer held the retimed clock gate's two latches. A pulse source of 300 pulses of 200 ps now
+  sets breakpoints over the ramp's first 60 ns, and `signoff sim` of the start bench met its rows
+  at tt, ss and ff (2.4 to 2.7 CPU minutes a corner).
 
 ## Tap string and comparators
 - With NAND set-reset gates straight on the StrongARM outputs, the previous decision changed the
