@@ -32,21 +32,22 @@ C {nfet.sym} 520 80 0 0 {name=mnb model=nmos_lvt l=40n nfin=272}
 C {lab_pin.sym} 500 80 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 540 80 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 540 110 0 0 {name=l11 lab=nb1}
-C {nfet.sym} 3820 170 0 0 {name=mnb1 model=nmos_lvt l=40n nfin=272}
-C {lab_pin.sym} 3840 140 0 0 {name=l400 lab=nb1}
-C {lab_pin.sym} 3800 170 0 0 {name=l401 lab=vbn}
-C {lab_pin.sym} 3840 170 0 0 {name=l402 lab=vss}
-C {lab_pin.sym} 3840 200 0 0 {name=l403 lab=nb2}
-C {nfet.sym} 3820 260 0 0 {name=mnb2 model=nmos_lvt l=40n nfin=272}
-C {lab_pin.sym} 3840 230 0 0 {name=l404 lab=nb2}
-C {lab_pin.sym} 3800 260 0 0 {name=l405 lab=vbn}
-C {lab_pin.sym} 3840 260 0 0 {name=l406 lab=vss}
-C {lab_pin.sym} 3840 290 0 0 {name=l407 lab=nb3}
-C {nfet.sym} 3820 350 0 0 {name=mnb3 model=nmos_lvt l=40n nfin=272}
-C {lab_pin.sym} 3840 320 0 0 {name=l408 lab=nb3}
-C {lab_pin.sym} 3800 350 0 0 {name=l409 lab=vbn}
-C {lab_pin.sym} 3840 350 0 0 {name=l410 lab=vss}
-C {lab_pin.sym} 3840 380 0 0 {name=l411 lab=vss}
+T {mnb1 to mnb3, the rest of the reference stack, drawn beside the sink stack they mirror} 1200 720 0 0 0.2 0.2 {}
+C {nfet.sym} 1350 450 0 0 {name=mnb1 model=nmos_lvt l=40n nfin=272}
+C {lab_pin.sym} 1370 420 0 0 {name=l400 lab=nb1}
+C {lab_pin.sym} 1330 450 0 0 {name=l401 lab=vbn}
+C {lab_pin.sym} 1370 450 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} 1370 480 0 0 {name=l403 lab=nb2}
+C {nfet.sym} 1350 540 0 0 {name=mnb2 model=nmos_lvt l=40n nfin=272}
+C {lab_pin.sym} 1370 510 0 0 {name=l404 lab=nb2}
+C {lab_pin.sym} 1330 540 0 0 {name=l405 lab=vbn}
+C {lab_pin.sym} 1370 540 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 1370 570 0 0 {name=l407 lab=nb3}
+C {nfet.sym} 1350 630 0 0 {name=mnb3 model=nmos_lvt l=40n nfin=272}
+C {lab_pin.sym} 1370 600 0 0 {name=l408 lab=nb3}
+C {lab_pin.sym} 1330 630 0 0 {name=l409 lab=vbn}
+C {lab_pin.sym} 1370 630 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 1370 660 0 0 {name=l411 lab=vss}
 T {mpm as mpd; mnb to mnb3 as mnd to mnd3 at 6.8 times the fins, so both stacks run at one
 density} 580 90 0 0 0.2 0.2 {}
 
@@ -309,21 +310,21 @@ C {nfet.sym} 1550 300 0 0 {name=mnd model=nmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 1530 300 0 0 {name=l136 lab=vbn}
 C {lab_pin.sym} 1570 300 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1570 330 0 0 {name=l138 lab=nd1}
-C {nfet.sym} 3550 1300 0 0 {name=mnd1 model=nmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 3570 1270 0 0 {name=l420 lab=nd1}
-C {lab_pin.sym} 3530 1300 0 0 {name=l421 lab=vbn}
-C {lab_pin.sym} 3570 1300 0 0 {name=l422 lab=vss}
-C {lab_pin.sym} 3570 1330 0 0 {name=l423 lab=nd2}
-C {nfet.sym} 3550 1400 0 0 {name=mnd2 model=nmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 3570 1370 0 0 {name=l424 lab=nd2}
-C {lab_pin.sym} 3530 1400 0 0 {name=l425 lab=vbn}
-C {lab_pin.sym} 3570 1400 0 0 {name=l426 lab=vss}
-C {lab_pin.sym} 3570 1430 0 0 {name=l427 lab=nd3}
-C {nfet.sym} 3550 1500 0 0 {name=mnd3 model=nmos_lvt l=40n nfin=40}
-C {lab_pin.sym} 3570 1470 0 0 {name=l428 lab=nd3}
-C {lab_pin.sym} 3530 1500 0 0 {name=l429 lab=vbn}
-C {lab_pin.sym} 3570 1500 0 0 {name=l430 lab=vss}
-C {lab_pin.sym} 3570 1530 0 0 {name=l431 lab=vss}
+C {nfet.sym} 1550 450 0 0 {name=mnd1 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 1570 420 0 0 {name=l420 lab=nd1}
+C {lab_pin.sym} 1530 450 0 0 {name=l421 lab=vbn}
+C {lab_pin.sym} 1570 450 0 0 {name=l422 lab=vss}
+C {lab_pin.sym} 1570 480 0 0 {name=l423 lab=nd2}
+C {nfet.sym} 1550 550 0 0 {name=mnd2 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 1570 520 0 0 {name=l424 lab=nd2}
+C {lab_pin.sym} 1530 550 0 0 {name=l425 lab=vbn}
+C {lab_pin.sym} 1570 550 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} 1570 580 0 0 {name=l427 lab=nd3}
+C {nfet.sym} 1550 650 0 0 {name=mnd3 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 1570 620 0 0 {name=l428 lab=nd3}
+C {lab_pin.sym} 1530 650 0 0 {name=l429 lab=vbn}
+C {lab_pin.sym} 1570 650 0 0 {name=l430 lab=vss}
+C {lab_pin.sym} 1570 680 0 0 {name=l431 lab=vss}
 T {Four 40-fin devices in series, a 160 nm sink in kit lengths at the DAC's density. More fins at
 one length would lower the density and raise gm/Id, which gives back most of what the area buys.} 1600 310 0 0 0.2 0.2 {}
 
