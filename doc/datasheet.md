@@ -394,8 +394,8 @@ carries so that no incrementer is longer than four bits.
   loads.
 - The PFD reset pulse missed 40 to 60 ps at ss and ff, and grew to 66 ps at tt with the wire
   loads doubled, on the pump before the servo; it was not run again.
-- The servoed pump's offset grows towards the window's ends (2.84 / 3.46 ps at 0.2 V at tt and ss
-  on the four-times chain, pump hand bench on commit 795902c; 3.6 ps at ff on the chain before),
+- The servoed pump's offset grows towards the window's ends (2.84 / 3.46 / 2.84 ps at 0.2 V at tt,
+  ss and ff on the four-times chain, pump hand bench on commits 795902c and e3aed96),
   up against dn reads -2.07 % at ss, code 15 and 0.50 V, and the servo takes 88.5 ns at tt to
   follow the code legs after the pump is enabled.
 - The bias current as a 5-fin load sees it spreads 6.1 and 6.6 % at one sigma at tt and ff,
