@@ -206,7 +206,9 @@ def failure_text(record):
     lines = [line.strip() for line in record["stderr"].splitlines() if line.strip()]
     if not lines:
         return f"exit {record['exit']} with nothing on stderr"
-    return re.sub(r"^\w+ bench failed(?: at \S+)?: ", "", lines[-1])
+    # A bench's message can name its run folder; the document gives it from the project's root.
+    text = re.sub(r"^\w+ bench failed(?: at \S+)?: ", "", lines[-1])
+    return text.replace(f"{ROOT}/", "")
 
 
 def paragraph(text):

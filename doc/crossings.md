@@ -89,7 +89,7 @@ figures judged.
 | divider | `python3 benches/divider.py --corner ss --wirex 1 --rspread 0.8 --cspread 0.8` | 0 | 3.49 |
 
 The loop bench stopped at slow_rc_low with exit 1: `the logic did not lock at N = 30 with
-/work/main/build/hand/loop_ss_v0.665_t105_r0.8_c0.8_w1/params.json`
+build/hand/loop_ss_v0.665_t105_r0.8_c0.8_w1/params.json`
 
 ### fast_rc_high
 
