@@ -246,9 +246,9 @@ def test_after_trim_follows_calibration_and_the_linear_loop():
 
 
 def test_trim_units_before_rounding():
-    assert match.trim_units(100, 100 + model.TRIM_CONSTANT, 16) == pytest.approx(16 / model.TRIM_SCALE)
-    assert match.trim_units(200, 200, 30) == math.inf
-    assert match.trim_units(200, 190, 30) == math.inf
+    assert model.trim_units(100, 100 + model.TRIM_CONSTANT, 16) == pytest.approx(16 / model.TRIM_SCALE)
+    assert model.trim_units(200, 200, 30) == math.inf
+    assert model.trim_units(200, 190, 30) == math.inf
 
 
 def test_code_room_at_both_ends():

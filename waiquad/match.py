@@ -415,7 +415,7 @@ def after_trim(params, moduli=range(model.N_MIN, model.N_MAX + 1)):
     for n in moduli:
         cal = model.calibrate(params, n)
         row = {"n": n, "band": cal.band, "code": cal.code, "saturated": cal.saturated,
-               "units": trim_units(cal.count_low, cal.count_high, n), "reached": cal.in_window,
+               "units": model.trim_units(cal.count_low, cal.count_high, n), "reached": cal.in_window,
                "static_s": params.static_error(cal.code)}
         if cal.in_window:
             kvco = params.curves[cal.band].slope(params.lock_voltage(cal.band, n, cal.fs))
@@ -424,12 +424,6 @@ def after_trim(params, moduli=range(model.N_MIN, model.N_MAX + 1)):
             row.update(bw_hz=figures.bandwidth_hz, pm_deg=figures.margin_deg)
         rows.append(row)
     return rows
-
-
-def trim_units(count_low, count_high, n):
-    """Pump units that the trim rule asks for before it rounds and clamps them."""
-    difference = count_high - count_low
-    return n * model.TRIM_CONSTANT / (model.TRIM_SCALE * difference) if difference > 0 else math.inf
 
 
 def code_room(rows):

@@ -341,6 +341,13 @@ def _integers(*values):
     return tuple(int(value) for value in values)
 
 
+def trim_units(count_low, count_high, n):
+    """Pump units that the trim rule asks for before it rounds and clamps them (infinite for a
+    count difference of zero or less)."""
+    difference = count_high - count_low
+    return n * TRIM_CONSTANT / (TRIM_SCALE * difference) if difference > 0 else math.inf
+
+
 def trim_code(count_low, count_high, n):
     """Pump code from the 64-cycle ck4 counts at sel 1 and sel 5: units = 8 + code, the value of
     n * TRIM_CONSTANT / (16 * (count_high - count_low)) rounded half up, clamped to 0..15 with
