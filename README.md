@@ -44,43 +44,46 @@ of the logic. Rows marked own are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Wires doubled (tt, ss, ff) | Bench, source | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window | | at most 4.0 GHz | 2.11 | 1.92 | 2.72 | 2.11, 1.92, 2.72 | loop, schematic | met |
-| Highest frequency in the window | | at least 7.5 GHz | 10.28 | 10.20 | 10.75 | 10.01, 9.84, 10.57 | loop, schematic | met |
-| Least overlap of adjacent bands | | at least 3 % | 15.6 | 4.7 | 23.1 | 15.9, 5.0, 23.1 | loop, schematic | met |
-| Least bandwidth after trim | | at least 6 MHz | 8.28 | 8.24 | 8.14 | 8.19, 8.25, 8.23 | loop, model | met |
-| Greatest bandwidth after trim | | at most 12 MHz | 9.82 | 9.85 | 9.94 | 9.96, 9.85, 9.90 | loop, model | met |
-| Least phase margin | | at least 55 deg | 60.7 | 60.7 | 60.6 | 60.7, 60.7, 60.7 | loop, model | met |
-| Lock time from band search with coarse and fine fs, N = 30 | | at most 4 us | 3.37 | 3.39 | 3.24 | 3.21, 3.25, 3.24 | loop, model with the logic | met |
-| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | | at most 4 ps | 2.71 | 2.23 | 2.62 | 2.71, 2.48, 2.59 | loop, model estimate | met |
-| Quarter-reference spur, N = 29 (stretch) | | at most -40 dBc | -64.7 | -65.3 | -62.9 | -63.4, -64.4, -62.2 | loop, model with the spacing record | met |
-| Reference spur, N = 30 (stretch) | | at most -35 dBc | -136.7 | -115.9 | -130.9 | -133.8, -115.4, -129.7 | loop, model | met |
-| Phase spacing error at the multiplexer, worst of 30 seeds | | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
-| Duty at the buffer, least and greatest of 30 seeds | | 45 to 55 % | 48.7, 53.5 | 46.2, 53.1 | 48.9, 53.5 | 48.8 to 53.6, 46.5 to 53.6, 49.0 to 53.6 | duty, schematic | met |
-| Wrong divider periods from 5 % below the lowest to 15 % above the highest ring frequency that calibration drives, N = 16, 29, 30 and a modulus change | | 0 | 0 (2.19 to 10.98 GHz) | 0 (1.89 to 11.35 GHz) | 0 (2.91 to 11.17 GHz) | 0, 0, 0 | divider, schematic | met |
-| Largest phase error, last 16 reference cycles, settling run | | at most 10 ps | 2.13 | 4.36 | 0.14 | | lock, settling run | met |
-| Phase step at the start of the settling run | | at least 200 ps | 238.5 | 239.0 | 240.0 | | lock, settling run | met |
+| Lowest frequency in the window | at most 4.0 GHz | 2.11 | 1.92 | 2.72 | 2.11, 1.92, 2.72 | loop, schematic | met |
+| Highest frequency in the window | at least 7.5 GHz | 10.28 | 10.20 | 10.75 | 10.01, 9.84, 10.57 | loop, schematic | met |
+| Least overlap of adjacent bands | at least 3 % | 15.6 | 4.7 | 23.1 | 15.9, 5.0, 23.1 | loop, schematic | met |
+| Least bandwidth after trim | at least 6 MHz | 8.28 | 8.24 | 8.14 | 8.19, 8.25, 8.23 | loop, model | met |
+| Greatest bandwidth after trim | at most 12 MHz | 9.82 | 9.85 | 9.94 | 9.96, 9.85, 9.90 | loop, model | met |
+| Least phase margin | at least 55 deg | 60.7 | 60.7 | 60.6 | 60.7, 60.7, 60.7 | loop, model | met |
+| Lock time from band search with coarse and fine fs, N = 30 | at most 4 us | 3.37 | 3.39 | 3.24 | 3.21, 3.25, 3.24 | loop, model with the logic | met |
+| Integrated jitter, 10 kHz to 100 MHz at 7.5 GHz | at most 4 ps | 2.71 | 2.23 | 2.62 | 2.71, 2.48, 2.59 | loop, model estimate | met |
+| Quarter-reference spur, N = 29 (stretch) | at most -40 dBc | -64.7 | -65.3 | -62.9 | -63.4, -64.4, -62.2 | loop, model with the spacing record | met |
+| Reference spur, N = 30 (stretch) | at most -35 dBc | -136.7 | -115.9 | -130.9 | -133.8, -115.4, -129.7 | loop, model | met |
+| Phase spacing error at the multiplexer, worst of 30 seeds | at most 3 ps | 1.64 | 2.13 | 1.39 | 1.85, 2.45, 1.53 | spacing, schematic | met |
+| Duty at the buffer, least and greatest of 30 seeds | 45 to 55 % | 48.7, 53.5 | 46.2, 53.1 | 48.9, 53.5 | 48.8 to 53.6, 46.5 to 53.6, 49.0 to 53.6 | duty, schematic | met |
+| Wrong divider periods from 5 % below the lowest to 15 % above the highest ring frequency that calibration drives, N = 16, 29, 30 and a modulus change | 0 | 0 (2.19 to 10.98 GHz) | 0 (1.89 to 11.35 GHz) | 0 (2.91 to 11.17 GHz) | 0, 0, 0 | divider, schematic | met |
+| Largest phase error, last 16 reference cycles, settling run | at most 10 ps | 2.13 | 4.36 | 0.14 | | lock, settling run | met |
+| Phase step at the start of the settling run | at least 200 ps | 238.5 | 239.0 | 240.0 | | lock, settling run | met |
 | Wrong fdiv counts, ten cycles of each sign from lock | 0 | 0 | 0 | 0 | | lock, kicked hold run (transistors) | met |
 | Corrections of the wrong sign, ten cycles from +30 ps, then ten from about -30 ps | 0 | 0 | 0 | 0 | | lock, kicked hold run (transistors) | met |
-| Model against the settling and kicked hold runs, worst, phase-step response | | at most 20 % | 11.63 | 5.53 | 16.43 | | lock, model | met |
-| Power at 7.5 GHz in lock | | at most 20 mW | 3.59 | | | 3.64 at tt | lock, hold run (transistors) | met |
+| Model against the settling and kicked hold runs, worst, phase-step response | at most 20 % | 11.63 | 5.53 | 16.43 | | lock, model | met |
+| Power at 7.5 GHz in lock | at most 20 mW | 3.59 | | | 3.64 at tt | lock, hold run (transistors) | met |
 | Largest phase error and step, whole transistor run (no row: the limits take the two-run form at every corner) | at most 10 ps, at least 200 ps | 6.17, 239.8 | | | | lock --whole (`make run`), hand run on b894c3e | recorded outside CI |
 | fs step at code 64, band 13 at 0.35 V (own) | 0.8 to 1.6 % | 1.22 | 1.02 | 1.28 | 1.22, 0.99, 1.28 | loop, schematic | met |
 | fs line rises at every code (own) | 1 | 1 | 1 | 1 | 1, 1, 1 | loop, schematic (DC) | met |
 | Frequency at fs 95 and fs 32 against fs 64 (own) | at least +30 %, at least -25 % | +44.5, -31.8 | +33.5, -30.5 | +48.0, -32.1 | +44.4 -31.8, +32.4 -30.0, +48.0 -32.0 | loop, schematic | met |
-| Filter rest at band search, ring start after en, kick of the ring on the line (own) | | at most 1 mV, 50 ns, 1 mV | 0.031, 0.18, 0.052 | 0.66, 0.29, 0.040 | 0.003, 0.26, 0.075 | | start, schematic from a supply ramp (signoff sim on the commit after the sign-off, see below) | met |
-| fs DAC over 30 seeds: seeds with a falling code, least and greatest step over the mean (own) | | 0, at least 0.25, at most 2 | 0, 0.393, 1.76 | 0, 0.476, 1.68 | 0, 0.366, 1.79 | | match, schematic (DC) | met |
+| Filter rest at band search, ring start after en, kick of the ring on the line (own) | at most 1 mV, 50 ns, 1 mV | 0.031, 0.18, 0.052 | 0.66, 0.29, 0.040 | 0.003, 0.26, 0.075 | | start, schematic from a supply ramp (signoff sim on the commit after the sign-off, see below) | met |
+| fs DAC over 30 seeds: seeds with a falling code, least and greatest step over the mean (own) | 0, at least 0.25, at most 2 | 0, 0.393, 1.76 | 0, 0.476, 1.68 | 0, 0.366, 1.79 | | match, schematic (DC) | met |
 | Comparators: offset sigma, kickback on vz, decision at the reference (own) | at most 5 mV, 0.1 mV, 2 ns | 3.47, 0.018, 0.056 | 3.64, 0.009, 0.076 | 3.87, 0.040, 0.044 | | match, schematic | met |
-| Clock gate: narrowest pulse at the spine while gate opens and closes at 67 placements over a period at 7.5 GHz (own) | | at least 45 % of the period | 47.97 | 48.58 | 47.87 | 47.86, 48.26, 47.83 | gate, schematic | met |
+| Clock gate: narrowest pulse at the spine while gate opens and closes at 67 placements over a period at 7.5 GHz (own) | at least 45 % of the period | 47.97 | 48.58 | 47.87 | 47.86, 48.26, 47.83 | gate, schematic | met |
 | Static offset of bias, pump and preset, worst of 30 seeds (own) | at most 5 ps | 1.55 | 1.98 | 2.37 | | match, pump pulses and the model | met |
-| Bandwidth after trim, least and greatest of 30 seeds, N = 16 to 30; parts whose trim saturates (own) | | 6 to 12 MHz; 0 | 7.23, 11.02; 0 | 7.86, 10.39; 0 | 7.83, 11.81; 0 | | match, model on each seed's benches | met |
-| Phase margin after trim, least of 30 seeds (own) | | at least 55 deg | 66.3 | 67.2 | 61.4 | | match, model | met |
+| Bandwidth after trim, least and greatest of 30 seeds, N = 16 to 30; parts whose trim saturates (own) | 6 to 12 MHz; 0 | 7.23, 11.02; 0 | 7.86, 10.39; 0 | 7.83, 11.81; 0 | | match, model on each seed's benches | met |
+| Phase margin after trim, least of 30 seeds (own) | at least 55 deg | 66.3 | 67.2 | 61.4 | | match, model | met |
 | Logic bench: failures, cases, calibration-failure cases, unknown outputs after reset | 0, 8, 1, 0 | 0, 70, 8, 0 | | | | logic, RTL against the model | met |
 | Drift with tracking, 4 ms between 0 C and 105 C in both pairings with 0.665 and 0.735 V, tt, ss and ff: cases that lose lock (own) | 0 of at least 180 | 0 of 180 | | | | drift, model on ends benched in the run | met |
-| Drift: fs steps left after the drift (own) | | at least 8 | 35 | | | | drift, model | met |
-| Drift: bandwidth after drift, least and greatest, and least margin (own) | | 6 to 12 MHz, at least 55 deg | 6.51, 12.42, 65.7 | | | | drift, model | pending: greatest |
+| Drift: fs steps left after the drift (own) | at least 8 | 35 | | | | drift, model | met |
+| Drift: bandwidth after drift, least and greatest, and least margin (own) | 6 to 12 MHz, at least 55 deg | 6.51, 12.42, 65.7 | | | | drift, model | pending: greatest |
 | Drift: tracking cases in which the logic differs from the model or loses lock (own) | 0 | 0 of 12 | | | | drift, logic against the model | met |
 | Drift too fast to track (1000 cycles): relock failures, relock cases, longest relock from the calibration that locks (own); longest from loss to lock, no row | 0, 8, 4 us | 0, 16, 3.40; 15.4 (a calibration during the drift saturated its trim and was tried again) | | | | drift, logic against the model | met |
-| Logic after the stock flow (ck4 at 320 ps): worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | | at least 0 ns, at least 0 ns, 0 | +0.017 (slow), +0.024 (fast), 0 | | | | flow, routed layout of the logic | met |
+| Logic after the stock flow (ck4 at 320 ps): worst setup slack, worst hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, at least 0 ns, 0 | +0.017 (slow), +0.024 (fast), 0 | | | | flow, routed layout of the logic | met |
+
+Range and overlap are taken over vctrl from 0.20 V to vdd - 0.20 V with fs at 64, and the overlap
+is in percent of the lower band's top frequency.
 
 That sign-off ended SIGNOFF FAIL: the start bench stopped at tt and ff on the supply ramp (timestep
 too small at 21 ns), once the retimed clock gate had joined the buffer. The start deck now sets
@@ -108,8 +111,8 @@ The crossings of the specification's ranges (slow and cold, fast and hot at low 
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures
 too, in doc/crossings.md, last on the cells of commit 246bfc0. Every printed row is met at three
 of them. At ss models, 105 C and R and C at 0.8 the gain trim saturates at every modulus, because
-the fixed share carries about 91 % of the ring current there, and that crossing stays in
-signoff/pending.
+the fixed share carries about 91 % of the ring current there, so calibration fails and clk_out
+stays low at every N there; that crossing stays in signoff/pending.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

@@ -228,6 +228,11 @@ transistors). All are on schematics with wires at their estimate.
 | Pump current settled after enable (ns) | | 72.5 | 172.5 | 52.5 | pump |
 | Divider power at 7.5 GHz, N = 30 (mW) | 3 | 0.90 | 0.53 | 1.47 | divider (first loop's sign-off; the bench no longer runs 7.5 GHz) |
 
+The window is vctrl from 0.20 V to vdd - 0.20 V, and the loop bench's curves are taken with fs at
+64. A band step is taken at the window's middle in percent of the lower band, a band's tuning in
+percent of its bottom frequency, and the README's band overlap in percent of the lower band's top
+frequency.
+
 The PFD's reset pulse and skew and the preset's settling were not run again on the final cells.
 
 The model's rows after gain trim come from the same loop bench. Bandwidth is the closed-loop
@@ -378,7 +383,8 @@ carries so that no incrementer is longer than four bits.
   a 1000-cycle drift at ss).
 - With the passives against the transistors (Crossings, Findings), the gain trim saturates at
   every modulus at ss models, 105 C and R and C at 0.8, where the fixed share carries 91 % of the
-  ring current. The other three crossings meet every printed row.
+  ring current, so calibration fails and clk_out stays low at every N there. The other three
+  crossings meet every printed row.
 - Under mismatch the bandwidth after trim stays within 7.2 to 11.8 MHz over 30 parts (match
   bench), but at ss the pump code keeps only 1.09 times of room at its top over those parts and
   1.25 for the nominal part at N = 27, so a part further out could saturate its trim and set
