@@ -110,9 +110,9 @@ ceiling and the 45 minutes (signoff/pending, ci_cpu_ceiling).
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run outside CI by `make crossings` and recorded, failures
 too, in doc/crossings.md, last on the cells of commit 246bfc0. Every printed row is met at three
-of them. At ss models, 105 C and R and C at 0.8 the gain trim saturates at every modulus, because
-the fixed share carries about 91 % of the ring current there, so calibration fails and clk_out
-stays low at every N there; that crossing stays in signoff/pending.
+of them. At ss models, 105 C, 0.665 V and R and C at 0.8 the gain trim saturates at every
+modulus, because the fixed share carries about 91 % of the ring current there, so calibration
+fails and clk_out stays low at every N; that crossing stays in signoff/pending.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

@@ -382,9 +382,9 @@ carries so that no incrementer is longer than four bits.
   2048-cycle acquisition expires, so clk_out is held low for about 15 us in that case (drift bench,
   a 1000-cycle drift at ss).
 - With the passives against the transistors (Crossings, Findings), the gain trim saturates at
-  every modulus at ss models, 105 C and R and C at 0.8, where the fixed share carries 91 % of the
-  ring current, so calibration fails and clk_out stays low at every N there. The other three
-  crossings meet every printed row.
+  every modulus at ss models, 105 C, 0.665 V and R and C at 0.8, where the fixed share carries
+  91 % of the ring current, so calibration fails and clk_out stays low at every N there. The
+  other three crossings meet every printed row.
 - Under mismatch the bandwidth after trim stays within 7.2 to 11.8 MHz over 30 parts (match
   bench), but at ss the pump code keeps only 1.09 times of room at its top over those parts and
   1.25 for the nominal part at N = 27, so a part further out could saturate its trim and set
