@@ -1,6 +1,7 @@
 """Corner set-up and ngspice runs for the project's benches."""
 
 import argparse
+import concurrent.futures
 import hashlib
 import os
 import re
@@ -25,6 +26,11 @@ FATAL = re.compile(
     r"unknown subckt|incomplete or empty netlist", re.M)
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 FAILED_MEASURE = re.compile(r"(?:meas\w*\s+\w+\s+(\w+).*failed|error: measure\s+(\w+))", re.I)
+
+# Under signoff every bench shares the machine. Runs that only add throughput yield to the lock
+# bench's long transistor runs, whose bench sets NICE to 0, so that those keep a whole core.
+NICE = 4
+WORKERS = 3                                  # ngspice runs a bench keeps going at once
 
 
 class SimulationError(RuntimeError):
@@ -214,7 +220,7 @@ def run(deck, folder, name, expected=(), minutes=30):
     path.write_text(with_quit(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"))
     log = folder / f"{name}.log"
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(folder),
+        done = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=folder, env=_environment(folder),
                               capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out after {minutes} min") from error
@@ -222,6 +228,13 @@ def run(deck, folder, name, expected=(), minutes=30):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log}")
     return check_log(done.stdout + done.stderr, expected)
+
+
+def each(function, items, workers=WORKERS):
+    """function(item) for every item, in threads that each wait on their own ngspice run; the
+    results in the items' order. The first failure, in that order, is raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))
 
 
 def read_wrdata(path, names):
