@@ -201,8 +201,8 @@ after that slips a count, and the loss is confirmed and calibrated as above.
 ## Results
 
 The rows of the specification and their figures are in the README, from the sign-off run. The
-block figures below marked loop come from the loop bench in that sign-off (the clean-clone run of
-commit d60e7bb). Those marked pump come from the pump hand bench (`python3 benches/pump.py
+block figures below marked loop come from the loop bench of an earlier sign-off, the clean-clone
+run of commit d60e7bb, before the buffer's clock gate was retimed. Those marked pump come from the pump hand bench (`python3 benches/pump.py
 --corner C`) on the servoed pump of commit 504f97c, before the bias core went to 40 fins and the
 tap copy to 40 fins; it was not run again on the final cells. The divider's power comes from the
 first loop's sign-off, before the select register's write clock was added (8 of the divider's 370
