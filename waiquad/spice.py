@@ -1,11 +1,12 @@
 """Corner set-up and ngspice runs for the project's benches."""
 
 import argparse
-import concurrent.futures
 import hashlib
 import os
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +32,8 @@ FAILED_MEASURE = re.compile(r"(?:meas\w*\s+\w+\s+(\w+).*failed|error: measure\s+
 # bench's long transistor runs, whose bench sets NICE to 0, so that those keep a whole core.
 NICE = 4
 WORKERS = 3                                  # ngspice runs a bench keeps going at once
+CORES = len(os.sched_getaffinity(0))
+IDLE_POLL = 5.0                              # s between looks at the load
 
 
 class SimulationError(RuntimeError):
@@ -230,11 +233,53 @@ def run(deck, folder, name, expected=(), minutes=30):
     return check_log(done.stdout + done.stderr, expected)
 
 
+def _idle_core():
+    return os.getloadavg()[0] < CORES - 0.5
+
+
 def each(function, items, workers=WORKERS):
     """function(item) for every item, in threads that each wait on their own ngspice run; the
-    results in the items' order. The first failure, in that order, is raised."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(function, items))
+    results in the items' order. After a failure no further item starts, and the failure of the
+    earliest item is raised."""
+    items = list(items)
+    results, failures = [None] * len(items), {}
+    pending = iter(enumerate(items))
+    taking = threading.Lock()
+
+    # The first thread takes every item it reaches. The others start an item only while the
+    # machine has a core to spare, because under a full signoff more runs at once only stretch
+    # every bench's wall time and lengthen the chains that decide the time-outs.
+    def work(first):
+        while True:
+            if not first and not _idle_core():
+                time.sleep(IDLE_POLL)
+                with taking:
+                    if failures or exhausted[0]:
+                        return
+                continue
+            with taking:
+                if failures:
+                    return
+                index, item = next(pending, (None, None))
+                if index is None:
+                    exhausted[0] = True
+                    return
+            try:
+                results[index] = function(item)
+            except BaseException as failure:  # raised again below, in the caller's thread
+                with taking:
+                    failures[index] = failure
+
+    exhausted = [False]
+    threads = [threading.Thread(target=work, args=(number == 0,))
+               for number in range(max(1, min(workers, len(items))))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise failures[min(failures)]
+    return results
 
 
 def read_wrdata(path, names):
