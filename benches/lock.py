@@ -110,8 +110,6 @@ def main():
     folder = Path(c.folder) / "lock"
     start = time.monotonic()
     total = lockbench.Stopwatch()
-    # Its chain of calibration, pre-runs and whole-IP runs is the longest under signoff.
-    spice.NICE = 0
     clock = lockbench.Stopwatch()
     netlists = lockbench.snapshot(c, folder / "netlist")
     cells = netlists.cells.read_text()

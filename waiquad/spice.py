@@ -28,9 +28,6 @@ FATAL = re.compile(
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 FAILED_MEASURE = re.compile(r"(?:meas\w*\s+\w+\s+(\w+).*failed|error: measure\s+(\w+))", re.I)
 
-# Under signoff every bench shares the machine. Runs that only add throughput yield to the lock
-# bench's long transistor runs, whose bench sets NICE to 0, so that those keep a whole core.
-NICE = 4
 WORKERS = 3                                  # ngspice runs a bench keeps going at once
 CORES = len(os.sched_getaffinity(0))
 IDLE_POLL = 5.0                              # s between looks at the load
@@ -223,7 +220,7 @@ def run(deck, folder, name, expected=(), minutes=30):
     path.write_text(with_quit(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"))
     log = folder / f"{name}.log"
     try:
-        done = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", path.name], cwd=folder, env=_environment(folder),
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(folder),
                               capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out after {minutes} min") from error
