@@ -16,7 +16,8 @@ cd "$work"
 export OMP_WAIT_POLICY=PASSIVE
 
 # nproc reads OMP_NUM_THREADS, which signoff sets to 1 for a bench, and the detailed router on one
-# thread was the flow's longest step (17 of 22 CPU minutes). Four threads gave the same layout.
+# thread was the flow's longest step (17 of 22 CPU minutes). Four threads gave the same slacks,
+# cell count and route violations at tt.
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work"
       NUM_CORES="${NUM_CORES:-4}")
 
