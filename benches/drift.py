@@ -15,7 +15,7 @@ ENDS = {"cold_high": (0.0, 0.735), "hot_low": (105.0, 0.665),       # temperatur
         "cold_low": (0.0, 0.665), "hot_high": (105.0, 0.735)}
 PAIRINGS = {"a": ("cold_high", "hot_low"), "b": ("cold_low", "hot_high")}
 CELLS = ["bias", "cp", "vpreset", "lf", "vco", "buf", "split", "div2"]
-WORKERS = 4
+WORKERS = 6
 FS_GUESS = 7.5e9                             # band 12 near the window's centre
 MODULI = range(model.N_MIN, model.N_MAX + 1)
 LIMIT_CYCLES = 4000                          # from the start of a relock case's drift to a new calibration
@@ -190,7 +190,8 @@ class Run:
     """The bench's jobs in one pool, each started as soon as what it needs is done: the twelve
     ends, then the bands that each end of a pairing lacks against the other, so that a band held
     through the drift has a curve at both ends, then the pairing's drifts in the model and its
-    relock cases, and after both directions its tracking cases."""
+    relock cases, and after both directions its tracking cases. Every logic case runs in its own
+    simulator and folder, and the cases are reported in a fixed order, not as they finish."""
 
     def __init__(self, pool, build):
         self.pool, self.build = pool, build
@@ -198,6 +199,7 @@ class Run:
         self.params, self.files, self.cpu = {}, {}, {}
         self.lacking = {}
         self.runs, self.relock, self.track = {}, {}, {}
+        self.places = {}
         self.follow_cpu = self.logic_cpu = 0.0
 
     def submit(self, kind, key, function, *args):
@@ -266,9 +268,9 @@ class Run:
             self.submit("follow", (process, pairing, start, end), follow_direction,
                         self.files[f"{process}_{start}"], self.files[f"{process}_{end}"])
             cases += relock_cases(process, start, end, loaded)
-        if cases:
-            self.submit("logic", ("relock", process, pairing), logic_job, drift.relock, cases,
-                        self.pair_files(process, pairing), self.build / "relock" / f"{process}_{pairing}")
+        for index, case in enumerate(cases):
+            self.submit("logic", ("relock", process, pairing, index), logic_job, drift.relock, [case],
+                        self.pair_files(process, pairing), self.build / "relock" / case["name"])
 
     def pair_files(self, process, pairing):
         return {f"{process}_{end}": self.files[f"{process}_{end}"] for end in PAIRINGS[pairing]}
@@ -280,14 +282,24 @@ class Run:
         ends = PAIRINGS[pairing]
         keys = [(process, pairing, *ends), (process, pairing, *ends[::-1])]
         if all(each in self.runs for each in keys):
-            cases = [track_case(process, *each[2:], [entry for entry, _ in self.runs[each]], self.params)
-                     for each in keys]
-            self.submit("logic", ("track", process, pairing), logic_job, drift.track_logic, cases,
-                        self.pair_files(process, pairing), self.build / "track" / f"{process}_{pairing}")
+            for index, each in enumerate(keys):
+                case = track_case(process, *each[2:], [entry for entry, _ in self.runs[each]], self.params)
+                self.submit("logic", ("track", process, pairing, index), logic_job, drift.track_logic, [case],
+                            self.pair_files(process, pairing), self.build / "track" / case["name"])
 
     def logic(self, key, result, seconds):
-        getattr(self, key[0]).update(result)
+        kind, process, pairing, index = key
+        place = (PROCESSES.index(process), list(PAIRINGS).index(pairing), index)
+        for name in result:
+            self.places[kind, name] = place
+        getattr(self, kind).update(result)
         self.logic_cpu += seconds
+
+    def cases(self, kind):
+        """Figures of every relock or track case, by process and pairing in the order of PROCESSES
+        and PAIRINGS, and within a pairing in the order it listed them."""
+        found = getattr(self, kind)
+        return {name: found[name] for name in sorted(found, key=lambda name: self.places[kind, name])}
 
 
 def main():
@@ -313,7 +325,14 @@ def main():
     print(f"benches_cpu_minutes = {sum(run.cpu.values()) / 60:.2f}")
     print(f"follow_cpu_minutes = {run.follow_cpu / 60:.2f}")
     print(f"logic_cpu_minutes = {run.logic_cpu / 60:.2f}")
+    print_cases(run)
+    print(f"wall_minutes = {(time.monotonic() - began) / 60:.2f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
+    return 0
 
+
+def print_cases(run):
+    """Figures of the drifts in the model and of the logic's cases."""
     # LOCKED LOOP THROUGH THE DRIFT, MODEL
     entries, held = [], []
     for key in directions():
@@ -336,23 +355,21 @@ def main():
         print(f"fs_step_error_ps_max = {max(f.step_error_s for _, f in held) * 1e12:.3f}")
 
     # LOSS AND NEW CALIBRATION WITH FS HELD, LOGIC AGAINST THE MODEL
-    passed = logic_lines(run.relock)
-    print(f"relock_cases = {len(run.relock)}")
-    print(f"relock_failures = {len(run.relock) - len(passed)}")
+    relock = run.cases("relock")
+    passed = logic_lines(relock)
+    print(f"relock_cases = {len(relock)}")
+    print(f"relock_failures = {len(relock) - len(passed)}")
     if passed:
         print(f"relock_us_max = {max(figures['relock_us'] for figures in passed):.3f}")
         print(f"loss_to_lock_us_max = {max(figures['loss_to_lock_us'] for figures in passed):.3f}")
-    if run.relock:
-        print(f"clk_out_error_pct_max = {max(figures['clk_out_error_pct'] for figures in run.relock.values()):.3f}")
+    if relock:
+        print(f"clk_out_error_pct_max = {max(figures['clk_out_error_pct'] for figures in relock.values()):.3f}")
 
     # TRACKING, LOGIC AGAINST THE MODEL
-    passed = logic_lines(run.track)
-    print(f"track_cases = {len(run.track)}")
-    print(f"track_failures = {len(run.track) - len(passed)}")
-
-    print(f"wall_minutes = {(time.monotonic() - began) / 60:.2f}")
-    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
-    return 0
+    track = run.cases("track")
+    passed = logic_lines(track)
+    print(f"track_cases = {len(track)}")
+    print(f"track_failures = {len(track) - len(passed)}")
 
 
 if __name__ == "__main__":

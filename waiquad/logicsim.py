@@ -1,12 +1,15 @@
+import contextlib
+import importlib
 import json
 import re
 import shutil
 import subprocess
 import sys
+import threading
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from waiquad import digest, model
+from waiquad import digest, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -19,6 +22,7 @@ TIMESCALE = ("1ps", "1ps")
 CAL_FAIL_CASES = ("no_band_reaches", "band_short", "band_short_slightly", "saturated_code", "fdiv_stopped_acquire",
                   "fdiv_stopped_locked", "ck4_stopped_acquire", "ck4_stopped_locked")
 CORNERS = ("tt", "ss", "ff")
+GROUPS = 3  # simulators of test_ctrl at once
 
 
 class LogicSimError(RuntimeError):
@@ -56,9 +60,40 @@ def build(folder, toplevel="tb_ctrl"):
     return runner, folder
 
 
-def run(folder, test_module, toplevel="tb_ctrl", params_dir=PARAMS, testcase=None):
-    """Run the cocotb cases of test_module and return (cases, figures): cases maps each case to
-    pass or fail, figures holds what the cases recorded."""
+_path_lock = threading.Lock()
+_path_users = 0
+_path_saved = None
+
+
+@contextlib.contextmanager
+def _test_path():
+    """The project and the tests at the head of sys.path while any run needs them. The runner
+    hands its own sys.path to the simulator's Python, and runs in threads share that list, so it
+    is restored only when the last of them ends."""
+    global _path_users, _path_saved
+    with _path_lock:
+        if not _path_users:
+            _path_saved = list(sys.path)
+            sys.path[:0] = [str(ROOT), str(TESTS)]
+        _path_users += 1
+    try:
+        yield
+    finally:
+        with _path_lock:
+            _path_users -= 1
+            if not _path_users:
+                sys.path[:] = _path_saved
+
+
+def run(folder, test_module, toplevel="tb_ctrl", params_dir=PARAMS, cases=None):
+    """Run the cocotb cases of test_module, or only those named in cases, and return (cases,
+    figures): cases maps each case to pass or fail, figures holds what the cases recorded."""
+    xml, results = _run(folder, test_module, toplevel, params_dir, cases)
+    return _cases(xml), _figures(results)
+
+
+def _run(folder, test_module, toplevel, params_dir, cases):
+    """Run the cases and return the paths of the results and of the figures."""
     runner, build_dir = build(folder, toplevel)
     results = Path(folder) / f"{test_module}.jsonl"
     results.unlink(missing_ok=True)
@@ -68,34 +103,69 @@ def run(folder, test_module, toplevel="tb_ctrl", params_dir=PARAMS, testcase=Non
         "WAIQUAD_PARAMS_DIR": str(Path(params_dir).resolve()),
         "WAIQUAD_LOGIC_RESULTS": str(results.resolve()),
     }
-    # The runner hands its own sys.path to the simulator's Python.
-    saved = list(sys.path)
-    sys.path[:0] = [str(ROOT), str(TESTS)]
+    # Exact names, since the runner's testcase also takes every case whose name ends in one given
+    chosen = None if cases is None else rf"^{re.escape(test_module)}\.({'|'.join(map(re.escape, cases))})$"
     try:
-        runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=build_dir, test_dir=build_dir,
-                    results_xml=str(xml.resolve()), extra_env=env, testcase=testcase, seed=1,
-                    timescale=TIMESCALE, log_file=Path(folder) / f"{test_module}.log")
+        with _test_path():
+            runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=build_dir, test_dir=build_dir,
+                        results_xml=str(xml.resolve()), extra_env=env, test_filter=chosen, seed=1,
+                        timescale=TIMESCALE, log_file=Path(folder) / f"{test_module}.log")
     except (Exception, SystemExit) as error:
         raise LogicSimError(f"cocotb could not run {test_module}: {error}") from error
-    finally:
-        sys.path[:] = saved
-    return _cases(xml), _figures(results)
+    return xml, results
 
 
-def _cases(xml):
+def case_names(test_module):
+    """Names of the cases of test_module in the order cocotb runs them. A case bound to two names
+    in the module is found, and run, twice."""
+    try:
+        from cocotb._decorators import Test, TestGenerator
+        with _test_path():
+            module = importlib.import_module(test_module)
+    except Exception as error:
+        raise LogicSimError(f"cannot list the cases of {test_module}: {error}") from error
+    names = []
+    for item in vars(module).values():
+        if isinstance(item, Test):
+            names.append(item.name)
+        elif isinstance(item, TestGenerator):
+            names += [test.name for test in item.generate_tests()]
+    if not names:
+        raise LogicSimError(f"{test_module} holds no cases")
+    return names
+
+
+def groups(names, count=GROUPS):
+    """The distinct names dealt out to count groups, back and forth, so that neighbours in the
+    module, which tend to cost alike, land in different groups."""
+    distinct = list(dict.fromkeys(names))
+    count = max(1, min(count, len(distinct)))
+    dealt = [[] for _ in range(count)]
+    for index, name in enumerate(distinct):
+        turn, place = divmod(index, count)
+        dealt[place if turn % 2 == 0 else count - 1 - place].append(name)
+    return dealt
+
+
+def _entries(xml):
+    """(case, pass or fail) of every case run, in the order run."""
     if not xml.is_file():
         raise LogicSimError(f"cocotb wrote no results to {xml}")
     try:
         tree = ElementTree.parse(xml)
     except ElementTree.ParseError as error:
         raise LogicSimError(f"cannot read {xml}: {error}") from error
-    cases = {}
+    entries = []
     for case in tree.iter("testcase"):
         failed = case.find("failure") is not None or case.find("error") is not None
-        cases[case.get("name")] = "fail" if failed else "pass"
-    if not cases:
+        entries.append((case.get("name"), "fail" if failed else "pass"))
+    if not entries:
         raise LogicSimError(f"{xml} holds no cases")
-    return cases
+    return entries
+
+
+def _cases(xml):
+    return dict(_entries(xml))
 
 
 def _figures(path):
@@ -179,15 +249,47 @@ def check_params(params_dir=PARAMS, tree=ROOT):
             raise LogicSimError(f"{path}: {error}") from None
 
 
+def _ctrl_group(folder, names, params_dir):
+    """One group's share of test_ctrl, checked to have run exactly the cases asked for."""
+    xml, results = _run(folder, "test_ctrl", "tb_ctrl", params_dir, list(dict.fromkeys(names)))
+    ran = [name for name, _ in _entries(xml)]
+    if ran != names:
+        raise LogicSimError(f"{xml} holds the cases {ran}, not {names}")
+    return _cases(xml), _figures(results)
+
+
+def _trim_and_reset(folder, params_dir):
+    trim = run(folder, "test_trim", toplevel="trim_rule", params_dir=params_dir)
+    return trim, reset_test(folder)
+
+
 def run_all(folder=BUILD, params_dir=PARAMS, tree=ROOT):
     """Every case of the logic bench and the reset test: (cases, figures, totals)."""
     folder = Path(folder)
     check_params(params_dir, tree)
-    cases, figures = run(folder, "test_ctrl", params_dir=params_dir)
-    trim_cases, trim_figures = run(folder, "test_trim", toplevel="trim_rule", params_dir=params_dir)
+
+    # Groups of test_ctrl beside the trim and reset tests
+    # Every case resets the logic and builds its own loop and plant, so its result does not hang
+    # on the cases run before it in the same simulator. A case run twice stays in one group.
+    order = case_names("test_ctrl")
+    shares = [[name for name in order if name in group] for group in groups(order)]
+
+    def job(index):
+        if index < len(shares):
+            return _ctrl_group(folder / f"ctrl_{index + 1}", shares[index], params_dir)
+        return _trim_and_reset(folder, params_dir)
+
+    found = spice.each(job, range(len(shares) + 1), workers=len(shares) + 1)
+    (trim_cases, trim_figures), (unknown, locks) = found.pop()
+
+    # Results in the order of a single run
+    cases, figures = {}, {}
+    for group_cases, group_figures in found:
+        cases.update(group_cases)
+        figures.update(group_figures)
+    cases = {name: cases[name] for name in order}
     cases.update(trim_cases)
     figures.update(trim_figures)
-    unknown, locks = reset_test(folder)
     cases["reset_test"] = "pass" if unknown == 0 and locks == RESET_LOCKS else "fail"
     figures["reset_test"] = {"reset_unknown": unknown, "locks": locks, "locks_expected": RESET_LOCKS}
     reported = [name for name in CAL_FAIL_CASES
