@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +33,11 @@ def plot(path, curves, c):
     figure.savefig(path)
 
 
-def tuning_part(c, cells):
-    """Tuning curves of all bands and their figures, printed and returned."""
+def tuning_part(c, cells, pool, start):
+    """Tuning curves of all bands and their figures, printed and returned. The ring's jitter runs
+    need only the 7.5 GHz lock point, so they go to the pool before the fs runs."""
     low, high, volts, curves = vcobench.sweep(c, cells)
+    wall(start, "tuning sweep done")
     pairs = [(curve.volts, curve.freqs) for curve in curves]
     taps = tuple(low + x * (high - low) for x in vcobench.TAPS)
 
@@ -71,6 +75,7 @@ def tuning_part(c, cells):
     print(f"fixed_share_pct = {100 * curve.fixed / (curve.fixed + varying):.2f}")
     print(f"vco_power_mw = {np.interp(vctrl, curve.volts, curve.vco_power) * 1e3:.4f}")
     print(f"buf_power_mw = {np.interp(vctrl, curve.volts, curve.buf_power) * 1e3:.4f}")
+    ring = pool.submit(noisebench.ring_part, c, cells, band, vctrl)
 
     # FIXED SHARE AGAINST FS
     fs = fsbench.figures(c, cells, band, 0.5 * (low + high), TARGET)
@@ -79,14 +84,14 @@ def tuning_part(c, cells):
     # DUTY AT THE WINDOW CENTRE
     print(f"buf_duty_pct_band0 = {100 * curves[0].duty:.3f}")
     print(f"buf_duty_pct_band15 = {100 * curves[-1].duty:.3f}")
-    return {"low": low, "high": high, "taps": taps, "curves": curves, "band_7g5": band,
-            "vctrl_7g5": vctrl, "kvco_7g5": kvco, "fs": fs}
+    measured = {"low": low, "high": high, "taps": taps, "curves": curves, "band_7g5": band,
+                "vctrl_7g5": vctrl, "kvco_7g5": kvco, "fs": fs}
+    return measured, ring
 
 
-def model_part(c, netlist, measured, params_path, netlists=None):
-    """Pump and preset benches, the model's parameter file, then the model's rows and the logic's
-    lock time against it."""
-    pump = pumpbench.parameters(c, netlist)
+def model_part(c, netlist, measured, pump, params_path, netlists=None):
+    """The model's parameter file from the tuning sweep and the pump and preset benches, then the
+    model's rows and the logic's lock time against it."""
     spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
     loop_filter = loopparams.filter_values(Path(netlist).read_text(), spreads)
     source = (f"written by benches/loop.py{f' --params {params_path}' if params_path else ''} at corner "
@@ -134,24 +139,42 @@ def model_part(c, netlist, measured, params_path, netlists=None):
     print(f"lock_time_us = {logicsim.lock_time_us(path, Path(c.folder) / 'logic'):.3f}")
 
 
+def wall(start, stage):
+    print(f"# {stage} at {(time.monotonic() - start) / 60:.1f} minutes of wall time", flush=True)
+
+
 def main():
+    start = time.monotonic()
     c, args = spice.bench_corner("loop", plot=True, options=lambda parser: parser.add_argument(
         "--params", help="where to write the model's parameter file"))
     # A committed set names the netlists it was benched on, taken before any is read.
     netlists = digest.digests(digest.cell_paths(vcobench.CELLS + PUMP_CELLS)) if args.params else None
     cells = spice.netlist(c, vcobench.CELLS)
-    measured = tuning_part(c, cells)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"tuning_cpu_min = {usage.ru_utime / 60:.2f}")
-    if args.plot:
-        plot(args.plot, measured["curves"], c)
-
     netlist = spice.netlist(c, PUMP_CELLS)
-    model_part(c, netlist, measured, args.params, netlists)
-    noisebench.report(c, cells, netlist, measured, args.params or Path(c.folder) / "params.json")
+
+    # RUNS BESIDE THE TUNING SWEEP
+    # The pump and preset runs go beside the sweep, and the ring's jitter runs beside the fs runs.
+    # Each goes to a worker process so that its ngspice CPU is counted apart from the sweep's.
+    # Shutting the pool down reaps the workers and adds their CPU to this process's children,
+    # so it must come before the jitter report takes its own count.
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=2)
+    try:
+        pump = pool.submit(pumpbench.parameters, c, netlist)
+        measured, ring = tuning_part(c, cells, pool, start)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"tuning_cpu_min = {usage.ru_utime / 60:.2f}")
+        if args.plot:
+            plot(args.plot, measured["curves"], c)
+        model_part(c, netlist, measured, pump.result(), args.params, netlists)
+        ring = ring.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    noisebench.report(c, netlist, measured, args.params or Path(c.folder) / "params.json", ring)
     spurs.report(c, args.params or Path(c.folder) / "params.json")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    wall(start, "done")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ CHARGE = 0.5e-15
 PULSE = 2e-12                                # base of the triangular kick current
 GUARD = 2e-12
 INSTANTS = 40                                # bias points a cycle for the device noise
+KICK_WORKERS = 2                             # kicked runs at once, beside the loop bench's fs runs
 NOISE_SWEEP = "dec 2 1e3 1e10"
 BIAS_SWEEP = "dec 10 1e3 1e9"
 
@@ -200,11 +201,15 @@ def kicked_runs(c, cells, band, vctrl, bias_nodes):
             runs = {None: spice.read_wrdata(c.folder / "isf_unkicked.txt", vectors)}
             edges = measure.crossings(runs[None]["time"], runs[None][net("n1")], c.vdd / 2)
             plans = {node: schedule(edges, *KICKED[node]) for node in KICKED}
-            for node, (kicks, end) in plans.items():
+
+            def kicked(node):
+                kicks, end = plans[node]
                 name = f"isf_{node}"
                 spice.run(kick_deck(c, cells, band, vctrl, f"kicks on {node}", node, kicks, end, step,
                                     crossing_nets, f"{name}.txt"), c.folder, name, expected=["oscmax"])
-                runs[node] = spice.read_wrdata(c.folder / f"{name}.txt", crossing_nets)
+                return spice.read_wrdata(c.folder / f"{name}.txt", crossing_nets)
+
+            runs.update(zip(plans, spice.each(kicked, list(plans), workers=KICK_WORKERS)))
             return plans, runs
         except spice.SimulationError as failure:
             error = failure
@@ -497,22 +502,40 @@ def _children_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def report(c, cells, netlist, measured, params_path):
-    """Random jitter at 7.5 GHz from the ISF and device noise, shaped by the loop at this corner."""
-    started = _children_minutes()
-    params = model.load(params_path)
-    calibration = model.calibrate(params, MODULUS)
-    band, vctrl = measured["band_7g5"], measured["vctrl_7g5"]
+@dataclass
+class RingPart:
+    ring: Ring
+    noise: list                              # (stage, device, DeviceNoise, gm) of each ring transistor
+    kvco_isf: float                          # Hz/V
+    line_frequencies: np.ndarray
+    line: dict                               # (label, device) -> Hz^2/Hz on the bias lines
+    cpu_minutes: float                       # of its ngspice runs
 
-    # RING
+
+def ring_part(c, cells, band, vctrl):
+    """The ring's ISF, its transistors' noise and the bias line noise at the tuning sweep's lock
+    point. These need neither the pump nor the model, so the loop bench runs them beside the fs runs."""
+    started = _children_minutes()
     bias_nodes = {node for _, device in ring_devices(cells) for node in
                   (device.drain, device.gate, device.source, device.bulk)} - SUPPLIES
     ring = impulse_sensitivity(c, cells, band, vctrl, bias_nodes)
     ring_noise = device_noise(c, cells, ring)
     sensitivities = gate_sensitivities(ring_noise)
-
-    # BIAS LINES, PUMP, DUTY
     kvco_isf, (line_frequencies, line) = bias_line_noise(c, cells, band, vctrl, sensitivities)
+    return RingPart(ring, ring_noise, kvco_isf, line_frequencies, line, _children_minutes() - started)
+
+
+def report(c, netlist, measured, params_path, ring_runs):
+    """Random jitter at 7.5 GHz from the ISF and device noise, shaped by the loop at this corner.
+    ring_runs is the ring_part at the lock point of measured, run beforehand."""
+    started = _children_minutes()
+    params = model.load(params_path)
+    calibration = model.calibrate(params, MODULUS)
+    band = measured["band_7g5"]
+    ring, ring_noise = ring_runs.ring, ring_runs.noise
+    kvco_isf, line_frequencies, line = ring_runs.kvco_isf, ring_runs.line_frequencies, ring_runs.line
+
+    # PUMP AND DUTY
     pump_frequencies, pump = pump_noise(c, netlist, calibration.code,
                                         params.lock_voltage(calibration.band, MODULUS, calibration.fs))
     duty = pump_duty(c)
@@ -569,7 +592,7 @@ def report(c, cells, netlist, measured, params_path):
     index = int(np.argmin(np.abs(grid - 1e6)))
     print(f"jitter_ring_free_1mhz_dbc = {jitter.dbc(ring_free[index]):.2f}")
     print(f"jitter_pn_1mhz_dbc = {jitter.dbc(total[index]):.2f}")
-    print(f"jitter_cpu_minutes = {_children_minutes() - started:.2f}")
+    print(f"jitter_cpu_minutes = {ring_runs.cpu_minutes + _children_minutes() - started:.2f}")
 
     source = (f"loop bench at corner {c.name} ({c.process}, {c.vdd:g} V, {c.temp:g} C, wirex {c.wirex:g}), "
               "schematic netlists, model estimate from the ISF and .noise")
