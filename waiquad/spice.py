@@ -180,7 +180,13 @@ def _environment(folder):
         pdk = env.get("PDK_ROOT", "/opt/pdk")
         init = folder / "spiceinit"
         init.mkdir(parents=True, exist_ok=True)
-        (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/{OSDI}\n")
+        text = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/{OSDI}\n"
+        # Runs started together in one folder each read this file, so it is never rewritten in place.
+        path = init / ".spiceinit"
+        if not path.exists() or path.read_text() != text:
+            written = init / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+            written.write_text(text)
+            written.replace(path)
         env["SPICE_USERINIT_DIR"] = str(init)
     return env
 
