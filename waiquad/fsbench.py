@@ -229,15 +229,12 @@ def figures(c, cells, band, vctrl, f_guess, folder=None):
     """The params block "fs": frequency at three codes in one band at one vctrl, the DAC's
     monotonicity and the fast time constant, each from its own short run."""
     folder = Path(folder or Path(c.folder) / "fs")
-    freqs = []
-    for code in CODES:
-        found = spice.run(ring_deck(c, cells, band, vctrl, code, f_guess), folder, f"ring_fs{code}",
-                          expected=["first", "last"])
-        freqs.append((RISES[1] - RISES[0]) / (found["last"] - found["first"]))
     codes = range(2 ** BITS)
-    spice.run(line_deck(c, cells, codes), folder, "line")
+    runs = [(ring_deck(c, cells, band, vctrl, code, f_guess), f"ring_fs{code}", ["first", "last"]) for code in CODES]
+    runs += [(line_deck(c, cells, codes), "line", []), (step_deck(c, cells), "step", [])]
+    found = spice.each(lambda run: spice.run(run[0], folder, run[1], expected=run[2]), runs)
+    freqs = [(RISES[1] - RISES[0]) / (ring["last"] - ring["first"]) for ring in found[:len(CODES)]]
     levels = line_levels((folder / "line.log").read_text(), len(codes))
-    spice.run(step_deck(c, cells), folder, "step")
     wave = spice.read_wrdata(folder / "fsstep.txt", ["xvco.ibf"])
     tau = settling_tau(wave["time"], wave["xvco.ibf"], 1e-9)
     return {"bits": BITS, "mid": MID, "codes": list(CODES), "freq_hz": [float(f) for f in freqs],
