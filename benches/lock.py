@@ -129,14 +129,25 @@ def main():
         each.folder.mkdir(parents=True, exist_ok=True)
     low, high, levels = vcobench.levels(tuning_corner)
     curves = [None] * vcobench.BANDS          # swept as calibration asks for them
-    currents = pumpbench.currents(blocks, netlist)["mid"]
-    leakage = pumpbench.leakage(blocks, netlist)
-    preset = pumpbench.preset(blocks, netlist)
-    preset["track_taps_v"] = pumpbench.track_taps(blocks, netlist)["track_taps_v"]
-    fs = fsbench.figures(tuning_corner, netlist, fsbench.BAND, 0.5 * (low + high), TARGET)
+    loop_filter = loopparams.filter_values(cells, spreads)
+
+    def sweep(band):
+        curve = vcobench.lone_band(tuning_corner, netlist, band, levels, vcobench.expected_centre(curves, band),
+                                   vcobench.SWEEP_MAX_STEP)
+        curves[band] = (curve.volts, curve.freqs)
+
+    # Calibration's coarse step asks for bands 15 and 0 first, before it reads the fs block, so
+    # those two are swept here while the pump and fs runs go on beside them. The threads end
+    # before the process pool below forks its workers.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as runs:
+        pump_runs = runs.submit(lockbench.pump_blocks, blocks, netlist)
+        fs_runs = runs.submit(fsbench.figures, tuning_corner, netlist, fsbench.BAND, 0.5 * (low + high), TARGET)
+        for first in (vcobench.BANDS - 1, 0):
+            sweep(first)
+        currents, leakage, preset = pump_runs.result()
+        fs = fs_runs.result()
     fsbench.report(fs)
     pump = {"up_a": currents["up"], "dn_a": currents["dn"], "leakage_a": leakage["idle"], "offset_s": 0.0}
-    loop_filter = loopparams.filter_values(cells, spreads)
 
     def parameters():
         return loopparams.assemble(c, f"lock bench at {c.name}, wirex {c.wirex:g}", (low, high), curves,
@@ -153,9 +164,7 @@ def main():
             calibration = model.calibrate(parameters(), MODULUS)
             break
         except model.MissingBand as missing:
-            curve = vcobench.lone_band(tuning_corner, netlist, missing.band, levels,
-                                       vcobench.expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
-            curves[missing.band] = (curve.volts, curve.freqs)
+            sweep(missing.band)
     print(f"# bands swept for calibration: {' '.join(str(b) for b, curve in enumerate(curves) if curve is not None)}")
     band, code = calibration.band, calibration.code
     volts, freqs = curves[band]

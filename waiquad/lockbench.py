@@ -211,6 +211,17 @@ class Stopwatch:
         return spent
 
 
+# CALIBRATION BLOCKS
+
+def pump_blocks(blocks, netlist):
+    """Pump currents at mid-supply, leakage and the preset with its tracking taps."""
+    currents = pumpbench.currents(blocks, netlist)["mid"]
+    leakage = pumpbench.leakage(blocks, netlist)
+    preset = pumpbench.preset(blocks, netlist)
+    preset["track_taps_v"] = pumpbench.track_taps(blocks, netlist)["track_taps_v"]
+    return currents, leakage, preset
+
+
 # OSCILLATOR BENCHES
 
 def oscillator(text, bands, fs=vcobench.FS_MID):
