@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
+import contextlib
 import dataclasses
+import functools
+import io
 import json
 import sys
 from pathlib import Path
@@ -27,19 +30,70 @@ def main():
     blocks = dataclasses.replace(c, folder=folder / "preset")
     for each in (parts, tuning.folder, blocks.folder):
         each.mkdir(parents=True, exist_ok=True)
+    # A hand run writes its model header again for every deck, so each is written once here,
+    # before decks are built in threads while other runs read the header.
+    c, tuning, blocks = (dataclasses.replace(each, header=spice.header(each)) for each in (c, tuning, blocks))
     netlist = folder / "cells.spice"
     netlist.write_text(Path(spice.netlist(c, CELLS)).read_text())
     text = netlist.read_text()
     clock = bench.cpu_minutes()
 
-    # NOMINAL PART
+    # RUNS
+    # Once the nominal part's nodes are known, no run waits on another except the nominal part's
+    # trim. It needs the preset, the fs runs and the nominal part, and it sweeps the bands it asks
+    # for (at tt every band the bench sweeps). That chain is the longest, so it goes first and the
+    # comparators' ramp next, and the other runs share the remaining workers.
     lines = match.part_lines(text)
     nodes = match.run_nominal(c, lines, parts)
-    nominal = match.run_dc(c, lines, parts, "nominal", nodes)
-    nominal.offset = match.run_pulses(c, lines, parts, "nominal", nominal.icp(match.NOMINAL_CODE), nominal.idle)
-    settle = pumpbench.preset(blocks, netlist)["settle_s"]
+    comparator = vcmpbench.part_lines(text)
+    dac = fsbench.line_part(text, netlist)
+    low, high, levels = vcobench.levels(tuning)
     spreads = {"rspread": c.rspread, "cspread": c.cspread, "wirex": c.wirex}
     loop_filter = loopparams.filter_values(text, spreads)
+    curves = [None] * vcobench.BANDS
+
+    # The tuning curves are nominal, and a band is swept on transistors only when calibration
+    # of some part first asks for it.
+    def rows_of(part, label, settle, fs):
+        pump = {"up_a": part.up, "dn_a": part.dn, "leakage_a": part.idle, "offset_s": part.offset}
+        preset = {"taps_v": part.taps, "settle_s": settle, "track_taps_v": part.track}
+        while True:
+            params = loopparams.assemble(c, f"match bench at {c.name}, {label}", (low, high), curves, pump,
+                                         preset, loop_filter, fs=fs)
+            try:
+                return match.after_trim(params)
+            except model.MissingBand as missing:
+                curve = vcobench.lone_band(tuning, netlist, missing.band, levels,
+                                           vcobench.expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
+                curves[missing.band] = (curve.volts, curve.freqs)
+
+    def nominal_trim():
+        nominal = match.run_part(c, lines, parts, "nominal", nodes)
+        settle = pumpbench.preset(blocks, netlist)["settle_s"]
+        fs = fsbench.figures(tuning, netlist, fsbench.BAND, 0.5 * (low + high), 7.5e9)
+        return nominal, settle, fs, rows_of(nominal, "nominal part", settle, fs)
+
+    runs = {"nominal": nominal_trim, "trips": lambda: vcmpbench.offsets(c, comparator, list(match.SEEDS), parts)}
+    for seed in match.SEEDS:
+        runs["part", seed] = functools.partial(match.run_part, c, match.part(lines, seed), parts, f"seed{seed}",
+                                               nodes)
+    for seed in (None, *match.SEEDS):
+        name = "fs_nominal" if seed is None else f"fs_seed{seed}"
+        runs["dac", seed] = functools.partial(fsbench.run_part, c, match.part(dac, seed), parts, name)
+    runs["kick"] = lambda: vcmpbench.kickback(c, comparator, vcmpbench.filter_part(text), parts)
+    runs["decision"] = lambda: vcmpbench.decision(c, comparator, parts)
+    # A band sweep may print a note, which is held back to its place with the tuning below.
+    notes = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(notes):
+            done = dict(zip(runs, spice.each(lambda run: run(), runs.values())))
+    except Exception:
+        print(notes.getvalue(), end="")
+        raise
+    nominal, settle, fs, nominal_rows = done["nominal"]
+    blocks_cpu = bench.cpu_minutes() - clock
+
+    # NOMINAL PART
     print(f"devices_offset = {sum(line[0] == 'N' for line in lines)}")
     print(f"nominal_icp_code6_ua = {1e6 * nominal.icp(match.NOMINAL_CODE):.3f}")
     print(f"nominal_mismatch_code6_pct = {match.mismatch_pct(nominal.up[6], nominal.dn[6]):.3f}")
@@ -50,27 +104,13 @@ def main():
     print(f"# nominal taps in lock mV {' '.join(f'{1e3 * nominal.track[tap]:.1f}' for tap in match.TRACK)}")
 
     # PARTS WITH OFFSETS
-    found = {}
-    dc_cpu = pulse_cpu = 0.0
-    for seed in match.SEEDS:
-        offsets = match.part(lines, seed)
-        start = bench.cpu_minutes()
-        found[seed] = match.run_dc(c, offsets, parts, f"seed{seed}", nodes)
-        middle = bench.cpu_minutes()
-        found[seed].offset = match.run_pulses(c, offsets, parts, f"seed{seed}", found[seed].icp(match.NOMINAL_CODE),
-                                              found[seed].idle)
-        dc_cpu += middle - start
-        pulse_cpu += bench.cpu_minutes() - middle
-    print(f"blocks_cpu_min = {bench.cpu_minutes() - clock:.2f}")
-    print(f"dc_cpu_min = {dc_cpu:.2f}")
-    print(f"pulse_cpu_min = {pulse_cpu:.2f}")
+    # Runs overlap, so the CPU time up to the trim of the parts with offsets is one figure, the
+    # nominal part's band sweeps included.
+    found = {seed: done["part", seed] for seed in match.SEEDS}
+    print(f"blocks_cpu_min = {blocks_cpu:.2f}")
 
     # COMPARATORS
-    clock = bench.cpu_minutes()
-    comparator = vcmpbench.part_lines(text)
-    decision = vcmpbench.decision(c, comparator, parts)
-    kick, drift = vcmpbench.kickback(c, comparator, vcmpbench.filter_part(text), parts)
-    trips = vcmpbench.offsets(c, comparator, list(match.SEEDS), parts)
+    decision, (kick, drift), trips = done["decision"], done["kick"], done["trips"]
     spreads_mv, worst_mv = {}, {}
     for tap in vcmpbench.LATCHES:
         of_latch = {seed: trips[(seed, tap)] for seed in match.SEEDS}
@@ -86,26 +126,17 @@ def main():
     print(f"vcmp_kickback_mv = {1e3 * kick:.4f}")
     print(f"# vz moved {1e3 * drift:+.4f} mV over the kickback run as the input filters settled")
     print(f"vcmp_decision_ns = {1e9 * decision:.4f}")
-    print(f"vcmp_cpu_min = {bench.cpu_minutes() - clock:.2f}")
 
     # MODEL FOR EACH PART
-    # The tuning curves are nominal, and a band is swept on transistors only when calibration
-    # of some part first asks for it.
-    low, high, levels = vcobench.levels(tuning)
-    fs = fsbench.figures(tuning, netlist, fsbench.BAND, 0.5 * (low + high), 7.5e9)
     fsbench.report(fs)
-    curves = [None] * vcobench.BANDS
 
     # FIXED-SHARE DAC
     # The steps are judged on the diode's current, which the fixed-share device copies into the
     # ring, because the line's voltage steps shrink as the diode's gm rises with the code.
-    clock = bench.cpu_minutes()
-    dac = fsbench.line_part(text, netlist)
-    line, current = fsbench.run_part(c, dac, parts, "fs_nominal")
+    line, current = done["dac", None]
     gap = fsbench.agrees(line, fs["line_v"])
-    lines_of, currents_of = {}, {}
-    for seed in match.SEEDS:
-        lines_of[seed], currents_of[seed] = fsbench.run_part(c, match.part(dac, seed), parts, f"fs_seed{seed}")
+    lines_of = {seed: done["dac", seed][0] for seed in match.SEEDS}
+    currents_of = {seed: done["dac", seed][1] for seed in match.SEEDS}
     dac_spread = fsbench.spread(currents_of)
     line_spread = fsbench.spread(lines_of)
     print(f"fs_devices_offset = {sum(element[0] == 'N' for element in dac)}")
@@ -124,24 +155,10 @@ def main():
     print(f"fs_line_step_ratio_max = {line_spread['ratio_max']:.4f}")
     print(f"# fs line steps: least seed {line_spread['ratio_min_seed']} from code {line_spread['ratio_min_code']}, "
           f"greatest seed {line_spread['ratio_max_seed']} from code {line_spread['ratio_max_code']}")
-    print(f"fs_cpu_min = {bench.cpu_minutes() - clock:.2f}")
 
-    def rows_of(part, label):
-        pump = {"up_a": part.up, "dn_a": part.dn, "leakage_a": part.idle, "offset_s": part.offset}
-        preset = {"taps_v": part.taps, "settle_s": settle, "track_taps_v": part.track}
-        while True:
-            params = loopparams.assemble(c, f"match bench at {c.name}, {label}", (low, high), curves, pump,
-                                         preset, loop_filter, fs=fs)
-            try:
-                return match.after_trim(params)
-            except model.MissingBand as missing:
-                curve = vcobench.lone_band(tuning, netlist, missing.band, levels,
-                                           vcobench.expected_centre(curves, missing.band), vcobench.SWEEP_MAX_STEP)
-                curves[missing.band] = (curve.volts, curve.freqs)
-
+    print(notes.getvalue(), end="")
     clock = bench.cpu_minutes()
-    nominal_rows = rows_of(nominal, "nominal part")
-    rows = {seed: rows_of(part, f"seed {seed}") for seed, part in found.items()}
+    rows = {seed: rows_of(part, f"seed {seed}", settle, fs) for seed, part in found.items()}
     print(f"# bands swept: {' '.join(str(b) for b, curve in enumerate(curves) if curve is not None)}")
     print(f"tuning_cpu_min = {bench.cpu_minutes() - clock:.2f}")
 

@@ -293,6 +293,13 @@ def run_dc(c, lines, folder, name, nodeset):
     return _part_of(values, name, up)
 
 
+def run_part(c, lines, folder, name, nodeset):
+    """The part's DC figures and its static offset in pump pulses."""
+    found = run_dc(c, lines, folder, name, nodeset)
+    found.offset = run_pulses(c, lines, folder, name, found.icp(NOMINAL_CODE), found.idle)
+    return found
+
+
 # BOTH SIDES ON
 # A pump that servoes its up side from the dump node holds the servo only while both sides meet
 # there, and a DC run with up alone on rails it. The up current is read instead as dn plus the
