@@ -82,11 +82,13 @@ def main():
         runs["dac", seed] = functools.partial(fsbench.run_part, c, match.part(dac, seed), parts, name)
     runs["kick"] = lambda: vcmpbench.kickback(c, comparator, vcmpbench.filter_part(text), parts)
     runs["decision"] = lambda: vcmpbench.decision(c, comparator, parts)
-    # A band sweep may print a note, which is held back to its place with the tuning below.
+    # A band sweep may print a note, which is held back to its place with the tuning below. In
+    # series the runs take about 19 CPU minutes at tt, near the bench's 20-minute limit on a slow
+    # machine, so all three threads run whatever the load.
     notes = io.StringIO()
     try:
         with contextlib.redirect_stdout(notes):
-            done = dict(zip(runs, spice.each(lambda run: run(), runs.values())))
+            done = dict(zip(runs, spice.each(lambda run: run(), runs.values(), steady=spice.WORKERS)))
     except Exception:
         print(notes.getvalue(), end="")
         raise

@@ -240,21 +240,21 @@ def _idle_core():
     return os.getloadavg()[0] < CORES - 0.5
 
 
-def each(function, items, workers=WORKERS):
+def each(function, items, workers=WORKERS, steady=1):
     """function(item) for every item, in threads that each wait on their own ngspice run; the
     results in the items' order. After a failure no further item starts, and the failure of the
-    earliest item is raised."""
+    earliest item is raised. steady threads take items whatever the load."""
     items = list(items)
     results, failures = [None] * len(items), {}
     pending = iter(enumerate(items))
     taking = threading.Lock()
 
-    # The first thread takes every item it reaches. The others start an item only while the
+    # The steady threads take every item they reach. The others start an item only while the
     # machine has a core to spare, because under a full signoff more runs at once only stretch
     # every bench's wall time and lengthen the chains that decide the time-outs.
-    def work(first):
+    def work(always):
         while True:
-            if not first and not _idle_core():
+            if not always and not _idle_core():
                 time.sleep(IDLE_POLL)
                 with taking:
                     if failures or exhausted[0]:
@@ -274,7 +274,7 @@ def each(function, items, workers=WORKERS):
                     failures[index] = failure
 
     exhausted = [False]
-    threads = [threading.Thread(target=work, args=(number == 0,))
+    threads = [threading.Thread(target=work, args=(number < steady,))
                for number in range(max(1, min(workers, len(items))))]
     for thread in threads:
         thread.start()
