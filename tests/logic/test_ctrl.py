@@ -1325,10 +1325,12 @@ def matrix_case(where, register):
     return name, cocotb.test()(case)
 
 
+# The loop's names are deleted, since cocotb would run the case left bound to one of them twice.
 for where in ("PRESET", "TRIM_CODE", "TAP_STEP", "CLOSE", "LOSS", "TRACKING"):
     for register in ("modulus", "control", "band", "pump"):
         case_name, test = matrix_case(where, register)
         globals()[case_name] = test
+del where, register, case_name, test
 
 
 # A forced band written while locked: nothing moves until a start, and then the gate closes one
