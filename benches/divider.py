@@ -121,8 +121,9 @@ bck ckin 0 v={{vdd}}/2*(1-tanh({sharpness:.4g}*cos({2 * np.pi * frequency:.6g}*t
     return folder
 
 
-def at_finer_steps(frequency, runs):
-    """runs(step) at the bench's step, and again at finer steps while a run stalls."""
+def at_finer_steps(frequency, runs, notes):
+    """runs(step) at the bench's step, and again at finer steps while a run stalls, each rerun
+    with a line in notes."""
     # The first driver node can stall Newton at a quiet point for one step size and not for
     # another. Every run of a measurement is repeated at the finer step, the pre-run too, so
     # that the first edge it finds is still the one of the main run.
@@ -134,7 +135,7 @@ def at_finer_steps(frequency, runs):
         except Stalled as error:
             if index == len(scales) - 1:
                 raise
-            print(f"# {error}, rerun at {base * scales[index + 1] * 1e12:.2f} ps")
+            notes.append(f"# {error}, rerun at {base * scales[index + 1] * 1e12:.2f} ps")
 
 
 def first_edge(c, cells, name, frequency, sequence, step):
@@ -191,24 +192,26 @@ def count(c, wave, least):
 
 def sequence_run(c, cells, frequency):
     """Each modulus is set mid-period from the first fdiv edge measured, launched on the next
-    fdiv edge and in force one period later."""
+    fdiv edge and in force one period later. Returns the periods counted, the wrong ones and
+    the lines to print."""
     period = 1 / frequency
     name = f"sequence_{frequency / 1e9:.2f}ghz"
+    notes = []
 
     def runs(step):
         first = first_edge(c, cells, name, frequency, SEQUENCE, step)
         changes, stop = divcount.modulus_changes(first, period, SEQUENCE, MARGIN)
         return first, simulate(c, cells, name, frequency, SEQUENCE, changes, stop, step)
 
-    first, wave = at_finer_steps(frequency, runs)
+    first, wave = at_finer_steps(frequency, runs, notes)
     edges = measure.crossings(wave["time"], wave["fdiv"], c.vdd / 2)
     if edges.size == 0 or abs(edges[0] - first) > period / 4:
         raise divcount.CountError(f"{name}: the first fdiv edge is not where the pre-run put it")
     counts, _ = count(c, wave, least=len(SEQUENCE) + 1)
     wrong = divcount.wrong_periods(counts, SEQUENCE)
-    print(f"# {name}: first edge {first / period:.1f} input periods in, "
-          f"periods {' '.join(map(str, counts))}, wrong {wrong}")
-    return counts.size, wrong
+    notes.append(f"# {name}: first edge {first / period:.1f} input periods in, "
+                 f"periods {' '.join(map(str, counts))}, wrong {wrong}")
+    return counts.size, wrong, notes
 
 
 def ring_drive(c, cells):
@@ -222,10 +225,13 @@ def ring_drive(c, cells):
     _, top, _ = vcobench.levels(ring)
     runs = {0: [("sel 1", low_tap), ("sel 3", search_tap)],
             TOP_BAND: [("sel 3", search_tap), ("sel 5", high_tap), ("window top", top)]}
+
+    def frequencies(band):
+        volts = np.array([volt for _, volt in runs[band]])
+        return vcobench.lone_band(ring, netlist, band, volts, GUESS[band], vcobench.MAX_STEP).freqs
+
     drives = []
-    for band, points in runs.items():
-        volts = np.array([volt for _, volt in points])
-        freqs = vcobench.lone_band(ring, netlist, band, volts, GUESS[band], vcobench.MAX_STEP).freqs
+    for (band, points), freqs in zip(runs.items(), spice.each(frequencies, list(runs))):
         text = ", ".join(f"{label} ({volt:.3f} V) {freq / 1e9:.3f} GHz"
                          for (label, volt), freq in zip(points, freqs))
         print(f"# ring: band {band} at {text}")
@@ -240,6 +246,8 @@ def ring_drive(c, cells):
 def main():
     c, _ = spice.bench_corner("divider", "Exact division of the Waiquad divider")
     cells = leaf_cells() + RING_CELLS
+    # Runs in threads read the header and cells, so a hand run writes them once here
+    c = dataclasses.replace(c, header=spice.header(c), netlist=spice.netlist(c, cells))
 
     # FREQUENCIES FROM THE RING
     drives = ring_drive(c, cells)
@@ -256,8 +264,8 @@ def main():
     # EXACT COUNTS
     periods = 0
     errors = 0
-    for frequency in (low, high):
-        counted, wrong = sequence_run(c, cells, frequency)
+    for counted, wrong, notes in spice.each(lambda frequency: sequence_run(c, cells, frequency), (low, high)):
+        print("\n".join(notes))
         periods += counted
         errors += wrong
 

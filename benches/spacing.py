@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
+import dataclasses
 import json
+import queue
 import resource
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +89,11 @@ class Runner:
         self.step = PERIOD / steps
         self.level = c.vdd / 2
         self.windows = 0
+        self.counting = threading.Lock()
+        # Windows run in threads, each in a folder taken from this queue and put back when done
+        self.folders = queue.SimpleQueue()
+        for slot in range(1, spice.WORKERS + 1):
+            self.folders.put(c.folder / "windows" / str(slot))
 
     def nominal(self, stop):
         saves = "\n".join("save " + " ".join(f"v({name})" for name in self.names[index:index + 20])
@@ -112,7 +120,8 @@ write nominal.raw
         return wave
 
     def run_window(self, name, lines, initial, start, length, finer):
-        self.windows += 1
+        with self.counting:
+            self.windows += 1
         control = """.control
 set wr_singlescale
 set wr_vecnames
@@ -121,23 +130,28 @@ run
 wrdata wave.txt v(xdiv.mux) v(fdiv) v(xdiv.xpre.x1) v(xdiv.xpre.x0)
 .endc
 """
-        folder = self.c.folder / "windows"
         text = deck(self.c, name, self.bench_lines + lines, length, self.step / finer, control, initial, start)
-        spice.run(text, folder, "window", expected=["vlast"], minutes=5)
-        wave = spice.read_wrdata(folder / "wave.txt", ["xdiv.mux", "fdiv", "xdiv.xpre.x1", "xdiv.xpre.x0"])
+        folder = self.folders.get()
+        try:
+            (folder / "wave.txt").unlink(missing_ok=True)
+            spice.run(text, folder, "window", expected=["vlast"], minutes=5)
+            wave = spice.read_wrdata(folder / "wave.txt", ["xdiv.mux", "fdiv", "xdiv.xpre.x1", "xdiv.xpre.x0"])
+        finally:
+            self.folders.put(folder)
         if wave["time"][-1] < 0.999 * length:
             raise spacing.SpacingError(f"{name} ended at {wave['time'][-1]:.4g} s of {length:.4g} s")
         wave["time"] = wave["time"] + start
         return wave
 
-    def window(self, name, lines, initial, start, length):
-        """A window from a snapshot, on absolute time. One that stalls is run again at twice the points."""
+    def window(self, name, lines, initial, start, length, notes):
+        """A window from a snapshot, on absolute time. One that stalls is run again at twice the
+        points, with a line in notes."""
         try:
             return self.run_window(name, lines, initial, start, length, 1)
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error):
                 raise
-            print(f"# {name} stalled, rerun at {2 * self.steps} points an input period")
+            notes.append(f"# {name} stalled, rerun at {2 * self.steps} points an input period")
             return self.run_window(name, lines, initial, start, length, 2)
 
 
@@ -204,37 +218,48 @@ def nominal_periods(runner, wave):
     return periods[first:] + periods[:first]
 
 
-def sample(runner, periods, lines, tag, earlier=False):
-    """Switched period minus five input periods, for each of the four. The opening window holds
-    the edge that opens the period, fdiv and the select step, the closing window the edge that
-    closes it."""
-    errors = []
+def period_error(runner, period, name, lines, earlier):
+    """Switched period minus five input periods. The opening window holds the edge that opens the
+    period, fdiv and the select step, the closing window the edge that closes it. Also returns 1
+    when the select stepped late and the notes of windows run again."""
     late = 0
+    notes = []
     back = PERIOD if earlier else 0.0
-    for index, period in enumerate(periods, 1):
-        name = f"{tag} period {index}"
-        edges = []
-        for kind, near in (("opening", period["first"]), ("closing", period["last"])):
-            start, length = period[kind]
-            initial = period[f"{kind}_earlier" if earlier else f"{kind}_initial"]
-            wave = runner.window(f"{name} {kind}", lines, initial, start - back, length + back)
-            if kind == "opening" and not steps_taken(wave, runner.level):
-                # The select register can miss its first safe window and step in the next one,
-                # two input periods on, which still lies before the closing window starts.
-                late += 1
-                length = period["closing"][0] - start
-                wave = runner.window(f"{name} {kind} to the closing window", lines, initial, start - back,
-                                     length + back)
-            edges.append(one_edge(wave, "xdiv.mux", runner.level, near, f"{name} {kind}"))
-            if kind == "opening":
-                one_edge(wave, "fdiv", runner.level, period["fdiv"], f"{name} {kind}")
-                taken = steps_taken(wave, runner.level)
-                if taken != [period["step"]]:
-                    raise spacing.SpacingError(f"{name}: phase select steps {taken}, not {[period['step']]}")
-        if spacing.counts(edges)[0] != SWITCHED:
-            raise spacing.SpacingError(f"{name}: the switched period counts {spacing.counts(edges)[0]} input periods")
-        errors.append(edges[1] - edges[0] - SWITCHED * PERIOD)
-    return np.array(errors), late
+    edges = []
+    for kind, near in (("opening", period["first"]), ("closing", period["last"])):
+        start, length = period[kind]
+        initial = period[f"{kind}_earlier" if earlier else f"{kind}_initial"]
+        wave = runner.window(f"{name} {kind}", lines, initial, start - back, length + back, notes)
+        if kind == "opening" and not steps_taken(wave, runner.level):
+            # The select register can miss its first safe window and step in the next one,
+            # two input periods on, which still lies before the closing window starts.
+            late += 1
+            length = period["closing"][0] - start
+            wave = runner.window(f"{name} {kind} to the closing window", lines, initial, start - back,
+                                 length + back, notes)
+        edges.append(one_edge(wave, "xdiv.mux", runner.level, near, f"{name} {kind}"))
+        if kind == "opening":
+            one_edge(wave, "fdiv", runner.level, period["fdiv"], f"{name} {kind}")
+            taken = steps_taken(wave, runner.level)
+            if taken != [period["step"]]:
+                raise spacing.SpacingError(f"{name}: phase select steps {taken}, not {[period['step']]}")
+    if spacing.counts(edges)[0] != SWITCHED:
+        raise spacing.SpacingError(f"{name}: the switched period counts {spacing.counts(edges)[0]} input periods")
+    return edges[1] - edges[0] - SWITCHED * PERIOD, late, notes
+
+
+def sample(runner, periods, cases, earlier=False):
+    """Errors of the four switched periods of each case (tag, lines), one array a case, and the
+    periods whose select stepped late. Every period of every case is run in the thread pool; the
+    notes are printed afterwards in the order of a serial run."""
+    jobs = [(f"{tag} period {index}", lines, period)
+            for tag, lines in cases for index, period in enumerate(periods, 1)]
+    done = spice.each(lambda job: period_error(runner, job[2], job[0], job[1], earlier), jobs)
+    for _, _, notes in done:
+        for note in notes:
+            print(note)
+    errors = np.array([error for error, _, _ in done]).reshape(len(cases), len(periods))
+    return list(errors), sum(late for _, late, _ in done)
 
 
 def cpu_seconds():
@@ -253,6 +278,8 @@ def main():
     if args.record:
         decks = digest.deck_paths(["prescaler.spice", "div.spice"])
         netlists = digest.digests(digest.cell_paths(divider.leaf_cells()) + decks)
+    # Windows in threads read the header, so a hand run writes it once here
+    c = dataclasses.replace(c, header=spice.header(c))
     runner = Runner(c, *flat_netlist(c))
 
     # The whole run is first made for an early fdiv edge, and made again at full length only when
@@ -271,24 +298,23 @@ def main():
     whole = np.array([period["error"] for period in periods])
 
     # NOMINAL WINDOWS
-    nominal, _ = sample(runner, periods, runner.divider_lines, "nominal")
+    (nominal,), _ = sample(runner, periods, [("nominal", runner.divider_lines)])
     reproduced = float(np.max(np.abs(nominal - whole)))
     if reproduced > TOLERANCE:
         raise spacing.SpacingError(f"nominal windows miss the whole run by {reproduced * 1e12:.3f} ps")
 
     # MISMATCH SAMPLES
-    results = {}
-    late = 0
-    for seed in range(1, args.samples + 1):
-        lines, _ = mismatch.with_offsets(runner.divider_lines, np.random.default_rng(seed))
-        results[seed], missed = sample(runner, periods, lines, f"seed {seed}")
-        late += missed
+    seeds = range(1, args.samples + 1)
+    cases = [(f"seed {seed}", mismatch.with_offsets(runner.divider_lines, np.random.default_rng(seed))[0])
+             for seed in seeds]
+    errors, late = sample(runner, periods, cases)
+    results = dict(zip(seeds, errors))
     worst_seed, error = spacing.worst_sample(results)
     worst = results[worst_seed]
 
     # SETTLING OF THE WORST SAMPLE
     lines, _ = mismatch.with_offsets(runner.divider_lines, np.random.default_rng(worst_seed))
-    earlier, _ = sample(runner, periods, lines, f"seed {worst_seed} earlier", earlier=True)
+    (earlier,), _ = sample(runner, periods, [(f"seed {worst_seed} earlier", lines)], earlier=True)
     settled = float(np.max(np.abs(earlier - worst)))
     if settled > TOLERANCE:
         raise spacing.SpacingError(f"windows started one input period earlier differ by {settled * 1e12:.3f} ps")

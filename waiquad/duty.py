@@ -373,14 +373,17 @@ def measure_group(c, found, cells, settled, copies, tag):
 
 
 def samples(c, found, cells, settled, seeds):
-    """Duty of the nominal copy (xs0) and of one copy a seed, run GROUP copies a deck. The copies
-    start from the nominal snapshot, settle at a coarse step and are measured over one period at
-    STEPS a cycle."""
+    """Duty of the nominal copy (xs0) and of one copy a seed, run GROUP copies a deck, the decks in
+    the thread pool. The copies start from the nominal snapshot, settle at a coarse step and are
+    measured over one period at STEPS a cycle."""
     before = spice_cpu()
     copies = [0, *seeds]
+    groups = [[int(index) for index in group]
+              for group in np.array_split(copies, int(np.ceil(len(copies) / GROUP)))]
     measured = {}
-    for tag, group in enumerate(np.array_split(copies, int(np.ceil(len(copies) / GROUP)))):
-        measured.update(measure_group(c, found, cells, settled, [int(index) for index in group], tag))
+    for part in spice.each(lambda tag: measure_group(c, found, cells, settled, groups[tag], tag),
+                           range(len(groups))):
+        measured.update(part)
     nominal = measured[0][0]
     errors = {seed: measured[seed][0] / nominal - 1 for seed in seeds}
     off = {seed: error for seed, error in errors.items() if abs(error) > PERIOD_LIMIT}
