@@ -279,7 +279,9 @@ def run_all(folder=BUILD, params_dir=PARAMS, tree=ROOT):
             return _ctrl_group(folder / f"ctrl_{index + 1}", shares[index], params_dir)
         return _trim_and_reset(folder, params_dir)
 
-    found = spice.each(job, range(len(shares) + 1), workers=len(shares) + 1)
+    # In one simulator the cases took 8.4 minutes at tt on a loaded machine, near the bench's 10-minute
+    # limit, so every group runs whatever the load.
+    found = spice.each(job, range(len(shares) + 1), workers=len(shares) + 1, steady=len(shares) + 1)
     (trim_cases, trim_figures), (unknown, locks) = found.pop()
 
     # Results in the order of a single run
