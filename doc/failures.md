@@ -318,6 +318,21 @@ runs of the named bench at the named corner, on schematics.
   loop bench rose from 6.0 to 7.3 to 7.7 to 8.7 a run, and the lock bench at ff took 42.4. One
   kicked hold run beside the settling run cut the lock bench's wall time at ff from 39 to 26.8
   minutes in `signoff sim`, not its CPU.
+- On a slow machine the clean-clone sign-off of c6cd24c took 138 minutes, and the project's CI
+  stopped that of 4a1fb40 at its 120. Each bench's CPU rose 1.4 to 2 times, and the benches that
+  ran their simulations one after another ran past their own limits: lock at ff (55 minutes),
+  logic (10) and match at every corner (20). Benches now run what does not wait on another run
+  at once. A bench's second and third threads start a run only while the load leaves a core
+  idle, so under a full sign-off they add nothing, and in its tail they fill the idle cores.
+  Match and logic keep all their threads whatever the load, because in series they reach their
+  limits. The flow's router had run on one thread, since nproc reads the OMP_NUM_THREADS=1 that
+  signoff sets, and it now takes four. No figure moved in `signoff sim` of each changed bench at
+  tt, with the wire loads doubled too where rows ask for it. Drift was not run alone; its logic
+  part was run on the last sign-off's parameter sets and gave the same figures.
+- In the first clean-clone sign-off with these benches (ac3c163, stopped at 70 minutes) logic
+  took 5 minutes of wall time, flow 12 and match 19 at tt, but the hold run at ff had not ended
+  39 minutes after it started, and the lock bench was stopped at its 55. Its limit is now 85
+  minutes. The hold run is the bench's longest chain, a single kicked run of twenty cycles.
 
 ## Drift after calibration
 - A band chosen at one end of temperature and supply loses lock at the other in 77 of 90 cases
