@@ -88,23 +88,28 @@ is in percent of the lower band's top frequency.
 That sign-off ended SIGNOFF FAIL: the start bench stopped at tt and ff on the supply ramp (timestep
 too small at 21 ns), once the retimed clock gate had joined the buffer. The start deck now sets
 breakpoints over the ramp, and its rows above come from `signoff sim` of the start bench at tt, ss
-and ff on the commit that followed; the whole sign-off has not been run again since. Every other
-row was judged in that run, and only drift_bandwidth_high failed, which stands in signoff/pending.
+and ff on the commit that followed. The clean-clone sign-off of commit 7ad0e06, on the same cells,
+judged every row again and ended SIGNOFF OPEN: 72 of 73 rows were met, the start rows with the
+figures above, and only drift_bandwidth_high failed (12.416 MHz), which stands in signoff/pending.
 
 The whole transistor run is estimated at about 51 CPU minutes at tt on the 911 devices of the
 IP, over the 30 minutes that the specification allows a corner, so every corner takes the
 two-run form in CI and `make run` makes the whole run (not yet made on these cells).
 
-CPU minutes of each bench in that run, on 8 cores, as each bench prints them: loop 7.7 to 8.7 a
-corner and wire load, spacing 6.6 to 7.9, duty 6.0 to 7.5, divider 4.4 to 6.8, match 12.8 to 13.5,
-lock 30.3 at tt, 31.7 at ss, 42.4 at ff and 13.4 at tt with the wire loads doubled, gate 1.1 to
-1.2, start 3.2 (ss), flow 11.5, logic 4.9 and drift 97.3 (31.8 minutes of wall time on four
-workers), so 445 for the rows. The four planted faults (a loop filter C2 typed a decade high,
-caught by phase_margin in the loop bench; a lock detector that counts a cycle with no fdiv edge as
-good, caught by logic_failures; a weak phase-2 pull-up in the divide-by-2 cell, caught by
-phase_spacing; the detailed router stopped after its first pass, caught by flow_violations) took
-46.4 CPU minutes and 820 s of wall time. In all 491 minutes of user time and 86 minutes of wall
-time, with `make -j2 crossings` running beside it for the first 80 minutes, over the 200-minute
+CPU minutes of each bench in the sign-off of 7ad0e06, on 8 cores, as each bench prints them: loop
+12.9 to 15.4 a corner and wire load, spacing 11.5 to 12.3, duty 8.2 to 10.1, divider 7.9 to 9.8,
+match 18.2 to 19.0, lock 47.2 at tt, 47.8 at ss, 61.9 at ff and 17.4 at tt with the wire loads
+doubled, gate 1.2 to 1.4, start 4.7 to 4.9, flow 20.8, logic 9.9 and drift 145.3 (37.1 minutes of
+wall time on six workers), so 693 for the rows, in 89 minutes of wall time. The machine was slower
+than in the sign-off of 246bfc0, where the rows took 445, and most benches took 1.4 to 1.8 times
+their CPU minutes there. The benches now run what does not wait on another run at once. The lock
+bench's hold run at ff is its longest chain, and the bench, stopped at 55 minutes in the run
+before, has 85 and ended in 66. The four planted faults (a
+loop filter C2 typed a decade high, caught by phase_margin in the loop bench; a lock detector that
+counts a cycle with no fdiv edge as good, caught by logic_failures; a weak phase-2 pull-up in the
+divide-by-2 cell, caught by phase_spacing; the detailed router stopped after its first pass,
+caught by flow_violations) took 84.6 CPU minutes and 958 s of wall time. In all 777 CPU minutes by
+the benches' figures and 106 minutes of wall time for the whole `.ci/run`, over the 200-minute
 ceiling and the 45 minutes (signoff/pending, ci_cpu_ceiling).
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
