@@ -246,8 +246,6 @@ def ring_drive(c, cells):
 def main():
     c, _ = spice.bench_corner("divider", "Exact division of the Waiquad divider")
     cells = leaf_cells() + RING_CELLS
-    # Runs in threads read the header and cells, so a hand run writes them once here
-    c = dataclasses.replace(c, header=spice.header(c), netlist=spice.netlist(c, cells))
 
     # FREQUENCIES FROM THE RING
     drives = ring_drive(c, cells)

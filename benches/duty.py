@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -25,8 +24,6 @@ def band_figures(tag, result):
 
 def main():
     c, _ = spice.bench_corner("duty", "Buffer duty cycle over mismatch samples of the vco and buf")
-    # Sample decks in threads read the header, so a hand run writes it once here
-    c = dataclasses.replace(c, header=spice.header(c))
     cells = spice.netlist(c, vcobench.CELLS)
     try:
         found = duty.library(cells)

@@ -30,9 +30,6 @@ def main():
     blocks = dataclasses.replace(c, folder=folder / "preset")
     for each in (parts, tuning.folder, blocks.folder):
         each.mkdir(parents=True, exist_ok=True)
-    # A hand run writes its model header again for every deck, so each is written once here,
-    # before decks are built in threads while other runs read the header.
-    c, tuning, blocks = (dataclasses.replace(each, header=spice.header(each)) for each in (c, tuning, blocks))
     netlist = folder / "cells.spice"
     netlist.write_text(Path(spice.netlist(c, CELLS)).read_text())
     text = netlist.read_text()

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import dataclasses
 import json
 import queue
 import resource
@@ -278,8 +277,6 @@ def main():
     if args.record:
         decks = digest.deck_paths(["prescaler.spice", "div.spice"])
         netlists = digest.digests(digest.cell_paths(divider.leaf_cells()) + decks)
-    # Windows in threads read the header, so a hand run writes it once here
-    c = dataclasses.replace(c, header=spice.header(c))
     runner = Runner(c, *flat_netlist(c))
 
     # The whole run is first made for an early fdiv edge, and made again at full length only when

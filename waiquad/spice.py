@@ -145,16 +145,27 @@ cw2 out vss {{0.15f*wirex*cspread}}
 """
 
 
+def _write_whole(path, text):
+    """A hand run's header, cells and spiceinit are read by runs in other threads, so a file is
+    replaced whole, and only when its text changes, never rewritten in place."""
+    path = Path(path)
+    if path.exists() and path.read_text() == text:
+        return
+    written = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    written.write_text(text)
+    written.replace(path)
+
+
 def header(c):
     """Path of the corner's model header; written for a hand run."""
     if c.header:
         return c.header
     path = c.folder / "header.spice"
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path.write_text(
-        f"* {c.name}\n.include {pdk}/asap7/models/ngspice/{MODELS[c.process]}\n"
-        f".option seed=1\n.temp {c.temp}\n.param vdd={c.vdd}\n"
-        f".param rspread={c.rspread}\n.param cspread={c.cspread}\n.param wirex={c.wirex}\n")
+    _write_whole(path,
+                 f"* {c.name}\n.include {pdk}/asap7/models/ngspice/{MODELS[c.process]}\n"
+                 f".option seed=1\n.temp {c.temp}\n.param vdd={c.vdd}\n"
+                 f".param rspread={c.rspread}\n.param cspread={c.cspread}\n.param wirex={c.wirex}\n")
     return path
 
 
@@ -170,7 +181,7 @@ def netlist(c, cells):
         if not source.exists():
             raise SimulationError(f"no netlist {source}: run make netlists")
         parts.append(source.read_text())
-    path.write_text("".join(parts))
+    _write_whole(path, "".join(parts))
     return path
 
 
@@ -180,13 +191,7 @@ def _environment(folder):
         pdk = env.get("PDK_ROOT", "/opt/pdk")
         init = folder / "spiceinit"
         init.mkdir(parents=True, exist_ok=True)
-        text = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/{OSDI}\n"
-        # Runs started together in one folder each read this file, so it is never rewritten in place.
-        path = init / ".spiceinit"
-        if not path.exists() or path.read_text() != text:
-            written = init / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-            written.write_text(text)
-            written.replace(path)
+        _write_whole(init / ".spiceinit", f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/{OSDI}\n")
         env["SPICE_USERINIT_DIR"] = str(init)
     return env
 
